@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from santilo import measure, ngspice  # noqa: E402
+from santilo.measure import UI, MeasurementError  # noqa: E402
+
+PERIOD = 4 * UI  # forwarded clock, 400 MHz
+WORD = 8 * UI  # clk200 and rx_clk200
+EDGE = 60e-12
+START = 2.5e-9  # first ck0 and clk200 rise, 50 % point
+DATA_DELAY = 0.5e-9  # d0..d7 change this long after clk200 rises
+RESET = 5e-9
+IBIAS = 20e-6
+SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}
+
+MID_CODE = 32
+SCAN_CODES = [8, 16, 24, 32, 40, 48, 56]
+SCAN_STEP = 25e-9
+SCAN_LOCK = 75e-9  # extra time on the first scanned code for the ring to start and lock
+SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
+EYE_RUN = 110e-9
+
+LOCK = 120e-9  # words before this are not compared
+LANE_STOP = 300e-9
+MINIMUM_BITS = 254
+
+BUS_LANES = 16
+BUS_SECTIONS = 5
+BUS_CAPACITANCE = 200e-15  # 1 mm of bus, each line
+BUS_RESISTANCE = 50.0
+
+SPICE_FILES = ["channel/stripline.spice", "spice/tx_lane.spice", "spice/rx_lane.spice", "spice/ring.spice",
+               "spice/lane.spice"]
+PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
+RING_CK0_PORT = 17  # ring: inject_p inject_n inject_enable ibias band0..6 code0..5 ck0 ...
+
+
+# SOURCES
+
+def prbs_words(count, seed):
+    bits = measure.prbs7(8 * count, seed)
+    return [bits[8 * word:8 * word + 8] for word in range(count)]
+
+
+def pwl(changes, initial, edge=EDGE):
+    """PWL text for a 0/vdd signal from (time, level) changes, each edge centred on its time."""
+    points = [f"0 {{{initial}*vdd}}"]
+    level = initial
+    for time, new in changes:
+        if new == level:
+            continue
+        points.append(f"{time - edge / 2:.6e} {{{level}*vdd}} {time + edge / 2:.6e} {{{new}*vdd}}")
+        level = new
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def serial_pwl(bits, start, ui=UI, edge=EDGE):
+    return pwl([(start + index * ui, bit) for index, bit in enumerate(bits)], bits[0], edge)
+
+
+def data_sources(words, vss="0"):
+    """d0..d7 through 1 kohm, word w applied 0.5 ns after the clk200 rise before the one that takes it."""
+    lines = ["* TRANSMIT DATA"]
+    for bit in range(8):
+        changes = [(START + (word - 1) * WORD + DATA_DELAY, words[word][bit]) for word in range(1, len(words))]
+        lines.append(f"vd{bit} d{bit}_source {vss} {pwl(changes, words[0][bit])}")
+        lines.append(f"rd{bit} d{bit}_source d{bit} 1k")
+    return lines
+
+
+def clock_sources():
+    """Quarter phases and clk200 through 50 ohm with 60 ps edges, 50 % duty."""
+    lines = ["* TRANSMIT CLOCKS"]
+    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        delay = START + index * UI - EDGE / 2
+        lines.append(f"v{name} {name}_source 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+        lines.append(f"r{name} {name}_source {name} 50")
+    lines.append(f"vclk200 clk200_source 0 pulse(0 {{vdd}} {START - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{WORD / 2 - EDGE:.6e} {WORD:.6e})")
+    lines.append("rclk200 clk200_source clk200 50")
+    return lines
+
+
+def static_pins(values, prefix):
+    """Static control pins through 1 kohm from the bench's own high rail or vss."""
+    return [f"r{prefix}{name} {name} {'control_high' if value else '0'} 1k" for name, value in values.items()]
+
+
+def code_pins(band, code):
+    values = {f"band{bit}": band >> bit & 1 for bit in range(7)}
+    values.update({f"code{bit}": code >> bit & 1 for bit in range(6)})
+    return values
+
+
+def bias_sources(vref_node="vref"):
+    return ["* BIAS AND REFERENCE",
+            "vcontrol control_high 0 {vdd}",
+            f"vreference reference_source 0 {{vdd/2}}",
+            f"rreference reference_source {vref_node} 50",
+            f"ibias ibias 0 {IBIAS:.3e}",
+            "rbias ibias 0 1meg"]
+
+
+def pad_esd(name, node, supply):
+    return f"x{name} {node} {name}_core {supply} 0 pad_esd"
+
+
+def aggressor_sources(count, offset, pad=pad_esd):
+    """Aggressor A from the near end and B from the far end, PRBS7 through 50 ohm, pads at the undriven ends."""
+    first = measure.prbs7(count, SEEDS["aggressor_a"])
+    second = measure.prbs7(count, SEEDS["aggressor_b"])
+    return ["* AGGRESSORS",
+            f"vaggressor_a aggressor_a_source 0 {serial_pwl(first, START + offset)}",
+            "raggressor_a aggressor_a_source a_near 50",
+            f"vaggressor_b aggressor_b_source 0 {serial_pwl(second, START + offset)}",
+            "raggressor_b aggressor_b_source b_far 50",
+            pad("pad_a_far", "a_far", "aggressor_vdd"),
+            pad("pad_b_near", "b_near", "aggressor_vdd"),
+            "vaggressor_vdd aggressor_vdd 0 {vdd}"]
+
+
+def clock_lane(supply, inject_capacitance):
+    """Forwarded clock through its channel into clock_rx, whose bus is loaded as by 16 lanes and 1 mm of wire."""
+    lines = ["* CLOCK LANE",
+             f"v{supply} {supply} 0 {{vdd}}",
+             f"xclock_tx ck0 ck90 ck180 ck270 clock_near {supply} 0 clock_tx",
+             "xclock_channel clock_near clock_far 0 channel_clock",
+             f"xclock_rx clock_far vref bus_p0 bus_n0 {supply} 0 clock_rx",
+             "* INJECTION BUS"]
+    others = BUS_LANES - 1
+    for line in ("p", "n"):
+        for section in range(BUS_SECTIONS):
+            node = f"bus_{line}{section + 1}"
+            lines.append(f"rbus_{line}{section} bus_{line}{section} {node} {BUS_RESISTANCE / BUS_SECTIONS:.4g}")
+            lines.append(f"cbus_{line}{section} {node} 0 {BUS_CAPACITANCE / BUS_SECTIONS:.4e}")
+            lanes = others // BUS_SECTIONS + (1 if section < others % BUS_SECTIONS else 0)
+            lines.append(f"cinject_{line}{section} {node} 0 {lanes * inject_capacitance:.4e}")
+    return lines
+
+
+def bus_end(line):
+    return f"bus_{line}{BUS_SECTIONS}"
+
+
+# DECKS
+
+def deck(title, body, control):
+    includes = [str(ngspice.header()), str(ngspice.netlist())] + [str(ROOT / name) for name in SPICE_FILES]
+    for path in includes:
+        if not Path(path).is_file():
+            raise ngspice.SimulationError(f"{path} is missing")
+    return "\n".join([title] + [f".include {path}" for path in includes] + body +
+                     [".control", *control, ".endc", ".end", ""])
+
+
+def write_control(table, vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {table} " + " ".join(vectors)]
+
+
+def inner_net(subckt, child, port):
+    """Net of a child's port inside a subcircuit of spice/rx_lane.spice, so inner nodes can be probed."""
+    text = (ROOT / "spice/rx_lane.spice").read_text()
+    text = re.sub(r"\n\+", " ", text)
+    inside = False
+    for line in text.split("\n"):
+        words = line.split("*", 1)[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == subckt
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes[-1].lower() == child:
+                return words[0].lower(), nodes[port].lower()
+    raise ngspice.SimulationError(f"spice/rx_lane.spice has no {child} inside {subckt}")
+
+
+def supply_vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    match = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", ngspice.header().read_text())
+    if not match:
+        raise ngspice.SimulationError("the header sets no vdd")
+    return float(match.group(1))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# RING INPUT
+
+def inject_capacitance(folder, band):
+    """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz."""
+    pins = code_pins(band, MID_CODE) | {"inject_enable": 1}
+    body = [*bias_sources(), *static_pins(pins, "pin_"),
+            "vsupply vdd 0 {vdd}",
+            "vinject_p inject_p 0 dc {vdd/2} ac 1",
+            "vinject_n inject_n 0 dc {vdd/2}",
+            "xring inject_p inject_n inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
+    control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
+               "print inject_capacitance"]
+    log = ngspice.run(deck("lane ring input capacitance", body, control), folder, "inject_capacitance")
+    value = ngspice.measures(log).get("inject_capacitance")
+    if value is None or not 0 < value < 1e-12:
+        raise MeasurementError(f"ring input capacitance {value} is not plausible")
+    return value
+
+
+# DETUNE SCAN
+
+def scan_codes():
+    """Code schedule: the first code also covers start-up and lock."""
+    schedule = []
+    time = 0.0
+    for index, code in enumerate(SCAN_CODES):
+        length = SCAN_STEP + (SCAN_LOCK if index == 0 else 0.0)
+        schedule.append((code, time, time + length))
+        time += length
+    return schedule
+
+
+def code_sources(schedule, band):
+    """Band pins static, code pins stepped by PWL through 1 kohm."""
+    lines = static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)}, "pin_")
+    for bit in range(6):
+        changes = [(begin, code >> bit & 1) for code, begin, _ in schedule[1:]]
+        lines.append(f"vcode{bit} code{bit}_source 0 {pwl(changes, schedule[0][0] >> bit & 1)}")
+        lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
+    return lines
+
+
+def sampling_phases(folder, band, capacitance):
+    """ck0 phase at the slicers, modulo one UI after the transmit grid, for each scanned code."""
+    schedule = scan_codes()
+    stop = schedule[-1][2]
+    ring, ck0 = inner_net("rx_lane", "ring", RING_CK0_PORT)
+    probe = f"v(xreceive.{ck0})"
+    body = [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
+            "* RECEIVER AT THE BUS END",
+            "vdata_vdd data_vdd 0 {vdd}",
+            "rpad rx_pad 0 1k",
+            f"vreset reset_source 0 {pwl([(RESET, 0)], 1)}",
+            "rreset reset_source reset 1k",
+            *code_sources(schedule, band), *static_pins({"inject_enable": 1}, "pin_"),
+            f"xreceive rx_pad vref {bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 "
+            "band5 band6 code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 "
+            "rx_clk200 data_vdd 0 rx_lane"]
+    control = [f"save {probe}", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", [probe])]
+    ngspice.run(deck("lane detune scan", body, control), folder, "scan")
+    table = ngspice.read_table(Path(folder) / "scan.txt", ["time", probe])
+    level = supply_vdd() / 2
+    edges = measure.crossings(table["time"], table[probe], level, +1)
+    phases = {}
+    for code, _, end in schedule:
+        chosen = edges[(edges > end - SCAN_AVERAGE) & (edges <= end)]
+        if chosen.size < 3:
+            raise MeasurementError(f"ck0 has {chosen.size} edges at the end of code {code}")
+        phases[code] = circular_mean(chosen - START, UI)
+    return phases
+
+
+def circular_mean(times, period):
+    angles = 2 * math.pi * numpy.asarray(times) / period
+    mean = math.atan2(numpy.sin(angles).sum(), numpy.cos(angles).sum())
+    return (mean / (2 * math.pi)) % 1.0 * period
+
+
+def circular_distance(first, second, period):
+    difference = (first - second) % period
+    return min(difference, period - difference)
+
+
+def eye_centre(folder):
+    """Eye centre at the slicer input and the launch phase at the transmit pad, both after the transmit grid."""
+    words = prbs_words(int(EYE_RUN / WORD) + 1, SEEDS["victim"])
+    body = [*clock_sources(), *data_sources(words), *bias_sources(),
+            "* DATA PATH",
+            "vdata_vdd data_vdd 0 {vdd}",
+            "xtransmit d0 d1 d2 d3 d4 d5 d6 d7 clk200 ck0 ck90 ck180 ck270 tx_pad data_vdd 0 tx_lane",
+            "xchannel quiet_a tx_pad quiet_b_near quiet_a_far rx_pad quiet_b 0 channel_coupled",
+            "rquiet_a quiet_a 0 50", "rquiet_b quiet_b 0 50",
+            pad_esd("pad_a_far", "quiet_a_far", "data_vdd"),
+            pad_esd("pad_b_near", "quiet_b_near", "data_vdd"),
+            "xpad rx_pad slicer_in data_vdd 0 pad_esd",
+            *[f"xslicer{index} slicer_in vref 0 q{index} data_vdd 0 slicer" for index in range(4)]]
+    control = ["save v(slicer_in) v(tx_pad)", f"tran 5p {EYE_RUN:.4e} 0 20p",
+               *write_control("eye_centre.txt", ["v(slicer_in)", "v(tx_pad)"])]
+    ngspice.run(deck("lane eye centre", body, control), folder, "eye_centre")
+    table = ngspice.read_table(Path(folder) / "eye_centre.txt", ["time", "v(slicer_in)", "v(tx_pad)"])
+    level = supply_vdd() / 2
+    begin = 3 * WORD + START
+    received = measure.eye(table["time"], table["v(slicer_in)"], level, begin, EYE_RUN, reference=START)
+    launched = measure.eye(table["time"], table["v(tx_pad)"], level, begin, EYE_RUN, reference=START)
+    return received.centre, (launched.centre - UI / 2) % UI
+
+
+def choose_code(phases, centre):
+    return min(phases, key=lambda code: (circular_distance(phases[code], centre, UI), abs(code - MID_CODE)))
+
+
+# WHOLE LANE
+
+def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
+    words = prbs_words(int(stop / WORD) + 2, SEEDS["victim"])
+    _, core = inner_net("rx_lane", "pad_esd", PAD_CORE_PORT)
+    slicer = f"v(xlane.xreceive.{core})"
+    pins = code_pins(band, code) | {"inject_enable": 1}
+    body = [*clock_sources(), *data_sources(words), *bias_sources(), *clock_lane("clock_vdd", capacitance),
+            *aggressor_sources(int(stop / UI) + 2, aggressor_offset),
+            "* DATA LANE",
+            "vdata_vdd data_vdd 0 {vdd}",
+            f"vreset reset_source 0 {pwl([(RESET, 0)], 1)}",
+            "rreset reset_source reset 1k",
+            *static_pins(pins, "pin_"),
+            "xchannel a_near tx_pad b_near a_far rx_pad b_far 0 channel_coupled",
+            "xlane d0 d1 d2 d3 d4 d5 d6 d7 clk200 ck0 ck90 ck180 ck270 tx_pad rx_pad vref "
+            f"{bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            "code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rx_clk200 "
+            "data_vdd 0 lane"]
+    vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
+    control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 20p", *write_control("lane.txt", vectors)]
+    return deck("lane whole transistor lane", body, control), words, vectors
+
+
+def received_stream(times, rxd, clock, vdd, start):
+    """Bits of rxd0..rxd7 at each rising rx_clk200 crossing after start; the stream index counts whole
+    clk200 periods of the transmit grid, so a latency found against it is in bits of time."""
+    level = vdd / 2
+    edges = measure.crossings(times, clock, level, +1)
+    edges = edges[(edges > start) & (edges < times[-1] - UI)]
+    if edges.size < 2:
+        raise MeasurementError(f"rx_clk200 rises {edges.size} times after {start * 1e9:.0f} ns")
+    spacing = numpy.diff(edges)
+    if numpy.any(numpy.abs(spacing - WORD) > 0.1 * WORD):
+        raise MeasurementError(f"rx_clk200 periods from {spacing.min() * 1e9:.3f} to {spacing.max() * 1e9:.3f} ns, "
+                               "so the ring is not locked")
+    bits = []
+    for edge in edges:
+        bits.extend(int(numpy.interp(edge, times, column) > level) for column in rxd)
+    first = 8 * math.floor((edges[0] - START) / WORD)
+    return bits, first, edges
+
+
+def sent_stream(words):
+    return [bit for word in words for bit in word]
+
+
+def analyse(table, words, vdd, slicer):
+    """Figures of a lane run from its table of rxd, rx_clk200, slicer input and supply currents."""
+    times = table["time"]
+    rxd = [table[f"v(rxd{bit})"] for bit in range(8)]
+    bits, first, edges = received_stream(times, rxd, table["v(rx_clk200)"], vdd, LOCK)
+    result = measure.compare(sent_stream(words), bits, first)
+    window = (edges[0] - WORD, edges[-1])
+    opening = measure.eye(times, table[slicer], vdd / 2, *window, reference=START)
+    energy = measure.energy_pj_per_bit(times, -table["i(vdata_vdd)"], -table["i(vclock_vdd)"], edges[0], edges[-1],
+                                       8 * (edges.size - 1), vdd, IBIAS)
+    return {"prbs7_errors": result.errors, "prbs7_bits": result.bits, "eye_width_ui": opening.width_ui,
+            "energy_pj_per_bit": energy, "latency_bits": result.latency, "window": window}
+
+
+def eye_plot(path, times, values, window, vdd, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(4.8, 3.2), dpi=100)
+    inside = (times >= window[0]) & (times <= window[1])
+    times, values = times[inside], values[inside]
+    fold = 2 * UI
+    slot = numpy.floor((times - START) / fold)
+    for index in numpy.unique(slot):
+        chosen = slot == index
+        axes.plot(((times[chosen] - START) % fold) * 1e12, values[chosen], color="tab:blue", linewidth=0.4, alpha=0.5)
+    axes.axhline(vdd / 2, color="gray", linewidth=0.6, linestyle="--")
+    axes.set_xlim(0, fold * 1e12)
+    axes.set_xlabel("time after the transmit grid (ps)")
+    axes.set_ylabel("slicer input (V)")
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
+    vdd = supply_vdd()
+    from santilo import ring
+
+    # band and detune codes
+    band, free_running = ring.band_code(folder)
+    capacitance = inject_capacitance(folder, band)
+    phases = sampling_phases(folder, band, capacitance)
+    centre, launch = eye_centre(folder)
+    code = choose_code(phases, centre)
+    print(f"band_code = {band}")
+    print(f"free_running_mhz = {free_running:.2f}")
+    print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
+    for scanned, phase in phases.items():
+        print(f"ck0_phase_code{scanned}_ps = {phase * 1e12:.1f}")
+    print(f"eye_centre_ps = {centre * 1e12:.1f}")
+    print(f"detune_code = {code}")
+    print("note: band and detune codes are provisional, from this bench's own scan, until the logic's training exists")
+
+    # whole lane
+    text, words, vectors = lane_deck(band, code, capacitance, launch)
+    before = cpu_seconds()
+    ngspice.run(text, folder, "lane", minutes=30)
+    lane_cpu = cpu_seconds() - before
+    table = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
+    figures = analyse(table, words, vdd, vectors[9])
+    for name in ("prbs7_errors", "prbs7_bits", "latency_bits"):
+        print(f"{name} = {figures[name]}")
+    print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
+    print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
+    print(f"lane_cpu_s = {lane_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+
+    # The figures stand without the plot, so a missing matplotlib is a note, not a failure.
+    try:
+        eye_plot(folder / "eye.png", table["time"], table[vectors[9]], figures["window"], vdd,
+                 f"{corner} schematic, ngspice transient")
+    except ImportError:
+        print("note: eye.png not written because matplotlib is not installed")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, MeasurementError, ImportError, OSError) as error:
+        print(f"lane bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)

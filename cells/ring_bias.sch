@@ -1,0 +1,142 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 93 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 56 units, so a cell unit carries the trimmed current over 56, about 1 uA at code 64. The range of 93 to 220 units is a current ratio of 2.37. Ring frequency goes as current to the power 0.43, so the band spans about 1.45 in frequency in steps of at most 0.47 %.} -40 -900 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
+C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
+C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
+C {devices/ipin.sym} -200 -620 0 0 {name=p4 lab=band2}
+C {devices/ipin.sym} -200 -580 0 0 {name=p5 lab=band3}
+C {devices/ipin.sym} -200 -540 0 0 {name=p6 lab=band4}
+C {devices/ipin.sym} -200 -500 0 0 {name=p7 lab=band5}
+C {devices/ipin.sym} -200 -460 0 0 {name=p8 lab=band6}
+C {devices/opin.sym} -120 -740 0 0 {name=p9 lab=bias}
+C {devices/iopin.sym} -120 -700 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -120 -660 0 0 {name=p11 lab=vss}
+
+T {REFERENCE} 0 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mreference L=2 W=0.5 nf=1 mult=56 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
+T {diode for the bench's 20 uA: 0.36 uA a unit} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mfixed L=2 W=0.5 nf=1 mult=93 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l7 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
+T {fixed part, the low end of the band range} 360 -320 0 0 0.2 0.2 {}
+
+T {BAND ARRAY} 0 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=Mband0 L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -90 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 sig_type=std_logic lab=segment0}
+C {devices/lab_pin.sym} 20 -60 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {1 unit, the LSB} 60 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=Mswitch0 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 110 0 0 {name=l13 sig_type=std_logic lab=segment0}
+C {devices/lab_pin.sym} -20 140 0 0 {name=l14 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l15 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 20 140 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {one switch size for every bit, under 20 mV drop at 16 uA} 60 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=Mband1 L=2 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -90 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -60 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l19 sig_type=std_logic lab=segment1}
+C {devices/lab_pin.sym} 320 -60 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {2 units} 360 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=Mswitch1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 110 0 0 {name=l21 sig_type=std_logic lab=segment1}
+C {devices/lab_pin.sym} 280 140 0 0 {name=l22 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l23 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 320 140 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {as Mswitch0} 360 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=Mband2 L=2 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -90 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -60 0 0 {name=l26 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 sig_type=std_logic lab=segment2}
+C {devices/lab_pin.sym} 620 -60 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {4 units} 660 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=Mswitch2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 110 0 0 {name=l29 sig_type=std_logic lab=segment2}
+C {devices/lab_pin.sym} 580 140 0 0 {name=l30 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 620 170 0 0 {name=l31 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 620 140 0 0 {name=l32 sig_type=std_logic lab=vss}
+T {as Mswitch0} 660 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -60 0 0 {name=Mband3 L=2 W=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -90 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l34 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l35 sig_type=std_logic lab=segment3}
+C {devices/lab_pin.sym} 920 -60 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {8 units} 960 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=Mswitch3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 110 0 0 {name=l37 sig_type=std_logic lab=segment3}
+C {devices/lab_pin.sym} 880 140 0 0 {name=l38 sig_type=std_logic lab=band3}
+C {devices/lab_pin.sym} 920 170 0 0 {name=l39 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 920 140 0 0 {name=l40 sig_type=std_logic lab=vss}
+T {as Mswitch0} 960 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -60 0 0 {name=Mband4 L=2 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -90 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 -60 0 0 {name=l42 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l43 sig_type=std_logic lab=segment4}
+C {devices/lab_pin.sym} 1220 -60 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {16 units} 1260 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=Mswitch4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 110 0 0 {name=l45 sig_type=std_logic lab=segment4}
+C {devices/lab_pin.sym} 1180 140 0 0 {name=l46 sig_type=std_logic lab=band4}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l47 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 1220 140 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {as Mswitch0} 1260 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -60 0 0 {name=Mband5 L=2 W=0.5 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -90 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 -60 0 0 {name=l50 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1520 -30 0 0 {name=l51 sig_type=std_logic lab=segment5}
+C {devices/lab_pin.sym} 1520 -60 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {32 units} 1560 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 140 0 0 {name=Mswitch5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 110 0 0 {name=l53 sig_type=std_logic lab=segment5}
+C {devices/lab_pin.sym} 1480 140 0 0 {name=l54 sig_type=std_logic lab=band5}
+C {devices/lab_pin.sym} 1520 170 0 0 {name=l55 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 1520 140 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {as Mswitch0} 1560 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -60 0 0 {name=Mband6 L=2 W=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -90 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -60 0 0 {name=l58 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l59 sig_type=std_logic lab=segment6}
+C {devices/lab_pin.sym} 1820 -60 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {64 units, the MSB} 1860 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=Mswitch6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 110 0 0 {name=l61 sig_type=std_logic lab=segment6}
+C {devices/lab_pin.sym} 1780 140 0 0 {name=l62 sig_type=std_logic lab=band6}
+C {devices/lab_pin.sym} 1820 170 0 0 {name=l63 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 1820 140 0 0 {name=l64 sig_type=std_logic lab=vss}
+T {as Mswitch0} 1860 120 0 0 0.2 0.2 {}
+
+T {BIAS OUTPUT} 0 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtrim_diode L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l66 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {long channel, 1:1 with Mtrim_mirror} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtrim_mirror L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=l69 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l70 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 320 430 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 400 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {as Mtrim_diode} 360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mbias L=2 W=0.5 nf=1 mult=36 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l74 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 620 430 0 0 {name=l75 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {bias diode: 56 units, its gate is the bias net of every ring cell} 660 380 0 0 0.2 0.2 {}
+C {devices/capa.sym} 900 400 0 0 {name=Cwtrimmed value=5f m=1}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {estimated wire load} 930 390 0 0 0.2 0.2 {}

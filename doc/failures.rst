@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+Transmit driver and pads
+------------------------
+
+ESD diode to vdd stops the transient
+  Symptom: "timestep too small" at the first pad edge, and a DC current that was only noise.
+  Cause: the kit's pd2nw_05v5 subcircuit carries a tiny internal series resistance (rs_int).
+  Fix: the instance passes rs_int=0, as the kit's own ESD variant does.
+
+ESD diode to vss stops the transient below vss
+  Symptom: the transient stopped as soon as the pad undershot vss by about 0.1 V.
+  Cause: the sidewall charge model of pw2nd_05v5 (php 0.2 V) breaks down in forward bias.
+  Fix: perimeter set to zero, with the edge capacitance moved into 6 um2 of extra area, so the capacitance
+  at the pad is unchanged.
+
+T line and pulse sources at the corners
+  Symptom: "timestep too small" at a source breakpoint at ss and ff.
+  Cause: ngspice's breakpoint handling where a T line meets pulse edges. Neither gear integration nor a
+  tighter reltol cured it.
+  Fix: a maximum time step of 2 ps in the driver benches.
+
+Driver rise and fall delays differ
+  Symptom: 54 ps between rising and falling pad delay, which is duty error on the forwarded clock.
+  Fix: pre-driver widths rebalanced (third stage PMOS 36 to 56 um, NMOS 18 to 14 um, second stage NMOS
+  4 to 3 um). The difference is under 3 ps at every corner.
+
+Clock receiver duty at ss
+  Symptom: 52.6 % duty at tt and 54.7 % at ss.
+  Cause: a high pad lifts the comparator's tail node to about 1.1 V, and the falling edge waits for it to
+  discharge.
+  Fix: input pair and tail widened from 4 to 8 um and the mirror narrowed from 4 to 2 um, giving 50.4, 51.5
+  and 49.3 % at tt, ss and ff.
+
+Clock receiver skew between inject_p and inject_n
+  Symptom: 118 ps between the two phases on one edge.
+  Fix: a weak cross-coupled inverter pair between the second-stage nodes of the two phases.

@@ -1,0 +1,84 @@
+"""Batch ngspice runs and their wrdata tables."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|too (few|many) parameters for subcircuit|unknown subckt|could not find a valid modelname",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header():
+    """The corner's model and parameter file that signoff writes, or the one named for a run by hand."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not Path(path).is_file():
+        raise SimulationError("SIGNOFF_HEADER names no file, so no corner is loaded")
+    return Path(path)
+
+
+def netlist():
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise SimulationError("SIGNOFF_NETLIST names no file, so no leaf cell is loaded")
+    return Path(path)
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log; any ngspice error or a non-zero exit raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    (folder / f"{name}.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    (folder / f"{name}.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
+    if match := FATAL.search(done.stdout):
+        line = done.stdout[match.start():].split("\n", 1)[0].strip()
+        raise SimulationError(f"{name}: ngspice reported '{line}'; see {folder / (name + '.log')}")
+    return done.stdout
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by the names asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    heading = lines[0].split()
+    try:
+        data = numpy.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(heading):
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(heading)} names")
+    columns = {word.lower(): data[:, index] for index, word in enumerate(heading)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)}")
+    return {name: columns[name.lower()] for name in names}
+
+
+def measures(log):
+    """Every 'name = number' line of a log, as floats; a failed measure raises."""
+    failed = re.findall(r"(?im)^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed)", log)
+    if failed:
+        raise SimulationError(f"measure {''.join(failed[0])} failed")
+    return {name.lower(): float(value) for name, value in
+            re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", log)}

@@ -1,0 +1,135 @@
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from santilo import measure, ngspice  # noqa: E402
+from santilo.measure import UI, MeasurementError  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
+bench = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(bench)
+
+VDD = 1.8
+STOP = 300e-9
+CLOCK_PHASE = 3e-9  # rx_clk200 rises this long after each transmit clk200 rise
+PIPELINE_WORDS = 2  # a word leaves the retimer two rx_clk200 periods after its first bit is sampled
+DATA_CURRENT = 4e-3
+CLOCK_CURRENT = 8e-3
+
+
+def capacitor_pad(name, node, supply):
+    return f"c{name} {node} 0 200f"
+
+
+@pytest.fixture(scope="module")
+def far_end(tmp_path_factory):
+    """Victim PRBS7 through 50 ohm and the channel into a capacitive pad, aggressors switching."""
+    folder = tmp_path_factory.mktemp("lane_closure")
+    words = bench.prbs_words(int(STOP / bench.WORD) + 2, bench.SEEDS["victim"])
+    sent = bench.sent_stream(words)
+    deck = "\n".join([
+        "lane closure channel", f".param vdd={VDD}", f".include {ROOT / 'channel/stripline.spice'}",
+        f"vvictim victim_source 0 {bench.serial_pwl(sent, bench.START)}",
+        "rvictim victim_source victim_near 50",
+        "cpad_victim_near victim_near 0 200f",
+        "cpad_victim_far victim_far 0 200f",
+        *bench.aggressor_sources(len(sent), 0.0, pad=capacitor_pad),
+        "xchannel a_near victim_near b_near a_far victim_far b_far 0 channel_coupled",
+        ".control", "save v(victim_far)", f"tran 5p {STOP:.4e} 0 20p",
+        *bench.write_control("closure.txt", ["v(victim_far)"]), ".endc", ".end", ""])
+    ngspice.run(deck, folder, "closure")
+    table = ngspice.read_table(folder / "closure.txt", ["time", "v(victim_far)"])
+    return words, sent, table
+
+
+def retimed_table(times, slicer, sent_bits_at_samples):
+    """rxd0..rxd7 and rx_clk200 as an ideal retimer would give them, on the simulation's time points."""
+    grid = times - bench.START - CLOCK_PHASE
+    word = numpy.floor((grid - 1e-9) / bench.WORD).astype(int) + 1  # rxd changes 1 ns after each rise
+    table = {"time": times, "v(rx_clk200)": numpy.where(numpy.mod(grid, bench.WORD) < bench.WORD / 2, VDD, 0.0),
+             bench_slicer(): slicer, "i(vdata_vdd)": numpy.full(times.size, -DATA_CURRENT),
+             "i(vclock_vdd)": numpy.full(times.size, -CLOCK_CURRENT)}
+    table["v(rx_clk200)"][grid < 0] = 0.0
+    for bit in range(8):
+        index = 8 * (word - PIPELINE_WORDS) + bit
+        valid = (index >= 0) & (index < len(sent_bits_at_samples))
+        column = numpy.zeros(times.size)
+        column[valid] = numpy.asarray(sent_bits_at_samples)[index[valid]] * VDD
+        table[f"v(rxd{bit})"] = column
+    return table
+
+
+def bench_slicer():
+    return "v(slicer)"
+
+
+@pytest.fixture(scope="module")
+def sampled(far_end):
+    words, sent, table = far_end
+    times, wave = table["time"], table["v(victim_far)"]
+    eye = measure.eye(times, wave, VDD / 2, bench.LOCK, STOP, reference=bench.START)
+    # The centre of bit k's eye lies at least half a UI after its launch, so sample k sees bit k.
+    offset = eye.centre + UI * math.ceil((UI / 2 - eye.centre) / UI)
+    instants = bench.START + offset + UI * numpy.arange(len(sent))
+    instants = instants[instants < times[-1]]
+    bits = [int(value > VDD / 2) for value in numpy.interp(instants, times, wave)]
+    return words, sent, table, eye, bits
+
+
+def test_ideal_sampling_is_error_free(sampled):
+    _, sent, _, _, bits = sampled
+    assert bits[40:] == sent[40:len(bits)]
+
+
+def test_bench_analysis_finds_lane(sampled):
+    words, _, table, eye, bits = sampled
+    figures = bench.analyse(retimed_table(table["time"], table["v(victim_far)"], bits), words, VDD, bench_slicer())
+    assert figures["prbs7_errors"] == 0
+    assert figures["prbs7_bits"] >= bench.MINIMUM_BITS
+    assert figures["latency_bits"] == 8 * PIPELINE_WORDS
+    assert 0.6 < figures["eye_width_ui"] < 0.98
+    assert figures["eye_width_ui"] == pytest.approx(eye.width_ui, abs=0.05)
+
+
+def test_bench_energy_counts_a_sixteenth_of_the_clock_lane(sampled):
+    words, _, table, _, bits = sampled
+    figures = bench.analyse(retimed_table(table["time"], table["v(victim_far)"], bits), words, VDD, bench_slicer())
+    expected = (DATA_CURRENT + CLOCK_CURRENT / 16 + bench.IBIAS) * VDD * UI * 1e12
+    assert figures["energy_pj_per_bit"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_one_flipped_bit_is_one_error(sampled):
+    words, _, table, _, bits = sampled
+    flipped = list(bits)
+    flipped[300] ^= 1
+    figures = bench.analyse(retimed_table(table["time"], table["v(victim_far)"], flipped), words, VDD, bench_slicer())
+    assert figures["prbs7_errors"] == 1
+
+
+def test_dead_receiver_is_refused(sampled):
+    words, _, table, _, bits = sampled
+    with pytest.raises(MeasurementError):
+        bench.analyse(retimed_table(table["time"], table["v(victim_far)"], [0] * len(bits)), words, VDD,
+                      bench_slicer())
+
+
+def test_unlocked_clock_is_refused(sampled):
+    words, _, table, _, bits = sampled
+    retimed = retimed_table(table["time"], table["v(victim_far)"], bits)
+    retimed["v(rx_clk200)"] = numpy.where(numpy.mod(table["time"], 7e-9) < 3.5e-9, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.analyse(retimed, words, VDD, bench_slicer())
+
+
+def test_missing_column_is_refused(tmp_path):
+    path = tmp_path / "lane.txt"
+    path.write_text(" time v(rxd0)\n 0 0\n 1e-9 1.8\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(path, ["time", "v(rxd0)", "v(rx_clk200)"])
