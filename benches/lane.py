@@ -42,7 +42,10 @@ BUS_RESISTANCE = 50.0
 SPICE_FILES = ["channel/stripline.spice", "spice/tx_lane.spice", "spice/rx_lane.spice", "spice/ring.spice",
                "spice/lane.spice"]
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
-RING_CK0_PORT = 17  # ring: inject_p inject_n inject_enable ibias band0..6 code0..5 ck0 ...
+PHASE_LOAD = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase in the scan
+
+# Trapezoidal integration rings point to point on the channel's skin-effect ladder and closes the eye falsely.
+OPTIONS = ".options klu method=gear"
 
 
 # SOURCES
@@ -69,12 +72,12 @@ def serial_pwl(bits, start, ui=UI, edge=EDGE):
     return pwl([(start + index * ui, bit) for index, bit in enumerate(bits)], bits[0], edge)
 
 
-def data_sources(words, vss="0"):
+def data_sources(words):
     """d0..d7 through 1 kohm, word w applied 0.5 ns after the clk200 rise before the one that takes it."""
     lines = ["* TRANSMIT DATA"]
     for bit in range(8):
         changes = [(START + (word - 1) * WORD + DATA_DELAY, words[word][bit]) for word in range(1, len(words))]
-        lines.append(f"vd{bit} d{bit}_source {vss} {pwl(changes, words[0][bit])}")
+        lines.append(f"vd{bit} d{bit}_source 0 {pwl(changes, words[0][bit])}")
         lines.append(f"rd{bit} d{bit}_source d{bit} 1k")
     return lines
 
@@ -107,7 +110,7 @@ def code_pins(band, code):
 def bias_sources(vref_node="vref"):
     return ["* BIAS AND REFERENCE",
             "vcontrol control_high 0 {vdd}",
-            f"vreference reference_source 0 {{vdd/2}}",
+            "vreference reference_source 0 {vdd/2}",
             f"rreference reference_source {vref_node} 50",
             f"ibias ibias 0 {IBIAS:.3e}",
             "rbias ibias 0 1meg"]
@@ -162,7 +165,7 @@ def deck(title, body, control):
         if not Path(path).is_file():
             raise ngspice.SimulationError(f"{path} is missing")
     return "\n".join([title] + [f".include {path}" for path in includes] + body +
-                     [".control", *control, ".endc", ".end", ""])
+                     [OPTIONS, ".control", *control, ".endc", ".end", ""])
 
 
 def write_control(table, vectors):
@@ -247,32 +250,27 @@ def code_sources(schedule, band):
 
 
 def sampling_phases(folder, band, capacitance):
-    """ck0 phase at the slicers, modulo one UI after the transmit grid, for each scanned code."""
+    """ck0 phase of a ring on the bus end, modulo one UI after the transmit grid, for each scanned code."""
     schedule = scan_codes()
     stop = schedule[-1][2]
-    ring, ck0 = inner_net("rx_lane", "ring", RING_CK0_PORT)
-    probe = f"v(xreceive.{ck0})"
     body = [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
-            "* RECEIVER AT THE BUS END",
+            "* RING AT THE BUS END",
             "vdata_vdd data_vdd 0 {vdd}",
-            "rpad rx_pad 0 1k",
-            f"vreset reset_source 0 {pwl([(RESET, 0)], 1)}",
-            "rreset reset_source reset 1k",
             *code_sources(schedule, band), *static_pins({"inject_enable": 1}, "pin_"),
-            f"xreceive rx_pad vref {bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 "
-            "band5 band6 code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 "
-            "rx_clk200 data_vdd 0 rx_lane"]
-    control = [f"save {probe}", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", [probe])]
+            f"xring {bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            "code0 code1 code2 code3 code4 code5 ck0_ring ck90_ring ck180_ring ck270_ring data_vdd 0 ring",
+            *[f"cphase{angle} ck{angle}_ring 0 {PHASE_LOAD:.3e}" for angle in (0, 90, 180, 270)]]
+    control = ["save v(ck0_ring)", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", ["v(ck0_ring)"])]
     ngspice.run(deck("lane detune scan", body, control), folder, "scan")
-    table = ngspice.read_table(Path(folder) / "scan.txt", ["time", probe])
-    level = supply_vdd() / 2
-    edges = measure.crossings(table["time"], table[probe], level, +1)
+    table = ngspice.read_table(Path(folder) / "scan.txt", ["time", "v(ck0_ring)"])
+    edges = measure.crossings(table["time"], table["v(ck0_ring)"], supply_vdd() / 2, +1)
     phases = {}
     for code, _, end in schedule:
         chosen = edges[(edges > end - SCAN_AVERAGE) & (edges <= end)]
-        if chosen.size < 3:
-            raise MeasurementError(f"ck0 has {chosen.size} edges at the end of code {code}")
-        phases[code] = circular_mean(chosen - START, UI)
+        if chosen.size >= 3 and numpy.all(numpy.abs(numpy.diff(chosen) - PERIOD) < 0.02 * PERIOD):
+            phases[code] = circular_mean(chosen - START, UI)
+    if not phases:
+        raise MeasurementError("the ring locked at none of the scanned codes")
     return phases
 
 
@@ -416,8 +414,11 @@ def main():
     print(f"band_code = {band}")
     print(f"free_running_mhz = {free_running:.2f}")
     print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
-    for scanned, phase in phases.items():
-        print(f"ck0_phase_code{scanned}_ps = {phase * 1e12:.1f}")
+    for scanned in SCAN_CODES:
+        if scanned in phases:
+            print(f"ck0_phase_code{scanned}_ps = {phases[scanned] * 1e12:.1f}")
+        else:
+            print(f"note: the ring was not locked at the end of detune code {scanned}")
     print(f"eye_centre_ps = {centre * 1e12:.1f}")
     print(f"detune_code = {code}")
     print("note: band and detune codes are provisional, from this bench's own scan, until the logic's training exists")

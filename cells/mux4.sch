@@ -25,21 +25,22 @@ C {devices/lab_pin.sym} 20 -630 0 1 {name=lMP0a_s lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=lMP0a_g lab=ck0}
 C {devices/lab_pin.sym} 20 -570 0 1 {name=lMP0a_d lab=window0_b}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=lMP0a_b lab=vdd}
-T {1.3: window end as fast
-as window start} 30 -560 0 0 0.2 0.2 {}
+T {1.3: as MP0b, so every
+phase sees the same load} 30 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MP0b W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -630 0 1 {name=lMP0b_s lab=vdd}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=lMP0b_g lab=ck270}
 C {devices/lab_pin.sym} 220 -570 0 1 {name=lMP0b_d lab=window0_b}
 C {devices/lab_pin.sym} 220 -600 0 1 {name=lMP0b_b lab=vdd}
-T {1.3: ends the window} 230 -560 0 0 0.2 0.2 {}
+T {1.3: ends the window, set
+with the NAND4 for equal
+rise and fall} 230 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=MP0c W=1.3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=lMP0c_s lab=vdd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=lMP0c_g lab=d0}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=lMP0c_d lab=window0_b}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=lMP0c_b lab=vdd}
-T {1.3: as the clock PMOS,
-equal load on n} 430 -560 0 0 0.2 0.2 {}
+T {1.3: as the clock PMOS} 430 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MN0a W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=lMN0a_d lab=window0_b}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=lMN0a_g lab=ck0}
@@ -192,7 +193,7 @@ T {estimated wire load} 4000 -530 0 0 0.2 0.2 {}
 
 T {OUTPUT NAND4} 0 0 0 0 0.4 0.4 {}
 T {Four stacks with their inputs rotated, so the window that ends always finds the same mix of stack positions
-and every falling edge of out has the same delay. A single stack put 30 ps between windows.} 0 40 0 0 0.3 0.3 {}
+and every edge of out has the same delay. A single stack put 30 ps between windows.} 0 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MS00 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 1 {name=lMS00_d lab=out}
 C {devices/lab_pin.sym} -20 200 0 0 {name=lMS00_g lab=window0_b}

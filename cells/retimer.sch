@@ -17,17 +17,25 @@ T {s0 is resampled in the middle of its 2.5 ns window,
 so it still holds when the quartet is taken on ck90} 380 -460 0 0 0.15 0.15 {}
 T {s1 likewise on ck270} 380 -260 0 0 0.15 0.15 {}
 T {ck90 is the common edge: s2 and s3 come straight
-from their slicers and are balanced within 0.1 ns
-of setup and hold there} 800 -690 0 0 0.15 0.15 {}
+from their slicers and keep at least 1.1 ns of setup
+and 0.5 ns of hold there at tt} 800 -690 0 0 0.15 0.15 {}
 T {the previous quartet, rxd0 to rxd3} 800 -260 0 0 0.15 0.15 {}
 T {DE = div, so the word loads on the ck90 edge where
-rx_clk200 falls and holds 2.5 ns on each side of its rise} 1200 -880 0 0 0.15 0.15 {}
+rx_clk200 falls and holds about 2 ns either side of its rise} 1200 -880 0 0 0.15 0.15 {}
 T {dfrtp_1: reset holds rx_clk200 low, so the
-first rise after reset sets the word boundary} 380 -180 0 0 0.15 0.15 {}
+first rise after reset sets the word boundary.
+Reset is not synchronised to ck90, so a release
+near that edge can shift the boundary by 4 bits} 380 -180 0 0 0.15 0.15 {}
 T {clkbuf_4 drives rx_clk200 to the logic} 620 30 0 0 0.15 0.15 {}
 T {estimated wire load} 200 -420 0 0 0.15 0.15 {}
 T {estimated wire load} 640 -360 0 0 0.15 0.15 {}
 T {estimated wire load} 640 -100 0 0 0.15 0.15 {}
+T {inv_1: one reset pin to drive} 150 30 0 0 0.15 0.15 {}
+T {inv_1 closes the toggle loop} 660 -240 0 0 0.15 0.15 {}
+T {dfxtp_1 throughout: each Q drives two flop inputs
+and a short wire at 2.5 ns a cycle} 800 -240 0 0 0.15 0.15 {}
+T {edfxtp_1: the enable flop avoids gating the clock,
+and the _1 output drives the wire to the logic} 1420 -860 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -300 -900 0 0 {name=p1 lab=s0}
 C {devices/ipin.sym} -300 -870 0 0 {name=p2 lab=s1}
 C {devices/ipin.sym} -300 -840 0 0 {name=p3 lab=s2}

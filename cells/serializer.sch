@@ -28,36 +28,45 @@ T {A word on d is captured by the clk200 rise that ends it. Bits d0..d3 then lea
 and d4..d7 in windows 0..3 of the ck0 period after that, so the latency is one clk200 period from the capture edge.} -600 -240 0 0 0.3 0.3 {}
 
 T {CAPTURE ON CLK200} 0 -120 0 0 0.4 0.4 {}
-T {dfxtp_1 throughout: each stage has at least 1.2 ns of slack at ss} 0 -80 0 0 0.25 0.25 {}
+T {dfxtp_1 throughout: every path has at least 1.25 ns
+from launch to capture, enough at ss} 0 -80 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 100 0 0 0 {name=xcapture0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 -10 0 0 {name=lcapture0_c lab=clk200}
 C {devices/lab_pin.sym} 10 10 0 0 {name=lcapture0_d lab=d0}
 C {devices/lab_pin.sym} 190 -10 0 1 {name=lcapture0_q lab=captured0}
 C {sky130_stdcells/dfxtp_1.sym} 100 100 0 0 {name=xcapture1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 90 0 0 {name=lcapture1_c lab=clk200}
 C {devices/lab_pin.sym} 10 110 0 0 {name=lcapture1_d lab=d1}
 C {devices/lab_pin.sym} 190 90 0 1 {name=lcapture1_q lab=captured1}
 C {sky130_stdcells/dfxtp_1.sym} 100 200 0 0 {name=xcapture2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 190 0 0 {name=lcapture2_c lab=clk200}
 C {devices/lab_pin.sym} 10 210 0 0 {name=lcapture2_d lab=d2}
 C {devices/lab_pin.sym} 190 190 0 1 {name=lcapture2_q lab=captured2}
 C {sky130_stdcells/dfxtp_1.sym} 100 300 0 0 {name=xcapture3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 290 0 0 {name=lcapture3_c lab=clk200}
 C {devices/lab_pin.sym} 10 310 0 0 {name=lcapture3_d lab=d3}
 C {devices/lab_pin.sym} 190 290 0 1 {name=lcapture3_q lab=captured3}
 C {sky130_stdcells/dfxtp_1.sym} 100 400 0 0 {name=xcapture4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 390 0 0 {name=lcapture4_c lab=clk200}
 C {devices/lab_pin.sym} 10 410 0 0 {name=lcapture4_d lab=d4}
 C {devices/lab_pin.sym} 190 390 0 1 {name=lcapture4_q lab=captured4}
 C {sky130_stdcells/dfxtp_1.sym} 100 500 0 0 {name=xcapture5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 490 0 0 {name=lcapture5_c lab=clk200}
 C {devices/lab_pin.sym} 10 510 0 0 {name=lcapture5_d lab=d5}
 C {devices/lab_pin.sym} 190 490 0 1 {name=lcapture5_q lab=captured5}
 C {sky130_stdcells/dfxtp_1.sym} 100 600 0 0 {name=xcapture6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 590 0 0 {name=lcapture6_c lab=clk200}
 C {devices/lab_pin.sym} 10 610 0 0 {name=lcapture6_d lab=d6}
 C {devices/lab_pin.sym} 190 590 0 1 {name=lcapture6_q lab=captured6}
 C {sky130_stdcells/dfxtp_1.sym} 100 700 0 0 {name=xcapture7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 40 720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 690 0 0 {name=lcapture7_c lab=clk200}
 C {devices/lab_pin.sym} 10 710 0 0 {name=lcapture7_d lab=d7}
 C {devices/lab_pin.sym} 190 690 0 1 {name=lcapture7_q lab=captured7}
@@ -71,34 +80,42 @@ C {devices/lab_pin.sym} 1140 -60 0 1 {name=lbuffer270_x lab=ck270_local}
 T {clkbuf_1: eight flops off the
 phase net that the mux4 shares} 1060 -110 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 600 0 0 0 {name=xstage0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 540 20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 -10 0 0 {name=lstage0_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 10 0 0 {name=lstage0_d lab=captured0}
 C {devices/lab_pin.sym} 690 -10 0 1 {name=lstage0_q lab=staged0}
 C {sky130_stdcells/dfxtp_1.sym} 600 100 0 0 {name=xstage1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 540 120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 90 0 0 {name=lstage1_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 110 0 0 {name=lstage1_d lab=captured1}
 C {devices/lab_pin.sym} 690 90 0 1 {name=lstage1_q lab=staged1}
 C {sky130_stdcells/dfxtp_1.sym} 600 200 0 0 {name=xstage2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 540 220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 190 0 0 {name=lstage2_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 210 0 0 {name=lstage2_d lab=captured2}
 C {devices/lab_pin.sym} 690 190 0 1 {name=lstage2_q lab=staged2}
 C {sky130_stdcells/dfxtp_1.sym} 600 300 0 0 {name=xstage3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 540 320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 290 0 0 {name=lstage3_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 310 0 0 {name=lstage3_d lab=captured3}
 C {devices/lab_pin.sym} 690 290 0 1 {name=lstage3_q lab=staged3}
 C {sky130_stdcells/dfxtp_1.sym} 600 400 0 0 {name=xstage4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 540 420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 390 0 0 {name=lstage4_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 410 0 0 {name=lstage4_d lab=captured4}
 C {devices/lab_pin.sym} 690 390 0 1 {name=lstage4_q lab=staged4}
 C {sky130_stdcells/dfxtp_1.sym} 600 500 0 0 {name=xstage5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 540 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 490 0 0 {name=lstage5_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 510 0 0 {name=lstage5_d lab=captured5}
 C {devices/lab_pin.sym} 690 490 0 1 {name=lstage5_q lab=staged5}
 C {sky130_stdcells/dfxtp_1.sym} 600 600 0 0 {name=xstage6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 540 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 590 0 0 {name=lstage6_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 610 0 0 {name=lstage6_d lab=captured6}
 C {devices/lab_pin.sym} 690 590 0 1 {name=lstage6_q lab=staged6}
 C {sky130_stdcells/dfxtp_1.sym} 600 700 0 0 {name=xstage7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 540 720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 510 690 0 0 {name=lstage7_c lab=ck270_local}
 C {devices/lab_pin.sym} 510 710 0 0 {name=lstage7_d lab=captured7}
 C {devices/lab_pin.sym} 690 690 0 1 {name=lstage7_q lab=staged7}
@@ -111,18 +128,22 @@ C {devices/lab_pin.sym} 1460 200 0 0 {name=lbuffer180_a lab=ck180}
 C {devices/lab_pin.sym} 1540 200 0 1 {name=lbuffer180_x lab=ck180_local}
 T {clkbuf_1: as xbuffer270} 1460 150 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfxtp_1.sym} 1100 400 0 0 {name=xupper0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 1040 420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1010 390 0 0 {name=lupper0_c lab=ck180_local}
 C {devices/lab_pin.sym} 1010 410 0 0 {name=lupper0_d lab=staged4}
 C {devices/lab_pin.sym} 1190 390 0 1 {name=lupper0_q lab=upper0}
 C {sky130_stdcells/dfxtp_1.sym} 1100 500 0 0 {name=xupper1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 1040 520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1010 490 0 0 {name=lupper1_c lab=ck180_local}
 C {devices/lab_pin.sym} 1010 510 0 0 {name=lupper1_d lab=staged5}
 C {devices/lab_pin.sym} 1190 490 0 1 {name=lupper1_q lab=upper1}
 C {sky130_stdcells/dfxtp_1.sym} 1100 600 0 0 {name=xupper2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 1040 620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1010 590 0 0 {name=lupper2_c lab=ck180_local}
 C {devices/lab_pin.sym} 1010 610 0 0 {name=lupper2_d lab=staged6}
 C {devices/lab_pin.sym} 1190 590 0 1 {name=lupper2_q lab=upper2}
 C {sky130_stdcells/dfxtp_1.sym} 1100 700 0 0 {name=xupper3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux input} 1040 720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1010 690 0 0 {name=lupper3_c lab=ck180_local}
 C {devices/lab_pin.sym} 1010 710 0 0 {name=lupper3_d lab=staged7}
 C {devices/lab_pin.sym} 1190 690 0 1 {name=lupper3_q lab=upper3}
@@ -132,18 +153,22 @@ T {clk200 resampled on each quarter phase gives a 200 MHz select that changes 0.
 the previous retiming edge of its bit and 1.9 ns before the next. phase0 is taken from phase180
 because clk200 itself switches together with ck0.} 0 940 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 100 1100 0 0 {name=xphase90 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one select input} 40 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 1090 0 0 {name=lphase90_c lab=ck90}
 C {devices/lab_pin.sym} 10 1110 0 0 {name=lphase90_d lab=clk200}
 C {devices/lab_pin.sym} 190 1090 0 1 {name=lphase90_q lab=phase90}
 C {sky130_stdcells/dfxtp_1.sym} 100 1200 0 0 {name=xphase180 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: a select and a flop} 40 1220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 1190 0 0 {name=lphase180_c lab=ck180}
 C {devices/lab_pin.sym} 10 1210 0 0 {name=lphase180_d lab=clk200}
 C {devices/lab_pin.sym} 190 1190 0 1 {name=lphase180_q lab=phase180}
 C {sky130_stdcells/dfxtp_1.sym} 100 1300 0 0 {name=xphase270 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one select input} 40 1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 1290 0 0 {name=lphase270_c lab=ck270}
 C {devices/lab_pin.sym} 10 1310 0 0 {name=lphase270_d lab=clk200}
 C {devices/lab_pin.sym} 190 1290 0 1 {name=lphase270_q lab=phase270}
 C {sky130_stdcells/dfxtp_1.sym} 100 1400 0 0 {name=xphase0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one select input} 40 1420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 10 1390 0 0 {name=lphase0_c lab=ck0}
 C {devices/lab_pin.sym} 10 1410 0 0 {name=lphase0_d lab=phase180}
 C {devices/lab_pin.sym} 190 1390 0 1 {name=lphase0_q lab=phase0}
@@ -151,21 +176,25 @@ C {devices/lab_pin.sym} 190 1390 0 1 {name=lphase0_q lab=phase0}
 T {HALF SELECT} 1500 900 0 0 0.4 0.4 {}
 T {mux2_1: drives one flop input} 1500 940 0 0 0.25 0.25 {}
 C {sky130_stdcells/mux2_1.sym} 1600 1100 0 0 {name=xselect0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 1540 1170 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1560 1080 0 0 {name=lselect0_a0 lab=upper0}
 C {devices/lab_pin.sym} 1560 1120 0 0 {name=lselect0_a1 lab=staged0}
 C {devices/lab_pin.sym} 1560 1160 0 0 {name=lselect0_s lab=phase270}
 C {devices/lab_pin.sym} 1640 1100 0 1 {name=lselect0_x lab=next0}
 C {sky130_stdcells/mux2_1.sym} 1600 1300 0 0 {name=xselect1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 1540 1370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1560 1280 0 0 {name=lselect1_a0 lab=upper1}
 C {devices/lab_pin.sym} 1560 1320 0 0 {name=lselect1_a1 lab=staged1}
 C {devices/lab_pin.sym} 1560 1360 0 0 {name=lselect1_s lab=phase0}
 C {devices/lab_pin.sym} 1640 1300 0 1 {name=lselect1_x lab=next1}
 C {sky130_stdcells/mux2_1.sym} 1600 1500 0 0 {name=xselect2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 1540 1570 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1560 1480 0 0 {name=lselect2_a0 lab=staged2}
 C {devices/lab_pin.sym} 1560 1520 0 0 {name=lselect2_a1 lab=upper2}
 C {devices/lab_pin.sym} 1560 1560 0 0 {name=lselect2_s lab=phase90}
 C {devices/lab_pin.sym} 1640 1500 0 1 {name=lselect2_x lab=next2}
 C {sky130_stdcells/mux2_1.sym} 1600 1700 0 0 {name=xselect3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one flop load} 1540 1770 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1560 1680 0 0 {name=lselect3_a0 lab=staged3}
 C {devices/lab_pin.sym} 1560 1720 0 0 {name=lselect3_a1 lab=upper3}
 C {devices/lab_pin.sym} 1560 1760 0 0 {name=lselect3_s lab=phase180}
@@ -174,18 +203,22 @@ C {devices/lab_pin.sym} 1640 1700 0 1 {name=lselect3_x lab=next3}
 T {RETIME ON THE OPPOSITE PHASE} 2000 900 0 0 0.4 0.4 {}
 T {q_k changes 1.25 ns after its window opens, half a period away from both ends.} 2000 940 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 2200 1100 0 0 {name=xretime0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux4 input pair} 2140 1120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2110 1090 0 0 {name=lretime0_c lab=ck180}
 C {devices/lab_pin.sym} 2110 1110 0 0 {name=lretime0_d lab=next0}
 C {devices/lab_pin.sym} 2290 1090 0 1 {name=lretime0_q lab=q0}
 C {sky130_stdcells/dfxtp_1.sym} 2200 1300 0 0 {name=xretime1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux4 input pair} 2140 1320 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2110 1290 0 0 {name=lretime1_c lab=ck270}
 C {devices/lab_pin.sym} 2110 1310 0 0 {name=lretime1_d lab=next1}
 C {devices/lab_pin.sym} 2290 1290 0 1 {name=lretime1_q lab=q1}
 C {sky130_stdcells/dfxtp_1.sym} 2200 1500 0 0 {name=xretime2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux4 input pair} 2140 1520 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2110 1490 0 0 {name=lretime2_c lab=ck0}
 C {devices/lab_pin.sym} 2110 1510 0 0 {name=lretime2_d lab=next2}
 C {devices/lab_pin.sym} 2290 1490 0 1 {name=lretime2_q lab=q2}
 C {sky130_stdcells/dfxtp_1.sym} 2200 1700 0 0 {name=xretime3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+T {_1: one mux4 input pair} 2140 1720 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2110 1690 0 0 {name=lretime3_c lab=ck90}
 C {devices/lab_pin.sym} 2110 1710 0 0 {name=lretime3_d lab=next3}
 C {devices/lab_pin.sym} 2290 1690 0 1 {name=lretime3_q lab=q3}

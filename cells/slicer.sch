@@ -6,9 +6,9 @@ S {}
 E {}
 T {STRONGARM} -120 -480 0 0 0.4 0.4 {}
 T {SR LATCH} 760 -480 0 0 0.4 0.4 {}
-T {8/0.15 tail in four fingers: with 10 mV in
-q settles in 250 ps at ss 1.71 V} 250 10 0 0 0.15 0.15 {}
-T {LVT pair, 3/0.15 in two fingers: vref sits at 0.86 V
+T {8/0.15 tail in four fingers: with 10 mV in,
+q settles within 260 ps at ss 1.71 V 105 C} 250 10 0 0 0.15 0.15 {}
+T {LVT pair, 4/0.15 in two fingers: vref sits at 0.86 V
 at ss, where a standard pair cost 60 ps of clock-to-q.
 4 um trades gm against about 5 fF on the shared pad node} 130 -140 0 0 0.15 0.15 {}
 T {matched to Minp} 350 -140 0 0 0.15 0.15 {}

@@ -42,7 +42,7 @@ def far_end(tmp_path_factory):
         "cpad_victim_far victim_far 0 200f",
         *bench.aggressor_sources(len(sent), 0.0, pad=capacitor_pad),
         "xchannel a_near victim_near b_near a_far victim_far b_far 0 channel_coupled",
-        ".control", "save v(victim_far)", f"tran 5p {STOP:.4e} 0 20p",
+        bench.OPTIONS, ".control", "save v(victim_far)", f"tran 5p {STOP:.4e} 0 20p",
         *bench.write_control("closure.txt", ["v(victim_far)"]), ".endc", ".end", ""])
     ngspice.run(deck, folder, "closure")
     table = ngspice.read_table(folder / "closure.txt", ["time", "v(victim_far)"])
@@ -86,6 +86,16 @@ def sampled(far_end):
 def test_ideal_sampling_is_error_free(sampled):
     _, sent, _, _, bits = sampled
     assert bits[40:] == sent[40:len(bits)]
+
+
+def test_far_end_crosses_once_per_transition(sampled):
+    _, sent, table, eye, bits = sampled
+    first, last = 200, len(bits) - 2
+    begin = bench.START + (first + 0.5) * UI + eye.centre - UI / 2
+    end = bench.START + (last + 0.5) * UI + eye.centre - UI / 2
+    edges = measure.crossings(table["time"], table["v(victim_far)"], VDD / 2)
+    transitions = sum(sent[index] != sent[index - 1] for index in range(first + 1, last + 1))
+    assert numpy.count_nonzero((edges > begin) & (edges < end)) == transitions
 
 
 def test_bench_analysis_finds_lane(sampled):
