@@ -1,16 +1,27 @@
 # Santilo build and test entry points
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(CELLS))
-
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+TT := tt_025C_1v80
 
-.PHONY: all netlists lane test plots clean
+# Benches started by signoff find numpy and matplotlib through PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlists lane ringrun test plots clean
 
 all: netlists
+
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -20,9 +31,22 @@ build/netlists/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $< >$@.log 2>&1
 	@test -s $@ || { cat $@.log; echo "xschem wrote no netlist for $*"; exit 1; }
 
+# The whole transistor lane at the typical corner, with its eye
+lane: venv netlists
+	signoff sim signoff/santilo.toml lane --corner $(TT)
+	@mkdir -p build/lane
+	cp build/signoff/santilo.sim.lane/spec/lane/$(TT)/eye.png build/lane/eye_$(TT).png
+	@echo "eye: build/lane/eye_$(TT).png"
+
+ringrun: venv netlists
+	signoff sim signoff/santilo.toml ringrun --corner $(TT)
+
+plots: venv
+	$(VENV)/bin/python channel/plot.py
+
 # Project tests, then every signoff configuration whole
-test: netlists
-	$(PYTHON) -m pytest -q tests
+test: venv netlists
+	$(VENV)/bin/python -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

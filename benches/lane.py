@@ -11,7 +11,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santilo import measure, ngspice  # noqa: E402
+from santilo import measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 
 PERIOD = 4 * UI  # forwarded clock, 400 MHz
@@ -28,10 +28,10 @@ SCAN_CODES = [8, 16, 24, 32, 40, 48, 56]
 SCAN_STEP = 25e-9
 SCAN_LOCK = 75e-9  # extra time on the first scanned code for the ring to start and lock
 SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
-EYE_RUN = 110e-9
+EYE_RUN = 60e-9
 
-LOCK = 120e-9  # words before this are not compared
-LANE_STOP = 300e-9
+LOCK = 100e-9  # words before this are not compared
+LANE_STOP = 270e-9
 MINIMUM_BITS = 254
 
 BUS_LANES = 16
@@ -188,7 +188,7 @@ def inner_net(subckt, child, port):
         elif inside and words[0].lower().startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             if nodes[-1].lower() == child:
-                return words[0].lower(), nodes[port].lower()
+                return nodes[port].lower()
     raise ngspice.SimulationError(f"spice/rx_lane.spice has no {child} inside {subckt}")
 
 
@@ -317,7 +317,7 @@ def choose_code(phases, centre):
 
 def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
     words = prbs_words(int(stop / WORD) + 2, SEEDS["victim"])
-    _, core = inner_net("rx_lane", "pad_esd", PAD_CORE_PORT)
+    core = inner_net("rx_lane", "pad_esd", PAD_CORE_PORT)
     slicer = f"v(xlane.xreceive.{core})"
     pins = code_pins(band, code) | {"inject_enable": 1}
     body = [*clock_sources(), *data_sources(words), *bias_sources(), *clock_lane("clock_vdd", capacitance),
@@ -334,7 +334,7 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
             "data_vdd 0 lane"]
     vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
     control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 20p", *write_control("lane.txt", vectors)]
-    return deck("lane whole transistor lane", body, control), words, vectors
+    return deck("lane on transistors with its clock lane and aggressors", body, control), words, vectors
 
 
 def received_stream(times, rxd, clock, vdd, start):
@@ -403,7 +403,6 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
     vdd = supply_vdd()
-    from santilo import ring
 
     # band and detune codes
     band, free_running = ring.band_code(folder)

@@ -86,7 +86,7 @@ def main():
     figures["startup_oscillates"] = int(worst > STARTUP_MIN_SWING_V)
 
     # BAND TRIM
-    band, free_mhz = ring.band_code(folder, 32, known)
+    band, free_mhz = ring.search_band(folder, 32, known)
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mhz
 
@@ -96,15 +96,15 @@ def main():
                                  for code, name in names.items()])
     start = LOCK_STOP_S - WINDOW_S
     clock_period = 1 / ring.CLOCK_HZ
-    phases, unlocked = {}, []
+    phases = {}
     for code, name in names.items():
         figures[f"injection_ratio_code{code}"] = ngspice.measures(logs[name])[f"injection_ratio_code{code}"]
         data = locked_table(folder, name)
-        try:
-            phases[code] = phase_of(data, ring.CLOCK_HZ, start, name)
-        except ngspice.SimulationError as error:
-            unlocked.append(str(error))
+        reference = ring.crossings(data["time"], data["inject"])
+        figures[f"locked_code{code}"] = int(ring.locked(reference, edges(data, 0), start))
+        if not figures[f"locked_code{code}"]:
             continue
+        phases[code] = phase_of(data, ring.CLOCK_HZ, start, name)
         spacing = ring.spacings(*(edges(data, phase) for phase in (0, 90, 180, 270)), start)
         for label, value in zip(("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0"), spacing):
             figures[f"spacing_{label}_code{code}_ps"] = value * 1e12
@@ -132,10 +132,6 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for message in unlocked:
-        print(message, file=sys.stderr)
-    if unlocked:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

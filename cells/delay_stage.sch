@@ -19,19 +19,19 @@ C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {42 units of the shared PMOS bias unit (0.5/2), 42 uA at the mid band code} 60 -420 0 0 0.2 0.2 {}
+T {34 units of the bias unit (PMOS 0.5/2 shared by every ring cell), about 35 uA at tt after band trim} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {local mirror input, L=0.5 for tail output resistance} 60 -220 0 0 0.2 0.2 {}
+T {local mirror input, L=0.5 for tail output resistance, same W as one tail finger pair} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=0.5 W=8 nf=2 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {4 x the diode: 168 uA tail, sets the 312 ps delay with the loads below} 60 -20 0 0 0.2 0.2 {}
+T {4 x the diode, about 120 uA after band trim: with the loads below it sets the 312 ps delay; W=8 keeps it saturated with the tail node near 0.2 V} 60 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 0 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l15 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l16 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {gm for a stage gain near 2, which holds 45 deg a stage with margin} 460 -20 0 0 0.2 0.2 {}
+T {wide pair: steers the whole tail at the ring swing, and its Vgs keeps the tail saturated} 460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l19 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l20 sig_type=std_logic lab=in_n}

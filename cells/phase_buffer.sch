@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=bias_node}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {2x the NMOS tail for equal drive; about 40 uA at the CML common mode} 60 -420 0 0 0.2 0.2 {}
+T {2x the NMOS tail for equal drive} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mpin1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l5 sig_type=std_logic lab=psource}
 C {devices/lab_pin.sym} 280 -240 0 0 {name=l6 sig_type=std_logic lab=in_p}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 93 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 56 units, so a cell unit carries the trimmed current over 56, about 1 uA at code 64. The range of 93 to 220 units is a current ratio of 2.37. Ring frequency goes as current to the power 0.43, so the band spans about 1.45 in frequency in steps of at most 0.47 %.} -40 -900 0 0 0.3 0.3 {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 120 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 56 units, so a cell unit carries the trimmed current over 56, about 1 uA at tt after trim. The range of 120 to 247 units is a current ratio of 2.06. Ring frequency goes as current to the power 0.77, so the band spans about 1.75 in frequency in steps of at most 0.65 %.} -40 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
 C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
@@ -18,13 +18,13 @@ C {devices/iopin.sym} -120 -700 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -120 -660 0 0 {name=p11 lab=vss}
 
 T {REFERENCE} 0 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mreference L=2 W=0.5 nf=1 mult=56 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mreference L=2 W=0.5 nf=1 mult=64 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {diode for the bench's 20 uA: 0.36 uA a unit} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mfixed L=2 W=0.5 nf=1 mult=93 model=pfet_01v8 spiceprefix=X}
+T {diode for the bench's 20 uA: 0.31 uA a unit} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mfixed L=2 W=0.5 nf=1 mult=120 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l7 sig_type=std_logic lab=trimmed}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 sig_type=std_logic lab=segment0}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {1 unit, the LSB} 60 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=Mswitch0 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=Mswitch0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 0 {name=l13 sig_type=std_logic lab=segment0}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l14 sig_type=std_logic lab=band0}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l15 sig_type=std_logic lab=trimmed}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 280 -60 0 0 {name=l18 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l19 sig_type=std_logic lab=segment1}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {2 units} 360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=Mswitch1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 140 0 0 {name=Mswitch1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 110 0 0 {name=l21 sig_type=std_logic lab=segment1}
 C {devices/lab_pin.sym} 280 140 0 0 {name=l22 sig_type=std_logic lab=band1}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l23 sig_type=std_logic lab=trimmed}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 580 -60 0 0 {name=l26 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l27 sig_type=std_logic lab=segment2}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {4 units} 660 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=Mswitch2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=Mswitch2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 110 0 0 {name=l29 sig_type=std_logic lab=segment2}
 C {devices/lab_pin.sym} 580 140 0 0 {name=l30 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 620 170 0 0 {name=l31 sig_type=std_logic lab=trimmed}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 880 -60 0 0 {name=l34 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l35 sig_type=std_logic lab=segment3}
 C {devices/lab_pin.sym} 920 -60 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {8 units} 960 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=Mswitch3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 140 0 0 {name=Mswitch3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 110 0 0 {name=l37 sig_type=std_logic lab=segment3}
 C {devices/lab_pin.sym} 880 140 0 0 {name=l38 sig_type=std_logic lab=band3}
 C {devices/lab_pin.sym} 920 170 0 0 {name=l39 sig_type=std_logic lab=trimmed}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1180 -60 0 0 {name=l42 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l43 sig_type=std_logic lab=segment4}
 C {devices/lab_pin.sym} 1220 -60 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {16 units} 1260 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=Mswitch4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 140 0 0 {name=Mswitch4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 110 0 0 {name=l45 sig_type=std_logic lab=segment4}
 C {devices/lab_pin.sym} 1180 140 0 0 {name=l46 sig_type=std_logic lab=band4}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l47 sig_type=std_logic lab=trimmed}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1480 -60 0 0 {name=l50 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l51 sig_type=std_logic lab=segment5}
 C {devices/lab_pin.sym} 1520 -60 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {32 units} 1560 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 140 0 0 {name=Mswitch5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 140 0 0 {name=Mswitch5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 110 0 0 {name=l53 sig_type=std_logic lab=segment5}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l54 sig_type=std_logic lab=band5}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l55 sig_type=std_logic lab=trimmed}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1780 -60 0 0 {name=l58 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l59 sig_type=std_logic lab=segment6}
 C {devices/lab_pin.sym} 1820 -60 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {64 units, the MSB} 1860 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=Mswitch6 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 140 0 0 {name=Mswitch6 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 110 0 0 {name=l61 sig_type=std_logic lab=segment6}
 C {devices/lab_pin.sym} 1780 140 0 0 {name=l62 sig_type=std_logic lab=band6}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l63 sig_type=std_logic lab=trimmed}
@@ -118,13 +118,13 @@ C {devices/lab_pin.sym} 1820 140 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {twice Mswitch0 for the MSB} 1860 120 0 0 0.2 0.2 {}
 
 T {BIAS OUTPUT} 0 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtrim_diode L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=Mtrim_diode L=1 W=8 nf=2 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {long channel, 1:1 with Mtrim_mirror} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtrim_mirror L=1 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {long channel, 1:1 with Mtrim_mirror; wide so the trimmed node stays near 0.75 V and the band switches keep their drive} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtrim_mirror L=1 W=8 nf=2 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l69 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l70 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l71 sig_type=std_logic lab=vss}

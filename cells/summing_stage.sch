@@ -78,30 +78,30 @@ C {devices/lab_pin.sym} 1480 -340 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {lower half, matches Rpull_up} 1540 -360 0 0 0.2 0.2 {}
 
 T {BIAS} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mbase L=2 W=0.5 nf=1 mult=116 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mbase L=2 W=0.5 nf=1 mult=148 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l40 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l41 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {base current in bias units, 0.55 of the total at code 32; code 63 gives 1.73 of it} 60 -120 0 0 0.2 0.2 {}
+T {base current in bias units, 0.7 of the total at code 32; code 63 gives 2.0 of it} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=7 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l43 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l44 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {sums base and DAC current, about 200 uA at code 32} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=8 nf=2 mult=5 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=8 nf=2 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l47 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l48 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {ring pair tail, 5/7 of the diode current; with the latch this makes stage 0 plus stage 1 as slow as stages 2 and 3 at code 32} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {ring pair tail, 4/7 of the diode current; with the latch this makes stage 0 plus stage 1 as slow as stages 2 and 3 at code 32} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=8 nf=2 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l51 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l52 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {injection tail, a quarter of the ring tail: sets the injection ratio and with it the lock range (about 9 % each side)} 60 480 0 0 0.2 0.2 {}
+T {injection tail, half the ring tail: sets the injection ratio and with it the lock range (about 10 % each side); a quarter gave only 6 %} 60 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 700 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1420 270 0 0 {name=l101 sig_type=std_logic lab=latch_tai
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l102 sig_type=std_logic lab=latch_reference}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l103 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {about 35 uA, a third of the ring tail at code 32; much more stalls stage 0 at code 0} 1460 280 0 0 0.2 0.2 {}
+T {about 35 uA, a third of the ring tail at code 32; a stronger latch resists the injection and lowers the lock range} 1460 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 500 0 0 {name=Mlatch1 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l105 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 1680 500 0 0 {name=l106 sig_type=std_logic lab=out_n}

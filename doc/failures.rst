@@ -72,3 +72,40 @@ Slicer clock-to-q of 370 ps at ss
   slow at a common mode of 0.855 V.
   Fix: sense inverters with direct pull-downs on q and qb, and a low-threshold input pair of 4 um with an
   8 um tail. Clock-to-q is now 260 ps at ss.
+
+Injection-locked ring
+---------------------
+
+Detune too weak from stage 0 alone
+  Symptom: the detune DAC moved the free-running frequency only -3.4 % and +5.7 %.
+  Cause: the stage tails were 2 um wide with their drains at 0.25 V, close to triode, so they did not
+  follow the DAC current.
+  Fix: tails and diodes widened to 8 um, and a cross-coupled NMOS pair with a fixed tail added to the
+  summing stage, so its delay depends strongly on its pair current. The reach is now -7.9 % and +13.1 %.
+
+DAC frequency fell from code 31 to code 32
+  Symptom: 424 MHz at code 31 and 413 MHz at code 32.
+  Cause: the MSB switch (1 um, source at 0.7 V with body effect) starved its 96-unit segment.
+  Fix: switches widened to 4 um, and to 8 um for the MSB.
+
+Band trim could not reach 400 MHz at ss
+  Symptom: band 127 gave 392 MHz at ss.
+  Cause: the band switches, with their sources on the trimmed node at 0.95 V, starved the MSB segment.
+  Fix: trim diode widened to 8 um, and the switches with it.
+
+End detune codes out of lock
+  Symptom: codes 0 and 63 did not lock with an injection ratio of 0.29.
+  Cause: the summing stage's latch pair resists the injected current.
+  Fix: injection tail set to half the ring tail. The lock range is now much wider than the plan's
+  7.5 %, which leaves the detune reach short of 0.95 w_L. That remains open.
+
+Quarter-phase spacing error of 40 ps at the mid code
+  Symptom: 40 ps spacing error at code 32 at tt.
+  Cause: stages 0 and 1 were faster than stages 2 and 3 when free-running, so band trim left stages 2 and 3
+  slow.
+  Fix: ring tail cut from 6/7 to 4/7 of the detune diode current. The error is 4.3 ps at tt.
+
+Several rings in one deck
+  Symptom: a deck with several unsynchronised rings ran about 16 times slower than one ring.
+  Cause: they share one time step, set by whichever ring is switching.
+  Fix: one ring a deck, with two decks run at a time.

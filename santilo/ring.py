@@ -211,12 +211,14 @@ def free_running(folder, bands, detune=32, stop=30e-9, settle=15e-9):
     return {band: frequency_from(folder, name, settle) for band, name in names.items()}
 
 
-def band_code(folder, detune_code=32, known=None):
-    """Band code that the logic's search would choose at this corner, and the free-running MHz there.
+def band_code(folder, detune_code=32):
+    """Band code that the logic's search would choose at this corner, and the free-running MHz there."""
+    return search_band(folder, detune_code, {})
 
-    known maps band codes already simulated at this detune code to their free-running frequency.
-    """
-    measured = dict(known or {})
+
+def search_band(folder, detune_code, known):
+    """As band_code, reusing known free-running frequencies (band code to Hz) at this detune code."""
+    measured = dict(known)
     measured.update(free_running(folder, [band for band in (0, 64, 127) if band not in measured], detune_code))
     model = interpolate(list(measured), list(measured.values()))
     guess = min(search(lambda code: count(model(code))), (1 << BAND_BITS) - 2)

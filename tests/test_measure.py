@@ -33,6 +33,7 @@ def square_wave(bits, edge_times, ui=UI, step=5e-12, low=0.0, high=1.8):
 def test_prbs7_period_and_balance():
     bits = measure.prbs7(254, seed=0x5A)
     assert bits[:127] == bits[127:]
+    assert all(bits[shift:shift + 127] != bits[:127] for shift in range(1, 127))
     assert sum(bits[:127]) == 64
 
 
