@@ -30,14 +30,13 @@ SCAN_LOCK = 75e-9  # extra time on the first scanned code for the ring to start 
 SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
 EYE_RUN = 60e-9
 
-LOCK = 100e-9  # words before this are not compared
-LANE_STOP = 270e-9
+LOCK = 60e-9  # words before this are not compared; rx_clk200 is periodic from 40 ns at tt
+LANE_STOP = 225e-9
 MINIMUM_BITS = 254
 
 BUS_LANES = 16
 BUS_SECTIONS = 5
-BUS_CAPACITANCE = 200e-15  # 1 mm of bus, each line
-BUS_RESISTANCE = 50.0
+BUS_RESISTANCE = 50.0  # 1 mm of bus, each line
 
 SPICE_FILES = ["channel/stripline.spice", "spice/tx_lane.spice", "spice/rx_lane.spice", "spice/ring.spice",
                "spice/lane.spice"]
@@ -45,7 +44,7 @@ PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
 PHASE_LOAD = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase in the scan
 
 # Trapezoidal integration rings point to point on the channel's skin-effect ladder and closes the eye falsely.
-OPTIONS = ".options klu method=gear"
+OPTIONS = ".options klu method=gear reltol=3e-3 bypass=1"
 
 
 # SOURCES
@@ -141,13 +140,14 @@ def clock_lane(supply, inject_capacitance):
              f"xclock_tx ck0 ck90 ck180 ck270 clock_near {supply} 0 clock_tx",
              "xclock_channel clock_near clock_far 0 channel_clock",
              f"xclock_rx clock_far vref bus_p0 bus_n0 {supply} 0 clock_rx",
-             "* INJECTION BUS"]
+             "* INJECTION BUS",
+             "* The bus wire's capacitance sits inside clock_rx, so the sections carry only its resistance",
+             "* and the inputs of the other 15 lanes."]
     others = BUS_LANES - 1
     for line in ("p", "n"):
         for section in range(BUS_SECTIONS):
             node = f"bus_{line}{section + 1}"
             lines.append(f"rbus_{line}{section} bus_{line}{section} {node} {BUS_RESISTANCE / BUS_SECTIONS:.4g}")
-            lines.append(f"cbus_{line}{section} {node} 0 {BUS_CAPACITANCE / BUS_SECTIONS:.4e}")
             lanes = others // BUS_SECTIONS + (1 if section < others % BUS_SECTIONS else 0)
             lines.append(f"cinject_{line}{section} {node} 0 {lanes * inject_capacitance:.4e}")
     return lines
@@ -333,7 +333,8 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
             "code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rx_clk200 "
             "data_vdd 0 lane"]
     vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
-    control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 20p", *write_control("lane.txt", vectors)]
+    # A 50 ps step ceiling: every edge is still resolved by the error control, and quiet stretches cost less.
+    control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", *write_control("lane.txt", vectors)]
     return deck("lane on transistors with its clock lane and aggressors", body, control), words, vectors
 
 
@@ -425,7 +426,7 @@ def main():
     # whole lane
     text, words, vectors = lane_deck(band, code, capacitance, launch)
     before = cpu_seconds()
-    ngspice.run(text, folder, "lane", minutes=30)
+    ngspice.run(text, folder, "lane", minutes=60)
     lane_cpu = cpu_seconds() - before
     table = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
     figures = analyse(table, words, vdd, vectors[9])

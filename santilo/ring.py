@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from santilo import ngspice
+from santilo import measure, ngspice
 
 CLOCK_HZ = 400e6
 COUNT_CLOCK_HZ = 100e6  # clk100, a quarter of the forwarded clock
@@ -26,12 +26,7 @@ RING_PATH = Path(__file__).resolve().parent.parent / "spice" / "ring.spice"
 
 def crossings(time, signal, level=0.0):
     """Times of rising crossings of level, linearly interpolated."""
-    time = numpy.asarray(time, dtype=float)
-    above = numpy.asarray(signal, dtype=float) - level
-    if time.size < 2 or time.size != above.size:
-        raise ValueError("time and signal must be equal arrays of two or more samples")
-    index = numpy.where((above[:-1] < 0) & (above[1:] >= 0))[0]
-    return time[index] - above[index] * (time[index + 1] - time[index]) / (above[index + 1] - above[index])
+    return measure.crossings(time, signal, level, +1)
 
 
 def period(edges, start=0.0):
