@@ -25,7 +25,8 @@ def table(folder, name, vectors):
 
 
 def startup(folder, vdd):
-    """Rings held at the two equal-halves latched states by .ic, injection off, band codes 0 and 127."""
+    """Rings held at the two equal-halves latched states by .ic, injection off, band codes 0 and 127; then rings
+    left at their DC operating point with no kick, injection off and on, as at power-up."""
     decks = []
     for band in (0, 127):
         for sense, first in (("a", LATCHED_LOW_V), ("b", vdd)):
@@ -34,14 +35,23 @@ def startup(folder, vdd):
             initial = {f"ring{stage}_{half}": levels[stage] for stage in range(4) for half in ("p", "n")}
             name = f"ring_startup{band}{sense}"
             decks.append((name, ring.free_running_deck(name, band, 32, STARTUP_STOP_S, initial)))
+    for band in (0, 127):
+        for enable in (False, True):
+            name = f"ring_powerup{band}{'on' if enable else 'off'}"
+            vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
+            title = f"ring from its operating point at band {band}, injection {'on' if enable else 'off'}"
+            decks.append((name, ring.deck(title, ring.instance(name, band, 32, enable), STARTUP_STOP_S, vectors,
+                                          f"{name}.txt")))
     ring.run_all(folder, decks)
-    swings, frequencies = [], {}
+    swings, frequencies = {}, {}
     for name, _ in decks:
         data = table(folder, name, ["ring3"])
-        swings.append(float(numpy.ptp(data["ring3"][data["time"] >= STARTUP_STOP_S - 10e-9])))
-        if name.endswith("a") and swings[-1] > STARTUP_MIN_SWING_V:
+        swings[name] = float(numpy.ptp(data["ring3"][data["time"] >= STARTUP_STOP_S - 10e-9]))
+        if name.startswith("ring_startup") and name.endswith("a") and swings[name] > STARTUP_MIN_SWING_V:
             frequencies[int(name[len("ring_startup"):-1])] = ring.frequency_from(folder, name, 25e-9)
-    return min(swings), frequencies
+    latched = min(swing for name, swing in swings.items() if name.startswith("ring_startup"))
+    powerup = min(swing for name, swing in swings.items() if name.startswith("ring_powerup"))
+    return latched, powerup, frequencies
 
 
 def locked_deck(name, band, code, clock_hz, ratio=""):
@@ -81,9 +91,10 @@ def main():
     figures = {}
 
     # START-UP
-    worst, known = startup(folder, vdd)
-    figures["startup_worst_swing_v"] = worst
-    figures["startup_oscillates"] = int(worst > STARTUP_MIN_SWING_V)
+    latched, powerup, known = startup(folder, vdd)
+    figures["startup_worst_swing_v"] = latched
+    figures["powerup_worst_swing_v"] = powerup
+    figures["startup_oscillates"] = int(min(latched, powerup) > STARTUP_MIN_SWING_V)
 
     # BAND TRIM
     band, free_mhz = ring.search_band(folder, 32, known)

@@ -96,9 +96,11 @@ Second review
        so the state with both halves of each stage equal and the levels alternating stage by stage is a latch.
        A noiseless simulation started with a differential kick never visits it.
      - serious
-     - See the ring's topology note in the datasheet.
+     - The ring's stages are CML pairs with a tail current source each. Their common-mode gain is low, so the
+       equal-halves state is not a latch.
      - ``ringrun`` starts the ring from both equal-halves states, with no kick, at band codes 0 and 127 with
-       injection off, at every corner. The row ``ring_starts`` holds it.
+       injection off, and from its DC operating point with injection off and on, at every corner. The row
+       ``ring_starts`` holds it. A stall met in the whole lane at ff is listed in ``signoff/pending``.
    * - S2
      - An outward chirp of the forwarded clock lets the phase linger near 90 degrees past the lock edge, so the
        printed lock range is about 5 MHz too wide.

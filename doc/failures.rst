@@ -109,3 +109,46 @@ Several rings in one deck
   Symptom: a deck with several unsynchronised rings ran about 16 times slower than one ring.
   Cause: they share one time step, set by whichever ring is switching.
   Fix: one ring a deck, with two decks run at a time.
+
+Channel
+-------
+
+T lines stall the transient
+  Symptom: a 500 ns run of the three coupled lines had not finished after 14 minutes and held 1.8 GB.
+  Cause: breakpoints from the lossless T lines at their default rel=1.
+  Fix: rel=10 on every T line. Values above 10 changed nothing.
+
+First ladder too slow
+  Symptom: ten segments with five skin cells and four dielectric branches (670 equations) took 19 to 28 s
+  for a 500 ns channel run.
+  Fix: six segments, four skin cells and two dielectric branches, fitted again to 4.0 dB at 800 MHz.
+  The run takes 5.5 to 6.7 s and the ladder stays within 0.15 dB of the continuous RLGC to 4 GHz.
+
+Lane bench
+----------
+
+False eye closure from trapezoidal integration
+  Symptom: the same channel run gave a 0.61 UI eye with the default integration and 0.97 UI with gear, with
+  swings of about 1 V from point to point near the crossings.
+  Cause: trapezoidal integration rings on the stiff skin-effect ladder.
+  Fix: every lane deck runs with gear integration, and the closure test checks that the far end crosses
+  vref exactly once per transition.
+
+Lane transient over its CPU budget
+  Symptom: about 6 CPU s per ns of lane in a quiet machine and over 9 under load, so a 270 ns lane took
+  more than 30 CPU minutes and was stopped by the bench's own time-out.
+  Cause: device evaluation of the kit standard cells in the serializer and retimer and of the StrongARM
+  latches, at a time step held small by edges somewhere in the lane at almost every instant.
+  Fix so far: KLU, a relative tolerance of 3e-3, device bypass, a 50 ps step ceiling, the detune scan on the
+  ring alone, and a transient cut to 225 ns that still compares 264 bits from 60 ns. The cost is still above
+  the 12-minute budget and stands in the pending list.
+
+Ring stalls in the lane at ff (open)
+  Symptom: in the whole lane and in the lane bench's detune scan at ff_n40C_1v89, the ring starts, then
+  stops about 5 ns after power-up with ring3_p near 1.7 V and ring3_n near 1.2 V while the forwarded clock
+  toggles the injection bus, and it frees itself only after about 95 ns. rx_clk200 has no edge until then,
+  so the bench stops.
+  Cause: not yet found. The summing stage holds a cross-coupled latch pair and cross-coupled PMOS loads, and
+  a latched stage 0 is the likely state. The ring alone, with bench injection from t = 0, starts at every
+  band end and detune code tried at ff, so the clock's late arrival through the channel may matter.
+  Fix: none yet. The case stands in the pending list.

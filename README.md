@@ -23,14 +23,15 @@ tail current sources, which have no common-mode latch at power-up.
 ## Results
 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
-junction areas and estimated wire loads), at tt_025C_1v80 unless stated. Nothing is extracted from layout
-yet, and no figure comes from the bit-by-bit model, which is not written yet.
+junction areas and estimated wire loads), at tt_025C_1v80 unless stated. The lane and ring figures are
+those of `signoff run signoff/santilo.toml` in CI (`make test`). Nothing is extracted from layout yet, and
+no figure comes from the bit-by-bit model, which is not written yet.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | LANE_ERRORS in LANE_BITS bits | 0 in at least 254 | `lane` bench |
-| Eye width at the slicer input, aggressors switching | LANE_EYE UI | 0.6 UI (slow corner, extracted) | `lane` bench |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | LANE_ENERGY pJ | 30 pJ | `lane` bench |
+| PRBS7 bit errors, whole transistor lane | 0 in 264 bits (tt), 0 in 264 bits (ss_105C_1v71) | 0 in at least 254 | `lane` bench |
+| Eye width at the slicer input, aggressors switching | 0.951 UI (tt), 0.920 UI (ss_105C_1v71) | 0.6 UI (slow corner, extracted) | `lane` bench |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 6.31 pJ | 30 pJ | `lane` bench |
 | Ring starts from both equal-halves latched states | yes, 1.71 V swing | must oscillate | `ringrun` bench |
 | Band code for 400 MHz free-running, mid detune code | 56 (399.6 MHz) | | `ringrun` bench |
 | Quarter-phase spacing error at detune codes 0, 32, 63 | 15.3, 4.3, 17.7 ps | 25 ps | `ringrun` bench |
@@ -43,11 +44,17 @@ training exist, the bench chooses the band code from the ring's free-running per
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-The lane's whole transient at tt took LANE_CPU CPU minutes on this machine (the architecture's budget is
-12), read from the bench's own `lane_cpu_s` figure.
+The lane's whole transient at tt took 20.2 CPU minutes (the bench's own `lane_cpu_s`, 1211 s, in the CI
+run), against the architecture's budget of 12 minutes. At ss_105C_1v71 it took 20.9 CPU minutes. The whole
+CI run took 27 minutes on 8 cores.
 
-The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89. The rows that are not met yet,
-and the blocks, benches and faults that are not built yet, are listed in `signoff/pending`.
+At ff_n40C_1v89 the lane does not yet close: the ring stalls after power-up and the bench stops. This and
+the other rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed
+in `signoff/pending`.
+
+![Eye at the slicer input, tt_025C_1v80, schematic lane in CI](doc/plots/eye_tt_025C_1v80.png)
+
+The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89.
 
 ## Sign-off
 
