@@ -32,7 +32,7 @@ no figure comes from the bit-by-bit model, which is not written yet.
 | PRBS7 bit errors, whole transistor lane | 0 in 264 bits (tt), 0 in 264 bits (ss_105C_1v71) | 0 in at least 254 | `lane` bench |
 | Eye width at the slicer input, aggressors switching | 0.951 UI (tt), 0.920 UI (ss_105C_1v71) | 0.6 UI (slow corner, extracted) | `lane` bench |
 | Energy per bit, with a sixteenth of the forwarded-clock lane | 6.31 pJ | 30 pJ | `lane` bench |
-| Ring starts from both equal-halves latched states | yes, 1.71 V swing | must oscillate | `ringrun` bench |
+| Ring starts from both equal-halves latched states, and from its operating point | yes, worst swing 1.71 V (tt), 1.65 V (ss), 1.29 V (ff) | must oscillate | `ringrun` bench |
 | Band code for 400 MHz free-running, mid detune code | 56 (399.6 MHz) | | `ringrun` bench |
 | Quarter-phase spacing error at detune codes 0, 32, 63 | 15.3, 4.3, 17.7 ps | 25 ps | `ringrun` bench |
 | Injection-to-stage current ratio at codes 0, 32, 63 | 0.543, 0.543, 0.550 | constant | `ringrun` bench |
@@ -44,9 +44,9 @@ training exist, the bench chooses the band code from the ring's free-running per
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-The lane's whole transient at tt took 20.2 CPU minutes (the bench's own `lane_cpu_s`, 1211 s, in the CI
-run), against the architecture's budget of 12 minutes. At ss_105C_1v71 it took 20.9 CPU minutes. The whole
-CI run took 27 minutes on 8 cores.
+The lane's whole transient at tt took 20.2 and 20.4 CPU minutes in two CI runs (the bench's own
+`lane_cpu_s`, 1211 s and 1224 s), against the architecture's budget of 12 minutes. At ss_105C_1v71 it took
+20.4 to 20.9 CPU minutes. A whole CI run took 26 to 27 minutes on 8 cores.
 
 At ff_n40C_1v89 the lane does not yet close: the ring stalls after power-up and the bench stops. This and
 the other rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed
