@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
-finding below was worked as a concrete failing case, and the plan was changed before any circuit was drawn.
+Before design work the plan was checked against the requirements alone for faults that a concrete case
+could show. Each finding below is such a case, and the plan was changed before any circuit was drawn.
 The last column names the test or run that covers the finding in this project. Where that test does not
 exist yet, the row says so, and the matching item stands in ``signoff/pending``.
 
