@@ -192,15 +192,6 @@ def inner_net(subckt, child, port):
     raise ngspice.SimulationError(f"spice/rx_lane.spice has no {child} inside {subckt}")
 
 
-def supply_vdd():
-    if "SIGNOFF_VDD" in os.environ:
-        return float(os.environ["SIGNOFF_VDD"])
-    match = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", ngspice.header().read_text())
-    if not match:
-        raise ngspice.SimulationError("the header sets no vdd")
-    return float(match.group(1))
-
-
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -263,7 +254,7 @@ def sampling_phases(folder, band, capacitance):
     control = ["save v(ck0_ring)", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", ["v(ck0_ring)"])]
     ngspice.run(deck("lane detune scan", body, control), folder, "scan")
     table = ngspice.read_table(Path(folder) / "scan.txt", ["time", "v(ck0_ring)"])
-    edges = measure.crossings(table["time"], table["v(ck0_ring)"], supply_vdd() / 2, +1)
+    edges = measure.crossings(table["time"], table["v(ck0_ring)"], ngspice.supply_vdd() / 2, +1)
     phases = {}
     for code, _, end in schedule:
         chosen = edges[(edges > end - SCAN_AVERAGE) & (edges <= end)]
@@ -302,7 +293,7 @@ def eye_centre(folder):
                *write_control("eye_centre.txt", ["v(slicer_in)", "v(tx_pad)"])]
     ngspice.run(deck("lane eye centre", body, control), folder, "eye_centre")
     table = ngspice.read_table(Path(folder) / "eye_centre.txt", ["time", "v(slicer_in)", "v(tx_pad)"])
-    level = supply_vdd() / 2
+    level = ngspice.supply_vdd() / 2
     begin = 3 * WORD + START
     received = measure.eye(table["time"], table["v(slicer_in)"], level, begin, EYE_RUN, reference=START)
     launched = measure.eye(table["time"], table["v(tx_pad)"], level, begin, EYE_RUN, reference=START)
@@ -403,7 +394,7 @@ def eye_plot(path, times, values, window, vdd, title):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
-    vdd = supply_vdd()
+    vdd = ngspice.supply_vdd()
 
     # band and detune codes
     band, free_running = ring.band_code(folder)

@@ -86,8 +86,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise ngspice.SimulationError("SIGNOFF_DIR is not set")
-    vdd = float(next(line.split("=")[1] for line in ngspice.header().read_text().lower().splitlines()
-                     if line.replace(" ", "").startswith(".paramvdd=")))
+    vdd = ngspice.supply_vdd()
     figures = {}
 
     # START-UP

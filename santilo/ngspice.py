@@ -25,6 +25,16 @@ def header():
     return Path(path)
 
 
+def supply_vdd():
+    """The corner's supply voltage, as signoff gives it or as the header sets it."""
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    match = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header().read_text())
+    if not match:
+        raise SimulationError("the header sets no vdd")
+    return float(match.group(1))
+
+
 def netlist():
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
