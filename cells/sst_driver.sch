@@ -27,28 +27,29 @@ C {devices/lab_pin.sym} 20 -430 0 1 {name=lMN1_d lab=in_b}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=lMN1_g lab=in}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=lMN1_s lab=vss}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=lMN1_b lab=vss}
-T {1.5: about 7 fF on the mux4;
-at 1 um the second stage is
-slow enough to skew the pad
-edges by 20 ps at ff} 30 -380 0 0 0.2 0.2 {}
+T {1.5: about 7 fF on the mux4.
+At 1 um the pad skew moves by
+20 ps over the corners} 30 -380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 -200 0 0 {name=Cwin_b m=1 value=1f}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=lCwin_b_p lab=in_b}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=lCwin_b_m lab=vss}
 T {estimated wire load} 20 -190 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=MP2 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=MP2 W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -630 0 1 {name=lMP2_s lab=vdd}
 C {devices/lab_pin.sym} 230 -600 0 0 {name=lMP2_g lab=in_b}
 C {devices/lab_pin.sym} 270 -570 0 1 {name=lMP2_d lab=in_buffered}
 C {devices/lab_pin.sym} 270 -600 0 1 {name=lMP2_b lab=vdd}
-T {24: fanout 4} 280 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MN2 W=7.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {16: fanout 5. A first stage with a larger
+fanout skews the pad edges one way when
+hot and the other way when cold} 280 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MN2 W=5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -430 0 1 {name=lMN2_d lab=in_buffered}
 C {devices/lab_pin.sym} 230 -400 0 0 {name=lMN2_g lab=in_b}
 C {devices/lab_pin.sym} 270 -370 0 1 {name=lMN2_s lab=vss}
 C {devices/lab_pin.sym} 270 -400 0 1 {name=lMN2_b lab=vss}
-T {7.5: fanout 4, weaker than MP2
-to delay the falling pad} 280 -360 0 0 0.2 0.2 {}
+T {5: weaker than MP2 to
+delay the falling pad} 280 -360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 250 -200 0 0 {name=Cwin_buffered m=1 value=3f}
 C {devices/lab_pin.sym} 250 -230 0 0 {name=lCwin_buffered_p lab=in_buffered}
 C {devices/lab_pin.sym} 250 -170 0 0 {name=lCwin_buffered_m lab=vss}
@@ -59,17 +60,17 @@ C {devices/lab_pin.sym} 520 -630 0 1 {name=lMP3_s lab=vdd}
 C {devices/lab_pin.sym} 480 -600 0 0 {name=lMP3_g lab=in_buffered}
 C {devices/lab_pin.sym} 520 -570 0 1 {name=lMP3_d lab=gate_drive}
 C {devices/lab_pin.sym} 520 -600 0 1 {name=lMP3_b lab=vdd}
-T {150: drives 810 um of final gate.
-A slower gate edge lets the pad
-skew move with the NMOS threshold,
-by 18 ps from ss to ff at 100 um} 530 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN3 W=36 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {150: drives 810 um of final gate,
+fanout 5} 530 -680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -400 0 0 {name=MN3 W=43 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -430 0 1 {name=lMN3_d lab=gate_drive}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=lMN3_g lab=in_buffered}
 C {devices/lab_pin.sym} 520 -370 0 1 {name=lMN3_s lab=vss}
 C {devices/lab_pin.sym} 520 -400 0 1 {name=lMN3_b lab=vss}
-T {36: sets the rising pad delay
-equal to the falling one at tt} 530 -360 0 0 0.2 0.2 {}
+T {43: sets the rising pad delay
+equal to the falling one. The pad
+rises only once MP4 is fully on,
+but falls as soon as MN4 conducts} 530 -380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 500 -200 0 0 {name=Cwgate_drive m=1 value=15f}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=lCwgate_drive_p lab=gate_drive}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=lCwgate_drive_m lab=vss}
