@@ -10,9 +10,9 @@ C {devices/iopin.sym} -360 -640 0 0 {name=p2 lab=pad}
 C {devices/iopin.sym} -360 -600 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} -360 -560 0 0 {name=p4 lab=vss}
 T {The output impedance is the leg transistor, its leg resistor and the 25 ohm series resistor of pad_esd,
-50 ohm together at typical. The poly of both resistors spreads by about 13 % with the kit's res corners, which
-come with ss and ff, so the transistors are kept to a small share and the NMOS, whose resistance rises by
-half from cold to hot, to the smallest.} -400 -940 0 0 0.3 0.3 {}
+50 ohm together at typical. The poly of both resistors spreads by 12 to 15 % with the kit's res corners, which
+come with ss and ff, so the transistors are kept to a small share, and the NMOS, whose resistance at 105 C is
+half as large again as at 25 C, to the smallest.} -400 -940 0 0 0.3 0.3 {}
 
 T {PRE-DRIVER} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -83,9 +83,9 @@ C {devices/lab_pin.sym} 770 -630 0 1 {name=lMP4_s lab=vdd}
 C {devices/lab_pin.sym} 730 -600 0 0 {name=lMP4_g lab=gate_drive}
 C {devices/lab_pin.sym} 770 -570 0 1 {name=lMP4_d lab=drain_up}
 C {devices/lab_pin.sym} 770 -600 0 1 {name=lMP4_b lab=vdd}
-T {360 (36 x 10): 13 ohm. Its spread over the
-corners is close to the poly's, so a larger
-PMOS buys 0.07 ohm of margin per ohm} 780 -700 0 0 0.2 0.2 {}
+T {360 (36 x 10): 13 ohm. Its spread is close
+to the poly's, so each ohm moved from it into
+Rup widens the window by only 0.07 ohm} 780 -700 0 0 0.2 0.2 {}
 C {devices/capa.sym} 750 -480 0 0 {name=Cwdrain_up m=1 value=10f}
 C {devices/lab_pin.sym} 750 -510 0 0 {name=lCwdrain_up_p lab=drain_up}
 C {devices/lab_pin.sym} 750 -450 0 0 {name=lCwdrain_up_m lab=vss}
@@ -106,11 +106,11 @@ C {devices/lab_pin.sym} 770 -330 0 1 {name=lMN4_d lab=drain_down}
 C {devices/lab_pin.sym} 730 -300 0 0 {name=lMN4_g lab=gate_drive}
 C {devices/lab_pin.sym} 770 -270 0 1 {name=lMN4_s lab=vss}
 C {devices/lab_pin.sym} 770 -300 0 1 {name=lMN4_b lab=vss}
-T {450 (45 x 10), low threshold: 2 ohm. The NMOS
-goes from 0.6 to 1.4 times its typical value
-between ff_n40C_1v89 and ss_105C_1v71. The low
-threshold spreads less than nfet_01v8 and gives
-the same margin at three quarters of the width} 780 -260 0 0 0.2 0.2 {}
+T {450 (45 x 10), low threshold: 2 ohm. It goes
+from 0.75 to 1.4 times its typical value between
+ff_n40C_1v89 and ss_105C_1v71. The low threshold
+spreads less than nfet_01v8 and leaves more
+margin at three quarters of the width} 780 -260 0 0 0.2 0.2 {}
 C {devices/capa.sym} 750 -160 0 0 {name=Cwdrain_down m=1 value=10f}
 C {devices/lab_pin.sym} 750 -190 0 0 {name=lCwdrain_down_p lab=drain_down}
 C {devices/lab_pin.sym} 750 -130 0 0 {name=lCwdrain_down_m lab=vss}
