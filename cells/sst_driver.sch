@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1100 -570 0 1 {name=lRup_m lab=pad}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=lRup_b lab=vss}
 T {126 x (0.35 x 0.5): 11.6 ohm. The narrowest unit
 tracks the poly width that also sets the channel
-length: at ss it is 3 % lower than a wide one.
+length: at ss it is 2 % lower than a wide one.
 The shortest keeps the heads, which have no
 temperature coefficient, at half the value} 1120 -700 0 0 0.2 0.2 {}
 
