@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,8 +27,8 @@ SCAN_LOCK = 75e-9  # extra time on the first scanned code for the ring to start 
 SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
 EYE_RUN = 60e-9
 
-LOCK = 60e-9  # words before this are not compared; rx_clk200 is periodic from 40 ns at tt
-LANE_STOP = 225e-9
+LOCK = 40e-9  # words before this are not compared; at tt rx_clk200 holds its phase within 15 ps from 20 ns
+LANE_STOP = 205e-9  # LOCK, 32 words and a UI: at least 256 bits at any phase of rx_clk200
 MINIMUM_BITS = 254
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
@@ -195,7 +196,8 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
             "data_vdd 0 lane"]
     vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
     # A 50 ps step ceiling: every edge is still resolved by the error control, and quiet stretches cost less.
-    control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", *write_control("lane.txt", vectors)]
+    control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", "rusage all",
+               *write_control("lane.txt", vectors)]
     return deck("lane on transistors with its clock lane and aggressors", body, control), words, vectors
 
 
@@ -216,6 +218,17 @@ def received_stream(times, rxd, clock, vdd, start):
         bits.extend(int(numpy.interp(edge, times, column) > level) for column in rxd)
     first = 8 * math.floor((edges[0] - START) / WORD)
     return bits, first, edges
+
+
+def time_points(log):
+    """Accepted and rejected time points from the resource report that ends a transient log."""
+    counts = {}
+    for kind in ("accepted", "rejected"):
+        match = re.search(rf"(?im)^\s*{kind} timepoints\s*=\s*(\d+)\s*$", log)
+        if not match:
+            raise MeasurementError(f"the lane log reports no {kind} time points")
+        counts[kind] = int(match.group(1))
+    return counts
 
 
 def sent_stream(words):
@@ -287,8 +300,9 @@ def main():
     # whole lane
     text, words, vectors = lane_deck(band, code, capacitance, launch)
     before = cpu_seconds()
-    ngspice.run(text, folder, "lane", minutes=60)
+    log = ngspice.run(text, folder, "lane", minutes=60)
     lane_cpu = cpu_seconds() - before
+    steps = time_points(log)
     table = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
     figures = analyse(table, words, vdd, vectors[9])
     for name in ("prbs7_errors", "prbs7_bits", "latency_bits"):
@@ -296,6 +310,8 @@ def main():
     print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
+    print(f"lane_accepted_points = {steps['accepted']}")
+    print(f"lane_rejected_points = {steps['rejected']}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
     # The figures stand without the plot, so a missing matplotlib is a note, not a failure.

@@ -143,3 +143,32 @@ def test_missing_column_is_refused(tmp_path):
     path.write_text(" time v(rxd0)\n 0 0\n 1e-9 1.8\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.read_table(path, ["time", "v(rxd0)", "v(rx_clk200)"])
+
+
+def test_lane_window_holds_enough_bits_at_any_clock_phase():
+    times = numpy.arange(0, bench.LANE_STOP, 5e-12)
+    zeros = [numpy.zeros(times.size)] * 8
+    counts = []
+    for phase in numpy.arange(0, bench.WORD, bench.WORD / 40):
+        clock = numpy.where(numpy.mod(times - phase, bench.WORD) < bench.WORD / 2, VDD, 0.0)
+        bits, _, _ = bench.received_stream(times, zeros, clock, VDD, bench.LOCK)
+        counts.append(len(bits))
+    assert min(counts) >= bench.MINIMUM_BITS
+    assert max(counts) - min(counts) == 8
+
+
+REPORT = """Transient timepoints = 26165
+Accepted timepoints = 20482
+Rejected timepoints = 5683
+"""
+
+
+def test_time_points_read_from_the_report():
+    assert bench.time_points(REPORT) == {"accepted": 20482, "rejected": 5683}
+
+
+@pytest.mark.parametrize("log", ["", REPORT.replace("Rejected timepoints = 5683", "Rejected timepoints = many"),
+                                 REPORT.replace("Accepted", "Kept")])
+def test_missing_or_garbled_time_points_are_refused(log):
+    with pytest.raises(MeasurementError):
+        bench.time_points(log)
