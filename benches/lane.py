@@ -28,7 +28,7 @@ SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
 EYE_RUN = 60e-9
 
 LOCK = 40e-9  # words before this are not compared; at tt rx_clk200 holds its phase within 15 ps from 20 ns
-LANE_STOP = 205e-9  # LOCK, 32 words and a UI: at least 256 bits at any phase of rx_clk200
+LANE_STOP = LOCK + 33 * WORD  # at least 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
