@@ -39,6 +39,22 @@ Clock receiver skew between inject_p and inject_n
   Symptom: 118 ps between the two phases on one edge.
   Fix: a weak cross-coupled inverter pair between the second-stage nodes of the two phases.
 
+Driver impedance spread over corners
+  Symptom: 58.7 and 62.8 Ω (pull-up, pull-down) at ss_105C_1v71, 43.4 and 41.0 Ω at ff_n40C_1v89, and a
+  57.9 Ω pull-down at ff, 105 °C, 1.71 V, against 50 Ω ±15 %.
+  Cause: 38 Ω of the 50 were poly on wide units that spread +15 and −14 % with the resistor corner paired
+  with ss and ff, and the 13 Ω of transistor moved the same way, the NMOS most, mostly with temperature.
+  Fix: separate pull-up and pull-down legs, each of 0.35 × 0.5 µm res_high_po units (+12.8 and −12.4 %),
+  a 450 µm low-threshold NMOS of about 2 Ω, and unit counts centred between the ss and ff corners. The
+  ``driver`` bench gives 57.3 and 42.8 Ω at the two ends. The margin is 0.2 to 0.3 Ω, and the larger final
+  stage costs 4.85 pJ/bit at tt against the driver's 4.0 pJ budget.
+
+Pad edges skewed with temperature after the resize
+  Symptom: rise minus fall delay of −12.6 ps at ss, −40 °C and +11.9 ps at ff, 105 °C.
+  Cause: the first stage drove 31.5 µm of second stage, so its slow PMOS edge set the falling path.
+  Fix: second stage narrowed to 16/5 µm and the third stage's NMOS set to 43 µm. The skew is within ±4.1 ps
+  at the seven corners run.
+
 Serializer and mux4
 -------------------
 
@@ -72,6 +88,23 @@ Slicer clock-to-q of 370 ps at ss
   slow at a common mode of 0.855 V.
   Fix: sense inverters with direct pull-downs on q and qb, and a low-threshold input pair of 4 um with an
   8 um tail. Clock-to-q is now 260 ps at ss.
+
+Lane transient too slow for CI
+  Symptom: 17 to 20 CPU min for the tt lane transient against 12.
+  Cause: the kit flip-flops were three quarters of the lane's 1,625 transistors (serializer 728, retimer
+  484), evaluated at about 26,000 time points that the ring and the channel's T lines set.
+  Fix: the project's own TSPC flip-flops with a static output inverter (11 devices), a 13-flop serializer
+  and 14 flops in the retimer, and comparison from 40 ns. The transient takes about 610 CPU s at tt.
+
+Retimer reset release not synchronised
+  Symptom: the divide-by-two left reset at an arbitrary point of the ck90 cycle and could go metastable.
+  Fix: a two-flop synchroniser on the retimer's ck90 clock releases the divider. Assertion stays
+  asynchronous.
+
+TSPC hold time read against the wrong edge
+  Symptom: hold times of 130 to 165 ps in a flip-flop bench.
+  Cause: setup and hold were taken against the source's clock edge, not the flip-flop's own clock pin.
+  Fix: measured at the clock pin, the hold needed is 21 to 39 ps over the corners.
 
 Injection-locked ring
 ---------------------
