@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ringrun test plots clean
+.PHONY: all venv netlists lane ring ring-bias test plots clean
 
 all: netlists
 
@@ -42,8 +42,18 @@ lane: venv netlists
 	cp $(LANE_RUN)/eye.png build/lane/eye_$(TT).png
 	@echo "eye: build/lane/eye_$(TT).png"
 
-ringrun: venv netlists
-	signoff sim signoff/santilo.toml ringrun --corner $(TT)
+ring: venv netlists
+	signoff sim signoff/santilo.toml ring --corner $(TT)
+
+# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each
+RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias/spec/ring
+
+ring-bias: venv netlists
+	-signoff sim signoff/santilo.toml ring --corner $(TT) --at ibias_scale=0.8,1.2 -j 1 --out build/signoff/santilo.sim.ring-bias
+	@for log in $(RING_BIAS_RUN)/*/command.log; do \
+	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
+	  grep -E "^(ibias_scale|band_code|omega_l_pct|reach_(low|high)_over_omega_l|injection_ratio_code[0-9]+) = " $$log; \
+	done
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from santilo import measure, ngspice
+from santilo import decks, measure, ngspice
 
 CLOCK_HZ = 400e6
 COUNT_CLOCK_HZ = 100e6  # clk100, a quarter of the forwarded clock
@@ -19,6 +19,11 @@ INJECTION_INPUT_F = 8e-15  # one lane's inject_p pin, injection enabled (7.6 fF 
 SOURCE_OHMS = 100
 EDGE_S = 100e-12
 BIAS_A = 20e-6
+PHASE_LOAD_F = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase
+CODE_OHMS = 1000
+CODE_EDGE_S = 60e-12
+MID_CODE = 32
+UI_S = 0.25 / CLOCK_HZ  # 1 UI is 90 degrees of the forwarded clock
 RING_PATH = Path(__file__).resolve().parent.parent / "spice" / "ring.spice"
 
 
@@ -105,6 +110,154 @@ def adler_fit(frequencies, phases):
     return float(centre), float(lock_range), float(math.remainder(best, 2 * math.pi))
 
 
+# SLIPS AND LOCK EDGES
+
+def circular_mean(values, period):
+    """Mean of values on a circle of the given period, in [0, period)."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise ValueError("no finite values to average")
+    angles = 2 * math.pi * values / period
+    mean = math.atan2(float(numpy.sin(angles).sum()), float(numpy.cos(angles).sum()))
+    return (mean / (2 * math.pi)) % 1.0 * period
+
+
+def slip_phase(reference, edges):
+    """Times of the reference edges and the phase of the edges behind them, in cycles, free of wraps.
+
+    The phase is the reference's edge count less the edges' own cycle count, interpolated at each reference
+    edge, so it grows by one at each slip of a slower ring and holds while the reference is chirped. Modulo
+    one, it is the delay to the next edge over the edges' local period.
+    """
+    reference = numpy.asarray(reference, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if reference.ndim != 1 or edges.ndim != 1 or reference.size < 2 or edges.size < 2:
+        raise ValueError("too few edges for a phase")
+    if numpy.any(numpy.diff(reference) <= 0) or numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edges must rise in time")
+    index = numpy.nonzero((reference >= edges[0]) & (reference <= edges[-1]))[0]
+    if index.size < 2:
+        raise ValueError("fewer than two reference edges fall among the edges")
+    cycles = numpy.interp(reference[index], edges, numpy.arange(edges.size, dtype=float))
+    return reference[index], index - cycles
+
+
+class Slipping(ValueError):
+    pass
+
+
+def lock_time(times, phases, settle, tail=8):
+    """Time at which a ring entering lock from outside stops slipping, or None if it never slipped.
+
+    The phase runs in one direction while the ring slips, and turns back once the clock is inside the lock
+    range, so the turning point is the first instant of lock. At least one whole slip must come before it,
+    and tail reference edges after it, or else the run shows no approach from outside.
+    """
+    times = numpy.asarray(times, dtype=float)
+    phases = numpy.asarray(phases, dtype=float)
+    if times.size != phases.size or times.size < tail + 2:
+        raise ValueError("too few phase samples")
+    chosen = times >= settle
+    times, phases = times[chosen], phases[chosen]
+    if times.size < tail + 2:
+        raise ValueError("too few phase samples after the settling time")
+    drift = phases[-1] - phases[0]
+    if abs(drift) < 1:
+        return None
+    sense = math.copysign(1.0, drift)
+    turn = int(numpy.argmax(sense * phases))
+    if sense * (phases[turn] - phases[0]) < 1:
+        return None
+    if turn > times.size - 1 - tail:
+        raise Slipping("the ring was still slipping at the end of the chirp")
+    return float(times[turn])
+
+
+def chirp_edges(start_hz, rate, hold, stop):
+    """Edge times (50 % points) of a square wave held at start_hz for hold, then swept at rate Hz/s, up to stop.
+
+    Even entries are rising edges, odd entries falling.
+    """
+    if start_hz <= 0 or hold < 0 or stop <= hold:
+        raise ValueError("a chirp needs a positive start frequency and a sweep after the hold")
+    final_hz = start_hz + rate * (stop - hold)
+    if final_hz <= 0:
+        raise ValueError("the chirp would reach zero frequency")
+    held = start_hz * hold
+    total = held + start_hz * (stop - hold) + rate * (stop - hold) ** 2 / 2
+    edges = []
+    for half in range(1, int(2 * total) + 1):
+        cycles = (half - 1) / 2
+        if cycles <= held:
+            edges.append(cycles / start_hz)
+        elif rate == 0:
+            edges.append(hold + (cycles - held) / start_hz)
+        else:
+            excess = cycles - held
+            edges.append(hold + (math.sqrt(start_hz ** 2 + 2 * rate * excess) - start_hz) / rate)
+    return [edge for edge in edges if edge <= stop]
+
+
+def chirp_frequency(time, start_hz, rate, hold):
+    return start_hz + rate * max(0.0, time - hold)
+
+
+# PHASE TABLE AND DESKEW
+
+def code_phases(reference, edges, schedule, window, clock_period=1 / CLOCK_HZ, tolerance=0.02):
+    """Locked phase of edges behind the reference over the last window of each code, or None if it slipped.
+
+    schedule holds (code, begin, end). A code counts as slipping when the phase moves by half a cycle or more
+    over the code, or by more than tolerance (in cycles) within the window.
+    """
+    reference = numpy.asarray(reference, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    times, cycles = slip_phase(reference, edges)
+    result = {}
+    for code, begin, end in schedule:
+        inside = cycles[(times >= begin) & (times < end)]
+        last = cycles[(times >= end - window) & (times < end)]
+        if inside.size < 3 or last.size < 2:
+            raise ValueError(f"too few clock edges during code {code}")
+        slipped = numpy.ptp(inside) >= 0.5 or numpy.ptp(last) > tolerance
+        result[code] = None if slipped else circular_mean(last % 1.0 * clock_period, clock_period)
+    return result
+
+
+def relative_ui(phases, clock_period=1 / CLOCK_HZ, mid=MID_CODE):
+    """Phases in seconds against the mid code's, wrapped to half a clock period, in UI; unlocked stays None."""
+    if phases.get(mid) is None:
+        raise ValueError(f"code {mid} is not locked")
+    ui = clock_period / 4
+    return {code: None if value is None else math.remainder(value - phases[mid], clock_period) / ui
+            for code, value in phases.items()}
+
+
+def deskew(table, mid=MID_CODE, reach=0.5):
+    """Early and late reach (UI, magnitudes), worst step (UI) within the deskew range, and the range's end codes.
+
+    Only the locked codes joined to the mid code count, as a sweep outward from it would keep them. The deskew
+    range runs from the locked code nearest -reach to the one nearest +reach.
+    """
+    if table.get(mid) is None:
+        raise ValueError(f"code {mid} is not locked")
+    run = [mid]
+    for step in (-1, 1):
+        code = mid + step
+        while table.get(code) is not None:
+            run.append(code)
+            code += step
+    run.sort()
+    values = [table[code] for code in run]
+    early = max(0.0, -min(values))
+    late = max(0.0, max(values))
+    first = min(run, key=lambda code: (abs(table[code] + reach), abs(code - mid)))
+    last = min(run, key=lambda code: (abs(table[code] - reach), abs(code - mid)))
+    low, high = min(first, last), max(first, last)
+    steps = [abs(table[code + 1] - table[code]) for code in range(low, high)]
+    return early, late, max(steps, default=0.0), (low, high)
+
+
 # BAND SEARCH
 
 def count(frequency_hz):
@@ -143,24 +296,49 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None):
-    """One ring with its own supply, bias sink, logic ties and injection bus; nodes are suffixed _name."""
+def square_pwl(edges, first, edge=EDGE_S):
+    """PWL text of a 0/vdd square wave with the given 50 % crossings, starting at level first (0 or 1)."""
+    return decks.pwl([(time, (index + 1 + first) % 2) for index, time in enumerate(edges)], first, edge)
+
+
+def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_edges=None, bias_scale=1.0):
+    """One ring with its own supply, bias sink, logic ties and injection bus; nodes are suffixed _name.
+
+    detune is a code, or a list of (time, code) with the first at time 0 for a code stepped through 1 kohm.
+    clock_edges, when given, are the forwarded clock's crossings (first one rising) in place of clock_hz.
+    """
     high = f"vdd_{name}"
-    ties = " ".join(high if bit else "0" for bit in bits(band, BAND_BITS) + bits(detune, DETUNE_BITS))
+    steps = detune if isinstance(detune, list) else [(0.0, detune)]
+    ties = [high if bit else "0" for bit in bits(band, BAND_BITS)]
+    ties += [f"code{bit}_{name}" for bit in range(DETUNE_BITS)]
     half = 0.5 / clock_hz
     bus = BUS_WIRE_F + (BUS_LANES - 1) * INJECTION_INPUT_F
+    if clock_edges is None:
+        clock_p = f"pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})"
+        clock_n = f"pulse({{vdd}} 0 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})"
+    else:
+        clock_p, clock_n = square_pwl(clock_edges, 0), square_pwl(clock_edges, 1)
     lines = [
         f"Vdd_{name} vdd_{name} 0 {{vdd}}",
-        f"Ibias_{name} ibias_{name} 0 {BIAS_A:g}",
-        f"Vclock_p_{name} clock_p_{name} 0 pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})",
-        f"Vclock_n_{name} clock_n_{name} 0 pulse({{vdd}} 0 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})",
+        f"Ibias_{name} ibias_{name} 0 {BIAS_A * bias_scale:g}",
+        f"Vclock_p_{name} clock_p_{name} 0 {clock_p}",
+        f"Vclock_n_{name} clock_n_{name} 0 {clock_n}",
         f"Rclock_p_{name} clock_p_{name} inject_p_{name} {SOURCE_OHMS}",
         f"Rclock_n_{name} clock_n_{name} inject_n_{name} {SOURCE_OHMS}",
         f"Cbus_p_{name} inject_p_{name} 0 {bus:g}",
         f"Cbus_n_{name} inject_n_{name} 0 {bus:g}",
-        f"Xring_{name} inject_p_{name} inject_n_{name} {high if enable else '0'} ibias_{name} {ties} "
+        f"Xring_{name} inject_p_{name} inject_n_{name} {high if enable else '0'} ibias_{name} {' '.join(ties)} "
         f"ck0_{name} ck90_{name} ck180_{name} ck270_{name} vdd_{name} 0 ring",
     ]
+    lines += [f"Cload{phase}_{name} ck{phase}_{name} 0 {PHASE_LOAD_F:g}" for phase in (0, 90, 180, 270)]
+    for bit in range(DETUNE_BITS):
+        if len(steps) == 1:
+            lines.append(f"Rcode{bit}_{name} code{bit}_{name} {high if steps[0][1] >> bit & 1 else '0'} {CODE_OHMS}")
+            continue
+        changes = [(time, code >> bit & 1) for time, code in steps[1:]]
+        lines.append(f"Vcode{bit}_{name} code{bit}_source_{name} 0 "
+                     f"{decks.pwl(changes, steps[0][1] >> bit & 1, CODE_EDGE_S)}")
+        lines.append(f"Rcode{bit}_{name} code{bit}_source_{name} code{bit}_{name} {CODE_OHMS}")
     if initial:
         lines.append(".ic " + " ".join(f"v(xring_{name}.{node})={value:g}" for node, value in initial.items()))
     return lines
@@ -175,22 +353,25 @@ def deck(title, block, stop, vectors, table, operating_point=""):
     lines += block + ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if operating_point:
         lines += ["op", operating_point]
-    lines += [f"tran 20p {stop:g}"]
-    lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
-    lines += [f"wrdata {table} {' '.join(vectors)}", ".endc", ".end", ""]
+    if stop:
+        lines += [f"tran 20p {stop:g}"]
+        lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
+        lines += [f"wrdata {table} {' '.join(vectors)}"]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_all(folder, decks):
+def run_all(folder, jobs):
     """Run (name, deck) pairs two at a time; returns each log by name."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = pool.map(lambda item: ngspice.run(item[1], folder, item[0]), decks)
-        return dict(zip([name for name, _ in decks], logs))
+        logs = pool.map(lambda item: ngspice.run(item[1], folder, item[0]), jobs)
+        return dict(zip([name for name, _ in jobs], logs))
 
 
-def free_running_deck(name, band, detune=32, stop=30e-9, initial=None):
+def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0):
     vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
-    block = instance(name, band, detune, False, initial=initial or {"ring0_p": 1.4, "ring0_n": 1.0})
+    block = instance(name, band, detune, False, initial=initial or {"ring0_p": 1.4, "ring0_n": 1.0},
+                     bias_scale=bias_scale)
     return deck(f"ring free-running at band {band}, detune {detune}", block, stop, vectors, f"{name}.txt")
 
 
@@ -199,10 +380,11 @@ def frequency_from(folder, name, settle):
     return 1 / period(crossings(table["time"], table["ring3"]), settle)
 
 
-def free_running(folder, bands, detune=32, stop=30e-9, settle=15e-9):
+def free_running(folder, bands, detune=32, stop=30e-9, settle=15e-9, bias_scale=1.0):
     """Free-running frequency (injection off) at each band code, a deck each."""
     names = {band: f"ring_band{band}" for band in bands}
-    run_all(folder, [(name, free_running_deck(name, band, detune, stop)) for band, name in names.items()])
+    run_all(folder, [(name, free_running_deck(name, band, detune, stop, bias_scale=bias_scale))
+                     for band, name in names.items()])
     return {band: frequency_from(folder, name, settle) for band, name in names.items()}
 
 
@@ -211,14 +393,18 @@ def band_code(folder, detune_code=32):
     return search_band(folder, detune_code, {})
 
 
-def search_band(folder, detune_code, known):
+def search_band(folder, detune_code, known, bias_scale=1.0):
     """As band_code, reusing known free-running frequencies (band code to Hz) at this detune code."""
     measured = dict(known)
-    measured.update(free_running(folder, [band for band in (0, 64, 127) if band not in measured], detune_code))
+
+    def free_running_at(bands):
+        return free_running(folder, [band for band in bands if band not in measured], detune_code,
+                            bias_scale=bias_scale)
+
+    measured.update(free_running_at((0, 64, 127)))
     model = interpolate(list(measured), list(measured.values()))
     guess = min(search(lambda code: count(model(code))), (1 << BAND_BITS) - 2)
-    measured.update(free_running(folder, [band for band in (guess, guess + 1) if band not in measured], detune_code))
+    measured.update(free_running_at((guess, guess + 1)))
     band = search(lambda code: count(measured[code] if code in measured else model(code)))
-    if band not in measured:
-        measured.update(free_running(folder, [band], detune_code))
+    measured.update(free_running_at((band,)))
     return band, measured[band] / 1e6

@@ -101,3 +101,144 @@ def test_crossings_reject_unequal_arrays():
         ring.crossings(TIME, TIME[:-1])
     with pytest.raises(ValueError):
         ring.period([1e-9, 2e-9])
+
+
+# SLIPS AND LOCK EDGES
+
+def test_circular_mean_wraps():
+    assert ring.circular_mean([0.2e-9, 0.4e-9], 2.5e-9) == pytest.approx(0.3e-9)
+    assert ring.circular_mean([2.45e-9, 0.15e-9], 2.5e-9) == pytest.approx(0.05e-9, abs=1e-15)
+    with pytest.raises(ValueError):
+        ring.circular_mean([], 2.5e-9)
+    with pytest.raises(ValueError):
+        ring.circular_mean([float("nan")], 2.5e-9)
+
+
+def test_slip_phase_rate_and_sense():
+    clock = numpy.arange(200) / 400e6
+    faster = 0.1e-9 + numpy.arange(-1, 202) / 401e6
+    slower = 0.1e-9 + numpy.arange(-1, 199) / 396e6
+    times, fast = ring.slip_phase(clock, faster)
+    assert numpy.diff(fast) == pytest.approx(-1 / 400, rel=1e-6)
+    times, slow = ring.slip_phase(clock, slower)
+    assert numpy.diff(slow) == pytest.approx(4 / 400, rel=1e-6)
+    assert slow[0] % 1 * 2.5e-9 == pytest.approx(0.1e-9, rel=1e-6)
+    with pytest.raises(ValueError):
+        ring.slip_phase(clock[:1], faster)
+    with pytest.raises(ValueError):
+        ring.slip_phase(clock[::-1], faster)
+
+
+def adler_edges(start_hz, rate, hold, stop, free_hz, lock_hz, step=5e-12):
+    """Rising edges of a ring obeying Adler's equation against a chirped clock."""
+    time, clock, phase, edges, cycles = 0.0, 0.0, 1.0, [], 0
+    while time < stop:
+        frequency = ring.chirp_frequency(time, start_hz, rate, hold)
+        phase += 2 * math.pi * step * ((frequency - free_hz) - lock_hz * math.sin(phase))
+        clock += frequency * step
+        time += step
+        ring_cycles = clock - phase / (2 * math.pi)
+        if ring_cycles >= cycles + 1:
+            cycles = math.floor(ring_cycles)
+            edges.append(time)
+    return numpy.asarray(edges)
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_chirp_finds_the_adler_edge_from_outside(sense):
+    free_hz, lock_hz = 400e6, 30e6
+    edge = free_hz - sense * lock_hz
+    start = edge - sense * 8e6
+    stop = 15e-9 + 14e6 / 50e12
+    rate = sense * 50e12
+    clock = numpy.asarray(ring.chirp_edges(start, rate, 15e-9, stop)[0::2])
+    times, phases = ring.slip_phase(clock, adler_edges(start, rate, 15e-9, stop, free_hz, lock_hz))
+    found = ring.chirp_frequency(ring.lock_time(times, phases, 10e-9), start, rate, 15e-9)
+    # an inward chirp locks late, so the edge found lies inside the true one
+    assert 0 <= sense * (found - edge) < 3.5e6
+
+
+def test_lock_time_known_turn_both_senses():
+    times = numpy.arange(300) * 2.5e-9
+    rising = numpy.where(times < 500e-9, times / 100e-9, 5 - (times - 500e-9) / 1e-6)
+    assert ring.lock_time(times, rising, 10e-9) == pytest.approx(500e-9)
+    assert ring.lock_time(times, -rising, 10e-9) == pytest.approx(500e-9)
+
+
+def test_lock_time_needs_an_approach_from_outside():
+    times = numpy.arange(300) * 2.5e-9
+    assert ring.lock_time(times, 0.2 * numpy.sin(times / 50e-9), 10e-9) is None
+    with pytest.raises(ring.Slipping):
+        ring.lock_time(times, times / 100e-9, 10e-9)
+    with pytest.raises(ValueError):
+        ring.lock_time(times, times[:-1], 10e-9)
+
+
+def test_chirp_edges_follow_the_sweep():
+    edges = numpy.asarray(ring.chirp_edges(400e6, 0, 0, 20e-9))
+    assert numpy.diff(edges) == pytest.approx(1.25e-9)
+    for rate in (50e12, -50e12):
+        edges = numpy.asarray(ring.chirp_edges(400e6, rate, 10e-9, 210e-9))
+        rises = edges[0::2]
+        middle = (rises[-1] + rises[-2]) / 2
+        assert 1 / (rises[-1] - rises[-2]) == pytest.approx(ring.chirp_frequency(middle, 400e6, rate, 10e-9), rel=1e-4)
+    assert ring.chirp_frequency(210e-9, 400e6, -50e12, 10e-9) == pytest.approx(390e6)
+    with pytest.raises(ValueError):
+        ring.chirp_edges(400e6, 50e12, 10e-9, 5e-9)
+
+
+# PHASE TABLE AND DESKEW
+
+def test_code_phases_known_delays_and_a_slip():
+    clock = numpy.arange(120) / 400e6
+    edges = numpy.concatenate([clock[clock < 100e-9] + 100e-12 + (numpy.arange(40) % 2) * 20e-12,
+                               clock[(clock >= 100e-9) & (clock < 200e-9)] + 2.48e-9,
+                               200e-9 + 2.48e-9 + numpy.arange(40) / 410e6])
+    schedule = [(32, 0, 100e-9), (31, 100e-9, 200e-9), (30, 200e-9, 297e-9)]
+    phases = ring.code_phases(clock, edges, schedule, 20e-9)
+    assert phases[32] == pytest.approx(110e-12, abs=0.5e-12)
+    assert phases[31] == pytest.approx(2.48e-9, abs=0.5e-12)
+    assert phases[30] is None
+    with pytest.raises(ValueError):
+        ring.code_phases(clock, edges, [(29, 400e-9, 425e-9)], 10e-9)
+
+
+def test_relative_ui_sign_and_wrap():
+    table = ring.relative_ui({32: 1.0e-9, 31: 1.625e-9, 33: 0.375e-9, 34: None})
+    assert table == {32: 0.0, 31: pytest.approx(1.0), 33: pytest.approx(-1.0), 34: None}
+    assert ring.relative_ui({32: 2.4e-9, 33: 0.1e-9})[33] == pytest.approx(0.32)
+    with pytest.raises(ValueError):
+        ring.relative_ui({32: None, 33: 1e-9})
+
+
+def linear_table(slope, first=0, last=63):
+    return {code: (code - 32) * slope if first <= code <= last else None for code in range(64)}
+
+
+def test_deskew_reach_step_and_range():
+    early, late, step, (low, high) = ring.deskew(linear_table(0.03, 10, 60))
+    assert early == pytest.approx(0.66) and late == pytest.approx(0.84)
+    assert step == pytest.approx(0.03) and (low, high) == (15, 49)
+    # decreasing phase with code swaps the sides
+    early, late, step, (low, high) = ring.deskew(linear_table(-0.03, 10, 60))
+    assert early == pytest.approx(0.84) and late == pytest.approx(0.66) and (low, high) == (15, 49)
+
+
+@pytest.mark.parametrize("where", [20, 40])
+def test_deskew_step_is_the_worst_in_either_half(where):
+    table = linear_table(0.03)
+    for code in range(where + 1, 64):
+        table[code] += 0.02 if where > 32 else 0.0
+    for code in range(0, where + 1):
+        table[code] -= 0.02 if where < 32 else 0.0
+    assert ring.deskew(table)[2] == pytest.approx(0.05)
+
+
+def test_deskew_keeps_only_codes_joined_to_the_mid_code():
+    table = linear_table(0.03, 20, 63)
+    table[50] = None
+    early, late, step, (low, high) = ring.deskew(table)
+    assert late == pytest.approx(0.51) and high == 49
+    assert early == pytest.approx(0.36) and low == 20
+    with pytest.raises(ValueError):
+        ring.deskew({31: 0.1, 33: -0.1})

@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from santilo import decks, ngspice, ring  # noqa: E402
+from benches.lane import inject_capacitance  # noqa: E402
+
+MID = ring.MID_CODE
+RATIO_CODES = (0, 32, 63)
+KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
+
+LATCHED_LOW_V = 0.4
+STARTUP_MIN_SWING_V = 0.2
+STARTUP_STOP_S = 40e-9
+POWERUP_STOP_S = 100e-9
+SWING_WINDOW_S = 10e-9
+LOCK_WINDOW_S = 20e-9
+
+FREE_STOP_S = 30e-9
+FREE_SETTLE_S = 15e-9
+ADLER_OFFSETS_HZ = (-10e6, 0.0, 10e6)
+ADLER_STOP_S = 45e-9
+ADLER_WINDOW_S = 15e-9
+
+CHIRP_RATE = 50e6 / 1e-6  # Hz/s
+CHIRP_HOLD_S = 15e-9  # start frequency held while the ring starts
+CHIRP_SETTLE_S = 10e-9  # phase before this is start-up
+CHIRP_OUTSIDE = 0.025  # start, beyond the predicted edge
+CHIRP_INSIDE = 0.015  # stop, inside it
+CHIRP_MARGIN = 0.005  # beyond a frequency where the last chirp locked or slipped, when it runs again
+CHIRP_TRIES = 4
+
+STEP_S = 25e-9
+TABLE_LEAD_S = 40e-9  # code 32 from the kick until the first step
+TABLE_WINDOW_S = 10e-9
+
+
+def table(folder, name, vectors):
+    return ngspice.read_table(Path(folder) / f"{name}.txt", ["time"] + list(vectors))
+
+
+def rising(data, name, level=0.0):
+    return ring.crossings(data["time"], data[name], level)
+
+
+def ibias_scale():
+    value = float(os.environ.get("SIGNOFF_IBIAS_SCALE", "1"))
+    if not 0.5 <= value <= 1.5:
+        raise ValueError(f"ibias scale {value} is outside 0.5 to 1.5")
+    return value
+
+
+# START-UP
+
+def startup_decks(vdd, scale):
+    """Equal-halves latched states by .ic at band codes 0 and 127, injection off; then the rings at their DC
+    operating point with no kick, injection off and on."""
+    jobs = []
+    for band in (0, 127):
+        for sense, first in (("a", LATCHED_LOW_V), ("b", vdd)):
+            second = vdd if first == LATCHED_LOW_V else LATCHED_LOW_V
+            levels = [first, second, first, second]
+            initial = {f"ring{stage}_{half}": levels[stage] for stage in range(4) for half in ("p", "n")}
+            name = f"ring_startup{band}{sense}"
+            jobs.append((name, ring.free_running_deck(name, band, MID, STARTUP_STOP_S, initial, scale)))
+    for band in (0, 127):
+        for enable in (False, True):
+            name = f"ring_powerup{band}{'on' if enable else 'off'}"
+            vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
+            title = f"ring from its operating point at band {band}, injection {'on' if enable else 'off'}"
+            block = ring.instance(name, band, MID, enable, bias_scale=scale)
+            jobs.append((name, ring.deck(title, block, STARTUP_STOP_S, vectors, f"{name}.txt")))
+    return jobs
+
+
+def swing(folder, name, stop):
+    data = table(folder, name, ["ring3"])
+    return float(numpy.ptp(data["ring3"][data["time"] >= stop - SWING_WINDOW_S]))
+
+
+def bias_lines(scale):
+    lines = decks.bias_sources()
+    return [f"ibias ibias 0 {decks.IBIAS * scale:.4e}" if line.startswith("ibias ") else line for line in lines]
+
+
+def lane_powerup_deck(band, capacitance, scale):
+    """The ring at the end of the lane's clock path (clock driver, channel, clock receiver, loaded bus), from the
+    DC operating point with no kick."""
+    pins = decks.code_pins(band, MID) | {"inject_enable": 1}
+    body = [*decks.clock_sources(), *bias_lines(scale), *decks.clock_lane("clock_vdd", capacitance),
+            "* RING AT THE BUS END",
+            "vring_vdd ring_vdd 0 {vdd}",
+            *decks.static_pins(pins, "pin_"),
+            f"xring {decks.bus_end('p')} {decks.bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 "
+            "band5 band6 code0 code1 code2 code3 code4 code5 ck0_ring ck90_ring ck180_ring ck270_ring ring_vdd 0 ring",
+            *[f"cphase{angle} ck{angle}_ring 0 {ring.PHASE_LOAD_F:.3e}" for angle in (0, 90, 180, 270)]]
+    vectors = {"ring3": "v(xring.ring3_p)-v(xring.ring3_n)", "ck0": "v(ck0_ring)",
+               "bus": f"v({decks.bus_end('p')})-v({decks.bus_end('n')})"}
+    control = ["save v(xring.ring3_p) v(xring.ring3_n) v(ck0_ring) "
+               f"v({decks.bus_end('p')}) v({decks.bus_end('n')})",
+               f"tran 5p {POWERUP_STOP_S:.4e} 0 20p",
+               *[f"let {name} = {expression}" for name, expression in vectors.items()],
+               *decks.write_control("ring_powerup_lane.txt", list(vectors))]
+    return decks.deck("ring powered up at the end of the lane's clock path", body, control)
+
+
+def lane_locked(folder, vdd):
+    data = table(folder, "ring_powerup_lane", ["bus", "ck0"])
+    start = POWERUP_STOP_S - LOCK_WINDOW_S
+    try:
+        return ring.locked(rising(data, "bus"), rising(data, "ck0", vdd / 2), start)
+    except ValueError:
+        return False
+
+
+# LOCKED RUNS
+
+def locked_deck(name, band, code, clock_hz, scale):
+    block = ring.instance(name, band, code, True, clock_hz, KICK, bias_scale=scale)
+    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+    return ring.deck(f"ring locked at band {band}, detune {code}, {clock_hz / 1e6:g} MHz", block, ADLER_STOP_S,
+                     vectors, f"{name}.txt")
+
+
+def locked_phase(folder, name, clock_hz, vdd):
+    data = table(folder, name, ["inject", "ck0"])
+    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
+    start = ADLER_STOP_S - ADLER_WINDOW_S
+    if not ring.locked(reference, edges, start):
+        raise ngspice.SimulationError(f"{name} is not locked to {clock_hz / 1e6:g} MHz, so no lock edge is predicted")
+    return 2 * math.pi * ring.circular_mean(ring.lags(reference, edges, start), 1 / clock_hz) * clock_hz
+
+
+def ratio_deck(name, band, code, scale):
+    stage = f"@m.xring_{name}.xstage0"
+    tail = f"{stage}.xmtail.msky130_fd_pr__nfet_01v8[id]"
+    inject = f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"
+    ratio = f"injection_ratio_code{code}"
+    block = ring.instance(name, band, code, True, bias_scale=scale)
+    return ring.deck(f"ring operating point at band {band}, detune {code}", block, None, {}, "",
+                     f"let {ratio} = {inject} / ({tail} + {inject})\nprint {ratio}")
+
+
+# PHASE TABLE
+
+def sweep(codes):
+    """(code, begin, end) of a sweep that holds the first code from the kick, then steps a code every STEP_S."""
+    schedule = [(codes[0], TABLE_LEAD_S - STEP_S, TABLE_LEAD_S)]
+    for index, code in enumerate(codes[1:]):
+        begin = TABLE_LEAD_S + index * STEP_S
+        schedule.append((code, begin, begin + STEP_S))
+    return schedule
+
+
+def sweep_deck(name, band, codes, scale):
+    schedule = sweep(codes)
+    steps = [(0.0, codes[0])] + [(begin, code) for code, begin, _ in schedule[1:]]
+    block = ring.instance(name, band, steps, True, initial=KICK, bias_scale=scale)
+    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+    return ring.deck(f"ring at band {band}, detune stepped {codes[0]} to {codes[-1]}", block, schedule[-1][2],
+                     vectors, f"{name}.txt")
+
+
+def sweep_phases(folder, name, codes, vdd):
+    data = table(folder, name, ["inject", "ck0"])
+    return ring.code_phases(rising(data, "inject"), rising(data, "ck0", vdd / 2), sweep(codes), TABLE_WINDOW_S)
+
+
+# LOCK EDGES
+
+def chirp_deck(name, band, start_hz, rate, stop, scale):
+    edges = ring.chirp_edges(start_hz, rate, CHIRP_HOLD_S, stop)
+    block = ring.instance(name, band, MID, True, initial=KICK, clock_edges=edges, bias_scale=scale)
+    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+    return ring.deck(f"ring at band {band}, detune {MID}, clock chirped from {start_hz / 1e6:.2f} MHz "
+                     f"at {rate / 1e12:g} MHz/us", block, stop, vectors, f"{name}.txt")
+
+
+def lock_edges(folder, band, predicted, vdd, scale, others=()):
+    """Lock edges from chirps that start outside the predicted edges and move inwards.
+
+    A chirp that finds the ring locked from its start runs again from further out to just inside its old start,
+    and one that ends still slipping runs again from just outside its end and further in, up to CHIRP_TRIES
+    times. The other jobs share the first round.
+    """
+    plans = {}
+    for side, sense in (("low", 1), ("high", -1)):
+        edge = predicted[side]
+        plans[side] = [sense, edge * (1 - sense * CHIRP_OUTSIDE), edge * (1 + sense * CHIRP_INSIDE)]
+    found, tries = {}, {side: 0 for side in plans}
+    while len(found) < len(plans):
+        jobs, runs = list(others), {}
+        others = ()
+        for side, (sense, start, stop_hz) in plans.items():
+            if side in found:
+                continue
+            if tries[side] == CHIRP_TRIES:
+                raise ngspice.SimulationError(f"no {side} lock edge approached from outside in {CHIRP_TRIES} chirps")
+            name = f"ring_chirp_{side}{tries[side]}"
+            tries[side] += 1
+            rate = sense * CHIRP_RATE
+            stop = CHIRP_HOLD_S + (stop_hz - start) / rate
+            runs[side] = (name, start, rate)
+            jobs.append((name, chirp_deck(name, band, start, rate, stop, scale)))
+        ring.run_all(folder, sorted(jobs, key=lambda job: not job[0].startswith("ring_sweep")))
+        for side, (name, start, rate) in runs.items():
+            sense, _, stop_hz = plans[side]
+            data = table(folder, name, ["inject", "ck0"])
+            times, phases = ring.slip_phase(rising(data, "inject"), rising(data, "ck0", vdd / 2))
+            try:
+                moment = ring.lock_time(times, phases, CHIRP_SETTLE_S)
+            except ring.Slipping:
+                plans[side] = [sense, stop_hz - sense * CHIRP_MARGIN * stop_hz,
+                               stop_hz + sense * CHIRP_OUTSIDE * stop_hz]
+                print(f"note: the {side} chirp ended still slipping at {stop_hz / 1e6:.2f} MHz; it runs again further in")
+                continue
+            if moment is None:
+                plans[side] = [sense, start - sense * CHIRP_OUTSIDE * start, start + sense * CHIRP_MARGIN * start]
+                print(f"note: the ring was locked from the start of the {side} chirp at {start / 1e6:.2f} MHz; "
+                      "it runs again further out")
+                continue
+            found[side] = ring.chirp_frequency(moment, start, rate, CHIRP_HOLD_S)
+    return found, tries
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = ngspice.supply_vdd()
+    scale = ibias_scale()
+    figures = {"ibias_scale": scale}
+
+    # START-UP AND BAND SEARCH
+    jobs = startup_decks(vdd, scale)
+    jobs.append(("ring_band64", ring.free_running_deck("ring_band64", 64, MID, FREE_STOP_S, bias_scale=scale)))
+    ring.run_all(folder, jobs)
+    swings = {name: swing(folder, name, STARTUP_STOP_S) for name, _ in jobs if name.startswith("ring_")
+              and not name.startswith("ring_band")}
+    known = {64: ring.frequency_from(folder, "ring_band64", FREE_SETTLE_S)}
+    for band in (0, 127):
+        if swings[f"ring_startup{band}a"] > STARTUP_MIN_SWING_V:
+            known[band] = ring.frequency_from(folder, f"ring_startup{band}a", STARTUP_STOP_S - FREE_SETTLE_S)
+    band, free_mhz = ring.search_band(folder, MID, known, scale)
+    figures["band_code"] = band
+    figures["free_running_mhz"] = free_mhz
+    figures["trim_residual_pct"] = abs(free_mhz * 1e6 - ring.CLOCK_HZ) / ring.CLOCK_HZ * 100
+
+    # RUNS AT THE BAND CODE
+    capacitance = inject_capacitance(folder, band)
+    adler = {offset: f"ring_adler{index}" for index, offset in enumerate(ADLER_OFFSETS_HZ)}
+    jobs = [(name, locked_deck(name, band, MID, ring.CLOCK_HZ + offset, scale)) for offset, name in adler.items()]
+    jobs += [(f"ring_free{code}", ring.free_running_deck(f"ring_free{code}", band, code, FREE_STOP_S, bias_scale=scale))
+             for code in (0, 63)]
+    jobs += [(f"ring_ratio{code}", ratio_deck(f"ring_ratio{code}", band, code, scale)) for code in RATIO_CODES]
+    logs = ring.run_all(folder, jobs)
+
+    # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
+    phases = {offset: locked_phase(folder, name, ring.CLOCK_HZ + offset, vdd) for offset, name in adler.items()}
+    centre, half_range, _ = ring.adler_fit([ring.CLOCK_HZ + offset for offset in phases], list(phases.values()))
+    predicted = {"low": centre - half_range, "high": centre + half_range}
+    low_codes, high_codes = list(range(MID, -1, -1)), list(range(MID, 64))
+    others = [("ring_sweep_low", sweep_deck("ring_sweep_low", band, low_codes, scale)),
+              ("ring_sweep_high", sweep_deck("ring_sweep_high", band, high_codes, scale)),
+              ("ring_powerup_lane", lane_powerup_deck(band, capacitance, scale))]
+    edges, tries = lock_edges(folder, band, predicted, vdd, scale, others)
+
+    # START-UP FIGURES
+    swings["ring_powerup_lane"] = swing(folder, "ring_powerup_lane", POWERUP_STOP_S)
+    lane_lock = lane_locked(folder, vdd)
+    passed = {name: value > STARTUP_MIN_SWING_V for name, value in swings.items()}
+    passed["ring_powerup_lane"] = passed["ring_powerup_lane"] and lane_lock
+    figures["startup_oscillates"] = int(all(passed.values()))
+    figures["startup_worst_swing_v"] = min(value for name, value in swings.items() if "startup" in name)
+    figures["powerup_worst_swing_v"] = min(value for name, value in swings.items()
+                                           if "powerup" in name and name != "ring_powerup_lane")
+    figures["powerup_lane_swing_v"] = swings["ring_powerup_lane"]
+    figures["powerup_lane_locked"] = int(lane_lock)
+    for name in swings:
+        figures[f"{name.removeprefix('ring_')}_ok"] = int(passed[name])
+    figures["inject_capacitance_ff"] = capacitance * 1e15
+
+    # INJECTION RATIO
+    for code in RATIO_CODES:
+        key = f"injection_ratio_code{code}"
+        figures[key] = ngspice.measures(logs[f"ring_ratio{code}"])[key]
+
+    # LOCK RANGE
+    figures["predicted_lock_low_mhz"] = predicted["low"] / 1e6
+    figures["predicted_lock_high_mhz"] = predicted["high"] / 1e6
+    low, high = edges["low"], edges["high"]
+    if high <= low:
+        raise ngspice.SimulationError(f"lock edges out of order: {low / 1e6:.2f} and {high / 1e6:.2f} MHz")
+    centre = (low + high) / 2
+    omega = (high - low) / 2
+    figures["lock_low_mhz"] = abs(low) / 1e6
+    figures["lock_high_mhz"] = abs(high) / 1e6
+    figures["chirps_low"] = tries["low"]
+    figures["chirps_high"] = tries["high"]
+    figures["locked_centre_mhz"] = centre / 1e6
+    figures["omega_l_pct"] = omega / centre * 100
+    offset = (free_mhz * 1e6 - centre) / centre * 100
+    figures["inject_off_offset_pct"] = offset
+    figures["inject_off_offset_abs_pct"] = abs(offset)
+
+    # REACH
+    free = {code: ring.frequency_from(folder, f"ring_free{code}", FREE_SETTLE_S) for code in (0, 63)}
+    figures["free_running_code0_mhz"] = free[0] / 1e6
+    figures["free_running_code63_mhz"] = free[63] / 1e6
+    figures["reach_low_over_omega_l"] = (centre - min(free.values())) / omega
+    figures["reach_high_over_omega_l"] = (max(free.values()) - centre) / omega
+
+    # PHASE TABLE
+    measured = sweep_phases(folder, "ring_sweep_low", low_codes, vdd)
+    upper = sweep_phases(folder, "ring_sweep_high", high_codes, vdd)
+    relative = ring.relative_ui(measured) | ring.relative_ui(upper)
+    relative[MID] = 0.0
+    early, late, step, (first, last) = ring.deskew(relative)
+    figures["deskew_early_ui"] = early
+    figures["deskew_late_ui"] = late
+    figures["deskew_step_ps"] = step * ring.UI_S * 1e12
+    figures["deskew_range_first_code"] = first
+    figures["deskew_range_last_code"] = last
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for code in sorted(relative):
+        value = relative[code]
+        print(f"phase_code{code:02d}_ui = {'unlocked' if value is None else f'{value:.4f}'}")
+        print(f"locked_code{code:02d} = {int(value is not None)}")
+    print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
+        print(f"ring bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)
