@@ -19,27 +19,28 @@ KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 
 LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
-STARTUP_STOP_S = 40e-9
+STARTUP_STOP_S = 25e-9
 POWERUP_STOP_S = 100e-9
 SWING_WINDOW_S = 10e-9
 LOCK_WINDOW_S = 20e-9
 
-FREE_STOP_S = 30e-9
-FREE_SETTLE_S = 15e-9
+FREE_STOP_S = 25e-9
+FREE_SETTLE_S = 12e-9
 ADLER_OFFSETS_HZ = (-10e6, 0.0, 10e6)
-ADLER_STOP_S = 45e-9
-ADLER_WINDOW_S = 15e-9
+ADLER_STOP_S = 35e-9
+ADLER_WINDOW_S = 12e-9
 
 CHIRP_RATE = 50e6 / 1e-6  # Hz/s
-CHIRP_HOLD_S = 15e-9  # start frequency held while the ring starts
-CHIRP_SETTLE_S = 10e-9  # phase before this is start-up
-CHIRP_OUTSIDE = 0.025  # start, beyond the predicted edge
-CHIRP_INSIDE = 0.015  # stop, inside it
-CHIRP_MARGIN = 0.005  # beyond a frequency where the last chirp locked or slipped, when it runs again
+CHIRP_ENABLE_S = 3e-9  # injection enabled on a ring already running, as after band trim
+CHIRP_HOLD_S = 10e-9  # start frequency held
+CHIRP_SETTLE_S = 8e-9  # phase before this is start-up
+CHIRP_OUTSIDE = 0.035  # start, beyond the predicted edge
+CHIRP_INSIDE = 0.02  # stop, inside it
+CHIRP_MARGIN = 0.01  # past a frequency seen locked or slipping, when a chirp runs again
 CHIRP_TRIES = 4
 
 STEP_S = 25e-9
-TABLE_LEAD_S = 40e-9  # code 32 from the kick until the first step
+TABLE_LEAD_S = 30e-9  # code 32 from the kick until the first step
 TABLE_WINDOW_S = 10e-9
 
 
@@ -131,12 +132,24 @@ def locked_deck(name, band, code, clock_hz, scale):
 
 
 def locked_phase(folder, name, clock_hz, vdd):
+    """Locked phase in radians, or None when the ring is not locked at the end of the run."""
     data = table(folder, name, ["inject", "ck0"])
     reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
     start = ADLER_STOP_S - ADLER_WINDOW_S
     if not ring.locked(reference, edges, start):
-        raise ngspice.SimulationError(f"{name} is not locked to {clock_hz / 1e6:g} MHz, so no lock edge is predicted")
+        return None
     return 2 * math.pi * ring.circular_mean(ring.lags(reference, edges, start), 1 / clock_hz) * clock_hz
+
+
+def predict_edges(folder, names, vdd):
+    """Lock edges from Adler's relation through the locked runs near the mid frequency."""
+    phases = {ring.CLOCK_HZ + offset: locked_phase(folder, name, ring.CLOCK_HZ + offset, vdd)
+              for offset, name in names.items()}
+    if None in phases.values():
+        raise ngspice.SimulationError("the ring is not locked 10 MHz from the mid frequency, so no lock edge is "
+                                      "predicted")
+    centre, half_range, _ = ring.adler_fit(list(phases), list(phases.values()))
+    return {"low": centre - half_range, "high": centre + half_range}
 
 
 def ratio_deck(name, band, code, scale):
@@ -153,7 +166,7 @@ def ratio_deck(name, band, code, scale):
 
 def sweep(codes):
     """(code, begin, end) of a sweep that holds the first code from the kick, then steps a code every STEP_S."""
-    schedule = [(codes[0], TABLE_LEAD_S - STEP_S, TABLE_LEAD_S)]
+    schedule = [(codes[0], TABLE_LEAD_S / 2, TABLE_LEAD_S)]
     for index, code in enumerate(codes[1:]):
         begin = TABLE_LEAD_S + index * STEP_S
         schedule.append((code, begin, begin + STEP_S))
@@ -176,12 +189,21 @@ def sweep_phases(folder, name, codes, vdd):
 
 # LOCK EDGES
 
-def chirp_deck(name, band, start_hz, rate, stop, scale):
-    edges = ring.chirp_edges(start_hz, rate, CHIRP_HOLD_S, stop)
-    block = ring.instance(name, band, MID, True, initial=KICK, clock_edges=edges, bias_scale=scale)
+def chirp_points(start, stop):
+    return [(0.0, start), (CHIRP_HOLD_S, start), (CHIRP_HOLD_S + abs(stop - start) / CHIRP_RATE, stop)]
+
+
+def chirp_deck(name, band, points, scale):
+    """A ring started free-running by a kick, with the chirped clock injected from CHIRP_ENABLE_S.
+
+    A ring started from rest under injection locks well outside the range that it pulls into from a slipping
+    state, so the injection is enabled on a running ring, as the logic does after band trim.
+    """
+    block = ring.instance(name, band, MID, CHIRP_ENABLE_S, initial=KICK, clock_edges=ring.chirp_edges(points),
+                          bias_scale=scale)
     vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
-    return ring.deck(f"ring at band {band}, detune {MID}, clock chirped from {start_hz / 1e6:.2f} MHz "
-                     f"at {rate / 1e12:g} MHz/us", block, stop, vectors, f"{name}.txt")
+    return ring.deck(f"ring at band {band}, detune {MID}, clock chirped from {points[0][1] / 1e6:.2f} to "
+                     f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0], vectors, f"{name}.txt")
 
 
 def lock_edges(folder, band, predicted, vdd, scale, others=()):
@@ -189,45 +211,42 @@ def lock_edges(folder, band, predicted, vdd, scale, others=()):
 
     A chirp that finds the ring locked from its start runs again from further out to just inside its old start,
     and one that ends still slipping runs again from just outside its end and further in, up to CHIRP_TRIES
-    times. The other jobs share the first round.
+    chirps a side. The other jobs share the first round.
     """
     plans = {}
     for side, sense in (("low", 1), ("high", -1)):
         edge = predicted[side]
-        plans[side] = [sense, edge * (1 - sense * CHIRP_OUTSIDE), edge * (1 + sense * CHIRP_INSIDE)]
+        plans[side] = (sense, edge * (1 - sense * CHIRP_OUTSIDE), edge * (1 + sense * CHIRP_INSIDE))
     found, tries = {}, {side: 0 for side in plans}
     while len(found) < len(plans):
         jobs, runs = list(others), {}
         others = ()
-        for side, (sense, start, stop_hz) in plans.items():
+        for side, (sense, start, stop) in plans.items():
             if side in found:
                 continue
             if tries[side] == CHIRP_TRIES:
                 raise ngspice.SimulationError(f"no {side} lock edge approached from outside in {CHIRP_TRIES} chirps")
             name = f"ring_chirp_{side}{tries[side]}"
             tries[side] += 1
-            rate = sense * CHIRP_RATE
-            stop = CHIRP_HOLD_S + (stop_hz - start) / rate
-            runs[side] = (name, start, rate)
-            jobs.append((name, chirp_deck(name, band, start, rate, stop, scale)))
+            runs[side] = (name, chirp_points(start, stop))
+            jobs.append((name, chirp_deck(name, band, runs[side][1], scale)))
         ring.run_all(folder, sorted(jobs, key=lambda job: not job[0].startswith("ring_sweep")))
-        for side, (name, start, rate) in runs.items():
-            sense, _, stop_hz = plans[side]
+        for side, (name, points) in runs.items():
+            sense, start, stop = plans[side]
             data = table(folder, name, ["inject", "ck0"])
             times, phases = ring.slip_phase(rising(data, "inject"), rising(data, "ck0", vdd / 2))
             try:
                 moment = ring.lock_time(times, phases, CHIRP_SETTLE_S)
             except ring.Slipping:
-                plans[side] = [sense, stop_hz - sense * CHIRP_MARGIN * stop_hz,
-                               stop_hz + sense * CHIRP_OUTSIDE * stop_hz]
-                print(f"note: the {side} chirp ended still slipping at {stop_hz / 1e6:.2f} MHz; it runs again further in")
+                plans[side] = (sense, stop * (1 - sense * CHIRP_MARGIN / 2), stop * (1 + sense * CHIRP_INSIDE))
+                print(f"note: the {side} chirp ended still slipping at {stop / 1e6:.2f} MHz; it runs again further in")
                 continue
             if moment is None:
-                plans[side] = [sense, start - sense * CHIRP_OUTSIDE * start, start + sense * CHIRP_MARGIN * start]
+                plans[side] = (sense, start * (1 - sense * CHIRP_OUTSIDE), start * (1 + sense * CHIRP_MARGIN))
                 print(f"note: the ring was locked from the start of the {side} chirp at {start / 1e6:.2f} MHz; "
                       "it runs again further out")
                 continue
-            found[side] = ring.chirp_frequency(moment, start, rate, CHIRP_HOLD_S)
+            found[side] = ring.chirp_frequency(moment, points)
     return found, tries
 
 
@@ -264,9 +283,7 @@ def main():
     logs = ring.run_all(folder, jobs)
 
     # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
-    phases = {offset: locked_phase(folder, name, ring.CLOCK_HZ + offset, vdd) for offset, name in adler.items()}
-    centre, half_range, _ = ring.adler_fit([ring.CLOCK_HZ + offset for offset in phases], list(phases.values()))
-    predicted = {"low": centre - half_range, "high": centre + half_range}
+    predicted = predict_edges(folder, adler, vdd)
     low_codes, high_codes = list(range(MID, -1, -1)), list(range(MID, 64))
     others = [("ring_sweep_low", sweep_deck("ring_sweep_low", band, low_codes, scale)),
               ("ring_sweep_high", sweep_deck("ring_sweep_high", band, high_codes, scale)),

@@ -146,7 +146,7 @@ class Slipping(ValueError):
     pass
 
 
-def lock_time(times, phases, settle, tail=8):
+def lock_time(times, phases, settle, tail=6):
     """Time at which a ring entering lock from outside stops slipping, or None if it never slipped.
 
     The phase runs in one direction while the ring slips, and turns back once the clock is inside the lock
@@ -173,33 +173,29 @@ def lock_time(times, phases, settle, tail=8):
     return float(times[turn])
 
 
-def chirp_edges(start_hz, rate, hold, stop):
-    """Edge times (50 % points) of a square wave held at start_hz for hold, then swept at rate Hz/s, up to stop.
-
-    Even entries are rising edges, odd entries falling.
-    """
-    if start_hz <= 0 or hold < 0 or stop <= hold:
-        raise ValueError("a chirp needs a positive start frequency and a sweep after the hold")
-    final_hz = start_hz + rate * (stop - hold)
-    if final_hz <= 0:
-        raise ValueError("the chirp would reach zero frequency")
-    held = start_hz * hold
-    total = held + start_hz * (stop - hold) + rate * (stop - hold) ** 2 / 2
-    edges = []
-    for half in range(1, int(2 * total) + 1):
-        cycles = (half - 1) / 2
-        if cycles <= held:
-            edges.append(cycles / start_hz)
-        elif rate == 0:
-            edges.append(hold + (cycles - held) / start_hz)
-        else:
-            excess = cycles - held
-            edges.append(hold + (math.sqrt(start_hz ** 2 + 2 * rate * excess) - start_hz) / rate)
-    return [edge for edge in edges if edge <= stop]
+def chirp_profile(points):
+    """Checked (time, frequency) knees of a chirp, frequency linear between them and held after the last."""
+    points = numpy.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[0] < 2 or points.shape[1] != 2:
+        raise ValueError("a chirp needs two or more (time, frequency) knees")
+    if points[0, 0] != 0 or numpy.any(numpy.diff(points[:, 0]) <= 0) or numpy.any(points[:, 1] <= 0):
+        raise ValueError("chirp knees must start at time 0, rise in time and keep a positive frequency")
+    return points
 
 
-def chirp_frequency(time, start_hz, rate, hold):
-    return start_hz + rate * max(0.0, time - hold)
+def chirp_frequency(time, points):
+    points = chirp_profile(points)
+    return float(numpy.interp(time, points[:, 0], points[:, 1]))
+
+
+def chirp_edges(points, step=5e-12):
+    """Crossings (50 % points) of a square wave following the chirp's knees up to the last; even entries rise."""
+    points = chirp_profile(points)
+    time = numpy.arange(0.0, points[-1, 0] + step / 2, step)
+    frequency = numpy.interp(time, points[:, 0], points[:, 1])
+    cycles = numpy.concatenate([[0.0], numpy.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+    halves = numpy.arange(0.0, cycles[-1], 0.5)
+    return list(numpy.interp(halves, cycles, time))
 
 
 # PHASE TABLE AND DESKEW
@@ -305,7 +301,8 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
     """One ring with its own supply, bias sink, logic ties and injection bus; nodes are suffixed _name.
 
     detune is a code, or a list of (time, code) with the first at time 0 for a code stepped through 1 kohm.
-    clock_edges, when given, are the forwarded clock's crossings (first one rising) in place of clock_hz.
+    enable is True or False, or the time at which inject_enable rises through 1 kohm. clock_edges, when given,
+    are the forwarded clock's crossings (first one rising) in place of clock_hz.
     """
     high = f"vdd_{name}"
     steps = detune if isinstance(detune, list) else [(0.0, detune)]
@@ -327,10 +324,15 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
         f"Rclock_n_{name} clock_n_{name} inject_n_{name} {SOURCE_OHMS}",
         f"Cbus_p_{name} inject_p_{name} 0 {bus:g}",
         f"Cbus_n_{name} inject_n_{name} 0 {bus:g}",
-        f"Xring_{name} inject_p_{name} inject_n_{name} {high if enable else '0'} ibias_{name} {' '.join(ties)} "
+        f"Xring_{name} inject_p_{name} inject_n_{name} enable_{name} ibias_{name} {' '.join(ties)} "
         f"ck0_{name} ck90_{name} ck180_{name} ck270_{name} vdd_{name} 0 ring",
     ]
     lines += [f"Cload{phase}_{name} ck{phase}_{name} 0 {PHASE_LOAD_F:g}" for phase in (0, 90, 180, 270)]
+    if isinstance(enable, bool):
+        lines.append(f"Renable_{name} enable_{name} {high if enable else '0'} {CODE_OHMS}")
+    else:
+        lines.append(f"Venable_{name} enable_source_{name} 0 {decks.pwl([(enable, 1)], 0, CODE_EDGE_S)}")
+        lines.append(f"Renable_{name} enable_source_{name} enable_{name} {CODE_OHMS}")
     for bit in range(DETUNE_BITS):
         if len(steps) == 1:
             lines.append(f"Rcode{bit}_{name} code{bit}_{name} {high if steps[0][1] >> bit & 1 else '0'} {CODE_OHMS}")

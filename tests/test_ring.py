@@ -129,11 +129,12 @@ def test_slip_phase_rate_and_sense():
         ring.slip_phase(clock[::-1], faster)
 
 
-def adler_edges(start_hz, rate, hold, stop, free_hz, lock_hz, step=5e-12):
+def adler_edges(points, free_hz, lock_hz, step=5e-12):
     """Rising edges of a ring obeying Adler's equation against a chirped clock."""
     time, clock, phase, edges, cycles = 0.0, 0.0, 1.0, [], 0
-    while time < stop:
-        frequency = ring.chirp_frequency(time, start_hz, rate, hold)
+    times, frequencies = numpy.asarray(points).T
+    while time < times[-1]:
+        frequency = numpy.interp(time, times, frequencies)
         phase += 2 * math.pi * step * ((frequency - free_hz) - lock_hz * math.sin(phase))
         clock += frequency * step
         time += step
@@ -149,11 +150,10 @@ def test_chirp_finds_the_adler_edge_from_outside(sense):
     free_hz, lock_hz = 400e6, 30e6
     edge = free_hz - sense * lock_hz
     start = edge - sense * 8e6
-    stop = 15e-9 + 14e6 / 50e12
-    rate = sense * 50e12
-    clock = numpy.asarray(ring.chirp_edges(start, rate, 15e-9, stop)[0::2])
-    times, phases = ring.slip_phase(clock, adler_edges(start, rate, 15e-9, stop, free_hz, lock_hz))
-    found = ring.chirp_frequency(ring.lock_time(times, phases, 10e-9), start, rate, 15e-9)
+    points = [(0, start), (15e-9, start), (15e-9 + 14e6 / 50e12, start + sense * 14e6)]
+    clock = numpy.asarray(ring.chirp_edges(points)[0::2])
+    times, phases = ring.slip_phase(clock, adler_edges(points, free_hz, lock_hz))
+    found = ring.chirp_frequency(ring.lock_time(times, phases, 10e-9), points)
     # an inward chirp locks late, so the edge found lies inside the true one
     assert 0 <= sense * (found - edge) < 3.5e6
 
@@ -175,16 +175,20 @@ def test_lock_time_needs_an_approach_from_outside():
 
 
 def test_chirp_edges_follow_the_sweep():
-    edges = numpy.asarray(ring.chirp_edges(400e6, 0, 0, 20e-9))
-    assert numpy.diff(edges) == pytest.approx(1.25e-9)
-    for rate in (50e12, -50e12):
-        edges = numpy.asarray(ring.chirp_edges(400e6, rate, 10e-9, 210e-9))
-        rises = edges[0::2]
+    edges = numpy.asarray(ring.chirp_edges([(0, 400e6), (20e-9, 400e6)]))
+    assert numpy.diff(edges) == pytest.approx(1.25e-9, rel=1e-6)
+    for rate in (50e12, -50e12, 150e12):
+        points = [(0, 400e6), (10e-9, 400e6), (210e-9, 400e6 + rate * 200e-9)]
+        rises = numpy.asarray(ring.chirp_edges(points)[0::2])
         middle = (rises[-1] + rises[-2]) / 2
-        assert 1 / (rises[-1] - rises[-2]) == pytest.approx(ring.chirp_frequency(middle, 400e6, rate, 10e-9), rel=1e-4)
-    assert ring.chirp_frequency(210e-9, 400e6, -50e12, 10e-9) == pytest.approx(390e6)
+        assert 1 / (rises[-1] - rises[-2]) == pytest.approx(ring.chirp_frequency(middle, points), rel=1e-4)
+    knees = [(0, 420e6), (10e-9, 420e6), (50e-9, 410e6), (250e-9, 400e6)]
+    assert ring.chirp_frequency(30e-9, knees) == pytest.approx(415e6)
+    assert ring.chirp_frequency(150e-9, knees) == pytest.approx(405e6)
     with pytest.raises(ValueError):
-        ring.chirp_edges(400e6, 50e12, 10e-9, 5e-9)
+        ring.chirp_edges([(0, 400e6)])
+    with pytest.raises(ValueError):
+        ring.chirp_edges([(0, 400e6), (10e-9, 400e6), (5e-9, 390e6)])
 
 
 # PHASE TABLE AND DESKEW
