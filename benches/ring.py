@@ -38,6 +38,9 @@ CHIRP_OUTSIDE = 0.035  # start, beyond the predicted edge
 CHIRP_INSIDE = 0.02  # stop, inside it
 CHIRP_MARGIN = 0.01  # past a frequency seen locked or slipping, when a chirp runs again
 CHIRP_TRIES = 4
+PROBE_S = 30e-9  # a chirp's start, held, to see whether the ring locks there
+PROBE_SPAN = 0.015  # probes stop once a locked and an unlocked start are this close
+PROBE_ROUNDS = 8
 
 STEP_S = 25e-9
 TABLE_LEAD_S = 30e-9  # code 32 from the kick until the first step
@@ -206,17 +209,66 @@ def chirp_deck(name, band, points, scale):
                      f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0], vectors, f"{name}.txt")
 
 
+def probe(folder, name, vdd):
+    """State of a ring held at the chirp's start: "locked", "slipping" (half a cycle or more over the second half
+    of the probe) or "settling"."""
+    data = table(folder, name, ["inject", "ck0"])
+    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
+    if ring.locked(reference, edges, PROBE_S - ADLER_WINDOW_S):
+        return "locked"
+    times, phases = ring.slip_phase(reference, edges)
+    phases = phases[times >= PROBE_S / 2]
+    return "slipping" if phases.size > 1 and abs(phases[-1] - phases[0]) >= 0.5 else "settling"
+
+
+def bracket_edges(folder, band, predicted, vdd, scale):
+    """Start and stop of each chirp from short runs at the chirp's start held.
+
+    The start begins beyond the predicted edge. While the ring locks there, it moves out in doubling steps, and
+    once a locked and an unlocked start are known, halving brings them within PROBE_SPAN; the chirp then stops
+    just past the locked one. A ring that has not locked by the end of a probe may still be settling inside the
+    edge, so an unlocked start never moves the chirp inwards, and the chirp checks it again.
+    """
+    plans = {}
+    for side, sense in (("low", 1), ("high", -1)):
+        edge = predicted[side]
+        plans[side] = {"sense": sense, "trial": edge * (1 - sense * CHIRP_OUTSIDE), "inside": None, "outside": None,
+                       "stop": edge * (1 + sense * CHIRP_INSIDE)}
+    for attempt in range(PROBE_ROUNDS):
+        names = {side: f"ring_probe_{side}{attempt}" for side, plan in plans.items() if plan["trial"] is not None}
+        if not names:
+            break
+        ring.run_all(folder, [(name, chirp_deck(name, band, [(0.0, plans[side]["trial"]), (PROBE_S, plans[side]["trial"])],
+                                                scale)) for side, name in names.items()])
+        for side, name in names.items():
+            plan = plans[side]
+            sense, trial = plan["sense"], plan["trial"]
+            plan["inside" if probe(folder, name, vdd) == "locked" else "outside"] = trial
+            inside, outside = plan["inside"], plan["outside"]
+            if outside is None:
+                plan["trial"] = trial - sense * CHIRP_OUTSIDE * 2 ** attempt * predicted[side]
+            elif inside is not None and abs(inside - outside) > PROBE_SPAN * abs(outside):
+                plan["trial"] = (inside + outside) / 2
+            else:
+                plan["trial"] = None
+    if any(plan["outside"] is None for plan in plans.values()):
+        raise ngspice.SimulationError(f"the ring locked at every chirp start tried in {PROBE_ROUNDS} probes")
+    result = {}
+    for side, plan in plans.items():
+        sense, start = plan["sense"], plan["outside"]
+        stop = plan["stop"] if plan["inside"] is None else plan["inside"] * (1 + sense * CHIRP_MARGIN)
+        result[side] = (sense, start, max(stop, start * (1 + sense * CHIRP_MARGIN), key=lambda value: sense * value))
+    return result
+
+
 def lock_edges(folder, band, predicted, vdd, scale, others=()):
-    """Lock edges from chirps that start outside the predicted edges and move inwards.
+    """Lock edges from chirps that start outside each edge and move inwards.
 
     A chirp that finds the ring locked from its start runs again from further out to just inside its old start,
     and one that ends still slipping runs again from just outside its end and further in, up to CHIRP_TRIES
     chirps a side. The other jobs share the first round.
     """
-    plans = {}
-    for side, sense in (("low", 1), ("high", -1)):
-        edge = predicted[side]
-        plans[side] = (sense, edge * (1 - sense * CHIRP_OUTSIDE), edge * (1 + sense * CHIRP_INSIDE))
+    plans = bracket_edges(folder, band, predicted, vdd, scale)
     found, tries = {}, {side: 0 for side in plans}
     while len(found) < len(plans):
         jobs, runs = list(others), {}
