@@ -49,12 +49,14 @@ ring: venv netlists
 	-signoff sim signoff/santilo.toml ring --corner $(TT)
 	@grep -q "^bench_cpu_s = " $(RING_RUN)/command.log || { echo "the ring bench gave no result; see $(RING_RUN)/command.log"; exit 1; }
 
-# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each
-RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias/spec/ring
+# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each. The two
+# runs go one after the other, since each runs two ngspice processes and an --at sweep runs its points at once.
+RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias
 
 ring-bias: venv netlists
-	-signoff sim signoff/santilo.toml ring --corner $(TT) --at ibias_scale=0.8,1.2 -j 1 --out build/signoff/santilo.sim.ring-bias
-	@for log in $(RING_BIAS_RUN)/*/command.log; do \
+	@for scale in 0.8 1.2; do \
+	  signoff sim signoff/santilo.toml ring --corner $(TT) --at ibias_scale=$$scale --out $(RING_BIAS_RUN)-$$scale; \
+	  log=$(RING_BIAS_RUN)-$$scale/spec/ring/$(TT)_ibias_scale_$$scale/command.log; \
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(ibias_scale|band_code|omega_l_pct|reach_(low|high)_over_omega_l|injection_ratio_code[0-9]+) = " $$log; \
 	done
