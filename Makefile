@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ringrun test plots clean
+.PHONY: all venv netlists lane ring ring-bias test plots clean
 
 all: netlists
 
@@ -42,8 +42,24 @@ lane: venv netlists
 	cp $(LANE_RUN)/eye.png build/lane/eye_$(TT).png
 	@echo "eye: build/lane/eye_$(TT).png"
 
-ringrun: venv netlists
-	signoff sim signoff/santilo.toml ringrun --corner $(TT)
+# signoff sim exits 1 while a ring row is missed, so the bench's own last line decides here too
+RING_RUN := build/signoff/santilo.sim.ring/spec/ring/$(TT)
+
+ring: venv netlists
+	-signoff sim signoff/santilo.toml ring --corner $(TT)
+	@grep -q "^bench_cpu_s = " $(RING_RUN)/command.log || { echo "the ring bench gave no result; see $(RING_RUN)/command.log"; exit 1; }
+
+# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each. The two
+# runs go one after the other, since each runs two ngspice processes and an --at sweep runs its points at once.
+RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias
+
+ring-bias: venv netlists
+	@for scale in 0.8 1.2; do \
+	  signoff sim signoff/santilo.toml ring --corner $(TT) --at ibias_scale=$$scale --out $(RING_BIAS_RUN)-$$scale; \
+	  log=$(RING_BIAS_RUN)-$$scale/spec/ring/$(TT)_ibias_scale_$$scale/command.log; \
+	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
+	  grep -E "^(ibias_scale|band_code|omega_l_pct|reach_(low|high)_over_omega_l|injection_ratio_code[0-9]+) = " $$log; \
+	done
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py
