@@ -403,7 +403,10 @@ def main():
         print(f"{name} = {value:.6g}")
     for code in sorted(relative):
         value = relative[code]
-        print(f"phase_code{code:02d}_ui = {'unlocked' if value is None else f'{value:.4f}'}")
+        if value is None:
+            print(f"note: detune code {code} is not locked")
+        else:
+            print(f"phase_code{code:02d}_ui = {value:.4f}")
         print(f"locked_code{code:02d} = {int(value is not None)}")
     print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
 
