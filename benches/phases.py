@@ -1,0 +1,327 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from santilo import ngspice, phases, ring  # noqa: E402
+from santilo.decks import (PERIOD, bias_sources, bus_end, clock_lane, clock_sources, code_pins,  # noqa: E402
+                           cpu_seconds, deck, static_pins, write_control)
+from santilo.measure import UI, MeasurementError  # noqa: E402
+
+MID_CODE = 32
+LAST_CODE = 63
+MINIMUM_CODES = 7
+
+# Band search on the ring alone, injection off
+BAND_STOP = 20e-9
+BAND_SETTLE = 8e-9
+
+# Code steps, decided inside the transient
+FIRST_CHECK = 25e-9
+CHECK = 2 * PERIOD
+MINIMUM_DWELL = 15e-9
+LONGEST_DWELL = 60e-9
+SETTLED = 3e-12  # lag change between two checks
+FIRST_STRIDE = 8
+STOP = 600e-9
+WINDOW = 4 * PERIOD  # settled end of each code, where spacings are averaged
+DUTY_START = 20e-9
+
+PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
+BUS = (bus_end("p"), bus_end("n"))
+
+
+# RING INPUT
+
+def inject_capacitance(folder, band):
+    """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz."""
+    pins = code_pins(band, MID_CODE) | {"inject_enable": 1}
+    body = [*bias_sources(), *static_pins(pins, "pin_"),
+            "vsupply vdd 0 {vdd}",
+            "vinject_p inject_p 0 dc {vdd/2} ac 1",
+            "vinject_n inject_n 0 dc {vdd/2}",
+            "xring inject_p inject_n inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
+    control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
+               "print inject_capacitance"]
+    log = ngspice.run(deck("phases ring input capacitance", body, control), folder, "inject_capacitance")
+    value = ngspice.measures(log).get("inject_capacitance")
+    if value is None or not 0 < value < 1e-12:
+        raise MeasurementError(f"ring input capacitance {value} is not plausible")
+    return value
+
+
+def band_code(folder):
+    """The logic's band search over free-running frequencies at the mid detune code."""
+    measured = ring.free_running(folder, [0, 64, 127], MID_CODE, BAND_STOP, BAND_SETTLE)
+    model = ring.interpolate(list(measured), list(measured.values()))
+    guess = min(ring.search(lambda code: ring.count(model(code))), (1 << ring.BAND_BITS) - 2)
+    trials = [band for band in (guess, guess + 1) if band not in measured]
+    measured.update(ring.free_running(folder, trials, MID_CODE, BAND_STOP, BAND_SETTLE))
+    band = ring.search(lambda code: ring.count(measured[code] if code in measured else model(code)))
+    if band not in measured:
+        measured.update(ring.free_running(folder, [band], MID_CODE, BAND_STOP, BAND_SETTLE))
+    return band, measured[band]
+
+
+# LANE DECK
+
+def lane_body(band, capacitance):
+    """Clock path, the ring on the bus end and each phase loaded as in the lane. Both sides use this text
+    unchanged, so a mismatch sample draws the same devices in both."""
+    body = [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
+            "* LANE",
+            "vlane_vdd lane_vdd 0 {vdd}",
+            *static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)} | {"inject_enable": 1}, "pin_")]
+    for bit in range(6):
+        body += [f"vcode{bit} code{bit}_source 0 dc {{{MID_CODE >> bit & 1}*vdd}}", f"rcode{bit} code{bit}_source code{bit} 1k"]
+    body += [f"xring {BUS[0]} {BUS[1]} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+             f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} lane_vdd 0 ring",
+             ".ic v(xring.ring0_p)=1.4 v(xring.ring0_n)=1.0",
+             "* SLICER DATA",
+             "vdata data_source 0 {vdd}",
+             "rdata data_source data 50",
+             "cdata data 0 10f"]
+    for name, pin in zip(phases.PHASES, PHASE_PINS):
+        body += [f"* {name.upper()} LOAD",
+                 f"xslicer_{name} data vref {pin} q_{name} lane_vdd 0 slicer",
+                 f"cq_{name} q_{name} 0 7f",
+                 f"xretimer_{name} {pin} 0 0 lane_vdd lane_vdd retimer_{name} sky130_fd_sc_hd__clkbuf_1",
+                 f"cretimer_{name} retimer_{name} 0 5f",
+                 f"cwire_{name} {pin} 0 12f"]
+    return body
+
+
+def stepping(side, vdd, table):
+    """Control that steps the code outward from the mid code towards the code where the phase reaches 0.5 UI,
+    extrapolated from the last two codes.
+
+    Each code is held until the ck0 lag has settled, then 'settled CODE SINCE TIME LAG' is echoed. A step that
+    passes 0.5 UI by more than one code is walked back inward one code at a time, so the codes on both sides of
+    0.5 UI are always measured, each entered from lock."""
+    end = 0 if side < 0 else LAST_CODE
+    levels = []
+    for bit in range(6):
+        levels += [f"let level = {vdd}*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))",
+                   f"alter vcode{bit} dc = $&level"]
+    lag = [f"let from = t - {2.5 * PERIOD:.6e}",
+           f"meas tran bus_first when v({BUS[0]})={vdd / 2} rise=1 td=$&from",
+           f"meas tran bus_second when v({BUS[0]})={vdd / 2} rise=2 td=$&from",
+           f"meas tran ck_first when v({PHASE_PINS[0]})={vdd / 2} rise=1 td=$&from",
+           f"meas tran ck_second when v({PHASE_PINS[0]})={vdd / 2} rise=2 td=$&from",
+           "let first = ck_first - bus_first",
+           "let first = first - period*floor(first/period)",
+           "let second = ck_second - bus_second",
+           "let second = second - period*floor(second/period)",
+           "let difference = second - first",
+           "let difference = difference - period*floor(difference/period + 0.5)",
+           "let lag = first + difference/2",
+           "let change = lag - previous",
+           "let change = abs(change - period*floor(change/period + 0.5))",
+           "let drift = lag - older",
+           "let drift = abs(drift - period*floor(drift/period + 0.5))",
+           "let older = previous",
+           "let previous = lag"]
+    decide = ["let relative = lag - mid",
+              "let relative = relative - period*floor(relative/period + 0.5)",
+              f"let reach = abs(relative)/{UI}",
+              "let gap = abs(code - code_last)",
+              "let next = code",
+              "if back = 1",
+              "  if reach < 0.5",
+              "    let done = 1",
+              "  else",
+              "    let next = code - side",
+              "  end",
+              "else",
+              "  if reach >= 0.5",
+              "    if gap = 1",
+              "      let done = 1",
+              "    else",
+              "      let back = 1",
+              "      let next = code - side",
+              "    end",
+              "  else",
+              f"    if code = {end}",
+              "      let done = 1",
+              "    else",
+              f"      let steps = {FIRST_STRIDE}",
+              "      if gap > 0",
+              "        let slope = (reach - reach_last)/gap",
+              "        if slope > 0",
+              "          let steps = floor((0.5 - reach)/slope)",
+              "        end",
+              "      end",
+              "      if steps < 1",
+              "        let steps = 1",
+              "      end",
+              f"      if steps > {FIRST_STRIDE}",
+              f"        let steps = {FIRST_STRIDE}",
+              "      end",
+              "      let next = code + side*steps",
+              "      if next < 0",
+              "        let next = 0",
+              "      end",
+              f"      if next > {LAST_CODE}",
+              f"        let next = {LAST_CODE}",
+              "      end",
+              "    end",
+              "  end",
+              "end",
+              "let reach_last = reach",
+              "let code_last = code",
+              "let code = next"]
+    control = ["set num_threads=1",
+               "save " + " ".join([f"v({node})" for node in BUS + tuple(PHASE_PINS)]),
+               f"let period = {PERIOD}", f"let side = {side}", f"let code = {MID_CODE}", f"let code_last = {MID_CODE}",
+               f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0",
+               "let back = 0", "let previous = 0", "let older = 0", "let mid = 0", "let have_mid = 0", "let reach_last = 0",
+               f"stop when time = {FIRST_CHECK}",
+               f"tran 5p {STOP:.4e} 0 20p",
+               "while done = 0",
+               *["  " + line for line in lag],
+               "  let dwell = t - since",
+               f"  if dwell > {MINIMUM_DWELL - 1e-12}",
+               f"    if change + drift < {2 * SETTLED}",
+               "      echo settled $&code $&since $&t $&lag",
+               "      if have_mid = 0",
+               "        let mid = lag",
+               "        let have_mid = 1",
+               "      end",
+               *["      " + line for line in decide],
+               "      if done = 0",
+               *["        " + line for line in levels],
+               "        let since = t",
+               "      end",
+               "    else",
+               f"      if dwell > {LONGEST_DWELL}",
+               "        echo unsettled $&code $&since $&t",
+               "        let done = 1",
+               "      end",
+               "    end",
+               "  end",
+               "  if done = 0",
+               f"    let t = t + {CHECK}",
+               f"    if t > {STOP - CHECK}",
+               "      echo unsettled $&code $&since $&t",
+               "      let done = 1",
+               "    else",
+               "      stop when time = $&t",
+               "      resume",
+               "    end",
+               "  end",
+               "end",
+               *write_control(table, [f"v({node})" for node in BUS + tuple(PHASE_PINS)])]
+    return control
+
+
+def run_sides(folder, band, capacitance, vdd):
+    body = lane_body(band, capacitance)
+    names = {-1: "phases_down", 1: "phases_up"}
+
+    def run(side):
+        text = deck(f"phases bench, codes stepped {'down' if side < 0 else 'up'} from the mid code", body,
+                    stepping(side, vdd, f"{names[side]}.txt"))
+        return ngspice.run(text, folder, names[side])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logs = dict(zip(names, pool.map(run, names)))
+    return {side: (logs[side], Path(folder) / f"{names[side]}.txt") for side in names}
+
+
+# MEASUREMENT
+
+def settled_codes(log):
+    """(code, since, time) of each code held until settled, in the order stepped."""
+    found = [(int(round(float(code))), float(since), float(time)) for code, since, time in
+             re.findall(r"(?m)^settled (\S+) (\S+) (\S+) \S+\s*$", log)]
+    if not found or found[0][0] != MID_CODE:
+        raise MeasurementError("the ring did not settle at the mid code")
+    return found
+
+
+def measure_side(log, path, vdd):
+    table = ngspice.read_table(path, ["time", *[f"v({node})" for node in BUS + tuple(PHASE_PINS)]])
+    times = table["time"]
+    bus = table[f"v({BUS[0]})"] - table[f"v({BUS[1]})"]
+    results = {}
+    for code, _, time in settled_codes(log):
+        start = time - WINDOW
+        reference = phases.rising_edges(times, bus, 0.0, start, time)
+        edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, time) for pin in PHASE_PINS]
+        locked = phases.locked(reference, edges[0], PERIOD)
+        results[code] = {"locked": locked, "lag": phases.lag(reference, edges[0], PERIOD),
+                         "spacings": phases.spacings(edges, PERIOD) if locked else None}
+    unsettled = re.findall(r"(?m)^unsettled (\S+) ", log)
+    duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
+    return results, [int(round(float(code))) for code in unsettled], duty
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = ngspice.supply_vdd()
+
+    # BAND AND BUS LOAD
+    band, free_running = band_code(folder)
+    capacitance = inject_capacitance(folder, band)
+    band_cpu = cpu_seconds()
+    print(f"band_code = {band}")
+    print(f"free_running_mhz = {free_running / 1e6:.2f}")
+    print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
+
+    # CODES STEPPED OUTWARD
+    runs = run_sides(folder, band, capacitance, vdd)
+    steps_cpu = cpu_seconds() - band_cpu
+    locked_phases, spacing_table, duties = {}, {}, []
+    for side, (log, path) in runs.items():
+        results, unsettled, duty = measure_side(log, path, vdd)
+        duties.append(duty)
+        mid = results[MID_CODE]["lag"]
+        for code, result in results.items():
+            if not result["locked"]:
+                print(f"note: code {code} settled but did not hold a steady lag, so it is not judged")
+                continue
+            phase = phases.relative_ui(result["lag"], mid, PERIOD)
+            if code == MID_CODE and code in spacing_table:
+                if phases.spacing_error(result["spacings"], PERIOD) <= phases.spacing_error(
+                        spacing_table[code], PERIOD):
+                    continue
+            locked_phases[code] = phase
+            spacing_table[code] = result["spacings"]
+        for code in unsettled:
+            print(f"note: code {code} did not settle within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as unlocked")
+
+    # DESKEW RANGE AND FIGURES
+    deskew = phases.deskew_range(locked_phases, MID_CODE)
+    judged = {code: spacing_table[code] for code in deskew.codes}
+    if len(judged) < MINIMUM_CODES:
+        raise MeasurementError(f"{len(judged)} locked codes in the deskew range, fewer than {MINIMUM_CODES}")
+    worst = phases.worst_spacing(judged, PERIOD)
+    print(f"deskew_early_code = {deskew.early}")
+    print(f"deskew_late_code = {deskew.late}")
+    print(f"judged_codes = {len(judged)}")
+    for code in sorted(locked_phases):
+        print(f"locked_phase_code{code:02d}_ui = {locked_phases[code]:.4f}")
+    for code in sorted(judged):
+        for name, value in zip(phases.SPACINGS, judged[code]):
+            print(f"spacing_{name}_code{code:02d}_ps = {value * 1e12:.2f}")
+    print(f"worst_spacing_code = {worst.code}")
+    print(f"note: the worst spacing is {worst.spacing} at code {worst.code}")
+    print(f"spacing_error_ps = {worst.error * 1e12:.2f}")
+    print(f"bus_duty_error_pct = {max(duties):.3f}")
+    print(f"band_search_cpu_s = {band_cpu:.1f}")
+    print(f"stepping_cpu_s = {steps_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, MeasurementError, KeyError, OSError) as error:
+        print(f"phases bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)
