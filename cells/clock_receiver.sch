@@ -11,8 +11,10 @@ C {devices/opin.sym} -440 -600 0 0 {name=p3 lab=inject_p}
 C {devices/opin.sym} -440 -560 0 0 {name=p4 lab=inject_n}
 C {devices/iopin.sym} -360 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -360 -480 0 0 {name=p6 lab=vss}
-T {Two mirror comparators with swapped inputs give the two phases through equal chains.
-The weak cross-coupled pair between stage2_p and stage2_n averages their rise and fall delays.} -400 -880 0 0 0.3 0.3 {}
+T {Both phases come from comparators that take the moving input on the diode side of their mirror, so
+rising and falling outputs pass the same devices and their delay differences cancel at the bus. A mirror
+comparator with the pad on its output side would rise late by 1.2 to 1.5 % of the period at every corner;
+here it only makes the complement of the pad, with a wide mirror that takes most of that offset out.} -400 -900 0 0 0.3 0.3 {}
 
 T {LOCAL BIAS} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RB W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
@@ -27,7 +29,7 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=lMB_g lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=lMB_s lab=vss}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=lMB_b lab=vss}
 T {2 (2 x 1): reference
-diode for both tails} 30 -360 0 0 0.2 0.2 {}
+diode for the three tails} 30 -360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 -200 0 0 {name=Cwbias m=1 value=5f}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=lCwbias_p lab=bias}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=lCwbias_m lab=vss}
@@ -52,10 +54,9 @@ C {devices/lab_pin.sym} 320 -530 0 1 {name=lMIA1_d lab=mirror_p}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=lMIA1_g lab=pad}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=lMIA1_s lab=tail_p}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=lMIA1_b lab=vss}
-T {8 (2 x 4): a high pad lifts tail_p to about
-1.1 V. The wide pair and tail bring it back
-quickly, so a falling pad is answered within
-40 ps of a rising one} 330 -560 0 0 0.2 0.2 {}
+T {8 (2 x 4): wide pair on a small mirror, so
+compare_p follows a falling pad within 15 ps
+of a rising one at typical} 330 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -500 0 0 {name=MIA2 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 -530 0 1 {name=lMIA2_d lab=compare_p}
 C {devices/lab_pin.sym} 530 -500 0 0 {name=lMIA2_g lab=vref}
@@ -74,41 +75,82 @@ C {devices/lab_pin.sym} 700 -530 0 0 {name=lCwcompare_p_p lab=compare_p}
 C {devices/lab_pin.sym} 700 -470 0 0 {name=lCwcompare_p_m lab=vss}
 T {estimated wire load} 720 -490 0 0 0.2 0.2 {}
 
-T {COMPARATOR IN ANTIPHASE} 300 -260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -140 0 0 {name=MLB1 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {COMPLEMENT OF THE PAD} 300 -260 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -140 0 0 {name=MLB1 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=lMLB1_s lab=vdd}
-C {devices/lab_pin.sym} 280 -140 0 0 {name=lMLB1_g lab=mirror_n}
-C {devices/lab_pin.sym} 320 -110 0 1 {name=lMLB1_d lab=mirror_n}
+C {devices/lab_pin.sym} 280 -140 0 0 {name=lMLB1_g lab=mirror_b}
+C {devices/lab_pin.sym} 320 -110 0 1 {name=lMLB1_d lab=mirror_b}
 C {devices/lab_pin.sym} 320 -140 0 1 {name=lMLB1_b lab=vdd}
-T {2 (2 x 1): as MLA1} 330 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -140 0 0 {name=MLB2 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {8 (2 x 4): four times MLA1. The complement
+rises through this mirror and falls through MIB2;
+the wide mirror brings the slow rise within
+0.2 % of the period of the fall at every corner
+(2 gave 0.8 %, 4 gave 0.4 % at the bus)} 330 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 550 -140 0 0 {name=MLB2 W=8 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 570 -170 0 1 {name=lMLB2_s lab=vdd}
-C {devices/lab_pin.sym} 530 -140 0 0 {name=lMLB2_g lab=mirror_n}
-C {devices/lab_pin.sym} 570 -110 0 1 {name=lMLB2_d lab=compare_n}
+C {devices/lab_pin.sym} 530 -140 0 0 {name=lMLB2_g lab=mirror_b}
+C {devices/lab_pin.sym} 570 -110 0 1 {name=lMLB2_d lab=complement}
 C {devices/lab_pin.sym} 570 -140 0 1 {name=lMLB2_b lab=vdd}
-T {2 (2 x 1): as MLA1} 580 -220 0 0 0.2 0.2 {}
+T {8 (2 x 4): as MLB1} 580 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MIB1 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=lMIB1_d lab=mirror_n}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=lMIB1_d lab=mirror_b}
 C {devices/lab_pin.sym} 280 0 0 0 {name=lMIB1_g lab=vref}
 C {devices/lab_pin.sym} 320 30 0 1 {name=lMIB1_s lab=tail_n}
 C {devices/lab_pin.sym} 320 0 0 1 {name=lMIB1_b lab=vss}
 T {8 (2 x 4): as MIA1} 330 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 0 0 0 {name=MIB2 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 -30 0 1 {name=lMIB2_d lab=compare_n}
+C {devices/lab_pin.sym} 570 -30 0 1 {name=lMIB2_d lab=complement}
 C {devices/lab_pin.sym} 530 0 0 0 {name=lMIB2_g lab=pad}
 C {devices/lab_pin.sym} 570 30 0 1 {name=lMIB2_s lab=tail_n}
 C {devices/lab_pin.sym} 570 0 0 1 {name=lMIB2_b lab=vss}
-T {8 (2 x 4): as MIA1} 580 -60 0 0 0.2 0.2 {}
+T {8 (2 x 4): as MIA1, the pad on the output side} 580 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 430 120 0 0 {name=MTB W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 450 90 0 1 {name=lMTB_d lab=tail_n}
 C {devices/lab_pin.sym} 410 120 0 0 {name=lMTB_g lab=bias}
 C {devices/lab_pin.sym} 450 150 0 1 {name=lMTB_s lab=vss}
 C {devices/lab_pin.sym} 450 120 0 1 {name=lMTB_b lab=vss}
 T {8 (2 x 4): as MTA} 460 160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 0 0 0 {name=Cwcompare_n m=1 value=1f}
-C {devices/lab_pin.sym} 700 -30 0 0 {name=lCwcompare_n_p lab=compare_n}
-C {devices/lab_pin.sym} 700 30 0 0 {name=lCwcompare_n_m lab=vss}
+C {devices/capa.sym} 700 0 0 0 {name=Cwcomplement m=1 value=1f}
+C {devices/lab_pin.sym} 700 -30 0 0 {name=lCwcomplement_p lab=complement}
+C {devices/lab_pin.sym} 700 30 0 0 {name=lCwcomplement_m lab=vss}
 T {estimated wire load} 720 10 0 0 0.2 0.2 {}
+
+T {COMPARATOR IN ANTIPHASE} 300 240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 360 0 0 {name=MLC1 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 330 0 1 {name=lMLC1_s lab=vdd}
+C {devices/lab_pin.sym} 280 360 0 0 {name=lMLC1_g lab=mirror_n}
+C {devices/lab_pin.sym} 320 390 0 1 {name=lMLC1_d lab=mirror_n}
+C {devices/lab_pin.sym} 320 360 0 1 {name=lMLC1_b lab=vdd}
+T {2 (2 x 1): as MLA1} 330 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 550 360 0 0 {name=MLC2 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 330 0 1 {name=lMLC2_s lab=vdd}
+C {devices/lab_pin.sym} 530 360 0 0 {name=lMLC2_g lab=mirror_n}
+C {devices/lab_pin.sym} 570 390 0 1 {name=lMLC2_d lab=compare_n}
+C {devices/lab_pin.sym} 570 360 0 1 {name=lMLC2_b lab=vdd}
+T {2 (2 x 1): as MLA1} 580 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MIC1 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 470 0 1 {name=lMIC1_d lab=mirror_n}
+C {devices/lab_pin.sym} 280 500 0 0 {name=lMIC1_g lab=complement}
+C {devices/lab_pin.sym} 320 530 0 1 {name=lMIC1_s lab=tail_c}
+C {devices/lab_pin.sym} 320 500 0 1 {name=lMIC1_b lab=vss}
+T {8 (2 x 4): as MIA1, the complement on
+the diode side as the pad is in MIA1} 330 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 500 0 0 {name=MIC2 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 570 470 0 1 {name=lMIC2_d lab=compare_n}
+C {devices/lab_pin.sym} 530 500 0 0 {name=lMIC2_g lab=vref}
+C {devices/lab_pin.sym} 570 530 0 1 {name=lMIC2_s lab=tail_c}
+C {devices/lab_pin.sym} 570 500 0 1 {name=lMIC2_b lab=vss}
+T {8 (2 x 4): as MIA1} 580 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 430 620 0 0 {name=MTC W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 450 590 0 1 {name=lMTC_d lab=tail_c}
+C {devices/lab_pin.sym} 410 620 0 0 {name=lMTC_g lab=bias}
+C {devices/lab_pin.sym} 450 650 0 1 {name=lMTC_s lab=vss}
+C {devices/lab_pin.sym} 450 620 0 1 {name=lMTC_b lab=vss}
+T {8 (2 x 4): as MTA} 460 660 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 500 0 0 {name=Cwcompare_n m=1 value=1f}
+C {devices/lab_pin.sym} 700 470 0 0 {name=lCwcompare_n_p lab=compare_n}
+C {devices/lab_pin.sym} 700 530 0 0 {name=lCwcompare_n_m lab=vss}
+T {estimated wire load} 720 510 0 0 0.2 0.2 {}
 
 T {CHAIN IN PHASE} 1000 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=MP1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -135,8 +177,7 @@ C {devices/lab_pin.sym} 1270 -530 0 1 {name=lMN2P_d lab=stage2_p}
 C {devices/lab_pin.sym} 1230 -500 0 0 {name=lMN2P_g lab=stage1_p}
 C {devices/lab_pin.sym} 1270 -470 0 1 {name=lMN2P_s lab=vss}
 C {devices/lab_pin.sym} 1270 -500 0 1 {name=lMN2P_b lab=vss}
-T {1.5: three times the
-cross-coupled inverter} 1280 -460 0 0 0.2 0.2 {}
+T {1.5: half of MP2P} 1280 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -640 0 0 {name=MP3P W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -670 0 1 {name=lMP3P_s lab=vdd}
 C {devices/lab_pin.sym} 1480 -640 0 0 {name=lMP3P_g lab=stage2_p}
@@ -236,31 +277,3 @@ C {devices/capa.sym} 1500 160 0 0 {name=Cwstage3_n m=1 value=3f}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=lCwstage3_n_p lab=stage3_n}
 C {devices/lab_pin.sym} 1500 190 0 0 {name=lCwstage3_n_m lab=vss}
 T {estimated wire load} 1520 170 0 0 0.2 0.2 {}
-
-T {CROSS-COUPLED PAIR} 2100 -760 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -640 0 0 {name=MPKP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -670 0 1 {name=lMPKP_s lab=vdd}
-C {devices/lab_pin.sym} 2080 -640 0 0 {name=lMPKP_g lab=stage2_n}
-C {devices/lab_pin.sym} 2120 -610 0 1 {name=lMPKP_d lab=stage2_p}
-C {devices/lab_pin.sym} 2120 -640 0 1 {name=lMPKP_b lab=vdd}
-T {1: a third of MP2P, enough to
-average the two phases without
-holding either back} 2130 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -500 0 0 {name=MNKP W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -530 0 1 {name=lMNKP_d lab=stage2_p}
-C {devices/lab_pin.sym} 2080 -500 0 0 {name=lMNKP_g lab=stage2_n}
-C {devices/lab_pin.sym} 2120 -470 0 1 {name=lMNKP_s lab=vss}
-C {devices/lab_pin.sym} 2120 -500 0 1 {name=lMNKP_b lab=vss}
-T {0.5: a third of MN2P} 2130 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -140 0 0 {name=MPKN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -170 0 1 {name=lMPKN_s lab=vdd}
-C {devices/lab_pin.sym} 2080 -140 0 0 {name=lMPKN_g lab=stage2_p}
-C {devices/lab_pin.sym} 2120 -110 0 1 {name=lMPKN_d lab=stage2_n}
-C {devices/lab_pin.sym} 2120 -140 0 1 {name=lMPKN_b lab=vdd}
-T {1: as MPKP} 2130 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNKN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=lMNKN_d lab=stage2_n}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=lMNKN_g lab=stage2_p}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=lMNKN_s lab=vss}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=lMNKN_b lab=vss}
-T {0.5: as MNKP} 2130 40 0 0 0.2 0.2 {}
