@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ringrun test plots clean
+.PHONY: all venv netlists lane ringrun phases-mismatch test plots clean
 
 all: netlists
 
@@ -44,6 +44,18 @@ lane: venv netlists
 
 ringrun: venv netlists
 	signoff sim signoff/santilo.toml ringrun --corner $(TT)
+
+# Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. Each run of the
+# bench keeps two ngspice processes busy. signoff sim exits 1 when a sample misses its row, so the spread is
+# written from the table whatever the verdict, and fails unless all 64 samples gave a value.
+PHASES_SAMPLES := 64
+PHASES_JOBS ?= 4
+PHASES_RUN := build/signoff/phases_mismatch
+
+phases-mismatch: venv netlists
+	-signoff sim signoff/santilo.toml phases --corner $(TT) --samples $(PHASES_SAMPLES) -j $(PHASES_JOBS) --out $(PHASES_RUN)
+	$(VENV)/bin/python -m santilo.phases $(PHASES_RUN)/spec/values.csv phase_spacing_mismatch $(PHASES_SAMPLES) \
+		build/phases_mismatch.txt
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py

@@ -25,8 +25,8 @@ BAND_SETTLE = 8e-9
 FIRST_CHECK = 25e-9
 CHECK = 2 * PERIOD
 MINIMUM_DWELL = 15e-9
-LONGEST_DWELL = 60e-9
-SETTLED = 3e-12  # lag change between two checks
+LONGEST_DWELL = 80e-9
+SETTLED = 4e-12  # lag change over two checks, each averaged over four periods
 FIRST_STRIDE = 8
 STOP = 600e-9
 WINDOW = 4 * PERIOD  # settled end of each code, where spacings are averaged
@@ -72,17 +72,20 @@ def band_code(folder):
 # LANE DECK
 
 def lane_body(band, capacitance):
-    """Clock path, the ring on the bus end and each phase loaded as in the lane. Both sides use this text
-    unchanged, so a mismatch sample draws the same devices in both."""
-    body = [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
-            "* LANE",
+    """Clock path, the ring on the bus end and each phase loaded as in the lane.
+
+    Both sides use this text unchanged, so a mismatch sample draws the same devices in both. The ring comes first,
+    as it does in the band search decks, so that its devices take the first draws there too."""
+    body = ["* RING AT THE BUS END",
+            f"xring {BUS[0]} {BUS[1]} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} lane_vdd 0 ring",
+            ".ic v(xring.ring0_p)=1.4 v(xring.ring0_n)=1.0",
             "vlane_vdd lane_vdd 0 {vdd}",
             *static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)} | {"inject_enable": 1}, "pin_")]
     for bit in range(6):
-        body += [f"vcode{bit} code{bit}_source 0 dc {{{MID_CODE >> bit & 1}*vdd}}", f"rcode{bit} code{bit}_source code{bit} 1k"]
-    body += [f"xring {BUS[0]} {BUS[1]} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
-             f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} lane_vdd 0 ring",
-             ".ic v(xring.ring0_p)=1.4 v(xring.ring0_n)=1.0",
+        body += [f"vcode{bit} code{bit}_source 0 dc {{{MID_CODE >> bit & 1}*vdd}}",
+                 f"rcode{bit} code{bit}_source code{bit} 1k"]
+    body += [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
              "* SLICER DATA",
              "vdata data_source 0 {vdd}",
              "rdata data_source data 50",
@@ -109,24 +112,25 @@ def stepping(side, vdd, table):
     for bit in range(6):
         levels += [f"let level = {vdd}*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))",
                    f"alter vcode{bit} dc = $&level"]
-    lag = [f"let from = t - {2.5 * PERIOD:.6e}",
-           f"meas tran bus_first when v({BUS[0]})={vdd / 2} rise=1 td=$&from",
-           f"meas tran bus_second when v({BUS[0]})={vdd / 2} rise=2 td=$&from",
-           f"meas tran ck_first when v({PHASE_PINS[0]})={vdd / 2} rise=1 td=$&from",
-           f"meas tran ck_second when v({PHASE_PINS[0]})={vdd / 2} rise=2 td=$&from",
-           "let first = ck_first - bus_first",
-           "let first = first - period*floor(first/period)",
-           "let second = ck_second - bus_second",
-           "let second = second - period*floor(second/period)",
-           "let difference = second - first",
-           "let difference = difference - period*floor(difference/period + 0.5)",
-           "let lag = first + difference/2",
-           "let change = lag - previous",
-           "let change = abs(change - period*floor(change/period + 0.5))",
-           "let drift = lag - older",
-           "let drift = abs(drift - period*floor(drift/period + 0.5))",
-           "let older = previous",
-           "let previous = lag"]
+    lag = [f"let from = t - {5 * PERIOD:.6e}"]
+    for edge in range(1, 5):
+        lag += [f"meas tran bus_{edge} when v({BUS[0]})={vdd / 2} rise={edge} td=$&from",
+                f"meas tran ck_{edge} when v({PHASE_PINS[0]})={vdd / 2} rise={edge} td=$&from"]
+    lag += ["let first = ck_1 - bus_1",
+            "let first = first - period*floor(first/period)",
+            "let spread = 0", "let low = 0", "let high = 0"]
+    for edge in range(2, 5):
+        lag += [f"let difference = ck_{edge} - bus_{edge} - first",
+                "let difference = difference - period*floor(difference/period + 0.5)",
+                "let spread = spread + difference",
+                "if difference < low", "  let low = difference", "end",
+                "if difference > high", "  let high = difference", "end"]
+    lag += ["let scatter = high - low",
+            "let lag = first + spread/4",
+            "let drift = lag - older",
+            "let drift = abs(drift - period*floor(drift/period + 0.5))",
+            "let older = previous",
+            "let previous = lag"]
     decide = ["let relative = lag - mid",
               "let relative = relative - period*floor(relative/period + 0.5)",
               f"let reach = abs(relative)/{UI}",
@@ -154,7 +158,7 @@ def stepping(side, vdd, table):
               "      if gap > 0",
               "        let slope = (reach - reach_last)/gap",
               "        if slope > 0",
-              "          let steps = floor((0.5 - reach)/slope)",
+              "          let steps = floor(0.7*(0.5 - reach)/slope)",
               "        end",
               "      end",
               "      if steps < 1",
@@ -186,8 +190,14 @@ def stepping(side, vdd, table):
                "while done = 0",
                *["  " + line for line in lag],
                "  let dwell = t - since",
+               "  let steady = 0",
+               f"  if drift < {SETTLED}",
+               f"    if scatter < {phases.LOCK_TOLERANCE}",
+               "      let steady = 1",
+               "    end",
+               "  end",
                f"  if dwell > {MINIMUM_DWELL - 1e-12}",
-               f"    if change + drift < {2 * SETTLED}",
+               "    if steady = 1",
                "      echo settled $&code $&since $&t $&lag",
                "      if have_mid = 0",
                "        let mid = lag",
@@ -254,9 +264,10 @@ def measure_side(log, path, vdd):
         start = time - WINDOW
         reference = phases.rising_edges(times, bus, 0.0, start, time)
         edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, time) for pin in PHASE_PINS]
-        locked = phases.locked(reference, edges[0], PERIOD)
-        results[code] = {"locked": locked, "lag": phases.lag(reference, edges[0], PERIOD),
-                         "spacings": phases.spacings(edges, PERIOD) if locked else None}
+        if phases.locked(reference, edges[0], PERIOD):
+            results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
+        else:
+            results[code] = None
     unsettled = re.findall(r"(?m)^unsettled (\S+) ", log)
     duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
     return results, [int(round(float(code))) for code in unsettled], duty
@@ -281,9 +292,11 @@ def main():
     for side, (log, path) in runs.items():
         results, unsettled, duty = measure_side(log, path, vdd)
         duties.append(duty)
+        if results[MID_CODE] is None:
+            raise MeasurementError("the ring is not locked at the mid code")
         mid = results[MID_CODE]["lag"]
         for code, result in results.items():
-            if not result["locked"]:
+            if result is None:
                 print(f"note: code {code} settled but did not hold a steady lag, so it is not judged")
                 continue
             phase = phases.relative_ui(result["lag"], mid, PERIOD)

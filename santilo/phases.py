@@ -9,6 +9,7 @@ from santilo.measure import UI, MeasurementError, crossings
 
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 SPACINGS = ("ck0_ck90", "ck90_ck180", "ck180_ck270", "ck270_ck0")
+LOCK_TOLERANCE = 20e-12  # lag scatter over a window that still counts as locked
 
 
 class Worst(NamedTuple):
@@ -52,17 +53,18 @@ def _period(period):
 
 
 def lags(reference, edges, period):
-    """Delay from each reference edge to the next edge of the other signal, for reference edges that have one
-    within a period."""
+    """Delay from each reference edge to the next edge of the other signal; reference edges after the last edge
+    of the other signal are left out, and a gap of a period or more fails."""
     reference = _edges("reference", reference)
     edges = _edges("signal", edges, 1)
     period = _period(period)
     index = numpy.searchsorted(edges, reference, side="right")
     inside = index < edges.size
     delays = edges[index[inside]] - reference[inside]
-    delays = delays[delays < period]
     if delays.size < 1:
-        raise MeasurementError("no edge follows the reference within a period")
+        raise MeasurementError("no edge follows the reference")
+    if numpy.any(delays >= period):
+        raise MeasurementError("an edge is missing: a reference edge has none within a period")
     return delays
 
 
@@ -78,6 +80,8 @@ def spacings(edges, period):
     for index in range(4):
         first = _edges(PHASES[index], edges[index])
         second = _edges(PHASES[(index + 1) % 4], edges[(index + 1) % 4])
+        if abs(float(numpy.mean(numpy.diff(first))) - period) > 0.05 * period:
+            raise MeasurementError(f"{PHASES[index]} does not repeat at the clock period")
         values.append(float(numpy.mean(lags(first, second, period))))
     return values
 
@@ -111,14 +115,19 @@ def worst_spacing(table, period):
 
 # LOCK AND PHASE
 
-def locked(reference, edges, period, tolerance=12e-12):
-    """True when the edges keep the reference's period and their lag moves by less than tolerance."""
+def locked(reference, edges, period, tolerance=LOCK_TOLERANCE):
+    """True when the edges keep the reference's mean period within a quarter of tolerance and their lag moves by
+    less than tolerance."""
     reference = _edges("reference", reference, 3)
     edges = _edges("signal", edges, 3)
     period = _period(period)
-    if abs(float(numpy.mean(numpy.diff(edges))) - float(numpy.mean(numpy.diff(reference)))) > tolerance:
+    if abs(float(numpy.mean(numpy.diff(edges))) - float(numpy.mean(numpy.diff(reference)))) > tolerance / 4:
         return False
-    delays = numpy.unwrap(2 * math.pi * lags(reference, edges, period) / period) * period / (2 * math.pi)
+    try:
+        delays = lags(reference, edges, period)
+    except MeasurementError:
+        return False
+    delays = numpy.unwrap(2 * math.pi * delays / period) * period / (2 * math.pi)
     return bool(numpy.ptp(delays) < tolerance)
 
 
@@ -175,3 +184,56 @@ def duty(times, values, start, stop, level=0.0):
 
 def duty_error_pct(times, values, start, stop, level=0.0):
     return abs(duty(times, values, start, stop, level) - 0.5) * 100
+
+
+# MISMATCH SPREAD
+
+class Spread(NamedTuple):
+    samples: int
+    mean: float
+    sigma: float
+    worst: float
+
+
+def spread(values, samples):
+    """Mean, sample standard deviation and largest value of a figure over exactly the expected samples."""
+    try:
+        values = numpy.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("sample values are not numeric") from None
+    if values.ndim != 1 or values.size != samples or samples < 2:
+        raise MeasurementError(f"{values.size} sample values, {samples} expected")
+    if not numpy.all(numpy.isfinite(values)):
+        raise MeasurementError("a sample value is not finite")
+    return Spread(int(values.size), float(numpy.mean(values)), float(numpy.std(values, ddof=1)), float(values.max()))
+
+
+def sample_values(path, row):
+    """Values of one row's mismatch samples from a signoff values.csv."""
+    import csv
+
+    with open(path, newline="") as stream:
+        return [float(line["value"]) for line in csv.DictReader(stream)
+                if line["row"] == row and "sample" in line["where"]]
+
+
+def main(arguments):
+    """spread VALUES_CSV ROW SAMPLES OUTPUT: writes the spread of a mismatch row to a text file."""
+    if len(arguments) != 4:
+        raise SystemExit("usage: python -m santilo.phases VALUES_CSV ROW SAMPLES OUTPUT")
+    path, row, samples, output = arguments
+    result = spread(sample_values(path, row), int(samples))
+    text = (f"{row} over {result.samples} mismatch samples, typical corner\n"
+            f"mean = {result.mean:.2f} ps\nsigma = {result.sigma:.2f} ps\nworst = {result.worst:.2f} ps\n")
+    with open(output, "w") as stream:
+        stream.write(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        main(sys.argv[1:])
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"spread not written: {error}")

@@ -1,0 +1,198 @@
+import math
+
+import numpy
+import pytest
+
+from santilo import phases
+from santilo.measure import MeasurementError
+
+PERIOD = 2.5e-9
+TIME = numpy.linspace(0, 20e-9, 80001)
+
+
+def clock(delay, high=PERIOD / 2, period=PERIOD, edge=40e-12, time=TIME):
+    """0/1 clock with 50 % points at delay + k * period, high for high seconds."""
+    points, levels = [0.0], [0.0]
+    start = delay % period - period
+    while start < time[-1] + period:
+        for centre, level in ((start, 1.0), (start + high, 0.0)):
+            points += [centre - edge / 2, centre + edge / 2]
+            levels += [1.0 - level, level]
+        start += period
+    order = numpy.argsort(points)
+    return numpy.interp(time, numpy.asarray(points)[order], numpy.asarray(levels)[order])
+
+
+def edges(delay, period=PERIOD):
+    return phases.rising_edges(TIME, clock(delay, period / 2, period), 0.5, 5e-9, 15e-9)
+
+
+# SPACING
+
+def test_ideal_phases_have_no_error():
+    values = phases.spacings([edges(delay) for delay in (0, 625e-12, 1250e-12, 1875e-12)], PERIOD)
+    assert values == pytest.approx([625e-12] * 4, abs=0.05e-12)
+    assert phases.spacing_error(values, PERIOD) == pytest.approx(0, abs=0.05e-12)
+
+
+def test_known_errors_in_order():
+    values = phases.spacings([edges(delay) for delay in (0, 600e-12, 1262e-12, 1875e-12)], PERIOD)
+    assert values == pytest.approx([600e-12, 662e-12, 613e-12, 625e-12], abs=0.05e-12)
+    assert phases.spacing_error(values, PERIOD) == pytest.approx(37e-12, abs=0.05e-12)
+
+
+def test_swapped_phases_are_caught():
+    values = phases.spacings([edges(delay) for delay in (0, 1875e-12, 1250e-12, 625e-12)], PERIOD)
+    assert phases.spacing_error(values, PERIOD) == pytest.approx(1250e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("period", [PERIOD / 2, 2 * PERIOD])
+def test_a_phase_at_another_frequency_fails(period):
+    other = phases.rising_edges(TIME, clock(625e-12, period / 2, period), 0.5, 5e-9, 15e-9)
+    with pytest.raises(MeasurementError):
+        phases.spacings([edges(0), other, edges(1250e-12), edges(1875e-12)], PERIOD)
+
+
+def test_spacing_error_takes_the_largest_of_either_sign():
+    assert phases.spacing_error([640e-12, 625e-12, 610e-12, 627e-12], PERIOD) == pytest.approx(15e-12)
+    assert phases.spacing_error([625e-12, 605e-12, 640e-12, 625e-12], PERIOD) == pytest.approx(20e-12)
+
+
+def test_worst_spacing_in_both_orders():
+    table = {10: [625e-12, 625e-12, 640e-12, 610e-12], 20: [625e-12, 603e-12, 647e-12, 625e-12]}
+    assert phases.worst_spacing(table, PERIOD) == (pytest.approx(22e-12), 20, "ck90_ck180")
+    swapped = {10: table[20], 20: table[10]}
+    assert phases.worst_spacing(swapped, PERIOD) == (pytest.approx(22e-12), 10, "ck90_ck180")
+    reversed_inside = {10: table[10], 20: [625e-12, 647e-12, 603e-12, 625e-12]}
+    assert phases.worst_spacing(reversed_inside, PERIOD) == (pytest.approx(22e-12), 20, "ck90_ck180")
+
+
+# LOCK AND PHASE
+
+def test_lag_and_its_sense():
+    reference = edges(0)
+    assert phases.lag(reference, edges(300e-12), PERIOD) == pytest.approx(300e-12, abs=0.05e-12)
+    assert phases.lag(edges(300e-12), reference, PERIOD) == pytest.approx(2.2e-9, abs=0.05e-12)
+
+
+def test_lag_near_the_period_wraps():
+    assert phases.lag(edges(0), edges(2.499e-9), PERIOD) == pytest.approx(2.499e-9, abs=0.05e-12)
+
+
+def test_locked_rejects_a_slipping_clock():
+    reference = edges(0)
+    assert phases.locked(reference, edges(50e-12), PERIOD)
+    assert not phases.locked(reference, edges(50e-12, 2.45e-9), PERIOD)
+
+
+def test_relative_phase_in_ui_with_sign():
+    assert phases.relative_ui(900e-12, 587.5e-12, PERIOD) == pytest.approx(0.5)
+    assert phases.relative_ui(275e-12, 587.5e-12, PERIOD) == pytest.approx(-0.5)
+    assert phases.relative_ui(2.4e-9, 0.1e-9, PERIOD) == pytest.approx(-0.32)
+
+
+def test_deskew_range_picks_the_codes_nearest_half_a_ui():
+    locked = {32: 0.0, 24: 0.21, 16: 0.44, 12: 0.57, 40: -0.3, 44: -0.52, 48: -0.61}
+    assert phases.deskew_range(locked) == (44, 16, [16, 24, 32, 40, 44])
+    other = {**locked, 16: 0.41, 12: 0.53, 44: -0.38, 48: -0.55}
+    assert phases.deskew_range(other) == (48, 12, [12, 16, 24, 32, 40, 44, 48])
+
+
+def test_deskew_range_end_codes_short_of_half_a_ui():
+    assert phases.deskew_range({0: 0.37, 16: 0.16, 32: 0.0, 63: -0.2}) == (63, 0, [0, 16, 32, 63])
+
+
+def test_deskew_range_tie_goes_to_the_mid_code_side():
+    assert phases.deskew_range({20: 0.45, 19: 0.55, 32: 0.0, 40: -0.5}).late == 20
+
+
+# DUTY
+
+@pytest.mark.parametrize("high, expected", [(1.30e-9, 0.52), (1.20e-9, 0.48), (1.25e-9, 0.5)])
+def test_duty_known_answer(high, expected):
+    signal = 2 * clock(0, high) - 1
+    assert phases.duty(TIME, signal, 5e-9, 15e-9) == pytest.approx(expected, abs=1e-5)
+    assert phases.duty_error_pct(TIME, signal, 5e-9, 15e-9) == pytest.approx(abs(expected - 0.5) * 100, abs=1e-3)
+
+
+def test_duty_of_the_complement():
+    signal = 2 * clock(0, 1.30e-9) - 1
+    assert phases.duty(TIME, -signal, 5e-9, 15e-9) == pytest.approx(0.48, abs=1e-5)
+
+
+# MISSING OR GARBLED INPUT
+
+def test_three_phases_fail():
+    with pytest.raises(MeasurementError):
+        phases.spacings([edges(0), edges(625e-12), edges(1250e-12)], PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.spacing_error([625e-12] * 3, PERIOD)
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9], [2e-9, 1e-9, 3e-9], [1e-9, math.nan, 3e-9], ["x", "y"]])
+def test_garbled_edges_fail(bad):
+    with pytest.raises(MeasurementError):
+        phases.spacings([bad, edges(625e-12), edges(1250e-12), edges(1875e-12)], PERIOD)
+
+
+def test_a_missing_successor_fails():
+    with pytest.raises(MeasurementError):
+        phases.lags(edges(0), [1e-9], PERIOD)
+
+
+@pytest.mark.parametrize("period", [0, -2.5e-9, math.nan, "2.5n"])
+def test_bad_period_fails(period):
+    with pytest.raises(MeasurementError):
+        phases.spacing_error([625e-12] * 4, period)
+
+
+def test_empty_or_garbled_tables_fail():
+    with pytest.raises(MeasurementError):
+        phases.worst_spacing({}, PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.worst_spacing({32: [625e-12, math.nan, 625e-12, 625e-12]}, PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.deskew_range({24: 0.2, 40: -0.2})
+    with pytest.raises(MeasurementError):
+        phases.deskew_range({32: 0.0, 40: math.nan})
+    with pytest.raises(MeasurementError):
+        phases.relative_ui(math.nan, 0.0, PERIOD)
+
+
+def test_duty_without_enough_cycles_fails():
+    signal = 2 * clock(0) - 1
+    with pytest.raises(MeasurementError):
+        phases.duty(TIME, signal, 5e-9, 6e-9)
+    with pytest.raises(MeasurementError):
+        phases.duty(TIME, numpy.full(TIME.size, 0.3), 5e-9, 15e-9)
+    with pytest.raises(MeasurementError):
+        phases.rising_edges(TIME, signal, 0.0, 15e-9, 5e-9)
+
+
+# MISMATCH SPREAD
+
+def test_spread_known_answer():
+    result = phases.spread([10.0, 12.0, 14.0, 16.0], 4)
+    assert result == (4, pytest.approx(13.0), pytest.approx(2.581989, rel=1e-6), pytest.approx(16.0))
+    assert phases.spread([16.0, 14.0, 12.0, 10.0], 4).worst == pytest.approx(16.0)
+
+
+def test_spread_needs_every_sample():
+    with pytest.raises(MeasurementError):
+        phases.spread([10.0, 12.0, 14.0], 4)
+    with pytest.raises(MeasurementError):
+        phases.spread([10.0, math.nan, 14.0, 16.0], 4)
+    with pytest.raises(MeasurementError):
+        phases.spread(["a", "b"], 2)
+
+
+def test_sample_values_from_the_table(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\n"
+                     "phase_spacing,tt_025C_1v80,9.5,ps,schematic\n"
+                     "phase_spacing_mismatch,tt_025C_1v80 sample 1,11.25,ps,schematic\n"
+                     "phase_spacing_mismatch,tt_025C_1v80 sample 2,13.5,ps,schematic\n")
+    assert phases.sample_values(table, "phase_spacing_mismatch") == [11.25, 13.5]
+    with pytest.raises(KeyError):
+        (tmp_path / "bad.csv").write_text("row,value\nphase_spacing_mismatch,1\n")
+        phases.sample_values(tmp_path / "bad.csv", "phase_spacing_mismatch")
