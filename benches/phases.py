@@ -87,11 +87,13 @@ def lane_body(band, capacitance):
                  f"rcode{bit} code{bit}_source code{bit} 1k"]
     body += [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
              "* SLICER DATA",
+             "* A static one through 50 ohm: each slicer still resolves on every clock edge.",
              "vdata data_source 0 {vdd}",
              "rdata data_source data 50",
              "cdata data 0 10f"]
     for name, pin in zip(phases.PHASES, PHASE_PINS):
         body += [f"* {name.upper()} LOAD",
+                 "* Slicer clock pin, the retimer's own input cell on this phase and 60 um of wire, as in the lane",
                  f"xslicer_{name} data vref {pin} q_{name} lane_vdd 0 slicer",
                  f"cq_{name} q_{name} 0 7f",
                  f"xretimer_{name} {pin} 0 0 lane_vdd lane_vdd retimer_{name} sky130_fd_sc_hd__clkbuf_1",
