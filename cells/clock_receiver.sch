@@ -13,7 +13,7 @@ C {devices/iopin.sym} -360 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -360 -480 0 0 {name=p6 lab=vss}
 T {Both phases come from comparators that take the moving input on the diode side of their mirror, so
 rising and falling outputs pass the same devices and their delay differences cancel at the bus. A mirror
-comparator with the pad on its output side would rise late by 1.2 to 1.5 % of the period at every corner;
+comparator with the pad on its output side would rise late by 1.1 to 1.5 % of the period at every corner;
 here it only makes the complement of the pad, with a wide mirror that takes most of that offset out.} -400 -900 0 0 0.3 0.3 {}
 
 T {LOCAL BIAS} 0 -760 0 0 0.4 0.4 {}
