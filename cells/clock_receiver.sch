@@ -11,10 +11,11 @@ C {devices/opin.sym} -440 -600 0 0 {name=p3 lab=inject_p}
 C {devices/opin.sym} -440 -560 0 0 {name=p4 lab=inject_n}
 C {devices/iopin.sym} -360 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -360 -480 0 0 {name=p6 lab=vss}
-T {Both phases come from comparators that take the moving input on the diode side of their mirror, so
-rising and falling outputs pass the same devices and their delay differences cancel at the bus. A mirror
-comparator with the pad on its output side would rise late by 1.1 to 1.5 % of the period at every corner;
-here it only makes the complement of the pad, with a wide mirror that takes most of that offset out.} -400 -900 0 0 0.3 0.3 {}
+T {Both phases come from mirror comparators that take the moving input on the diode side, the pad for
+inject_p and its complement for inject_n. Each phase then rises and falls through the same kind of edge, so
+their delay differences cancel at the differential crossing on the bus. A comparator with the pad on its
+output side rises late by 1.1 to 1.5 % of the period at every corner. Here it only makes the complement,
+and a wide mirror takes most of that offset out.} -400 -900 0 0 0.3 0.3 {}
 
 T {LOCAL BIAS} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RB W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
