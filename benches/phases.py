@@ -198,23 +198,29 @@ def stepping(side, vdd, table):
                "      let steady = 1",
                "    end",
                "  end",
+               "  let accept = 0",
                f"  if dwell > {MINIMUM_DWELL - 1e-12}",
-               "    if steady = 1",
-               "      echo settled $&code $&since $&t $&lag",
-               "      if have_mid = 0",
-               "        let mid = lag",
-               "        let have_mid = 1",
-               "      end",
-               *["      " + line for line in decide],
-               "      if done = 0",
-               *["        " + line for line in levels],
-               "        let since = t",
-               "      end",
+               "    let accept = steady",
+               "  end",
+               f"  if dwell > {LONGEST_DWELL}",
+               f"    if scatter < {phases.LOCK_TOLERANCE}",
+               "      let accept = 1",
+               "      echo drifting $&code $&since $&t $&drift",
                "    else",
-               f"      if dwell > {LONGEST_DWELL}",
-               "        echo unsettled $&code $&since $&t",
-               "        let done = 1",
-               "      end",
+               "      echo unsettled $&code $&since $&t",
+               "      let done = 1",
+               "    end",
+               "  end",
+               "  if accept = 1",
+               "    echo settled $&code $&since $&t $&lag",
+               "    if have_mid = 0",
+               "      let mid = lag",
+               "      let have_mid = 1",
+               "    end",
+               *["    " + line for line in decide],
+               "    if done = 0",
+               *["      " + line for line in levels],
+               "      let since = t",
                "    end",
                "  end",
                "  if done = 0",
@@ -270,6 +276,9 @@ def measure_side(log, path, vdd):
             results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
         else:
             results[code] = None
+    for code, drift in re.findall(r"(?m)^drifting (\S+) \S+ \S+ (\S+)\s*$", log):
+        print(f"note: code {int(round(float(code)))} still drifted {float(drift) * 1e12:.1f} ps in 10 ns after "
+              f"{LONGEST_DWELL * 1e9:.0f} ns while locked, and is measured there")
     unsettled = re.findall(r"(?m)^unsettled (\S+) ", log)
     duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
     return results, [int(round(float(code))) for code in unsettled], duty
@@ -309,7 +318,8 @@ def main():
             locked_phases[code] = phase
             spacing_table[code] = result["spacings"]
         for code in unsettled:
-            print(f"note: code {code} did not settle within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as unlocked")
+            print(f"note: code {code} did not hold a steady lag within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as "
+                  "unlocked")
 
     # DESKEW RANGE AND FIGURES
     deskew = phases.deskew_range(locked_phases, MID_CODE)
