@@ -23,7 +23,9 @@ SPICE_FILES = ["channel/stripline.spice", "spice/tx_lane.spice", "spice/rx_lane.
                "spice/lane.spice"]
 
 # Trapezoidal integration rings point to point on the channel's skin-effect ladder and closes the eye falsely.
-OPTIONS = ".options klu method=gear reltol=3e-3 bypass=1"
+# Device bypass stays off: with it, gmin stepping at ff accepted an operating point that broke Kirchhoff's
+# current law, with ibias at vdd, and the ring stalled for 100 ns after it.
+OPTIONS = ".options klu method=gear reltol=3e-3"
 
 
 # SOURCES
