@@ -27,7 +27,7 @@ LOCK_WINDOW_S = 20e-9
 FREE_STOP_S = 25e-9
 FREE_SETTLE_S = 12e-9
 ADLER_OFFSETS_HZ = (-10e6, 0.0, 10e6)
-ADLER_STOP_S = 35e-9
+ADLER_STOP_S = 60e-9  # the ring pulls in from a kick within about 35 ns at ω_L near 8 %
 ADLER_WINDOW_S = 12e-9
 
 CHIRP_RATE = 50e6 / 1e-6  # Hz/s
@@ -43,7 +43,7 @@ PROBE_SPAN = 0.015  # probes stop once a locked and an unlocked start are this c
 PROBE_ROUNDS = 8
 
 STEP_S = 25e-9
-TABLE_LEAD_S = 30e-9  # code 32 from the kick until the first step
+TABLE_LEAD_S = 60e-9  # code 32 from the kick until the first step
 TABLE_WINDOW_S = 10e-9
 
 
