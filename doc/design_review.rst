@@ -24,37 +24,37 @@ First review
      - serious
      - Phases are taken from stages 1 and 3, which are never detuned. Stages 0 and 2 carry dummy
        phase buffers so every stage has the same load.
-     - ``ringrun`` prints the quarter-phase spacing error at detune codes 0, 32 and 63 at every corner.
-       The ``phases`` bench (seven or more codes at the slicer clock pins) is not written yet.
+     - ``phases`` bench: every spacing at the slicer clock pins at seven or more locked codes across the
+       deskew range, at every corner (row phase_spacing).
    * - 2
      - The spacing budget counted two of the four random terms, so a 16-sample run fails with a 25 % chance.
      - serious
      - Sigma of at most 2 ps for each delay stage and phase buffer, stage 0 within 1.5 % of the others at the
        mid code, band step of at most 0.75 %.
-     - ``phases`` row with 16 samples and a 64-sample make target. Not written yet.
+     - ``phases`` bench with 16 mismatch samples (row phase_spacing_mismatch), and ``make phases-mismatch``
+       with 64 samples.
    * - 3
      - A successive-approximation band search can stop a whole step from the target, and its count window
        was not set.
      - serious
      - At least 256 clk100 cycles a decision, and the search ends by comparing codes c and c+1.
-     - The provisional band search of the lane bench (``santilo/ring.py``) ends by comparing neighbours.
-       The cocotb case with the target 0.9 LSB between codes and the ring bench's residual figure are not
-       written yet.
+     - The ``ring`` bench finds the band code by the logic's rule and prints trim_residual_pct at every
+       corner. The cocotb case with the target 0.9 LSB between codes waits for the logic.
    * - 4
      - Cutting the injection tail for band trim counts a different oscillator, 13 to 19 MHz off the lock
        centre.
      - serious
      - ``inject_enable`` low sends both gates of the injection pair to the bus common mode. The tail keeps
        flowing.
-     - ``ringrun`` prints the free-running frequency with injection off, the locked centre fitted from three
-       locked runs, and their difference in percent, at every corner.
+     - The ``ring`` bench prints inject_off_offset_pct, the free-running frequency with injection off against
+       the centre of the chirped lock edges, at every corner.
    * - 5
      - The detune current changes the injection ratio, so the early reach falls to 0.44 to 0.51 UI at ss.
      - serious
      - Injection tail, stage currents and DAC mirror the trimmed bias, and the injection tail follows stage 0's
        total current.
-     - ``ringrun`` prints the injection-to-stage current ratio at codes 0, 32 and 63 at every corner. The ring
-       bench's reach and lock range are not written yet.
+     - The ``ring`` bench prints the injection ratio at codes 0, 32 and 63, ω_L, the reach each side and the
+       64-code phase table at every corner. ``make ring-bias`` repeats it with ibias 20 % low and high.
    * - 6
      - The model had no absolute clock-path delay, worth 0.6 to 0.75 ns and moving 0.1 ns between corners.
      - serious
@@ -77,7 +77,7 @@ First review
      - serious
      - CPU table counts samples, faults and the serial lane chain. The band code comes from period
        measurements, the lock edges from a slow chirp, and the 64 codes share one transient.
-     - The lane and ring-run CPU times are printed by each run and recorded in the README.
+     - Every bench prints its CPU time, and the README records the whole CI run's time from its log.
 
 Second review
 -------------
@@ -98,13 +98,119 @@ Second review
      - serious
      - The ring's stages are CML pairs with a tail current source each. Their common-mode gain is low, so the
        equal-halves state is not a latch.
-     - ``ringrun`` starts the ring from both equal-halves states, with no kick, at band codes 0 and 127 with
-       injection off, and from its DC operating point with injection off and on, at every corner. The row
-       ``ring_starts`` holds it. A stall met in the whole lane at ff is listed in ``signoff/pending``.
+     - The ``ring`` bench starts the ring from both equal-halves states, with no kick, at band codes 0 and 127
+       with injection off, from its DC operating point with injection off and on, and at the end of the lane's
+       clock path, at every corner. The row ``ring_starts`` holds it.
    * - S2
      - An outward chirp of the forwarded clock lets the phase linger near 90 degrees past the lock edge, so the
        printed lock range is about 5 MHz too wide.
      - serious
      - Each lock edge is taken from a chirp that starts outside lock and moves inwards, so any lag narrows the
        printed range.
-     - The ring bench is not written yet. The rule is part of its description in ``signoff/pending``.
+     - The ``ring`` bench takes each lock edge from a chirp of 50 MHz/µs that starts outside lock. A chirp that
+       finds the ring locked at its start is run again further out, and never reported.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The summing stage's cross-coupled NMOS pair made stage 0 hysteretic, so the injection tail had to be half
+       the ring tail, ω_L came out near 17 % and the detune reached only 0.44 to 0.7 ω_L.
+     - serious
+     - Stage 0 holds no cross-coupled pair. The injection ratio is set on the ring bench for ω_L of 7.5 to 10 %,
+       and the DAC reaches 1.1 to 1.35 ω_L each side.
+     - ``ring`` bench rows lock_low, lock_high, deskew_early, deskew_late and deskew_step at every corner, with
+       ω_L and reach printed.
+   * - L2
+     - The detune moved the quarter-phase spacing by up to 30 ps, because stage 0's swing followed its current.
+     - serious
+     - Stage 0's loads are held in triode by a replica, so its swing is fixed and only its delay moves with the
+       detune current.
+     - ``phases`` bench at seven or more locked codes at every corner (row phase_spacing) and its 16-sample run
+       (row phase_spacing_mismatch).
+   * - L3
+     - The ring stalled after power-up inside the lane at ff.
+     - serious
+     - The stall came from the decks' device bypass, which let ngspice accept an operating point with ibias at
+       vdd, and from the bias nets' slow recovery from it. Bypass is off, and ring_bias has a start-up that
+       pulls ibias and the bias net off vdd until they carry current. The ring bench repeats the lane's
+       power-up through the clock channel, clock receiver and loaded bus.
+     - ``ring`` bench start-up case on the lane's clock path at every corner (row ring_starts), and the prbs7
+       rows at ff.
+   * - L4
+     - The injection-off frequency lay 1.85 to 5.65 % from the locked centre.
+     - moderate
+     - Smaller injection ratio. The remaining offset is counted in the ω_L target.
+     - ``ring`` bench prints inject_off_offset_pct against the centre of the chirped lock edges at every corner.
+   * - L5
+     - Frequency was not linear in detune code (−7.9 % and +13.1 % at the end codes).
+     - moderate
+     - DAC segments weighted for equal frequency steps.
+     - ``ring`` bench 64-code phase table and row deskew_step.
+   * - L6
+     - The lane transient took 17 to 20 CPU min at tt against 12.
+     - serious
+     - The kit flip-flops in serializer and retimer are replaced by the project's own TSPC flip-flops.
+     - ``lane`` bench prints lane_cpu_s and bench_cpu_s at every corner. The README records the CI run's time.
+   * - L7
+     - The SST driver measured 59 Ω at ss and 40 Ω at ff.
+     - moderate
+     - Separate pull-up and pull-down legs of narrow poly units with a small transistor share.
+     - ``driver`` bench rows driver_pullup, driver_pulldown and driver_edge at every corner.
+   * - L8
+     - The retimer's reset release was not synchronised, so its divide-by-two could go metastable.
+     - moderate
+     - Reset release synchronised to the ring's clock in the retimer.
+     - Lane runs from reset at every corner. The cocotb case with a moved word boundary waits for the logic.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Codes past the lock edge beat with the clock, and a sweep that jumps to a code near the edge from an
+       unlocked one needs 70 to 110 ns to lock.
+     - serious
+     - Spacing and step are judged over the locked codes from the one nearest −0.5 UI to the one nearest
+       +0.5 UI, and every sweep steps outward from the mid code.
+     - ``ring`` bench 64-code table, stepped outward a code every 25 ns. ``phases`` bench steps outward and
+       walks back to the codes nearest ±0.5 UI.
+   * - P2
+     - A 55/45 forwarded clock puts 21 ps of error into the quarter phases.
+     - serious
+     - The clock receiver holds the duty error at the bus end within 0.75 %.
+     - ``phases`` bench drives the ring through clock driver, channel, clock receiver and loaded bus, and
+       prints bus_duty_error_pct (row bus_duty) at every corner.
+   * - P3
+     - The injection-off offset can eat the lock margin at ff.
+     - serious
+     - ω_L of at least 7 % plus the measured offset at every corner.
+     - ``ring`` bench prints omega_l_pct, inject_off_offset_pct and both lock edges at every corner.
+   * - P4
+     - With both end codes locked, training finds no bounded run.
+     - serious
+     - Reach of 1.1 to 1.35 ω_L each side, and the arcsine table scaled to each lane's lock edges.
+     - ``ring`` bench prints reach_low_over_omega_l and reach_high_over_omega_l at every corner. The cocotb
+       training cases wait for the logic.
+   * - P5
+     - The CPU table did not add up.
+     - moderate
+     - Table recounted.
+     - Every bench prints bench_cpu_s, and the README records the CI run's time from its log.
