@@ -55,6 +55,14 @@ Pad edges skewed with temperature after the resize
   Fix: second stage narrowed to 16/5 µm and the third stage's NMOS set to 43 µm. The skew is within ±4.1 ps
   at the seven corners run.
 
+Clock receiver duty at the bus end
+  Symptom: 0.86, 1.56 and 0.14 % duty error at the far end of the loaded bus at tt, ss and ff, against 0.75 %.
+  Cause: the antiphase comparator had the pad on the output side of its mirror, so its output rose late by 1.1
+  to 1.5 % of the period, and the cross-coupled pair did not cancel it.
+  Fix: both phases come from comparators with the moving input on the diode side of their mirror. A complement
+  of the pad, from the old antiphase comparator with its mirror widened from 2 to 8 µm, drives the inject_n
+  comparator, and the cross-coupled pair is gone. The ``phases`` bench reads 0.09, 0.13 and 0.22 %.
+
 Serializer and mux4
 -------------------
 
@@ -142,6 +150,73 @@ Several rings in one deck
   Symptom: a deck with several unsynchronised rings ran about 16 times slower than one ring.
   Cause: they share one time step, set by whichever ring is switching.
   Fix: one ring a deck, with two decks run at a time.
+
+Stage 0 hysteretic (first ring)
+  Symptom: ω_L of about 17 % against 7.5 to 10 %, detune reach of 0.44 to 0.7 ω_L, deskew short of 0.5 UI
+  at ss and ff, and spacing moved by the detune by up to 30 ps.
+  Cause: the cross-coupled NMOS pair on a fixed tail in the summing stage, and a swing that followed the
+  detune current.
+  Fix: this ring was the first of the attempts at the ring rows. Stage 0 was rebuilt without any
+  cross-coupled pair (next entries).
+
+Stage 0 on replica-held triode loads (second ring)
+  Symptom: ω_L of 9.6, 7.9 and 19.2 % at tt, ss and ff, stage 0 slower than a delay stage by 7 to 19 %, and a
+  quarter-phase spacing error of 23 to 54 ps at the slicer clock pins, while the ring's own taps were within
+  2.3 ps.
+  Cause: stage 0 swung 0.45 to 0.55 V with its low level near 1.2 V, unlike the regenerative delay stages,
+  so stage 1 turned out a ring1 waveform unlike ring3 and the phase buffers switched the two at different
+  points.
+  Fix: none in this ring. It is the second attempt, and its figures stand in ``signoff/pending``.
+
+Triode loads in every stage
+  Symptom: every ck output stayed low.
+  Cause: the stages' output common mode sat at 1.45 to 1.6 V, above the 1.15 to 1.2 V that the phase buffer
+  accepts.
+  Fix: the delay stages went back to their regenerative loads.
+
+Parked injection gates unequal
+  Symptom: with injection off the gates sat at 0.968 and 0.832 V, and the free-running ring ran at 54/46 duty.
+  Cause: the divider's 9 µA flowed through the switch that shorted the two gates.
+  Fix: each gate is parked on a vdd/2 node through its own switch, so no DC current flows in a switch.
+
+Replica loop rang
+  Symptom: the ripple on stage 0's load gate grew from 9 to 28 mV over 80 ns, and the swing wandered.
+  Cause: 150 fF on the load gate against the amplifier's output resistance.
+  Fix: Mhold of 16/4 µm, about 500 fF.
+
+Ring stalled after power-up at ff
+  Symptom: on the lane's clock path at ff_n40C_1v89 the ring stopped from about 10 ns to 105 ns, with ibias at
+  1.889 V and 152 mA drawn from the lane supply at the operating point.
+  Cause: device bypass (``.options bypass=1``) let ngspice's gmin stepping accept an operating point that broke
+  Kirchhoff's current law. About 3 pF of mirror gates on ibias and 5 pF on the bias net then recovered on 20 and
+  about 50 µA.
+  Fix: bypass is off in the lane and clock-path decks (the lane transient costs about 3 % more at tt).
+
+Bias nets dragged to vdd by a fast supply rise
+  Symptom: no ring for 40 ns or more after a 2 ns supply ramp from 0 V.
+  Cause: the mirror gates' capacitance to vdd carries ibias and the bias net up with the supply, and only the
+  bias currents pull them back.
+  Fix: ring_bias has two start-up kicks to vss, on ibias and on the bias net, each driven by a detector that
+  sees no current in its net. Each kick turns off once its net carries current, and none is on at the
+  operating point.
+
+Carry steps of the detune DAC
+  Symptom: in the 64-code sweep the ring reads unlocked at codes 31 and 15 and the phase steps back from code 47
+  to 48.
+  Cause: at the carry steps (32 to 31, 16 to 15, 47 to 48) every bit switches at once, and the DAC current dips
+  or overshoots before the new bits settle. The bias net takes tens of ns to recover.
+  Fix: not yet. A thermometer-coded upper part and a stiffer bias net are the next step.
+
+Ring locked far outside its pull-in range
+  Symptom: chirps that started at 473 to 478 MHz at tt found the ring locked, while a slipping ring pulled in
+  only at 471.5 MHz.
+  Cause: a ring started from rest under injection locks well outside the range that it pulls into.
+  Fix: each chirp's ring runs free first, and injection is enabled at 3 ns, as after band trim.
+
+Lock edges predicted by Adler's relation
+  Symptom: predicted edges of 328 and 459 MHz against chirped edges of 331.7 and 471.9 MHz at tt.
+  Cause: the locked phase does not follow a sine over the whole range.
+  Fix: short runs held at a chirp's start decide where each chirp begins.
 
 Channel
 -------
