@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS unit sources (0.5/2, the bias unit) steered into the summing stage's detune diode by NMOS switches. Below code 32 a code step adds four units. From code 32 up the five low bits also switch a second array in series with code5, so a step adds six units. Stage 0's delay goes as the inverse of its current, and only one stage of four is detuned, so the ring frequency rises more slowly than the current. The steeper upper half keeps frequency, not current, close to linear in code. With the summing stage's base of 186 units the sum runs from 186 units at code 0 through 314 at code 32 to 500 at code 63, which puts the free-running frequency at codes 0 and 63 about 1.2 lock ranges from the locked centre.} -40 -760 0 0 0.3 0.3 {}
+T {PMOS unit sources (0.5/2, the bias unit) steered into the summing stage's detune diode by NMOS switches. Below code 32 a code step adds four units. From code 32 up the five low bits also switch a second array in series with code5, so a step adds five units. Stage 0's delay goes as the inverse of its current, and only one stage of four is detuned, so the ring frequency rises more slowly than the current. The steeper upper half keeps frequency, not current, close to linear in code. With the summing stage's base of 186 units the sum runs from 186 units at code 0 through 314 at code 32 to 469 at code 63, which puts the free-running frequency at codes 0 and 63 about 1.2 lock ranges from the locked centre.} -40 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=code0}
 C {devices/ipin.sym} -200 -560 0 0 {name=p2 lab=code1}
 C {devices/ipin.sym} -200 -520 0 0 {name=p3 lab=code2}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l3 sig_type=std_logic lab=lower0}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {4 units, about 3 uA at tt after band trim} 60 -220 0 0 0.2 0.2 {}
+T {4 units, about 4 uA at tt after band trim} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mswitch0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=lower0}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=code0}
@@ -91,12 +91,12 @@ C {devices/lab_pin.sym} 1520 0 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {twice Mswitch0 for 128 units} 1560 -20 0 0 0.2 0.2 {}
 
 T {UPPER ARRAY} 0 200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mupper0 L=2 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=Mupper0 L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l50 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l51 sig_type=std_logic lab=upper0}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {2 units, added to bit 0 above code 31} 60 280 0 0 0.2 0.2 {}
+T {1 unit, added to bit 0 above code 31} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mselect0 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=upper0}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l54 sig_type=std_logic lab=code5}
@@ -109,12 +109,12 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l58 sig_type=std_logic lab=code0}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l59 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {as Mswitch0} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=Mupper1 L=2 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=Mupper1 L=2 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l62 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l63 sig_type=std_logic lab=upper1}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {4 units} 360 280 0 0 0.2 0.2 {}
+T {2 units} 360 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=Mselect1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l65 sig_type=std_logic lab=upper1}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l66 sig_type=std_logic lab=code5}
@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} 280 700 0 0 {name=l70 sig_type=std_logic lab=code1}
 C {devices/lab_pin.sym} 320 730 0 0 {name=l71 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 320 700 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {as Mswitch0} 360 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mupper2 L=2 W=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mupper2 L=2 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l74 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l75 sig_type=std_logic lab=upper2}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {8 units} 660 280 0 0 0.2 0.2 {}
+T {4 units} 660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mselect2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 0 {name=l77 sig_type=std_logic lab=upper2}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l78 sig_type=std_logic lab=code5}
@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} 580 700 0 0 {name=l82 sig_type=std_logic lab=code2}
 C {devices/lab_pin.sym} 620 730 0 0 {name=l83 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 620 700 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {as Mswitch0} 660 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mupper3 L=2 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=Mupper3 L=2 W=0.5 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l86 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l87 sig_type=std_logic lab=upper3}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {16 units} 960 280 0 0 0.2 0.2 {}
+T {8 units} 960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=Mselect3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l89 sig_type=std_logic lab=upper3}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l90 sig_type=std_logic lab=code5}
@@ -163,12 +163,12 @@ C {devices/lab_pin.sym} 880 700 0 0 {name=l94 sig_type=std_logic lab=code3}
 C {devices/lab_pin.sym} 920 730 0 0 {name=l95 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 920 700 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {as Mswitch0} 960 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mupper4 L=2 W=0.5 nf=1 mult=32 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mupper4 L=2 W=0.5 nf=1 mult=16 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l98 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l99 sig_type=std_logic lab=upper4}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {32 units} 1260 280 0 0 0.2 0.2 {}
+T {16 units} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=Mselect4 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 470 0 0 {name=l101 sig_type=std_logic lab=upper4}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l102 sig_type=std_logic lab=code5}

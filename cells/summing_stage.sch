@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The delay stage (CML pair, tail source, PMOS loads held in triode by a replica half-circuit and a small amplifier) with an injection pair on the same loads. Stage 0 has no cross-coupled pair, so it has no hysteresis. The amplifier holds the replica's low level at a PMOS diode drop below vdd whatever the current, so the swing stays constant and the delay goes as the inverse of the current, and the detune cannot reach the tapped stages through the swing. Stage 0 uses the delay stage's loads, swing reference and amplifier, so it tracks the delay stages over band trim and corners. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over detune codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim is that of the locked ring.} -40 -1100 0 0 0.3 0.3 {}
+T {CML pair with PMOS loads held in triode, and an injection pair on the same loads. Stage 0 has no cross-coupled pair, so it has no hysteresis. A replica half-circuit and a small amplifier set the load gate so that the replica's low level stays at a PMOS diode drop below vdd whatever the current, so the swing is constant, the delay goes as the inverse of the current, and the detune cannot reach the tapped stages through the swing. The reference diode copies the delay stage's diode load at an eighth of its current, so the held level follows the delay stages' low level over band trim and corners. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over detune codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim is that of the locked ring.} -40 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -940 0 0 {name=p1 lab=inject_p}
 C {devices/ipin.sym} -200 -900 0 0 {name=p2 lab=inject_n}
 C {devices/ipin.sym} -200 -860 0 0 {name=p3 lab=inject_enable}
@@ -93,25 +93,25 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l48 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l49 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {base current, 186 bias units; with the DAC the diode carries 186 to 500 units, 314 at code 32} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=48 model=nfet_01v8 spiceprefix=X}
+T {base current, 186 bias units; with the DAC the diode carries 186 to 469 units, 314 at code 32} 60 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=15 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l51 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l52 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {48 x 8/0.5, as 192 tail units of 2/0.5: the ring tail gets 24/192 of the summed current, so the DAC steps in whole bias units} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
+T {15 x 8/0.5, as 60 tail units of 2/0.5: the ring tail gets 7/60 of the summed current, near the current density of a delay stage tail} 60 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l56 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ring pair tail, 24 units, about 40 uA at code 32 after band trim, as a delay stage tail: stage 0 then matches a delay stage} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {ring pair tail, 7 units of 2/0.5, about 40 uA at code 32 after band trim: stage 0 plus stage 1 then match stages 2 and 3 at tt} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l60 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {injection tail, 5 units: injection ratio 5/29 = 0.172, for a lock range near 9 % each side} 60 480 0 0 0.2 0.2 {}
+T {injection tail, 2 units: injection ratio 2/9 = 0.222, for a lock range near 9 % each side at tt} 60 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 700 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -149,37 +149,37 @@ C {devices/lab_pin.sym} 1080 500 0 0 {name=l82 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l83 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {matches Minject1} 1160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.3 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l86 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l87 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {triode load as in the delay stage; L=0.3 keeps the load gate between 0.25 and 0.7 V over codes and corners, inside the amplifier range} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {triode load; W/L sized so the load gate stays between 0.3 and 0.7 V over codes and corners, inside the amplifier range} 860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.3 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l90 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l91 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {matches Mload1} 1160 80 0 0 0.2 0.2 {}
 T {SWING REPLICA} 1800 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.3 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.3 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l94 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l95 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {a quarter of Mload1} 1860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+T {a quarter of Mload1, as the replica current} 1860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l97 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l98 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {7 units, a quarter of the ring tail plus an eighth of the injection tail, the current of a low output with injection off} 1860 280 0 0 0.2 0.2 {}
+T {2 units, a quarter of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Mswing_source L=2 W=0.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -130 0 0 {name=l101 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -100 0 0 {name=l102 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2220 -70 0 0 {name=l103 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2220 -100 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {17 bias units, as in the delay stage} 2260 -120 0 0 0.2 0.2 {}
+T {17 bias units, an eighth of the delay stage tail (136 units)} 2260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=Mswing_diode L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 0 {name=l105 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l106 sig_type=std_logic lab=swing_bias}
@@ -192,12 +192,12 @@ C {devices/lab_pin.sym} 2180 300 0 0 {name=l110 sig_type=std_logic lab=swing_bia
 C {devices/lab_pin.sym} 2220 330 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {matches Mswing_diode} 2260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Mreference L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Mreference L=0.15 W=1.125 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 470 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 500 0 0 {name=l114 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2220 530 0 0 {name=l115 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2220 500 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {wide PMOS diode at low current density, as in the delay stage: its drop falls when hot and offsets the slower loads} 2260 480 0 0 0.2 0.2 {}
+T {an eighth of the delay stage diode load (9/0.15) at an eighth of its current: the level of a delay stage output when low} 2260 480 0 0 0.2 0.2 {}
 T {AMPLIFIER} 2600 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=Mamp_tail L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 470 0 0 {name=l117 sig_type=std_logic lab=amp_tail}
