@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 620 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l74 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l75 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {bias diode: 58 units, its gate is the bias net of every ring cell; 58 rather than 56 centres 400 MHz in the band between ff -40 C at band 0 and ss -40 C at band 127} 660 380 0 0 0.2 0.2 {}
+T {bias diode: 58 units, its gate is the bias net of every ring cell; 58 rather than 56 leaves 10 % or more between 400 MHz and either end of the band at every corner, the least at ss -40 C 1.71 V and band 127} 660 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 400 0 0 {name=Cwtrimmed value=5f m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}

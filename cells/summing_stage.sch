@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML pair with PMOS loads held in triode, and an injection pair on the same loads. Stage 0 has no cross-coupled pair, so it has no hysteresis. A replica half-circuit and a small amplifier set the load gate so that the replica's low level stays at a PMOS diode drop below vdd whatever the current, so the swing is constant, the delay goes as the inverse of the current, and the detune cannot reach the tapped stages through the swing. The reference diode copies the delay stage's diode load at an eighth of its current, so the held level follows the delay stages' low level over band trim and corners. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over detune codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim is that of the locked ring.} -40 -1100 0 0 0.3 0.3 {}
+T {CML pair with PMOS loads held in triode, and an injection pair on the same loads. Stage 0 has no cross-coupled pair, so it has no hysteresis. A replica half-circuit and a small amplifier set the load gate so that the replica's low level stays at a PMOS diode drop below vdd whatever the current. The swing is then constant, the delay goes as the inverse of the current, and the detune does not change the swing that stage 1 sees. The reference diode copies the delay stage's diode load at an eighth of its current, so the held DC level follows the delay stages' low level over band trim and corners. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over detune codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim differs from the locked centre only by the pull of the injected waveform itself.} -40 -1100 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -940 0 0 {name=p1 lab=inject_p}
 C {devices/ipin.sym} -200 -900 0 0 {name=p2 lab=inject_n}
 C {devices/ipin.sym} -200 -860 0 0 {name=p3 lab=inject_enable}
