@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML pair with PMOS loads held in triode, and an injection pair on the same loads. Stage 0 has no cross-coupled pair, so it has no hysteresis. A replica half-circuit and a small amplifier set the load gate so that the replica's low level stays at a PMOS diode drop below vdd whatever the current. The swing is then constant, the delay goes as the inverse of the current, and the detune does not change the swing that stage 1 sees. The reference diode copies the delay stage's diode load at an eighth of its current, so the held DC level follows the delay stages' low level over band trim and corners. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over detune codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim differs from the locked centre only by the pull of the injected waveform itself.} -40 -1100 0 0 0.3 0.3 {}
+T {CML pair with PMOS loads and an injection pair on the same loads. Stage 0 holds no cross-coupled pair, so it has no hysteresis, and its loads are built to give the output levels of a delay stage. Each load is a PMOS diode in parallel with a triode PMOS, and a pull-up PMOS whose gate is the opposite input takes the rising output up to vdd as the delay stage's cross devices do. The pull-up is fed forward from the input, so it adds no loop gain. A replica half-circuit and a small amplifier set the triode gate so that the replica's low level equals the reference, the low level of a scaled delay stage half-circuit carrying its whole tail current. The swing then follows the delay stages over process, supply and temperature and stays constant over the detune codes, while the delay goes as the inverse of the current. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim differs from the locked centre only by the pull of the injected waveform.} -40 -1300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -940 0 0 {name=p1 lab=inject_p}
 C {devices/ipin.sym} -200 -900 0 0 {name=p2 lab=inject_n}
 C {devices/ipin.sym} -200 -860 0 0 {name=p3 lab=inject_enable}
@@ -94,24 +94,24 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l48 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l49 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {base current, 186 bias units; with the DAC the diode carries 186 to 469 units, 314 at code 32} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=9 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l51 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l52 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {15 x 8/0.5, as 60 tail units of 2/0.5: the ring tail gets 7/60 of the summed current, near the current density of a delay stage tail} 60 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+T {9 x 8/0.5, 36 units of 2/0.5, so the tails below run near the current density of a delay stage tail} 60 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l56 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ring pair tail, 7 units of 2/0.5, about 40 uA at code 32 after band trim: stage 0 plus stage 1 then match stages 2 and 3 at tt} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {ring pair tail, 8/36 of the sum, about 55 uA at code 32 after band trim: sets the stage delay near a delay stage's with the taps' quarter phases even} 60 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l60 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {injection tail, 2 units: injection ratio 2/9 = 0.222, for a lock range near 9 % each side at tt} 60 480 0 0 0.2 0.2 {}
+T {injection tail, 3 units: injection ratio 3/11 = 0.27 by size, 0.26 measured, for a lock range near 9 % each side} 60 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 700 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -124,7 +124,7 @@ C {devices/capa.sym} 600 700 0 0 {name=Cwdetune value=5f m=1}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l67 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {estimated wire load} 630 690 0 0 0.2 0.2 {}
-T {PAIRS AND LOADS} 800 -200 0 0 0.3 0.3 {}
+T {PAIRS AND LOADS} 800 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M1 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l69 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l70 sig_type=std_logic lab=in_p}
@@ -149,105 +149,141 @@ C {devices/lab_pin.sym} 1080 500 0 0 {name=l82 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l83 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {matches Minject1} 1160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.3 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.5 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l86 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l87 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {triode load; W/L sized so the load gate stays between 0.3 and 0.7 V over codes and corners, inside the amplifier range} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.3 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {triode load, the part the replica adjusts; sized so the load gate stays between 0.15 and 0.4 V, deep enough in triode to act as a resistor over the swing} 860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.5 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l90 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l91 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {matches Mload1} 1160 80 0 0 0.2 0.2 {}
-T {SWING REPLICA} 1800 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.3 W=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 70 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l94 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 1820 130 0 0 {name=l95 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 1820 100 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {a quarter of Mload1, as the replica current} 1860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 270 0 0 {name=l97 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l98 sig_type=std_logic lab=detune}
-C {devices/lab_pin.sym} 1820 330 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {2 units, a quarter of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Mdiode_load1 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l94 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l95 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=l96 sig_type=std_logic lab=vdd}
+T {diode load, a fifth of the delay stage diode: carries under half the current of a low output at code 0, so the triode load never runs out of range} 860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mdiode_load2 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -130 0 0 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l98 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1120 -70 0 0 {name=l99 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1120 -100 0 0 {name=l100 sig_type=std_logic lab=vdd}
+T {matches Mdiode_load1} 1160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=Mpull1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -330 0 0 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=l102 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=l103 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 820 -300 0 0 {name=l104 sig_type=std_logic lab=vdd}
+T {pull-up gated by the opposite input: off while its output is low, so the replica needs no copy of it; takes the high level to vdd} 860 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=Mpull2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -330 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l106 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} 1120 -270 0 0 {name=l107 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 1120 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
+T {matches Mpull1} 1160 -320 0 0 0.2 0.2 {}
+T {SWING REPLICA} 1800 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mreplica_diode L=0.15 W=0.76 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -130 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -100 0 0 {name=l110 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1820 -70 0 0 {name=l111 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1820 -100 0 0 {name=l112 sig_type=std_logic lab=vdd}
+T {0.42 of Mdiode_load1} 1860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.5 W=0.76 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 100 0 0 {name=l114 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l115 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {0.42 of Mload1} 1860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l117 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l118 sig_type=std_logic lab=detune}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {4 units, 0.42 of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Mswing_source L=2 W=0.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -130 0 0 {name=l101 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 -100 0 0 {name=l102 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 2220 -70 0 0 {name=l103 sig_type=std_logic lab=swing_bias}
-C {devices/lab_pin.sym} 2220 -100 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {17 bias units, an eighth of the delay stage tail (136 units)} 2260 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -130 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 -100 0 0 {name=l122 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 2220 -70 0 0 {name=l123 sig_type=std_logic lab=swing_bias}
+C {devices/lab_pin.sym} 2220 -100 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {17 bias units, an eighth of the delay stage tail (140 units)} 2260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=Mswing_diode L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 70 0 0 {name=l105 sig_type=std_logic lab=swing_bias}
-C {devices/lab_pin.sym} 2180 100 0 0 {name=l106 sig_type=std_logic lab=swing_bias}
-C {devices/lab_pin.sym} 2220 130 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 100 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 70 0 0 {name=l125 sig_type=std_logic lab=swing_bias}
+C {devices/lab_pin.sym} 2180 100 0 0 {name=l126 sig_type=std_logic lab=swing_bias}
+C {devices/lab_pin.sym} 2220 130 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 100 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {local mirror input} 2260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=Mswing_sink L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 270 0 0 {name=l109 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 2180 300 0 0 {name=l110 sig_type=std_logic lab=swing_bias}
-C {devices/lab_pin.sym} 2220 330 0 0 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2220 300 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 270 0 0 {name=l129 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2180 300 0 0 {name=l130 sig_type=std_logic lab=swing_bias}
+C {devices/lab_pin.sym} 2220 330 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2220 300 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {matches Mswing_diode} 2260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Mreference L=0.15 W=1.125 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2220 470 0 0 {name=l113 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 500 0 0 {name=l114 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 2220 530 0 0 {name=l115 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 2220 500 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {an eighth of the delay stage diode load (9/0.15) at an eighth of its current: the level of a delay stage output when low} 2260 480 0 0 0.2 0.2 {}
-T {AMPLIFIER} 2600 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 500 0 0 {name=Mamp_tail L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 470 0 0 {name=l117 sig_type=std_logic lab=amp_tail}
-C {devices/lab_pin.sym} 2580 500 0 0 {name=l118 sig_type=std_logic lab=swing_bias}
-C {devices/lab_pin.sym} 2620 530 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2620 500 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {about 15 uA} 2660 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=Mamp_in1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 270 0 0 {name=l121 sig_type=std_logic lab=amp_mirror}
-C {devices/lab_pin.sym} 2580 300 0 0 {name=l122 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 2620 330 0 0 {name=l123 sig_type=std_logic lab=amp_tail}
-C {devices/lab_pin.sym} 2620 300 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {L=0.5 for gain; the replica on the mirror side makes the loop negative} 2660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=Mamp_in2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 270 0 0 {name=l125 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 2880 300 0 0 {name=l126 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 2920 330 0 0 {name=l127 sig_type=std_logic lab=amp_tail}
-C {devices/lab_pin.sym} 2920 300 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {matches Mamp_in1} 2960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=Mamp_load1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2620 70 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2580 100 0 0 {name=l130 sig_type=std_logic lab=amp_mirror}
-C {devices/lab_pin.sym} 2620 130 0 0 {name=l131 sig_type=std_logic lab=amp_mirror}
-C {devices/lab_pin.sym} 2620 100 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {mirror load} 2660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=Mamp_load2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 70 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2880 100 0 0 {name=l134 sig_type=std_logic lab=amp_mirror}
-C {devices/lab_pin.sym} 2920 130 0 0 {name=l135 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 2920 100 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {matches Mamp_load1} 2960 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 470 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 500 0 0 {name=l134 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2220 530 0 0 {name=l135 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2220 500 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {an eighth of the delay stage diode load (9/0.15) at an eighth of its tail current} 2260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mreference_cross L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 670 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2180 700 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2220 730 0 0 {name=l139 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2220 700 0 0 {name=l140 sig_type=std_logic lab=vdd}
+T {an eighth of the delay stage cross device, its gate high as on the low side of a delay stage; holds the reference at the low level of a delay stage output} 2260 680 0 0 0.2 0.2 {}
+T {AMPLIFIER} 2600 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=Mamp_tail L=2 W=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -130 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2580 -100 0 0 {name=l142 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 2620 -70 0 0 {name=l143 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 2620 -100 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {15 bias units, about 15 uA} 2660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=Mamp_in1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 70 0 0 {name=l145 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 2580 100 0 0 {name=l146 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 2620 130 0 0 {name=l147 sig_type=std_logic lab=amp_mirror}
+C {devices/lab_pin.sym} 2620 100 0 0 {name=l148 sig_type=std_logic lab=amp_tail}
+T {PMOS pair, so the load gate can go down to 0.1 V; the replica on the mirror side makes the loop negative} 2660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=Mamp_in2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 70 0 0 {name=l149 sig_type=std_logic lab=amp_tail}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l150 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 2920 130 0 0 {name=l151 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 2920 100 0 0 {name=l152 sig_type=std_logic lab=amp_tail}
+T {matches Mamp_in1} 2960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=Mamp_load1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2620 270 0 0 {name=l153 sig_type=std_logic lab=amp_mirror}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l154 sig_type=std_logic lab=amp_mirror}
+C {devices/lab_pin.sym} 2620 330 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2620 300 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {mirror load} 2660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=Mamp_load2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2920 270 0 0 {name=l157 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l158 sig_type=std_logic lab=amp_mirror}
+C {devices/lab_pin.sym} 2920 330 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 300 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {matches Mamp_load1} 2960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=Mhold L=4 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l138 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 3220 130 0 0 {name=l139 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3220 100 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3220 70 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3180 100 0 0 {name=l162 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 3220 130 0 0 {name=l163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3220 100 0 0 {name=l164 sig_type=std_logic lab=vdd}
 T {gate capacitor, about 500 fF: the dominant pole of the loop. At a quarter of this the loop rang and the ring swing wandered} 3260 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 700 0 0 {name=Cwload_gate value=3f m=1}
-C {devices/lab_pin.sym} 2600 670 0 0 {name=l141 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 2600 730 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=l165 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 2600 730 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {estimated wire load} 2630 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2800 700 0 0 {name=Cwreplica value=1f m=1}
-C {devices/lab_pin.sym} 2800 670 0 0 {name=l143 sig_type=std_logic lab=replica}
-C {devices/lab_pin.sym} 2800 730 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2800 670 0 0 {name=l167 sig_type=std_logic lab=replica}
+C {devices/lab_pin.sym} 2800 730 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {estimated wire load} 2830 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3000 700 0 0 {name=Cwreference value=1f m=1}
-C {devices/lab_pin.sym} 3000 670 0 0 {name=l145 sig_type=std_logic lab=reference}
-C {devices/lab_pin.sym} 3000 730 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 670 0 0 {name=l169 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 3000 730 0 0 {name=l170 sig_type=std_logic lab=vss}
 T {estimated wire load} 3030 690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3200 700 0 0 {name=Cwcommon value=1f m=1}
-C {devices/lab_pin.sym} 3200 670 0 0 {name=l147 sig_type=std_logic lab=common}
-C {devices/lab_pin.sym} 3200 730 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3200 670 0 0 {name=l171 sig_type=std_logic lab=common}
+C {devices/lab_pin.sym} 3200 730 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {estimated wire load} 3230 690 0 0 0.2 0.2 {}
