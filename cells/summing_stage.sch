@@ -149,25 +149,25 @@ C {devices/lab_pin.sym} 1080 500 0 0 {name=l82 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l83 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {matches Minject1} 1160 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.5 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mload1 L=0.5 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l86 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l87 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {triode load, the part the replica adjusts; sized so the load gate stays between 0.15 and 0.4 V, deep enough in triode to act as a resistor over the swing} 860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.5 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {triode load, the part the replica adjusts; sized so the load gate stays between 0.1 and 0.6 V from code 63 to code 0, deep enough in triode to act as a resistor over the swing} 860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=Mload2 L=0.5 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l90 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l91 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {matches Mload1} 1160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Mdiode_load1 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=Mdiode_load1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l94 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l95 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {diode load, a fifth of the delay stage diode: carries under half the current of a low output at code 0, so the triode load never runs out of range} 860 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mdiode_load2 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode load, a sixth of the delay stage diode: carries under half the current of a low output at code 0, so the triode gate stays inside 0.1 to 0.6 V over the codes} 860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -100 0 0 {name=Mdiode_load2 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 -100 0 0 {name=l98 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l99 sig_type=std_logic lab=out_n}
@@ -186,13 +186,13 @@ C {devices/lab_pin.sym} 1120 -270 0 0 {name=l107 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {matches Mpull1} 1160 -320 0 0 0.2 0.2 {}
 T {SWING REPLICA} 1800 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mreplica_diode L=0.15 W=0.76 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mreplica_diode L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -130 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l110 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 -70 0 0 {name=l111 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 -100 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {0.42 of Mdiode_load1} 1860 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.5 W=0.76 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.5 W=1.01 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l114 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l115 sig_type=std_logic lab=replica}
