@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS unit sources (0.5/2, the bias unit) steered into the summing stage's detune diode by NMOS switches. Below code 32 a code step adds four units. From code 32 up the five low bits also switch a second array in series with code5, so a step adds five units. Stage 0's delay goes as the inverse of its current, and only one stage of four is detuned, so the ring frequency rises more slowly than the current. The steeper upper half keeps frequency, not current, close to linear in code. With the summing stage's base of 186 units the sum runs from 186 units at code 0 through 314 at code 32 to 469 at code 63, which puts the free-running frequency at codes 0 and 63 about 1.2 lock ranges from the locked centre.} -40 -760 0 0 0.3 0.3 {}
+T {PMOS unit sources (0.5/2, the bias unit) steered into the summing stage's detune diode by NMOS switches. Below code 32 a code step adds four units. From code 32 up the five low bits also switch a second array in series with code5, so a step adds five units. Stage 0's delay goes as the inverse of its current, and only one stage of four is detuned, so the ring frequency rises more slowly than the current. The steeper upper half keeps frequency, not current, close to linear in code. With the summing stage's base of 176 units the sum runs from 176 units at code 0 through 304 at code 32 to 459 at code 63. The free-running frequency at code 0 then lies 1.3 to 1.5 lock ranges below the locked centre at tt and ss, and at code 63 1.1 to 1.15 above it.} -40 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=code0}
 C {devices/ipin.sym} -200 -560 0 0 {name=p2 lab=code1}
 C {devices/ipin.sym} -200 -520 0 0 {name=p3 lab=code2}

@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l56 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ring pair tail, 8/36 of the sum, about 55 uA at code 32 after band trim: sets the stage delay near a delay stage's with the taps' quarter phases even} 60 280 0 0 0.2 0.2 {}
+T {ring pair tail, 8/36 of the sum, about 50 uA at code 32 after band trim: stage 0 runs 6 to 9 % faster than a delay stage, which offsets the later switching of the phase buffers on ring1 and evens the quarter phases at the ck pins} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l60 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 530 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {injection tail, 3 units: injection ratio 3/11 = 0.27 by size, 0.26 measured, for a lock range near 9 % each side} 60 480 0 0 0.2 0.2 {}
+T {injection tail, 3 units: injection ratio 3/11 = 0.27 by size, 0.25 to 0.28 measured, for a lock range near 9 % each side at tt} 60 480 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 700 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l64 sig_type=std_logic lab=vss}
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 2220 -130 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -100 0 0 {name=l122 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2220 -70 0 0 {name=l123 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2220 -100 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {17 bias units, an eighth of the delay stage tail (140 units)} 2260 -120 0 0 0.2 0.2 {}
+T {17 bias units, about an eighth of the delay stage tail (140 units)} 2260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=Mswing_diode L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 0 {name=l125 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l126 sig_type=std_logic lab=swing_bias}
