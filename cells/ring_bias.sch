@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 120 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 56 units, so a cell unit carries the trimmed current over 56, about 1 uA at tt after trim. The range of 120 to 247 units is a current ratio of 2.06. Ring frequency goes as current to the power 0.77, so the band spans about 1.75 in frequency in steps of at most 0.65 %.} -40 -900 0 0 0.3 0.3 {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 120 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 58 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 120 to 247 units is a current ratio of 2.06. Ring frequency goes as current to the power 0.85, so the band spans about 1.8 in frequency in steps of at most 0.71 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
 C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l70 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {as Mtrim_diode} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mbias L=2 W=0.5 nf=1 mult=56 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mbias L=2 W=0.5 nf=1 mult=58 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l74 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l75 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {bias diode: 56 units, its gate is the bias net of every ring cell} 660 380 0 0 0.2 0.2 {}
+T {bias diode: 58 units, its gate is the bias net of every ring cell; 58 rather than 56 leaves 10 % or more between 400 MHz and either end of the band at every corner, the least at ss -40 C 1.71 V and band 127} 660 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 400 0 0 {name=Cwtrimmed value=5f m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}
