@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l80 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l81 sig_type=std_logic lab=reference_ready}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {2 short devices, 2.6 to 3.0 uA once ibias is settled. Short, because the channel charge of long sense devices drags the sense node below vss as the gate falls.} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 900 0 0 {name=Rsink_reference L=52 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 900 0 0 {name=Rsink_reference L=80 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l83 sig_type=std_logic lab=reference_ready}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 900 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {about 400 kohm, so the kick lets go near three quarters of the settled current. A resistor, because a long weak transistor would couple the node to vdd through its gate.} 60 880 0 0 0.2 0.2 {}
+T {about 600 kohm, so the kick lets go near half of the settled current. A resistor, because a long weak transistor would couple the node to vdd through its gate.} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=Minvert_reference_p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l87 sig_type=std_logic lab=reference_ready}
@@ -172,55 +172,48 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l95 sig_type=std_logic lab=reference_
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {weak, so that ibias overshoots its settled level by little} 1260 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Msense_bias L=2 W=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=Msense_bias L=0.5 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l98 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l99 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l100 sig_type=std_logic lab=sensed}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l100 sig_type=std_logic lab=bias_ready}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l101 sig_type=std_logic lab=vdd}
-T {4 cell units} 60 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=Mcascode_bias L=0.15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 1270 0 0 {name=l102 sig_type=std_logic lab=sensed}
-C {devices/lab_pin.sym} 280 1300 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 1330 0 0 {name=l104 sig_type=std_logic lab=bias_ready}
-C {devices/lab_pin.sym} 320 1300 0 0 {name=l105 sig_type=std_logic lab=vdd}
-T {Keeps bias_ready off the channel charge that Msense_bias sheds as the bias net falls, which would otherwise hold the kick on well past its threshold.} 360 1280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Msink_bias L=1 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l106 sig_type=std_logic lab=bias_ready}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l107 sig_type=std_logic lab=trimmed}
-C {devices/lab_pin.sym} 20 1430 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l109 sig_type=std_logic lab=vss}
-T {about 1/19 of Mtrim_diode against 4/58 of Mbias, so the kick lets go at about 75 % of the final cell current at any corner and band} 60 1380 0 0 0.2 0.2 {}
+T {as Msense_reference, 5.3 to 5.9 uA once the bias net is settled} 60 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 1400 0 0 {name=Rsink_bias L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l102 sig_type=std_logic lab=bias_ready}
+C {devices/lab_pin.sym} 20 1430 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 0 1400 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {about 300 kohm, so the kick lets go near half of the settled current} 60 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=Minvert_bias_p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 0 {name=l110 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l111 sig_type=std_logic lab=bias_ready}
-C {devices/lab_pin.sym} 620 1230 0 0 {name=l112 sig_type=std_logic lab=bias_kick}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l106 sig_type=std_logic lab=bias_ready}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l107 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {minimum inverter} 660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=Minvert_bias_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1370 0 0 {name=l114 sig_type=std_logic lab=bias_kick}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l115 sig_type=std_logic lab=bias_ready}
-C {devices/lab_pin.sym} 620 1430 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 1400 0 0 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1370 0 0 {name=l109 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=l110 sig_type=std_logic lab=bias_ready}
+C {devices/lab_pin.sym} 620 1430 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1400 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {minimum inverter} 660 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mkick_bias L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l118 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l119 sig_type=std_logic lab=bias_kick}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 1300 0 0 {name=l121 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l113 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {near 1 mA, so the bias net comes down in a few ns} 1260 1280 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 800 0 0 {name=Cwreference_ready value=1f m=1}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l122 sig_type=std_logic lab=reference_ready}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 770 0 0 {name=l117 sig_type=std_logic lab=reference_ready}
+C {devices/lab_pin.sym} 1800 830 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {estimated wire load} 1830 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 800 0 0 {name=Cwreference_kick value=2f m=1}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l124 sig_type=std_logic lab=reference_kick}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=l125 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l119 sig_type=std_logic lab=reference_kick}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {estimated wire load} 2030 790 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 1300 0 0 {name=Cwbias_ready value=1f m=1}
-C {devices/lab_pin.sym} 1800 1270 0 0 {name=l126 sig_type=std_logic lab=bias_ready}
-C {devices/lab_pin.sym} 1800 1330 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 1270 0 0 {name=l121 sig_type=std_logic lab=bias_ready}
+C {devices/lab_pin.sym} 1800 1330 0 0 {name=l122 sig_type=std_logic lab=vss}
 T {estimated wire load} 1830 1290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 1300 0 0 {name=Cwbias_kick value=2f m=1}
-C {devices/lab_pin.sym} 2000 1270 0 0 {name=l128 sig_type=std_logic lab=bias_kick}
-C {devices/lab_pin.sym} 2000 1330 0 0 {name=l129 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2000 1270 0 0 {name=l123 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 2000 1330 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {estimated wire load} 2030 1290 0 0 0.2 0.2 {}
