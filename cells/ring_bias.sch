@@ -149,11 +149,11 @@ C {devices/lab_pin.sym} -20 700 0 0 {name=l80 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 730 0 0 {name=l81 sig_type=std_logic lab=reference_ready}
 C {devices/lab_pin.sym} 20 700 0 0 {name=l82 sig_type=std_logic lab=vdd}
 T {2 short devices, 2.6 to 3.0 uA once ibias is settled. Short, because the channel charge of long sense devices drags the sense node below vss as the gate falls.} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 900 0 0 {name=Rsink_reference L=80 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 900 0 0 {name=Rsink_reference L=52 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l83 sig_type=std_logic lab=reference_ready}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 0 900 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {about 600 kohm, so the kick lets go near half of the settled current. A resistor, because a long weak transistor would couple the node to vdd through its gate.} 60 880 0 0 0.2 0.2 {}
+T {about 400 kohm, so the kick lets go near three quarters of the settled current, 20 % or more below it at every corner. A resistor, because a long weak transistor would couple the node to vdd through its gate.} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=Minvert_reference_p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l86 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l87 sig_type=std_logic lab=reference_ready}
