@@ -265,12 +265,10 @@ C {devices/lab_pin.sym} 2880 300 0 0 {name=l158 sig_type=std_logic lab=amp_mirro
 C {devices/lab_pin.sym} 2920 330 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2920 300 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {matches Mamp_load1} 2960 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=Mhold L=4 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 0 0 {name=l161 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l162 sig_type=std_logic lab=load_gate}
-C {devices/lab_pin.sym} 3220 130 0 0 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3220 100 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {gate capacitor, about 500 fF: the dominant pole of the loop. At a quarter of this the loop rang and the ring swing wandered} 3260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=Chold model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3200 70 0 0 {name=l161 sig_type=std_logic lab=load_gate}
+C {devices/lab_pin.sym} 3200 130 0 0 {name=l163 sig_type=std_logic lab=vss}
+T {MIM, about 500 fF: the dominant pole of the loop (at a quarter of this the loop rang). Returned to vss, so a fast supply rise leaves the load gate low and the loads on} 3260 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 700 0 0 {name=Cwload_gate value=3f m=1}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l165 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l166 sig_type=std_logic lab=vss}
