@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias phases-mismatch test plots clean
+.PHONY: all venv netlists lane ring ring-bias phases-mismatch crossed test plots clean
 
 all: netlists
 
@@ -72,6 +72,19 @@ phases-mismatch: venv netlists
 	-signoff sim signoff/santilo.toml phases --corner $(TT) --samples $(PHASES_SAMPLES) -j $(PHASES_JOBS) --out $(PHASES_RUN)
 	$(VENV)/bin/python -m santilo.phases $(PHASES_RUN)/spec/values.csv phase_spacing_mismatch $(PHASES_SAMPLES) \
 		build/phases_mismatch.txt
+
+# Each block's shortest bench at the corners that the specification's ranges allow and the lock does not name
+# (ss cold, ff hot at low supply, tt with passives high and low). Outside CI; each bench's own figures decide.
+CROSSED := ss_n40C_1v71 ff_105C_1v71 tt_025C_1v80_rchigh tt_025C_1v80_rclow
+CROSSED_BENCHES ?= driver ring phases
+
+crossed: venv netlists
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do \
+	  signoff sim benches/crossed.toml $$bench --corner $$corner --samples 0 --out build/signoff/crossed-$$bench-$$corner \
+	    > build/crossed-$$bench-$$corner.log 2>&1; \
+	  grep -q "^bench_cpu_s = " build/signoff/crossed-$$bench-$$corner/spec/$$bench/$$corner/command.log \
+	    && echo "$$bench at $$corner: ran" || echo "$$bench at $$corner: no result, see build/crossed-$$bench-$$corner.log"; \
+	done; done
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py

@@ -37,7 +37,7 @@ CHIRP_SETTLE_S = 8e-9  # phase before this is start-up
 CHIRP_OUTSIDE = 0.035  # start, beyond the predicted edge
 CHIRP_INSIDE = 0.02  # stop, inside it
 CHIRP_MARGIN = 0.01  # past a frequency seen locked or slipping, when a chirp runs again
-CHIRP_TRIES = 4
+CHIRP_TRIES = 5
 PROBE_S = 30e-9  # a chirp's start, held, to see whether the ring locks there
 PROBE_SPAN = 0.015  # probes stop once a locked and an unlocked start are this close
 PROBE_ROUNDS = 8
@@ -290,7 +290,10 @@ def lock_edges(folder, band, predicted, vdd, scale, others=()):
             try:
                 moment = ring.lock_time(times, phases, CHIRP_SETTLE_S)
             except ring.Slipping:
-                plans[side] = (sense, stop * (1 - sense * CHIRP_MARGIN / 2), stop * (1 + sense * CHIRP_INSIDE))
+                # The next chirp starts just outside this one's end and runs halfway to the mid frequency, since
+                # an edge predicted far outside the real one would otherwise take many short chirps to reach.
+                further = max(stop * CHIRP_INSIDE, abs(ring.CLOCK_HZ - stop) / 2)
+                plans[side] = (sense, stop * (1 - sense * CHIRP_MARGIN / 2), stop + sense * further)
                 print(f"note: the {side} chirp ended still slipping at {stop / 1e6:.2f} MHz; it runs again further in")
                 continue
             if moment is None:
