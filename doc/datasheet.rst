@@ -5,7 +5,7 @@ Santilo carries 16 single-ended lanes at 1.6 Gb/s (UI = 625 ps) across an organi
 400 MHz clock and quarter-rate sampling. Each lane's receive clock is an injection-locked ring whose
 detuning is the lane's deskew. The slice runs from 1.8 V ±5 % over −40 to 105 °C on SKY130.
 
-This datasheet covers the first transistor lane. Figures are from ngspice on the schematic netlists
+This datasheet covers the transistor lane with the reworked ring. Figures are from ngspice on the schematic netlists
 (kit junction areas, estimated wire loads) unless a row says otherwise. Rows marked "block bench" come from
 block testbenches run while designing, which are not part of CI. The other rows name the committed bench
 or test that gives them.
@@ -67,38 +67,44 @@ Blocks
      - Figures at tt
      - Source
    * - serializer
-     - kit flip-flops: capture on clk200, restage on ck270, upper half held on ck180, per-bit half select,
-       retime of q_k on ck_(k+180)
-     - q setup 1051 ps, hold 799 ps around each window
+     - 13 TSPC flip-flops of the project's own (11 devices each): d0..d3 taken on the clk200 fall and d4..d7
+       on the rise, pass-gate half selects, q_k retimed on ck_(k+180)
+     - q stable 1119 ps before and 734 ps after each window (1071 / 766 at ss, 1152 / 713 at ff)
      - block bench
    * - mux4
      - NAND3 per window into four rotated NAND4 stacks
      - window duty and edge error 2.4 ps pp
      - block bench
    * - sst_driver
-     - four-inverter chain, 90/360 µm final stage, 12.6 Ω of res_high_po, with the 25 Ω of pad_esd
-     - 49.3 / 49.1 Ω large-signal, far-end edge 45 / 37 ps, 3.77 pJ/bit
-     - block bench
+     - four-inverter chain, separate pull-up (360 µm PMOS, 126 res_high_po units of 0.35 × 0.5 µm) and
+       pull-down (450 µm low-threshold NMOS, 65 units) legs, with the 25 Ω of pad_esd
+     - 49.8 / 49.7 Ω, launched edges 47.0 / 31.6 ps, 4.85 pJ/bit; 57.3 / 57.2 Ω at ss, 42.8 / 42.8 Ω at ff
+     - ``driver`` bench
    * - pad_esd
      - pd2nw and pw2nd diodes, 27 fF of pad metal, 25 Ω of res_high_po to the core
      - 199.8 fF at 800 MHz
      - block bench
    * - clock_receiver
-     - two mirror-load comparators with swapped inputs, inverter chains, weak cross-coupled pair
-     - duty 50.4 % at the far end of the bus, p/n skew under 30 ps
-     - block bench
+     - mirror-load comparators with the moving input on the diode side: the pad drives inject_p's, and a
+       complement of the pad drives inject_n's
+     - duty error at the far end of the loaded bus 0.133 % (0.177 % at ss, 0.327 % at ff)
+     - ``phases`` bench, probe runs
    * - summing_stage, delay_stage
-     - CML pairs with tail sources, PMOS diode loads and cross-coupled PMOS; the summing stage adds an
-       injection pair and a fixed-tail NMOS latch pair on the same loads
-     - 312.8 ps stage 0 against 311.5 to 314 ps for stages 1 to 3, locked at code 32
+     - CML pairs with tail sources. Delay stages have PMOS diode loads with cross-coupled PMOS at 0.75 of the
+       diode. The summing stage has no cross-coupled pair: a PMOS diode in parallel with a triode PMOS set by
+       a replica loop, whose reference is a scaled delay-stage half, and an injection pair on the same loads
+     - stage 0 locked 7.1 % faster than a delay stage at code 32 (5.7 % at ss, 5.9 % slower at ff), levels
+       within 0.03 V of stage 2's
      - block bench
    * - detune_dac
-     - binary PMOS-unit array, two units a step below code 32 and seven above
-     - free-running 368.1, 399.6, 451.8 MHz at codes 0, 32, 63
+     - binary PMOS-unit array, two units a step below code 32 and six above, on a base of 240 units
+     - free-running 373.2, 399.2, 446.0 MHz at codes 0, 32, 63
      - block bench
    * - ring_bias
-     - PMOS diode on ibias, 120 fixed units plus one unit a band LSB
-     - 295.9 to 515.6 MHz over the band, largest step 0.64 %
+     - PMOS diode on ibias, 120 fixed units plus one unit a band LSB, and start-up kicks on ibias and the
+       bias net that release once each carries current
+     - band 45 gives 399.2 MHz at code 32; 400 MHz reached at every corner run, with one band step to spare
+       at ss, −40 °C, 1.71 V
      - block bench
    * - phase_buffer
      - self-biased complementary amplifier and two inverters
@@ -109,8 +115,9 @@ Blocks
      - clock-to-q 188 / 191 ps at 10 mV, aperture 22 ps, input 2.7 to 5.7 fF
      - block bench
    * - retimer
-     - kit flip-flops: s0 and s1 resampled, quartet on ck90, word on alternate ck90 edges
-     - rxd stable 2.79 ns before and 2.16 ns after rx_clk200 rises
+     - 14 TSPC flip-flops: s0 and s1 resampled, quartet on ck90, word on alternate ck90 edges; the
+       divider's reset release passes a two-flop synchroniser on ck90
+     - rxd stable at least 4.97 ns a period; release 246 ps after a ck90 edge
      - block bench
 
 Ring

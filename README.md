@@ -16,45 +16,38 @@ moves the sampling phase. A 7-bit band trim centres the ring over process and te
 
 The ring is stage 0, a summing stage that adds the injected clock to the ring signal, and three delay
 stages. The quarter phases are taken from stages 1 and 3, which the detune never touches, and stages 0 and 2
-carry dummy phase buffers. All currents mirror the lane's trimmed bias, and the injection tail follows
-stage 0's total current, so the injection ratio holds over the detune codes. The stages are CML pairs with
-tail current sources, which have no common-mode latch at power-up.
+carry dummy phase buffers. Stage 0 has no cross-coupled pair. Its loads are a PMOS diode in parallel with a
+triode PMOS whose gate a replica loop sets, so its low level and swing follow a delay stage's and stay fixed
+over the detune codes, while its delay goes as the inverse of its current. All currents mirror the lane's
+trimmed bias, and the injection tail follows stage 0's total current, so the injection ratio holds over the
+detune codes. The stages are CML pairs with tail current sources, which have no common-mode latch at
+power-up, and the bias has a start-up that pulls ibias and the bias net off vdd until they carry current.
 
 ## Results
 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
-junction areas and estimated wire loads), at tt_025C_1v80 unless stated. The lane and ring figures are
-those of `signoff run signoff/santilo.toml` in CI (`make test`). Nothing is extracted from layout yet, and
-no figure comes from the bit-by-bit model, which is not written yet.
+junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
+bit-by-bit model, which is not written yet. The runs named "probe" are `signoff sim` runs of the committed
+benches on the committed netlists in a working tree, one bench at one corner, made while the design was
+closed; CI runs the same benches through `signoff run signoff/santilo.toml` (`make test`).
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 264 bits (tt), 0 in 264 bits (ss_105C_1v71) | 0 in at least 254 | `lane` bench |
-| Eye width at the slicer input, aggressors switching | 0.951 UI (tt), 0.920 UI (ss_105C_1v71) | 0.6 UI (slow corner, extracted) | `lane` bench |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 6.31 pJ | 30 pJ | `lane` bench |
-| Ring starts from both equal-halves latched states, and from its operating point | yes, worst swing 1.71 V (tt), 1.65 V (ss), 1.29 V (ff) | must oscillate | `ringrun` bench |
-| Band code for 400 MHz free-running, mid detune code | 56 (399.6 MHz) | | `ringrun` bench |
-| Quarter-phase spacing error at detune codes 0, 32, 63 | 15.3, 4.3, 17.7 ps | 25 ps | `ringrun` bench |
-| Injection-to-stage current ratio at codes 0, 32, 63 | 0.543, 0.543, 0.550 | constant | `ringrun` bench |
-| Injection-off frequency against the fitted lock centre | 1.85 % | 0.5 % | `ringrun` bench |
-| Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
+RESULTS_TABLE
 
 The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
 training exist, the bench chooses the band code from the ring's free-running period with the logic's
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-The lane's whole transient at tt took 20.2 and 20.4 CPU minutes in two CI runs (the bench's own
-`lane_cpu_s`, 1211 s and 1224 s), against the architecture's budget of 12 minutes. At ss_105C_1v71 it took
-20.4 to 20.9 CPU minutes. A whole CI run took 26 to 27 minutes on 8 cores.
+CPU_PARAGRAPH
 
-At ff_n40C_1v89 the lane does not yet close: the ring stalls after power-up and the bench stops. This and
-the other rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed
-in `signoff/pending`.
+The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
+`signoff/pending`.
 
-![Eye at the slicer input, tt_025C_1v80, schematic lane in CI](doc/plots/eye_tt_025C_1v80.png)
+![Eye at the slicer input, tt_025C_1v80, schematic lane](doc/plots/eye_tt_025C_1v80.png)
 
-The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89.
+The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89. The crossed corners (ss at
+−40 °C and 1.71 V, ff at 105 °C and 1.71 V, tt with resistors and capacitors high and low) are run outside CI
+by `make crossed`, and doc/datasheet.rst records what ran there.
 
 ## Sign-off
 
@@ -72,8 +65,15 @@ make lane     # netlists, Python environment, the whole lane at tt; writes build
 make test     # project tests, then signoff run on every configuration in signoff/
 ```
 
-`make test` is what CI runs (`.ci/run`). `make ringrun` runs the ring's short bench at tt, and
-`make plots` redraws the channel plot.
+`make test` is what CI runs (`.ci/run`). Other targets run one bench or a longer sweep outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make ring` | the ring bench at tt |
+| `make ring-bias` | the ring bench at tt with ibias 20 % low and high, printing reach and injection ratio |
+| `make phases-mismatch` | the phases bench over 64 mismatch samples at tt, spread written to build/phases_mismatch.txt |
+| `make crossed` | the driver, ring and phases benches at the four crossed corners |
+| `make plots` | the channel plot |
 
 ## Repository
 
@@ -82,8 +82,8 @@ make test     # project tests, then signoff run on every configuration in signof
 | `cells/` | xschem leaf cells, one block a file |
 | `spice/` | hand-written levels: `tx_lane`, `clock_tx`, `ring`, `rx_lane`, `clock_rx`, `lane` |
 | `channel/` | the stripline model and its generator |
-| `benches/` | command benches run by signoff: `lane.py`, `ring_run.py` |
-| `santilo/` | measurements, ring arithmetic and ngspice runs used by the benches |
-| `tests/` | pytest tests of the measurements, the channel and the lane bench's logic |
+| `benches/` | command benches run by signoff (`lane.py`, `ring.py`, `phases.py`, `driver.py`) and the crossed-corner configuration |
+| `santilo/` | measurements, ring arithmetic, deck pieces and ngspice runs used by the benches |
+| `tests/` | pytest tests of the measurements, the channel and the lane bench's logic; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review, design failures and plots |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
