@@ -123,33 +123,107 @@ Blocks
 Ring
 ----
 
-The ring's figures at tt, from the ``ringrun`` bench (``make ringrun``), are these.
+The ring's figures come from the ``ring`` and ``phases`` benches (``make ring``; probe runs of the committed
+benches, schematic netlists). The ring bench trims the band by the logic's rule, finds each lock edge from a
+chirp of 50 MHz/µs that starts outside lock, and steps all 64 detune codes outward from code 32, a code every
+25 ns. The phases bench drives the ring through the clock driver, clock channel, clock receiver and loaded
+bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of wire.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Start-up from both equal-halves latched states, band 0 and 127, injection off
-     - oscillates, worst swing 1.71 V
-   * - Band code for 400 MHz
-     - 56 (399.6 MHz)
-   * - Locked phase at codes 0, 32, 63
-     - 156.0, 112.8, 63.2 degrees
-   * - Spacing error at codes 0, 32, 63
-     - 15.3, 4.3, 17.7 ps
-   * - Injection-to-stage current ratio at codes 0, 32, 63
-     - 0.543, 0.543, 0.550
-   * - Free-running with injection off, and the Adler-fitted lock centre
-     - 399.6 MHz and 392.4 MHz (1.85 %)
-   * - Delay from an injection edge to ck0 at code 32
-     - 783 ps
-   * - Ring, bias, DAC and eight buffers
-     - 1.21 mA
+     - tt_025C_1v80
+     - ss_105C_1v71
+     - ff_n40C_1v89
+   * - Band code, free-running at code 32
+     - 45, 399.3 MHz
+     - 38, 400.1 MHz
+     - 33, 399.6 MHz
+   * - Lock edges
+     - 360.0 to 432.8 MHz
+     - 365.2 to 426.2 MHz
+     - 335.1 to 460.8 MHz
+   * - ω_L, one side
+     - 9.19 %
+     - 7.70 %
+     - 15.80 %
+   * - Injection off against the lock centre
+     - 0.72 %
+     - 1.12 %
+     - 0.42 %
+   * - Free-running at codes 0 and 63
+     - 373.2, 446.0 MHz
+     - 377.1, 435.1 MHz
+     - 363.4, 482.8 MHz
+   * - Reach below and above code 32
+     - 0.64, 1.36 ω_L
+     - 0.61, 1.29 ω_L
+     - 0.55, 1.35 ω_L
+   * - Deskew early and late
+     - 0.532, 0.756 UI
+     - 0.538, 0.785 UI
+     - 0.398, 0.328 UI
+   * - Largest step within ±0.5 UI
+     - 29.1 ps
+     - 32.2 ps
+     - 12.4 ps
+   * - Injection ratio at codes 0, 32, 63
+     - 0.291, 0.290, 0.291
+     - 0.287, 0.287, 0.288
+     - 0.293, 0.293, 0.292
+   * - Quarter-phase spacing error at the slicer clock pins
+     - 21.1 ps
+     - 33.3 ps
+     - 11.5 ps
+   * - Duty error at the bus end
+     - 0.133 %
+     - 0.177 %
+     - 0.327 %
+   * - Worst start-up swing (equal-halves states, operating point, lane clock path)
+     - 1.71 V
+     - 1.64 V
+     - 1.42 V
 
-The lock range is much wider than the plan's 7.5 % (about 17.7 % from the lock edges at code 32), so the
-detune reach covers only about 0.44 to 0.7 of ω_L. This and the other ring budgets that are not met are
-listed in ``signoff/pending``.
+The detune reaches past half a UI on both sides at tt and ss. At ff the lock range is twice the plan's, so
+the same detune moves the phase only 0.33 to 0.40 UI. Below code 32 the DAC takes two units a step and above
+it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked phase that
+reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run below the mid
+code is not there yet. These items are listed in ``signoff/pending``.
+
+The 64-sample mismatch spread of the spacing (``make phases-mismatch``) has not been run on this ring. On the
+first ring, 14 samples at tt gave a mean spacing error of 55.4 ps with a sigma of 21.6 ps.
+
+Crossed corners
+---------------
+
+The driver bench ran at the four crossed corners with ``signoff sim benches/crossed.toml``. Its rows held at
+every one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pull-up, pull-down
+     - Slower edge
+   * - ss, −40 °C, 1.71 V, resistors and capacitors high
+     - 57.1, 54.3 Ω
+     - 49.1 ps
+   * - ff, 105 °C, 1.71 V, resistors and capacitors low
+     - 45.7, 45.1 Ω
+     - 52.4 ps
+   * - tt, 25 °C, 1.8 V, resistors and capacitors high
+     - 54.4, 55.9 Ω
+     - 47.9 ps
+   * - tt, 25 °C, 1.8 V, resistors and capacitors low
+     - 45.0, 43.2 Ω
+     - 46.0 ps
+
+The ring's band trim was checked at the two crossed process corners with free-running block benches. At ss,
+−40 °C and 1.71 V band 127 gives 403.3 MHz at code 32, one band step above 400 MHz. At ff, 105 °C and 1.71 V
+band 0 gives 390.5 MHz. The ring, phases and lane benches have not yet run at the crossed corners.
+
+.. image:: plots/eye_ss_105C_1v71.png
 
 Channel
 -------

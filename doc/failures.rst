@@ -168,6 +168,55 @@ Stage 0 on replica-held triode loads (second ring)
   points.
   Fix: none in this ring. It is the second attempt, and its figures stand in ``signoff/pending``.
 
+Stage 0 at a delay stage's levels (third ring)
+  Symptom: with stage 0's low level and swing matched to stage 2's within 0.03 V, the phase buffers still
+  switched 27 to 31 ps later on ring1 than on ring3.
+  Cause: stage 0's rising edge leads, so its differential crossing sits at 1.2 to 1.55 V, while a delay stage's
+  falling edge leads and its crossing sits at 1.03 V. Stage 1 passes that difference on to ring1. A ring of
+  four delay stages is symmetric to 0.04 ps.
+  Fix: a PMOS diode beside the triode load and small pull-ups fed forward from the opposite input bring the
+  gap to about 17 ps, and stage 0 is set 6 to 9 % faster than a delay stage so that its tap error cancels the
+  rest. The ``phases`` bench gives 21.1, 33.3 and 11.5 ps at tt, ss and ff. The 1.5 % delay match is traded
+  for it and stays in ``signoff/pending``.
+
+Deskew and lock range at ff, three rings
+  Symptom: deskew short of 0.5 UI at ff_n40C_1v89 in every ring tried.
+  Cause: the lock range at ff is about twice the one at tt, so a detune sized at tt moves the phase less.
+  Attempts: the first ring (latch pair, ω_L near 17 %) reached 0.37 UI late at ss and ff. The second (triode
+  stage 0) had ω_L of 19.2 % at ff. The third (stage 0 at a delay stage's levels) has ω_L of 15.8 % and
+  reaches 0.398 UI early and 0.328 UI late at ff, while tt and ss pass. The rows stay pending with these
+  figures.
+
+Replica amplifier could not pull the load gate low
+  Symptom: the triode loads saturated at the bottom of the swing and stage 0's swing stayed small.
+  Cause: an NMOS-input amplifier could not take the load gate below about 0.3 V.
+  Fix: a PMOS-input amplifier, which reaches about 0.1 V.
+
+Replica devices without a model
+  Symptom: "could not find a valid modelname" for the replica's PMOS.
+  Cause: the kit has no PMOS bin under 0.42 µm of width.
+  Fix: four replica units and L = 0.5 µm loads.
+
+Load gate at its floor at code 63
+  Symptom: the load gate fell to 0.04 to 0.06 V at code 63 and the swing grew from 0.66 to 0.83 V over the codes.
+  Fix: a wider triode load and a smaller diode. The gate now runs from 0.55 V at code 0 to 0.14 V at code 63.
+
+Deskew lopsided with a frequency-linear DAC
+  Symptom: equal frequency steps moved the locked phase +95 degrees at code 14 but only −40 degrees at code 63.
+  Cause: the injection tail follows the detune current, so the lock holds harder at high codes.
+  Fix: two units a step below code 32 and six above. The phase now reaches half a UI each side at tt and ss,
+  but the frequency reach below code 32 is only 0.55 to 0.64 ω_L (``signoff/pending``).
+
+Band trim short at ss, −40 °C
+  Symptom: 396 MHz at band 127 at ss, −40 °C, 1.71 V.
+  Fix: the delay stages' reference from 34 to 35 units. The margin is one band step.
+
+Load gate held at vdd after a fast supply rise
+  Symptom: bias settled, but stage 0's outputs stayed at 0 V for 30 ns or more after a 2 ns supply ramp.
+  Cause: the replica loop's hold capacitor was a PMOS to vdd, which carried the load gate up with the supply.
+  Fix: a MIM capacitor of about 500 fF to vss. A scratch run with an NMOS capacitor to vss started the ring
+  within 7.5 to 12.5 ns of the ramp at ff, tt and ss. The MIM version has not yet been run with a ramp.
+
 Triode loads in every stage
   Symptom: every ck output stayed low.
   Cause: the stages' output common mode sat at 1.45 to 1.6 V, above the 1.15 to 1.2 V that the phase buffer

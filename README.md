@@ -31,19 +31,41 @@ bit-by-bit model, which is not written yet. The runs named "probe" are `signoff 
 benches on the committed netlists in a working tree, one bench at one corner, made while the design was
 closed; CI runs the same benches through `signoff run signoff/santilo.toml` (`make test`).
 
-RESULTS_TABLE
+| Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane`, probe |
+| Eye width at the slicer input, aggressors switching | 0.962 UI | 0.939 UI | 0.957 UI | 0.6 UI (slow corner, extracted) | `lane`, probe |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 6.75 pJ | 6.09 pJ | 7.76 pJ | 30 pJ (typical) | `lane`, probe |
+| Lock edges after band trim | 360.0, 432.8 MHz | 365.2, 426.2 MHz | 335.1, 460.8 MHz | 380, 420 MHz | `ring`, probe |
+| Deskew reach early, late | 0.532, 0.756 UI | 0.538, 0.785 UI | 0.398, 0.328 UI | 0.5 UI each | `ring`, probe |
+| Largest deskew step within ±0.5 UI | 29.1 ps | 32.2 ps | 12.4 ps | 39 ps | `ring`, probe |
+| Quarter-phase spacing error at the slicer clock pins | 21.1 ps | 33.3 ps | 11.5 ps | 25 ps | `phases`, probe |
+| Duty error of the injected clock at the bus end | 0.133 % | 0.177 % | 0.327 % | 0.75 % | `phases`, probe |
+| Ring starts (equal-halves states, operating point, lane clock path) | yes, 1.71 V | yes, 1.64 V | yes, 1.42 V | must oscillate | `ring`, probe |
+| ω_L after trim (one side) | 9.19 % | 7.70 % | 15.80 % | 7.5 to 10 % planned | `ring`, probe |
+| Band code, free-running at the mid code | 45, 399.3 MHz | 38, 400.1 MHz | 33, 399.6 MHz | | `ring`, probe |
+| Injection off against the chirped lock centre | 0.72 % | 1.12 % | 0.42 % | 0.5 % planned | `ring`, probe |
+| Detune reach below, above the mid code | 0.64, 1.36 ω_L | 0.61, 1.29 ω_L | 0.55, 1.35 ω_L | 1.1 to 1.35 ω_L planned | `ring`, probe |
+| Injection ratio at codes 0, 32, 63 | 0.291, 0.290, 0.291 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring`, probe |
+| Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
+| Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
 The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
 training exist, the bench chooses the band code from the ring's free-running period with the logic's
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-CPU_PARAGRAPH
+The lane's transient took 626, 630 and 701 CPU s at tt, ss and ff in the probe runs (`lane_cpu_s`), within
+the architecture's 12 minutes, and the whole lane bench 886, 882 and 998 CPU s against 17 minutes. The
+project's own TSPC flip-flops in serializer and retimer cut the transient from 1,034 CPU s at tt with the kit
+flip-flops. The ring bench took 1,315, 1,225 and 1,387 CPU s and the phases bench 492, 488 and 467 CPU s a run,
+both well over their budgets of 12 and 1 minutes, so the whole run is over its CPU budget (`signoff/pending`).
+CI_TIME
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
 
-![Eye at the slicer input, tt_025C_1v80, schematic lane](doc/plots/eye_tt_025C_1v80.png)
+![Eye at the slicer input, tt_025C_1v80, schematic lane, drawn by the lane bench in its probe run](doc/plots/eye_tt_025C_1v80.png)
 
 The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89. The crossed corners (ss at
 −40 °C and 1.71 V, ff at 105 °C and 1.71 V, tt with resistors and capacitors high and low) are run outside CI
