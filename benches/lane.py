@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from santilo import measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
-                           clock_sources, code_pins, cpu_seconds, deck, inner_net, pad_esd, pwl, serial_pwl,
-                           static_pins, write_control)
+                           clock_sources, code_pins, cpu_seconds, deck, inner_net, pad_esd, pwl,
+                           ring_input_capacitance, serial_pwl, static_pins, write_control)
 
 DATA_DELAY = 0.5e-9  # d0..d7 change this long after clk200 rises
 RESET = 5e-9
@@ -67,25 +67,6 @@ def aggressor_sources(count, offset, pad=pad_esd):
 
 
 # DECKS
-
-# RING INPUT
-
-def inject_capacitance(folder, band):
-    """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz."""
-    pins = code_pins(band, MID_CODE) | {"inject_enable": 1}
-    body = [*bias_sources(), *static_pins(pins, "pin_"),
-            "vsupply vdd 0 {vdd}",
-            "vinject_p inject_p 0 dc {vdd/2} ac 1",
-            "vinject_n inject_n 0 dc {vdd/2}",
-            "xring inject_p inject_n inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
-            "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
-    control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
-               "print inject_capacitance"]
-    log = ngspice.run(deck("lane ring input capacitance", body, control), folder, "inject_capacitance")
-    value = ngspice.measures(log).get("inject_capacitance")
-    if value is None or not 0 < value < 1e-12:
-        raise MeasurementError(f"ring input capacitance {value} is not plausible")
-    return value
 
 
 # DETUNE SCAN
@@ -281,7 +262,7 @@ def main():
 
     # band and detune codes
     band, free_running = ring.band_code(folder)
-    capacitance = inject_capacitance(folder, band)
+    capacitance = ring_input_capacitance(folder, band, MID_CODE, "lane")
     phases = sampling_phases(folder, band, capacitance)
     centre, launch = eye_centre(folder)
     code = choose_code(phases, centre)

@@ -9,8 +9,8 @@ ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santilo import ngspice, phases, ring  # noqa: E402
-from santilo.decks import (PERIOD, bias_sources, bus_end, clock_lane, clock_sources, code_pins,  # noqa: E402
-                           cpu_seconds, deck, static_pins, write_control)
+from santilo.decks import (PERIOD, bias_sources, bus_end, clock_lane, clock_sources, cpu_seconds,  # noqa: E402
+                           deck, ring_input_capacitance, static_pins, write_control)
 from santilo.measure import UI, MeasurementError  # noqa: E402
 
 MID_CODE = 32
@@ -35,25 +35,6 @@ DUTY_START = 20e-9
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
 
-
-# RING INPUT
-
-def inject_capacitance(folder, band):
-    """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz."""
-    pins = code_pins(band, MID_CODE) | {"inject_enable": 1}
-    body = [*bias_sources(), *static_pins(pins, "pin_"),
-            "vsupply vdd 0 {vdd}",
-            "vinject_p inject_p 0 dc {vdd/2} ac 1",
-            "vinject_n inject_n 0 dc {vdd/2}",
-            "xring inject_p inject_n inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
-            "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
-    control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
-               "print inject_capacitance"]
-    log = ngspice.run(deck("phases ring input capacitance", body, control), folder, "inject_capacitance")
-    value = ngspice.measures(log).get("inject_capacitance")
-    if value is None or not 0 < value < 1e-12:
-        raise MeasurementError(f"ring input capacitance {value} is not plausible")
-    return value
 
 
 def band_code(folder):
@@ -290,7 +271,7 @@ def main():
 
     # BAND AND BUS LOAD
     band, free_running = band_code(folder)
-    capacitance = inject_capacitance(folder, band)
+    capacitance = ring_input_capacitance(folder, band, MID_CODE, "phases")
     band_cpu = cpu_seconds()
     print(f"band_code = {band}")
     print(f"free_running_mhz = {free_running / 1e6:.2f}")

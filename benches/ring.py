@@ -11,7 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from santilo import decks, ngspice, ring  # noqa: E402
-from benches.lane import inject_capacitance  # noqa: E402
 
 MID = ring.MID_CODE
 RATIO_CODES = (0, 32, 63)
@@ -329,7 +328,7 @@ def main():
     figures["trim_residual_pct"] = abs(free_mhz * 1e6 - ring.CLOCK_HZ) / ring.CLOCK_HZ * 100
 
     # RUNS AT THE BAND CODE
-    capacitance = inject_capacitance(folder, band)
+    capacitance = decks.ring_input_capacitance(folder, band, MID, "ring")
     adler = {offset: f"ring_adler{index}" for index, offset in enumerate(ADLER_OFFSETS_HZ)}
     jobs = [(name, locked_deck(name, band, MID, ring.CLOCK_HZ + offset, scale)) for offset, name in adler.items()]
     jobs += [(f"ring_free{code}", ring.free_running_deck(f"ring_free{code}", band, code, FREE_STOP_S, bias_scale=scale))

@@ -5,7 +5,7 @@ import resource
 from pathlib import Path
 
 from santilo import ngspice
-from santilo.measure import UI
+from santilo.measure import UI, MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -149,3 +149,21 @@ def inner_net(subckt, child, port):
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+def ring_input_capacitance(folder, band, code, bench):
+    """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz, injection enabled."""
+    pins = code_pins(band, code) | {"inject_enable": 1}
+    body = [*bias_sources(), *static_pins(pins, "pin_"),
+            "vsupply vdd 0 {vdd}",
+            "vinject_p inject_p 0 dc {vdd/2} ac 1",
+            "vinject_n inject_n 0 dc {vdd/2}",
+            "xring inject_p inject_n inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
+            "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
+    control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
+               "print inject_capacitance"]
+    log = ngspice.run(deck(f"{bench} ring input capacitance", body, control), folder, "inject_capacitance")
+    value = ngspice.measures(log).get("inject_capacitance")
+    if value is None or not 0 < value < 1e-12:
+        raise MeasurementError(f"ring input capacitance {value} is not plausible")
+    return value
