@@ -28,8 +28,8 @@ power-up, and the bias has a start-up that pulls ibias and the bias net off vdd 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
 bit-by-bit model, which is not written yet. The runs named "probe" are `signoff sim` runs of the committed
-benches on the committed netlists in a working tree, one bench at one corner, made while the design was
-closed; CI runs the same benches through `signoff run signoff/santilo.toml` (`make test`).
+benches, one bench at one corner, on netlists built from the committed cells just before the CI run. CI runs
+the same benches through `signoff run signoff/santilo.toml` (`make test`).
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Run |
 |---|---|---|---|---|---|
