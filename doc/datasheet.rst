@@ -191,8 +191,9 @@ it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low 
 reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run below the mid
 code is not there yet. These items are listed in ``signoff/pending``.
 
-The 64-sample mismatch spread of the spacing (``make phases-mismatch``) has not been run on this ring. On the
-first ring, 14 samples at tt gave a mean spacing error of 55.4 ps with a sigma of 21.6 ps.
+The 16 mismatch samples of the phases bench at tt, in the CI run, gave spacing errors from 20.6 to 116.5 ps
+(mean 43.6 ps, sigma 23.6 ps), and 3 of the 16 were within 25 ps. The 64-sample spread
+(``make phases-mismatch``) has not been run on this ring.
 
 Crossed corners
 ---------------

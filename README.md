@@ -33,13 +33,14 @@ the same benches through `signoff run signoff/santilo.toml` (`make test`).
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane`, probe |
+| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane`, probe and CI |
 | Eye width at the slicer input, aggressors switching | 0.962 UI | 0.939 UI | 0.957 UI | 0.6 UI (slow corner, extracted) | `lane`, probe |
 | Energy per bit, with a sixteenth of the forwarded-clock lane | 6.75 pJ | 6.09 pJ | 7.76 pJ | 30 pJ (typical) | `lane`, probe |
 | Lock edges after band trim | 360.0, 432.8 MHz | 365.2, 426.2 MHz | 335.1, 460.8 MHz | 380, 420 MHz | `ring`, probe |
 | Deskew reach early, late | 0.532, 0.756 UI | 0.538, 0.785 UI | 0.398, 0.328 UI | 0.5 UI each | `ring`, probe |
 | Largest deskew step within ±0.5 UI | 29.1 ps | 32.2 ps | 12.4 ps | 39 ps | `ring`, probe |
-| Quarter-phase spacing error at the slicer clock pins | 21.1 ps | 33.3 ps | 11.5 ps | 25 ps | `phases`, probe |
+| Quarter-phase spacing error at the slicer clock pins | 21.1 ps | 33.3 ps | 11.5 ps | 25 ps | `phases`, probe and CI |
+| Spacing error over 16 mismatch samples | worst 116.5 ps, mean 43.6 ps, 3 of 16 within 25 ps | | | 25 ps, every sample | `phases`, CI |
 | Duty error of the injected clock at the bus end | 0.133 % | 0.177 % | 0.327 % | 0.75 % | `phases`, probe |
 | Ring starts (equal-halves states, operating point, lane clock path) | yes, 1.71 V | yes, 1.64 V | yes, 1.42 V | must oscillate | `ring`, probe |
 | ω_L after trim (one side) | 9.19 % | 7.70 % | 15.80 % | 7.5 to 10 % planned | `ring`, probe |
@@ -58,9 +59,11 @@ corner it runs.
 The lane's transient took 626, 630 and 701 CPU s at tt, ss and ff in the probe runs (`lane_cpu_s`), within
 the architecture's 12 minutes, and the whole lane bench 886, 882 and 998 CPU s against 17 minutes. The
 project's own TSPC flip-flops in serializer and retimer cut the transient from 1,034 CPU s at tt with the kit
-flip-flops. The ring bench took 1,315, 1,225 and 1,387 CPU s and the phases bench 492, 488 and 467 CPU s a run,
+flip-flops. In CI the ring bench took 1,373, 1,280 and 1,452 CPU s and the phases bench 295 to 508 CPU s a run,
 both well over their budgets of 12 and 1 minutes, so the whole run is over its CPU budget (`signoff/pending`).
-CI_TIME
+The CI run of this state (a clean clone, `.ci/run`, 8 cores) took 35 minutes from start to verdict, about
+245 CPU minutes in all, of which the 16 mismatch samples of the phases bench took about 110. A 2-core machine
+would need about 125 minutes against CI's 120, which stands in `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
