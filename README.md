@@ -51,6 +51,11 @@ the same benches through `signoff run signoff/santilo.toml` (`make test`).
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
+The ring bench injects the clock from a 100 Ω bench source with 100 ps edges. Through the real clock path
+(clock driver, channel, clock receiver and loaded bus) the ring locks harder: at tt the phases bench puts
+code 0 at +0.19 UI, where the ring bench has +0.76 UI, while code 56 sits near −0.35 UI in both. The deskew figures
+above therefore overstate the lane's reach, and this stands in `signoff/pending`.
+
 The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
 training exist, the bench chooses the band code from the ring's free-running period with the logic's
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
