@@ -52,7 +52,7 @@ the same benches through `signoff run signoff/santilo.toml` (`make test`).
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
 The ring bench injects the clock from a 100 Ω bench source with 100 ps edges. Through the real clock path
-(clock driver, channel, clock receiver and loaded bus) the ring locks harder: at tt the phases bench puts
+(clock driver, channel, clock receiver and loaded bus) the detune moves the phase less below code 32: at tt the phases bench puts
 code 0 at +0.19 UI, where the ring bench has +0.76 UI, while code 56 sits near −0.35 UI in both. The deskew figures
 above therefore overstate the lane's reach, and this stands in `signoff/pending`.
 
