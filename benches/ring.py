@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -19,30 +18,30 @@ KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
 STARTUP_STOP_S = 25e-9
-POWERUP_STOP_S = 100e-9
+POWERUP_STOP_S = 60e-9  # the ring at the end of the lane's clock path locks within 30 ns at every corner
 SWING_WINDOW_S = 10e-9
 LOCK_WINDOW_S = 20e-9
+COARSE_STEP_S = 30e-12  # start-ups, probes and chirps; a chirped lock edge moves by 0.1 MHz against 20 ps
 
 FREE_STOP_S = 25e-9
 FREE_SETTLE_S = 12e-9
-ADLER_OFFSETS_HZ = (-10e6, 0.0, 10e6)
-ADLER_STOP_S = 60e-9  # the ring pulls in from a kick within about 35 ns at ω_L near 8 %
-ADLER_WINDOW_S = 12e-9
 
 CHIRP_RATE = 50e6 / 1e-6  # Hz/s
 CHIRP_ENABLE_S = 3e-9  # injection enabled on a ring already running, as after band trim
 CHIRP_HOLD_S = 10e-9  # start frequency held
 CHIRP_SETTLE_S = 8e-9  # phase before this is start-up
-CHIRP_OUTSIDE = 0.035  # start, beyond the predicted edge
-CHIRP_INSIDE = 0.02  # stop, inside it
+CHIRP_OUTSIDE = 0.015  # start, beyond the edge from the probes' beats
+CHIRP_INSIDE = 0.015  # stop, inside it
 CHIRP_MARGIN = 0.01  # past a frequency seen locked or slipping, when a chirp runs again
 CHIRP_TRIES = 5
-PROBE_S = 30e-9  # a chirp's start, held, to see whether the ring locks there
-PROBE_SPAN = 0.015  # probes stop once a locked and an unlocked start are this close
-PROBE_ROUNDS = 8
+PROBE_S = 40e-9  # a slipping ring runs a whole cycle within this at beats of 31 MHz and more
+PROBE_WINDOW_S = 12e-9
+PROBE_OFFSET = 0.2  # first probes, either side of the free-running frequency
+PROBE_STEP = 0.05  # further out after a probe that did not slip a whole cycle, twice that after a locked one
+PROBE_ROUNDS = 4
 
 STEP_S = 25e-9
-TABLE_LEAD_S = 60e-9  # code 32 from the kick until the first step
+TABLE_LEAD_S = 50e-9  # code 32 from the kick until the first step
 TABLE_WINDOW_S = 10e-9
 
 
@@ -73,14 +72,14 @@ def startup_decks(vdd, scale):
             levels = [first, second, first, second]
             initial = {f"ring{stage}_{half}": levels[stage] for stage in range(4) for half in ("p", "n")}
             name = f"ring_startup{band}{sense}"
-            jobs.append((name, ring.free_running_deck(name, band, MID, STARTUP_STOP_S, initial, scale)))
+            jobs.append((name, ring.free_running_deck(name, band, MID, STARTUP_STOP_S, initial, scale, COARSE_STEP_S)))
     for band in (0, 127):
         for enable in (False, True):
             name = f"ring_powerup{band}{'on' if enable else 'off'}"
             vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
             title = f"ring from its operating point at band {band}, injection {'on' if enable else 'off'}"
             block = ring.instance(name, band, MID, enable, bias_scale=scale)
-            jobs.append((name, ring.deck(title, block, STARTUP_STOP_S, vectors, f"{name}.txt")))
+            jobs.append((name, ring.deck(title, block, STARTUP_STOP_S, vectors, f"{name}.txt", step=COARSE_STEP_S)))
     return jobs
 
 
@@ -109,7 +108,7 @@ def lane_powerup_deck(band, capacitance, scale):
                "bus": f"v({decks.bus_end('p')})-v({decks.bus_end('n')})"}
     control = ["save v(xring.ring3_p) v(xring.ring3_n) v(ck0_ring) "
                f"v({decks.bus_end('p')}) v({decks.bus_end('n')})",
-               f"tran 5p {POWERUP_STOP_S:.4e} 0 20p",
+               f"tran 5p {POWERUP_STOP_S:.4e} 0 {COARSE_STEP_S:.4e}",
                *[f"let {name} = {expression}" for name, expression in vectors.items()],
                *decks.write_control("ring_powerup_lane.txt", list(vectors))]
     return decks.deck("ring powered up at the end of the lane's clock path", body, control)
@@ -124,35 +123,7 @@ def lane_locked(folder, vdd):
         return False
 
 
-# LOCKED RUNS
-
-def locked_deck(name, band, code, clock_hz, scale):
-    block = ring.instance(name, band, code, True, clock_hz, KICK, bias_scale=scale)
-    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
-    return ring.deck(f"ring locked at band {band}, detune {code}, {clock_hz / 1e6:g} MHz", block, ADLER_STOP_S,
-                     vectors, f"{name}.txt")
-
-
-def locked_phase(folder, name, clock_hz, vdd):
-    """Locked phase in radians, or None when the ring is not locked at the end of the run."""
-    data = table(folder, name, ["inject", "ck0"])
-    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
-    start = ADLER_STOP_S - ADLER_WINDOW_S
-    if not ring.locked(reference, edges, start):
-        return None
-    return 2 * math.pi * ring.circular_mean(ring.lags(reference, edges, start), 1 / clock_hz) * clock_hz
-
-
-def predict_edges(folder, names, vdd):
-    """Lock edges from Adler's relation through the locked runs near the mid frequency."""
-    phases = {ring.CLOCK_HZ + offset: locked_phase(folder, name, ring.CLOCK_HZ + offset, vdd)
-              for offset, name in names.items()}
-    if None in phases.values():
-        raise ngspice.SimulationError("the ring is not locked 10 MHz from the mid frequency, so no lock edge is "
-                                      "predicted")
-    centre, half_range, _ = ring.adler_fit(list(phases), list(phases.values()))
-    return {"low": centre - half_range, "high": centre + half_range}
-
+# INJECTION RATIO
 
 def ratio_deck(name, band, code, scale):
     stage = f"@m.xring_{name}.xstage0"
@@ -205,69 +176,72 @@ def chirp_deck(name, band, points, scale):
                           bias_scale=scale)
     vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
     return ring.deck(f"ring at band {band}, detune {MID}, clock chirped from {points[0][1] / 1e6:.2f} to "
-                     f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0], vectors, f"{name}.txt")
+                     f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0], vectors, f"{name}.txt",
+                     step=COARSE_STEP_S)
+
+
+def slip(folder, name, vdd):
+    data = table(folder, name, ["inject", "ck0"])
+    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
+    return reference, edges, *ring.slip_phase(reference, edges)
 
 
 def probe(folder, name, vdd):
-    """State of a ring held at the chirp's start: "locked", "slipping" (half a cycle or more over the second half
-    of the probe) or "settling"."""
-    data = table(folder, name, ["inject", "ck0"])
-    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
-    if ring.locked(reference, edges, PROBE_S - ADLER_WINDOW_S):
-        return "locked"
-    times, phases = ring.slip_phase(reference, edges)
-    phases = phases[times >= PROBE_S / 2]
-    return "slipping" if phases.size > 1 and abs(phases[-1] - phases[0]) >= 0.5 else "settling"
+    """Whether a ring held at one clock frequency locked, and its beat when it slipped a whole cycle or more."""
+    reference, edges, times, phases = slip(folder, name, vdd)
+    if ring.locked(reference, edges, PROBE_S - PROBE_WINDOW_S):
+        return True, None
+    return False, ring.beat(times, phases, CHIRP_SETTLE_S)
 
 
-def bracket_edges(folder, band, predicted, vdd, scale):
-    """Start and stop of each chirp from short runs at the chirp's start held.
+def predict_edges(folder, band, free_hz, vdd, scale, others=()):
+    """Lock edges by Adler's relation through the beats of two rings held outside lock, one on each side.
 
-    The start begins beyond the predicted edge. While the ring locks there, it moves out in doubling steps, and
-    once a locked and an unlocked start are known, halving brings them within PROBE_SPAN; the chirp then stops
-    just past the locked one. A ring that has not locked by the end of a probe may still be settling inside the
-    edge, so an unlocked start never moves the chirp inwards, and the chirp checks it again.
+    The probes start PROBE_OFFSET from the free-running frequency and move out while a ring locks or slips
+    less than a whole cycle. The other jobs share the first round.
     """
+    trials = {"low": free_hz * (1 - PROBE_OFFSET), "high": free_hz * (1 + PROBE_OFFSET)}
+    beats = {}
+    for attempt in range(PROBE_ROUNDS):
+        names = {side: f"ring_probe_{side}{attempt}" for side in trials if side not in beats}
+        if not names:
+            break
+        jobs = [(name, chirp_deck(name, band, [(0.0, trials[side]), (PROBE_S, trials[side])], scale))
+                for side, name in names.items()]
+        ring.run_all(folder, jobs + list(others))
+        others = ()
+        for side, name in names.items():
+            locked, beat = probe(folder, name, vdd)
+            if beat is not None:
+                beats[side] = (trials[side], beat)
+                continue
+            sense = 1 if side == "low" else -1
+            trials[side] *= 1 - sense * PROBE_STEP * (2 if locked else 1)
+            print(f"note: the {side} probe {'locked' if locked else 'slipped less than a cycle'}; it moves out to "
+                  f"{trials[side] / 1e6:.2f} MHz")
+    if len(beats) < 2:
+        raise ngspice.SimulationError(f"no ring held on both sides slipped a whole cycle in {PROBE_ROUNDS} probes")
+    low, high = ring.beat_edges(beats["low"], beats["high"])
+    return {"low": low, "high": high}, {side: trial for side, (trial, _) in beats.items()}
+
+
+def chirp_plans(predicted, slipping):
+    """(sense, start, stop) of the first chirp on each side, never starting beyond a probe seen slipping."""
     plans = {}
     for side, sense in (("low", 1), ("high", -1)):
         edge = predicted[side]
-        plans[side] = {"sense": sense, "trial": edge * (1 - sense * CHIRP_OUTSIDE), "inside": None, "outside": None,
-                       "stop": edge * (1 + sense * CHIRP_INSIDE)}
-    for attempt in range(PROBE_ROUNDS):
-        names = {side: f"ring_probe_{side}{attempt}" for side, plan in plans.items() if plan["trial"] is not None}
-        if not names:
-            break
-        ring.run_all(folder, [(name, chirp_deck(name, band, [(0.0, plans[side]["trial"]), (PROBE_S, plans[side]["trial"])],
-                                                scale)) for side, name in names.items()])
-        for side, name in names.items():
-            plan = plans[side]
-            sense, trial = plan["sense"], plan["trial"]
-            plan["inside" if probe(folder, name, vdd) == "locked" else "outside"] = trial
-            inside, outside = plan["inside"], plan["outside"]
-            if outside is None:
-                plan["trial"] = trial - sense * CHIRP_OUTSIDE * 2 ** attempt * predicted[side]
-            elif inside is not None and abs(inside - outside) > PROBE_SPAN * abs(outside):
-                plan["trial"] = (inside + outside) / 2
-            else:
-                plan["trial"] = None
-    if any(plan["outside"] is None for plan in plans.values()):
-        raise ngspice.SimulationError(f"the ring locked at every chirp start tried in {PROBE_ROUNDS} probes")
-    result = {}
-    for side, plan in plans.items():
-        sense, start = plan["sense"], plan["outside"]
-        stop = plan["stop"] if plan["inside"] is None else plan["inside"] * (1 + sense * CHIRP_MARGIN)
-        result[side] = (sense, start, max(stop, start * (1 + sense * CHIRP_MARGIN), key=lambda value: sense * value))
-    return result
+        start = max(edge * (1 - sense * CHIRP_OUTSIDE), slipping[side], key=lambda value: sense * value)
+        plans[side] = (sense, start, edge * (1 + sense * CHIRP_INSIDE))
+    return plans
 
 
-def lock_edges(folder, band, predicted, vdd, scale, others=()):
+def lock_edges(folder, band, plans, vdd, scale, others=()):
     """Lock edges from chirps that start outside each edge and move inwards.
 
     A chirp that finds the ring locked from its start runs again from further out to just inside its old start,
     and one that ends still slipping runs again from just outside its end and further in, up to CHIRP_TRIES
     chirps a side. The other jobs share the first round.
     """
-    plans = bracket_edges(folder, band, predicted, vdd, scale)
     found, tries = {}, {side: 0 for side in plans}
     while len(found) < len(plans):
         jobs, runs = list(others), {}
@@ -284,15 +258,11 @@ def lock_edges(folder, band, predicted, vdd, scale, others=()):
         ring.run_all(folder, sorted(jobs, key=lambda job: not job[0].startswith("ring_sweep")))
         for side, (name, points) in runs.items():
             sense, start, stop = plans[side]
-            data = table(folder, name, ["inject", "ck0"])
-            times, phases = ring.slip_phase(rising(data, "inject"), rising(data, "ck0", vdd / 2))
+            *_, times, phases = slip(folder, name, vdd)
             try:
                 moment = ring.lock_time(times, phases, CHIRP_SETTLE_S)
             except ring.Slipping:
-                # The next chirp starts just outside this one's end and runs halfway to the mid frequency, since
-                # an edge predicted far outside the real one would otherwise take many short chirps to reach.
-                further = max(stop * CHIRP_INSIDE, abs(ring.CLOCK_HZ - stop) / 2)
-                plans[side] = (sense, stop * (1 - sense * CHIRP_MARGIN / 2), stop + sense * further)
+                plans[side] = (sense, stop * (1 - sense * CHIRP_MARGIN / 2), stop * (1 + sense * 2 * CHIRP_INSIDE))
                 print(f"note: the {side} chirp ended still slipping at {stop / 1e6:.2f} MHz; it runs again further in")
                 continue
             if moment is None:
@@ -322,27 +292,25 @@ def main():
     for band in (0, 127):
         if swings[f"ring_startup{band}a"] > STARTUP_MIN_SWING_V:
             known[band] = ring.frequency_from(folder, f"ring_startup{band}a", STARTUP_STOP_S - FREE_SETTLE_S)
-    band, free_mhz = ring.search_band(folder, MID, known, scale)
+    band, free_mhz = ring.search_band(folder, MID, known, scale, FREE_STOP_S, FREE_SETTLE_S)
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mhz
     figures["trim_residual_pct"] = abs(free_mhz * 1e6 - ring.CLOCK_HZ) / ring.CLOCK_HZ * 100
 
     # RUNS AT THE BAND CODE
     capacitance = decks.ring_input_capacitance(folder, band, MID, "ring")
-    adler = {offset: f"ring_adler{index}" for index, offset in enumerate(ADLER_OFFSETS_HZ)}
-    jobs = [(name, locked_deck(name, band, MID, ring.CLOCK_HZ + offset, scale)) for offset, name in adler.items()]
-    jobs += [(f"ring_free{code}", ring.free_running_deck(f"ring_free{code}", band, code, FREE_STOP_S, bias_scale=scale))
-             for code in (0, 63)]
+    jobs = [(f"ring_free{code}", ring.free_running_deck(f"ring_free{code}", band, code, FREE_STOP_S, bias_scale=scale))
+            for code in (0, 63)]
     jobs += [(f"ring_ratio{code}", ratio_deck(f"ring_ratio{code}", band, code, scale)) for code in RATIO_CODES]
-    logs = ring.run_all(folder, jobs)
+    predicted, slipping = predict_edges(folder, band, free_mhz * 1e6, vdd, scale, jobs)
+    logs = {name: (Path(folder) / f"{name}.log").read_text() for name, _ in jobs if name.startswith("ring_ratio")}
 
     # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
-    predicted = predict_edges(folder, adler, vdd)
     low_codes, high_codes = list(range(MID, -1, -1)), list(range(MID, 64))
     others = [("ring_sweep_low", sweep_deck("ring_sweep_low", band, low_codes, scale)),
               ("ring_sweep_high", sweep_deck("ring_sweep_high", band, high_codes, scale)),
               ("ring_powerup_lane", lane_powerup_deck(band, capacitance, scale))]
-    edges, tries = lock_edges(folder, band, predicted, vdd, scale, others)
+    edges, tries = lock_edges(folder, band, chirp_plans(predicted, slipping), vdd, scale, others)
 
     # START-UP FIGURES
     swings["ring_powerup_lane"] = swing(folder, "ring_powerup_lane", POWERUP_STOP_S)

@@ -1,6 +1,7 @@
 """Injection-locked ring: decks, band trim search and the phase arithmetic of its runs."""
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,6 +25,7 @@ CODE_OHMS = 1000
 CODE_EDGE_S = 60e-12
 MID_CODE = 32
 UI_S = 0.25 / CLOCK_HZ  # 1 UI is 90 degrees of the forwarded clock
+STEP_S = 20e-12  # time step ceiling; 30 ps moves the phase table by 1.5 %
 RING_PATH = Path(__file__).resolve().parent.parent / "spice" / "ring.spice"
 
 
@@ -171,6 +173,47 @@ def lock_time(times, phases, settle, tail=6):
     if turn > times.size - 1 - tail:
         raise Slipping("the ring was still slipping at the end of the chirp")
     return float(times[turn])
+
+
+def beat(times, phases, settle):
+    """Mean slip rate (Hz) over the whole cycles that the phase runs after settle, or None below one cycle.
+
+    The phase of a slipping ring runs unevenly within a cycle, so the rate is taken between two instants at the
+    same phase only.
+    """
+    times = numpy.asarray(times, dtype=float)
+    phases = numpy.asarray(phases, dtype=float)
+    if times.size != phases.size or times.size < 2:
+        raise ValueError("too few phase samples")
+    chosen = times >= settle
+    times, phases = times[chosen], phases[chosen]
+    if times.size < 2:
+        raise ValueError("too few phase samples after the settling time")
+    sense = math.copysign(1.0, phases[-1] - phases[0])
+    run = numpy.maximum.accumulate(sense * (phases - phases[0]))
+    cycles = math.floor(run[-1])
+    if cycles < 1:
+        return None
+    index = int(numpy.argmax(run >= cycles))
+    end = numpy.interp(cycles, run[index - 1:index + 1], times[index - 1:index + 1])
+    return cycles / (end - times[0])
+
+
+def beat_edges(low, high):
+    """Lock edges from Adler's relation through one slipping point on each side, each (clock Hz, beat Hz).
+
+    Outside lock the mean beat is the square root of detuning squared less lock range squared, which fixes the
+    centre and the range from two points.
+    """
+    (low_hz, low_beat), (high_hz, high_beat) = low, high
+    if not 0 < low_hz < high_hz or low_beat <= 0 or high_beat <= 0:
+        raise ValueError("a low and a higher clock frequency, each with a positive beat, are needed")
+    centre = (low_hz + high_hz) / 2 + (low_beat ** 2 - high_beat ** 2) / (2 * (high_hz - low_hz))
+    square = (centre - low_hz) ** 2 - low_beat ** 2
+    if not low_hz < centre < high_hz or square <= 0:
+        raise ValueError("the beats fit no lock range between the two clock frequencies")
+    lock_range = math.sqrt(square)
+    return centre - lock_range, centre + lock_range
 
 
 def chirp_profile(points):
@@ -346,17 +389,19 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
     return lines
 
 
-def deck(title, block, stop, vectors, table, operating_point=""):
+def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
     """A transient deck over one ring instance that writes the named vectors to table.
 
-    Each ring gets its own deck because rings that are not synchronous share every time step in one deck.
+    Each ring gets its own deck because rings that are not synchronous share every time step in one deck. Only
+    the nodes that the vectors name are kept.
     """
     lines = [f"* {title}", f".include {ngspice.header()}", f".include {ngspice.netlist()}", f".include {RING_PATH}", ""]
     lines += block + ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if operating_point:
         lines += ["op", operating_point]
     if stop:
-        lines += [f"tran 20p {stop:g}"]
+        nodes = sorted({node for expression in vectors.values() for node in re.findall(r"v\([^()]*\)", expression)})
+        lines += [f"save {' '.join(nodes)}", f"tran {step:g} {stop:g}"]
         lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
         lines += [f"wrdata {table} {' '.join(vectors)}"]
     lines += [".endc", ".end", ""]
@@ -370,11 +415,11 @@ def run_all(folder, jobs):
         return dict(zip([name for name, _ in jobs], logs))
 
 
-def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0):
+def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0, step=STEP_S):
     vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
     block = instance(name, band, detune, False, initial=initial or {"ring0_p": 1.4, "ring0_n": 1.0},
                      bias_scale=bias_scale)
-    return deck(f"ring free-running at band {band}, detune {detune}", block, stop, vectors, f"{name}.txt")
+    return deck(f"ring free-running at band {band}, detune {detune}", block, stop, vectors, f"{name}.txt", step=step)
 
 
 def frequency_from(folder, name, settle):
@@ -395,13 +440,13 @@ def band_code(folder, detune_code=32):
     return search_band(folder, detune_code, {})
 
 
-def search_band(folder, detune_code, known, bias_scale=1.0):
+def search_band(folder, detune_code, known, bias_scale=1.0, stop=30e-9, settle=15e-9):
     """As band_code, reusing known free-running frequencies (band code to Hz) at this detune code."""
     measured = dict(known)
 
     def free_running_at(bands):
-        return free_running(folder, [band for band in bands if band not in measured], detune_code,
-                            bias_scale=bias_scale)
+        return free_running(folder, [band for band in bands if band not in measured], detune_code, stop, settle,
+                            bias_scale)
 
     measured.update(free_running_at((0, 64, 127)))
     model = interpolate(list(measured), list(measured.values()))

@@ -158,6 +158,57 @@ def test_chirp_finds_the_adler_edge_from_outside(sense):
     assert 0 <= sense * (found - edge) < 3.5e6
 
 
+@pytest.mark.parametrize("sense", [1, -1])
+def test_beat_over_whole_cycles_of_an_uneven_slip(sense):
+    times = numpy.arange(400) * 0.1e-9
+    phases = sense * (30e6 * times + 0.2 * numpy.sin(2 * math.pi * 30e6 * times))
+    assert ring.beat(times, phases, 3e-9) == pytest.approx(30e6, rel=2e-3)
+    assert ring.beat(times[:200], phases[:200], 3e-9) is None
+
+
+def test_beat_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        ring.beat(numpy.arange(10), numpy.arange(9), 0)
+    with pytest.raises(ValueError):
+        ring.beat(numpy.arange(10) * 1e-9, numpy.arange(10), 20e-9)
+
+
+def held_beat(clock_hz, free_hz=400e6, lock_hz=36e6, stop=300e-9):
+    points = [(0, clock_hz), (stop, clock_hz)]
+    clock = numpy.asarray(ring.chirp_edges(points)[0::2])
+    return ring.beat(*ring.slip_phase(clock, adler_edges(points, free_hz, lock_hz)), 20e-9)
+
+
+def test_beat_of_a_held_adler_ring():
+    for clock_hz in (340e6, 445e6):
+        assert held_beat(clock_hz) == pytest.approx(math.sqrt((clock_hz - 400e6) ** 2 - 36e6 ** 2), rel=0.01)
+    assert held_beat(390e6) is None
+
+
+def test_beat_edges_known_answer():
+    def beat_at(frequency):
+        return math.sqrt((frequency - 396e6) ** 2 - 36e6 ** 2)
+
+    low, high = ring.beat_edges((320e6, beat_at(320e6)), (480e6, beat_at(480e6)))
+    assert low == pytest.approx(360e6, rel=1e-9) and high == pytest.approx(432e6, rel=1e-9)
+    low, high = ring.beat_edges((350e6, beat_at(350e6)), (440e6, beat_at(440e6)))
+    assert low == pytest.approx(360e6, rel=1e-9) and high == pytest.approx(432e6, rel=1e-9)
+
+
+def test_beat_edges_of_adler_rings():
+    low, high = ring.beat_edges((340e6, held_beat(340e6)), (460e6, held_beat(460e6)))
+    assert low == pytest.approx(364e6, abs=1e6) and high == pytest.approx(436e6, abs=1e6)
+
+
+def test_beat_edges_reject_garbled_input():
+    with pytest.raises(ValueError):
+        ring.beat_edges((480e6, 70e6), (320e6, 70e6))
+    with pytest.raises(ValueError):
+        ring.beat_edges((390e6, 60e6), (410e6, 60e6))
+    with pytest.raises(ValueError):
+        ring.beat_edges((320e6, 0.0), (480e6, 70e6))
+
+
 def test_lock_time_known_turn_both_senses():
     times = numpy.arange(300) * 2.5e-9
     rising = numpy.where(times < 500e-9, times / 100e-9, 5 - (times - 500e-9) / 1e-6)
@@ -246,3 +297,20 @@ def test_deskew_keeps_only_codes_joined_to_the_mid_code():
     assert early == pytest.approx(0.36) and low == 20
     with pytest.raises(ValueError):
         ring.deskew({31: 0.1, 33: -0.1})
+
+
+# DECKS
+
+def test_deck_keeps_the_named_nodes_and_its_step(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* file\n")
+        monkeypatch.setenv(name, str(path))
+    vectors = {"inject": "v(inject_p_x)-v(inject_n_x)", "ck0": "v(ck0_x)"}
+    text = ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt", step=30e-12)
+    assert "save v(ck0_x) v(inject_n_x) v(inject_p_x)\ntran 3e-11 5e-08\n" in text
+    assert "tran 2e-11 5e-08" in ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt")
+    assert "save" not in ring.deck("title", ["R1 a 0 1"], None, {}, "", "print 1")
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt")
