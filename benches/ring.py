@@ -17,21 +17,23 @@ KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 
 LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
-STARTUP_STOP_S = 25e-9
+STARTUP_STOP_S = 20e-9  # every start-up run swings fully within 15 ns at every corner
 POWERUP_STOP_S = 60e-9  # the ring at the end of the lane's clock path locks within 30 ns at every corner
 SWING_WINDOW_S = 10e-9
 LOCK_WINDOW_S = 20e-9
 COARSE_STEP_S = 30e-12  # start-ups, probes and chirps; a chirped lock edge moves by 0.1 MHz against 20 ps
 
-FREE_STOP_S = 25e-9
-FREE_SETTLE_S = 12e-9
+FREE_STOP_S = 20e-9
+FREE_SETTLE_S = 10e-9
 
 CHIRP_RATE = 50e6 / 1e-6  # Hz/s
 CHIRP_ENABLE_S = 3e-9  # injection enabled on a ring already running, as after band trim
 CHIRP_HOLD_S = 10e-9  # start frequency held
 CHIRP_SETTLE_S = 8e-9  # phase before this is start-up
-CHIRP_OUTSIDE = 0.015  # start, beyond the edge from the probes' beats
-CHIRP_INSIDE = 0.015  # stop, inside it
+CHIRP_OUTSIDE = 0.01  # start, beyond the edge from the probes' beats
+CHIRP_INSIDE = 0.03  # end, inside it; a chirp stops early once the ring has locked
+CHIRP_CHECK_S = 10e-9  # a running chirp is checked for lock this often
+CHIRP_LOCKED_S = 50e-9  # a ring that has not slipped for this long after the hold is locked from the start
 CHIRP_MARGIN = 0.01  # past a frequency seen locked or slipping, when a chirp runs again
 CHIRP_TRIES = 5
 PROBE_S = 40e-9  # a slipping ring runs a whole cycle within this at beats of 31 MHz and more
@@ -166,7 +168,11 @@ def chirp_points(start, stop):
     return [(0.0, start), (CHIRP_HOLD_S, start), (CHIRP_HOLD_S + abs(stop - start) / CHIRP_RATE, stop)]
 
 
-def chirp_deck(name, band, points, scale):
+def chirp_vectors(name):
+    return {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+
+
+def chirp_deck(name, band, points, scale, analysis=True):
     """A ring started free-running by a kick, with the chirped clock injected from CHIRP_ENABLE_S.
 
     A ring started from rest under injection locks well outside the range that it pulls into from a slipping
@@ -174,10 +180,29 @@ def chirp_deck(name, band, points, scale):
     """
     block = ring.instance(name, band, MID, CHIRP_ENABLE_S, initial=KICK, clock_edges=ring.chirp_edges(points),
                           bias_scale=scale)
-    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
     return ring.deck(f"ring at band {band}, detune {MID}, clock chirped from {points[0][1] / 1e6:.2f} to "
-                     f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0], vectors, f"{name}.txt",
-                     step=COARSE_STEP_S)
+                     f"{points[-1][1] / 1e6:.2f} MHz", block, points[-1][0] if analysis else None,
+                     chirp_vectors(name), f"{name}.txt", step=COARSE_STEP_S)
+
+
+def chirp_job(band, points, scale, vdd):
+    """A chirp that ends once the ring shows its lock edge, or shows that it was locked from the start."""
+    def done(folder, name):
+        try:
+            reference, edges, times, phases = slip(folder, name, vdd)
+            if ring.lock_time(times, phases, CHIRP_SETTLE_S) is not None:
+                return True
+            quiet = numpy.ptp(phases[times >= CHIRP_SETTLE_S]) < 0.25
+            return (times[-1] > CHIRP_HOLD_S + CHIRP_LOCKED_S and quiet
+                    and ring.locked(reference, edges, times[-1] - PROBE_WINDOW_S))
+        except (ValueError, ngspice.SimulationError):
+            return False
+
+    stop = points[-1][0]
+    checks = numpy.arange(CHIRP_HOLD_S + 3 * CHIRP_CHECK_S, stop, CHIRP_CHECK_S)
+    return lambda folder, name: ring.run_checked(chirp_deck(name, band, points, scale, False), folder, name, stop,
+                                                 chirp_vectors(name), f"{name}.txt", lambda: done(folder, name),
+                                                 checks, COARSE_STEP_S)
 
 
 def slip(folder, name, vdd):
@@ -254,7 +279,7 @@ def lock_edges(folder, band, plans, vdd, scale, others=()):
             name = f"ring_chirp_{side}{tries[side]}"
             tries[side] += 1
             runs[side] = (name, chirp_points(start, stop))
-            jobs.append((name, chirp_deck(name, band, runs[side][1], scale)))
+            jobs.append((name, chirp_job(band, runs[side][1], scale, vdd)))
         ring.run_all(folder, sorted(jobs, key=lambda job: not job[0].startswith("ring_sweep")))
         for side, (name, points) in runs.items():
             sense, start, stop = plans[side]

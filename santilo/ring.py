@@ -1,7 +1,10 @@
 """Injection-locked ring: decks, band trim search and the phase arithmetic of its runs."""
 
 import math
+import os
 import re
+import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -77,39 +80,6 @@ def spacing_error(values, clock_period):
     if len(values) != 4:
         raise ValueError("four spacings are needed")
     return max(abs(value - clock_period / 4) for value in values)
-
-
-def adler_fit(frequencies, phases):
-    """Lock centre, one-sided lock range and phase offset through three locked points.
-
-    Solves sin(phase - offset) = (frequency - centre) / lock_range exactly; phases in radians.
-    """
-    frequencies = numpy.asarray(frequencies, dtype=float)
-    phases = numpy.asarray(phases, dtype=float)
-    if frequencies.size != 3 or phases.size != 3 or len(set(frequencies)) != 3:
-        raise ValueError("three distinct frequencies with a phase each are needed")
-    order = numpy.argsort(frequencies)
-    frequencies, phases = frequencies[order], numpy.unwrap(phases[order])
-
-    def solve(offset):
-        matrix = numpy.column_stack([numpy.ones(3), numpy.sin(phases - offset)])
-        coefficients, *_ = numpy.linalg.lstsq(matrix, frequencies, rcond=None)
-        return coefficients, float(numpy.sum((matrix @ coefficients - frequencies) ** 2))
-
-    grid = numpy.linspace(0, 2 * math.pi, 721)
-    best = min(grid, key=lambda offset: solve(offset)[1])
-    step = grid[1] - grid[0]
-    for _ in range(60):
-        step /= 2
-        best = min((best - step, best, best + step), key=lambda offset: solve(offset)[1])
-    (centre, lock_range), residual = solve(best)
-    if lock_range < 0:
-        lock_range, best = -lock_range, best + math.pi
-    if residual > 1e-6 * float(numpy.sum(frequencies ** 2)):
-        raise ValueError("the phases fit no Adler curve")
-    if numpy.any(numpy.abs(frequencies - centre) >= lock_range):
-        raise ValueError("a point lies outside the fitted lock range")
-    return float(centre), float(lock_range), float(math.remainder(best, 2 * math.pi))
 
 
 # SLIPS AND LOCK EDGES
@@ -389,6 +359,11 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
     return lines
 
 
+def saved(vectors):
+    """Node voltages that the vector expressions name."""
+    return sorted({node for expression in vectors.values() for node in re.findall(r"v\([^()]*\)", expression)})
+
+
 def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
     """A transient deck over one ring instance that writes the named vectors to table.
 
@@ -400,8 +375,7 @@ def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
     if operating_point:
         lines += ["op", operating_point]
     if stop:
-        nodes = sorted({node for expression in vectors.values() for node in re.findall(r"v\([^()]*\)", expression)})
-        lines += [f"save {' '.join(nodes)}", f"tran {step:g} {stop:g}"]
+        lines += [f"save {' '.join(saved(vectors))}", f"tran {step:g} {stop:g}"]
         lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
         lines += [f"wrdata {table} {' '.join(vectors)}"]
     lines += [".endc", ".end", ""]
@@ -409,10 +383,76 @@ def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
 
 
 def run_all(folder, jobs):
-    """Run (name, deck) pairs two at a time; returns each log by name."""
+    """Run (name, deck) pairs two at a time, a deck being its text or a function of folder and name; returns each
+    log by name."""
+    def one(item):
+        name, deck = item
+        return deck(folder, name) if callable(deck) else ngspice.run(deck, folder, name)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = pool.map(lambda item: ngspice.run(item[1], folder, item[0]), jobs)
+        logs = pool.map(one, jobs)
         return dict(zip([name for name, _ in jobs], logs))
+
+
+def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STEP_S, minutes=30):
+    """Run a transient of the circuit in text (a deck with no analysis) up to stop, in an interactive ngspice that
+    writes the vectors to table at each check time and ends the run at the first check where done() is true.
+
+    The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice error, a
+    non-zero exit or the time-out raises.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    (folder / f"{name}.sp").write_text(text)
+    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    watchdog = threading.Timer(minutes * 60, process.kill)
+    watchdog.start()
+    output = []
+
+    def send(commands, mark):
+        process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
+        process.stdin.flush()
+        while (line := process.stdout.readline()) and line.strip() != mark:
+            output.append(line)
+        if not line:
+            raise ngspice.SimulationError(f"{name}: ngspice ended or was stopped before {mark}")
+
+    write = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
+    write.append(f"wrdata {table} {' '.join(vectors)}")
+    try:
+        send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved(vectors))}"],
+             "@@source")
+        start = f"tran {step:g} {stop:g}"
+        for index, time in enumerate(sorted(time for time in checks if time < stop)):
+            send([f"stop when time > {time:g}", start, *write], f"@@check{index}")
+            if done():
+                break
+            send(["delete all"], f"@@clear{index}")
+            start = "resume"
+        else:
+            send([start, *write], "@@end")
+        process.stdin.write("quit\n")
+        process.stdin.close()
+        output.append(process.stdout.read())
+        code = process.wait()
+    finally:
+        watchdog.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    log = "".join(output)
+    (folder / f"{name}.log").write_text(log)
+    if code != 0:
+        raise ngspice.SimulationError(f"{name}: ngspice exited with {code}; see {folder / (name + '.log')}")
+    if match := ngspice.FATAL.search(log):
+        line = log[match.start():].split("\n", 1)[0].strip()
+        raise ngspice.SimulationError(f"{name}: ngspice reported '{line}'; see {folder / (name + '.log')}")
+    return log
 
 
 def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0, step=STEP_S):

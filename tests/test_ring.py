@@ -50,29 +50,6 @@ def test_spacings_in_order():
     assert values == pytest.approx([600e-12, 650e-12, 625e-12, 625e-12], abs=0.1e-12)
 
 
-@pytest.mark.parametrize("centre, lock_range, offset", [(405e6, 35e6, 0.7), (395e6, 30e6, -1.2)])
-def test_adler_fit_known_answer(centre, lock_range, offset):
-    frequencies = [390e6, 400e6, 410e6]
-    phases = [offset + math.asin((frequency - centre) / lock_range) for frequency in frequencies]
-    fitted = ring.adler_fit(frequencies, phases)
-    assert fitted[0] == pytest.approx(centre, rel=1e-6)
-    assert fitted[1] == pytest.approx(lock_range, rel=1e-6)
-    assert math.remainder(fitted[2] - offset, 2 * math.pi) == pytest.approx(0, abs=1e-6)
-
-
-def test_adler_fit_order_does_not_matter():
-    frequencies = [410e6, 390e6, 400e6]
-    phases = [0.3 + math.asin((frequency - 402e6) / 33e6) for frequency in frequencies]
-    assert ring.adler_fit(frequencies, phases)[0] == pytest.approx(402e6, rel=1e-6)
-
-
-def test_adler_fit_rejects_garbled_input():
-    with pytest.raises(ValueError):
-        ring.adler_fit([390e6, 400e6], [0.1, 0.2])
-    with pytest.raises(ValueError):
-        ring.adler_fit([400e6, 400e6, 410e6], [0.1, 0.2, 0.3])
-
-
 def test_count_window():
     assert ring.count(400e6) == 1024
     assert ring.count(200e6) == 512
@@ -314,3 +291,29 @@ def test_deck_keeps_the_named_nodes_and_its_step(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(ring.ngspice.SimulationError):
         ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt")
+
+
+RC = "* rc\nV1 in 0 pwl(0 0 1n 1)\nR1 in out 1k\nC1 out 0 1p\n.end\n"
+
+
+def test_run_checked_ends_at_the_first_check_done(tmp_path):
+    table = tmp_path / "rc.txt"
+
+    def done():
+        return ring.ngspice.read_table(table, ["time"])["time"][-1] >= 3e-9
+
+    ring.run_checked(RC, tmp_path, "rc", 10e-9, {"out": "v(out)"}, "rc.txt", done, [1e-9, 2e-9, 3e-9, 4e-9, 20e-9])
+    early = ring.ngspice.read_table(table, ["time", "out"])
+    assert 3e-9 <= early["time"][-1] < 3.2e-9
+    ring.run_checked(RC, tmp_path, "rc", 10e-9, {"out": "v(out)"}, "rc.txt", lambda: False, [1e-9, 2e-9])
+    whole = ring.ngspice.read_table(table, ["time", "out"])
+    assert whole["time"][-1] == pytest.approx(10e-9)
+    assert numpy.interp(2.5e-9, early["time"], early["out"]) == pytest.approx(
+        numpy.interp(2.5e-9, whole["time"], whole["out"]), abs=1e-4)
+    assert whole["out"][-1] == pytest.approx(1 - math.exp(-9) * (math.exp(1) - 1), abs=2e-3)
+
+
+def test_run_checked_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.run_checked(RC.replace("C1 out 0 1p", "X1 out 0 absent"), tmp_path, "rc", 10e-9, {"out": "v(out)"},
+                         "rc.txt", lambda: False, [1e-9])
