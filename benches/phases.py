@@ -2,7 +2,6 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).absolute().parent.parent
@@ -17,19 +16,26 @@ MID_CODE = 32
 LAST_CODE = 63
 MINIMUM_CODES = 7
 
-# Band search on the ring alone, injection off
-BAND_STOP = 20e-9
-BAND_SETTLE = 8e-9
+# Band search on the ring alone, injection off. The free-running period holds within 0.3 ps from the first
+# cycle, so the cycles after 3 ns give the count to well under one count of the logic's window.
+BAND_STOP = 14e-9
+BAND_SETTLE = 3e-9
 
 # Code steps, decided inside the transient
-FIRST_CHECK = 25e-9
-CHECK = 2 * PERIOD
+FIRST_CHECK = 15e-9
+CHECK = PERIOD
 MINIMUM_DWELL = 15e-9
 LONGEST_DWELL = 80e-9
-SETTLED = 4e-12  # lag change over two checks, each averaged over four periods
+SETTLE_SPAN = 10e-9  # spacings and lag are compared with the window this much earlier
+SETTLED_SPACING = 0.8e-12
+# The lag of a locked code still creeps by up to 1 ps/ns for 100 ns after a large code step while its spacings
+# hold, so the lag bound only keeps out slips and the spacings decide when a code has settled.
+SETTLED_LAG = 10e-12
+AGREEMENT = 0.01e-12  # the control's measures and the waveform table differ by less than this
 FIRST_STRIDE = 8
+SIDE_CODES = 3  # codes beyond the mid code on a side that ends at the last code short of 0.5 UI
 STOP = 600e-9
-WINDOW = 4 * PERIOD  # settled end of each code, where spacings are averaged
+WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are averaged
 DUTY_START = 20e-9
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
@@ -83,41 +89,60 @@ def lane_body(band, capacitance):
     return body
 
 
-def stepping(side, vdd, table):
+def stepping(side, vdd, table, wanted):
     """Control that steps the code outward from the mid code towards the code where the phase reaches 0.5 UI,
     extrapolated from the last two codes.
 
-    Each code is held until the ck0 lag has settled, then 'settled CODE SINCE TIME LAG' is echoed. A step that
-    passes 0.5 UI by more than one code is walked back inward one code at a time, so the codes on both sides of
-    0.5 UI are always measured, each entered from lock."""
+    Each code is held until its four spacings have settled, then 'settled CODE SINCE TIME LAG' is echoed. A step
+    that passes 0.5 UI by more than one code is walked back inward one code at a time, so the codes on both sides
+    of 0.5 UI are always measured, each entered from lock. A side whose last code falls well short of 0.5 UI is
+    spread over wanted codes beyond the mid code."""
     end = 0 if side < 0 else LAST_CODE
+    history = round(SETTLE_SPAN / CHECK)
+    figures = ["lag", "s0", "s1", "s2", "s3"]
     levels = []
     for bit in range(6):
         levels += [f"let level = {vdd}*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))",
                    f"alter vcode{bit} dc = $&level"]
-    lag = [f"let from = t - {5 * PERIOD:.6e}"]
+
+    # lag, scatter and spacings over the last four periods
+    measure = [f"let from = t - {WINDOW + PERIOD:.6e}"]
     for edge in range(1, 5):
-        lag += [f"meas tran bus_{edge} when v({BUS[0]})={vdd / 2} rise={edge} td=$&from",
-                f"meas tran ck_{edge} when v({PHASE_PINS[0]})={vdd / 2} rise={edge} td=$&from"]
-    lag += ["let first = ck_1 - bus_1",
-            "let first = first - period*floor(first/period)",
-            "let spread = 0", "let low = 0", "let high = 0"]
+        measure.append(f"meas tran bus_{edge} when v({BUS[0]})={vdd / 2} rise={edge} td=$&from")
+        for index, pin in enumerate(PHASE_PINS):
+            measure.append(f"meas tran p{index}_{edge} when v({pin})={vdd / 2} rise={edge} td=$&from")
+    measure += ["let first = p0_1 - bus_1",
+                "let first = first - period*floor(first/period)",
+                "let spread = 0", "let low = 0", "let high = 0"]
     for edge in range(2, 5):
-        lag += [f"let difference = ck_{edge} - bus_{edge} - first",
-                "let difference = difference - period*floor(difference/period + 0.5)",
-                "let spread = spread + difference",
-                "if difference < low", "  let low = difference", "end",
-                "if difference > high", "  let high = difference", "end"]
-    lag += ["let scatter = high - low",
-            "let lag = first + spread/4",
-            "let drift = lag - older",
-            "let drift = abs(drift - period*floor(drift/period + 0.5))",
-            "let older = previous",
-            "let previous = lag"]
+        measure += [f"let difference = p0_{edge} - bus_{edge} - first",
+                    "let difference = difference - period*floor(difference/period + 0.5)",
+                    "let spread = spread + difference",
+                    "if difference < low", "  let low = difference", "end",
+                    "if difference > high", "  let high = difference", "end"]
+    measure += ["let scatter = high - low", "let lag = first + spread/4"]
+    for index in range(4):
+        measure.append(f"let s{index} = 0")
+        for edge in range(1, 5):
+            measure += [f"let difference = p{(index + 1) % 4}_{edge} - p{index}_{edge}",
+                        f"let s{index} = s{index} + (difference - period*floor(difference/period))/4"]
+
+    # change against the check one settling span earlier
+    measure += ["let drift = lag - lag_h" + str(history),
+                "let drift = abs(drift - period*floor(drift/period + 0.5))",
+                "let change = 0"]
+    for index in range(4):
+        measure += [f"let difference = abs(s{index} - s{index}_h{history})",
+                    "if difference > change", "  let change = difference", "end"]
+    for figure in figures:
+        measure += [f"let {figure}_h{depth} = {figure}_h{depth - 1}" for depth in range(history, 1, -1)]
+        measure.append(f"let {figure}_h1 = {figure}")
+
     decide = ["let relative = lag - mid",
               "let relative = relative - period*floor(relative/period + 0.5)",
               f"let reach = abs(relative)/{UI}",
               "let gap = abs(code - code_last)",
+              f"let distance = abs({end} - code)",
               "let next = code",
               "if back = 1",
               "  if reach < 0.5",
@@ -143,12 +168,19 @@ def stepping(side, vdd, table):
               "        if slope > 0",
               "          let steps = floor(0.7*(0.5 - reach)/slope)",
               "        end",
+              f"        if steps > {FIRST_STRIDE}",
+              f"          let steps = {FIRST_STRIDE}",
+              "        end",
+              "        if reach + slope*distance < 0.35",
+              "          let left = wanted - taken",
+              "          if left < 1",
+              "            let left = 1",
+              "          end",
+              "          let steps = floor((distance + left - 1)/left)",
+              "        end",
               "      end",
               "      if steps < 1",
               "        let steps = 1",
-              "      end",
-              f"      if steps > {FIRST_STRIDE}",
-              f"        let steps = {FIRST_STRIDE}",
               "      end",
               "      let next = code + side*steps",
               "      if next < 0",
@@ -163,31 +195,30 @@ def stepping(side, vdd, table):
               "let reach_last = reach",
               "let code_last = code",
               "let code = next"]
+    start = [f"let {figure}_h{depth} = 0" for figure in figures for depth in range(1, history + 1)]
     control = ["set num_threads=1",
                "save " + " ".join([f"v({node})" for node in BUS + tuple(PHASE_PINS)]),
-               f"let period = {PERIOD}", f"let side = {side}", f"let code = {MID_CODE}", f"let code_last = {MID_CODE}",
+               f"let period = {PERIOD}", f"let side = {side}", f"let wanted = {wanted}", "let taken = 0",
+               f"let code = {MID_CODE}", f"let code_last = {MID_CODE}",
                f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0",
-               "let back = 0", "let previous = 0", "let older = 0", "let mid = 0", "let have_mid = 0", "let reach_last = 0",
+               "let back = 0", "let mid = 0", "let have_mid = 0", "let reach_last = 0", *start,
                f"stop when time = {FIRST_CHECK}",
                f"tran 5p {STOP:.4e} 0 20p",
                "while done = 0",
-               *["  " + line for line in lag],
+               *["  " + line for line in measure],
                "  let dwell = t - since",
-               "  let steady = 0",
-               f"  if drift < {SETTLED}",
-               f"    if scatter < {phases.LOCK_TOLERANCE}",
-               "      let steady = 1",
-               "    end",
-               "  end",
                "  let accept = 0",
                f"  if dwell > {MINIMUM_DWELL - 1e-12}",
-               "    let accept = steady",
-               "  end",
-               f"  if dwell > {LONGEST_DWELL}",
                f"    if scatter < {phases.LOCK_TOLERANCE}",
-               "      let accept = 1",
-               "      echo drifting $&code $&since $&t $&drift",
-               "    else",
+               f"      if drift < {SETTLED_LAG}",
+               f"        if change < {SETTLED_SPACING}",
+               "          let accept = 1",
+               "        end",
+               "      end",
+               "    end",
+               "  end",
+               f"  if accept = 0",
+               f"    if dwell > {LONGEST_DWELL}",
                "      echo unsettled $&code $&since $&t",
                "      let done = 1",
                "    end",
@@ -197,6 +228,8 @@ def stepping(side, vdd, table):
                "    if have_mid = 0",
                "      let mid = lag",
                "      let have_mid = 1",
+               "    else",
+               "      let taken = taken + 1",
                "    end",
                *["    " + line for line in decide],
                "    if done = 0",
@@ -219,18 +252,20 @@ def stepping(side, vdd, table):
     return control
 
 
+def run_side(folder, body, side, vdd, wanted):
+    name = "phases_down" if side < 0 else "phases_up"
+    text = deck(f"phases bench, codes stepped {'down' if side < 0 else 'up'} from the mid code", body,
+                stepping(side, vdd, f"{name}.txt", wanted))
+    return ngspice.run(text, folder, name), Path(folder) / f"{name}.txt"
+
+
 def run_sides(folder, band, capacitance, vdd):
+    """Up side first, then the down side with enough codes to make up the minimum if the up side ended early."""
     body = lane_body(band, capacitance)
-    names = {-1: "phases_down", 1: "phases_up"}
-
-    def run(side):
-        text = deck(f"phases bench, codes stepped {'down' if side < 0 else 'up'} from the mid code", body,
-                    stepping(side, vdd, f"{names[side]}.txt"))
-        return ngspice.run(text, folder, names[side])
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = dict(zip(names, pool.map(run, names)))
-    return {side: (logs[side], Path(folder) / f"{names[side]}.txt") for side in names}
+    runs = {1: run_side(folder, body, 1, vdd, SIDE_CODES)}
+    beyond = len(settled_codes(runs[1][0])) - 1
+    runs[-1] = run_side(folder, body, -1, vdd, max(SIDE_CODES, MINIMUM_CODES - 1 - beyond))
+    return runs
 
 
 # MEASUREMENT
@@ -248,18 +283,26 @@ def measure_side(log, path, vdd):
     table = ngspice.read_table(path, ["time", *[f"v({node})" for node in BUS + tuple(PHASE_PINS)]])
     times = table["time"]
     bus = table[f"v({BUS[0]})"] - table[f"v({BUS[1]})"]
+
+    def window(start, stop, count=None):
+        reference = phases.rising_edges(times, bus, 0.0, start, stop)[:count]
+        edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, stop)[:count] for pin in PHASE_PINS]
+        return reference, edges
+
+    def control_spacings(time):
+        """Spacings as the control takes them: the first four edges after five periods before time."""
+        return phases.paired_spacings(window(time - WINDOW - PERIOD, time, 4)[1], PERIOD)
+
     results = {}
     for code, _, time in settled_codes(log):
-        start = time - WINDOW
-        reference = phases.rising_edges(times, bus, 0.0, start, time)
-        edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, time) for pin in PHASE_PINS]
-        if phases.locked(reference, edges[0], PERIOD):
-            results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
-        else:
+        reference, edges = window(time - WINDOW, time)
+        if not phases.locked(reference, edges[0], PERIOD):
             results[code] = None
-    for code, drift in re.findall(r"(?m)^drifting (\S+) \S+ \S+ (\S+)\s*$", log):
-        print(f"note: code {int(round(float(code)))} still drifted {float(drift) * 1e12:.1f} ps in 10 ns after "
-              f"{LONGEST_DWELL * 1e9:.0f} ns while locked, and is measured there")
+            continue
+        if not phases.settled(control_spacings(time - SETTLE_SPAN), control_spacings(time), SETTLED_SPACING + AGREEMENT):
+            raise MeasurementError(f"code {code} was taken as settled, but its spacings moved by more than "
+                                   f"{SETTLED_SPACING * 1e12:.1f} ps in the last {SETTLE_SPAN * 1e9:.0f} ns")
+        results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
     unsettled = re.findall(r"(?m)^unsettled (\S+) ", log)
     duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
     return results, [int(round(float(code))) for code in unsettled], duty
@@ -299,8 +342,7 @@ def main():
             locked_phases[code] = phase
             spacing_table[code] = result["spacings"]
         for code in unsettled:
-            print(f"note: code {code} did not hold a steady lag within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as "
-                  "unlocked")
+            print(f"note: code {code} did not settle within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as unlocked")
 
     # DESKEW RANGE AND FIGURES
     deskew = phases.deskew_range(locked_phases, MID_CODE)

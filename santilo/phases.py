@@ -113,6 +113,34 @@ def worst_spacing(table, period):
     return worst
 
 
+def paired_spacings(edges, period):
+    """Mean spacings from the j-th rising edge of each phase to the j-th of the next, each taken modulo the period,
+    over four lists of equally many edges (ck0, ck90, ck180, ck270 in that order)."""
+    if len(edges) != 4:
+        raise MeasurementError(f"{len(edges)} phases given, four needed")
+    period = _period(period)
+    arrays = [_edges(name, values, 1) for name, values in zip(PHASES, edges)]
+    if len({array.size for array in arrays}) != 1:
+        raise MeasurementError(f"the phases have {[array.size for array in arrays]} edges, not equally many")
+    return [float(numpy.mean((arrays[(index + 1) % 4] - arrays[index]) % period)) for index in range(4)]
+
+
+def settled(earlier, later, tolerance):
+    """True when no spacing moved by tolerance or more from the earlier window to the later one."""
+    changes = []
+    for name, values in (("earlier", earlier), ("later", later)):
+        try:
+            array = numpy.asarray(values, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{name} spacings are not numeric") from None
+        if array.shape != (4,) or not numpy.all(numpy.isfinite(array)):
+            raise MeasurementError(f"four finite {name} spacings are needed, got {array.tolist()}")
+        changes.append(array)
+    if not (math.isfinite(tolerance) and tolerance > 0):
+        raise MeasurementError(f"settling tolerance {tolerance!r} is not a positive time")
+    return bool(numpy.max(numpy.abs(changes[1] - changes[0])) < tolerance)
+
+
 # LOCK AND PHASE
 
 def locked(reference, edges, period, tolerance=LOCK_TOLERANCE):

@@ -67,6 +67,48 @@ def test_worst_spacing_in_both_orders():
     assert phases.worst_spacing(reversed_inside, PERIOD) == (pytest.approx(22e-12), 20, "ck90_ck180")
 
 
+def test_paired_spacings_known_answer_and_order():
+    ck0 = numpy.array([1.0e-9, 3.5e-9, 6.0e-9, 8.5e-9])
+    delays = (0.6e-9, 1.262e-9, 1.875e-9)
+    shifted = [ck0 + delay for delay in delays]
+    shifted[1] = shifted[1] - PERIOD  # ck180 enters the window a period early
+    values = phases.paired_spacings([ck0, *shifted], PERIOD)
+    assert values == pytest.approx([600e-12, 662e-12, 613e-12, 625e-12], abs=1e-15)
+    swapped = phases.paired_spacings([ck0, shifted[2], shifted[1], shifted[0]], PERIOD)
+    assert swapped == pytest.approx([1875e-12, 1887e-12, 1838e-12, 1900e-12], abs=1e-15)
+
+
+def test_paired_spacings_need_equal_counts():
+    ck0 = numpy.array([1.0e-9, 3.5e-9, 6.0e-9, 8.5e-9])
+    with pytest.raises(MeasurementError):
+        phases.paired_spacings([ck0, ck0[:3] + 0.6e-9, ck0 + 1.25e-9, ck0 + 1.875e-9], PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.paired_spacings([ck0, ck0 + 0.6e-9, ck0 + 1.25e-9], PERIOD)
+
+
+def test_settled_against_the_tolerance():
+    earlier = [620e-12, 626e-12, 618e-12, 636e-12]
+    assert phases.settled(earlier, [620.3e-12, 625.6e-12, 618e-12, 636.7e-12], 0.8e-12)
+    assert not phases.settled(earlier, [620.3e-12, 625.6e-12, 618e-12, 637.6e-12], 0.8e-12)
+    assert not phases.settled(earlier, [620e-12, 624.4e-12, 618e-12, 636e-12], 0.8e-12)
+    assert not phases.settled([620.3e-12, 625.6e-12, 618e-12, 637.6e-12], earlier, 0.8e-12)
+    assert phases.settled(earlier, [620.3e-12, 625.6e-12, 618e-12, 637.6e-12], 1.8e-12)
+
+
+@pytest.mark.parametrize("bad", [[620e-12] * 3, [620e-12, 626e-12, 618e-12, math.nan], "spacings", None])
+def test_settled_needs_four_finite_spacings(bad):
+    with pytest.raises(MeasurementError):
+        phases.settled(bad, [620e-12] * 4, 0.8e-12)
+    with pytest.raises(MeasurementError):
+        phases.settled([620e-12] * 4, bad, 0.8e-12)
+
+
+@pytest.mark.parametrize("tolerance", [0, -1e-12, math.nan])
+def test_settled_needs_a_positive_tolerance(tolerance):
+    with pytest.raises(MeasurementError):
+        phases.settled([620e-12] * 4, [620e-12] * 4, tolerance)
+
+
 # LOCK AND PHASE
 
 def test_lag_and_its_sense():
