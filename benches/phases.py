@@ -105,7 +105,7 @@ def stepping(side, vdd, table, wanted):
         levels += [f"let level = {vdd}*(floor(code/{1 << bit}) - 2*floor(code/{2 << bit}))",
                    f"alter vcode{bit} dc = $&level"]
 
-    # lag, scatter and spacings over the last four periods
+    # Lag, scatter and spacings
     measure = [f"let from = t - {WINDOW + PERIOD:.6e}"]
     for edge in range(1, 5):
         measure.append(f"meas tran bus_{edge} when v({BUS[0]})={vdd / 2} rise={edge} td=$&from")
@@ -127,7 +127,7 @@ def stepping(side, vdd, table, wanted):
             measure += [f"let difference = p{(index + 1) % 4}_{edge} - p{index}_{edge}",
                         f"let s{index} = s{index} + (difference - period*floor(difference/period))/4"]
 
-    # change against the check one settling span earlier
+    # Change over one settling span
     measure += ["let drift = lag - lag_h" + str(history),
                 "let drift = abs(drift - period*floor(drift/period + 0.5))",
                 "let change = 0"]
