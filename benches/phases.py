@@ -217,7 +217,7 @@ def stepping(side, vdd, table, wanted):
                "      end",
                "    end",
                "  end",
-               f"  if accept = 0",
+               "  if accept = 0",
                f"    if dwell > {LONGEST_DWELL}",
                "      echo unsettled $&code $&since $&t",
                "      let done = 1",
@@ -299,7 +299,8 @@ def measure_side(log, path, vdd):
         if not phases.locked(reference, edges[0], PERIOD):
             results[code] = None
             continue
-        if not phases.settled(control_spacings(time - SETTLE_SPAN), control_spacings(time), SETTLED_SPACING + AGREEMENT):
+        tolerance = SETTLED_SPACING + AGREEMENT
+        if not phases.settled(control_spacings(time - SETTLE_SPAN), control_spacings(time), tolerance):
             raise MeasurementError(f"code {code} was taken as settled, but its spacings moved by more than "
                                    f"{SETTLED_SPACING * 1e12:.1f} ps in the last {SETTLE_SPAN * 1e9:.0f} ns")
         results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
