@@ -18,7 +18,7 @@ MINIMUM_CODES = 7
 
 # Band search on the ring alone, injection off. The free-running period holds within 0.3 ps from the first
 # cycle, so the cycles after 3 ns give the count to well under one count of the logic's window.
-BAND_STOP = 14e-9
+BAND_STOP = 18e-9  # three rising edges after the settling time down to 220 MHz (band 0 at ss, -40 C)
 BAND_SETTLE = 3e-9
 
 # Code steps, decided inside the transient
@@ -45,15 +45,8 @@ BUS = (bus_end("p"), bus_end("n"))
 
 def band_code(folder):
     """The logic's band search over free-running frequencies at the mid detune code."""
-    measured = ring.free_running(folder, [0, 64, 127], MID_CODE, BAND_STOP, BAND_SETTLE)
-    model = ring.interpolate(list(measured), list(measured.values()))
-    guess = min(ring.search(lambda code: ring.count(model(code))), (1 << ring.BAND_BITS) - 2)
-    trials = [band for band in (guess, guess + 1) if band not in measured]
-    measured.update(ring.free_running(folder, trials, MID_CODE, BAND_STOP, BAND_SETTLE))
-    band = ring.search(lambda code: ring.count(measured[code] if code in measured else model(code)))
-    if band not in measured:
-        measured.update(ring.free_running(folder, [band], MID_CODE, BAND_STOP, BAND_SETTLE))
-    return band, measured[band]
+    band, free_mhz = ring.search_band(folder, MID_CODE, {}, stop=BAND_STOP, settle=BAND_SETTLE)
+    return band, free_mhz * 1e6
 
 
 # LANE DECK
