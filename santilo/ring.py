@@ -18,6 +18,12 @@ BUS_WIRE_F = 200e-15
 INJECTION_INPUT_F = 8e-15  # one lane's inject_p pin, injection enabled (7.6 fF in an ac run at tt)
 SOURCE_OHMS = 100
 EDGE_S = 100e-12
+# The clock receiver's bus end swings rail to rail with 74 ps edges (20-80 %), and its n line switches later
+# than its p line (phases bench, tt_025C_1v80, schematic), so the bench clock's n side is delayed the same way.
+# With the skew, the settled locked phase at codes 0, 8 and 56 came within 0.023 UI of a ring at the end of the
+# real clock path at all three corners, against 0.033 UI without it.
+N_LATE_RISE_S = 56e-12  # inject_n falls this long after inject_p rises (97 ps at ss, 10 ps at ff)
+N_LATE_FALL_S = 86e-12  # inject_n rises this long after inject_p falls (111 ps at ss, 76 ps at ff)
 BIAS_A = 20e-6
 PHASE_LOAD_F = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase
 CODE_OHMS = 1000
@@ -312,9 +318,11 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
     bus = BUS_WIRE_F + (BUS_LANES - 1) * INJECTION_INPUT_F
     if clock_edges is None:
         clock_p = f"pulse(0 {{vdd}} 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})"
-        clock_n = f"pulse({{vdd}} 0 0 {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {2 * half:g})"
+        clock_n = (f"pulse({{vdd}} 0 {N_LATE_RISE_S:g} {EDGE_S:g} {EDGE_S:g} "
+                   f"{half - EDGE_S + N_LATE_FALL_S - N_LATE_RISE_S:g} {2 * half:g})")
     else:
-        clock_p, clock_n = square_pwl(clock_edges, 0), square_pwl(clock_edges, 1)
+        late = [time + (N_LATE_FALL_S if index % 2 else N_LATE_RISE_S) for index, time in enumerate(clock_edges)]
+        clock_p, clock_n = square_pwl(clock_edges, 0), square_pwl(late, 1)
     lines = [
         f"Vdd_{name} vdd_{name} 0 {{vdd}}",
         f"Ibias_{name} ibias_{name} 0 {BIAS_A * bias_scale:g}",

@@ -246,3 +246,40 @@ def test_deskew_keeps_only_codes_joined_to_the_mid_code():
     assert early == pytest.approx(0.36) and low == 20
     with pytest.raises(ValueError):
         ring.deskew({31: 0.1, 33: -0.1})
+
+
+# BENCH CLOCK
+
+def source(lines, name):
+    line = next(line for line in lines if line.startswith(name))
+    return line.split(" ", 3)[3].replace("\n+", " ")
+
+
+def midpoints(pwl):
+    """50 % points of a 0/vdd PWL and the level each one goes to."""
+    words = pwl.removeprefix("pwl(").removesuffix(")").split()
+    points = [(float(words[index]), int(words[index + 1][1])) for index in range(0, len(words), 2)]
+    return [((before[0] + after[0]) / 2, after[1]) for before, after in zip(points, points[1:]) if before[1] != after[1]]
+
+
+def test_bench_clock_n_side_lags_by_the_bus_skew():
+    lines = ring.instance("x", 45, 32, True)
+    p = [float(word) for word in source(lines, "Vclock_p_x").removeprefix("pulse(").rstrip(")").split()[2:]]
+    n = [float(word) for word in source(lines, "Vclock_n_x").removeprefix("pulse(").rstrip(")").split()[2:]]
+    assert source(lines, "Vclock_n_x").startswith("pulse({vdd} 0 ")
+    p_rise, p_fall = p[0] + p[1] / 2, p[0] + p[1] + p[3] + p[2] / 2
+    n_fall, n_rise = n[0] + n[1] / 2, n[0] + n[1] + n[3] + n[2] / 2
+    assert n_fall - p_rise == pytest.approx(56e-12, abs=0.1e-12)
+    assert n_rise - p_fall == pytest.approx(86e-12, abs=0.1e-12)
+    assert n[4] == p[4] == pytest.approx(2.5e-9)
+
+
+def test_chirped_bench_clock_keeps_the_skew():
+    edges = [1e-9, 2.3e-9, 3.5e-9, 4.7e-9]
+    lines = ring.instance("x", 45, 32, True, clock_edges=edges)
+    p = midpoints(source(lines, "Vclock_p_x"))
+    n = midpoints(source(lines, "Vclock_n_x"))
+    assert [level for _, level in p] == [1, 0, 1, 0]
+    assert [level for _, level in n] == [0, 1, 0, 1]
+    assert [time for time, _ in p] == pytest.approx(edges, abs=1e-15)
+    assert numpy.subtract([time for time, _ in n], edges) == pytest.approx([56e-12, 86e-12] * 2, abs=1e-15)
