@@ -19,6 +19,9 @@ LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
 STARTUP_STOP_S = 20e-9  # every start-up run swings fully within 15 ns at every corner
 POWERUP_STOP_S = 60e-9  # the ring at the end of the lane's clock path locks within 30 ns at every corner
+RAMP_START_S = 1e-9
+RAMP_RISE_S = 2e-9  # supply and bias current from zero, with the forwarded clock already running
+RAMP_STOP_S = 80e-9
 SWING_WINDOW_S = 10e-9
 LOCK_WINDOW_S = 20e-9
 COARSE_STEP_S = 30e-12  # start-ups, probes and chirps; a chirped lock edge moves by 0.1 MHz against 20 ps
@@ -121,6 +124,24 @@ def lane_locked(folder, vdd):
     start = POWERUP_STOP_S - LOCK_WINDOW_S
     try:
         return ring.locked(rising(data, "bus"), rising(data, "ck0", vdd / 2), start)
+    except ValueError:
+        return False
+
+
+def ramp_deck(band, scale):
+    """The ring at the band code and the mid detune code, injection on, as its supply and bias rise from zero."""
+    name = "ring_ramp"
+    block = ring.instance(name, band, MID, True, bias_scale=scale, ramp=(RAMP_START_S, RAMP_RISE_S))
+    vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)",
+               "inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+    return ring.deck(f"ring at band {band} after a {RAMP_RISE_S * 1e9:g} ns supply ramp", block, RAMP_STOP_S, vectors,
+                     f"{name}.txt", step=COARSE_STEP_S)
+
+
+def ramp_locked(folder, vdd):
+    data = table(folder, "ring_ramp", ["inject", "ck0"])
+    try:
+        return ring.locked(rising(data, "inject"), rising(data, "ck0", vdd / 2), RAMP_STOP_S - LOCK_WINDOW_S)
     except ValueError:
         return False
 
@@ -334,20 +355,26 @@ def main():
     low_codes, high_codes = list(range(MID, -1, -1)), list(range(MID, 64))
     others = [("ring_sweep_low", sweep_deck("ring_sweep_low", band, low_codes, scale)),
               ("ring_sweep_high", sweep_deck("ring_sweep_high", band, high_codes, scale)),
-              ("ring_powerup_lane", lane_powerup_deck(band, capacitance, scale))]
+              ("ring_powerup_lane", lane_powerup_deck(band, capacitance, scale)),
+              ("ring_ramp", ramp_deck(band, scale))]
     edges, tries = lock_edges(folder, band, chirp_plans(predicted, slipping), vdd, scale, others)
 
     # START-UP FIGURES
     swings["ring_powerup_lane"] = swing(folder, "ring_powerup_lane", POWERUP_STOP_S)
+    swings["ring_ramp"] = swing(folder, "ring_ramp", RAMP_STOP_S)
     lane_lock = lane_locked(folder, vdd)
+    ramp_lock = ramp_locked(folder, vdd)
     passed = {name: value > STARTUP_MIN_SWING_V for name, value in swings.items()}
     passed["ring_powerup_lane"] = passed["ring_powerup_lane"] and lane_lock
+    passed["ring_ramp"] = passed["ring_ramp"] and ramp_lock
     figures["startup_oscillates"] = int(all(passed.values()))
     figures["startup_worst_swing_v"] = min(value for name, value in swings.items() if "startup" in name)
     figures["powerup_worst_swing_v"] = min(value for name, value in swings.items()
                                            if "powerup" in name and name != "ring_powerup_lane")
     figures["powerup_lane_swing_v"] = swings["ring_powerup_lane"]
     figures["powerup_lane_locked"] = int(lane_lock)
+    figures["ramp_swing_v"] = swings["ring_ramp"]
+    figures["ramp_locked"] = int(ramp_lock)
     for name in swings:
         figures[f"{name.removeprefix('ring_')}_ok"] = int(passed[name])
     figures["inject_capacitance_ff"] = capacitance * 1e15

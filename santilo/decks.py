@@ -14,6 +14,7 @@ WORD = 8 * UI  # clk200 and rx_clk200
 EDGE = 60e-12
 START = 2.5e-9  # first ck0 and clk200 rise, 50 % point
 IBIAS = 20e-6
+IBIAS_SHUNT = 1e6  # the bias source's output resistance, in every deck that trims or runs a ring
 
 BUS_LANES = 16
 BUS_SECTIONS = 5
@@ -78,7 +79,7 @@ def bias_sources(vref_node="vref"):
             "vreference reference_source 0 {vdd/2}",
             f"rreference reference_source {vref_node} 50",
             f"ibias ibias 0 {IBIAS:.3e}",
-            "rbias ibias 0 1meg"]
+            f"rbias ibias 0 {IBIAS_SHUNT:g}"]
 
 
 def pad_esd(name, node, supply):

@@ -28,7 +28,6 @@ EDGE_S = 100e-12
 # real clock path at all three corners, against 0.033 UI without it.
 N_LATE_RISE_S = 56e-12  # inject_n falls this long after inject_p rises (97 ps at ss, 10 ps at ff)
 N_LATE_FALL_S = 86e-12  # inject_n rises this long after inject_p falls (111 ps at ss, 76 ps at ff)
-BIAS_A = 20e-6
 PHASE_LOAD_F = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase
 CODE_OHMS = 1000
 CODE_EDGE_S = 60e-12
@@ -316,12 +315,14 @@ def square_pwl(edges, first, edge=EDGE_S):
     return decks.pwl([(time, (index + 1 + first) % 2) for index, time in enumerate(edges)], first, edge)
 
 
-def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_edges=None, bias_scale=1.0):
+def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_edges=None, bias_scale=1.0,
+             ramp=None):
     """One ring with its own supply, bias sink, logic ties and injection bus; nodes are suffixed _name.
 
     detune is a code, or a list of (time, code) with the first at time 0 for a code stepped through 1 kohm.
     enable is True or False, or the time at which inject_enable rises through 1 kohm. clock_edges, when given,
-    are the forwarded clock's crossings (first one rising) in place of clock_hz.
+    are the forwarded clock's crossings (first one rising) in place of clock_hz. ramp, when given, is the (start,
+    rise time) of the supply and the bias current, both from zero; the forwarded clock runs from the start.
     """
     high = f"vdd_{name}"
     steps = detune if isinstance(detune, list) else [(0.0, detune)]
@@ -336,9 +337,15 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
     else:
         late = [time + (N_LATE_FALL_S if index % 2 else N_LATE_RISE_S) for index, time in enumerate(clock_edges)]
         clock_p, clock_n = square_pwl(clock_edges, 0), square_pwl(late, 1)
+    supply, current = "{vdd}", f"{decks.IBIAS * bias_scale:g}"
+    if ramp is not None:
+        start, rise = ramp
+        supply = f"pwl(0 0 {start:g} 0 {start + rise:g} {{vdd}})"
+        current = f"pwl(0 0 {start:g} 0 {start + rise:g} {decks.IBIAS * bias_scale:g})"
     lines = [
-        f"Vdd_{name} vdd_{name} 0 {{vdd}}",
-        f"Ibias_{name} ibias_{name} 0 {BIAS_A * bias_scale:g}",
+        f"Vdd_{name} vdd_{name} 0 {supply}",
+        f"Ibias_{name} ibias_{name} 0 {current}",
+        f"Rbias_{name} ibias_{name} 0 {decks.IBIAS_SHUNT:g}",
         f"Vclock_p_{name} clock_p_{name} 0 {clock_p}",
         f"Vclock_n_{name} clock_n_{name} 0 {clock_n}",
         f"Rclock_p_{name} clock_p_{name} inject_p_{name} {SOURCE_OHMS}",

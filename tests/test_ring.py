@@ -354,3 +354,12 @@ def test_chirped_bench_clock_keeps_the_skew():
     assert [level for _, level in n] == [0, 1, 0, 1]
     assert [time for time, _ in p] == pytest.approx(edges, abs=1e-15)
     assert numpy.subtract([time for time, _ in n], edges) == pytest.approx([56e-12, 86e-12] * 2, abs=1e-15)
+
+
+def test_supply_ramp_takes_supply_and_bias_from_zero():
+    lines = ring.instance("x", 45, 32, True, ramp=(1e-9, 2e-9))
+    assert source(lines, "Vdd_x") == "pwl(0 0 1e-09 0 3e-09 {vdd})"
+    assert source(lines, "Ibias_x") == "pwl(0 0 1e-09 0 3e-09 2e-05)"
+    steady = ring.instance("x", 45, 32, True)
+    assert source(steady, "Vdd_x") == "{vdd}"
+    assert source(steady, "Ibias_x") == "2e-05"
