@@ -263,9 +263,55 @@ Ring locked far outside its pull-in range
   Fix: each chirp's ring runs free first, and injection is enabled at 3 ns, as after band trim.
 
 Lock edges predicted by Adler's relation
-  Symptom: predicted edges of 328 and 459 MHz against chirped edges of 331.7 and 471.9 MHz at tt.
+  Symptom: predicted edges of 328 and 459 MHz against chirped edges of 331.7 and 471.9 MHz at tt, so the low
+  edge took three chirps and the ring bench 22 CPU minutes.
   Cause: the locked phase does not follow a sine over the whole range.
-  Fix: short runs held at a chirp's start decide where each chirp begins.
+  Fix: two probes held 20 % either side of the free-running frequency measure the beat, and Adler's beat
+  relation through both gives 356.0 and 434.0 MHz against chirped 359.2 and 432.9 MHz at tt. One chirp a
+  side now suffices, and each chirp stops once the ring has locked.
+
+Sweep lead too short
+  Symptom: with code 32 held 30 ns before the first step, every phase of the table moved by -0.041 UI.
+  Cause: the ring settles at code 32 with a time constant of about 4 ns after the kick, plus the replica loop.
+  Fix: a 50 ns lead.
+
+Time step moved the phase table
+  Symptom: at code 36 the locked phase read -0.1162, -0.1170, -0.1187 and -0.1193 UI with 10, 20, 30 and 40 ps
+  steps; free-running decks lost 0.025 % at 30 ps.
+  Cause: integration error, since cubic interpolation of the crossings gave the same values.
+  Fix: the sweeps, band and free-running decks keep a 20 ps step; start-ups, probes and chirps, whose figures
+  did not move, take 30 ps.
+
+Chirp stopped again at once after resume
+  Symptom: a chirp checked every 10 ns stopped at every later check time without advancing.
+  Cause: ngspice keeps a breakpoint condition such as ``stop when time > t`` true after ``resume``.
+  Fix: ``delete all`` before each ``resume``.
+
+Band trim on a different bias from the lane
+  Symptom: the phases bench put code 0 at +0.19 UI where the ring bench had +0.76 UI at tt, and code 60 did not
+  lock.
+  Cause: the lane and clock-path decks carried a 1 Mohm shunt on ibias beside the 20 uA source, which the band
+  search's decks did not. The ring drew 20.7 uA, 3.5 % more, and ran 2.85 % (about 0.31 omega_L) above the
+  frequency that band trim had found.
+  Fix: every ring deck has the same source and shunt. With the same bias and settled codes, a ring on the bench
+  source and one at the end of the real clock path agree within 0.03 UI at codes 0, 8, 56 and 63 at tt.
+
+Detune paced by the replica loop
+  Symptom: after a code step the locked phase crept for hundreds of ns. From 32 to 0 at tt it reached +0.23 UI
+  in 40 ns, +0.45 UI in 140 ns and +0.95 UI when settled, so a 25 ns sweep read +0.76 UI at code 0.
+  Cause: stage 0's resistive loads make its delay depend on load_gate, not on the tail current directly, and the
+  replica loop moves load_gate with a time constant of 66 ns (code 56) to 150 ns (code 0), set by the 500 fF
+  hold capacitor. The training's settling allowance of 40 to 120 ns is far shorter.
+  Fix: see the next entries.
+
+Phases bench took unsettled codes as locked
+  Symptom: code 40 measured 1.1 ps off its long-hold spacing, and code 56 was reported locked at -0.35 UI at tt
+  while its lag ran at -1.7 ps/ns for 150 ns.
+  Cause: the lag overshoots after a step and passes through zero drift, and a slow slip near the lock edge does
+  the same, while the spacings still creep with the replica loop.
+  Fix: a code is accepted when all four spacings moved less than 0.8 ps over 10 ns, with the lag bound kept only
+  against slips, and the Python side repeats the check on the saved waveforms with the same edges and pairing.
+  A code not settled within 80 ns counts as unlocked.
 
 Channel
 -------
@@ -296,16 +342,7 @@ Lane transient over its CPU budget
   more than 30 CPU minutes and was stopped by the bench's own time-out.
   Cause: device evaluation of the kit standard cells in the serializer and retimer and of the StrongARM
   latches, at a time step held small by edges somewhere in the lane at almost every instant.
-  Fix so far: KLU, a relative tolerance of 3e-3, device bypass, a 50 ps step ceiling, the detune scan on the
-  ring alone, and a transient cut to 225 ns that still compares 264 bits from 60 ns. The cost is still above
-  the 12-minute budget and stands in the pending list.
-
-Ring stalls in the lane at ff (open)
-  Symptom: in the whole lane and in the lane bench's detune scan at ff_n40C_1v89, the ring starts, then
-  stops about 5 ns after power-up with ring3_p near 1.7 V and ring3_n near 1.2 V while the forwarded clock
-  toggles the injection bus, and it frees itself only after about 95 ns. rx_clk200 has no edge until then,
-  so the bench stops.
-  Cause: not yet found. The summing stage holds a cross-coupled latch pair and cross-coupled PMOS loads, and
-  a latched stage 0 is the likely state. The ring alone, with bench injection from t = 0, starts at every
-  band end and detune code tried at ff, so the clock's late arrival through the channel may matter.
-  Fix: none yet. The case stands in the pending list.
+  Fix: KLU, a relative tolerance of 3e-3, a 50 ps step ceiling, the detune scan on the ring alone, a transient
+  of 225 ns that still compares 264 bits from 60 ns, and TSPC flip-flops of our own in serializer and retimer
+  (see "Lane transient too slow for CI"). Device bypass was tried and dropped (see "Ring stalled after
+  power-up at ff").
