@@ -240,26 +240,26 @@ C {devices/lab_pin.sym} 2620 -130 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 -100 0 0 {name=l142 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2620 -70 0 0 {name=l143 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 2620 -100 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {15 bias units, about 15 uA} 2660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=Mamp_in1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {15 bias units, 11 to 13 uA with 0.3 V across it; slews the hold capacitor at about 20 mV/ns, so the load gate settles within 20 ns of a supply ramp or a full-range code step} 2660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 100 0 0 {name=Mamp_in1 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 70 0 0 {name=l145 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 2580 100 0 0 {name=l146 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 2620 130 0 0 {name=l147 sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 2620 100 0 0 {name=l148 sig_type=std_logic lab=amp_tail}
-T {PMOS pair, so the load gate can go down to 0.1 V; the replica on the mirror side makes the loop negative} 2660 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=Mamp_in2 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS pair, so the load gate can go down to 0.1 V; the replica on the mirror side makes the loop negative. LVT and wide, because the inputs sit only 0.85 to 0.95 V under vdd: a standard PMOS (threshold 0.95 to 1.05 V at tt and ff) ran in weak inversion at 0.05 to 0.8 uA and crushed the tail, so the load gate crept up at 0.1 mV/ns after a supply ramp. Here 0.55 to 0.63 V carries the tail and leaves it 0.3 V} 2660 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 100 0 0 {name=Mamp_in2 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2920 70 0 0 {name=l149 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 2880 100 0 0 {name=l150 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2920 130 0 0 {name=l151 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2920 100 0 0 {name=l152 sig_type=std_logic lab=amp_tail}
 T {matches Mamp_in1} 2960 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=Mamp_load1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 300 0 0 {name=Mamp_load1 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 270 0 0 {name=l153 sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 2580 300 0 0 {name=l154 sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 2620 330 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 300 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {mirror load} 2660 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 300 0 0 {name=Mamp_load2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror load, LVT, long and wide: the diode sits near 0.55 V, close to the load gate, so the mirror error from the unequal drains stays under 3 % at code 32 and the replica within 6 mV of the reference. Wider turns the mirror pole into ringing on code steps; narrower raises the floor of the load gate at code 63} 2660 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 300 0 0 {name=Mamp_load2 L=2 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2920 270 0 0 {name=l157 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2880 300 0 0 {name=l158 sig_type=std_logic lab=amp_mirror}
 C {devices/lab_pin.sym} 2920 330 0 0 {name=l159 sig_type=std_logic lab=vss}
@@ -268,7 +268,7 @@ T {matches Mamp_load1} 2960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=Chold model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 70 0 0 {name=l161 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 3200 130 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {MIM, about 500 fF: the dominant pole of the loop (at a quarter of this the loop rang). Returned to vss, so a fast supply rise leaves the load gate low and the loads on} 3260 80 0 0 0.2 0.2 {}
+T {MIM, about 500 fF: the dominant pole of the loop (at a quarter of this the loop rang). Returned to vss, so a fast supply rise leaves the load gate low and the loads on until the amplifier charges it} 3260 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 700 0 0 {name=Cwload_gate value=3f m=1}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l165 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l166 sig_type=std_logic lab=vss}
