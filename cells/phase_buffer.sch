@@ -4,77 +4,105 @@ K {}
 V {}
 S {}
 E {}
-T {Complementary self-biased differential amplifier (Bazes) and two inverters. The cell has no bias port, and the self-biased pair takes the CML common mode near 1.2 V without one. Rising edges of ck follow rising crossings of in_p over in_n.} -40 -760 0 0 0.3 0.3 {}
+T {NMOS pair on a mirrored tail, PMOS mirror load, three inverters. The cell has no bias port, so a PMOS held on by its grounded gate sets its own reference current. Rising edges of ck follow rising crossings of in_p over in_n, and each one comes from the pair pulling amplified down, the fast edge of the amplifier.} -40 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 -560 0 0 {name=p2 lab=in_n}
 C {devices/opin.sym} -120 -600 0 0 {name=p3 lab=ck}
 C {devices/iopin.sym} -120 -560 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -120 -520 0 0 {name=p5 lab=vss}
 
-T {SELF-BIASED AMPLIFIER} 0 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mptail L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {LOCAL BIAS} 0 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mbias_p L=1.2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=bias_node}
-C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=psource}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {2x the NMOS tail for equal drive} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mpin1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -270 0 0 {name=l5 sig_type=std_logic lab=psource}
-C {devices/lab_pin.sym} 280 -240 0 0 {name=l6 sig_type=std_logic lab=in_p}
-C {devices/lab_pin.sym} 320 -210 0 0 {name=l7 sig_type=std_logic lab=bias_node}
-C {devices/lab_pin.sym} 320 -240 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {small: 2 fF of gate on each ring node} 360 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mpin2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -270 0 0 {name=l9 sig_type=std_logic lab=psource}
-C {devices/lab_pin.sym} 580 -240 0 0 {name=l10 sig_type=std_logic lab=in_n}
-C {devices/lab_pin.sym} 620 -210 0 0 {name=l11 sig_type=std_logic lab=amplified}
-C {devices/lab_pin.sym} 620 -240 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {matches Mpin1} 660 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mnin1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -90 0 0 {name=l13 sig_type=std_logic lab=bias_node}
-C {devices/lab_pin.sym} 280 -60 0 0 {name=l14 sig_type=std_logic lab=in_p}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l15 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} 320 -60 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {half the PMOS width for equal gm} 360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=Mnin2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -90 0 0 {name=l17 sig_type=std_logic lab=amplified}
-C {devices/lab_pin.sym} 580 -60 0 0 {name=l18 sig_type=std_logic lab=in_n}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} 620 -60 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {matches Mnin1} 660 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=Mntail L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l21 sig_type=std_logic lab=nsource}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l22 sig_type=std_logic lab=bias_node}
-C {devices/lab_pin.sym} 20 110 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 80 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {gate on the amplifier's own bias node, which closes the self-bias loop} 60 60 0 0 0.2 0.2 {}
+T {gate on vss: about 19 uA into the diode at tt, 15 uA at ss. Long for matching, since the amplifier's slew follows it} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -400 0 0 {name=Mbias_n L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 -430 0 0 {name=l5 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 430 -400 0 0 {name=l6 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 470 -370 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 -400 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {mirror input, L=1 for matching} 510 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mtail L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l9 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 sig_type=std_logic lab=reference}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {4x the diode. The ring crosses near 1.0 V at ss, which leaves the tail node near 0.15 V, so the tail is in triode and carries about 50 uA} 60 -220 0 0 0.2 0.2 {}
 
-T {OUTPUT INVERTERS} 900 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -240 0 0 {name=Mp1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 880 -240 0 0 {name=l26 sig_type=std_logic lab=amplified}
-C {devices/lab_pin.sym} 920 -210 0 0 {name=l27 sig_type=std_logic lab=squared}
-C {devices/lab_pin.sym} 920 -240 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {2:1 for a threshold near vdd/2} 960 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mn1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 -90 0 0 {name=l29 sig_type=std_logic lab=squared}
-C {devices/lab_pin.sym} 880 -60 0 0 {name=l30 sig_type=std_logic lab=amplified}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 -60 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {light load on the amplifier} 960 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -240 0 0 {name=Mp2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -270 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 -240 0 0 {name=l34 sig_type=std_logic lab=squared}
-C {devices/lab_pin.sym} 1220 -210 0 0 {name=l35 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1220 -240 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {drives a slicer clock and the retimer, about 20 fF, under 60 ps edges} 1260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=Mn2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -90 0 0 {name=l37 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1180 -60 0 0 {name=l38 sig_type=std_logic lab=squared}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 -60 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {half the PMOS width} 1260 -80 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 -150 0 0 {name=Cwsquared value=1f m=1}
-C {devices/lab_pin.sym} 1500 -180 0 0 {name=l41 sig_type=std_logic lab=squared}
-C {devices/lab_pin.sym} 1500 -120 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {estimated wire load} 1530 -160 0 0 0.2 0.2 {}
+T {PAIR AND MIRROR} 900 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=Min_p L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=in_p}
+C {devices/lab_pin.sym} 920 -370 0 0 {name=l15 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {NMOS pair: a PMOS pair is nearly off at the ring's 1.0 V crossing at ss. Gate area of the former complementary pair, about 6 fF on each ring node from its two buffers} 960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Min_n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -430 0 0 {name=l17 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1330 -400 0 0 {name=l18 sig_type=std_logic lab=in_n}
+C {devices/lab_pin.sym} 1370 -370 0 0 {name=l19 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1370 -400 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {matches Min_p} 1410 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=Mmirror L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -230 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l22 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 920 -170 0 0 {name=l23 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 920 -200 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {diode on the in_n side, so amplified falls through Min_p as in_p rises; L=0.3 for matching} 960 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 -200 0 0 {name=Mload L=0.3 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1370 -230 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1330 -200 0 0 {name=l26 sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 1370 -170 0 0 {name=l27 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 1370 -200 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {matches Mmirror} 1410 -220 0 0 0.2 0.2 {}
+
+T {OUTPUT INVERTERS} 1800 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=Mp1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l30 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l31 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {switches the timed edge: wide for matching} 1860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -400 0 0 {name=Mn1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -430 0 0 {name=l33 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2230 -400 0 0 {name=l34 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 2270 -370 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2270 -400 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {off-going on the timed edge: minimum, light load on amplified} 2310 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=Mp2 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -230 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l38 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 1820 -170 0 0 {name=l39 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 1820 -200 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {off-going on the timed edge} 1860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -200 0 0 {name=Mn2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -230 0 0 {name=l41 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 2230 -200 0 0 {name=l42 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2270 -170 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2270 -200 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {switches the timed edge: wide for matching} 2310 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mp3 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l46 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l47 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {drives a slicer clock and the retimer, about 25 fF} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 0 0 0 {name=Mn3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -30 0 0 {name=l49 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 2230 0 0 0 {name=l50 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 2270 30 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2270 0 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {half the PMOS width} 2310 -20 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 -150 0 0 {name=Cwamplified value=1f m=1}
+C {devices/lab_pin.sym} 2700 -180 0 0 {name=l53 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 2700 -120 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {estimated wire load} 2730 -160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 0 0 0 {name=Cwfirst value=1f m=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l55 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {estimated wire load} 2730 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 150 0 0 {name=Cwsecond value=1f m=1}
+C {devices/lab_pin.sym} 2700 120 0 0 {name=l57 sig_type=std_logic lab=second}
+C {devices/lab_pin.sym} 2700 180 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {estimated wire load} 2730 140 0 0 0.2 0.2 {}
