@@ -32,13 +32,13 @@ C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {4x the diode. The ring crosses near 1.0 V at ss, which leaves the tail node near 0.15 V, so the tail is in triode and carries about 50 uA} 60 -220 0 0 0.2 0.2 {}
 
 T {PAIR AND MIRROR} 900 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=Min_p L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=Min_p L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=amplified}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {NMOS pair: a PMOS pair is nearly off at the ring's 1.0 V crossing at ss. Gate area of the former complementary pair, about 6 fF on each ring node from its two buffers} 960 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Min_n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS pair: a PMOS pair is nearly off at the ring's 1.0 V crossing at ss. W=1.6 keeps the ring's free-running frequency at band 127 where the complementary pair left it at ss, -40 C; a wider pair slows the ring about 0.6 % per 0.1 um} 960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Min_n L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -430 0 0 {name=l17 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1330 -400 0 0 {name=l18 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 1370 -370 0 0 {name=l19 sig_type=std_logic lab=tail}
