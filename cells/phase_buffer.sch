@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=amplified}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 920 -370 0 0 {name=l15 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {NMOS pair: a PMOS pair is nearly off at the ring's 1.0 V crossing at ss. W=1.6 keeps the ring's free-running frequency at band 127 where the complementary pair left it at ss, -40 C; a wider pair slows the ring about 0.6 % per 0.1 um} 960 -420 0 0 0.2 0.2 {}
+T {NMOS pair: a PMOS pair is nearly off at the ring's 1.0 V crossing at ss. Each 0.1 um of W slows the ring about 0.6 %, and W=1.6 keeps the ring at its band-127 frequency at ss, -40 C} 960 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -400 0 0 {name=Min_n L=0.15 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1370 -430 0 0 {name=l17 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1330 -400 0 0 {name=l18 sig_type=std_logic lab=in_n}
