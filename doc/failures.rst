@@ -140,6 +140,22 @@ End detune codes out of lock
   Fix: injection tail set to half the ring tail. The lock range is now much wider than the plan's
   7.5 %, which leaves the detune reach short of 0.95 w_L. That remains open.
 
+Phase buffer edge made by a PMOS barely on
+  Symptom: 33.3 ps spacing error at ss_105C_1v71 with ck90 and ck270 about 25 ps early, and 3 of 16 mismatch
+  samples within 25 ps at tt.
+  Cause: each ck rose after the amplifier's rising output, which a PMOS barely on at the ring's 1.03 V crossing
+  pulled up at 3.4 V/ns. The buffer took 489 ps on ring1 and 463 ps on ring3, and its delay moved 11.8 ps for
+  10 mV on that PMOS and about 11 ps sigma from the 0.5/0.15 um NMOS of the first inverter.
+  Fix: an NMOS pair on a mirrored tail, the timed edge pulled down through the pair, and three inverters. The
+  buffer takes 335 and 328 ps, and the phases bench gives 14.5 ps at tt and 16.5 ps at ss. With four mismatch
+  samples at tt, 2 were within 25 ps (39.8, 17.3, 16.8 and 32.0 ps). In the worst sample the ring's own taps
+  were 15 ps off, from delay-stage mismatch.
+
+Wider phase buffer pair slowed the ring
+  Symptom: with a 2 um NMOS pair, band 127 at ss, -40 C gave 415.3 MHz against 425.3 MHz.
+  Cause: the pair's gate charge sits on a tail held near 0.15 V, where the old PMOS inputs were mostly off.
+  Fix: a 1.6 um pair, 424.8 MHz. Each 0.1 um of pair width costs about 0.6 % of ring frequency.
+
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
   Cause: stages 0 and 1 were faster than stages 2 and 3 when free-running, so band trim left stages 2 and 3
@@ -254,7 +270,8 @@ Carry steps of the detune DAC
   to 48.
   Cause: at the carry steps (32 to 31, 16 to 15, 47 to 48) every bit switches at once, and the DAC current dips
   or overshoots before the new bits settle. The bias net takes tens of ns to recover.
-  Fix: not yet. A thermometer-coded upper part and a stiffer bias net are the next step.
+  Fix: not yet. With the replica loop mended, the bias net still jumps 20 to 30 mV on a full-range code step
+  and recovers in about 50 ns. A thermometer-coded upper part and a stiffer bias net are the next step.
 
 Ring locked far outside its pull-in range
   Symptom: chirps that started at 473 to 478 MHz at tt found the ring locked, while a slipping ring pulled in
@@ -300,9 +317,34 @@ Detune paced by the replica loop
   Symptom: after a code step the locked phase crept for hundreds of ns. From 32 to 0 at tt it reached +0.23 UI
   in 40 ns, +0.45 UI in 140 ns and +0.95 UI when settled, so a 25 ns sweep read +0.76 UI at code 0.
   Cause: stage 0's resistive loads make its delay depend on load_gate, not on the tail current directly, and the
-  replica loop moves load_gate with a time constant of 66 ns (code 56) to 150 ns (code 0), set by the 500 fF
-  hold capacitor. The training's settling allowance of 40 to 120 ns is far shorter.
-  Fix: see the next entries.
+  replica loop moved load_gate with a time constant of 66 ns (code 56) to 150 ns (code 0). The training's
+  settling allowance of 40 to 120 ns is far shorter.
+  Fix: the loop's amplifier was starved (next entry). With it mended, load_gate slews at about 20 mV/ns and the
+  replica is within 5 mV 21 to 36 ns after a full-range code step at tt and ff.
+
+Replica loop stuck after a supply ramp
+  Symptom: after a 2 ns supply ramp at ff_n40C_1v89 the ring ran free at 650 to 670 MHz for more than 400 ns
+  at its trimmed band, with load_gate at 0.05 V climbing 0.12 mV/ns.
+  Cause: the replica amplifier's standard PMOS pair (threshold 0.96 V at tt, 1.05 V at ff) had its gates only
+  0.85 to 0.95 V below vdd, so the amplifier drew 0.11 uA at ff and 0.66 uA at tt against about 15 uA, at the
+  operating point as well as after a ramp.
+  Fix: a low-threshold PMOS pair (L = 1 um) and a long, wide low-threshold NMOS mirror. The tail now carries
+  12 uA, and the ring locks 37 to 45 ns after a 2 ns ramp at ff and 70 ns after it at tt. The ring bench has a
+  supply-ramp case that must lock. The operating point moved by under 1 mV and the ring frequency by 0.02 %.
+
+Low-threshold pair with a short mirror
+  Symptom: the free-running frequency at tt fell 1.3 %.
+  Cause: a 20 to 29 mV amplifier offset, from the pair's drain-voltage sensitivity with the mirror diode at
+  0.79 V against load_gate at 0.34 V.
+  Fix: L = 1 um for the pair and an L = 2 um mirror that sits near load_gate. A mirror of W = 16 um gave 25 %
+  overshoot at ss code 0, since its gate capacitance put a pole near the loop's crossover, so W = 8 um.
+
+Ring slow to lock after a ramp at ss
+  Symptom: at ss_105C_1v71 the ring locks 91 to 129 ns after a 2 ns ramp, against 37 to 70 ns at ff and tt.
+  Cause: ring_bias's reference kick lets go at about three quarters of the current, and ibias then creeps with a
+  time constant of 20 to 25 ns, so the ring runs 5 to 10 % slow and slips until about 80 ns.
+  Fix: none yet. The logic's band trim starts microseconds after power-up, and the ring bench judges the
+  supply-ramp case over 130 to 150 ns.
 
 Phases bench took unsettled codes as locked
   Symptom: code 40 measured 1.1 ps off its long-hold spacing, and code 56 was reported locked at -0.35 UI at tt
