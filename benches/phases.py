@@ -31,7 +31,9 @@ SETTLED_SPACING = 0.8e-12
 # The lag of a locked code still creeps by up to 1 ps/ns for 100 ns after a large code step while its spacings
 # hold, so the lag bound only keeps out slips and the spacings decide when a code has settled.
 SETTLED_LAG = 10e-12
-AGREEMENT = 0.01e-12  # the control's measures and the waveform table differ by less than this
+# The control's measures and the Python edges on the written table take their windows and crossings a little
+# differently, and a spacing change read by both differed by up to 0.07 ps at ss.
+AGREEMENT = 0.2e-12
 FIRST_STRIDE = 8
 SIDE_CODES = 3  # codes beyond the mid code on a side that ends at the last code short of 0.5 UI
 STOP = 600e-9

@@ -92,7 +92,9 @@ Blocks
    * - summing_stage, delay_stage
      - CML pairs with tail sources. Delay stages have PMOS diode loads with cross-coupled PMOS at 0.75 of the
        diode. The summing stage has no cross-coupled pair: a PMOS diode in parallel with a triode PMOS set by
-       a replica loop, whose reference is a scaled delay-stage half, and an injection pair on the same loads
+       a replica loop, whose reference is a scaled delay-stage half, and an injection pair on the same loads.
+       The loop's amplifier has a low-threshold PMOS pair and mirror, so it carries its 12 µA tail at every
+       corner and the ring locks within 37 to 129 ns of a 2 ns supply ramp
      - stage 0 locked 7.1 % faster than a delay stage at code 32 (5.7 % at ss, 5.9 % slower at ff), levels
        within 0.03 V of stage 2's
      - block bench
@@ -107,9 +109,10 @@ Blocks
        at ss, −40 °C, 1.71 V
      - block bench
    * - phase_buffer
-     - self-biased complementary amplifier and two inverters
-     - quarter-phase spacing error 4.3 ps at code 32
-     - ``ringrun``
+     - NMOS pair (1.6 µm) on a mirrored tail with its own reference, the timed edge pulled down through the
+       pair, and three inverters
+     - 335 / 328 ps on ring1 / ring3 at ss, code 0; about 76 µA a buffer
+     - leaf bench, ``phases`` bench
    * - slicer
      - StrongARM with a low-threshold 4 µm input pair and a NAND SR latch
      - clock-to-q 188 / 191 ps at 10 mV, aperture 22 ps, input 2.7 to 5.7 fF
