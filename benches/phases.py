@@ -32,7 +32,7 @@ SETTLED_SPACING = 0.8e-12
 # hold, so the lag bound only keeps out slips and the spacings decide when a code has settled.
 SETTLED_LAG = 10e-12
 # The control's measures and the Python edges on the written table take their windows and crossings a little
-# differently, and a spacing change read by both differed by up to 0.07 ps at ss.
+# differently: at ss a code the control took below 0.8 ps read 0.839 ps on the table.
 AGREEMENT = 0.2e-12
 FIRST_STRIDE = 8
 SIDE_CODES = 3  # codes beyond the mid code on a side that ends at the last code short of 0.5 UI
