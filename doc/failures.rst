@@ -156,6 +156,27 @@ Wider phase buffer pair slowed the ring
   Cause: the pair's gate charge sits on a tail held near 0.15 V, where the old PMOS inputs were mostly off.
   Fix: a 1.6 um pair, 424.8 MHz. Each 0.1 um of pair width costs about 0.6 % of ring frequency.
 
+Quarter-phase spacing with the new phase buffer
+  Symptom: with the new phase buffer and the mended replica amplifier the phases bench gives 27.9 ps at tt at
+  code 32, against 14.5 ps in the buffer's own run. The spacings are 643, 597, 642 and 618 ps, so ck90 and
+  ck270 (from ring3) sit about 17 ps late against ck0 and ck180 (from ring1), and ck180 and ck270 about 10 ps
+  early against ck0 and ck90.
+  Cause: stage 0 is still set 6 to 9 % faster than a delay stage to cancel the old buffer's 25 ps later timing
+  of ring1, which the new buffer cuts to about 7 ps, so the compensation now overshoots. The buffer's own run
+  also differed in bias: the band had been trimmed without the 1 Mohm shunt (see "Band trim on a different
+  bias from the lane"). The 10 ps between the p and n sides is the ring's own duty error.
+  Tried: stage 0's tail 5.5 % smaller gave 28.0 ps, no change, since the replica loop sets the load's
+  resistance from the replica's current and stage 0's delay follows that, not its tail.
+  Fix: not yet. Stage 0's replica reference is the next setting to move.
+
+Phases bench stopped on its own recheck
+  Symptom: at ss and in 4 of 16 mismatch samples the bench stopped with "code 16 was taken as settled, but its
+  spacings moved by more than 0.8 ps in the last 10 ns".
+  Cause: the control's measures and the Python edges on the written table take windows and crossings a little
+  differently, and the recheck allowed them only 0.01 ps apart (0.839 ps on the table for a code that the
+  control had taken below 0.8 ps).
+  Fix: 0.2 ps between the two.
+
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
   Cause: stages 0 and 1 were faster than stages 2 and 3 when free-running, so band trim left stages 2 and 3
