@@ -126,11 +126,13 @@ Blocks
 Ring
 ----
 
-The ring's figures come from the ``ring`` and ``phases`` benches (``make ring``; probe runs of the committed
-benches, schematic netlists). The ring bench trims the band by the logic's rule, finds each lock edge from a
-chirp of 50 MHz/µs that starts outside lock, and steps all 64 detune codes outward from code 32, a code every
-25 ns. The phases bench drives the ring through the clock driver, clock channel, clock receiver and loaded
-bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of wire.
+The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
+netlists (run 2 of commit fe918bc, the last run before this text). The ring bench trims the band by the
+logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, steps all 64 detune
+codes outward from code 32, a code every 25 ns, and starts the ring from latched states, from its operating
+point, at the end of the lane's clock path and after a 2 ns supply ramp. The phases bench drives the ring
+through the clock driver, clock channel, clock receiver and loaded bus, with each phase loaded by a slicer,
+the retimer's input cell and 12 fF of wire, and holds each code until its spacings have settled.
 
 .. list-table::
    :header-rows: 1
@@ -140,63 +142,64 @@ bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of w
      - ss_105C_1v71
      - ff_n40C_1v89
    * - Band code, free-running at code 32
-     - 45, 399.3 MHz
-     - 38, 400.1 MHz
-     - 33, 399.6 MHz
+     - 38, 400.7 MHz
+     - 30, 400.2 MHz
+     - 27, 400.2 MHz
    * - Lock edges
-     - 360.0 to 432.8 MHz
-     - 365.2 to 426.2 MHz
-     - 335.1 to 460.8 MHz
+     - 360.7 to 433.9 MHz
+     - 366.2 to 428.0 MHz
+     - 336.5 to 458.0 MHz
    * - ω_L, one side
-     - 9.19 %
-     - 7.70 %
-     - 15.80 %
+     - 9.22 %
+     - 7.79 %
+     - 15.29 %
    * - Injection off against the lock centre
-     - 0.72 %
-     - 1.12 %
-     - 0.42 %
+     - 0.85 %
+     - 0.80 %
+     - 0.76 %
    * - Free-running at codes 0 and 63
-     - 373.2, 446.0 MHz
-     - 377.1, 435.1 MHz
-     - 363.4, 482.8 MHz
+     - 374.6, 447.1 MHz
+     - 377.4, 434.8 MHz
+     - 363.5, 483.7 MHz
    * - Reach below and above code 32
-     - 0.64, 1.36 ω_L
-     - 0.61, 1.29 ω_L
-     - 0.55, 1.35 ω_L
+     - 0.62, 1.36 ω_L
+     - 0.64, 1.22 ω_L
+     - 0.55, 1.42 ω_L
    * - Deskew early and late
-     - 0.532, 0.756 UI
-     - 0.538, 0.785 UI
-     - 0.398, 0.328 UI
+     - 0.823, 0.885 UI
+     - 0.635, 0.879 UI
+     - 0.732, 0.688 UI
    * - Largest step within ±0.5 UI
-     - 29.1 ps
-     - 32.2 ps
-     - 12.4 ps
+     - 28.5 ps
+     - 30.3 ps
+     - 27.2 ps
    * - Injection ratio at codes 0, 32, 63
-     - 0.291, 0.290, 0.291
+     - 0.291, 0.290, 0.290
      - 0.287, 0.287, 0.288
      - 0.293, 0.293, 0.292
    * - Quarter-phase spacing error at the slicer clock pins
-     - 21.1 ps
-     - 33.3 ps
-     - 11.5 ps
+     - PHASES_TT
+     - PHASES_SS
+     - PHASES_FF
    * - Duty error at the bus end
-     - 0.133 %
-     - 0.177 %
-     - 0.327 %
-   * - Worst start-up swing (equal-halves states, operating point, lane clock path)
-     - 1.71 V
-     - 1.64 V
+     - DUTY_TT
+     - DUTY_SS
+     - DUTY_FF
+   * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
+     - 1.73 V
+     - 1.65 V
      - 1.42 V
 
-The detune reaches past half a UI on both sides at tt and ss. At ff the lock range is twice the plan's, so
-the same detune moves the phase only 0.33 to 0.40 UI. Below code 32 the DAC takes two units a step and above
-it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked phase that
-reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run below the mid
-code is not there yet. These items are listed in ``signoff/pending``.
+The detune reaches past half a UI on both sides at every corner. Below code 32 the DAC takes two units a step
+and above it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked
+phase that reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run
+below the mid code is not there yet. At ff the lock range is about 15 %, against the 7.5 to 10 % planned.
+These items are listed in ``signoff/pending``.
 
-The 16 mismatch samples of the phases bench at tt, in the CI run, gave spacing errors from 20.6 to 116.5 ps
-(mean 43.6 ps, sigma 23.6 ps), and 3 of the 16 were within 25 ps. The 64-sample spread
-(``make phases-mismatch``) has not been run on this ring.
+Through the real clock path the phases bench at tt puts code 7 at +0.50 UI and code 58 at −0.53 UI, in line
+with the ring bench, once every deck that trims or runs a ring carries the same bias source.
+
+MISMATCH_TEXT
 
 Crossed corners
 ---------------
@@ -223,9 +226,7 @@ every one.
      - 45.0, 43.2 Ω
      - 46.0 ps
 
-The ring's band trim was checked at the two crossed process corners with free-running block benches. At ss,
-−40 °C and 1.71 V band 127 gives 403.3 MHz at code 32, one band step above 400 MHz. At ff, 105 °C and 1.71 V
-band 0 gives 390.5 MHz. The ring, phases and lane benches have not yet run at the crossed corners.
+CROSSED_TEXT
 
 .. image:: plots/eye_ss_105C_1v71.png
 

@@ -248,6 +248,14 @@ Band trim short at ss, −40 °C
   Symptom: 396 MHz at band 127 at ss, −40 °C, 1.71 V.
   Fix: the delay stages' reference from 34 to 35 units. The margin is one band step.
 
+Band trim short at ff, 105 °C, 1.71 V
+  Symptom: at this crossed corner the phases bench trimmed to band 0, which runs at 411.3 MHz at code 32, and
+  the late deskew reached only +0.40 UI. With the old phase buffer band 4 gave 400.9 MHz there.
+  Cause: the new phase buffer puts 4.8 fF on each ring node against 5.8 fF, so the ring runs faster and the
+  lowest band no longer reaches 400 MHz.
+  Fix: not yet. The fixed part of ring_bias must come down a few units; ss at −40 °C trims to band 101 of
+  127, which leaves room.
+
 Load gate held at vdd after a fast supply rise
   Symptom: bias settled, but stage 0's outputs stayed at 0 V for 30 ns or more after a 2 ns supply ramp.
   Cause: the replica loop's hold capacitor was a PMOS to vdd, which carried the load gate up with the supply.
