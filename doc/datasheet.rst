@@ -178,13 +178,13 @@ the retimer's input cell and 12 fF of wire, and holds each code until its spacin
      - 0.287, 0.287, 0.288
      - 0.293, 0.293, 0.292
    * - Quarter-phase spacing error at the slicer clock pins
-     - PHASES_TT
-     - PHASES_SS
-     - PHASES_FF
+     - 27.9 ps
+     - 19.0 ps
+     - 13.4 ps
    * - Duty error at the bus end
-     - DUTY_TT
-     - DUTY_SS
-     - DUTY_FF
+     - 0.139 %
+     - 0.164 %
+     - 0.290 %
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
      - 1.73 V
      - 1.65 V
@@ -199,7 +199,11 @@ These items are listed in ``signoff/pending``.
 Through the real clock path the phases bench at tt puts code 7 at +0.50 UI and code 58 at −0.53 UI, in line
 with the ring bench, once every deck that trims or runs a ring carries the same bias source.
 
-MISMATCH_TEXT
+The 16 mismatch samples of the phases bench at tt in run 2 gave spacing errors from 17.7 to 63.4 ps (mean
+34.8 ps, sigma 14.2 ps) in the 14 samples that gave a value, and 5 of them were within 25 ps. Two samples
+stopped with six locked codes in the deskew range, one short of the bench's seven. With the old phase buffer
+the same run gave 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps). The 64-sample spread
+(``make phases-mismatch``) has not been run on this ring.
 
 Crossed corners
 ---------------
@@ -226,7 +230,36 @@ every one.
      - 45.0, 43.2 Ω
      - 46.0 ps
 
-CROSSED_TEXT
+The lane and phases benches ran at the four crossed corners with ``signoff sim benches/crossed.toml``, the
+lane on the cells before the new phase buffer and replica amplifier, the phases bench on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lane (earlier cells): errors, eye, energy
+     - Phases (earlier cells): band, spacing error, bus duty
+     - Phases (present cells): band, spacing error, bus duty
+   * - ss, −40 °C, 1.71 V, resistors and capacitors high
+     - 0 in 256 bits, 0.945 UI, 6.25 pJ
+     - stopped: band 0 ran at 245 MHz, too slow for the band search's 20 ns runs (mended)
+     - band 101; stopped with six locked codes in the deskew range
+   * - ff, 105 °C, 1.71 V, resistors and capacitors low
+     - 0 in 264 bits, 0.959 UI, 6.57 pJ
+     - band 4, 18.1 ps, 0.419 %
+     - band 0 at 411.3 MHz, 10.8 ps, 0.437 %
+   * - tt, 25 °C, 1.8 V, resistors and capacitors high
+     - 0 in 264 bits, 0.955 UI, 6.67 pJ
+     - band 45, 20.9 ps, 0.138 %
+     - band 38, 28.4 ps, 0.170 %
+   * - tt, 25 °C, 1.8 V, resistors and capacitors low
+     - 0 in 264 bits, 0.964 UI, 6.89 pJ
+     - band 45, 20.9 ps, 0.017 %
+     - band 38, 25.9 ps, 0.043 %
+
+With the present cells the band trim falls short at ff, 105 °C and 1.71 V: band 0 runs 2.8 % above 400 MHz, so
+the late deskew reaches only +0.40 UI there. The tt spacing errors follow the nominal corner's. The ring bench
+has not run at the crossed corners. These items stand in ``signoff/pending``.
 
 .. image:: plots/eye_ss_105C_1v71.png
 

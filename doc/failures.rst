@@ -168,6 +168,9 @@ Quarter-phase spacing with the new phase buffer
   Tried: stage 0's tail 5.5 % smaller gave 28.0 ps, no change, since the replica loop sets the load's
   resistance from the replica's current and stage 0's delay follows that, not its tail.
   Fix: not yet. Stage 0's replica reference is the next setting to move.
+  Attempts at the spacing row so far: the second ring (23 to 54 ps), the third ring (21.1, 33.3 and 11.5 ps at
+  tt, ss and ff), the new phase buffer (27.9, 19.0 and 13.4 ps in run 2 of the README) and stage 0's smaller
+  tail (28.0 ps at tt).
 
 Phases bench stopped on its own recheck
   Symptom: at ss and in 4 of 16 mismatch samples the bench stopped with "code 16 was taken as settled, but its
@@ -176,6 +179,13 @@ Phases bench stopped on its own recheck
   differently, and the recheck allowed them only 0.01 ps apart (0.839 ps on the table for a code that the
   control had taken below 0.8 ps).
   Fix: 0.2 ps between the two.
+
+Phases bench short of seven codes
+  Symptom: in 2 of 16 mismatch samples at tt and at ss, −40 °C, 1.71 V the bench stopped with six locked codes
+  in the deskew range.
+  Cause: the stepping plan fills up to seven codes on the second side only, and a side that ends in one long
+  stride leaves too few codes between the mid code and the code nearest half a UI.
+  Fix: not yet. The second side must fill in codes between those already taken until seven are judged.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.

@@ -27,48 +27,42 @@ power-up, and the bias has a start-up that pulls ibias and the bias net off vdd 
 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
-bit-by-bit model, which is not written yet. The runs named "probe" are `signoff sim` runs of the committed
-benches, one bench at one corner, on netlists built from the committed cells just before the CI run. CI runs
-the same benches through `signoff run signoff/santilo.toml` (`make test`).
+bit-by-bit model, which is not written yet. All of them come from one `make test` run (`signoff run
+signoff/santilo.toml` after the project tests) of commit fe918bc in a working tree on 8 cores, called
+"run 2" below. CI runs the same command.
 
-| Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Run |
+| Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane`, probe and CI |
-| Eye width at the slicer input, aggressors switching | 0.962 UI | 0.939 UI | 0.957 UI | 0.6 UI (slow corner, extracted) | `lane`, probe |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 6.75 pJ | 6.09 pJ | 7.76 pJ | 30 pJ (typical) | `lane`, probe |
-| Lock edges after band trim | 360.0, 432.8 MHz | 365.2, 426.2 MHz | 335.1, 460.8 MHz | 380, 420 MHz | `ring`, probe |
-| Deskew reach early, late | 0.532, 0.756 UI | 0.538, 0.785 UI | 0.398, 0.328 UI | 0.5 UI each | `ring`, probe |
-| Largest deskew step within ±0.5 UI | 29.1 ps | 32.2 ps | 12.4 ps | 39 ps | `ring`, probe |
-| Quarter-phase spacing error at the slicer clock pins | 21.1 ps | 33.3 ps | 11.5 ps | 25 ps | `phases`, probe and CI |
-| Spacing error over 16 mismatch samples | worst 116.5 ps, mean 43.6 ps, 3 of 16 within 25 ps | | | 25 ps, every sample | `phases`, CI |
-| Duty error of the injected clock at the bus end | 0.133 % | 0.177 % | 0.327 % | 0.75 % | `phases`, probe |
-| Ring starts (equal-halves states, operating point, lane clock path) | yes, 1.71 V | yes, 1.64 V | yes, 1.42 V | must oscillate | `ring`, probe |
-| ω_L after trim (one side) | 9.19 % | 7.70 % | 15.80 % | 7.5 to 10 % planned | `ring`, probe |
-| Band code, free-running at the mid code | 45, 399.3 MHz | 38, 400.1 MHz | 33, 399.6 MHz | | `ring`, probe |
-| Injection off against the chirped lock centre | 0.72 % | 1.12 % | 0.42 % | 0.5 % planned | `ring`, probe |
-| Detune reach below, above the mid code | 0.64, 1.36 ω_L | 0.61, 1.29 ω_L | 0.55, 1.35 ω_L | 1.1 to 1.35 ω_L planned | `ring`, probe |
-| Injection ratio at codes 0, 32, 63 | 0.291, 0.290, 0.291 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring`, probe |
+| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
+| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.939 UI | 0.960 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.48 pJ | 6.62 pJ | 8.57 pJ | 30 pJ (typical) | `lane` |
+| Lock edges after band trim | 360.7, 433.9 MHz | 366.2, 428.0 MHz | 336.5, 458.0 MHz | 380, 420 MHz | `ring` |
+| Deskew reach early, late | 0.823, 0.885 UI | 0.635, 0.879 UI | 0.732, 0.688 UI | 0.5 UI each | `ring` |
+| Largest deskew step within ±0.5 UI | 28.5 ps | 30.3 ps | 27.2 ps | 39 ps | `ring` |
+| Quarter-phase spacing error at the slicer clock pins | 27.9 ps | 19.0 ps | 13.4 ps | 25 ps | `phases` |
+| Spacing error over 16 mismatch samples | 5 of 14 within 25 ps, 17.7 to 63.4 ps, mean 34.8 ps; 2 samples gave no value | | | 25 ps, every sample | `phases` |
+| Duty error of the injected clock at the bus end | 0.139 % | 0.164 % | 0.290 % | 0.75 % | `phases` |
+| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.73 V | yes, 1.65 V | yes, 1.42 V | must oscillate, and lock where injected | `ring` |
+| ω_L after trim (one side) | 9.22 % | 7.79 % | 15.29 % | 7.5 to 10 % planned | `ring` |
+| Band code, free-running at the mid code | 38, 400.7 MHz | 30, 400.2 MHz | 27, 400.2 MHz | | `ring` |
+| Injection off against the chirped lock centre | 0.85 % | 0.80 % | 0.76 % | 0.5 % planned | `ring` |
+| Detune reach below, above the mid code | 0.62, 1.36 ω_L | 0.64, 1.22 ω_L | 0.55, 1.42 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
+| Injection ratio at codes 0, 32, 63 | 0.291, 0.290, 0.290 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
-
-The ring bench injects the clock from a 100 Ω bench source with 100 ps edges. Through the real clock path
-(clock driver, channel, clock receiver and loaded bus) the detune moves the phase less below code 32: at tt the phases bench puts
-code 0 at +0.19 UI, where the ring bench has +0.76 UI, while code 56 sits near −0.35 UI in both. The deskew figures
-above therefore overstate the lane's reach, and this stands in `signoff/pending`.
 
 The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
 training exist, the bench chooses the band code from the ring's free-running period with the logic's
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-The lane's transient took 626, 630 and 701 CPU s at tt, ss and ff in the probe runs (`lane_cpu_s`), within
-the architecture's 12 minutes, and the whole lane bench 886, 882 and 998 CPU s against 17 minutes. The
-project's own TSPC flip-flops in serializer and retimer cut the transient from 1,034 CPU s at tt with the kit
-flip-flops. In CI the ring bench took 1,373, 1,280 and 1,452 CPU s and the phases bench 295 to 508 CPU s a run,
-both well over their budgets of 12 and 1 minutes, so the whole run is over its CPU budget (`signoff/pending`).
-The CI run of this state (a clean clone, `.ci/run`, 8 cores) took 35 minutes from start to verdict, about
-245 CPU minutes in all, of which the 16 mismatch samples of the phases bench took about 110. A 2-core machine
-would need about 125 minutes against CI's 120, which stands in `signoff/pending`.
+In run 2, with 8 jobs at a time on 8 cores, the lane's transient took 731, 710 and 795 CPU s at tt, ss and
+ff (`lane_cpu_s`, budget 720) and the whole lane bench 1,030, 1,013 and 1,097 CPU s (budget 1,020). The ring
+bench took 986, 917 and 1,109 CPU s against 720; at tt it took 662 and 734 CPU s in two runs on a less loaded
+machine. The phases bench took 507 to 850 CPU s a run against 60, because each code needs 50 to 70 ns to
+settle and its deck costs about 1.3 CPU s a simulated ns. The benches of run 2 took about 290 CPU minutes in
+all, about 200 of them in the 19 phases runs, against the architecture's 200 for the whole run, so CI does
+not land on a 2-core machine within its 120 minutes. This stands in `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
