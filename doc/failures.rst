@@ -183,9 +183,11 @@ Phases bench stopped on its own recheck
 Phases bench short of seven codes
   Symptom: in 2 of 16 mismatch samples at tt and at ss, −40 °C, 1.71 V the bench stopped with six locked codes
   in the deskew range.
-  Cause: the stepping plan fills up to seven codes on the second side only, and a side that ends in one long
-  stride leaves too few codes between the mid code and the code nearest half a UI.
-  Fix: not yet. The second side must fill in codes between those already taken until seven are judged.
+  Cause: in sample 5 the up side took 40 and 48, and code 56 did not settle within 80 ns, so that side ended
+  at 48 without trying the codes between. The down side took 24, 16, 9 and 10, and code 9 lay past half a UI,
+  which left six codes in the range.
+  Fix: not yet. A side that meets an unlocked code must step back inward one code at a time, and the second
+  side must fill in codes until seven lie within the range.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
