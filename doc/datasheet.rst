@@ -196,6 +196,11 @@ phase that reaches half a UI on both sides. Code 0 therefore stays locked, and t
 below the mid code is not there yet. At ff the lock range is about 15 %, against the 7.5 to 10 % planned.
 These items are listed in ``signoff/pending``.
 
+With ibias 20 % low and high (``make ring-bias`` at tt, the same commands run with their own output folders)
+the band trim moves to codes 75 and 12, the injection ratio stays at 0.290, ω_L is 9.20 and 9.17 %, the reach
+is 0.62 and 1.36 ω_L below and above code 32 in both, and every ring row holds (deskew 0.756/0.940 and
+0.733/0.967 UI).
+
 Through the real clock path the phases bench at tt puts code 7 at +0.50 UI and code 58 at −0.53 UI, in line
 with the ring bench, once every deck that trims or runs a ring carries the same bias source.
 

@@ -54,7 +54,8 @@ First review
      - Injection tail, stage currents and DAC mirror the trimmed bias, and the injection tail follows stage 0's
        total current.
      - The ``ring`` bench prints the injection ratio at codes 0, 32 and 63, ω_L, the reach each side and the
-       64-code phase table at every corner. ``make ring-bias`` repeats it with ibias 20 % low and high.
+       64-code phase table at every corner. ``make ring-bias`` repeats it with ibias 20 % low and high: the
+       ratio held at 0.290 and ω_L at 9.2 % at tt on the present ring (datasheet, Ring).
    * - 6
      - The model had no absolute clock-path delay, worth 0.6 to 0.75 ns and moving 0.1 ns between corners.
      - serious
