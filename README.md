@@ -62,7 +62,8 @@ bench took 986, 917 and 1,109 CPU s against 720; at tt it took 662 and 734 CPU s
 machine. The phases bench took 507 to 850 CPU s a run against 60, because each code needs 50 to 70 ns to
 settle and its deck costs about 1.3 CPU s a simulated ns. The benches of run 2 took about 290 CPU minutes in
 all, about 200 of them in the 19 phases runs, against the architecture's 200 for the whole run, so CI does
-not land on a 2-core machine within its 120 minutes. This stands in `signoff/pending`.
+not land on a 2-core machine within its 120 minutes. Run 2 took 51 minutes from start to verdict on 8 cores
+(17:17 to 18:09 by its log file). This stands in `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
