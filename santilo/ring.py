@@ -74,19 +74,6 @@ def locked(reference, edges, start, tolerance=0.002):
     return abs(period(edges, start) - clock) < tolerance * clock and numpy.ptp(delay) < 5 * tolerance * clock
 
 
-def spacings(ck0, ck90, ck180, ck270, start):
-    """Mean spacings ck0 to ck90, ck90 to ck180, ck180 to ck270 and ck270 to the next ck0."""
-    return [float(numpy.mean(lags(first, second, start)))
-            for first, second in ((ck0, ck90), (ck90, ck180), (ck180, ck270), (ck270, ck0))]
-
-
-def spacing_error(values, clock_period):
-    """Largest deviation of the four quarter-phase spacings from a quarter period."""
-    if len(values) != 4:
-        raise ValueError("four spacings are needed")
-    return max(abs(value - clock_period / 4) for value in values)
-
-
 # SLIPS AND LOCK EDGES
 
 def circular_mean(values, period):

@@ -37,19 +37,6 @@ def test_locked_rejects_a_slipping_ring():
     assert not ring.locked(clock, ring.crossings(TIME, square(410e6, 50e-12, TIME)), 5e-9)
 
 
-def test_spacing_error_is_the_worst_of_four():
-    assert ring.spacing_error([630e-12, 620e-12, 625e-12, 625e-12], 2.5e-9) == pytest.approx(5e-12)
-    assert ring.spacing_error([625e-12, 625e-12, 611e-12, 639e-12], 2.5e-9) == pytest.approx(14e-12)
-    with pytest.raises(ValueError):
-        ring.spacing_error([625e-12] * 3, 2.5e-9)
-
-
-def test_spacings_in_order():
-    phases = [ring.crossings(TIME, square(400e6, delay, TIME)) for delay in (0, 600e-12, 1250e-12, 1875e-12)]
-    values = ring.spacings(*phases, 5e-9)
-    assert values == pytest.approx([600e-12, 650e-12, 625e-12, 625e-12], abs=0.1e-12)
-
-
 def test_count_window():
     assert ring.count(400e6) == 1024
     assert ring.count(200e6) == 512
