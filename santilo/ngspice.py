@@ -42,8 +42,8 @@ def netlist():
     return Path(path)
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log; any ngspice error or a non-zero exit raises."""
+def prepare(deck, folder, name):
+    """Write the deck and the project's .spiceinit into folder; returns the folder and ngspice's environment."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ)
@@ -51,18 +51,29 @@ def run(deck, folder, name, minutes=30):
         (folder / ".spiceinit").write_text(SPICEINIT)
         environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
     (folder / f"{name}.sp").write_text(deck)
+    return folder, environment
+
+
+def finish(folder, name, code, log):
+    """Keep the log; a non-zero exit or an ngspice error in the log raises."""
+    (folder / f"{name}.log").write_text(log)
+    if code != 0:
+        raise SimulationError(f"{name}: ngspice exited with {code}; see {folder / (name + '.log')}")
+    if match := FATAL.search(log):
+        line = log[match.start():].split("\n", 1)[0].strip()
+        raise SimulationError(f"{name}: ngspice reported '{line}'; see {folder / (name + '.log')}")
+    return log
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log; any ngspice error or a non-zero exit raises."""
+    folder, environment = prepare(deck, folder, name)
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
-    (folder / f"{name}.log").write_text(done.stdout)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / (name + '.log')}")
-    if match := FATAL.search(done.stdout):
-        line = done.stdout[match.start():].split("\n", 1)[0].strip()
-        raise SimulationError(f"{name}: ngspice reported '{line}'; see {folder / (name + '.log')}")
-    return done.stdout
+    return finish(folder, name, done.returncode, done.stdout)
 
 
 def read_table(path, names):

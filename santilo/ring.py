@@ -1,7 +1,6 @@
 """Injection-locked ring: decks, band trim search and the phase arithmetic of its runs."""
 
 import math
-import os
 import re
 import subprocess
 import threading
@@ -403,13 +402,7 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
     The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice error, a
     non-zero exit or the time-out raises.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
-    (folder / f"{name}.sp").write_text(text)
+    folder, environment = ngspice.prepare(text, folder, name)
     process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
     watchdog = threading.Timer(minutes * 60, process.kill)
@@ -447,14 +440,7 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
         if process.poll() is None:
             process.kill()
             process.wait()
-    log = "".join(output)
-    (folder / f"{name}.log").write_text(log)
-    if code != 0:
-        raise ngspice.SimulationError(f"{name}: ngspice exited with {code}; see {folder / (name + '.log')}")
-    if match := ngspice.FATAL.search(log):
-        line = log[match.start():].split("\n", 1)[0].strip()
-        raise ngspice.SimulationError(f"{name}: ngspice reported '{line}'; see {folder / (name + '.log')}")
-    return log
+    return ngspice.finish(folder, name, code, "".join(output))
 
 
 def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0, step=STEP_S):
