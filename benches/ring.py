@@ -17,7 +17,7 @@ KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 
 LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
-STARTUP_STOP_S = 20e-9  # every start-up run swings fully within 15 ns at every corner
+STARTUP_STOP_S = 25e-9  # full swing within 15 ns; band 0 at ss, -40 C (near 240 MHz) needs 15 ns for three edges
 POWERUP_STOP_S = 60e-9  # the ring at the end of the lane's clock path locks within 30 ns at every corner
 RAMP_START_S = 1e-9
 RAMP_RISE_S = 2e-9  # supply and bias current from zero, with the forwarded clock already running
@@ -337,7 +337,7 @@ def main():
     known = {64: ring.frequency_from(folder, "ring_band64", FREE_SETTLE_S)}
     for band in (0, 127):
         if swings[f"ring_startup{band}a"] > STARTUP_MIN_SWING_V:
-            known[band] = ring.frequency_from(folder, f"ring_startup{band}a", STARTUP_STOP_S - FREE_SETTLE_S)
+            known[band] = ring.frequency_from(folder, f"ring_startup{band}a", FREE_SETTLE_S)
     band, free_mhz = ring.search_band(folder, MID, known, scale, FREE_STOP_S, FREE_SETTLE_S)
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mhz
