@@ -35,8 +35,14 @@ SETTLED_LAG = 10e-12
 # differently: at ss a code the control took below 0.8 ps read 0.839 ps on the table.
 AGREEMENT = 0.2e-12
 FIRST_STRIDE = 8
+LONGEST_STRIDE = 16
+REACHED = 0.45  # UI, the up side counts as having reached 0.5 UI
+NEARER_MARGIN = 0.01  # UI, so that the control never counts a code that the measured table puts out of range
 SIDE_CODES = 3  # codes beyond the mid code on a side that ends at the last code short of 0.5 UI
 STOP = 600e-9
+# Truncation error, not this bound, sets most time steps: 30 and 40 ps took as long and moved the spacings by
+# 1 to 2 ps.
+MAXIMUM_STEP = 20e-12
 WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are averaged
 DUTY_START = 20e-9
 
@@ -84,14 +90,16 @@ def lane_body(band, capacitance):
     return body
 
 
-def stepping(side, vdd, table, wanted):
+def stepping(side, vdd, table, wanted, needed, stride):
     """Control that steps the code outward from the mid code towards the code where the phase reaches 0.5 UI,
     extrapolated from the last two codes.
 
     Each code is held until its four spacings have settled, then 'settled CODE SINCE TIME LAG' is echoed. A step
     that passes 0.5 UI by more than one code is walked back inward one code at a time, so the codes on both sides
-    of 0.5 UI are always measured, each entered from lock. A side whose last code falls well short of 0.5 UI is
-    spread over wanted codes beyond the mid code."""
+    of 0.5 UI are always measured, each entered from lock. A code that does not settle is echoed as unsettled and
+    the side walks back inward one code at a time until a code settles. A side whose last code falls well short of
+    0.5 UI is spread over wanted codes beyond the mid code. When the side ends with fewer than needed codes within
+    0.5 UI, codes are filled in, each in the middle of the widest gap between the codes taken."""
     end = 0 if side < 0 else LAST_CODE
     history = round(SETTLE_SPAN / CHECK)
     figures = ["lag", "s0", "s1", "s2", "s3"]
@@ -133,72 +141,156 @@ def stepping(side, vdd, table, wanted):
         measure += [f"let {figure}_h{depth} = {figure}_h{depth - 1}" for depth in range(history, 1, -1)]
         measure.append(f"let {figure}_h1 = {figure}")
 
+    # Widest gap between the codes taken within 0.5 UI, from the mid code to the outermost one
+    fill = ["let widest = 1",
+            "let previous = mid_code",
+            "let index = mid_code + side",
+            "while abs(index - mid_code) <= abs(outer - mid_code)",
+            "  if inside[index] = 1",
+            "    if abs(index - previous) > widest",
+            "      let widest = abs(index - previous)",
+            "      let next = previous + side*floor(widest/2)",
+            "    end",
+            "    let previous = index",
+            "  end",
+            "  let index = index + side",
+            "end",
+            "if widest < 2",
+            "  let done = 1",
+            "end"]
+
+    # The outer code of the pair around 0.5 UI counts only when clearly the nearer one
+    ending = ["let ended = 1",
+              "if abs(code - code_last) = 1",
+              "  if reach >= 0.5",
+              f"    if reach - 0.5 < 0.5 - reach_last - {NEARER_MARGIN}",
+              "      let taken = taken + 1",
+              "    end",
+              "  else",
+              "    if reach_last >= 0.5",
+              f"      if reach_last - 0.5 < 0.5 - reach - {NEARER_MARGIN}",
+              "        let taken = taken + 1",
+              "      end",
+              "    end",
+              "  end",
+              "end"]
+
     decide = ["let relative = lag - mid",
               "let relative = relative - period*floor(relative/period + 0.5)",
               f"let reach = abs(relative)/{UI}",
+              "if reach < 0.5",
+              "  let inside[code] = 1",
+              "  let taken = taken + 1",
+              "  if abs(code - mid_code) > abs(outer - mid_code)",
+              "    let outer = code",
+              "  end",
+              "end",
               "let gap = abs(code - code_last)",
               f"let distance = abs({end} - code)",
               "let next = code",
-              "if back = 1",
-              "  if reach < 0.5",
-              "    let done = 1",
-              "  else",
-              "    let next = code - side",
-              "  end",
+              "let ended = 0",
+              "if filling = 1",
+              "  let ended = 1",
               "else",
-              "  if reach >= 0.5",
-              "    if gap = 1",
-              "      let done = 1",
-              "    else",
-              "      let back = 1",
-              "      let next = code - side",
-              "    end",
+              "  if retreat = 1",
+              "    let ended = 1",
               "  else",
-              f"    if code = {end}",
-              "      let done = 1",
+              "    if back = 1",
+              "      if reach < 0.5",
+              *["        " + line for line in ending],
+              "      else",
+              "        let next = code - side",
+              "      end",
               "    else",
-              f"      let steps = {FIRST_STRIDE}",
-              "      if gap > 0",
-              "        let slope = (reach - reach_last)/gap",
-              "        if slope > 0",
-              "          let steps = floor(0.7*(0.5 - reach)/slope)",
+              "      if reach >= 0.5",
+              "        if gap = 1",
+              *["          " + line for line in ending],
+              "        else",
+              "          let back = 1",
+              "          let next = code - side",
               "        end",
-              f"        if steps > {FIRST_STRIDE}",
-              f"          let steps = {FIRST_STRIDE}",
-              "        end",
-              "        if reach + slope*distance < 0.35",
-              "          let left = wanted - taken",
-              "          if left < 1",
-              "            let left = 1",
+              "      else",
+              f"        if code = {end}",
+              "          let ended = 1",
+              "        else",
+              "          let steps = stride",
+              "          if gap > 0",
+              "            let slope = (reach - reach_last)/gap",
+              "            if slope > 0",
+              "              let steps = floor(0.7*(0.5 - reach)/slope)",
+              "            end",
+              "            if steps > stride",
+              "              let steps = stride",
+              "            end",
+              "            if reach + slope*distance < 0.35",
+              "              let left = wanted - taken",
+              "              if left < 1",
+              "                let left = 1",
+              "              end",
+              "              let steps = floor((distance + left - 1)/left)",
+              "            end",
               "          end",
-              "          let steps = floor((distance + left - 1)/left)",
+              "          if steps < 1",
+              "            let steps = 1",
+              "          end",
+              "          let next = code + side*steps",
+              "          if next < 0",
+              "            let next = 0",
+              "          end",
+              f"          if next > {LAST_CODE}",
+              f"            let next = {LAST_CODE}",
+              "          end",
               "        end",
-              "      end",
-              "      if steps < 1",
-              "        let steps = 1",
-              "      end",
-              "      let next = code + side*steps",
-              "      if next < 0",
-              "        let next = 0",
-              "      end",
-              f"      if next > {LAST_CODE}",
-              f"        let next = {LAST_CODE}",
               "      end",
               "    end",
               "  end",
               "end",
               "let reach_last = reach",
-              "let code_last = code",
-              "let code = next"]
+              "let code_last = code"]
+
+    # A side that has ended fills in codes while it is short
+    close = ["if ended = 1",
+             "  if taken < needed",
+             "    let filling = 1",
+             *["    " + line for line in fill],
+             "  else",
+             "    let done = 1",
+             "  end",
+             "end"]
+
+    # An unsettled code sends the side back inward, one code at a time
+    unsettled = ["echo unsettled $&code $&since $&t",
+                 "if have_mid = 0",
+                 "  let done = 1",
+                 "else",
+                 "  let next = code - side",
+                 "  let ended = 0",
+                 "  if filling = 1",
+                 "    let done = 1",
+                 "  else",
+                 "    let retreat = 1",
+                 "    if next = code_last",
+                 "      let ended = 1",
+                 "    end",
+                 "    if inside[next] = 1",
+                 "      let ended = 1",
+                 "    end",
+                 *["    " + line for line in close],
+                 "  end",
+                 "end"]
+
     start = [f"let {figure}_h{depth} = 0" for figure in figures for depth in range(1, history + 1)]
     control = ["set num_threads=1",
                "save " + " ".join([f"v({node})" for node in BUS + tuple(PHASE_PINS)]),
-               f"let period = {PERIOD}", f"let side = {side}", f"let wanted = {wanted}", "let taken = 0",
-               f"let code = {MID_CODE}", f"let code_last = {MID_CODE}",
-               f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0",
-               "let back = 0", "let mid = 0", "let have_mid = 0", "let reach_last = 0", *start,
+               f"let period = {PERIOD}", f"let side = {side}", f"let wanted = {wanted}", f"let needed = {needed}",
+               f"let stride = {stride}",
+               "let taken = 0", f"let mid_code = {MID_CODE}", f"let outer = {MID_CODE}",
+               f"let code = {MID_CODE}", f"let code_last = {MID_CODE}", f"let inside = vector({LAST_CODE + 1})*0",
+               f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0", "let next = 0", "let ended = 0",
+               "let back = 0", "let retreat = 0", "let filling = 0", "let mid = 0", "let have_mid = 0",
+               "let reach_last = 0", *start,
                f"stop when time = {FIRST_CHECK}",
-               f"tran 5p {STOP:.4e} 0 20p",
+               f"tran 5p {STOP:.4e} 0 {MAXIMUM_STEP * 1e12:.0f}p",
                "while done = 0",
                *["  " + line for line in measure],
                "  let dwell = t - since",
@@ -212,10 +304,11 @@ def stepping(side, vdd, table, wanted):
                "      end",
                "    end",
                "  end",
+               "  let moved = 0",
                "  if accept = 0",
                f"    if dwell > {LONGEST_DWELL}",
-               "      echo unsettled $&code $&since $&t",
-               "      let done = 1",
+               *["      " + line for line in unsettled],
+               "      let moved = 1",
                "    end",
                "  end",
                "  if accept = 1",
@@ -223,11 +316,17 @@ def stepping(side, vdd, table, wanted):
                "    if have_mid = 0",
                "      let mid = lag",
                "      let have_mid = 1",
+               f"      let inside[{MID_CODE}] = 1",
+               f"      let next = {MID_CODE} + side*stride",
                "    else",
-               "      let taken = taken + 1",
+               *["      " + line for line in decide],
+               *["      " + line for line in close],
                "    end",
-               *["    " + line for line in decide],
+               "    let moved = 1",
+               "  end",
+               "  if moved = 1",
                "    if done = 0",
+               "      let code = next",
                *["      " + line for line in levels],
                "      let since = t",
                "    end",
@@ -247,19 +346,30 @@ def stepping(side, vdd, table, wanted):
     return control
 
 
-def run_side(folder, body, side, vdd, wanted):
+def run_side(folder, body, side, vdd, wanted, needed, stride=FIRST_STRIDE):
     name = "phases_down" if side < 0 else "phases_up"
     text = deck(f"phases bench, codes stepped {'down' if side < 0 else 'up'} from the mid code", body,
-                stepping(side, vdd, f"{name}.txt", wanted))
-    return ngspice.run(text, folder, name), Path(folder) / f"{name}.txt"
+                stepping(side, vdd, f"{name}.txt", wanted, needed, stride))
+    log = ngspice.run(text, folder, name)
+    return log, measure_side(log, Path(folder) / f"{name}.txt", vdd)
+
+
+def side_phases(results):
+    """Phase in UI against the side's own mid code of each code that held a steady lag."""
+    if results.get(MID_CODE) is None:
+        raise MeasurementError("the ring is not locked at the mid code")
+    mid = results[MID_CODE]["lag"]
+    return {code: phases.relative_ui(result["lag"], mid, PERIOD) for code, result in results.items()
+            if result is not None}
 
 
 def run_sides(folder, band, capacitance, vdd):
-    """Up side first, then the down side with enough codes to make up the minimum if the up side ended early."""
+    """Up side first, then the down side, which fills in codes until the two sides make up the minimum."""
     body = lane_body(band, capacitance)
-    runs = {1: run_side(folder, body, 1, vdd, SIDE_CODES)}
-    beyond = len(settled_codes(runs[1][0])) - 1
-    runs[-1] = run_side(folder, body, -1, vdd, max(SIDE_CODES, MINIMUM_CODES - 1 - beyond))
+    runs = {1: run_side(folder, body, 1, vdd, SIDE_CODES, 0)}
+    needed, stride = phases.second_side(side_phases(runs[1][1][0]), MINIMUM_CODES, FIRST_STRIDE, LONGEST_STRIDE,
+                                        MID_CODE, REACHED)
+    runs[-1] = run_side(folder, body, -1, vdd, max(SIDE_CODES, needed), needed, stride)
     return runs
 
 
@@ -320,17 +430,14 @@ def main():
     runs = run_sides(folder, band, capacitance, vdd)
     steps_cpu = cpu_seconds() - band_cpu
     locked_phases, spacing_table, duties = {}, {}, []
-    for side, (log, path) in runs.items():
-        results, unsettled, duty = measure_side(log, path, vdd)
+    for side, (log, (results, unsettled, duty)) in runs.items():
         duties.append(duty)
-        if results[MID_CODE] is None:
-            raise MeasurementError("the ring is not locked at the mid code")
-        mid = results[MID_CODE]["lag"]
+        side_table = side_phases(results)
         for code, result in results.items():
             if result is None:
                 print(f"note: code {code} settled but did not hold a steady lag, so it is not judged")
                 continue
-            phase = phases.relative_ui(result["lag"], mid, PERIOD)
+            phase = side_table[code]
             if code == MID_CODE and code in spacing_table:
                 if phases.spacing_error(result["spacings"], PERIOD) <= phases.spacing_error(
                         spacing_table[code], PERIOD):
