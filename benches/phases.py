@@ -26,6 +26,9 @@ FIRST_CHECK = 15e-9
 CHECK = PERIOD
 MINIMUM_DWELL = 15e-9
 LONGEST_DWELL = 80e-9
+# Once the windows have cleared its step, a locked code's lag ran at most 0.25 UI at tt, so a lag that runs a
+# whole UI is a slip and the code is taken as unsettled at once.
+SLIP = UI
 SETTLE_SPAN = 10e-9  # spacings and lag are compared with the window this much earlier
 SETTLED_SPACING = 0.8e-12
 # The lag of a locked code still creeps by up to 1 ps/ns for 100 ns after a large code step while its spacings
@@ -123,7 +126,12 @@ def stepping(side, vdd, table, wanted, needed, stride):
                     "let spread = spread + difference",
                     "if difference < low", "  let low = difference", "end",
                     "if difference > high", "  let high = difference", "end"]
-    measure += ["let scatter = high - low", "let lag = first + spread/4"]
+    measure += ["let scatter = high - low", "let lag = first + spread/4",
+                "let turn = lag - lag_h1",
+                "let turn = turn - period*floor(turn/period + 0.5)",
+                f"if t - since > {WINDOW + 2 * PERIOD - 1e-12}",
+                "  let travel = travel + turn",
+                "end"]
     for index in range(4):
         measure.append(f"let s{index} = 0")
         for edge in range(1, 5):
@@ -288,7 +296,7 @@ def stepping(side, vdd, table, wanted, needed, stride):
                f"let code = {MID_CODE}", f"let code_last = {MID_CODE}", f"let inside = vector({LAST_CODE + 1})*0",
                f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0", "let next = 0", "let ended = 0",
                "let back = 0", "let retreat = 0", "let filling = 0", "let mid = 0", "let have_mid = 0",
-               "let reach_last = 0", *start,
+               "let reach_last = 0", "let travel = 0", *start,
                f"stop when time = {FIRST_CHECK}",
                f"tran 5p {STOP:.4e} 0 {MAXIMUM_STEP * 1e12:.0f}p",
                "while done = 0",
@@ -306,7 +314,14 @@ def stepping(side, vdd, table, wanted, needed, stride):
                "  end",
                "  let moved = 0",
                "  if accept = 0",
+               "    let slipped = 0",
+               f"    if abs(travel) > {SLIP}",
+               "      let slipped = have_mid",
+               "    end",
                f"    if dwell > {LONGEST_DWELL}",
+               "      let slipped = 1",
+               "    end",
+               "    if slipped = 1",
                *["      " + line for line in unsettled],
                "      let moved = 1",
                "    end",
@@ -329,6 +344,7 @@ def stepping(side, vdd, table, wanted, needed, stride):
                "      let code = next",
                *["      " + line for line in levels],
                "      let since = t",
+               "      let travel = 0",
                "    end",
                "  end",
                "  if done = 0",
@@ -445,7 +461,8 @@ def main():
             locked_phases[code] = phase
             spacing_table[code] = result["spacings"]
         for code in unsettled:
-            print(f"note: code {code} did not settle within {LONGEST_DWELL * 1e9:.0f} ns, so it is taken as unlocked")
+            print(f"note: code {code} slipped or did not settle within {LONGEST_DWELL * 1e9:.0f} ns, "
+                  "so it is taken as unlocked")
 
     # DESKEW RANGE AND FIGURES
     deskew = phases.deskew_range(locked_phases, MID_CODE)
