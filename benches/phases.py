@@ -26,8 +26,8 @@ FIRST_CHECK = 15e-9
 CHECK = PERIOD
 MINIMUM_DWELL = 15e-9
 LONGEST_DWELL = 80e-9
-# Once the windows have cleared its step, a locked code's lag ran at most 0.25 UI at tt, so a lag that runs a
-# whole UI is a slip and the code is taken as unsettled at once.
+# Once the windows have cleared its step, a locked code's lag ran at most a third of a UI at tt, ss and ff, so a
+# lag that runs a whole UI is a slip and the code is taken as unsettled at once.
 SLIP = UI
 SETTLE_SPAN = 10e-9  # spacings and lag are compared with the window this much earlier
 SETTLED_SPACING = 0.8e-12
