@@ -38,8 +38,6 @@ SETTLED_LAG = 10e-12
 # differently: at ss a code the control took below 0.8 ps read 0.839 ps on the table.
 AGREEMENT = 0.2e-12
 FIRST_STRIDE = 8
-LONGEST_STRIDE = 16
-REACHED = 0.45  # UI, the up side counts as having reached 0.5 UI
 NEARER_MARGIN = 0.01  # UI, so that the control never counts a code that the measured table puts out of range
 SIDE_CODES = 3  # codes beyond the mid code on a side that ends at the last code short of 0.5 UI
 STOP = 600e-9
@@ -93,7 +91,7 @@ def lane_body(band, capacitance):
     return body
 
 
-def stepping(side, vdd, table, wanted, needed, stride):
+def stepping(side, vdd, table, wanted, needed):
     """Control that steps the code outward from the mid code towards the code where the phase reaches 0.5 UI,
     extrapolated from the last two codes.
 
@@ -221,14 +219,14 @@ def stepping(side, vdd, table, wanted, needed, stride):
               f"        if code = {end}",
               "          let ended = 1",
               "        else",
-              "          let steps = stride",
+              f"          let steps = {FIRST_STRIDE}",
               "          if gap > 0",
               "            let slope = (reach - reach_last)/gap",
               "            if slope > 0",
               "              let steps = floor(0.7*(0.5 - reach)/slope)",
               "            end",
-              "            if steps > stride",
-              "              let steps = stride",
+              f"            if steps > {FIRST_STRIDE}",
+              f"              let steps = {FIRST_STRIDE}",
               "            end",
               "            if reach + slope*distance < 0.35",
               "              let left = wanted - taken",
@@ -291,7 +289,6 @@ def stepping(side, vdd, table, wanted, needed, stride):
     control = ["set num_threads=1",
                "save " + " ".join([f"v({node})" for node in BUS + tuple(PHASE_PINS)]),
                f"let period = {PERIOD}", f"let side = {side}", f"let wanted = {wanted}", f"let needed = {needed}",
-               f"let stride = {stride}",
                "let taken = 0", f"let mid_code = {MID_CODE}", f"let outer = {MID_CODE}",
                f"let code = {MID_CODE}", f"let code_last = {MID_CODE}", f"let inside = vector({LAST_CODE + 1})*0",
                f"let t = {FIRST_CHECK}", "let since = 0", "let done = 0", "let next = 0", "let ended = 0",
@@ -332,7 +329,7 @@ def stepping(side, vdd, table, wanted, needed, stride):
                "      let mid = lag",
                "      let have_mid = 1",
                f"      let inside[{MID_CODE}] = 1",
-               f"      let next = {MID_CODE} + side*stride",
+               f"      let next = {MID_CODE} + side*{FIRST_STRIDE}",
                "    else",
                *["      " + line for line in decide],
                *["      " + line for line in close],
@@ -362,10 +359,10 @@ def stepping(side, vdd, table, wanted, needed, stride):
     return control
 
 
-def run_side(folder, body, side, vdd, wanted, needed, stride=FIRST_STRIDE):
+def run_side(folder, body, side, vdd, wanted, needed):
     name = "phases_down" if side < 0 else "phases_up"
     text = deck(f"phases bench, codes stepped {'down' if side < 0 else 'up'} from the mid code", body,
-                stepping(side, vdd, f"{name}.txt", wanted, needed, stride))
+                stepping(side, vdd, f"{name}.txt", wanted, needed))
     log = ngspice.run(text, folder, name)
     return log, measure_side(log, Path(folder) / f"{name}.txt", vdd)
 
@@ -383,9 +380,8 @@ def run_sides(folder, band, capacitance, vdd):
     """Up side first, then the down side, which fills in codes until the two sides make up the minimum."""
     body = lane_body(band, capacitance)
     runs = {1: run_side(folder, body, 1, vdd, SIDE_CODES, 0)}
-    needed, stride = phases.second_side(side_phases(runs[1][1][0]), MINIMUM_CODES, FIRST_STRIDE, LONGEST_STRIDE,
-                                        MID_CODE, REACHED)
-    runs[-1] = run_side(folder, body, -1, vdd, max(SIDE_CODES, needed), needed, stride)
+    needed = phases.second_side(side_phases(runs[1][1][0]), MINIMUM_CODES, MID_CODE)
+    runs[-1] = run_side(folder, body, -1, vdd, max(SIDE_CODES, needed), needed)
     return runs
 
 

@@ -191,18 +191,10 @@ def deskew_range(phases, mid=32):
     return DeskewRange(early, late, sorted(code for code in phases if low <= code <= high))
 
 
-def second_side(phases, minimum, first_stride, longest_stride, mid=32, reached=0.45):
-    """Codes beyond the mid code that the second side must add to the deskew range, and its stride.
-
-    phases maps each locked code of the first side, the mid code among them, to its phase in UI. The stride
-    spreads the codes still needed over the distance at which the first side came within reach of 0.5 UI, and
-    is first_stride when the first side ended short of reached."""
-    side = deskew_range(phases, mid)
-    needed = minimum - len(side.codes)
-    far = max((side.early, side.late), key=lambda code: abs(phases[code]))
-    if needed < 1 or abs(phases[far]) < reached:
-        return needed, first_stride
-    return needed, min(longest_stride, max(1, round(abs(far - mid) / needed)))
+def second_side(phases, minimum, mid=32):
+    """Codes beyond the mid code that the second side must add to the deskew range; phases maps each locked
+    code of the first side, the mid code among them, to its phase in UI."""
+    return minimum - len(deskew_range(phases, mid).codes)
 
 
 # DUTY

@@ -154,34 +154,26 @@ def test_deskew_range_tie_goes_to_the_mid_code_side():
 UP_SIDE = {32: 0.0, 40: -0.1677, 48: -0.2758, 56: -0.4516, 57: -0.4875, 58: -0.5266}
 
 
-def test_second_side_spreads_what_is_missing_over_the_first_sides_reach():
-    assert phases.second_side(UP_SIDE, 7, 8, 16) == (2, 12)
-    assert phases.second_side(dict(reversed(list(UP_SIDE.items()))), 7, 8, 16) == (2, 12)
-    assert phases.second_side(UP_SIDE, 9, 8, 16) == (4, 6)
+def test_second_side_counts_what_the_first_side_left_missing():
+    assert phases.second_side(UP_SIDE, 7) == 2
+    assert phases.second_side(dict(reversed(list(UP_SIDE.items()))), 7) == 2
+    assert phases.second_side(UP_SIDE, 5) == 0
 
 
 def test_second_side_on_the_other_sign():
-    down = {32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5036}
-    assert phases.second_side(down, 7, 8, 16) == (2, 12)
+    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5036}, 7) == 2
+    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5336}, 7) == 3
 
 
-def test_second_side_short_of_half_a_ui_keeps_the_first_stride():
-    assert phases.second_side({32: 0.0, 40: -0.17, 48: -0.3}, 7, 8, 16) == (4, 8)
-
-
-def test_second_side_stride_is_bounded():
-    assert phases.second_side({32: 0.0, 63: -0.48}, 3, 8, 16) == (1, 16)
-    assert phases.second_side({32: 0.0, 33: -0.48}, 6, 8, 16) == (4, 1)
-
-
-def test_second_side_with_enough_codes_needs_none():
-    assert phases.second_side(UP_SIDE, 5, 8, 16) == (0, 8)
+def test_second_side_after_an_unsettled_code():
+    assert phases.second_side({32: 0.0, 40: -0.2027, 48: -0.3143, 55: -0.4142}, 7) == 3
 
 
 @pytest.mark.parametrize("bad", [{40: -0.2, 57: -0.49}, {32: 0.0, 57: math.nan}])
 def test_second_side_garbled_phases_fail(bad):
     with pytest.raises(MeasurementError):
-        phases.second_side(bad, 7, 8, 16)
+        phases.second_side(bad, 7)
+
 
 # DUTY
 
