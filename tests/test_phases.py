@@ -148,7 +148,6 @@ def test_deskew_range_tie_goes_to_the_mid_code_side():
     assert phases.deskew_range({20: 0.45, 19: 0.55, 32: 0.0, 40: -0.5}).late == 20
 
 
-
 # SECOND SIDE
 
 UP_SIDE = {32: 0.0, 40: -0.1677, 48: -0.2758, 56: -0.4516, 57: -0.4875, 58: -0.5266}
