@@ -191,6 +191,12 @@ def deskew_range(phases, mid=32):
     return DeskewRange(early, late, sorted(code for code in phases if low <= code <= high))
 
 
+def second_side(phases, minimum, mid=32):
+    """Codes beyond the mid code that the second side must add to the deskew range; phases maps each locked
+    code of the first side, the mid code among them, to its phase in UI."""
+    return minimum - len(deskew_range(phases, mid).codes)
+
+
 # DUTY
 
 def duty(times, values, start, stop, level=0.0):

@@ -148,6 +148,32 @@ def test_deskew_range_tie_goes_to_the_mid_code_side():
     assert phases.deskew_range({20: 0.45, 19: 0.55, 32: 0.0, 40: -0.5}).late == 20
 
 
+# SECOND SIDE
+
+UP_SIDE = {32: 0.0, 40: -0.1677, 48: -0.2758, 56: -0.4516, 57: -0.4875, 58: -0.5266}
+
+
+def test_second_side_counts_what_the_first_side_left_missing():
+    assert phases.second_side(UP_SIDE, 7) == 2
+    assert phases.second_side(dict(reversed(list(UP_SIDE.items()))), 7) == 2
+    assert phases.second_side(UP_SIDE, 5) == 0
+
+
+def test_second_side_on_the_other_sign():
+    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5036}, 7) == 2
+    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5336}, 7) == 3
+
+
+def test_second_side_after_an_unsettled_code():
+    assert phases.second_side({32: 0.0, 40: -0.2027, 48: -0.3143, 55: -0.4142}, 7) == 3
+
+
+@pytest.mark.parametrize("bad", [{40: -0.2, 57: -0.49}, {32: 0.0, 57: math.nan}])
+def test_second_side_garbled_phases_fail(bad):
+    with pytest.raises(MeasurementError):
+        phases.second_side(bad, 7)
+
+
 # DUTY
 
 @pytest.mark.parametrize("high, expected", [(1.30e-9, 0.52), (1.20e-9, 0.48), (1.25e-9, 0.5)])
