@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 120 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 58 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 120 to 247 units is a current ratio of 2.06. Ring frequency goes as current to the power 0.85, so the band spans about 1.8 in frequency in steps of at most 0.71 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 114 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 58 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 114 to 241 units is a current ratio of 2.11. Ring frequency goes as current to the power 0.8 to 0.85, so the band spans about 1.85 in frequency in steps of at most 0.75 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
 C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
@@ -24,12 +24,12 @@ C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {diode for the bench's 20 uA: 0.31 uA a unit} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mfixed L=2 W=0.5 nf=1 mult=120 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=Mfixed L=2 W=0.5 nf=1 mult=114 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l7 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {fixed part, the low end of the band range} 360 -320 0 0 0.2 0.2 {}
+T {fixed part, the low end of the band range: 114 units put band 0 at least 2 % under 400 MHz at ff, 105 C, 1.71 V and band 127 at least 2 % over it at ss, -40 C, 1.71 V} 360 -320 0 0 0.2 0.2 {}
 
 T {BAND ARRAY} 0 -160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=Mband0 L=2 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 620 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l74 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l75 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {bias diode: 58 units, its gate is the bias net of every ring cell; 58 rather than 56 leaves 10 % or more between 400 MHz and either end of the band at every corner, the least at ss -40 C 1.71 V and band 127} 660 380 0 0 0.2 0.2 {}
+T {bias diode: 58 units, its gate is the bias net of every ring cell} 660 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 400 0 0 {name=Cwtrimmed value=5f m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}
