@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 114 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode. The bias diode has 58 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 114 to 241 units is a current ratio of 2.11. Ring frequency goes as current to the power 0.8 to 0.85, so the band spans about 1.85 in frequency in steps of at most 0.75 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 114 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode twice the trimmed current. The bias diode has 116 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 114 to 241 units is a current ratio of 2.11. Ring frequency goes as current to the power 0.8 to 0.85, so the band spans about 1.85 in frequency in steps of at most 0.75 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
 C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
@@ -123,19 +123,19 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l65 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l66 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {long channel, 1:1 with Mtrim_mirror; wide so the trimmed node stays near 0.75 V and the band switches keep their drive} 60 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtrim_mirror L=1 W=8 nf=2 mult=2 model=nfet_01v8 spiceprefix=X}
+T {long channel, 1:2 with Mtrim_mirror; wide so the trimmed node stays near 0.75 V and the band switches keep their drive} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mtrim_mirror L=1 W=8 nf=2 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l69 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l70 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {as Mtrim_diode} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mbias L=2 W=0.5 nf=1 mult=58 model=pfet_01v8 spiceprefix=X}
+T {twice Mtrim_diode, for the bias diode's doubled current} 360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=Mbias L=2 W=0.5 nf=1 mult=116 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 370 0 0 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l74 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l75 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 620 400 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {bias diode: 58 units, its gate is the bias net of every ring cell} 660 380 0 0 0.2 0.2 {}
+T {bias diode: 116 units at twice the trimmed current, its gate is the bias net of every ring cell. A detune step couples charge from the switched DAC units into this net; at 58 units and the trimmed current the net took about 50 ns to come back and the locked phase crept with it, at twice the current it is back within about 20 ns} 660 380 0 0 0.2 0.2 {}
 C {devices/capa.sym} 900 400 0 0 {name=Cwtrimmed value=5f m=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}
