@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {CML pair with PMOS loads and an injection pair on the same loads. Stage 0 holds no cross-coupled pair, so it has no hysteresis, and its loads are built to give the output levels of a delay stage. Each load is a PMOS diode in parallel with a triode PMOS, and a pull-up PMOS whose gate is the opposite input takes the rising output up to vdd as the delay stage's cross devices do. The pull-up is fed forward from the input, so it adds no loop gain. A replica half-circuit and a small amplifier set the triode gate so that the replica's low level equals the reference, the low level of a scaled delay stage half-circuit carrying its whole tail current. The replica runs at 0.9 of its scaled current, so the loads come out about 10 % more resistive and stage 0's locked low level sits 30 to 40 mV under a delay stage's. The swing then follows the delay stages over process, supply and temperature and stays constant over the detune codes, while the delay goes as the inverse of the current. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim differs from the locked centre only by the pull of the injected waveform.} -40 -1300 0 0 0.3 0.3 {}
+T {CML pair with PMOS loads and an injection pair on the same loads. Stage 0 holds no cross-coupled pair, so it has no hysteresis, and its loads are built to give the output levels of a delay stage. Each load is a PMOS diode in parallel with a triode PMOS, and a pull-up PMOS whose gate is the opposite input takes the rising output up to vdd as the delay stage's cross devices do. The pull-up is fed forward from the input, so it adds no loop gain. A replica half-circuit and a small amplifier set the triode gate so that the replica's low level equals the reference, the low level of a scaled delay stage half-circuit carrying its whole tail current. The swing then follows the delay stages over process, supply and temperature and stays constant over the detune codes, while the delay goes as the inverse of the current. Base current and the detune DAC sum in one NMOS diode, and the ring tail, the injection tail and the replica all mirror it, so the injection ratio holds over codes and corners. With inject_enable low both injection gates are parked on a vdd/2 node and the injection tail keeps flowing, so the frequency counted for band trim differs from the locked centre only by the pull of the injected waveform.} -40 -1300 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -940 0 0 {name=p1 lab=inject_p}
 C {devices/ipin.sym} -200 -900 0 0 {name=p2 lab=inject_n}
 C {devices/ipin.sym} -200 -860 0 0 {name=p3 lab=inject_enable}
@@ -94,18 +94,18 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l48 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l49 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {base current, 240 bias units; with the DAC the diode carries 240 to 490 units, 304 at code 32} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=9 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l51 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l52 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {9 x 8/0.5, 36 units of 2/0.5, so the tails below run near the current density of a delay stage tail} 60 80 0 0 0.2 0.2 {}
+T {10 x 8/0.5, 40 units of 2/0.5, so the tails below run at 0.9 of a delay stage tail's current density. Stage 0's delay, free-running at code 32, then matches a delay stage's within 1 % at tt and ss (11 % over at ff, where stage 1 runs about as much under) and the quarter phases come out even at the ck pins. At 36 units stage 0 ran 6 to 9 % fast} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l56 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ring pair tail, 8/36 of the sum, about 50 uA at code 32 after band trim. Stage 0's delay follows the load resistance that the replica sets, not this tail: a 5.5 % smaller tail left the quarter-phase spacing as it was} 60 280 0 0 0.2 0.2 {}
+T {ring pair tail, 8/40 of the sum, about 45 uA at code 32 after band trim. Stage 0's delay follows the load resistance that the replica sets, so this tail alone does not move it: 5.5 % less left the quarter-phase spacing as it was} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l60 sig_type=std_logic lab=detune}
@@ -198,12 +198,12 @@ C {devices/lab_pin.sym} 1780 100 0 0 {name=l114 sig_type=std_logic lab=load_gate
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l115 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {0.42 of Mload1} 1860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=1.8 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l117 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l118 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {4 units of 1.8/0.5, 0.9 of a 0.42 share of the current of a low output with injection off (ring tail and half the injection tail). The shortfall sets stage 0's delay to a delay stage's within 1 % at tt and ss, free-running at code 32 (7 % over at ff, where stage 1 is as much under), so the quarter phases come out even at the ck pins. The full share left stage 0 6 to 9 % fast} 1860 280 0 0 0.2 0.2 {}
+T {4 units, 0.42 of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Mswing_source L=2 W=0.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -130 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -100 0 0 {name=l122 sig_type=std_logic lab=bias}
