@@ -94,18 +94,18 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l48 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l49 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l50 sig_type=std_logic lab=vdd}
 T {base current, 240 bias units; with the DAC the diode carries 240 to 490 units, 304 at code 32} 60 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=9 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l51 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l52 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {9 x 8/0.5, 36 units of 2/0.5, so the tails below run near the current density of a delay stage tail} 60 80 0 0 0.2 0.2 {}
+T {10 x 8/0.5, 40 units of 2/0.5, so the tails below run at 0.9 of a delay stage tail's current density. Stage 0's delay, free-running at code 32, then matches a delay stage's within 1 % at tt and ss (11 % over at ff, where stage 1 runs about as much under) and the quarter phases come out even at the ck pins. At 36 units stage 0 ran 6 to 9 % fast} 60 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtail L=0.5 W=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l55 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l56 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {ring pair tail, 8/36 of the sum, about 50 uA at code 32 after band trim: stage 0 runs 6 to 9 % faster than a delay stage, which offsets the later switching of the phase buffers on ring1 and evens the quarter phases at the ck pins} 60 280 0 0 0.2 0.2 {}
+T {ring pair tail, 8/40 of the sum, about 45 uA at code 32 after band trim. Stage 0's delay follows the load resistance that the replica sets, so this tail alone does not move it: 5.5 % less left the quarter-phase spacing as it was} 60 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=Mtail_inject L=0.5 W=2 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l59 sig_type=std_logic lab=inject_tail}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l60 sig_type=std_logic lab=detune}
