@@ -167,10 +167,42 @@ Quarter-phase spacing with the new phase buffer
   bias from the lane"). The 10 ps between the p and n sides is the ring's own duty error.
   Tried: stage 0's tail 5.5 % smaller gave 28.0 ps, no change, since the replica loop sets the load's
   resistance from the replica's current and stage 0's delay follows that, not its tail.
-  Fix: not yet. Stage 0's replica reference is the next setting to move.
-  Attempts at the spacing row so far: the second ring (23 to 54 ps), the third ring (21.1, 33.3 and 11.5 ps at
-  tt, ss and ff), the new phase buffer (27.9, 19.0 and 13.4 ps in run 2 of the README) and stage 0's smaller
-  tail (28.0 ps at tt).
+  Fix: every stage-0 current (ring tail, injection tail and replica) at 40 units of the detune diode against
+  36, at an unchanged swing. Stage 0's free-running delay is then 1.002 and 0.992 of a delay stage's at tt and
+  ss, and at ff stages 0 and 1 together match stages 2 and 3 within 1.2 %. The phases bench on the new cells
+  gave 12.4, 16.8 and 15.6 ps at tt, ss and ff.
+  Earlier attempts at the spacing row: the second ring (23 to 54 ps), the third ring (21.1, 33.3 and 11.5 ps
+  at tt, ss and ff), the new phase buffer (27.9, 19.0 and 13.4 ps in run 2) and stage 0's smaller tail
+  (28.0 ps at tt).
+
+Stage-0 trials on a fixed band
+  Symptom: in a locked scratch ring on a fixed band, a 10 % smaller stage-0 current, weaker pull-ups or a
+  smaller replica reference each moved stage 0's delay by under 2 ps.
+  Cause: the injection sets the period of a locked ring, so stage 0 takes up whatever part of the half period
+  the delay stages leave. A change to stage 0 acts only through the band that trim then picks.
+  Fix: each trial searches the band again before it is judged.
+
+Replica share cut cost late deskew at ff
+  Symptom: with stage 0's replica tail at 0.9 of its share the spacings held (16.2, 15.1 and 10.6 ps), but at
+  ff code 0 reached only +0.448 UI in the phases bench, and 0.434 UI against 0.693 UI in a scratch ring.
+  Cause: a smaller replica current raises the load gate, which at low codes then sits near the top of its
+  range. The diode load takes over and the delay stops following the detune. This is the likely cause and was
+  not shown directly.
+  Fix: all of stage 0's currents scaled together, with the replica's share unchanged. The scratch ring gives
+  0.613 UI and the phases bench +0.505 UI at code 4.
+
+Quarter-phase spacing under mismatch
+  Symptom: in every ring so far some of the 16 mismatch samples at tt miss 25 ps.
+  Cause: in the worst sample of the phase buffer's own run the ring's taps were 15 ps off from delay-stage
+  mismatch, and the phase buffer's input offset over the ring's slope adds to it. The two have not been
+  separated yet.
+  Tried: the third ring with the old phase buffer gave 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps), 3 of
+  16 within 25 ps. The NMOS-pair phase buffer gave 39.8, 17.3, 16.8 and 32.0 ps in four samples, and with the
+  mended replica amplifier 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), 5 of 14 within 25 ps, in run 2.
+  Stage 0 matched to a delay stage and the stiffer bias net gave 16.8, 40.6, 20.7 and 12.0 ps in samples 1
+  to 4 on a nominal 12.4 ps.
+  Fix: not yet. Larger delay-stage devices and a larger phase-buffer pair are the next settings to try, each
+  with the ring frequency it costs.
 
 Phases bench stopped on its own recheck
   Symptom: at ss and in 4 of 16 mismatch samples the bench stopped with "code 16 was taken as settled, but its
@@ -186,8 +218,27 @@ Phases bench short of seven codes
   Cause: in sample 5 the up side took 40 and 48, and code 56 did not settle within 80 ns, so that side ended
   at 48 without trying the codes between. The down side took 24, 16, 9 and 10, and code 9 lay past half a UI,
   which left six codes in the range.
-  Fix: not yet. A side that meets an unlocked code must step back inward one code at a time, and the second
-  side must fill in codes until seven lie within the range.
+  Fix: a side that meets an unlocked code walks back inward one code at a time until a code settles, and
+  the second side fills in codes, each in the middle of the widest gap, until seven lie within the range. In
+  replays of run 2's samples, sample 5 ends with seven codes (55 to 10) and 71.2 ps, and sample 16 with seven
+  codes (55 to 17) and 35.1 ps. Code 56 in both samples was locked, but its four-period spacings moved 1 to
+  1.5 ps from period to period, above the 0.8 ps bound, so sample 16's down side stops at code 17 (0.24 UI)
+  and its range is short of the true reach on that side.
+
+Phases bench over its CPU budget
+  Symptom: 507 to 850 CPU s a run in run 2 against 60 s. The bench needs two start-ups and 8 or 9 codes of
+  28 to 73 ns each, 550 to 650 ns of transient, at about 0.8 CPU s a simulated ns under load. Device
+  evaluation takes 78 % of the analysis time (2,518 equations). The same deck took 918 CPU s under heavy load
+  and 521 s later on a lighter one.
+  Tried: a maximum step of 30 and 40 ps took as long as 20 ps (68 and 63 against 67 CPU s on a 40 ns cut),
+  since truncation error sets the step (13.4 ps on average), and moved the spacings by 1.0 and 1.7 ps;
+  reltol 5e-3 saved 2.5 % of the iterations and moved spacings 1.1 ps; trtol 14 saved 4 % and moved them
+  1.7 ps; 36 settling rules replayed on the tt waveforms each moved a phase by 0.009 UI or a spacing by
+  0.84 ps once they saved more than 7.5 ns; a down side spread over the up side's reach saved up to 100 ns at
+  ff but moved a phase by 0.008 UI, because a code's phase and spacings depend on the code it was entered
+  from. A stiffer bias net (see "Codes slow to settle after a detune step") cut the stepping time by about a
+  third. Earlier, slips were decided at once and the sides' stride planned from the measured slope.
+  Fix: not yet. The budget of one minute is about 75 ns of this deck, less than its two start-ups.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
@@ -265,8 +316,9 @@ Band trim short at ff, 105 °C, 1.71 V
   the late deskew reached only +0.40 UI. With the old phase buffer band 4 gave 400.9 MHz there.
   Cause: the new phase buffer puts 4.8 fF on each ring node against 5.8 fF, so the ring runs faster and the
   lowest band no longer reaches 400 MHz.
-  Fix: not yet. The fixed part of ring_bias must come down a few units; ss at −40 °C trims to band 101 of
-  127, which leaves room.
+  Fix: the fixed part of ring_bias from 120 to 114 units. Band 0 at ff, 105 °C, 1.71 V runs at 385.6 MHz and
+  band 127 at ss, −40 °C, 1.71 V at 414.3 MHz, each 3.6 % beyond 400 MHz (scratch band decks on the new
+  cells).
 
 Load gate held at vdd after a fast supply rise
   Symptom: bias settled, but stage 0's outputs stayed at 0 V for 30 ns or more after a 2 ns supply ramp.
@@ -311,8 +363,19 @@ Carry steps of the detune DAC
   to 48.
   Cause: at the carry steps (32 to 31, 16 to 15, 47 to 48) every bit switches at once, and the DAC current dips
   or overshoots before the new bits settle. The bias net takes tens of ns to recover.
-  Fix: not yet. With the replica loop mended, the bias net still jumps 20 to 30 mV on a full-range code step
-  and recovers in about 50 ns. A thermometer-coded upper part and a stiffer bias net are the next step.
+  Fix: with the replica loop mended, the bias net still dipped 4 to 6 mV on a code step and took about 50 ns
+  to recover, and the locked phase crept with it (see "Codes slow to settle after a detune step"). The bias
+  diode now runs at twice the trimmed current, and the dip is 1.7 mV and gone in about 20 ns.
+
+Codes slow to settle after a detune step
+  Symptom: the phases bench stopped with five or six codes in the deskew range, and whether it did flipped
+  between two trims of the same current (bands 43 and 49).
+  Cause: each code step couples charge from the switched DAC units into the bias net. The net dipped 4 to
+  6 mV and recovered in about 50 ns, and the locked phase crept with it. A 1 nF capacitor from the bias net
+  to vdd, tried only as a diagnosis, removed the creep; 2 and 4 pF made the dip smaller but slower.
+  Fix: ring_bias's bias diode at twice the trimmed current (116 units against 58, fed by a mirror of 4
+  against 2), which halves the bias net's impedance. Codes settle in 28 to 63 ns against 45 to more than
+  80 ns.
 
 Ring locked far outside its pull-in range
   Symptom: chirps that started at 473 to 478 MHz at tt found the ring locked, while a slipping ring pulled in
@@ -339,6 +402,13 @@ Time step moved the phase table
   Cause: integration error, since cubic interpolation of the crossings gave the same values.
   Fix: the sweeps, band and free-running decks keep a 20 ps step; start-ups, probes and chirps, whose figures
   did not move, take 30 ps.
+
+Ring bench stopped at ss, −40 °C
+  Symptom: at the crossed corner ss, −40 °C, 1.71 V the ring bench stopped with "2 edges after 1e-08 s, too
+  few for a period".
+  Cause: band 0's frequency was read from the start-up runs between 10 and 20 ns, and band 0 runs near
+  240 MHz there, a period of 4.1 ns.
+  Fix: start-up runs of 25 ns, read from 10 ns.
 
 Chirp stopped again at once after resume
   Symptom: a chirp checked every 10 ns stopped at every later check time without advancing.
