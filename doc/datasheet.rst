@@ -95,18 +95,20 @@ Blocks
        a replica loop, whose reference is a scaled delay-stage half, and an injection pair on the same loads.
        The loop's amplifier has a low-threshold PMOS pair and mirror, so it carries its 12 µA tail at every
        corner and the ring locks within 37 to 129 ns of a 2 ns supply ramp
-     - stage 0 locked 7.1 % faster than a delay stage at code 32 (5.7 % at ss, 5.9 % slower at ff), levels
-       within 0.03 V of stage 2's
-     - block bench
+     - stage 0's free-running delay at code 32 is 1.002 of a delay stage's (0.992 at ss, 1.108 at ff, where
+       stages 0 and 1 together match stages 2 and 3 within 1.2 %), with every stage-0 current at 40 units of
+       the detune diode
+     - scratch ring decks after band trim
    * - detune_dac
      - binary PMOS-unit array, two units a step below code 32 and six above, on a base of 240 units
      - free-running 373.2, 399.2, 446.0 MHz at codes 0, 32, 63
      - block bench
    * - ring_bias
-     - PMOS diode on ibias, 120 fixed units plus one unit a band LSB, and start-up kicks on ibias and the
-       bias net that release once each carries current
-     - band 45 gives 399.2 MHz at code 32; 400 MHz reached at every corner run, with one band step to spare
-       at ss, −40 °C, 1.71 V
+     - PMOS diode on ibias, 114 fixed units plus one unit a band LSB; the bias-net diode runs at twice the
+       trimmed current (116 units), so a detune step dips the net by 1.7 mV for about 20 ns; start-up kicks on
+       ibias and the bias net release once each carries current
+     - band 0 runs at 385.6 MHz at ff, 105 °C, 1.71 V and band 127 at 414.3 MHz at ss, −40 °C, 1.71 V, each
+       3.6 % beyond 400 MHz
      - block bench
    * - phase_buffer
      - NMOS pair (1.6 µm) on a mirrored tail with its own reference, the timed edge pulled down through the
@@ -235,36 +237,48 @@ every one.
      - 45.0, 43.2 Ω
      - 46.0 ps
 
-The lane and phases benches ran at the four crossed corners with ``signoff sim benches/crossed.toml``, the
-lane on the cells before the new phase buffer and replica amplifier, the phases bench on both.
+The ring and phases benches ran at the four crossed corners with ``signoff sim benches/crossed.toml`` on the
+present cells (commit 737742e), and the lane bench on the ring cells just before stage 0's currents and the
+bias diode were last changed (commit e761980).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lane (earlier cells): errors, eye, energy
-     - Phases (earlier cells): band, spacing error, bus duty
-     - Phases (present cells): band, spacing error, bus duty
+     - Lane: errors, eye, energy
+     - Ring: band, lock edges, deskew early and late, largest step
+     - Phases: spacing error, bus duty, locked phases at the range ends
    * - ss, −40 °C, 1.71 V, resistors and capacitors high
-     - 0 in 256 bits, 0.945 UI, 6.25 pJ
-     - stopped: band 0 ran at 245 MHz, too slow for the band search's 20 ns runs (mended)
-     - band 101; stopped with six locked codes in the deskew range
+     - 0 in 264 bits, 0.947 UI, 6.62 pJ
+     - band 115, 353.0 to 414.2 MHz, **0.27** and 1.17 UI, **70.3 ps**
+     - 12.1 ps, **1.92 %**, +0.28 and −0.22 UI
    * - ff, 105 °C, 1.71 V, resistors and capacitors low
-     - 0 in 264 bits, 0.959 UI, 6.57 pJ
-     - band 4, 18.1 ps, 0.419 %
-     - band 0 at 411.3 MHz, 10.8 ps, 0.437 %
+     - 0 in 264 bits, 0.959 UI, 7.23 pJ
+     - band 6, 359.6 to 436.9 MHz, 0.65 and 0.62 UI, 29.1 ps
+     - 12.2 ps, 0.434 %, +0.52 and −0.52 UI
    * - tt, 25 °C, 1.8 V, resistors and capacitors high
-     - 0 in 264 bits, 0.955 UI, 6.67 pJ
-     - band 45, 20.9 ps, 0.138 %
-     - band 38, 28.4 ps, 0.170 %
+     - 0 in 264 bits, 0.954 UI, 7.39 pJ
+     - band 49, 359.9 to 431.5 MHz, 0.99 and 0.99 UI, 33.5 ps
+     - 12.6 ps, 0.172 %, +0.53 and −0.51 UI
    * - tt, 25 °C, 1.8 V, resistors and capacitors low
-     - 0 in 264 bits, 0.964 UI, 6.89 pJ
-     - band 45, 20.9 ps, 0.017 %
-     - band 38, 25.9 ps, 0.043 %
+     - 0 in 264 bits, 0.965 UI, 7.57 pJ
+     - band 49, 359.9 to 431.5 MHz, 1.01 and 0.99 UI, 33.3 ps
+     - 11.9 ps, 0.041 %, +0.53 and −0.51 UI
 
-With the present cells the band trim falls short at ff, 105 °C and 1.71 V: band 0 runs 2.8 % above 400 MHz, so
-the late deskew reaches only +0.40 UI there. The tt spacing errors follow the nominal corner's. The ring bench
-has not run at the crossed corners. These items stand in ``signoff/pending``.
+Figures in bold miss their rows. At ss, −40 °C and 1.71 V the ring misses lock_high (414.2 MHz against
+420 MHz), deskew_early and deskew_step, and the clock receiver's duty error at the bus end is 1.92 %
+against 0.75 %. Scratch decks traced three causes, each in doc/failures.rst. The detune DAC's steering
+switches barely conduct there, so its bits fall short of their weights and the phase steps back at the carry
+codes. The injection pair is parked at its threshold with injection off, so the free-running frequency lies
+4.4 % above the lock centre. The complement comparator of the clock receiver slows one edge because vref
+sits at its pair's threshold. The injection ratio of 0.42 that the bench printed there is read at the ring's
+metastable operating point; the oscillating ring gives 0.279. The lane still ran without errors at this
+corner, on the detune code that its own scan chose. These misses stand in ``signoff/pending``. The ring
+bench first stopped at this corner because band 0 (about 240 MHz) gave too few edges in its start-up runs,
+which was mended.
+
+With the earlier phase buffer and replica amplifier, band trim at ff, 105 °C and 1.71 V stopped at band 0,
+2.8 % above 400 MHz. The fixed part of ring_bias is now 114 units, and band 0 there runs at 385.6 MHz.
 
 .. image:: plots/eye_ss_105C_1v71.png
 

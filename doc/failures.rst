@@ -403,6 +403,46 @@ Time step moved the phase table
   Fix: the sweeps, band and free-running decks keep a 20 ps step; start-ups, probes and chirps, whose figures
   did not move, take 30 ps.
 
+Detune DAC starved at ss, −40 °C
+  Symptom: at ss, −40 °C, 1.71 V (a crossed corner) the ring bench gave a deskew step of 70 ps, the phase
+  stepping back at codes 15 to 16, 31 to 32 and 47 to 48, and only 0.27 UI of early deskew.
+  Cause: the DAC's NMOS steering switches have their sources at the detune node, near 0.8 V, so their
+  threshold is about 0.92 V under a 1.71 V gate. At code 63 the lower bits 4 and 5 deliver 56 to 58 % of their
+  weight and the upper bits, two switches in series, stop at about 6.5 µA each. At tt and ff every bit is
+  within 0.1 % of its weight. Scratch decks of the DAC and the ring at code 0, 32 and 63 showed it.
+  Fix: not yet. Low-threshold switches with upper bits 3 and 4 widened put every bit on its weight at ss,
+  −40 °C and leave ff unchanged in a scratch deck. With the two changes of the next entry the scratch ring
+  bench there gives lock edges of 362.0 and 423.3 MHz, a monotonic table with a 44.6 ps step and 0.42 UI of
+  early deskew, and ff keeps every ring row. Those cells are not in the project yet.
+
+Injection pair parked at its threshold at ss, −40 °C
+  Symptom: at the same corner the injection-off frequency lies 4.4 % above the chirped lock centre, against
+  0.6 to 1.1 % at the corners of record.
+  Cause: with injection off both injection gates are parked at vdd/2, 0.855 V, barely above the NMOS
+  threshold there, so the injection tail sits in triode and carries 78 % of its on-current (87 % at tt).
+  Fix: not yet. A parking level near 1.14 V (the pull-up resistor halved) brings the offset to 1.95 % in the
+  scratch ring bench. The rest is not explained. Once the DAC delivers its full current, the replica loop
+  drives the load gate to 0.02 V at code 63, and a triode load of 3.2 µm against 2.4 µm gives it some room.
+
+Injection ratio read at the metastable point
+  Symptom: the ring bench printed an injection ratio of 0.42 at ss, −40 °C, 1.71 V, against 0.28 to 0.29
+  at every other corner.
+  Cause: the ratio comes from a DC operating point, where the ring sits at its balanced point. There stage 0's
+  inputs lie below the NMOS threshold at ss, −40 °C, and its ring tail falls into triode. While the ring
+  oscillates the ratio is 0.279, as at tt.
+  Fix: not yet. The ratio must be read from the oscillating ring.
+
+Bus duty error at ss, −40 °C
+  Symptom: the phases bench gave a duty error of 1.92 % at the bus end at ss, −40 °C, 1.71 V, against
+  0.75 %.
+  Cause: the clock receiver's complement comparator compares the pad with vref = vdd/2, which is at the
+  NMOS pair's threshold there. Whenever the vref-side device carries the tail, the tail node collapses and
+  that edge slows. Its output rises 190 ps after a falling pad and falls 79 ps after a rising one (77 and
+  64 ps at tt).
+  Fix: not yet. Low-threshold input pairs give 1.08 % in a scratch deck of the clock path. Balancing the
+  mirror edge against the direct edge by sizing does not hold over the corners, so a comparator whose two
+  outputs come from one pair is the next step.
+
 Ring bench stopped at ss, −40 °C
   Symptom: at the crossed corner ss, −40 °C, 1.71 V the ring bench stopped with "2 edges after 1e-08 s, too
   few for a period".
