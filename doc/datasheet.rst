@@ -101,8 +101,8 @@ Blocks
      - scratch ring decks after band trim
    * - detune_dac
      - binary PMOS-unit array, two units a step below code 32 and six above, on a base of 240 units
-     - free-running 373.2, 399.2, 446.0 MHz at codes 0, 32, 63
-     - block bench
+     - free-running 373.3, 399.3, 449.5 MHz at codes 0, 32, 63 (band 49)
+     - ``ring`` bench, run 3
    * - ring_bias
      - PMOS diode on ibias, 114 fixed units plus one unit a band LSB; the bias-net diode runs at twice the
        trimmed current (116 units), so a detune step dips the net by 1.7 mV for about 20 ns; start-up kicks on
@@ -129,7 +129,7 @@ Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 2 of commit fe918bc, the last run before this text). The ring bench trims the band by the
+netlists (run 3 of the README, CI on a clean clone of commit 2c8aba4). The ring bench trims the band by the
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, steps all 64 detune
 codes outward from code 32, a code every 25 ns, and starts the ring from latched states, from its operating
 point, at the end of the lane's clock path and after a 2 ns supply ramp. The phases bench drives the ring
@@ -144,53 +144,53 @@ the retimer's input cell and 12 fF of wire, and holds each code until its spacin
      - ss_105C_1v71
      - ff_n40C_1v89
    * - Band code, free-running at code 32
-     - 38, 400.7 MHz
-     - 30, 400.2 MHz
-     - 27, 400.2 MHz
+     - 49, 399.3 MHz
+     - 41, 400.5 MHz
+     - 42, 401.0 MHz
    * - Lock edges
-     - 360.7 to 433.9 MHz
-     - 366.2 to 428.0 MHz
-     - 336.5 to 458.0 MHz
+     - 360.0 to 431.5 MHz
+     - 366.0 to 426.2 MHz
+     - 340.5 to 456.5 MHz
    * - ω_L, one side
-     - 9.22 %
-     - 7.79 %
-     - 15.29 %
+     - 9.03 %
+     - 7.60 %
+     - 14.56 %
    * - Injection off against the lock centre
-     - 0.85 %
-     - 0.80 %
-     - 0.76 %
+     - 0.89 %
+     - 1.10 %
+     - 0.63 %
    * - Free-running at codes 0 and 63
-     - 374.6, 447.1 MHz
-     - 377.4, 434.8 MHz
-     - 363.5, 483.7 MHz
+     - 373.3, 449.5 MHz
+     - 376.7, 439.9 MHz
+     - 369.0, 486.3 MHz
    * - Reach below and above code 32
-     - 0.62, 1.36 ω_L
-     - 0.64, 1.22 ω_L
-     - 0.55, 1.42 ω_L
+     - 0.63, 1.50 ω_L
+     - 0.64, 1.45 ω_L
+     - 0.51, 1.51 ω_L
    * - Deskew early and late
-     - 0.823, 0.885 UI
-     - 0.635, 0.879 UI
-     - 0.732, 0.688 UI
+     - 0.999, 0.988 UI
+     - 1.065, 0.924 UI
+     - 0.969, 0.610 UI
    * - Largest step within ±0.5 UI
-     - 28.5 ps
-     - 30.3 ps
-     - 27.2 ps
+     - 33.5 ps
+     - 31.0 ps
+     - 24.4 ps
    * - Injection ratio at codes 0, 32, 63
-     - 0.291, 0.290, 0.290
+     - 0.291, 0.291, 0.291
      - 0.287, 0.287, 0.288
      - 0.293, 0.293, 0.292
    * - Quarter-phase spacing error at the slicer clock pins
-     - 27.9 ps
-     - 19.0 ps
-     - 13.4 ps
+     - 12.4 ps
+     - 16.8 ps
+     - 15.6 ps
    * - Duty error at the bus end
-     - 0.139 %
-     - 0.164 %
-     - 0.290 %
+     - 0.135 %
+     - 0.149 %
+     - 0.294 %
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
-     - 1.73 V
+     - 1.74 V
      - 1.65 V
-     - 1.42 V
+     - 1.51 V
 
 The detune reaches past half a UI on both sides at every corner. Below code 32 the DAC takes two units a step
 and above it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked
@@ -198,19 +198,19 @@ phase that reaches half a UI on both sides. Code 0 therefore stays locked, and t
 below the mid code is not there yet. At ff the lock range is about 15 %, against the 7.5 to 10 % planned.
 These items are listed in ``signoff/pending``.
 
-With ibias 20 % low and high (``make ring-bias`` at tt, the same commands run with their own output folders)
-the band trim moves to codes 75 and 12, the injection ratio stays at 0.290, ω_L is 9.20 and 9.17 %, the reach
-is 0.62 and 1.36 ω_L below and above code 32 in both, and every ring row holds (deskew 0.756/0.940 and
-0.733/0.967 UI).
+With ibias 20 % low and high (``make ring-bias`` at tt, the same commands run with their own output folders,
+on commit 2c8aba4) the band trim moves to codes 88 and 23, the injection ratio stays at 0.291, ω_L is 9.05 and
+9.00 %, the reach is 0.62 and 1.51 ω_L below and above code 32 in one and 0.63 and 1.51 ω_L in the other, and
+every ring row holds (deskew 0.880/0.961 and 0.905/0.951 UI, largest step 32.8 and 32.1 ps).
 
-Through the real clock path the phases bench at tt puts code 7 at +0.50 UI and code 58 at −0.53 UI, in line
+Through the real clock path the phases bench at tt puts code 8 at +0.53 UI and code 56 at −0.51 UI, in line
 with the ring bench, once every deck that trims or runs a ring carries the same bias source.
 
-The 16 mismatch samples of the phases bench at tt in run 2 gave spacing errors from 17.7 to 63.4 ps (mean
-34.8 ps, sigma 14.2 ps) in the 14 samples that gave a value, and 5 of them were within 25 ps. Two samples
-stopped with six locked codes in the deskew range, one short of the bench's seven. With the old phase buffer
-the same run gave 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps). The 64-sample spread
-(``make phases-mismatch``) has not been run on this ring.
+The 16 mismatch samples of the phases bench at tt in run 3 gave spacing errors from 11.5 to 52.9 ps (mean
+29.5 ps, sigma 11.5 ps), and 5 of them were within 25 ps. Every sample gave a value, with 7 to 10 locked codes
+in its deskew range. On the cells before stage 0 was matched to a delay stage the same run gave 17.7 to
+63.4 ps (mean 34.8 ps, sigma 14.2 ps), and with the old phase buffer 20.6 to 116.5 ps (mean 43.6 ps, sigma
+23.6 ps). The 64-sample spread (``make phases-mismatch``) has not been run on this ring.
 
 Crossed corners
 ---------------

@@ -172,7 +172,7 @@ Quarter-phase spacing with the new phase buffer
   ss, and at ff stages 0 and 1 together match stages 2 and 3 within 1.2 %. The phases bench on the new cells
   gave 12.4, 16.8 and 15.6 ps at tt, ss and ff.
   Earlier attempts at the spacing row: the second ring (23 to 54 ps), the third ring (21.1, 33.3 and 11.5 ps
-  at tt, ss and ff), the new phase buffer (27.9, 19.0 and 13.4 ps in run 2) and stage 0's smaller tail
+  at tt, ss and ff), the new phase buffer (27.9, 19.0 and 13.4 ps in a ``make test`` run of fe918bc) and stage 0's smaller tail
   (28.0 ps at tt).
 
 Stage-0 trials on a fixed band
@@ -198,9 +198,9 @@ Quarter-phase spacing under mismatch
   separated yet.
   Tried: the third ring with the old phase buffer gave 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps), 3 of
   16 within 25 ps. The NMOS-pair phase buffer gave 39.8, 17.3, 16.8 and 32.0 ps in four samples, and with the
-  mended replica amplifier 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), 5 of 14 within 25 ps, in run 2.
-  Stage 0 matched to a delay stage and the stiffer bias net gave 16.8, 40.6, 20.7 and 12.0 ps in samples 1
-  to 4 on a nominal 12.4 ps.
+  mended replica amplifier 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), 5 of 14 within 25 ps, in a ``make test`` run of fe918bc.
+  Stage 0 matched to a delay stage and the stiffer bias net gave 11.5 to 52.9 ps (mean 29.5 ps, sigma
+  11.5 ps), 5 of 16 within 25 ps, on a nominal 12.4 ps in run 3 of the README.
   Fix: not yet. Larger delay-stage devices and a larger phase-buffer pair are the next settings to try, each
   with the ring frequency it costs.
 
@@ -220,13 +220,13 @@ Phases bench short of seven codes
   which left six codes in the range.
   Fix: a side that meets an unlocked code walks back inward one code at a time until a code settles, and
   the second side fills in codes, each in the middle of the widest gap, until seven lie within the range. In
-  replays of run 2's samples, sample 5 ends with seven codes (55 to 10) and 71.2 ps, and sample 16 with seven
+  replays of samples from a ``make test`` run of fe918bc, sample 5 ends with seven codes (55 to 10) and 71.2 ps, and sample 16 with seven
   codes (55 to 17) and 35.1 ps. Code 56 in both samples was locked, but its four-period spacings moved 1 to
   1.5 ps from period to period, above the 0.8 ps bound, so sample 16's down side stops at code 17 (0.24 UI)
   and its range is short of the true reach on that side.
 
 Phases bench over its CPU budget
-  Symptom: 507 to 850 CPU s a run in run 2 against 60 s. The bench needs two start-ups and 8 or 9 codes of
+  Symptom: 507 to 850 CPU s a run in a ``make test`` run of fe918bc against 60 s. The bench needs two start-ups and 8 or 9 codes of
   28 to 73 ns each, 550 to 650 ns of transient, at about 0.8 CPU s a simulated ns under load. Device
   evaluation takes 78 % of the analysis time (2,518 equations). The same deck took 918 CPU s under heavy load
   and 521 s later on a lighter one.

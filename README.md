@@ -27,43 +27,46 @@ power-up, and the bias has a start-up that pulls ibias and the bias net off vdd 
 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
-bit-by-bit model, which is not written yet. All of them come from one `make test` run (`signoff run
-signoff/santilo.toml` after the project tests) of commit fe918bc in a working tree on 8 cores, called
-"run 2" below. CI runs the same command.
+bit-by-bit model, which is not written yet. All of them come from one CI run (`.ci/run`, which calls
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 2c8aba4
+on 8 cores, called "run 3" below. It ended in SIGNOFF OPEN.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
-| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.939 UI | 0.960 UI | 0.6 UI (slow corner, extracted) | `lane` |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.48 pJ | 6.62 pJ | 8.57 pJ | 30 pJ (typical) | `lane` |
-| Lock edges after band trim | 360.7, 433.9 MHz | 366.2, 428.0 MHz | 336.5, 458.0 MHz | 380, 420 MHz | `ring` |
-| Deskew reach early, late | 0.823, 0.885 UI | 0.635, 0.879 UI | 0.732, 0.688 UI | 0.5 UI each | `ring` |
-| Largest deskew step within ±0.5 UI | 28.5 ps | 30.3 ps | 27.2 ps | 39 ps | `ring` |
-| Quarter-phase spacing error at the slicer clock pins | 27.9 ps | 19.0 ps | 13.4 ps | 25 ps | `phases` |
-| Spacing error over 16 mismatch samples | 5 of 14 within 25 ps, 17.7 to 63.4 ps, mean 34.8 ps; 2 samples gave no value | | | 25 ps, every sample | `phases` |
-| Duty error of the injected clock at the bus end | 0.139 % | 0.164 % | 0.290 % | 0.75 % | `phases` |
-| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.73 V | yes, 1.65 V | yes, 1.42 V | must oscillate, and lock where injected | `ring` |
-| ω_L after trim (one side) | 9.22 % | 7.79 % | 15.29 % | 7.5 to 10 % planned | `ring` |
-| Band code, free-running at the mid code | 38, 400.7 MHz | 30, 400.2 MHz | 27, 400.2 MHz | | `ring` |
-| Injection off against the chirped lock centre | 0.85 % | 0.80 % | 0.76 % | 0.5 % planned | `ring` |
-| Detune reach below, above the mid code | 0.62, 1.36 ω_L | 0.64, 1.22 ω_L | 0.55, 1.42 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
-| Injection ratio at codes 0, 32, 63 | 0.291, 0.290, 0.290 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring` |
+| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.939 UI | 0.958 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.85 pJ | 6.70 pJ | 8.68 pJ | 30 pJ (typical) | `lane` |
+| Lock edges after band trim | 360.0, 431.5 MHz | 366.0, 426.2 MHz | 340.5, 456.5 MHz | 380, 420 MHz | `ring` |
+| Deskew reach early, late | 0.999, 0.988 UI | 1.065, 0.924 UI | 0.969, 0.610 UI | 0.5 UI each | `ring` |
+| Largest deskew step within ±0.5 UI | 33.5 ps | 31.0 ps | 24.4 ps | 39 ps | `ring` |
+| Quarter-phase spacing error at the slicer clock pins | 12.4 ps | 16.8 ps | 15.6 ps | 25 ps | `phases` |
+| Spacing error over 16 mismatch samples | 5 of 16 within 25 ps, 11.5 to 52.9 ps, mean 29.5 ps, sigma 11.5 ps | | | 25 ps, every sample | `phases` |
+| Duty error of the injected clock at the bus end | 0.135 % | 0.149 % | 0.294 % | 0.75 % | `phases` |
+| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.51 V | must oscillate, and lock where injected | `ring` |
+| ω_L after trim (one side) | 9.03 % | 7.60 % | 14.56 % | 7.5 to 10 % planned | `ring` |
+| Band code, free-running at the mid code | 49, 399.3 MHz | 41, 400.5 MHz | 42, 401.0 MHz | | `ring` |
+| Injection off against the chirped lock centre | 0.89 % | 1.10 % | 0.63 % | 0.5 % planned | `ring` |
+| Detune reach below, above the mid code | 0.63, 1.50 ω_L | 0.64, 1.45 ω_L | 0.51, 1.51 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
+| Injection ratio at codes 0, 32, 63 | 0.291, 0.291, 0.291 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
+
+The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 3.
 
 The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
 training exist, the bench chooses the band code from the ring's free-running period with the logic's
 search rule, and the detune code from a short scan of sampling phase against the eye centre at the
 corner it runs.
 
-In run 2, with 8 jobs at a time on 8 cores, the lane's transient took 731, 710 and 795 CPU s at tt, ss and
-ff (`lane_cpu_s`, budget 720) and the whole lane bench 1,030, 1,013 and 1,097 CPU s (budget 1,020). The ring
-bench took 986, 917 and 1,109 CPU s against 720; at tt it took 662 and 734 CPU s in two runs on a less loaded
-machine. The phases bench took 507 to 850 CPU s a run against 60, because each code needs 50 to 70 ns to
-settle and its deck costs about 1.3 CPU s a simulated ns. The benches of run 2 took about 290 CPU minutes in
-all, about 200 of them in the 19 phases runs, against the architecture's 200 for the whole run, so CI does
-not land on a 2-core machine within its 120 minutes. Run 2 took 51 minutes from start to verdict on 8 cores
-(17:17 to 18:09 by its log file). This stands in `signoff/pending`.
+In run 3, with 8 jobs at a time on 8 cores and two to four other ngspice runs on the same machine, the
+lane's transient took 751, 727 and 814 CPU s at tt, ss and ff (`lane_cpu_s`, budget 720) and the whole lane
+bench 1,069, 1,045 and 1,146 CPU s (budget 1,020). The ring bench took 1,107, 1,029 and 1,257 CPU s against
+720. The phases bench took 546 to 727 CPU s a run against 60, since it needs two start-ups and 8 or 9 settled
+codes, 550 to 650 ns of transient at about 0.8 CPU s a simulated ns. The same phases deck has taken 918 CPU s
+under heavy load and 521 s on a light one, so these figures depend on the load. The benches of run 3 took
+316 CPU minutes in all, 205 of them in the 19 phases runs, against the architecture's 200 for the whole run,
+so CI does not land on a 2-core machine within its 120 minutes. Run 3 took 74 minutes from start to verdict
+(22:01 when `.ci/run` started to 23:15, the last write of its log file). This stands in `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
