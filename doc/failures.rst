@@ -421,8 +421,12 @@ Injection pair parked at its threshold at ss, −40 °C
   Cause: with injection off both injection gates are parked at vdd/2, 0.855 V, barely above the NMOS
   threshold there, so the injection tail sits in triode and carries 78 % of its on-current (87 % at tt).
   Fix: not yet. A parking level near 1.14 V (the pull-up resistor halved) brings the offset to 1.95 % in the
-  scratch ring bench. The rest is not explained. Once the DAC delivers its full current, the replica loop
-  drives the load gate to 0.02 V at code 63, and a triode load of 3.2 µm against 2.4 µm gives it some room.
+  scratch ring bench, but at tt it raises the offset from 1.10 to 1.25 % and the deskew step to 39.25 ps,
+  over 39 ps. A level of 0.58 vdd leaves 4.16 % at ss, −40 °C. Injection gates that follow the ring's input
+  while injection is off overshoot to −1.7 % and run band trim to its top code. Once the DAC delivers its
+  full current, the replica loop drives the load gate to 0.02 V at code 63, and a triode load of 3.2 µm
+  against 2.4 µm gives it some room. The lock centre at ss, −40 °C is only about 401 MHz at band 127, so a
+  fix of the offset also needs a wider band range there.
 
 Injection ratio read at the metastable point
   Symptom: the ring bench printed an injection ratio of 0.42 at ss, −40 °C, 1.71 V, against 0.28 to 0.29
@@ -430,7 +434,8 @@ Injection ratio read at the metastable point
   Cause: the ratio comes from a DC operating point, where the ring sits at its balanced point. There stage 0's
   inputs lie below the NMOS threshold at ss, −40 °C, and its ring tail falls into triode. While the ring
   oscillates the ratio is 0.279, as at tt.
-  Fix: not yet. The ratio must be read from the oscillating ring.
+  Fix: not yet in the project. Read from the tail currents of the locked sweeps, averaged over whole clock
+  periods, the ratio is 0.278 to 0.283 at ss, −40 °C and 0.276 to 0.278 at tt.
 
 Bus duty error at ss, −40 °C
   Symptom: the phases bench gave a duty error of 1.92 % at the bus end at ss, −40 °C, 1.71 V, against
