@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -23,13 +24,17 @@ SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}
 MID_CODE = 32
 SCAN_CODES = [8, 16, 24, 32, 40, 48, 56]
 SCAN_STEP = 25e-9
-SCAN_LOCK = 75e-9  # extra time on the first scanned code for the ring to start and lock
+SCAN_LOCK = 35e-9  # extra time on the first scanned code for the ring to start and lock
 SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
-EYE_RUN = 60e-9
+EYE_RUN = 45e-9
+EYE_BEGIN = START + 3 * WORD
 
-LOCK = 40e-9  # words before this are not compared; at tt rx_clk200 holds its phase within 15 ps from 20 ns
-LANE_STOP = LOCK + 33 * WORD  # at least 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
+# The ring's start-up phase settles with a time constant of 7 to 12 ns (tt to ss, end codes), so rx_clk200 is
+# within about 12 ps of its final phase at 40 ns.
+LOCK = 40e-9
+LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
+WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
 PHASE_LOAD = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase in the scan
@@ -74,11 +79,11 @@ def aggressor_sources(count, offset, pad=pad_esd):
 def scan_codes():
     """Code schedule: the first code also covers start-up and lock."""
     schedule = []
-    time = 0.0
+    begin = 0.0
     for index, code in enumerate(SCAN_CODES):
         length = SCAN_STEP + (SCAN_LOCK if index == 0 else 0.0)
-        schedule.append((code, time, time + length))
-        time += length
+        schedule.append((code, begin, begin + length))
+        begin += length
     return schedule
 
 
@@ -146,9 +151,8 @@ def eye_centre(folder):
     ngspice.run(deck("lane eye centre", body, control), folder, "eye_centre")
     table = ngspice.read_table(Path(folder) / "eye_centre.txt", ["time", "v(slicer_in)", "v(tx_pad)"])
     level = ngspice.supply_vdd() / 2
-    begin = 3 * WORD + START
-    received = measure.eye(table["time"], table["v(slicer_in)"], level, begin, EYE_RUN, reference=START)
-    launched = measure.eye(table["time"], table["v(tx_pad)"], level, begin, EYE_RUN, reference=START)
+    received = measure.eye(table["time"], table["v(slicer_in)"], level, EYE_BEGIN, EYE_RUN, reference=START)
+    launched = measure.eye(table["time"], table["v(tx_pad)"], level, EYE_BEGIN, EYE_RUN, reference=START)
     return received.centre, (launched.centre - UI / 2) % UI
 
 
@@ -201,6 +205,40 @@ def received_stream(times, rxd, clock, vdd, start):
     return bits, first, edges
 
 
+def clock_phase(edges):
+    """Peak-to-peak wander and first-to-last drift of rx_clk200's rising edges against the transmit word grid."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.size < 8:
+        raise MeasurementError(f"{edges.size} rx_clk200 rises are too few to judge lock")
+    reference = circular_mean(edges - START, WORD)
+    offsets = (edges - START - reference + WORD / 2) % WORD - WORD / 2
+    return offsets.max() - offsets.min(), offsets[-4:].mean() - offsets[:4].mean()
+
+
+def transient_stop(text):
+    """Stop time of the tran line in a deck's text."""
+    match = re.search(r"(?im)^\s*tran\s+\S+\s+(\S+)", text)
+    if not match:
+        raise MeasurementError("the deck has no tran line")
+    return ngspice_number(match.group(1))
+
+
+def ngspice_number(word):
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.lower())
+    if not match:
+        raise MeasurementError(f"'{word}' is not a number")
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def simulated_seconds(folder, since):
+    """Transient time over the decks written in folder from since on (a time stamp)."""
+    decks = [path for path in Path(folder).glob("*.sp") if path.stat().st_mtime >= since]
+    if not decks:
+        raise MeasurementError(f"no deck was written in {folder}")
+    return sum(transient_stop(path.read_text()) for path in decks if re.search(r"(?im)^\s*tran\s", path.read_text()))
+
+
 def time_points(log):
     """Accepted and rejected time points from the resource report that ends a transient log."""
     counts = {}
@@ -221,13 +259,18 @@ def analyse(table, words, vdd, slicer):
     times = table["time"]
     rxd = [table[f"v(rxd{bit})"] for bit in range(8)]
     bits, first, edges = received_stream(times, rxd, table["v(rx_clk200)"], vdd, LOCK)
+    wander, drift = clock_phase(edges)
+    if wander > WANDER_LIMIT:
+        raise MeasurementError(f"rx_clk200 wanders {wander * 1e12:.1f} ps over the compared words, so the ring "
+                               "has not locked")
     result = measure.compare(sent_stream(words), bits, first)
     window = (edges[0] - WORD, edges[-1])
     opening = measure.eye(times, table[slicer], vdd / 2, *window, reference=START)
     energy = measure.energy_pj_per_bit(times, -table["i(vdata_vdd)"], -table["i(vclock_vdd)"], edges[0], edges[-1],
                                        8 * (edges.size - 1), vdd, IBIAS)
     return {"prbs7_errors": result.errors, "prbs7_bits": result.bits, "eye_width_ui": opening.width_ui,
-            "energy_pj_per_bit": energy, "latency_bits": result.latency, "window": window}
+            "energy_pj_per_bit": energy, "latency_bits": result.latency, "window": window,
+            "clock_wander": wander, "clock_drift": drift}
 
 
 def eye_plot(path, times, values, window, vdd, title):
@@ -260,6 +303,8 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
     vdd = ngspice.supply_vdd()
 
+    started = time.time() - 1
+
     # band and detune codes
     band, free_running = ring.band_code(folder)
     capacitance = ring_input_capacitance(folder, band, MID_CODE, "lane")
@@ -290,6 +335,9 @@ def main():
         print(f"{name} = {figures[name]}")
     print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
+    print(f"rx_clk200_wander_ps = {figures['clock_wander'] * 1e12:.1f}")
+    print(f"rx_clk200_drift_ps = {figures['clock_drift'] * 1e12:.1f}")
+    print(f"simulated_ns = {simulated_seconds(folder, started) * 1e9:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
     print(f"lane_accepted_points = {steps['accepted']}")
     print(f"lane_rejected_points = {steps['rejected']}")

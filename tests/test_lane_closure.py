@@ -154,7 +154,7 @@ def test_lane_window_holds_enough_bits_at_any_clock_phase():
         bits, _, _ = bench.received_stream(times, zeros, clock, VDD, bench.LOCK)
         counts.append(len(bits))
     assert min(counts) >= bench.MINIMUM_BITS
-    assert max(counts) - min(counts) == 8
+    assert max(counts) <= bench.MINIMUM_BITS + 8  # no word more than the rows need
 
 
 REPORT = """Transient timepoints = 26165
@@ -172,3 +172,72 @@ def test_time_points_read_from_the_report():
 def test_missing_or_garbled_time_points_are_refused(log):
     with pytest.raises(MeasurementError):
         bench.time_points(log)
+
+
+def grid_edges(offsets):
+    return bench.START + 2e-9 + bench.WORD * numpy.arange(len(offsets)) + numpy.asarray(offsets)
+
+
+def test_clock_phase_reads_wander_and_drift():
+    offsets = numpy.zeros(32)
+    offsets[5], offsets[9] = 12e-12, -8e-12
+    offsets[-4:] += 3e-12
+    wander, drift = bench.clock_phase(grid_edges(offsets))
+    assert wander == pytest.approx(20e-12, abs=0.1e-12)
+    assert drift == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_clock_phase_across_the_word_boundary():
+    offsets = numpy.tile([4e-12, -4e-12], 16)
+    edges = bench.START + bench.WORD * numpy.arange(32) + offsets
+    wander, drift = bench.clock_phase(edges)
+    assert wander == pytest.approx(8e-12, abs=0.1e-12)
+    assert drift == pytest.approx(0.0, abs=0.1e-12)
+
+
+def test_clock_phase_drift_sign_follows_late_edges():
+    early, _ = bench.clock_phase(grid_edges(numpy.linspace(0, -40e-12, 32)))
+    _, late = bench.clock_phase(grid_edges(numpy.linspace(0, 40e-12, 32)))
+    _, lead = bench.clock_phase(grid_edges(numpy.linspace(0, -40e-12, 32)))
+    assert early == pytest.approx(40e-12, rel=1e-6)
+    assert late > 30e-12 and lead < -30e-12
+
+
+def test_clock_phase_needs_edges():
+    with pytest.raises(MeasurementError):
+        bench.clock_phase(grid_edges(numpy.zeros(5)))
+
+
+def test_settling_clock_is_refused(sampled):
+    words, _, table, _, bits = sampled
+    retimed = retimed_table(table["time"], table["v(victim_far)"], bits)
+    # rx_clk200 whose phase is still moving by 150 ps over the compared words
+    shift = 150e-12 * (table["time"] - bench.LOCK) / (bench.LANE_STOP - bench.LOCK)
+    grid = table["time"] - bench.START - CLOCK_PHASE - numpy.clip(shift, 0, None)
+    retimed["v(rx_clk200)"] = numpy.where(numpy.mod(grid, bench.WORD) < bench.WORD / 2, VDD, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.analyse(retimed, words, VDD, bench_slicer())
+
+
+def test_locked_clock_figures(sampled):
+    words, _, table, _, bits = sampled
+    figures = bench.analyse(retimed_table(table["time"], table["v(victim_far)"], bits), words, VDD, bench_slicer())
+    # crossings of the ideal clock are interpolated between time points up to 20 ps apart
+    assert figures["clock_wander"] < 25e-12
+    assert abs(figures["clock_drift"]) < 25e-12
+
+
+def test_simulated_time_sums_every_transient(tmp_path):
+    (tmp_path / "scan.sp").write_text("scan\n.control\ntran 5p 2.1000e-07 0 20p\n.endc\n")
+    (tmp_path / "ring_band49.sp").write_text("* ring\n.control\ntran 2e-11 3e-08\n.endc\n")
+    (tmp_path / "eye.sp").write_text("eye\n.control\n  tran 5p 45n 0 20p\n.endc\n")
+    (tmp_path / "inject_capacitance.sp").write_text("ac\n.control\nac lin 1 400meg 400meg\n.endc\n")
+    assert bench.simulated_seconds(tmp_path, 0) == pytest.approx(285e-9)
+
+
+def test_simulated_time_refuses_garbled_or_missing_decks(tmp_path):
+    with pytest.raises(MeasurementError):
+        bench.simulated_seconds(tmp_path, 0)
+    (tmp_path / "lane.sp").write_text("lane\n.control\ntran 5p two_hundred_ns\n.endc\n")
+    with pytest.raises(MeasurementError):
+        bench.simulated_seconds(tmp_path, 0)
