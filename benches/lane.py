@@ -29,8 +29,8 @@ SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
 EYE_RUN = 45e-9
 EYE_BEGIN = START + 3 * WORD
 
-# The ring's start-up phase settles with a time constant of 7 to 12 ns (tt to ss, end codes), so rx_clk200 is
-# within about 12 ps of its final phase at 40 ns.
+# The ring's start-up phase settles with a time constant of 7 to 12 ns (end codes, tt to ss), so rx_clk200 is
+# within about 20 ps of its final phase at 40 ns.
 LOCK = 40e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
