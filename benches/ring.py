@@ -24,6 +24,7 @@ RAMP_RISE_S = 2e-9  # supply and bias current from zero, with the forwarded cloc
 RAMP_STOP_S = 150e-9  # ss locks 93 ns after a 2 ns ramp, held back by ibias settling in ring_bias
 SWING_WINDOW_S = 10e-9
 LOCK_WINDOW_S = 20e-9
+LOCK_CHECK_S = 10e-9
 COARSE_STEP_S = 30e-12  # start-ups, probes and chirps; a chirped lock edge moves by 0.1 MHz against 20 ps
 
 FREE_STOP_S = 20e-9
@@ -45,9 +46,13 @@ PROBE_OFFSET = 0.2  # first probes, either side of the free-running frequency
 PROBE_STEP = 0.05  # further out after a probe that did not slip a whole cycle, twice that after a locked one
 PROBE_ROUNDS = 4
 
-STEP_S = 25e-9
-TABLE_LEAD_S = 50e-9  # code 32 from the kick until the first step
 TABLE_WINDOW_S = 10e-9
+SETTLED_S = 1e-12  # lag change over the last TABLE_WINDOW_S of a locked code
+SETTLED_CHECK_S = 0.8e-12  # taken on the running lag, so that the table's own reading stays within SETTLED_S
+LONGEST_PERIODS = 48  # clock periods a code may take to settle after a one-code step
+START_PERIODS = 80  # the mid code, from the kick
+FIRST_CHECK_S = 12.5e-9
+SWEEP_STOP_S = 12e-6  # bound on the transient; the sweep ends it
 
 
 def table(folder, name, vectors):
@@ -88,9 +93,28 @@ def startup_decks(vdd, scale):
     return jobs
 
 
-def swing(folder, name, stop):
+def swing(folder, name):
     data = table(folder, name, ["ring3"])
-    return float(numpy.ptp(data["ring3"][data["time"] >= stop - SWING_WINDOW_S]))
+    return float(numpy.ptp(data["ring3"][data["time"] >= data["time"][-1] - SWING_WINDOW_S]))
+
+
+def locked_at_end(folder, name, reference, vdd):
+    """Whether ck0 held the reference's period and a steady lag over the last LOCK_WINDOW_S of the table."""
+    data = table(folder, name, [reference, "ck0"])
+    try:
+        return ring.locked(rising(data, reference), rising(data, "ck0", vdd / 2), data["time"][-1] - LOCK_WINDOW_S)
+    except ValueError:
+        return False
+
+
+def until_locked(text, stop, vectors, reference, vdd):
+    """A run that ends at the first check, 10 ns apart, where the ring has locked and swings fully."""
+    def done(folder, name):
+        return locked_at_end(folder, name, reference, vdd) and swing(folder, name) > STARTUP_MIN_SWING_V
+
+    checks = numpy.arange(LOCK_WINDOW_S + LOCK_CHECK_S, stop, LOCK_CHECK_S)
+    return lambda folder, name: ring.run_checked(text, folder, name, stop, vectors, f"{name}.txt",
+                                                 lambda: done(folder, name), checks, COARSE_STEP_S)
 
 
 def bias_lines(scale):
@@ -98,9 +122,9 @@ def bias_lines(scale):
     return [f"ibias ibias 0 {decks.IBIAS * scale:.4e}" if line.startswith("ibias ") else line for line in lines]
 
 
-def lane_powerup_deck(band, capacitance, scale):
+def lane_powerup_job(band, capacitance, scale, vdd):
     """The ring at the end of the lane's clock path (clock driver, channel, clock receiver, loaded bus), from the
-    DC operating point with no kick."""
+    DC operating point with no kick, until it has locked."""
     pins = decks.code_pins(band, MID) | {"inject_enable": 1}
     body = [*decks.clock_sources(), *bias_lines(scale), *decks.clock_lane("clock_vdd", capacitance),
             "* RING AT THE BUS END",
@@ -111,76 +135,81 @@ def lane_powerup_deck(band, capacitance, scale):
             *[f"cphase{angle} ck{angle}_ring 0 {ring.PHASE_LOAD_F:.3e}" for angle in (0, 90, 180, 270)]]
     vectors = {"ring3": "v(xring.ring3_p)-v(xring.ring3_n)", "ck0": "v(ck0_ring)",
                "bus": f"v({decks.bus_end('p')})-v({decks.bus_end('n')})"}
-    control = ["save v(xring.ring3_p) v(xring.ring3_n) v(ck0_ring) "
-               f"v({decks.bus_end('p')}) v({decks.bus_end('n')})",
-               f"tran 5p {POWERUP_STOP_S:.4e} 0 {COARSE_STEP_S:.4e}",
-               *[f"let {name} = {expression}" for name, expression in vectors.items()],
-               *decks.write_control("ring_powerup_lane.txt", list(vectors))]
-    return decks.deck("ring powered up at the end of the lane's clock path", body, control)
+    text = decks.deck("ring powered up at the end of the lane's clock path", body, [])
+    return until_locked(text, POWERUP_STOP_S, vectors, "bus", vdd)
 
 
-def lane_locked(folder, vdd):
-    data = table(folder, "ring_powerup_lane", ["bus", "ck0"])
-    start = POWERUP_STOP_S - LOCK_WINDOW_S
-    try:
-        return ring.locked(rising(data, "bus"), rising(data, "ck0", vdd / 2), start)
-    except ValueError:
-        return False
-
-
-def ramp_deck(band, scale):
-    """The ring at the band code and the mid detune code, injection on, as its supply and bias rise from zero."""
+def ramp_job(band, scale, vdd):
+    """The ring at the band code and the mid detune code, injection on, as its supply and bias rise from zero,
+    until it has locked."""
     name = "ring_ramp"
     block = ring.instance(name, band, MID, True, bias_scale=scale, ramp=(RAMP_START_S, RAMP_RISE_S))
     vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)",
                "inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
-    return ring.deck(f"ring at band {band} after a {RAMP_RISE_S * 1e9:g} ns supply ramp", block, RAMP_STOP_S, vectors,
-                     f"{name}.txt", step=COARSE_STEP_S)
-
-
-def ramp_locked(folder, vdd):
-    data = table(folder, "ring_ramp", ["inject", "ck0"])
-    try:
-        return ring.locked(rising(data, "inject"), rising(data, "ck0", vdd / 2), RAMP_STOP_S - LOCK_WINDOW_S)
-    except ValueError:
-        return False
-
-
-# INJECTION RATIO
-
-def ratio_deck(name, band, code, scale):
-    stage = f"@m.xring_{name}.xstage0"
-    tail = f"{stage}.xmtail.msky130_fd_pr__nfet_01v8[id]"
-    inject = f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"
-    ratio = f"injection_ratio_code{code}"
-    block = ring.instance(name, band, code, True, bias_scale=scale)
-    return ring.deck(f"ring operating point at band {band}, detune {code}", block, None, {}, "",
-                     f"let {ratio} = {inject} / ({tail} + {inject})\nprint {ratio}")
+    text = ring.deck(f"ring at band {band} after a {RAMP_RISE_S * 1e9:g} ns supply ramp", block, None, {}, "")
+    return until_locked(text, RAMP_STOP_S, vectors, "inject", vdd)
 
 
 # PHASE TABLE
 
-def sweep(codes):
-    """(code, begin, end) of a sweep that holds the first code from the kick, then steps a code every STEP_S."""
-    schedule = [(codes[0], TABLE_LEAD_S / 2, TABLE_LEAD_S)]
-    for index, code in enumerate(codes[1:]):
-        begin = TABLE_LEAD_S + index * STEP_S
-        schedule.append((code, begin, begin + STEP_S))
-    return schedule
+def dwell_s():
+    """Fixed time a code is held, for comparison runs; None holds each code until it has settled."""
+    value = os.environ.get("SIGNOFF_DWELL_NS")
+    if value is None:
+        return None
+    dwell = float(value) * 1e-9
+    if not 10e-9 < dwell <= 200e-9:
+        raise ValueError(f"dwell {value} ns is outside 10 to 200 ns")
+    return dwell
 
 
-def sweep_deck(name, band, codes, scale):
-    schedule = sweep(codes)
-    steps = [(0.0, codes[0])] + [(begin, code) for code, begin, _ in schedule[1:]]
-    block = ring.instance(name, band, steps, True, initial=KICK, bias_scale=scale)
-    vectors = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
-    return ring.deck(f"ring at band {band}, detune stepped {codes[0]} to {codes[-1]}", block, schedule[-1][2],
-                     vectors, f"{name}.txt")
+def sweep_columns(name):
+    stage = f"@m.xring_{name}.xstage0"
+    return {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})",
+            "tail": f"{stage}.xmtail.msky130_fd_pr__nfet_01v8[id]",
+            "tail_inject": f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"}
 
 
-def sweep_phases(folder, name, codes, vdd):
-    data = table(folder, name, ["inject", "ck0"])
-    return ring.code_phases(rising(data, "inject"), rising(data, "ck0", vdd / 2), sweep(codes), TABLE_WINDOW_S)
+def sweep_job(band, codes, scale, vdd, dwell, records):
+    """A sweep from the mid code outward, each code held until settled; its records land in records[name]."""
+    def run(folder, name):
+        block = ring.instance(name, band, codes[0], True, initial=KICK, bias_scale=scale, altered=True)
+        text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} towards {codes[-1]}", block, None, {},
+                         "")
+        stepper = ring.Stepper(codes, SETTLED_CHECK_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
+        crossings = (f"v(inject_p_{name})=v(inject_n_{name})", f"v(ck0_{name})={vdd / 2:g}")
+        log = ring.run_stepped(text, folder, name, sweep_columns(name), f"{name}.txt", stepper, crossings,
+                               ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
+        records[name] = stepper.records
+        return log
+    return run
+
+
+def sweep_table(folder, name, records, vdd):
+    """Phase (s, or None), lag change over the last window (s) and dwell (s) of each code held, and the table."""
+    data = table(folder, name, list(sweep_columns(name)))
+    reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
+    schedule = [(code, since, end) for code, since, end, _ in records]
+    phases = ring.code_phases(reference, edges, schedule, TABLE_WINDOW_S)
+    times, lags = ring.edge_lags(reference, edges)
+    result = {}
+    for code, since, end, status in records:
+        change = ring.settling(times, lags, since, end, TABLE_WINDOW_S)
+        steady = status in ("settled", "held") and change is not None and change <= SETTLED_S
+        result[code] = {"phase": phases[code] if steady else None, "settling": change, "dwell": end - since,
+                        "status": status}
+    return result, data, reference
+
+
+def injection_ratio(data, reference, since, end):
+    """Stage 0's injection tail over both tails, from currents averaged over whole clock periods of the code's
+    last window."""
+    start = end - TABLE_WINDOW_S
+    tail = ring.period_average(data["time"], data["tail"], reference, start, end)
+    inject = ring.period_average(data["time"], data["tail_inject"], reference, start, end)
+    if tail <= 0 or inject <= 0:
+        raise ngspice.SimulationError(f"stage 0's tail currents {tail:.3g} and {inject:.3g} A are not both positive")
+    return inject / (tail + inject)
 
 
 # LOCK EDGES
@@ -320,6 +349,34 @@ def lock_edges(folder, band, plans, vdd, scale, others=()):
     return found, tries
 
 
+# RUN STATISTICS
+
+GROUPS = {"band search": "ring_band", "latched start-ups": "ring_startup", "lane power-up": "ring_powerup_lane",
+          "operating-point start-ups": "ring_powerup", "supply ramp": "ring_ramp", "free-running codes": "ring_free",
+          "probes": "ring_probe", "chirps": "ring_chirp", "sweeps": "ring_sweep"}
+
+
+def run_statistics(folder):
+    """Totals over every transient deck in folder, and each group's decks, simulated s, accepted points,
+    equations and analysis s; a deck without a log, or a transient without its statistics, raises."""
+    totals = {"simulated_s": 0.0, "accepted": 0.0}
+    groups = {}
+    for deck_path in sorted(Path(folder).glob("*.sp")):
+        log_path = deck_path.with_suffix(".log")
+        if not log_path.is_file():
+            raise ngspice.SimulationError(f"{deck_path.name} has no log")
+        if "ac lin" in deck_path.read_text():
+            continue
+        found = ring.statistics(log_path.read_text())
+        totals["simulated_s"] += found["simulated_s"]
+        totals["accepted"] += found["accepted"]
+        group = next((group for group, prefix in GROUPS.items() if deck_path.stem.startswith(prefix)), "other")
+        count, simulated, accepted, equations, analysis = groups.get(group, (0, 0.0, 0.0, 0.0, 0.0))
+        groups[group] = (count + 1, simulated + found["simulated_s"], accepted + found["accepted"],
+                         max(equations, found["equations"]), analysis + found["analysis_s"])
+    return totals, groups
+
+
 # MAIN
 
 def main():
@@ -332,7 +389,7 @@ def main():
     jobs = startup_decks(vdd, scale)
     jobs.append(("ring_band64", ring.free_running_deck("ring_band64", 64, MID, FREE_STOP_S, bias_scale=scale)))
     ring.run_all(folder, jobs)
-    swings = {name: swing(folder, name, STARTUP_STOP_S) for name, _ in jobs if name.startswith("ring_")
+    swings = {name: swing(folder, name) for name, _ in jobs if name.startswith("ring_")
               and not name.startswith("ring_band")}
     known = {64: ring.frequency_from(folder, "ring_band64", FREE_SETTLE_S)}
     for band in (0, 127):
@@ -347,23 +404,22 @@ def main():
     capacitance = decks.ring_input_capacitance(folder, band, MID, "ring")
     jobs = [(f"ring_free{code}", ring.free_running_deck(f"ring_free{code}", band, code, FREE_STOP_S, bias_scale=scale))
             for code in (0, 63)]
-    jobs += [(f"ring_ratio{code}", ratio_deck(f"ring_ratio{code}", band, code, scale)) for code in RATIO_CODES]
     predicted, slipping = predict_edges(folder, band, free_mhz * 1e6, vdd, scale, jobs)
-    logs = {name: (Path(folder) / f"{name}.log").read_text() for name, _ in jobs if name.startswith("ring_ratio")}
 
     # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
-    low_codes, high_codes = list(range(MID, -1, -1)), list(range(MID, 64))
-    others = [("ring_sweep_low", sweep_deck("ring_sweep_low", band, low_codes, scale)),
-              ("ring_sweep_high", sweep_deck("ring_sweep_high", band, high_codes, scale)),
-              ("ring_powerup_lane", lane_powerup_deck(band, capacitance, scale)),
-              ("ring_ramp", ramp_deck(band, scale))]
+    dwell = dwell_s()
+    sides = {"ring_sweep_low": list(range(MID, -1, -1)), "ring_sweep_high": list(range(MID, 64))}
+    records = {}
+    others = [(name, sweep_job(band, codes, scale, vdd, dwell, records)) for name, codes in sides.items()]
+    others += [("ring_powerup_lane", lane_powerup_job(band, capacitance, scale, vdd)),
+               ("ring_ramp", ramp_job(band, scale, vdd))]
     edges, tries = lock_edges(folder, band, chirp_plans(predicted, slipping), vdd, scale, others)
 
     # START-UP FIGURES
-    swings["ring_powerup_lane"] = swing(folder, "ring_powerup_lane", POWERUP_STOP_S)
-    swings["ring_ramp"] = swing(folder, "ring_ramp", RAMP_STOP_S)
-    lane_lock = lane_locked(folder, vdd)
-    ramp_lock = ramp_locked(folder, vdd)
+    swings["ring_powerup_lane"] = swing(folder, "ring_powerup_lane")
+    swings["ring_ramp"] = swing(folder, "ring_ramp")
+    lane_lock = locked_at_end(folder, "ring_powerup_lane", "bus", vdd)
+    ramp_lock = locked_at_end(folder, "ring_ramp", "inject", vdd)
     passed = {name: value > STARTUP_MIN_SWING_V for name, value in swings.items()}
     passed["ring_powerup_lane"] = passed["ring_powerup_lane"] and lane_lock
     passed["ring_ramp"] = passed["ring_ramp"] and ramp_lock
@@ -378,11 +434,6 @@ def main():
     for name in swings:
         figures[f"{name.removeprefix('ring_')}_ok"] = int(passed[name])
     figures["inject_capacitance_ff"] = capacitance * 1e15
-
-    # INJECTION RATIO
-    for code in RATIO_CODES:
-        key = f"injection_ratio_code{code}"
-        figures[key] = ngspice.measures(logs[f"ring_ratio{code}"])[key]
 
     # LOCK RANGE
     figures["predicted_lock_low_mhz"] = predicted["low"] / 1e6
@@ -410,9 +461,36 @@ def main():
     figures["reach_high_over_omega_l"] = (max(free.values()) - centre) / omega
 
     # PHASE TABLE
-    measured = sweep_phases(folder, "ring_sweep_low", low_codes, vdd)
-    upper = sweep_phases(folder, "ring_sweep_high", high_codes, vdd)
-    relative = ring.relative_ui(measured) | ring.relative_ui(upper)
+    # A side ends at its first code that is not locked, so the codes beyond it are not counted even when a
+    # fixed dwell entered them.
+    entries, relative, ratios, notes = {}, {}, {}, []
+    for name, codes in sides.items():
+        result, data, reference = sweep_table(folder, name, records[name], vdd)
+        phases, ended, last = {}, None, records[name][-1][0]
+        for code in codes:
+            entry = result.get(code)
+            phases[code] = None
+            if entry is None:
+                notes.append(f"note: detune code {code} was not entered, because the sweep from code {MID} ended "
+                             f"at code {last}")
+            elif ended is not None:
+                notes.append(f"note: detune code {code} is not counted, because code {ended} nearer code {MID} is "
+                             "not locked")
+            elif entry["phase"] is None:
+                change = "none" if entry["settling"] is None else f"{entry['settling'] * 1e12:.2f} ps"
+                notes.append(f"note: detune code {code} is not locked ({entry['status']}, lag change {change} over "
+                             f"the last {TABLE_WINDOW_S * 1e9:g} ns of {entry['dwell'] * 1e9:.1f} ns)")
+                ended = code if dwell is None else None
+            else:
+                phases[code] = entry["phase"]
+        relative |= {code: value for code, value in ring.relative_ui(phases).items() if code != MID}
+        entries[name] = result
+        for wanted in (code for code in RATIO_CODES if code in codes and code not in ratios):
+            nearest = min((code for code in codes if phases[code] is not None), key=lambda code: abs(code - wanted))
+            if nearest != wanted:
+                notes.append(f"note: injection_ratio_code{wanted} is read at code {nearest}, the nearest locked code")
+            _, since, end, _ = next(record for record in records[name] if record[0] == nearest)
+            ratios[wanted] = injection_ratio(data, reference, since, end)
     relative[MID] = 0.0
     early, late, step, (first, last) = ring.deskew(relative)
     figures["deskew_early_ui"] = early
@@ -420,16 +498,36 @@ def main():
     figures["deskew_step_ps"] = step * ring.UI_S * 1e12
     figures["deskew_range_first_code"] = first
     figures["deskew_range_last_code"] = last
+    for code in RATIO_CODES:
+        figures[f"injection_ratio_code{code}"] = ratios[code]
+    figures["sweep_low_ns"] = records["ring_sweep_low"][-1][2] * 1e9
+    figures["sweep_high_ns"] = records["ring_sweep_high"][-1][2] * 1e9
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for code in sorted(relative):
-        value = relative[code]
-        if value is None:
-            print(f"note: detune code {code} is not locked")
-        else:
+    for line in notes:
+        print(line)
+    held = entries["ring_sweep_low"] | {code: entry for code, entry in entries["ring_sweep_high"].items() if code != MID}
+    high_mid = entries["ring_sweep_high"][MID]
+    print(f"note: code {MID} of the upward sweep settled to {high_mid['settling'] * 1e12:.2f} ps in "
+          f"{high_mid['dwell'] * 1e9:.1f} ns; the table gives the downward sweep's")
+    for code in range(64):
+        value = relative.get(code)
+        if value is not None:
             print(f"phase_code{code:02d}_ui = {value:.4f}")
         print(f"locked_code{code:02d} = {int(value is not None)}")
+        if code in held:
+            if held[code]["settling"] is not None:
+                print(f"settling_code{code:02d}_ps = {held[code]['settling'] * 1e12:.3f}")
+            print(f"dwell_code{code:02d}_ns = {held[code]['dwell'] * 1e9:.1f}")
+
+    # RUN STATISTICS
+    totals, groups = run_statistics(folder)
+    for group, (decks_run, simulated, accepted, equations, analysis) in groups.items():
+        print(f"note: {group}: {decks_run} decks, {simulated * 1e9:.1f} simulated ns, {accepted:.0f} accepted points, "
+              f"{equations:.0f} equations, {analysis:.1f} analysis s")
+    print(f"simulated_ns = {totals['simulated_s'] * 1e9:.1f}")
+    print(f"accepted_points = {totals['accepted']:.0f}")
     print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
 
 

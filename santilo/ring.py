@@ -258,6 +258,219 @@ def deskew(table, mid=MID_CODE, reach=0.5):
     return early, late, max(steps, default=0.0), (low, high)
 
 
+# SETTLED SWEEPS
+
+def edge_lags(reference, edges, clock_period=1 / CLOCK_HZ):
+    """Times of the edges after the first reference edge and the delay of each from the reference edge before
+    it, modulo the clock period."""
+    reference = numpy.asarray(reference, dtype=float)
+    edges = numpy.asarray(edges, dtype=float)
+    if reference.ndim != 1 or edges.ndim != 1 or reference.size < 1:
+        raise ValueError("no reference edges")
+    if numpy.any(numpy.diff(reference) <= 0) or numpy.any(numpy.diff(edges) <= 0):
+        raise ValueError("edges must rise in time")
+    edges = edges[edges >= reference[0]]
+    before = reference[numpy.searchsorted(reference, edges, side="right") - 1]
+    return edges, numpy.mod(edges - before, clock_period)
+
+
+def settling(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
+    """Change of the lag over the last span of a code held from since to end, from the last edge before end and
+    the edge nearest span before it; None when the code holds no such pair of edges."""
+    times = numpy.asarray(times, dtype=float)
+    lags = numpy.asarray(lags, dtype=float)
+    chosen = (times > since) & (times <= end)
+    times, lags = times[chosen], lags[chosen]
+    if times.size < 2:
+        return None
+    earlier = int(numpy.argmin(numpy.abs(times - (times[-1] - span))))
+    if abs(times[earlier] - (times[-1] - span)) > clock_period / 4:
+        return None
+    return abs(math.remainder(lags[-1] - lags[earlier], clock_period))
+
+
+class Stepper:
+    """Codes stepped one at a time in the order given, each held until its lag has settled.
+
+    check() takes the latest edge and its lag once a clock period and returns the code to step to, or None to
+    hold. A code has settled once its lag has moved by at most settled over the last span. A code other than
+    the first that slips (its lag runs a quarter of a clock period) or has not settled within longest clock
+    periods ends the sweep, and so does the last code once it has settled. With dwell given (seconds), each
+    code after the first is held exactly that long instead, and the sweep runs through every code.
+    """
+
+    def __init__(self, codes, settled=0.8e-12, span=10e-9, longest=48, first_longest=80, dwell=None,
+                 clock_period=1 / CLOCK_HZ):
+        if not codes:
+            raise ValueError("a sweep needs codes")
+        self.codes = list(codes)
+        self.settled, self.span, self.clock_period = settled, span, clock_period
+        self.longest, self.first_longest = longest, first_longest
+        self.dwell = dwell
+        self.records = []  # (code, since, end, status)
+        self.done = False
+        self._enter(0, 0.0)
+
+    @property
+    def code(self):
+        return self.codes[self.index]
+
+    def _enter(self, index, time):
+        self.index, self.since = index, time
+        self.times, self.lags, self.travel = [], [], 0.0
+
+    def _finish(self, time, status):
+        self.records.append((self.code, self.since, time, status))
+        ended = status in ("slipped", "unsettled") or self.index + 1 == len(self.codes)
+        if ended:
+            self.done = True
+            return None
+        self._enter(self.index + 1, time)
+        return self.code
+
+    def check(self, time, edge, lag):
+        if self.done:
+            raise ValueError("the sweep has ended")
+        if edge > self.since and (not self.times or edge > self.times[-1] + self.clock_period / 4):
+            if self.lags:
+                self.travel += math.remainder(lag - self.lags[-1], self.clock_period)
+            self.times.append(edge)
+            self.lags.append(lag)
+        held = round((time - self.since) / self.clock_period)
+        first = self.index == 0
+        change = settling(self.times, self.lags, self.since, time, self.span, self.clock_period)
+        quiet = change is not None and change <= self.settled
+        if self.dwell is not None and not first:
+            return self._finish(time, "held") if time - self.since >= self.dwell - self.clock_period / 2 else None
+        if quiet and (self.dwell is None or time - self.since >= self.dwell - self.clock_period / 2):
+            return self._finish(time, "settled")
+        if not first and abs(self.travel) > self.clock_period / 4:
+            return self._finish(time, "slipped")
+        if held >= (self.first_longest if first else self.longest):
+            return self._finish(time, "unsettled")
+        return None
+
+
+def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, first_check, stop, step=STEP_S,
+                minutes=60):
+    """Run a transient of the circuit in text (a deck with no analysis) in an interactive ngspice, reading the lag
+    of an edge behind the reference once a clock period and stepping the code when stepper says so.
+
+    crossings holds the meas conditions of the reference's and the edge's rising crossings, and alter(code) the
+    commands that set a code. The run ends when the stepper has ended, and then the columns (name to expression)
+    are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit or the time-out
+    raises.
+    """
+    folder, environment = ngspice.prepare(text, folder, name)
+    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    watchdog = threading.Timer(minutes * 60, process.kill)
+    watchdog.start()
+    output = []
+
+    def send(commands, mark):
+        process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
+        process.stdin.flush()
+        lines = []
+        while (line := process.stdout.readline()) and line.strip() != mark:
+            lines.append(line)
+        output.extend(lines)
+        if not line:
+            raise ngspice.SimulationError(f"{name}: ngspice ended or was stopped before {mark}")
+        return "".join(lines)
+
+    saves = sorted({node for expression in columns.values() for node in re.findall(r"v\([^()]*\)|@[^\s()*/+-]+",
+                                                                                    expression)})
+    clock = stepper.clock_period
+    reference, edge = crossings
+    sample = [f"meas tran check_reference when {reference} rise=last",
+              f"meas tran check_edge when {edge} rise=last",
+              "let check_lag = check_edge - check_reference",
+              "let check_time = time[length(time)-1]",
+              "print check_time check_edge check_lag"]
+    try:
+        send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}"], "@@source")
+        start = f"tran {step:g} {stop:g}"
+        target, index = first_check, 0
+        while not stepper.done:
+            reply = send([f"stop when time > {target:.6e}", start, *sample], f"@@check{index}")
+            if re.search(r"(?im)^\s*error\b|failed", reply):
+                raise ngspice.SimulationError(f"{name}: the check at {target * 1e9:.2f} ns failed")
+            values = dict(re.findall(r"(?m)^(check_\w+)\s*=\s*(\S+)\s*$", reply))
+            try:
+                now, edge, lag = (float(values[key]) for key in ("check_time", "check_edge", "check_lag"))
+            except (KeyError, ValueError):
+                raise ngspice.SimulationError(f"{name}: no lag read at {target * 1e9:.2f} ns") from None
+            if now < target:
+                raise ngspice.SimulationError(f"{name}: the transient ended at {now * 1e9:.2f} ns before the sweep")
+            code = stepper.check(now, edge, lag % clock)
+            commands = ["delete all"]
+            if code is not None:
+                commands += alter(code)
+            send(commands, f"@@step{index}")
+            start, target, index = "resume", target + clock, index + 1
+        write = [f"let {column} = {expression}" for column, expression in columns.items()]
+        write += [f"wrdata {table} {' '.join(columns)}", *STATISTICS]
+        send(write, "@@end")
+        process.stdin.write("quit\n")
+        process.stdin.close()
+        output.append(process.stdout.read())
+        code = process.wait()
+    finally:
+        watchdog.cancel()
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+    return ngspice.finish(folder, name, code, "".join(output))
+
+
+def code_alters(name, vdd):
+    """alter commands for the code sources of a ring instance built with altered=True."""
+    return lambda code: [f"alter vcode{bit}_{name} dc = {vdd * (code >> bit & 1):g}" for bit in range(DETUNE_BITS)]
+
+
+def period_average(time, signal, reference, start, end):
+    """Mean of signal over the whole periods between the first and last reference edges within start to end."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    reference = numpy.asarray(reference, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("time and signal must be equal rows of two or more samples")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise ValueError("time or signal holds NaN or infinite values")
+    if numpy.any(numpy.diff(time) < 0):
+        raise ValueError("time runs backwards")
+    inside = reference[(reference >= start) & (reference <= end)]
+    if inside.size < 2:
+        raise ValueError(f"fewer than two reference edges between {start:g} and {end:g} s")
+    first, last = inside[0], inside[-1]
+    if first < time[0] or last > time[-1]:
+        raise ValueError("the periods reach beyond the samples")
+    chosen = (time > first) & (time < last)
+    points = numpy.concatenate([[first], time[chosen], [last]])
+    values = numpy.concatenate([[numpy.interp(first, time, signal)], signal[chosen], [numpy.interp(last, time, signal)]])
+    return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(points)) / (last - first))
+
+
+# TRANSIENT STATISTICS
+
+STATISTICS = ["rusage accept equations time", "let simulated_s = time[length(time)-1]", "print simulated_s"]
+
+
+def statistics(log):
+    """Simulated seconds, accepted time points, circuit equations and analysis seconds that a transient deck's log
+    reports."""
+    found = {}
+    for key, pattern in (("simulated_s", r"simulated_s\s*=\s*(\S+)"), ("accepted", r"Accepted timepoints\s*=\s*(\d+)"),
+                         ("equations", r"Circuit Equations\s*=\s*(\d+)"),
+                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*(\S+)")):
+        values = re.findall(rf"(?m)^\s*{pattern}\s*$", log)
+        if not values:
+            raise ngspice.SimulationError(f"the log reports no {key}")
+        found[key] = float(values[-1])
+    return found
+
+
 # BAND SEARCH
 
 def count(frequency_hz):
@@ -302,13 +515,14 @@ def square_pwl(edges, first, edge=EDGE_S):
 
 
 def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_edges=None, bias_scale=1.0,
-             ramp=None):
+             ramp=None, altered=False):
     """One ring with its own supply, bias sink, logic ties and injection bus; nodes are suffixed _name.
 
     detune is a code, or a list of (time, code) with the first at time 0 for a code stepped through 1 kohm.
     enable is True or False, or the time at which inject_enable rises through 1 kohm. clock_edges, when given,
     are the forwarded clock's crossings (first one rising) in place of clock_hz. ramp, when given, is the (start,
     rise time) of the supply and the bias current, both from zero; the forwarded clock runs from the start.
+    altered gives each code bit a DC source (vcode{bit}_name, through 1 kohm) that alter can step.
     """
     high = f"vdd_{name}"
     steps = detune if isinstance(detune, list) else [(0.0, detune)]
@@ -348,6 +562,10 @@ def instance(name, band, detune, enable, clock_hz=CLOCK_HZ, initial=None, clock_
         lines.append(f"Venable_{name} enable_source_{name} 0 {decks.pwl([(enable, 1)], 0, CODE_EDGE_S)}")
         lines.append(f"Renable_{name} enable_source_{name} enable_{name} {CODE_OHMS}")
     for bit in range(DETUNE_BITS):
+        if altered:
+            lines.append(f"Vcode{bit}_{name} code{bit}_source_{name} 0 dc {{vdd*{steps[0][1] >> bit & 1}}}")
+            lines.append(f"Rcode{bit}_{name} code{bit}_source_{name} code{bit}_{name} {CODE_OHMS}")
+            continue
         if len(steps) == 1:
             lines.append(f"Rcode{bit}_{name} code{bit}_{name} {high if steps[0][1] >> bit & 1 else '0'} {CODE_OHMS}")
             continue
@@ -378,7 +596,7 @@ def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
     if stop:
         lines += [f"save {' '.join(saved(vectors))}", f"tran {step:g} {stop:g}"]
         lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
-        lines += [f"wrdata {table} {' '.join(vectors)}"]
+        lines += [f"wrdata {table} {' '.join(vectors)}", *STATISTICS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -431,6 +649,7 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
             start = "resume"
         else:
             send([start, *write], "@@end")
+        send(STATISTICS, "@@statistics")
         process.stdin.write("quit\n")
         process.stdin.close()
         output.append(process.stdout.read())
