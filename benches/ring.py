@@ -18,6 +18,7 @@ KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 LATCHED_LOW_V = 0.4
 STARTUP_MIN_SWING_V = 0.2
 STARTUP_STOP_S = 25e-9  # full swing within 15 ns; band 0 at ss, -40 C (near 240 MHz) needs 15 ns for three edges
+STARTUP_CHECK_S = 20e-9  # a ring swinging fully from 10 ns, with its three edges, stops here
 POWERUP_STOP_S = 60e-9  # the ring at the end of the lane's clock path locks within 30 ns at every corner
 RAMP_START_S = 1e-9
 RAMP_RISE_S = 2e-9  # supply and bias current from zero, with the forwarded clock already running
@@ -47,8 +48,7 @@ PROBE_STEP = 0.05  # further out after a probe that did not slip a whole cycle, 
 PROBE_ROUNDS = 4
 
 TABLE_WINDOW_S = 10e-9
-SETTLED_S = 1e-12  # lag change over the last TABLE_WINDOW_S of a locked code
-SETTLED_CHECK_S = 0.8e-12  # taken on the running lag, so that the table's own reading stays within SETTLED_S
+SETTLED_S = 1e-12  # lag spread over the last TABLE_WINDOW_S of a locked code
 LONGEST_PERIODS = 48  # clock periods a code may take to settle after a one-code step
 START_PERIODS = 80  # the mid code, from the kick
 FIRST_CHECK_S = 12.5e-9
@@ -72,6 +72,23 @@ def ibias_scale():
 
 # START-UP
 
+def startup_job(text, vectors, frequency):
+    """A start-up run that ends at STARTUP_CHECK_S once the ring swings fully over the last SWING_WINDOW_S (and, with
+    frequency, has the edges for a free-running frequency after FREE_SETTLE_S), else at STARTUP_STOP_S."""
+    def done(folder, name):
+        if swing(folder, name) <= STARTUP_MIN_SWING_V:
+            return False
+        if frequency:
+            try:
+                ring.frequency_from(folder, name, FREE_SETTLE_S)
+            except ValueError:
+                return False
+        return True
+
+    return lambda folder, name: ring.run_checked(text, folder, name, STARTUP_STOP_S, vectors, f"{name}.txt",
+                                                 lambda: done(folder, name), [STARTUP_CHECK_S], COARSE_STEP_S)
+
+
 def startup_decks(vdd, scale):
     """Equal-halves latched states by .ic at band codes 0 and 127, injection off; then the rings at their DC
     operating point with no kick, injection off and on."""
@@ -82,14 +99,17 @@ def startup_decks(vdd, scale):
             levels = [first, second, first, second]
             initial = {f"ring{stage}_{half}": levels[stage] for stage in range(4) for half in ("p", "n")}
             name = f"ring_startup{band}{sense}"
-            jobs.append((name, ring.free_running_deck(name, band, MID, STARTUP_STOP_S, initial, scale, COARSE_STEP_S)))
+            vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
+            block = ring.instance(name, band, MID, False, initial=initial, bias_scale=scale)
+            text = ring.deck(f"ring free-running at band {band} from a latched state", block, None, {}, "")
+            jobs.append((name, startup_job(text, vectors, sense == "a")))
     for band in (0, 127):
         for enable in (False, True):
             name = f"ring_powerup{band}{'on' if enable else 'off'}"
             vectors = {"ring3": f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"}
             title = f"ring from its operating point at band {band}, injection {'on' if enable else 'off'}"
             block = ring.instance(name, band, MID, enable, bias_scale=scale)
-            jobs.append((name, ring.deck(title, block, STARTUP_STOP_S, vectors, f"{name}.txt", step=COARSE_STEP_S)))
+            jobs.append((name, startup_job(ring.deck(title, block, None, {}, ""), vectors, False)))
     return jobs
 
 
@@ -107,14 +127,15 @@ def locked_at_end(folder, name, reference, vdd):
         return False
 
 
-def until_locked(text, stop, vectors, reference, vdd):
+def until_locked(text, stop, vectors, reference, vdd, resolution=None):
     """A run that ends at the first check, 10 ns apart, where the ring has locked and swings fully."""
     def done(folder, name):
         return locked_at_end(folder, name, reference, vdd) and swing(folder, name) > STARTUP_MIN_SWING_V
 
     checks = numpy.arange(LOCK_WINDOW_S + LOCK_CHECK_S, stop, LOCK_CHECK_S)
     return lambda folder, name: ring.run_checked(text, folder, name, stop, vectors, f"{name}.txt",
-                                                 lambda: done(folder, name), checks, COARSE_STEP_S)
+                                                 lambda: done(folder, name), checks, COARSE_STEP_S,
+                                                 resolution=resolution)
 
 
 def bias_lines(scale):
@@ -136,7 +157,7 @@ def lane_powerup_job(band, capacitance, scale, vdd):
     vectors = {"ring3": "v(xring.ring3_p)-v(xring.ring3_n)", "ck0": "v(ck0_ring)",
                "bus": f"v({decks.bus_end('p')})-v({decks.bus_end('n')})"}
     text = decks.deck("ring powered up at the end of the lane's clock path", body, [])
-    return until_locked(text, POWERUP_STOP_S, vectors, "bus", vdd)
+    return until_locked(text, POWERUP_STOP_S, vectors, "bus", vdd, resolution=5e-12)
 
 
 def ramp_job(band, scale, vdd):
@@ -170,17 +191,19 @@ def sweep_columns(name):
             "tail_inject": f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"}
 
 
-def sweep_job(band, codes, scale, vdd, dwell, records):
-    """A sweep from the mid code outward, each code held until settled; its records land in records[name]."""
+def sweep_job(band, codes, scale, vdd, dwell, records, readings):
+    """A sweep from the mid code outward, each code held until settled; its records and the lag spread read
+    while running land in records[name] and readings[name]."""
     def run(folder, name):
         block = ring.instance(name, band, codes[0], True, initial=KICK, bias_scale=scale, altered=True)
         text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} towards {codes[-1]}", block, None, {},
                          "")
-        stepper = ring.Stepper(codes, SETTLED_CHECK_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
+        stepper = ring.Stepper(codes, SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
         crossings = (f"v(inject_p_{name})=v(inject_n_{name})", f"v(ck0_{name})={vdd / 2:g}")
         log = ring.run_stepped(text, folder, name, sweep_columns(name), f"{name}.txt", stepper, crossings,
                                ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
         records[name] = stepper.records
+        readings[name] = stepper.readings
         return log
     return run
 
@@ -409,8 +432,8 @@ def main():
     # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
     dwell = dwell_s()
     sides = {"ring_sweep_low": list(range(MID, -1, -1)), "ring_sweep_high": list(range(MID, 64))}
-    records = {}
-    others = [(name, sweep_job(band, codes, scale, vdd, dwell, records)) for name, codes in sides.items()]
+    records, readings = {}, {}
+    others = [(name, sweep_job(band, codes, scale, vdd, dwell, records, readings)) for name, codes in sides.items()]
     others += [("ring_powerup_lane", lane_powerup_job(band, capacitance, scale, vdd)),
                ("ring_ramp", ramp_job(band, scale, vdd))]
     edges, tries = lock_edges(folder, band, chirp_plans(predicted, slipping), vdd, scale, others)
@@ -463,9 +486,14 @@ def main():
     # PHASE TABLE
     # A side ends at its first code that is not locked, so the codes beyond it are not counted even when a
     # fixed dwell entered them.
-    entries, relative, ratios, notes = {}, {}, {}, []
+    entries, relative, ratios, notes, disagreement = {}, {}, {}, [], 0.0
     for name, codes in sides.items():
         result, data, reference = sweep_table(folder, name, records[name], vdd)
+        for (code, *_), reading in zip(records[name], readings[name]):
+            if (reading is None) != (result[code]["settling"] is None):
+                raise ngspice.SimulationError(f"{name}: code {code} has a lag spread in the run or the table only")
+            if reading is not None:
+                disagreement = max(disagreement, abs(reading - result[code]["settling"]))
         phases, ended, last = {}, None, records[name][-1][0]
         for code in codes:
             entry = result.get(code)
@@ -500,6 +528,7 @@ def main():
     figures["deskew_range_last_code"] = last
     for code in RATIO_CODES:
         figures[f"injection_ratio_code{code}"] = ratios[code]
+    figures["settling_table_against_run_ps"] = disagreement * 1e12
     figures["sweep_low_ns"] = records["ring_sweep_low"][-1][2] * 1e9
     figures["sweep_high_ns"] = records["ring_sweep_high"][-1][2] * 1e9
 

@@ -275,8 +275,12 @@ def edge_lags(reference, edges, clock_period=1 / CLOCK_HZ):
 
 
 def settling(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
-    """Change of the lag over the last span of a code held from since to end, from the last edge before end and
-    the edge nearest span before it; None when the code holds no such pair of edges."""
+    """Spread of the lag over the last span of a code held from since to end, from the last edge before end back
+    to the edge nearest span before it; None when the code has no edge that far back.
+
+    The lag of a code step can overshoot and turn back, so the spread, not the change between the two ends, is
+    taken.
+    """
     times = numpy.asarray(times, dtype=float)
     lags = numpy.asarray(lags, dtype=float)
     chosen = (times > since) & (times <= end)
@@ -286,20 +290,21 @@ def settling(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
     earlier = int(numpy.argmin(numpy.abs(times - (times[-1] - span))))
     if abs(times[earlier] - (times[-1] - span)) > clock_period / 4:
         return None
-    return abs(math.remainder(lags[-1] - lags[earlier], clock_period))
+    moves = numpy.remainder(lags[earlier:] - lags[-1] + clock_period / 2, clock_period) - clock_period / 2
+    return float(numpy.ptp(moves))
 
 
 class Stepper:
     """Codes stepped one at a time in the order given, each held until its lag has settled.
 
     check() takes the latest edge and its lag once a clock period and returns the code to step to, or None to
-    hold. A code has settled once its lag has moved by at most settled over the last span. A code other than
+    hold. A code has settled once its lag has stayed within settled over the last span. A code other than
     the first that slips (its lag runs a quarter of a clock period) or has not settled within longest clock
     periods ends the sweep, and so does the last code once it has settled. With dwell given (seconds), each
     code after the first is held exactly that long instead, and the sweep runs through every code.
     """
 
-    def __init__(self, codes, settled=0.8e-12, span=10e-9, longest=48, first_longest=80, dwell=None,
+    def __init__(self, codes, settled=1e-12, span=10e-9, longest=48, first_longest=80, dwell=None,
                  clock_period=1 / CLOCK_HZ):
         if not codes:
             raise ValueError("a sweep needs codes")
@@ -308,6 +313,7 @@ class Stepper:
         self.longest, self.first_longest = longest, first_longest
         self.dwell = dwell
         self.records = []  # (code, since, end, status)
+        self.readings = []  # lag spread over the last span at the end of each record, or None
         self.done = False
         self._enter(0, 0.0)
 
@@ -321,6 +327,7 @@ class Stepper:
 
     def _finish(self, time, status):
         self.records.append((self.code, self.since, time, status))
+        self.readings.append(settling(self.times, self.lags, self.since, time, self.span, self.clock_period))
         ended = status in ("slipped", "unsettled") or self.index + 1 == len(self.codes)
         if ended:
             self.done = True
@@ -613,12 +620,13 @@ def run_all(folder, jobs):
         return dict(zip([name for name, _ in jobs], logs))
 
 
-def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STEP_S, minutes=30):
+def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STEP_S, minutes=30, resolution=None):
     """Run a transient of the circuit in text (a deck with no analysis) up to stop, in an interactive ngspice that
     writes the vectors to table at each check time and ends the run at the first check where done() is true.
 
-    The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice error, a
-    non-zero exit or the time-out raises.
+    step is the time step ceiling, and resolution, when given, the transient's own step (tran resolution stop 0
+    step). The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice
+    error, a non-zero exit or the time-out raises.
     """
     folder, environment = ngspice.prepare(text, folder, name)
     process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
@@ -640,7 +648,7 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
     try:
         send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved(vectors))}"],
              "@@source")
-        start = f"tran {step:g} {stop:g}"
+        start = f"tran {step:g} {stop:g}" if resolution is None else f"tran {resolution:g} {stop:g} 0 {step:g}"
         for index, time in enumerate(sorted(time for time in checks if time < stop)):
             send([f"stop when time > {time:g}", start, *write], f"@@check{index}")
             if done():

@@ -350,3 +350,146 @@ def test_supply_ramp_takes_supply_and_bias_from_zero():
     steady = ring.instance("x", 45, 32, True)
     assert source(steady, "Vdd_x") == "{vdd}"
     assert source(steady, "Ibias_x") == "2e-05"
+
+
+# SETTLED SWEEPS
+
+PERIOD = 2.5e-9
+
+
+def test_period_average_over_whole_periods():
+    time = numpy.linspace(0, 50e-9, 20001)
+    current = 100e-6 + 40e-6 * numpy.sin(2 * math.pi * time / PERIOD)
+    reference = numpy.arange(0, 50e-9, PERIOD) + 0.3e-9
+    assert ring.period_average(time, current, reference, 20e-9, 40e-9) == pytest.approx(100e-6, rel=1e-4)
+    # whole periods from any phase of the sine
+    assert ring.period_average(time, current, reference + PERIOD / 4, 20e-9, 40e-9) == pytest.approx(100e-6, rel=1e-4)
+    assert ring.period_average(time, 2 * current, reference, 20e-9, 40e-9) == pytest.approx(200e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("garbled", ["short", "nan", "backwards", "one edge", "beyond"])
+def test_period_average_rejects_garbled_input(garbled):
+    time = numpy.linspace(0, 50e-9, 2001)
+    current = numpy.full(time.size, 1e-4)
+    reference = numpy.arange(0, 50e-9, PERIOD)
+    start, end = 20e-9, 40e-9
+    if garbled == "short":
+        current = current[:-1]
+    elif garbled == "nan":
+        current[100] = float("nan")
+    elif garbled == "backwards":
+        time = time[::-1]
+    elif garbled == "one edge":
+        start, end = 20.1e-9, 22e-9
+    else:
+        reference = numpy.arange(0, 80e-9, PERIOD)
+        start, end = 20e-9, 70e-9
+    with pytest.raises(ValueError):
+        ring.period_average(time, current, reference, start, end)
+
+
+def test_edge_lags_known_delay_and_wrap():
+    reference = numpy.arange(0, 20e-9, PERIOD)
+    times, lags = ring.edge_lags(reference, reference + 0.7e-9)
+    assert lags == pytest.approx(0.7e-9, abs=1e-15)
+    times, lags = ring.edge_lags(reference, reference[1:] - 0.2e-9)
+    assert lags == pytest.approx(2.3e-9, abs=1e-15)
+    with pytest.raises(ValueError):
+        ring.edge_lags(reference[::-1], reference)
+
+
+def lag_run(lag, start=0.0, stop=200e-9):
+    """Edges at each clock period with lag(time) behind them."""
+    edges = numpy.arange(start, stop, PERIOD) + PERIOD / 2
+    return edges, numpy.array([lag(time) for time in edges])
+
+
+def test_settling_reads_the_change_over_the_last_span():
+    times, lags = lag_run(lambda time: 800e-12 + 0.1e-12 * time / 1e-9)
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(1e-12, abs=1e-16)
+    times, lags = lag_run(lambda time: 800e-12 - 0.2e-12 * time / 1e-9)
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(2e-12, abs=1e-16)
+    assert ring.settling(times, lags, 95e-9, 100e-9) is None
+
+
+def test_settling_sees_a_lag_that_turns_back():
+    # back at its start after 10 ns, 3 ps away halfway
+    times, lags = lag_run(lambda time: 800e-12 + 3e-12 * max(0.0, 1 - abs(time - 93.75e-9) / 5e-9))
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(3e-12, abs=1e-16)
+    times, lags = lag_run(lambda time: 1e-12 if time % 5e-9 > 2.5e-9 else PERIOD - 1e-12)
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(2e-12, abs=1e-16)
+
+
+def drive(stepper, lag, stop=2e-6):
+    time = 12.5e-9
+    while not stepper.done and time < stop:
+        code = stepper.check(time, time - 1e-9, lag(time, stepper.code) % PERIOD)
+        time += PERIOD
+    return stepper.records
+
+
+def settling_lag(tau=5e-9, step=10e-12):
+    """Each code's lag decays towards code * step with time constant tau from the moment it is entered."""
+    entered = {}
+
+    def lag(time, code):
+        since = entered.setdefault(code, time)
+        previous = code - 1 if code > 32 else code + 1
+        target, start = code * step, previous * step if code != 32 else 200e-12
+        return target + (start - target) * math.exp(-(time - since) / tau)
+    return lag
+
+
+def test_stepper_holds_each_code_until_settled():
+    records = drive(ring.Stepper([32, 33, 34]), settling_lag())
+    assert [record[0] for record in records] == [32, 33, 34]
+    assert [record[3] for record in records] == ["settled"] * 3
+    for _, since, end, _ in records[1:]:
+        # 10 ps step, tau 5 ns: the change over 10 ns falls to 0.8 ps 22 ns after the first edge of the code
+        assert 22.5e-9 <= end - since <= 27.5e-9
+    slow = drive(ring.Stepper([32, 33]), settling_lag(tau=10e-9))
+    assert slow[1][2] - slow[1][1] > records[1][2] - records[1][1]
+
+
+def test_stepper_ends_a_side_at_a_slip_or_at_the_longest_hold():
+    def slipping(time, code):
+        return 0.0 if code < 34 else (time % 100e-9) / 100e-9 * PERIOD
+    records = drive(ring.Stepper([32, 33, 34, 35]), slipping)
+    assert [record[3] for record in records] == ["settled", "settled", "slipped"]
+
+    def creeping(time, code):
+        return 0.0 if code < 33 else 0.2e-12 * time / 1e-9
+    records = drive(ring.Stepper([32, 33, 34], longest=20), creeping)
+    assert [record[3] for record in records] == ["settled", "unsettled"]
+    assert records[1][2] - records[1][1] == pytest.approx(20 * PERIOD, abs=PERIOD)
+
+
+def test_stepper_with_a_fixed_dwell_enters_every_code():
+    def slipping(time, code):
+        return 0.0 if code < 33 else (time % 100e-9) / 100e-9 * PERIOD
+    records = drive(ring.Stepper([32, 33, 34], dwell=100e-9), slipping)
+    assert [record[3] for record in records] == ["settled", "held", "held"]
+    assert records[0][2] >= 100e-9 - PERIOD
+    assert [end - since for _, since, end, _ in records[1:]] == pytest.approx([100e-9] * 2, abs=PERIOD)
+    with pytest.raises(ValueError):
+        ring.Stepper([])
+
+
+LOG = """
+Accepted timepoints = 8577
+
+Circuit Equations = 1259
+
+Total analysis time (seconds) = 27.5
+simulated_s = 1.4250200000e-07
+"""
+
+
+def test_statistics_of_a_log():
+    found = ring.statistics(LOG)
+    assert found == {"simulated_s": pytest.approx(142.502e-9), "accepted": 8577, "equations": 1259,
+                     "analysis_s": 27.5}
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.statistics(LOG.replace("Accepted", "Rejected"))
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.statistics("")
