@@ -199,7 +199,7 @@ def sweep_job(band, codes, scale, vdd, dwell, records, readings):
         text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} towards {codes[-1]}", block, None, {},
                          "")
         stepper = ring.Stepper(codes, SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
-        crossings = (f"v(inject_p_{name})=v(inject_n_{name})", f"v(ck0_{name})={vdd / 2:g}")
+        crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
         log = ring.run_stepped(text, folder, name, sweep_columns(name), f"{name}.txt", stepper, crossings,
                                ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
         records[name] = stepper.records

@@ -363,8 +363,8 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
     """Run a transient of the circuit in text (a deck with no analysis) in an interactive ngspice, reading the lag
     of an edge behind the reference once a clock period and stepping the code when stepper says so.
 
-    crossings holds the meas conditions of the reference's and the edge's rising crossings, and alter(code) the
-    commands that set a code. The run ends when the stepper has ended, and then the columns (name to expression)
+    crossings holds the reference's expression (rising through zero), and the edge's vector and level, and
+    alter(code) the commands that set a code. The run ends when the stepper has ended, and then the columns (name to expression)
     are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit or the time-out
     raises.
     """
@@ -389,10 +389,15 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
     saves = sorted({node for expression in columns.values() for node in re.findall(r"v\([^()]*\)|@[^\s()*/+-]+",
                                                                                     expression)})
     clock = stepper.clock_period
-    reference, edge = crossings
-    sample = [f"meas tran check_reference when {reference} rise=last",
-              f"meas tran check_edge when {edge} rise=last",
-              "let check_lag = check_edge - check_reference",
+    # meas keeps seven digits of a result, which at 1 us is 0.1 ps, so the lag is measured as one TRIG to TARG
+    # interval, from the last reference edge before the edge as edge_lags takes it on the table.
+    reference, edge, level = crossings
+    sample = [f"meas tran check_edge when {edge}={level:g} rise=last",
+              f"let check_from = check_edge - {clock:.6e}",
+              f"let check_near = check_edge - {clock / 2:.6e}",
+              f"let check_reference = {reference}",
+              "meas tran check_lag trig check_reference val=0 rise=1 td=$&check_from "
+              f"targ {edge} val={level:g} rise=1 td=$&check_near",
               "let check_time = time[length(time)-1]",
               "print check_time check_edge check_lag"]
     try:
