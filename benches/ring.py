@@ -209,7 +209,7 @@ def sweep_job(band, codes, scale, vdd, dwell, records, readings):
 
 
 def sweep_table(folder, name, records, vdd):
-    """Phase (s, or None), lag change over the last window (s) and dwell (s) of each code held, and the table."""
+    """Phase (s, or None), lag spread over the last window (s) and dwell (s) of each code held, and the table."""
     data = table(folder, name, list(sweep_columns(name)))
     reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
     schedule = [(code, since, end) for code, since, end, _ in records]
@@ -218,7 +218,8 @@ def sweep_table(folder, name, records, vdd):
     result = {}
     for code, since, end, status in records:
         change = ring.settling(times, lags, since, end, TABLE_WINDOW_S)
-        steady = status in ("settled", "held") and change is not None and change <= SETTLED_S
+        # A fixed dwell reads every code that holds its phase, with its settling beside it for comparison.
+        steady = change is not None and (status == "held" or status == "settled" and change <= SETTLED_S)
         result[code] = {"phase": phases[code] if steady else None, "settling": change, "dwell": end - since,
                         "status": status}
     return result, data, reference
