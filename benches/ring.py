@@ -485,8 +485,8 @@ def main():
     figures["reach_high_over_omega_l"] = (max(free.values()) - centre) / omega
 
     # PHASE TABLE
-    # A side ends at its first code that is not locked, so the codes beyond it are not counted even when a
-    # fixed dwell entered them.
+    # With settled dwells a side ends at its first code that is not locked. Should the table put a code above 1 ps
+    # that the run took as settled, the codes the run went on to are not counted either.
     entries, relative, ratios, notes, disagreement = {}, {}, {}, [], 0.0
     for name, codes in sides.items():
         result, data, reference = sweep_table(folder, name, records[name], vdd)
@@ -495,19 +495,19 @@ def main():
                 raise ngspice.SimulationError(f"{name}: code {code} has a lag spread in the run or the table only")
             if reading is not None:
                 disagreement = max(disagreement, abs(reading - result[code]["settling"]))
-        phases, ended, last = {}, None, records[name][-1][0]
+        phases, ended, outermost = {}, None, records[name][-1][0]
         for code in codes:
             entry = result.get(code)
             phases[code] = None
             if entry is None:
                 notes.append(f"note: detune code {code} was not entered, because the sweep from code {MID} ended "
-                             f"at code {last}")
+                             f"at code {outermost}")
             elif ended is not None:
                 notes.append(f"note: detune code {code} is not counted, because code {ended} nearer code {MID} is "
                              "not locked")
             elif entry["phase"] is None:
                 change = "none" if entry["settling"] is None else f"{entry['settling'] * 1e12:.2f} ps"
-                notes.append(f"note: detune code {code} is not locked ({entry['status']}, lag change {change} over "
+                notes.append(f"note: detune code {code} is not locked ({entry['status']}, lag spread {change} over "
                              f"the last {TABLE_WINDOW_S * 1e9:g} ns of {entry['dwell'] * 1e9:.1f} ns)")
                 ended = code if dwell is None else None
             else:
@@ -537,8 +537,11 @@ def main():
         print(f"{name} = {value:.6g}")
     for line in notes:
         print(line)
-    held = entries["ring_sweep_low"] | {code: entry for code, entry in entries["ring_sweep_high"].items() if code != MID}
+    upper = {code: entry for code, entry in entries["ring_sweep_high"].items() if code != MID}
+    held = entries["ring_sweep_low"] | upper
     high_mid = entries["ring_sweep_high"][MID]
+    if high_mid["phase"] is None:
+        raise ngspice.SimulationError(f"code {MID} of the upward sweep is not locked")
     print(f"note: code {MID} of the upward sweep settled to {high_mid['settling'] * 1e12:.2f} ps in "
           f"{high_mid['dwell'] * 1e9:.1f} ns; the table gives the downward sweep's")
     for code in range(64):

@@ -364,9 +364,9 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
     of an edge behind the reference once a clock period and stepping the code when stepper says so.
 
     crossings holds the reference's expression (rising through zero), and the edge's vector and level, and
-    alter(code) the commands that set a code. The run ends when the stepper has ended, and then the columns (name to expression)
-    are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit or the time-out
-    raises.
+    alter(code) the commands that set a code. The run ends when the stepper has ended, and then the columns
+    (name to expression) are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit
+    or the time-out raises.
     """
     folder, environment = ngspice.prepare(text, folder, name)
     process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
@@ -460,7 +460,8 @@ def period_average(time, signal, reference, start, end):
         raise ValueError("the periods reach beyond the samples")
     chosen = (time > first) & (time < last)
     points = numpy.concatenate([[first], time[chosen], [last]])
-    values = numpy.concatenate([[numpy.interp(first, time, signal)], signal[chosen], [numpy.interp(last, time, signal)]])
+    ends = numpy.interp([first, last], time, signal)
+    values = numpy.concatenate([[ends[0]], signal[chosen], [ends[1]]])
     return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(points)) / (last - first))
 
 

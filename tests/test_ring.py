@@ -300,6 +300,39 @@ def test_run_checked_ends_at_the_first_check_done(tmp_path):
     assert whole["out"][-1] == pytest.approx(1 - math.exp(-9) * (math.exp(1) - 1), abs=2e-3)
 
 
+# The edge lags the reference by 100 ps, and by 50 ps more while vcode0_x is at 1 V.
+SHIFTED = """* shifted
+Vreference reference 0 sin(0 1 400meg)
+Vcode0_x code 0 dc 0
+Bedge edge 0 v = sin(2*pi*400e6*(time - 100p - 50p*v(code)))
+.end
+"""
+
+
+def test_run_stepped_holds_and_steps_codes(tmp_path):
+    stepper = ring.Stepper([32, 33])
+    log = ring.run_stepped(SHIFTED, tmp_path, "shifted", {"reference": "v(reference)", "edge": "v(edge)"},
+                           "shifted.txt", stepper, ("v(reference)", "v(edge)", 0.0),
+                           lambda code: [f"alter vcode0_x dc = {code & 1}"], 12.5e-9, 1e-6)
+    assert [record[0] for record in stepper.records] == [32, 33]
+    assert [record[3] for record in stepper.records] == ["settled", "settled"]
+    since, end = stepper.records[1][1:3]
+    assert end - since == pytest.approx(12.5e-9, abs=0.1e-9)
+    data = ring.ngspice.read_table(tmp_path / "shifted.txt", ["time", "reference", "edge"])
+    times, lags = ring.edge_lags(ring.crossings(data["time"], data["reference"]),
+                                 ring.crossings(data["time"], data["edge"]))
+    assert lags[times < since][-1] == pytest.approx(100e-12, abs=0.5e-12)
+    assert lags[times < end][-1] == pytest.approx(150e-12, abs=0.5e-12)
+    assert ring.statistics(log)["simulated_s"] == pytest.approx(end, abs=0.1e-9)
+
+
+def test_run_stepped_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.run_stepped(SHIFTED.replace("Bedge", "Xedge"), tmp_path, "shifted", {"edge": "v(edge)"},
+                         "shifted.txt", ring.Stepper([32, 33]), ("v(reference)", "v(edge)", 0.0),
+                         lambda code: [], 12.5e-9, 1e-6)
+
+
 def test_run_checked_fails_on_a_broken_deck(tmp_path):
     with pytest.raises(ring.ngspice.SimulationError):
         ring.run_checked(RC.replace("C1 out 0 1p", "X1 out 0 absent"), tmp_path, "rc", 10e-9, {"out": "v(out)"},
