@@ -596,14 +596,15 @@ def saved(vectors):
     return sorted({node for expression in vectors.values() for node in re.findall(r"v\([^()]*\)", expression)})
 
 
-def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S):
+def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S, options=""):
     """A transient deck over one ring instance that writes the named vectors to table.
 
     Each ring gets its own deck because rings that are not synchronous share every time step in one deck. Only
-    the nodes that the vectors name are kept.
+    the nodes that the vectors name are kept. options, when given, is an .options line.
     """
     lines = [f"* {title}", f".include {ngspice.header()}", f".include {ngspice.netlist()}", f".include {RING_PATH}", ""]
-    lines += block + ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += block + ([options] if options else [])
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     if operating_point:
         lines += ["op", operating_point]
     if stop:

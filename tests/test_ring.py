@@ -275,6 +275,8 @@ def test_deck_keeps_the_named_nodes_and_its_step(tmp_path, monkeypatch):
     assert "save v(ck0_x) v(inject_n_x) v(inject_p_x)\ntran 3e-11 5e-08\n" in text
     assert "tran 2e-11 5e-08" in ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt")
     assert "save" not in ring.deck("title", ["R1 a 0 1"], None, {}, "", "print 1")
+    assert ".options" not in text
+    assert "R1 a 0 1\n.options klu\n" in ring.deck("title", ["R1 a 0 1"], None, {}, "", options=".options klu")
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(ring.ngspice.SimulationError):
         ring.deck("title", ["R1 a 0 1"], 50e-9, vectors, "x.txt")
