@@ -1,6 +1,7 @@
 """Quarter-phase spacing, locked phase and duty of the injected clock from transient waveforms."""
 
 import math
+import re
 from typing import NamedTuple
 
 import numpy
@@ -191,10 +192,216 @@ def deskew_range(phases, mid=32):
     return DeskewRange(early, late, sorted(code for code in phases if low <= code <= high))
 
 
-def second_side(phases, minimum, mid=32):
-    """Codes beyond the mid code that the second side must add to the deskew range; phases maps each locked
-    code of the first side, the mid code among them, to its phase in UI."""
-    return minimum - len(deskew_range(phases, mid).codes)
+# SETTLING OF A STEPPED CODE
+
+class Window(NamedTuple):
+    lag: float  # ck0 after the bus edge, seconds
+    scatter: float  # spread of that lag over the window's edges
+    spacings: list
+
+
+def wrapped(value, period):
+    """value moved into half a period either side of zero."""
+    return value - period * math.floor(value / period + 0.5)
+
+
+def window_figures(bus, edges, period):
+    """Lag, its scatter and the four paired spacings from the first rising edges of the bus and of each phase
+    after one window start, all lists of equally many edges (four in the bench)."""
+    period = _period(period)
+    if len(edges) != 4:
+        raise MeasurementError(f"{len(edges)} phases given, four needed")
+    bus = _edges("bus", bus, 2)
+    arrays = [_edges(name, values, 2) for name, values in zip(PHASES, edges)]
+    if any(array.size != bus.size for array in arrays):
+        raise MeasurementError("the bus and the phases have unequal edge counts")
+    first = (arrays[0][0] - bus[0]) % period
+    differences = [wrapped(arrays[0][index] - bus[index] - first, period) for index in range(1, bus.size)]
+    low, high = min([0.0, *differences]), max([0.0, *differences])
+    lag = first + sum(differences) / bus.size
+    return Window(lag, high - low, paired_spacings(arrays, period))
+
+
+class Verdict(NamedTuple):
+    settled: bool
+    slipped: bool
+    drift: float
+    change: float
+
+
+class Settling:
+    """Checks a held code once a period: settled once its lag and its four spacings stop moving over one span,
+    slipped once its lag has travelled a whole UI or it has been held for the longest dwell.
+
+    The history runs on across a code step, so the first comparisons after a step still see the code before."""
+
+    def __init__(self, period, span_checks, minimum_dwell, longest_dwell, lock_tolerance, settled_lag,
+                 settled_spacing, slip, travel_after):
+        self.period = _period(period)
+        self.history = [None] * span_checks
+        self.minimum_dwell, self.longest_dwell = minimum_dwell, longest_dwell
+        self.lock_tolerance, self.settled_lag, self.settled_spacing = lock_tolerance, settled_lag, settled_spacing
+        self.slip, self.travel_after = slip, travel_after
+        self.since, self.travel = 0.0, 0.0
+
+    def start(self, time):
+        self.since, self.travel = time, 0.0
+
+    def check(self, time, window, judge_slips=True):
+        """Verdict at time from the window measured then, or None when its edges could not be measured."""
+        dwell = time - self.since
+        previous, earlier = self.history[0], self.history[-1]
+        self.history = [window] + self.history[:-1]
+        drift = change = math.inf
+        if window is not None:
+            if previous is not None and dwell > self.travel_after - 1e-12:
+                self.travel += wrapped(window.lag - previous.lag, self.period)
+            if earlier is not None:
+                drift = abs(wrapped(window.lag - earlier.lag, self.period))
+                change = max(abs(now - then) for now, then in zip(window.spacings, earlier.spacings))
+        settled = (window is not None and dwell > self.minimum_dwell - 1e-12
+                   and window.scatter < self.lock_tolerance and drift < self.settled_lag
+                   and change < self.settled_spacing)
+        slipped = not settled and ((judge_slips and abs(self.travel) > self.slip)
+                                   or dwell > self.longest_dwell)
+        return Verdict(settled, slipped, drift, change)
+
+
+# CODE PLANS
+
+def _reach(phase):
+    return math.inf if phase is None else abs(phase)
+
+
+def _side_codes(taken, side, mid):
+    return [code for code in taken if (code - mid) * side > 0]
+
+
+def cautious_range(phases, mid=32, margin=0.01):
+    """Codes of the deskew range while stepping: as deskew_range, but a code past half a UI is taken as the
+    end only when it is nearer by more than margin, so that the range never counts a code that the recheck on
+    the written table puts out of it. phases maps each code to its phase in UI, or None when unlocked."""
+    locked = {code: value for code, value in phases.items() if value is not None}
+    if mid not in locked:
+        raise MeasurementError(f"the mid code {mid} is not among the locked codes")
+
+    def nearest(target):
+        return min(locked, key=lambda code: (abs(locked[code] - target) + (margin if abs(locked[code]) >= 0.5
+                                                                            else 0.0), abs(code - mid)))
+
+    low, high = sorted((nearest(-0.5), nearest(0.5)))
+    return sorted(code for code in locked if low <= code <= high)
+
+
+def bracket_next(taken, side, start, mid=32, last=63):
+    """Next code on one side while looking for the pair of neighbouring codes around half a UI, starting at
+    start; None once the pair is measured or the side has run into its end code or the mid code. taken maps
+    each code measured so far to its phase in UI, None for a code that did not lock."""
+    codes = _side_codes(taken, side, mid)
+    if not codes:
+        return start
+    inside = [code for code in codes if _reach(taken[code]) < 0.5]
+    outside = [code for code in codes if _reach(taken[code]) >= 0.5]
+    end = last if side > 0 else 0
+    if not outside:
+        outer = max(inside, key=lambda code: abs(code - mid))
+        return None if outer == end else outer + side
+    inner = min(outside, key=lambda code: abs(code - mid))
+    candidate = inner - side
+    return None if candidate == mid or candidate in taken else candidate
+
+
+def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
+    """Next code on one side of a corner run, stepping outward towards half a UI with a stride from the slope of
+    the last two codes; once a code passes half a UI, the side walks back inward one code at a time until the
+    pair around it is measured. order lists the codes in the order measured."""
+    codes = [code for code in order if (code - mid) * side > 0]
+    if not codes:
+        return mid + side * first_stride
+    if any(_reach(taken[code]) >= 0.5 for code in codes):
+        return bracket_next(taken, side, codes[0], mid, last)
+    end = last if side > 0 else 0
+    code = codes[-1]
+    if code == end:
+        return None
+    previous = codes[-2] if len(codes) > 1 else mid
+    reach, distance, gap = abs(taken[code]), abs(end - code), abs(code - previous)
+    slope = (reach - (0.0 if previous == mid else abs(taken[previous]))) / gap
+    steps = first_stride
+    if slope > 0:
+        steps = min(first_stride, math.floor(0.7 * (0.5 - reach) / slope))
+        if reach + slope * distance < 0.35:
+            left = max(1, wanted - len(codes))
+            steps = math.ceil(distance / left)
+    return min(last, max(0, code + side * max(1, steps)))
+
+
+def widest_gap(codes):
+    """Code in the middle of the widest gap between neighbouring codes of a sorted range, or None when every
+    gap is a single code; the gap nearer the low end wins a tie."""
+    best = None
+    for low, high in zip(codes[:-1], codes[1:]):
+        if high - low >= 2 and (best is None or high - low > best[1] - best[0]):
+            best = (low, high)
+    return None if best is None else (best[0] + best[1]) // 2
+
+
+class CornerPlan:
+    """Codes of a corner run: the up side outward from the mid code, then the down side entered from the up
+    side's last code, then codes filled into the widest gaps until the range holds minimum codes."""
+
+    def __init__(self, minimum, mid=32, last=63, first_stride=8, wanted=3, margin=0.01):
+        self.minimum, self.mid, self.last = minimum, mid, last
+        self.first_stride, self.wanted, self.margin = first_stride, wanted, margin
+        self.taken, self.order = {}, []
+
+    def record(self, code, phase):
+        self.taken[code] = phase
+        self.order.append(code)
+
+    def next(self):
+        if self.mid not in self.taken:
+            return self.mid
+        for side in (1, -1):
+            code = stride_next(self.taken, self.order, side, self.mid, self.last, self.first_stride, self.wanted)
+            if code is not None and code not in self.taken:
+                return code
+        codes = cautious_range(self.taken, self.mid, self.margin)
+        if len(codes) >= self.minimum:
+            return None
+        return widest_gap([code for code in sorted(self.taken) if codes[0] <= code <= codes[-1]])
+
+
+class SamplePlan:
+    """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it,
+    the pair around +0.5 UI likewise, then the codes of the nominal worst spacing."""
+
+    def __init__(self, early, late, worst, mid=32, last=63):
+        self.starts = [(1, early), (-1, late)]
+        self.worst, self.mid, self.last = list(worst), mid, last
+        self.taken, self.order = {}, []
+
+    def record(self, code, phase):
+        self.taken[code] = phase
+        self.order.append(code)
+
+    def next(self):
+        if self.mid not in self.taken:
+            return self.mid
+        for side, start in self.starts:
+            code = bracket_next(self.taken, side, start, self.mid, self.last)
+            if code is not None:
+                return code
+        return next((code for code in self.worst if code not in self.taken), None)
+
+
+def mismatch_sample(header):
+    """True when the corner's header (its text) switches device mismatch on, as signoff writes it for each
+    mismatch sample; a header that does not say fails."""
+    found = re.findall(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasurementError(f"the header sets MC_MM_SWITCH {len(found)} times, as {found}, not once to 0 or 1")
+    return found[0] == "1"
 
 
 # DUTY

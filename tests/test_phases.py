@@ -148,30 +148,208 @@ def test_deskew_range_tie_goes_to_the_mid_code_side():
     assert phases.deskew_range({20: 0.45, 19: 0.55, 32: 0.0, 40: -0.5}).late == 20
 
 
-# SECOND SIDE
+# SETTLING
 
-UP_SIDE = {32: 0.0, 40: -0.1677, 48: -0.2758, 56: -0.4516, 57: -0.4875, 58: -0.5266}
-
-
-def test_second_side_counts_what_the_first_side_left_missing():
-    assert phases.second_side(UP_SIDE, 7) == 2
-    assert phases.second_side(dict(reversed(list(UP_SIDE.items()))), 7) == 2
-    assert phases.second_side(UP_SIDE, 5) == 0
+def window_edges(lag, spacings, start=10e-9, count=4):
+    bus = [start + index * PERIOD for index in range(count)]
+    offsets = numpy.cumsum([0.0, *spacings[:3]])
+    return bus, [[edge + lag + offset for edge in bus] for offset in offsets]
 
 
-def test_second_side_on_the_other_sign():
-    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5036}, 7) == 2
-    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5336}, 7) == 3
+def test_window_figures_known_answer():
+    bus, edges = window_edges(855e-12, [627e-12, 612e-12, 626e-12, 635e-12])
+    window = phases.window_figures(bus, edges, PERIOD)
+    assert window.lag == pytest.approx(855e-12, abs=1e-16)
+    assert window.scatter == pytest.approx(0, abs=1e-16)
+    assert window.spacings == pytest.approx([627e-12, 612e-12, 626e-12, 635e-12], abs=1e-16)
 
 
-def test_second_side_after_an_unsettled_code():
-    assert phases.second_side({32: 0.0, 40: -0.2027, 48: -0.3143, 55: -0.4142}, 7) == 3
+def test_window_figures_lag_wraps_and_scatters():
+    bus, edges = window_edges(2.45e-9, [625e-12] * 4)
+    edges[0][2] += 0.1e-9  # wraps past the next bus edge
+    window = phases.window_figures(bus, edges, PERIOD)
+    assert window.lag == pytest.approx(2.45e-9 + 0.025e-9, abs=1e-15)
+    assert window.scatter == pytest.approx(0.1e-9, abs=1e-15)
+    bus, edges = window_edges(2.45e-9, [625e-12] * 4)
+    edges[0][2] -= 0.1e-9
+    assert phases.window_figures(bus, edges, PERIOD).lag == pytest.approx(2.45e-9 - 0.025e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("bad", [{40: -0.2, 57: -0.49}, {32: 0.0, 57: math.nan}])
-def test_second_side_garbled_phases_fail(bad):
+@pytest.mark.parametrize("bad", [[1e-9, 2e-9, 3e-9], [1e-9, math.nan, 3e-9, 4e-9], "edges"])
+def test_window_figures_garbled_edges_fail(bad):
+    bus, edges = window_edges(855e-12, [625e-12] * 4)
     with pytest.raises(MeasurementError):
-        phases.second_side(bad, 7)
+        phases.window_figures(bad, edges, PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.window_figures(bus, edges[:3], PERIOD)
+
+
+def settling():
+    return phases.Settling(PERIOD, 4, 15e-9, 80e-9, 20e-12, 10e-12, 0.8e-12, 625e-12, 15e-9)
+
+
+def window(lag=855e-12, spacings=(627e-12, 612e-12, 626e-12, 635e-12), scatter=0.0):
+    return phases.Window(lag, scatter, list(spacings))
+
+
+def test_settling_needs_the_span_and_the_minimum_dwell():
+    checker = settling()
+    verdicts = [checker.check(15e-9 + index * PERIOD, window()) for index in range(6)]
+    assert [verdict.settled for verdict in verdicts] == [False, False, False, False, True, True]
+    checker.start(30e-9)
+    verdicts = [checker.check(30e-9 + index * PERIOD, window()) for index in range(1, 8)]
+    assert [verdict.settled for verdict in verdicts] == [False] * 5 + [True] * 2
+
+
+def test_settling_waits_while_a_spacing_moves():
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    moved = window(spacings=(627e-12, 612.9e-12, 626e-12, 635e-12))
+    verdict = checker.check(25e-9, moved)
+    assert not verdict.settled and verdict.change == pytest.approx(0.9e-12)
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert checker.check(25e-9, window(spacings=(627e-12, 611.3e-12, 626e-12, 635e-12))).settled
+
+
+def test_settling_rejects_scatter_and_drift():
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert not checker.check(25e-9, window(scatter=25e-12)).settled
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert not checker.check(25e-9, window(lag=867e-12)).settled
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window(lag=2.495e-9))
+    assert checker.check(25e-9, window(lag=1e-12)).settled  # the lag wraps, a 6 ps drift
+
+
+def test_settling_slips_on_travel_and_on_the_longest_dwell():
+    checker = settling()
+    lags = [855e-12 - index * 100e-12 for index in range(12)]
+    verdicts = [checker.check(15e-9 + index * PERIOD, window(lag=lag)) for index, lag in enumerate(lags)]
+    assert any(verdict.slipped for verdict in verdicts)
+    checker = settling()
+    assert not any(checker.check(15e-9 + index * PERIOD, window(lag=lag), judge_slips=False).slipped
+                   for index, lag in enumerate(lags))
+    checker = settling()
+    assert checker.check(80.5e-9, None).slipped
+    assert not settling().check(30e-9, None).settled
+
+
+# CODE PLANS
+
+TT = {8: 0.5289, 9: 0.4791, 16: 0.2517, 24: 0.1038, 32: 0.0, 40: -0.1845, 48: -0.3057, 55: -0.4606, 56: -0.5145}
+
+
+def table_phase(table, shift=0):
+    codes = sorted(table)
+
+    def phase(code):
+        code += shift
+        if code < codes[0] or code > codes[-1]:
+            return None
+        return float(numpy.interp(code, codes, [table[key] for key in codes]))
+    return phase
+
+
+def run_plan(plan, phase):
+    while (code := plan.next()) is not None:
+        assert code not in plan.taken
+        plan.record(code, phase(code))
+    return plan
+
+
+def test_corner_plan_steps_as_the_bench_did_at_tt():
+    plan = run_plan(phases.CornerPlan(7), table_phase(TT))
+    assert plan.order == [32, 40, 48, 56, 55, 24, 16, 8, 9]
+    assert phases.cautious_range(plan.taken) == [9, 16, 24, 32, 40, 48, 55, 56]
+
+
+def test_corner_plan_fills_a_short_range():
+    short = {0: 0.30, 8: 0.22, 16: 0.12, 24: 0.05, 32: 0.0, 40: -0.2, 44: -0.45, 45: -0.55}
+    plan = run_plan(phases.CornerPlan(7), table_phase(short))
+    codes = phases.cautious_range(plan.taken)
+    assert len(codes) >= 7 and codes[-1] == 44 and codes[0] == 0
+
+
+def test_corner_plan_walks_in_from_unlocked_codes():
+    locked = {code: value for code, value in TT.items()}
+    phase = table_phase(locked)
+    plan = run_plan(phases.CornerPlan(7), lambda code: None if code >= 54 else phase(code))
+    assert 53 in plan.order and 56 in plan.order
+    assert phases.cautious_range(plan.taken)[-1] == 53
+
+
+@pytest.mark.parametrize("shift, early, late", [(0, 56, 9), (2, 54, 7), (-2, 58, 11)])
+def test_sample_plan_brackets_each_end(shift, early, late):
+    plan = run_plan(phases.SamplePlan(56, 9, (32,)), table_phase(TT, shift))
+    phase = table_phase(TT, shift)
+    deskew = phases.deskew_range({code: phase(code) for code in plan.order if phase(code) is not None})
+    assert (deskew.late, deskew.early) == (late, early)
+    for end in (early, late):
+        assert abs(phase(end)) < 0.5 or abs(phase(end - 1 if end > 32 else end + 1)) < 0.5
+
+
+def test_sample_plan_visits_the_worst_code():
+    plan = run_plan(phases.SamplePlan(56, 9, (32, 24)), table_phase(TT))
+    assert plan.order == [32, 56, 55, 9, 8, 24]
+
+
+def test_bracket_next_outward_inward_and_ends():
+    assert phases.bracket_next({32: 0.0}, 1, 56) == 56
+    assert phases.bracket_next({32: 0.0, 56: -0.45}, 1, 56) == 57
+    assert phases.bracket_next({32: 0.0, 56: -0.55}, 1, 56) == 55
+    assert phases.bracket_next({32: 0.0, 56: -0.55, 55: -0.48}, 1, 56) is None
+    assert phases.bracket_next({32: 0.0, 56: None, 55: None}, 1, 56) == 54
+    assert phases.bracket_next({32: 0.0, 63: -0.4}, 1, 63) is None
+    assert phases.bracket_next({32: 0.0, 9: 0.52}, -1, 9) == 10
+    assert phases.bracket_next({32: 0.0, 33: -0.6}, 1, 33) is None
+
+
+def test_stride_next_from_the_slope():
+    taken = {32: 0.0, 40: -0.2}
+    assert phases.stride_next({32: 0.0}, [32], 1) == 40
+    assert phases.stride_next(taken, [32, 40], 1) == 48
+    taken[48] = -0.4
+    assert phases.stride_next(taken, [32, 40, 48], 1) == 50  # 0.7 of the 4 codes left by the slope
+    taken[50] = -0.52
+    assert phases.stride_next(taken, [32, 40, 48, 50], 1) == 49
+    assert phases.stride_next({32: 0.0, 24: 0.02}, [32, 24], -1) == 12  # short of 0.35 UI at code 0
+
+
+def test_widest_gap_in_either_order():
+    assert phases.widest_gap([9, 16, 24, 32]) == 20
+    assert phases.widest_gap([9, 17, 24, 32]) == 13
+    assert phases.widest_gap([9, 10, 11]) is None
+
+
+def test_cautious_range_needs_a_clear_margin():
+    assert phases.cautious_range({32: 0.0, 55: -0.495, 56: -0.503}) == [32, 55]
+    assert phases.cautious_range({32: 0.0, 55: -0.48, 56: -0.503}) == [32, 55, 56]
+    assert phases.cautious_range({32: 0.0, 9: 0.48, 8: 0.503, 7: None}) == [8, 9, 32]
+    with pytest.raises(MeasurementError):
+        phases.cautious_range({40: -0.2, 32: None})
+
+
+# MISMATCH SAMPLE
+
+def test_mismatch_sample_from_the_header():
+    assert phases.mismatch_sample("* tt_025C_1v80 sample 1\n.param MC_MM_SWITCH=1\n.option seed=1\n")
+    assert not phases.mismatch_sample("* tt_025C_1v80\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert phases.mismatch_sample(".PARAM mc_mm_switch = 1\n")
+
+
+@pytest.mark.parametrize("header", ["* tt\n.param vdd=1.8\n", ".param MC_MM_SWITCH=2\n",
+                                    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n", ""])
+def test_mismatch_sample_garbled_header_fails(header):
+    with pytest.raises(MeasurementError):
+        phases.mismatch_sample(header)
 
 
 # DUTY
