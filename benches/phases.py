@@ -51,8 +51,8 @@ WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are aver
 DUTY_START = 20e-9
 
 # Codes of a mismatch sample, from the corner run at tt (schematic): the codes nearest -0.5 and +0.5 UI, where
-# each sample starts to look for its own, and the code of the worst spacing.
-NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "worst": (32,)}}
+# each sample starts to look for its own, and the codes of the two worst spacings (13.3 and 12.4 ps).
+NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "worst": (55, 32)}}
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
