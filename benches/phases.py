@@ -51,8 +51,9 @@ WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are aver
 DUTY_START = 20e-9
 
 # Codes of a mismatch sample, from the corner run at tt (schematic): the codes nearest -0.5 and +0.5 UI, where
-# each sample starts to look for its own, and the codes of the two worst spacings (13.3 and 12.4 ps).
-NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "worst": (55, 32)}}
+# each sample starts to look for its own, the phase step there (UI a code, 55 to 56 and 8 to 9), and the codes of
+# the two worst spacings (13.3 and 12.4 ps).
+NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "slopes": (0.052, 0.045), "worst": (55, 32)}}
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
@@ -302,7 +303,8 @@ def sample_plan(corner):
     if corner not in NOMINAL_CODES:
         raise MeasurementError(f"no nominal codes at {corner} to start a mismatch sample from")
     nominal = NOMINAL_CODES[corner]
-    return phases.SamplePlan(nominal["early"], nominal["late"], nominal["worst"], MID_CODE, LAST_CODE)
+    return phases.SamplePlan(nominal["early"], nominal["late"], nominal["worst"], nominal["slopes"], MID_CODE,
+                             LAST_CODE)
 
 
 def main():

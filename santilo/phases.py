@@ -293,22 +293,44 @@ def cautious_range(phases, mid=32, margin=0.01):
     return sorted(code for code in locked if low <= code <= high)
 
 
-def bracket_next(taken, side, start, mid=32, last=63):
+def bracket_next(taken, side, start, slope=None, mid=32, last=63):
     """Next code on one side while looking for the pair of neighbouring codes around half a UI, starting at
     start; None once the pair is measured or the side has run into its end code or the mid code. taken maps
-    each code measured so far to its phase in UI, None for a code that did not lock."""
+    each code measured so far to its phase in UI, None for a code that did not lock.
+
+    Between a code inside and one past half a UI the next code is interpolated; from one side only it is
+    extrapolated with slope (UI a code), or walked one code inward from a code past half a UI without one."""
     codes = _side_codes(taken, side, mid)
     if not codes:
         return start
+    end = last if side > 0 else 0
+
+    def distance(code):
+        return abs(code - mid)
+
     inside = [code for code in codes if _reach(taken[code]) < 0.5]
     outside = [code for code in codes if _reach(taken[code]) >= 0.5]
-    end = last if side > 0 else 0
+    inner = max(inside, key=distance, default=mid)
+    inner_reach = 0.0 if inner == mid else abs(taken[inner])
     if not outside:
-        outer = max(inside, key=lambda code: abs(code - mid))
-        return None if outer == end else outer + side
-    inner = min(outside, key=lambda code: abs(code - mid))
-    candidate = inner - side
-    return None if candidate == mid or candidate in taken else candidate
+        if inner == end:
+            return None
+        steps = math.ceil((0.5 - inner_reach) / slope) if slope else 1
+        return min(last, max(0, inner + side * max(1, steps)))
+    outer = min(outside, key=distance)
+    if distance(outer) - distance(inner) <= 1:
+        return None
+    if taken[outer] is not None and inner != mid:
+        fraction = (0.5 - inner_reach) / (abs(taken[outer]) - inner_reach)
+        position = distance(inner) + fraction * (distance(outer) - distance(inner))
+    elif taken[outer] is not None and slope:
+        position = distance(outer) - (abs(taken[outer]) - 0.5) / slope
+    elif slope and inner != mid:
+        position = distance(inner) + (0.5 - inner_reach) / slope
+    else:
+        return outer - side
+    step = min(max(round(position), distance(inner) + 1), distance(outer) - 1)
+    return mid + side * step
 
 
 def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
@@ -319,7 +341,7 @@ def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
     if not codes:
         return mid + side * first_stride
     if any(_reach(taken[code]) >= 0.5 for code in codes):
-        return bracket_next(taken, side, codes[0], mid, last)
+        return bracket_next(taken, side, codes[0], None, mid, last)
     end = last if side > 0 else 0
     code = codes[-1]
     if code == end:
@@ -373,11 +395,12 @@ class CornerPlan:
 
 
 class SamplePlan:
-    """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it,
-    the pair around +0.5 UI likewise, then the codes of the nominal worst spacing."""
+    """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it
+    and the nominal slope there (UI a code), the pair around +0.5 UI likewise, then the codes of the nominal
+    worst spacing."""
 
-    def __init__(self, early, late, worst, mid=32, last=63):
-        self.starts = [(1, early), (-1, late)]
+    def __init__(self, early, late, worst, slopes, mid=32, last=63):
+        self.starts = [(1, early, slopes[0]), (-1, late, slopes[1])]
         self.worst, self.mid, self.last = list(worst), mid, last
         self.taken, self.order = {}, []
 
@@ -388,8 +411,8 @@ class SamplePlan:
     def next(self):
         if self.mid not in self.taken:
             return self.mid
-        for side, start in self.starts:
-            code = bracket_next(self.taken, side, start, self.mid, self.last)
+        for side, start, slope in self.starts:
+            code = bracket_next(self.taken, side, start, slope, self.mid, self.last)
             if code is not None:
                 return code
         return next((code for code in self.worst if code not in self.taken), None)

@@ -288,7 +288,7 @@ def test_corner_plan_walks_in_from_unlocked_codes():
 
 @pytest.mark.parametrize("shift, early, late", [(0, 56, 9), (2, 54, 7), (-2, 58, 11)])
 def test_sample_plan_brackets_each_end(shift, early, late):
-    plan = run_plan(phases.SamplePlan(56, 9, (32,)), table_phase(TT, shift))
+    plan = run_plan(phases.SamplePlan(56, 9, (32,), (0.052, 0.045)), table_phase(TT, shift))
     phase = table_phase(TT, shift)
     deskew = phases.deskew_range({code: phase(code) for code in plan.order if phase(code) is not None})
     assert (deskew.late, deskew.early) == (late, early)
@@ -297,7 +297,7 @@ def test_sample_plan_brackets_each_end(shift, early, late):
 
 
 def test_sample_plan_visits_the_worst_code():
-    plan = run_plan(phases.SamplePlan(56, 9, (32, 24)), table_phase(TT))
+    plan = run_plan(phases.SamplePlan(56, 9, (32, 24), (0.052, 0.045)), table_phase(TT))
     assert plan.order == [32, 56, 55, 9, 8, 24]
 
 
@@ -310,6 +310,25 @@ def test_bracket_next_outward_inward_and_ends():
     assert phases.bracket_next({32: 0.0, 63: -0.4}, 1, 63) is None
     assert phases.bracket_next({32: 0.0, 9: 0.52}, -1, 9) == 10
     assert phases.bracket_next({32: 0.0, 33: -0.6}, 1, 33) is None
+
+
+def test_bracket_next_jumps_by_the_slope_and_interpolates():
+    assert phases.bracket_next({32: 0.0, 9: 0.389}, -1, 9, 0.045) == 6  # three steps of 0.045 UI
+    assert phases.bracket_next({32: 0.0, 9: 0.389, 6: 0.498}, -1, 9, 0.045) == 5
+    assert phases.bracket_next({32: 0.0, 56: -0.62}, 1, 56, 0.052) == 54  # 0.12 UI back, to the nearer code
+    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.51}, 1, 56, 0.052) == 53
+    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.47}, 1, 56, 0.052) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.52}, 1, 48) == 55  # 0.91 of the way, either order
+    assert phases.bracket_next({32: 0.0, 56: -0.52, 48: -0.30}, 1, 48) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.90}, 1, 48) == 51
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48, 0.05) == 52
+
+
+def test_sample_plan_after_a_shift_of_three_codes():
+    shifted = {5: 0.537, 6: 0.498, 7: 0.456, 8: 0.421, 9: 0.389, 32: 0.0, 55: -0.477, 56: -0.526}
+    plan = run_plan(phases.SamplePlan(56, 9, (55, 32), (0.052, 0.045)), table_phase(shifted))
+    assert plan.order == [32, 56, 55, 9, 6, 5]
 
 
 def test_stride_next_from_the_slope():
