@@ -193,8 +193,8 @@ def run_codes(folder, body, plan, vdd, title):
     """One transient from start-up at the mid code through every code that plan asks for, each held until
     settled, slipped or the longest dwell, then entered from there. Returns the log and the written table.
 
-    The log keeps ngspice's own output, less the measures of each check, and one line a code: 'settled CODE
-    SINCE TIME LAG' or 'unsettled CODE SINCE TIME'."""
+    The log keeps ngspice's own output, less the measures of each check, a line a check with its figures in ps,
+    and a line a code: 'settled CODE SINCE TIME LAG' or 'unsettled CODE SINCE TIME'."""
     name = "phases"
     table = f"{name}.txt"
     vectors = [f"v({node})" for node in BUS + tuple(PHASE_PINS)]
@@ -212,6 +212,13 @@ def run_codes(folder, body, plan, vdd, title):
         while True:
             window = check_window(session.send(check_measures(time, vdd)))
             verdict = settling.check(time, window, judge_slips=mid_lag is not None)
+            if window is None:
+                log.append(f"check {time:.4e} {code} no edges\n")
+            else:
+                log.append(f"check {time:.4e} {code} lag {window.lag * 1e12:.2f} scatter {window.scatter * 1e12:.2f} "
+                           f"drift {verdict.drift * 1e12:.2f} change {verdict.change * 1e12:.2f} travel "
+                           f"{settling.travel * 1e12:.1f} spacings "
+                           + " ".join(f"{value * 1e12:.2f}" for value in window.spacings) + "\n")
             if verdict.settled or verdict.slipped:
                 if verdict.settled:
                     log.append(f"settled {code} {settling.since:.6e} {time:.6e} {window.lag:.6e}\n")

@@ -461,3 +461,61 @@ def test_sample_values_from_the_table(tmp_path):
     with pytest.raises(KeyError):
         (tmp_path / "bad.csv").write_text("row,value\nphase_spacing_mismatch,1\n")
         phases.sample_values(tmp_path / "bad.csv", "phase_spacing_mismatch")
+
+
+# BENCH CHECKS
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "phases.py"
+    spec = importlib.util.spec_from_file_location("phases_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def check_output(lag=855e-12, spacings=(627e-12, 612e-12, 626e-12, 635e-12), drop=None):
+    bus, edges = window_edges(lag, list(spacings))
+    lines = ["ngspice 12 -> meas tran bus_1 when v(bus_p5)=0.9 rise=1 td=1.75e-08"]
+    for edge in range(4):
+        lines.append(f"bus_{edge + 1}               =  {bus[edge]:.6e}")
+        lines += [f"p{index}_{edge + 1}                =  {edges[index][edge]:.6e}" for index in range(4)]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+def test_check_window_reads_the_measures():
+    window = bench().check_window(check_output())
+    assert window.lag == pytest.approx(855e-12, abs=1e-15)
+    assert window.spacings == pytest.approx([627e-12, 612e-12, 626e-12, 635e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("drop", ["p2_3", "bus_1"])
+def test_check_window_with_a_failed_measure_gives_nothing(drop):
+    assert bench().check_window(check_output(drop=drop)) is None
+    garbled = check_output().replace("p1_2                =  ", "p1_2                =  x")
+    assert bench().check_window(garbled) is None
+
+
+def test_code_levels_set_each_bit():
+    assert bench().code_levels(41, 1.8) == [f"alter vcode{bit} dc = {level}" for bit, level in
+                                            enumerate(["1.8", "0", "0", "1.8", "0", "1.8"])]
+
+
+def test_rusage_counts_once():
+    module = bench()
+    log = "Accepted timepoints = 30670\n\nCircuit Equations = 2518\n"
+    assert module.rusage_count(log, "Accepted timepoints") == 30670
+    assert module.rusage_count(log, "Circuit Equations") == 2518
+    with pytest.raises(MeasurementError):
+        module.rusage_count("Circuit Equations = 2518\n", "Accepted timepoints")
+    with pytest.raises(MeasurementError):
+        module.rusage_count(log + log, "Accepted timepoints")
+
+
+def test_a_sample_needs_nominal_codes_at_its_corner():
+    module = bench()
+    assert module.sample_plan("tt_025C_1v80").next() == 32
+    with pytest.raises(MeasurementError):
+        module.sample_plan("ss_105C_1v71")
