@@ -51,9 +51,10 @@ WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are aver
 DUTY_START = 20e-9
 
 # Codes of a mismatch sample, from the corner run at tt (schematic): the codes nearest -0.5 and +0.5 UI, where
-# each sample starts to look for its own, the phase step there (UI a code, 55 to 56 and 8 to 9), and the codes of
-# the two worst spacings (13.3 and 12.4 ps).
-NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "slopes": (0.052, 0.045), "worst": (55, 32)}}
+# each sample starts to look for its own, and the phase step there (UI a code, 55 to 56 and 8 to 9). The corner
+# runs put the worst spacing at the mid code (12.4 ps) and next to -0.5 UI (13.3 ps at code 55), which a sample
+# measures as its own pair there, so the mid code is the only one added.
+NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "slopes": (0.052, 0.045), "worst": (32,)}}
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
