@@ -50,11 +50,13 @@ MAXIMUM_STEP = 20e-12
 WINDOW = 4 * PERIOD  # settled end of each code, where lag and spacings are averaged
 DUTY_START = 20e-9
 
-# Codes of a mismatch sample, from the corner run at tt (schematic): the codes nearest -0.5 and +0.5 UI, where
-# each sample starts to look for its own, and the phase step there (UI a code, 55 to 56 and 8 to 9). The corner
-# runs put the worst spacing at the mid code (12.4 ps) and next to -0.5 UI (13.3 ps at code 55), which a sample
-# measures as its own pair there, so the mid code is the only one added.
-NOMINAL_CODES = {"tt_025C_1v80": {"early": 56, "late": 9, "slopes": (0.052, 0.045), "worst": (32,)}}
+# Codes of a mismatch sample, from the corner run at tt (schematic): the trimmed band and the frequency step
+# there (Hz a code, 49 to 50), the codes nearest -0.5 and +0.5 UI, where each sample starts to look for its own,
+# and the phase step there (UI a code, 55 to 56 and 8 to 9). The corner runs put the worst spacing at the mid
+# code (12.4 ps) and next to -0.5 UI (13.3 ps at code 55), which a sample measures as its own pair there, so the
+# mid code is the only one added.
+NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 56, "late": 9,
+                                  "slopes": (0.052, 0.045), "worst": (32,)}}
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
@@ -62,37 +64,50 @@ SIMULATED = []  # (deck, transient seconds, accepted time points) of each deck r
 
 
 
+def free_running(folder, bands, measured, stop=None):
+    """Free-running frequency at each band code not yet in measured, the ring alone at the mid detune code."""
+    bands = [band for band in dict.fromkeys(bands) if band not in measured]
+    stops = {band: stop or (BAND_STOP if band == 0 else SHORT_BAND_STOP) for band in bands}
+    names = {band: f"ring_band{band}" for band in bands}
+    ring.run_all(folder, [(names[band], ring.free_running_deck(names[band], band, MID_CODE, stops[band]))
+                          for band in bands])
+    slow = []
+    for band in bands:
+        points = len(ngspice.read_table(Path(folder) / f"{names[band]}.txt", ["time"])["time"])
+        SIMULATED.append((names[band], stops[band], points))
+        try:
+            measured[band] = ring.frequency_from(folder, names[band], BAND_SETTLE)
+        except ValueError:
+            if stops[band] >= BAND_STOP:
+                raise MeasurementError(f"band {band} gave too few ring cycles in {BAND_STOP * 1e9:.0f} ns")
+            slow.append(band)
+    if slow:
+        free_running(folder, slow, measured, BAND_STOP)
+
+
 def band_code(folder):
     """The logic's band search over free-running frequencies at the mid detune code, as ring.search_band makes
     it, on decks cut to three cycles after the settling time."""
     measured = {}
-
-    def free_running(bands, stop=None):
-        bands = [band for band in dict.fromkeys(bands) if band not in measured]
-        stops = {band: stop or (BAND_STOP if band == 0 else SHORT_BAND_STOP) for band in bands}
-        names = {band: f"ring_band{band}" for band in bands}
-        ring.run_all(folder, [(names[band], ring.free_running_deck(names[band], band, MID_CODE, stops[band]))
-                              for band in bands])
-        slow = []
-        for band in bands:
-            points = len(ngspice.read_table(Path(folder) / f"{names[band]}.txt", ["time"])["time"])
-            SIMULATED.append((names[band], stops[band], points))
-            try:
-                measured[band] = ring.frequency_from(folder, names[band], BAND_SETTLE)
-            except ValueError:
-                if stops[band] >= BAND_STOP:
-                    raise MeasurementError(f"band {band} gave too few ring cycles in {BAND_STOP * 1e9:.0f} ns")
-                slow.append(band)
-        if slow:
-            free_running(slow, BAND_STOP)
-
-    free_running((0, 64, 127))
+    free_running(folder, (0, 64, 127), measured)
     model = ring.interpolate(list(measured), list(measured.values()))
     guess = min(ring.search(lambda code: ring.count(model(code))), (1 << ring.BAND_BITS) - 2)
-    free_running((guess, guess + 1))
+    free_running(folder, (guess, guess + 1), measured)
     band = ring.search(lambda code: ring.count(measured[code] if code in measured else model(code)))
-    free_running((band,))
+    free_running(folder, (band,), measured)
     return band, measured[band]
+
+
+def band_near(folder, start, slope):
+    """The same search's band, found from the codes next to a known band (a mismatch sample's from the corner's)."""
+    measured = {}
+    target = ring.count(ring.CLOCK_HZ)
+    resolution = ring.COUNT_CLOCK_HZ / ring.COUNT_CYCLES
+    while True:
+        band, codes = phases.band_step(measured, start, slope, target, resolution, (1 << ring.BAND_BITS) - 1)
+        if band is not None:
+            return band, measured[band]
+        free_running(folder, codes, measured)
 
 
 # LANE DECK
@@ -307,10 +322,14 @@ def code_phases(results):
             if result is not None}
 
 
-def sample_plan(corner):
+def nominal_codes(corner):
     if corner not in NOMINAL_CODES:
-        raise MeasurementError(f"no nominal codes at {corner} to start a mismatch sample from")
-    nominal = NOMINAL_CODES[corner]
+        raise MeasurementError(f"no nominal codes at {corner!r} to start a mismatch sample from")
+    return NOMINAL_CODES[corner]
+
+
+def sample_plan(corner):
+    nominal = nominal_codes(corner)
     return phases.SamplePlan(nominal["early"], nominal["late"], nominal["worst"], nominal["slopes"], MID_CODE,
                              LAST_CODE)
 
@@ -323,16 +342,20 @@ def main():
     sample = phases.mismatch_sample(ngspice.header().read_text())
 
     # BAND AND BUS LOAD
-    band, free_running = band_code(folder)
+    if sample:
+        nominal = nominal_codes(os.environ.get("SIGNOFF_CORNER", ""))
+        band, frequency = band_near(folder, nominal["band"], nominal["band_slope"])
+    else:
+        band, frequency = band_code(folder)
     capacitance = ring_input_capacitance(folder, band, MID_CODE, "phases")
     band_cpu = cpu_seconds()
     print(f"band_code = {band}")
-    print(f"free_running_mhz = {free_running / 1e6:.2f}")
+    print(f"free_running_mhz = {frequency / 1e6:.2f}")
     print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
 
     # CODES STEPPED OUTWARD
     if sample:
-        plan, minimum = sample_plan(os.environ.get("SIGNOFF_CORNER", "")), SAMPLE_MINIMUM_CODES
+        plan, minimum = sample_plan(os.environ["SIGNOFF_CORNER"]), SAMPLE_MINIMUM_CODES
         title = "phases bench, mismatch sample: the mid code and the codes around -0.5 and +0.5 UI"
     else:
         plan, minimum = phases.CornerPlan(MINIMUM_CODES, MID_CODE, LAST_CODE, FIRST_STRIDE, SIDE_CODES,

@@ -418,6 +418,51 @@ class SamplePlan:
         return next((code for code in self.worst if code not in self.taken), None)
 
 
+def band_step(measured, start, slope, target, resolution, last=127):
+    """Next band codes to run for the logic's band search near a known band, or the band itself.
+
+    measured maps band code to free-running frequency (Hz); the logic counts a frequency as its whole multiples
+    of resolution (Hz), and target is the count of the forwarded clock. While the frequency rises with the
+    code, the logic's search (successive approximation keeping counts at or below target, then the nearer of c
+    and c + 1) ends at the highest code c counted at or below target, so two neighbouring codes around target
+    settle it. The first code run is start; the next pair is placed on the line through the two measured codes
+    nearest target, or with slope (Hz a code) from one. Returns (band, None) once settled, else (None, codes to
+    run)."""
+    if not measured:
+        return None, [start]
+    codes = sorted(measured)
+    frequencies = [measured[code] for code in codes]
+    if not all(math.isfinite(value) and value > 0 for value in frequencies):
+        raise MeasurementError(f"free-running frequencies {frequencies} are not positive")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasurementError(f"frequency does not rise with band code over {codes}")
+    counts = {code: math.floor(measured[code] / resolution) for code in codes}
+    below = [code for code in codes if counts[code] <= target]
+    above = [code for code in codes if counts[code] > target]
+    if below and (max(below) == last or max(below) + 1 in above):
+        low = max(below)
+        if low < last and abs(counts[low + 1] - target) < abs(counts[low] - target):
+            return low + 1, None
+        return low, None
+    if above and min(above) == 0 and not below:
+        if 1 not in measured:
+            return None, [1]
+        return (1 if abs(counts[1] - target) < abs(counts[0] - target) else 0), None
+    wanted = (target + 1) * resolution  # lowest frequency counted past target
+    nearest = sorted(codes, key=lambda code: abs(counts[code] - target))[:2]
+    if len(nearest) == 2 and nearest[0] != nearest[1]:
+        (first, second) = sorted(nearest)
+        slope = (measured[second] - measured[first]) / (second - first)
+    reference = nearest[0]
+    guess = math.floor(reference + (wanted - measured[reference]) / slope)
+    if below:
+        guess = max(guess, max(below))
+    if above:
+        guess = min(guess, min(above) - 1)
+    guess = min(max(guess, 0), last - 1)
+    return None, [code for code in (guess, guess + 1) if code not in measured]
+
+
 def mismatch_sample(header):
     """True when the corner's header (its text) switches device mismatch on, as signoff writes it for each
     mismatch sample; a header that does not say fails."""

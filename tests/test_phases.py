@@ -519,3 +519,57 @@ def test_a_sample_needs_nominal_codes_at_its_corner():
     assert module.sample_plan("tt_025C_1v80").next() == 32
     with pytest.raises(MeasurementError):
         module.sample_plan("ss_105C_1v71")
+
+
+# BAND SEARCH NEAR A KNOWN BAND
+
+RESOLUTION = 100e6 / 256
+
+
+def linear_band(offset, slope=2.03e6):
+    return lambda code: 399.27e6 + (code - 49) * slope + offset
+
+
+def search_from(frequency, start=49, slope=2.03e6):
+    measured, runs = {}, []
+    while True:
+        band, codes = phases.band_step(measured, start, slope, 1024, RESOLUTION)
+        if band is not None:
+            return band, runs
+        assert codes and not set(codes) & set(measured)
+        runs.append(codes)
+        measured.update({code: frequency(code) for code in codes})
+
+
+def logic_search(frequency):
+    from santilo import ring
+
+    return ring.search(lambda code: ring.count(frequency(code)))
+
+
+@pytest.mark.parametrize("offset", [0.0, -18e6, 15e6, -1.1e6, 0.6e6])
+def test_band_step_agrees_with_the_logic(offset):
+    band, runs = search_from(linear_band(offset))
+    assert band == logic_search(linear_band(offset))
+    assert len(runs) <= 3
+
+
+def test_band_step_with_a_wrong_slope_still_agrees():
+    frequency = linear_band(-18e6, 1.5e6)
+    band, runs = search_from(frequency, slope=2.03e6)
+    assert band == logic_search(frequency)
+
+
+def test_band_step_picks_the_nearer_of_the_pair():
+    measured = {49: 1023.9 * RESOLUTION, 50: 1024.2 * RESOLUTION + 2e6}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (49, None)
+    measured = {49: 1020.5 * RESOLUTION, 50: 1025.5 * RESOLUTION}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (50, None)
+    measured = {50: 1025.5 * RESOLUTION, 49: 1020.5 * RESOLUTION}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (50, None)
+
+
+@pytest.mark.parametrize("measured", [{49: 401e6, 50: 399e6}, {49: math.nan}, {49: -1.0}])
+def test_band_step_garbled_frequencies_fail(measured):
+    with pytest.raises(MeasurementError):
+        phases.band_step(measured, 49, 2e6, 1024, RESOLUTION)
