@@ -368,14 +368,34 @@ def widest_gap(codes):
     return None if best is None else (best[0] + best[1]) // 2
 
 
+def crossing(taken, side, mid=32):
+    """Distance in codes from the mid code at which one side's phase crosses half a UI, interpolated between its
+    pair of neighbouring codes around it, and the phase step of that pair (UI a code); the outermost locked code
+    and None when the side has no such pair."""
+    codes = _side_codes(taken, side, mid)
+    inside = [code for code in codes if _reach(taken[code]) < 0.5]
+    if not inside:
+        raise MeasurementError(f"no code on the {'up' if side > 0 else 'down'} side is locked within half a UI")
+    inner = max(inside, key=lambda code: abs(code - mid))
+    outer = inner + side
+    if taken.get(outer) is None:
+        return float(abs(inner - mid)), None
+    step = abs(taken[outer]) - abs(taken[inner])
+    return abs(inner - mid) + (0.5 - abs(taken[inner])) / step, step
+
+
 class CornerPlan:
-    """Codes of a corner run: the up side outward from the mid code, then the down side entered from the up
-    side's last code, then codes filled into the widest gaps until the range holds minimum codes."""
+    """Codes of a corner run: the up side outward from the mid code by strides from its own slope; then the down
+    side, entered from the up side's last code, with the codes that the range still needs spread up to the up
+    side's crossing of half a UI mirrored and a code at that crossing, outward by strides from there while short
+    of half a UI, and its own pair around it found as in a mismatch sample; then codes filled into the widest
+    gaps until the range holds minimum codes."""
 
     def __init__(self, minimum, mid=32, last=63, first_stride=8, wanted=3, margin=0.01):
         self.minimum, self.mid, self.last = minimum, mid, last
         self.first_stride, self.wanted, self.margin = first_stride, wanted, margin
         self.taken, self.order = {}, []
+        self.second = None  # inner codes, first code at the mirrored crossing, phase step there
 
     def record(self, code, phase):
         self.taken[code] = phase
@@ -384,8 +404,25 @@ class CornerPlan:
     def next(self):
         if self.mid not in self.taken:
             return self.mid
-        for side in (1, -1):
-            code = stride_next(self.taken, self.order, side, self.mid, self.last, self.first_stride, self.wanted)
+        code = stride_next(self.taken, self.order, 1, self.mid, self.last, self.first_stride, self.wanted)
+        if code is not None and code not in self.taken:
+            return code
+        if self.second is None:
+            distance, step = crossing(self.taken, 1, self.mid)
+            needed = max(1, self.minimum - len(cautious_range(self.taken, self.mid, self.margin)))
+            inner = [self.mid - round(distance * index / needed) for index in range(1, needed)]
+            start = max(0, self.mid - round(distance))
+            self.second = ([code for code in dict.fromkeys(inner) if start < code < self.mid], start, step)
+        inner, start, step = self.second
+        if any(_reach(self.taken[code]) >= 0.5 for code in _side_codes(self.taken, -1, self.mid)):
+            code = bracket_next(self.taken, -1, start, step, self.mid, self.last)
+            if code is not None:
+                return code
+        else:
+            for code in [*inner, start]:
+                if code not in self.taken:
+                    return code
+            code = stride_next(self.taken, self.order, -1, self.mid, self.last, self.first_stride, self.wanted)
             if code is not None and code not in self.taken:
                 return code
         codes = cautious_range(self.taken, self.mid, self.margin)

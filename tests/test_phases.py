@@ -265,10 +265,27 @@ def run_plan(plan, phase):
     return plan
 
 
-def test_corner_plan_steps_as_the_bench_did_at_tt():
+def test_corner_plan_on_the_tt_table():
     plan = run_plan(phases.CornerPlan(7), table_phase(TT))
-    assert plan.order == [32, 40, 48, 56, 55, 24, 16, 8, 9]
-    assert phases.cautious_range(plan.taken) == [9, 16, 24, 32, 40, 48, 55, 56]
+    assert plan.order == [32, 40, 48, 56, 55, 20, 8, 9]  # the up side's crossing at 23.7 codes, mirrored
+    assert phases.cautious_range(plan.taken) == [9, 20, 32, 40, 48, 55, 56]
+
+
+def test_corner_plan_on_a_shorter_down_side():
+    table = {0: 0.9, 4: 0.7, 12: 0.5, 13: 0.47, 20: 0.25, 32: 0.0, 40: -0.1845, 48: -0.3057, 55: -0.4606,
+             56: -0.5145}
+    plan = run_plan(phases.CornerPlan(7), table_phase(table))
+    assert plan.order[5:] == [20, 8, 11, 12, 13]
+    assert phases.cautious_range(plan.taken) == [12, 13, 20, 32, 40, 48, 55, 56]
+
+
+def test_crossing_between_the_pair_and_without_one():
+    assert phases.crossing(TT, 1) == (pytest.approx(23 + 0.0394 / 0.0539), pytest.approx(0.0539))
+    assert phases.crossing(TT, -1) == (pytest.approx(23 + 0.0209 / 0.0498), pytest.approx(0.0498))
+    assert phases.crossing({32: 0.0, 40: -0.2, 48: -0.4, 49: None}, 1) == (16.0, None)
+    assert phases.crossing({32: 0.0, 63: -0.45}, 1) == (31.0, None)
+    with pytest.raises(MeasurementError):
+        phases.crossing({32: 0.0, 40: -0.6}, 1)
 
 
 def test_corner_plan_fills_a_short_range():
