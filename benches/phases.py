@@ -63,6 +63,7 @@ BUS = (bus_end("p"), bus_end("n"))
 SIMULATED = []  # (deck, transient seconds, accepted time points) of each deck run
 
 
+# BAND SEARCH
 
 def free_running(folder, bands, measured, stop=None):
     """Free-running frequency at each band code not yet in measured, the ring alone at the mid detune code."""
@@ -107,6 +108,8 @@ def band_near(folder, start, slope):
         band, codes = phases.band_step(measured, start, slope, target, resolution, (1 << ring.BAND_BITS) - 1)
         if band is not None:
             return band, measured[band]
+        if not codes:
+            raise MeasurementError(f"the band search near band {start} stopped without a band")
         free_running(folder, codes, measured)
 
 
