@@ -335,8 +335,9 @@ def bracket_next(taken, side, start, slope=None, mid=32, last=63):
 
 def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
     """Next code on one side of a corner run, stepping outward towards half a UI with a stride from the slope of
-    the last two codes; once a code passes half a UI, the side walks back inward one code at a time until the
-    pair around it is measured. order lists the codes in the order measured."""
+    the last two codes; once a code passes half a UI, the pair around it is found as in bracket_next, with no
+    slope. A side whose slope leaves it well short of half a UI at its end code is spread over wanted codes.
+    order lists the codes in the order measured."""
     codes = [code for code in order if (code - mid) * side > 0]
     if not codes:
         return mid + side * first_stride
