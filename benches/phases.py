@@ -29,8 +29,8 @@ FIRST_CHECK = 15e-9
 CHECK = PERIOD
 MINIMUM_DWELL = 15e-9
 LONGEST_DWELL = 80e-9
-# Once the windows have cleared its step, a locked code's lag ran at most a third of a UI at tt, ss and ff, so a
-# lag that runs a whole UI is a slip and the code is taken as unsettled at once.
+# Once the windows have cleared a step of up to FIRST_STRIDE codes, a locked code's lag ran at most a third of a
+# UI at tt, ss and ff, so a lag that runs a whole UI is a slip and the code is taken as unsettled at once.
 SLIP = UI
 SETTLE_SPAN = 10e-9  # spacings and lag are compared with the window this much earlier
 SETTLED_SPACING = 0.8e-12
@@ -226,11 +226,12 @@ def run_codes(folder, body, plan, vdd, title):
                                  f"stop when time = {FIRST_CHECK:.6e}",
                                  f"tran 5p {STOP:.4e} 0 {MAXIMUM_STEP * 1e12:.0f}p"]))
         code, mid_lag, time = plan.next(), None, FIRST_CHECK
+        judge_slips = False
         if code != MID_CODE:
             raise MeasurementError(f"the plan starts at code {code}, not at the mid code")
         while True:
             window = check_window(session.send(check_measures(time, vdd)))
-            verdict = settling.check(time, window, judge_slips=mid_lag is not None)
+            verdict = settling.check(time, window, judge_slips=judge_slips)
             if window is None:
                 log.append(f"check {time:.4e} {code} no edges\n")
             else:
@@ -249,9 +250,13 @@ def run_codes(folder, body, plan, vdd, title):
                     if mid_lag is None:
                         break
                     plan.record(code, None)
-                code = plan.next()
+                code, previous = plan.next(), code
                 if code is None:
                     break
+                # At ff, code 6 entered from 57 (every DAC bit switching) ran its lag 150 ps back and then a
+                # whole UI forward after 15 ns, so a code entered by a longer jump than a stride is taken as
+                # unlocked only when it has not settled within the longest dwell.
+                judge_slips = abs(code - previous) <= FIRST_STRIDE
                 log.append(session.send(code_levels(code, vdd)))
                 settling.start(time)
             time += CHECK
