@@ -118,12 +118,13 @@ def band_near(folder, start, slope):
 def lane_body(band, capacitance):
     """Clock path, the ring on the bus end and each phase loaded as in the lane.
 
-    The ring starts from its balanced operating point, with no kick, so that the first injected edges start it
-    in phase with the bus. The ring comes first, as it does in the band search decks, so that its devices take
-    the same mismatch draws there."""
+    The ring is kicked at its first stage. Started from its balanced operating point instead, it took the mid
+    code 22.5 ns longer to settle at ss and 5 ns less at ff, and as long at tt. The ring comes first, as it does
+    in the band search decks, so that its devices take the same mismatch draws there."""
     body = ["* RING AT THE BUS END",
             f"xring {BUS[0]} {BUS[1]} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
             f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} lane_vdd 0 ring",
+            ".ic v(xring.ring0_p)=1.4 v(xring.ring0_n)=1.0",
             "vlane_vdd lane_vdd 0 {vdd}",
             *static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)} | {"inject_enable": 1}, "pin_")]
     for bit in range(6):
