@@ -52,9 +52,9 @@ DUTY_START = 20e-9
 
 # Codes of a mismatch sample, from the corner run at tt (schematic): the trimmed band and the frequency step
 # there (Hz a code, 49 to 50), the codes nearest -0.5 and +0.5 UI, where each sample starts to look for its own,
-# and the phase step there (UI a code, 55 to 56 and 8 to 9). The corner runs put the worst spacing at the mid
-# code (12.4 ps) and next to -0.5 UI (13.3 ps at code 55), which a sample measures as its own pair there, so the
-# mid code is the only one added.
+# and the phase step there (about 0.05 UI a code, 55 to 56 and 8 to 9). The corner runs put the worst spacing at
+# the mid code (12.4 ps) and next to -0.5 UI (12.8 ps at code 55), which a sample measures as its own pair
+# there, so the mid code is the only one added.
 NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 56, "late": 9,
                                   "slopes": (0.052, 0.045), "worst": (32,)}}
 
