@@ -1,6 +1,7 @@
 """Quarter-phase spacing, locked phase and duty of the injected clock from transient waveforms."""
 
 import math
+import re
 from typing import NamedTuple
 
 import numpy
@@ -191,10 +192,322 @@ def deskew_range(phases, mid=32):
     return DeskewRange(early, late, sorted(code for code in phases if low <= code <= high))
 
 
-def second_side(phases, minimum, mid=32):
-    """Codes beyond the mid code that the second side must add to the deskew range; phases maps each locked
-    code of the first side, the mid code among them, to its phase in UI."""
-    return minimum - len(deskew_range(phases, mid).codes)
+# SETTLING OF A STEPPED CODE
+
+class Window(NamedTuple):
+    lag: float  # ck0 after the bus edge, seconds
+    scatter: float  # spread of that lag over the window's edges
+    spacings: list
+
+
+def wrapped(value, period):
+    """value moved into half a period either side of zero."""
+    return value - period * math.floor(value / period + 0.5)
+
+
+def window_figures(bus, edges, period):
+    """Lag, its scatter and the four paired spacings from the first rising edges of the bus and of each phase
+    after one window start, all lists of equally many edges (four in the bench)."""
+    period = _period(period)
+    if len(edges) != 4:
+        raise MeasurementError(f"{len(edges)} phases given, four needed")
+    bus = _edges("bus", bus, 2)
+    arrays = [_edges(name, values, 2) for name, values in zip(PHASES, edges)]
+    if any(array.size != bus.size for array in arrays):
+        raise MeasurementError("the bus and the phases have unequal edge counts")
+    first = (arrays[0][0] - bus[0]) % period
+    differences = [wrapped(arrays[0][index] - bus[index] - first, period) for index in range(1, bus.size)]
+    low, high = min([0.0, *differences]), max([0.0, *differences])
+    lag = first + sum(differences) / bus.size
+    return Window(lag, high - low, paired_spacings(arrays, period))
+
+
+class Verdict(NamedTuple):
+    settled: bool
+    slipped: bool
+    drift: float
+    change: float
+
+
+class Settling:
+    """Checks a held code once a period: settled once its lag and its four spacings stop moving over one span,
+    slipped once its lag has travelled a whole UI or it has been held for the longest dwell.
+
+    The history runs on across a code step, so the first comparisons after a step still see the code before."""
+
+    def __init__(self, period, span_checks, minimum_dwell, longest_dwell, lock_tolerance, settled_lag,
+                 settled_spacing, slip, travel_after):
+        self.period = _period(period)
+        self.history = [None] * span_checks
+        self.minimum_dwell, self.longest_dwell = minimum_dwell, longest_dwell
+        self.lock_tolerance, self.settled_lag, self.settled_spacing = lock_tolerance, settled_lag, settled_spacing
+        self.slip, self.travel_after = slip, travel_after
+        self.since, self.travel = 0.0, 0.0
+
+    def start(self, time):
+        self.since, self.travel = time, 0.0
+
+    def check(self, time, window, judge_slips=True):
+        """Verdict at time from the window measured then, or None when its edges could not be measured."""
+        dwell = time - self.since
+        previous, earlier = self.history[0], self.history[-1]
+        self.history = [window] + self.history[:-1]
+        drift = change = math.inf
+        if window is not None:
+            if previous is not None and dwell > self.travel_after - 1e-12:
+                self.travel += wrapped(window.lag - previous.lag, self.period)
+            if earlier is not None:
+                drift = abs(wrapped(window.lag - earlier.lag, self.period))
+                change = max(abs(now - then) for now, then in zip(window.spacings, earlier.spacings))
+        settled = (window is not None and dwell > self.minimum_dwell - 1e-12
+                   and window.scatter < self.lock_tolerance and drift < self.settled_lag
+                   and change < self.settled_spacing)
+        slipped = not settled and ((judge_slips and abs(self.travel) > self.slip)
+                                   or dwell > self.longest_dwell)
+        return Verdict(settled, slipped, drift, change)
+
+
+# CODE PLANS
+
+def _reach(phase):
+    return math.inf if phase is None else abs(phase)
+
+
+def _side_codes(taken, side, mid):
+    return [code for code in taken if (code - mid) * side > 0]
+
+
+def cautious_range(phases, mid=32, margin=0.01):
+    """Codes of the deskew range while stepping: as deskew_range, but a code past half a UI is taken as the
+    end only when it is nearer by more than margin, so that the range never counts a code that the recheck on
+    the written table puts out of it. phases maps each code to its phase in UI, or None when unlocked."""
+    locked = {code: value for code, value in phases.items() if value is not None}
+    if mid not in locked:
+        raise MeasurementError(f"the mid code {mid} is not among the locked codes")
+
+    def nearest(target):
+        return min(locked, key=lambda code: (abs(locked[code] - target) + (margin if abs(locked[code]) >= 0.5
+                                                                            else 0.0), abs(code - mid)))
+
+    low, high = sorted((nearest(-0.5), nearest(0.5)))
+    return sorted(code for code in locked if low <= code <= high)
+
+
+def bracket_next(taken, side, start, slope=None, mid=32, last=63):
+    """Next code on one side while looking for the pair of neighbouring codes around half a UI, starting at
+    start; None once the pair is measured or the side has run into its end code or the mid code. taken maps
+    each code measured so far to its phase in UI, None for a code that did not lock.
+
+    Between a code inside and one past half a UI the next code is interpolated; from one side only it is
+    extrapolated with slope (UI a code), or walked one code inward from a code past half a UI without one."""
+    codes = _side_codes(taken, side, mid)
+    if not codes:
+        return start
+    end = last if side > 0 else 0
+
+    def distance(code):
+        return abs(code - mid)
+
+    inside = [code for code in codes if _reach(taken[code]) < 0.5]
+    outside = [code for code in codes if _reach(taken[code]) >= 0.5]
+    inner = max(inside, key=distance, default=mid)
+    inner_reach = 0.0 if inner == mid else abs(taken[inner])
+    if not outside:
+        if inner == end:
+            return None
+        steps = math.ceil((0.5 - inner_reach) / slope) if slope else 1
+        return min(last, max(0, inner + side * max(1, steps)))
+    outer = min(outside, key=distance)
+    if distance(outer) - distance(inner) <= 1:
+        return None
+    if taken[outer] is not None and inner != mid:
+        fraction = (0.5 - inner_reach) / (abs(taken[outer]) - inner_reach)
+        position = distance(inner) + fraction * (distance(outer) - distance(inner))
+    elif taken[outer] is not None and slope:
+        position = distance(outer) - (abs(taken[outer]) - 0.5) / slope
+    elif slope and inner != mid:
+        position = distance(inner) + (0.5 - inner_reach) / slope
+    else:
+        return outer - side
+    step = min(max(round(position), distance(inner) + 1), distance(outer) - 1)
+    return mid + side * step
+
+
+def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
+    """Next code on one side of a corner run, stepping outward towards half a UI with a stride from the slope of
+    the last two codes; once a code passes half a UI, the pair around it is found as in bracket_next, with no
+    slope. A side whose slope leaves it well short of half a UI at its end code is spread over wanted codes.
+    order lists the codes in the order measured."""
+    codes = [code for code in order if (code - mid) * side > 0]
+    if not codes:
+        return mid + side * first_stride
+    if any(_reach(taken[code]) >= 0.5 for code in codes):
+        return bracket_next(taken, side, codes[0], None, mid, last)
+    end = last if side > 0 else 0
+    code = codes[-1]
+    if code == end:
+        return None
+    previous = codes[-2] if len(codes) > 1 else mid
+    reach, distance, gap = abs(taken[code]), abs(end - code), abs(code - previous)
+    slope = (reach - (0.0 if previous == mid else abs(taken[previous]))) / gap
+    steps = first_stride
+    if slope > 0:
+        steps = min(first_stride, math.floor(0.7 * (0.5 - reach) / slope))
+        if reach + slope * distance < 0.35:
+            left = max(1, wanted - len(codes))
+            steps = math.ceil(distance / left)
+    return min(last, max(0, code + side * max(1, steps)))
+
+
+def widest_gap(codes):
+    """Code in the middle of the widest gap between neighbouring codes of a sorted range, or None when every
+    gap is a single code; the gap nearer the low end wins a tie."""
+    best = None
+    for low, high in zip(codes[:-1], codes[1:]):
+        if high - low >= 2 and (best is None or high - low > best[1] - best[0]):
+            best = (low, high)
+    return None if best is None else (best[0] + best[1]) // 2
+
+
+def crossing(taken, side, mid=32):
+    """Distance in codes from the mid code at which one side's phase crosses half a UI, interpolated between its
+    pair of neighbouring codes around it, and the phase step of that pair (UI a code); the outermost locked code
+    and None when the side has no such pair."""
+    codes = _side_codes(taken, side, mid)
+    inside = [code for code in codes if _reach(taken[code]) < 0.5]
+    if not inside:
+        raise MeasurementError(f"no code on the {'up' if side > 0 else 'down'} side is locked within half a UI")
+    inner = max(inside, key=lambda code: abs(code - mid))
+    outer = inner + side
+    if taken.get(outer) is None:
+        return float(abs(inner - mid)), None
+    step = abs(taken[outer]) - abs(taken[inner])
+    return abs(inner - mid) + (0.5 - abs(taken[inner])) / step, step
+
+
+class CornerPlan:
+    """Codes of a corner run: the up side outward from the mid code by strides from its own slope; then the down
+    side, entered from the up side's last code, with the codes that the range still needs spread up to the up
+    side's crossing of half a UI mirrored and a code at that crossing, outward by strides from there while short
+    of half a UI, and its own pair around it found as in a mismatch sample; then codes filled into the widest
+    gaps until the range holds minimum codes."""
+
+    def __init__(self, minimum, mid=32, last=63, first_stride=8, wanted=3, margin=0.01):
+        self.minimum, self.mid, self.last = minimum, mid, last
+        self.first_stride, self.wanted, self.margin = first_stride, wanted, margin
+        self.taken, self.order = {}, []
+        self.second = None  # inner codes, first code at the mirrored crossing, phase step there
+
+    def record(self, code, phase):
+        self.taken[code] = phase
+        self.order.append(code)
+
+    def next(self):
+        if self.mid not in self.taken:
+            return self.mid
+        code = stride_next(self.taken, self.order, 1, self.mid, self.last, self.first_stride, self.wanted)
+        if code is not None and code not in self.taken:
+            return code
+        if self.second is None:
+            distance, step = crossing(self.taken, 1, self.mid)
+            needed = max(1, self.minimum - len(cautious_range(self.taken, self.mid, self.margin)))
+            inner = [self.mid - round(distance * index / needed) for index in range(1, needed)]
+            start = max(0, self.mid - round(distance))
+            self.second = ([code for code in dict.fromkeys(inner) if start < code < self.mid], start, step)
+        inner, start, step = self.second
+        if any(_reach(self.taken[code]) >= 0.5 for code in _side_codes(self.taken, -1, self.mid)):
+            code = bracket_next(self.taken, -1, start, step, self.mid, self.last)
+            if code is not None:
+                return code
+        else:
+            for code in [*inner, start]:
+                if code not in self.taken:
+                    return code
+            code = stride_next(self.taken, self.order, -1, self.mid, self.last, self.first_stride, self.wanted)
+            if code is not None and code not in self.taken:
+                return code
+        codes = cautious_range(self.taken, self.mid, self.margin)
+        if len(codes) >= self.minimum:
+            return None
+        return widest_gap([code for code in sorted(self.taken) if codes[0] <= code <= codes[-1]])
+
+
+class SamplePlan:
+    """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it
+    and the nominal slope there (UI a code), the pair around +0.5 UI likewise, then the codes of the nominal
+    worst spacing."""
+
+    def __init__(self, early, late, worst, slopes, mid=32, last=63):
+        self.starts = [(1, early, slopes[0]), (-1, late, slopes[1])]
+        self.worst, self.mid, self.last = list(worst), mid, last
+        self.taken, self.order = {}, []
+
+    def record(self, code, phase):
+        self.taken[code] = phase
+        self.order.append(code)
+
+    def next(self):
+        if self.mid not in self.taken:
+            return self.mid
+        for side, start, slope in self.starts:
+            code = bracket_next(self.taken, side, start, slope, self.mid, self.last)
+            if code is not None:
+                return code
+        return next((code for code in self.worst if code not in self.taken), None)
+
+
+def band_step(measured, start, slope, target, resolution, last=127):
+    """Next band codes to run for the logic's band search near a known band, or the band itself.
+
+    measured maps band code to free-running frequency (Hz); the logic counts a frequency as its whole multiples
+    of resolution (Hz), and target is the count of the forwarded clock. While the frequency rises with the
+    code, the logic's search (successive approximation keeping counts at or below target, then the nearer of c
+    and c + 1) ends at the highest code c counted at or below target, so two neighbouring codes around target
+    settle it. The first code run is start; the next pair is placed on the line through the two measured codes
+    nearest target, or with slope (Hz a code) from one. Returns (band, None) once settled, else (None, codes to
+    run)."""
+    if not measured:
+        return None, [start]
+    codes = sorted(measured)
+    frequencies = [measured[code] for code in codes]
+    if not all(math.isfinite(value) and value > 0 for value in frequencies):
+        raise MeasurementError(f"free-running frequencies {frequencies} are not positive")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasurementError(f"frequency does not rise with band code over {codes}")
+    counts = {code: math.floor(measured[code] / resolution) for code in codes}
+    below = [code for code in codes if counts[code] <= target]
+    above = [code for code in codes if counts[code] > target]
+    if below and (max(below) == last or max(below) + 1 in above):
+        low = max(below)
+        if low < last and abs(counts[low + 1] - target) < abs(counts[low] - target):
+            return low + 1, None
+        return low, None
+    if above and min(above) == 0 and not below:
+        if 1 not in measured:
+            return None, [1]
+        return (1 if abs(counts[1] - target) < abs(counts[0] - target) else 0), None
+    wanted = (target + 1) * resolution  # lowest frequency counted past target
+    nearest = sorted(codes, key=lambda code: abs(counts[code] - target))[:2]
+    if len(nearest) == 2 and nearest[0] != nearest[1]:
+        (first, second) = sorted(nearest)
+        slope = (measured[second] - measured[first]) / (second - first)
+    reference = nearest[0]
+    guess = math.floor(reference + (wanted - measured[reference]) / slope)
+    if below:
+        guess = max(guess, max(below))
+    if above:
+        guess = min(guess, min(above) - 1)
+    guess = min(max(guess, 0), last - 1)
+    return None, [code for code in (guess, guess + 1) if code not in measured]
+
+
+def mismatch_sample(header):
+    """True when the corner's header (its text) switches device mismatch on, as signoff writes it for each
+    mismatch sample; a header that does not say fails."""
+    found = re.findall(r"(?im)^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasurementError(f"the header sets MC_MM_SWITCH {len(found)} times, as {found}, not once to 0 or 1")
+    return found[0] == "1"
 
 
 # DUTY

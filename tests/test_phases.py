@@ -148,30 +148,244 @@ def test_deskew_range_tie_goes_to_the_mid_code_side():
     assert phases.deskew_range({20: 0.45, 19: 0.55, 32: 0.0, 40: -0.5}).late == 20
 
 
-# SECOND SIDE
+# SETTLING
 
-UP_SIDE = {32: 0.0, 40: -0.1677, 48: -0.2758, 56: -0.4516, 57: -0.4875, 58: -0.5266}
-
-
-def test_second_side_counts_what_the_first_side_left_missing():
-    assert phases.second_side(UP_SIDE, 7) == 2
-    assert phases.second_side(dict(reversed(list(UP_SIDE.items()))), 7) == 2
-    assert phases.second_side(UP_SIDE, 5) == 0
+def window_edges(lag, spacings, start=10e-9, count=4):
+    bus = [start + index * PERIOD for index in range(count)]
+    offsets = numpy.cumsum([0.0, *spacings[:3]])
+    return bus, [[edge + lag + offset for edge in bus] for offset in offsets]
 
 
-def test_second_side_on_the_other_sign():
-    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5036}, 7) == 2
-    assert phases.second_side({32: 0.0, 24: 0.1087, 16: 0.2265, 8: 0.4746, 7: 0.5336}, 7) == 3
+def test_window_figures_known_answer():
+    bus, edges = window_edges(855e-12, [627e-12, 612e-12, 626e-12, 635e-12])
+    window = phases.window_figures(bus, edges, PERIOD)
+    assert window.lag == pytest.approx(855e-12, abs=1e-16)
+    assert window.scatter == pytest.approx(0, abs=1e-16)
+    assert window.spacings == pytest.approx([627e-12, 612e-12, 626e-12, 635e-12], abs=1e-16)
 
 
-def test_second_side_after_an_unsettled_code():
-    assert phases.second_side({32: 0.0, 40: -0.2027, 48: -0.3143, 55: -0.4142}, 7) == 3
+def test_window_figures_lag_wraps_and_scatters():
+    bus, edges = window_edges(2.45e-9, [625e-12] * 4)
+    edges[0][2] += 0.1e-9  # wraps past the next bus edge
+    window = phases.window_figures(bus, edges, PERIOD)
+    assert window.lag == pytest.approx(2.45e-9 + 0.025e-9, abs=1e-15)
+    assert window.scatter == pytest.approx(0.1e-9, abs=1e-15)
+    bus, edges = window_edges(2.45e-9, [625e-12] * 4)
+    edges[0][2] -= 0.1e-9
+    assert phases.window_figures(bus, edges, PERIOD).lag == pytest.approx(2.45e-9 - 0.025e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("bad", [{40: -0.2, 57: -0.49}, {32: 0.0, 57: math.nan}])
-def test_second_side_garbled_phases_fail(bad):
+@pytest.mark.parametrize("bad", [[1e-9, 2e-9, 3e-9], [1e-9, math.nan, 3e-9, 4e-9], "edges"])
+def test_window_figures_garbled_edges_fail(bad):
+    bus, edges = window_edges(855e-12, [625e-12] * 4)
     with pytest.raises(MeasurementError):
-        phases.second_side(bad, 7)
+        phases.window_figures(bad, edges, PERIOD)
+    with pytest.raises(MeasurementError):
+        phases.window_figures(bus, edges[:3], PERIOD)
+
+
+def settling():
+    return phases.Settling(PERIOD, 4, 15e-9, 80e-9, 20e-12, 10e-12, 0.8e-12, 625e-12, 15e-9)
+
+
+def window(lag=855e-12, spacings=(627e-12, 612e-12, 626e-12, 635e-12), scatter=0.0):
+    return phases.Window(lag, scatter, list(spacings))
+
+
+def test_settling_needs_the_span_and_the_minimum_dwell():
+    checker = settling()
+    verdicts = [checker.check(15e-9 + index * PERIOD, window()) for index in range(6)]
+    assert [verdict.settled for verdict in verdicts] == [False, False, False, False, True, True]
+    checker.start(30e-9)
+    verdicts = [checker.check(30e-9 + index * PERIOD, window()) for index in range(1, 8)]
+    assert [verdict.settled for verdict in verdicts] == [False] * 5 + [True] * 2
+
+
+def test_settling_waits_while_a_spacing_moves():
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    moved = window(spacings=(627e-12, 612.9e-12, 626e-12, 635e-12))
+    verdict = checker.check(25e-9, moved)
+    assert not verdict.settled and verdict.change == pytest.approx(0.9e-12)
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert checker.check(25e-9, window(spacings=(627e-12, 611.3e-12, 626e-12, 635e-12))).settled
+
+
+def test_settling_rejects_scatter_and_drift():
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert not checker.check(25e-9, window(scatter=25e-12)).settled
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window())
+    assert not checker.check(25e-9, window(lag=867e-12)).settled
+    checker = settling()
+    for index in range(4):
+        checker.check(15e-9 + index * PERIOD, window(lag=2.495e-9))
+    assert checker.check(25e-9, window(lag=1e-12)).settled  # the lag wraps, a 6 ps drift
+
+
+def test_settling_slips_on_travel_and_on_the_longest_dwell():
+    checker = settling()
+    lags = [855e-12 - index * 100e-12 for index in range(12)]
+    verdicts = [checker.check(15e-9 + index * PERIOD, window(lag=lag)) for index, lag in enumerate(lags)]
+    assert any(verdict.slipped for verdict in verdicts)
+    checker = settling()
+    assert not any(checker.check(15e-9 + index * PERIOD, window(lag=lag), judge_slips=False).slipped
+                   for index, lag in enumerate(lags))
+    checker = settling()
+    assert checker.check(80.5e-9, None).slipped
+    assert not settling().check(30e-9, None).settled
+
+
+# CODE PLANS
+
+TT = {8: 0.5289, 9: 0.4791, 16: 0.2517, 24: 0.1038, 32: 0.0, 40: -0.1845, 48: -0.3057, 55: -0.4606, 56: -0.5145}
+
+
+def table_phase(table, shift=0):
+    codes = sorted(table)
+
+    def phase(code):
+        code += shift
+        if code < codes[0] or code > codes[-1]:
+            return None
+        return float(numpy.interp(code, codes, [table[key] for key in codes]))
+    return phase
+
+
+def run_plan(plan, phase):
+    while (code := plan.next()) is not None:
+        assert code not in plan.taken
+        plan.record(code, phase(code))
+    return plan
+
+
+def test_corner_plan_on_the_tt_table():
+    plan = run_plan(phases.CornerPlan(7), table_phase(TT))
+    assert plan.order == [32, 40, 48, 56, 55, 20, 8, 9]  # the up side's crossing at 23.7 codes, mirrored
+    assert phases.cautious_range(plan.taken) == [9, 20, 32, 40, 48, 55, 56]
+
+
+def test_corner_plan_on_a_shorter_down_side():
+    table = {0: 0.9, 4: 0.7, 12: 0.5, 13: 0.47, 20: 0.25, 32: 0.0, 40: -0.1845, 48: -0.3057, 55: -0.4606,
+             56: -0.5145}
+    plan = run_plan(phases.CornerPlan(7), table_phase(table))
+    assert plan.order[5:] == [20, 8, 11, 12, 13]
+    assert phases.cautious_range(plan.taken) == [12, 13, 20, 32, 40, 48, 55, 56]
+
+
+def test_crossing_between_the_pair_and_without_one():
+    assert phases.crossing(TT, 1) == (pytest.approx(23 + 0.0394 / 0.0539), pytest.approx(0.0539))
+    assert phases.crossing(TT, -1) == (pytest.approx(23 + 0.0209 / 0.0498), pytest.approx(0.0498))
+    assert phases.crossing({32: 0.0, 40: -0.2, 48: -0.4, 49: None}, 1) == (16.0, None)
+    assert phases.crossing({32: 0.0, 63: -0.45}, 1) == (31.0, None)
+    with pytest.raises(MeasurementError):
+        phases.crossing({32: 0.0, 40: -0.6}, 1)
+
+
+def test_corner_plan_fills_a_short_range():
+    short = {0: 0.30, 8: 0.22, 16: 0.12, 24: 0.05, 32: 0.0, 40: -0.2, 44: -0.45, 45: -0.55}
+    plan = run_plan(phases.CornerPlan(7), table_phase(short))
+    codes = phases.cautious_range(plan.taken)
+    assert len(codes) >= 7 and codes[-1] == 44 and codes[0] == 0
+
+
+def test_corner_plan_walks_in_from_unlocked_codes():
+    locked = {code: value for code, value in TT.items()}
+    phase = table_phase(locked)
+    plan = run_plan(phases.CornerPlan(7), lambda code: None if code >= 54 else phase(code))
+    assert 53 in plan.order and 56 in plan.order
+    assert phases.cautious_range(plan.taken)[-1] == 53
+
+
+@pytest.mark.parametrize("shift, early, late", [(0, 56, 9), (2, 54, 7), (-2, 58, 11)])
+def test_sample_plan_brackets_each_end(shift, early, late):
+    plan = run_plan(phases.SamplePlan(56, 9, (32,), (0.052, 0.045)), table_phase(TT, shift))
+    phase = table_phase(TT, shift)
+    deskew = phases.deskew_range({code: phase(code) for code in plan.order if phase(code) is not None})
+    assert (deskew.late, deskew.early) == (late, early)
+    for end in (early, late):
+        assert abs(phase(end)) < 0.5 or abs(phase(end - 1 if end > 32 else end + 1)) < 0.5
+
+
+def test_sample_plan_visits_the_worst_code():
+    plan = run_plan(phases.SamplePlan(56, 9, (32, 24), (0.052, 0.045)), table_phase(TT))
+    assert plan.order == [32, 56, 55, 9, 8, 24]
+
+
+def test_bracket_next_outward_inward_and_ends():
+    assert phases.bracket_next({32: 0.0}, 1, 56) == 56
+    assert phases.bracket_next({32: 0.0, 56: -0.45}, 1, 56) == 57
+    assert phases.bracket_next({32: 0.0, 56: -0.55}, 1, 56) == 55
+    assert phases.bracket_next({32: 0.0, 56: -0.55, 55: -0.48}, 1, 56) is None
+    assert phases.bracket_next({32: 0.0, 56: None, 55: None}, 1, 56) == 54
+    assert phases.bracket_next({32: 0.0, 63: -0.4}, 1, 63) is None
+    assert phases.bracket_next({32: 0.0, 9: 0.52}, -1, 9) == 10
+    assert phases.bracket_next({32: 0.0, 33: -0.6}, 1, 33) is None
+
+
+def test_bracket_next_jumps_by_the_slope_and_interpolates():
+    assert phases.bracket_next({32: 0.0, 9: 0.389}, -1, 9, 0.045) == 6  # three steps of 0.045 UI
+    assert phases.bracket_next({32: 0.0, 9: 0.389, 6: 0.498}, -1, 9, 0.045) == 5
+    assert phases.bracket_next({32: 0.0, 56: -0.62}, 1, 56, 0.052) == 54  # 0.12 UI back, to the nearer code
+    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.51}, 1, 56, 0.052) == 53
+    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.47}, 1, 56, 0.052) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.52}, 1, 48) == 55  # 0.91 of the way, either order
+    assert phases.bracket_next({32: 0.0, 56: -0.52, 48: -0.30}, 1, 48) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.90}, 1, 48) == 51
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48) == 55
+    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48, 0.05) == 52
+
+
+def test_sample_plan_after_a_shift_of_three_codes():
+    shifted = {5: 0.537, 6: 0.498, 7: 0.456, 8: 0.421, 9: 0.389, 32: 0.0, 55: -0.477, 56: -0.526}
+    plan = run_plan(phases.SamplePlan(56, 9, (55, 32), (0.052, 0.045)), table_phase(shifted))
+    assert plan.order == [32, 56, 55, 9, 6, 5]
+
+
+def test_stride_next_from_the_slope():
+    taken = {32: 0.0, 40: -0.2}
+    assert phases.stride_next({32: 0.0}, [32], 1) == 40
+    assert phases.stride_next(taken, [32, 40], 1) == 48
+    taken[48] = -0.4
+    assert phases.stride_next(taken, [32, 40, 48], 1) == 50  # 0.7 of the 4 codes left by the slope
+    taken[50] = -0.52
+    assert phases.stride_next(taken, [32, 40, 48, 50], 1) == 49
+    assert phases.stride_next({32: 0.0, 24: 0.02}, [32, 24], -1) == 12  # short of 0.35 UI at code 0
+
+
+def test_widest_gap_in_either_order():
+    assert phases.widest_gap([9, 16, 24, 32]) == 20
+    assert phases.widest_gap([9, 17, 24, 32]) == 13
+    assert phases.widest_gap([9, 10, 11]) is None
+
+
+def test_cautious_range_needs_a_clear_margin():
+    assert phases.cautious_range({32: 0.0, 55: -0.495, 56: -0.503}) == [32, 55]
+    assert phases.cautious_range({32: 0.0, 55: -0.48, 56: -0.503}) == [32, 55, 56]
+    assert phases.cautious_range({32: 0.0, 9: 0.48, 8: 0.503, 7: None}) == [8, 9, 32]
+    with pytest.raises(MeasurementError):
+        phases.cautious_range({40: -0.2, 32: None})
+
+
+# MISMATCH SAMPLE
+
+def test_mismatch_sample_from_the_header():
+    assert phases.mismatch_sample("* tt_025C_1v80 sample 1\n.param MC_MM_SWITCH=1\n.option seed=1\n")
+    assert not phases.mismatch_sample("* tt_025C_1v80\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert phases.mismatch_sample(".PARAM mc_mm_switch = 1\n")
+
+
+@pytest.mark.parametrize("header", ["* tt\n.param vdd=1.8\n", ".param MC_MM_SWITCH=2\n",
+                                    ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n", ""])
+def test_mismatch_sample_garbled_header_fails(header):
+    with pytest.raises(MeasurementError):
+        phases.mismatch_sample(header)
 
 
 # DUTY
@@ -264,3 +478,115 @@ def test_sample_values_from_the_table(tmp_path):
     with pytest.raises(KeyError):
         (tmp_path / "bad.csv").write_text("row,value\nphase_spacing_mismatch,1\n")
         phases.sample_values(tmp_path / "bad.csv", "phase_spacing_mismatch")
+
+
+# BENCH CHECKS
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "phases.py"
+    spec = importlib.util.spec_from_file_location("phases_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def check_output(lag=855e-12, spacings=(627e-12, 612e-12, 626e-12, 635e-12), drop=None):
+    bus, edges = window_edges(lag, list(spacings))
+    lines = ["ngspice 12 -> meas tran bus_1 when v(bus_p5)=0.9 rise=1 td=1.75e-08"]
+    for edge in range(4):
+        lines.append(f"bus_{edge + 1}               =  {bus[edge]:.6e}")
+        lines += [f"p{index}_{edge + 1}                =  {edges[index][edge]:.6e}" for index in range(4)]
+    return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
+
+
+def test_check_window_reads_the_measures():
+    window = bench().check_window(check_output())
+    assert window.lag == pytest.approx(855e-12, abs=1e-15)
+    assert window.spacings == pytest.approx([627e-12, 612e-12, 626e-12, 635e-12], abs=1e-15)
+
+
+@pytest.mark.parametrize("drop", ["p2_3", "bus_1"])
+def test_check_window_with_a_failed_measure_gives_nothing(drop):
+    assert bench().check_window(check_output(drop=drop)) is None
+    garbled = check_output().replace("p1_2                =  ", "p1_2                =  x")
+    assert bench().check_window(garbled) is None
+
+
+def test_code_levels_set_each_bit():
+    assert bench().code_levels(41, 1.8) == [f"alter vcode{bit} dc = {level}" for bit, level in
+                                            enumerate(["1.8", "0", "0", "1.8", "0", "1.8"])]
+
+
+def test_rusage_counts_once():
+    module = bench()
+    log = "Accepted timepoints = 30670\n\nCircuit Equations = 2518\n"
+    assert module.rusage_count(log, "Accepted timepoints") == 30670
+    assert module.rusage_count(log, "Circuit Equations") == 2518
+    with pytest.raises(MeasurementError):
+        module.rusage_count("Circuit Equations = 2518\n", "Accepted timepoints")
+    with pytest.raises(MeasurementError):
+        module.rusage_count(log + log, "Accepted timepoints")
+
+
+def test_a_sample_needs_nominal_codes_at_its_corner():
+    module = bench()
+    assert module.sample_plan("tt_025C_1v80").next() == 32
+    with pytest.raises(MeasurementError):
+        module.sample_plan("ss_105C_1v71")
+
+
+# BAND SEARCH NEAR A KNOWN BAND
+
+RESOLUTION = 100e6 / 256
+
+
+def linear_band(offset, slope=2.03e6):
+    return lambda code: 399.27e6 + (code - 49) * slope + offset
+
+
+def search_from(frequency, start=49, slope=2.03e6):
+    measured, runs = {}, []
+    while True:
+        band, codes = phases.band_step(measured, start, slope, 1024, RESOLUTION)
+        if band is not None:
+            return band, runs
+        assert codes and not set(codes) & set(measured)
+        runs.append(codes)
+        measured.update({code: frequency(code) for code in codes})
+
+
+def logic_search(frequency):
+    from santilo import ring
+
+    return ring.search(lambda code: ring.count(frequency(code)))
+
+
+@pytest.mark.parametrize("offset", [0.0, -18e6, 15e6, -1.1e6, 0.6e6])
+def test_band_step_agrees_with_the_logic(offset):
+    band, runs = search_from(linear_band(offset))
+    assert band == logic_search(linear_band(offset))
+    assert len(runs) <= 3
+
+
+def test_band_step_with_a_wrong_slope_still_agrees():
+    frequency = linear_band(-18e6, 1.5e6)
+    band, runs = search_from(frequency, slope=2.03e6)
+    assert band == logic_search(frequency)
+
+
+def test_band_step_picks_the_nearer_of_the_pair():
+    measured = {49: 1023.9 * RESOLUTION, 50: 1024.2 * RESOLUTION + 2e6}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (49, None)
+    measured = {49: 1020.5 * RESOLUTION, 50: 1025.5 * RESOLUTION}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (50, None)
+    measured = {50: 1025.5 * RESOLUTION, 49: 1020.5 * RESOLUTION}
+    assert phases.band_step(measured, 49, 2e6, 1024, RESOLUTION) == (50, None)
+
+
+@pytest.mark.parametrize("measured", [{49: 401e6, 50: 399e6}, {49: math.nan}, {49: -1.0}])
+def test_band_step_garbled_frequencies_fail(measured):
+    with pytest.raises(MeasurementError):
+        phases.band_step(measured, 49, 2e6, 1024, RESOLUTION)
