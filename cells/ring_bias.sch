@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 114 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode twice the trimmed current. The bias diode has 116 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 114 to 241 units is a current ratio of 2.11. Ring frequency goes as current to the power 0.8 to 0.85, so the band spans about 1.85 in frequency in steps of at most 0.75 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
+T {Every PMOS here is the bias unit (0.5/2) used by all ring cells. The bench current ibias is mirrored with a fixed 114 units plus the band code's units, one per LSB, into an NMOS mirror that feeds the bias diode twice the trimmed current, and the detune DAC's own diode as much. The bias diode has 116 units, so a cell unit carries the trimmed current over 58, about 1 uA at tt after trim. The range of 114 to 241 units is a current ratio of 2.11. Ring frequency goes as current to the power 0.8 to 0.85, so the band spans about 1.85 in frequency in steps of at most 0.75 %, the largest at band 0.} -40 -900 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -740 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} -200 -700 0 0 {name=p2 lab=band0}
 C {devices/ipin.sym} -200 -660 0 0 {name=p3 lab=band1}
@@ -14,6 +14,7 @@ C {devices/ipin.sym} -200 -540 0 0 {name=p6 lab=band4}
 C {devices/ipin.sym} -200 -500 0 0 {name=p7 lab=band5}
 C {devices/ipin.sym} -200 -460 0 0 {name=p8 lab=band6}
 C {devices/opin.sym} -120 -740 0 0 {name=p9 lab=bias}
+C {devices/opin.sym} -120 -780 0 0 {name=p12 lab=dac_bias}
 C {devices/iopin.sym} -120 -700 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -120 -660 0 0 {name=p11 lab=vss}
 
@@ -141,6 +142,20 @@ C {devices/lab_pin.sym} 900 370 0 0 {name=l77 sig_type=std_logic lab=trimmed}
 C {devices/lab_pin.sym} 900 430 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {estimated wire load} 930 390 0 0 0.2 0.2 {}
 
+T {DETUNE DAC BIAS} 0 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=Mdac_mirror L=1 W=8 nf=2 mult=4 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l125 sig_type=std_logic lab=dac_bias}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l126 sig_type=std_logic lab=trimmed}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {as Mtrim_mirror, twice the trimmed current} 1260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=Mdac_bias L=2 W=0.5 nf=1 mult=116 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 370 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 400 0 0 {name=l130 sig_type=std_logic lab=dac_bias}
+C {devices/lab_pin.sym} 1520 430 0 0 {name=l131 sig_type=std_logic lab=dac_bias}
+C {devices/lab_pin.sym} 1520 400 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {a diode of its own for the DAC units, at the bias diode's density, so their gates sit at the bias net's level. The units that a code step switches move charge into their gate net. On the shared bias net that dip slowed every stage for 15 to 25 ns after an 8-code step, here it reaches only the DAC and is back in about 10 ns. At the trimmed current (58 units) it took 20 ns} 1560 380 0 0 0.2 0.2 {}
+
 T {START-UP} 0 560 0 0 0.3 0.3 {}
 T {A fast supply rise couples ibias and the bias net to vdd through the gates they drive, and the 20 uA and the trimmed current alone take some 40 ns to pull them back. So the ring stays stopped. Each net gets a kick to vss that holds only while its sense device draws less than a set part of its settled current, so it cannot stay on once the net is biased.} 0 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=Msense_reference L=0.5 W=0.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
@@ -201,6 +216,16 @@ C {devices/lab_pin.sym} 1180 1300 0 0 {name=l114 sig_type=std_logic lab=bias_kic
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {near 1 mA, so the bias net comes down in a few ns} 1260 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mkick_dac L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l133 sig_type=std_logic lab=dac_bias}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l134 sig_type=std_logic lab=bias_kick}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {same kick for the DAC's gate net, which a fast supply rise lifts as well; half of Mkick_bias for about a third of the gate load} 1260 1480 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 1300 0 0 {name=Cwdac_bias value=10f m=1}
+C {devices/lab_pin.sym} 2200 1270 0 0 {name=l137 sig_type=std_logic lab=dac_bias}
+C {devices/lab_pin.sym} 2200 1330 0 0 {name=l138 sig_type=std_logic lab=vss}
+T {estimated wire load, runs to the DAC} 2230 1290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 800 0 0 {name=Cwreference_ready value=1f m=1}
 C {devices/lab_pin.sym} 1800 770 0 0 {name=l117 sig_type=std_logic lab=reference_ready}
 C {devices/lab_pin.sym} 1800 830 0 0 {name=l118 sig_type=std_logic lab=vss}

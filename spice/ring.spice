@@ -4,8 +4,8 @@
 + code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd vss
 
 * BIAS AND DETUNE
-Xbias ibias band0 band1 band2 band3 band4 band5 band6 bias vdd vss ring_bias
-Xdac code0 code1 code2 code3 code4 code5 detune bias vdd vss detune_dac
+Xbias ibias band0 band1 band2 band3 band4 band5 band6 bias dac_bias vdd vss ring_bias
+Xdac code0 code1 code2 code3 code4 code5 detune dac_bias vdd vss detune_dac
 
 * STAGES
 * The crossover is at stage 0's input, so stage k's out_p lags stage 0's out_p by k x 45 deg. The ring is
