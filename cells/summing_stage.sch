@@ -235,12 +235,12 @@ C {devices/lab_pin.sym} 2220 730 0 0 {name=l139 sig_type=std_logic lab=reference
 C {devices/lab_pin.sym} 2220 700 0 0 {name=l140 sig_type=std_logic lab=vdd}
 T {an eighth of the delay stage cross device, its gate high as on the low side of a delay stage; holds the reference at the low level of a delay stage output} 2260 680 0 0 0.2 0.2 {}
 T {AMPLIFIER} 2600 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=Mamp_tail L=2 W=0.5 nf=1 mult=45 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=Mamp_tail L=2 W=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -130 0 0 {name=l141 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2580 -100 0 0 {name=l142 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2620 -70 0 0 {name=l143 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 2620 -100 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {45 bias units, about 35 uA. The loop has to keep up with the ring's own pull into lock (a time constant near 5 ns at mid codes), or the locked phase overshoots and creeps after a code step. At 15 units the phase took 23 to 28 ns to settle within 1 ps after a one-code step at tt} 2660 -120 0 0 0.2 0.2 {}
+T {15 bias units, 11 to 13 uA with 0.3 V across it. At 45 units the loop settled a little faster, but the mirror diode sat higher against load_gate, so the replica fell 3 mV at code 32 and 10 mV at code 57 (ss), stage 0 ran 0.5 % slow and the high codes lost 0.06 UI of deskew} 2660 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 100 0 0 {name=Mamp_in1 L=1 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2620 70 0 0 {name=l145 sig_type=std_logic lab=amp_tail}
 C {devices/lab_pin.sym} 2580 100 0 0 {name=l146 sig_type=std_logic lab=replica}
@@ -268,7 +268,7 @@ T {matches Mamp_load1} 2960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=Chold model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 70 0 0 {name=l161 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 3200 130 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {MIM, about 250 fF: the dominant pole of the loop, sized with Mamp_tail for a load gate that settles in about 10 ns. A quarter of this (8/8, with a 60-unit tail) gained nothing more, and an earlier amplifier rang on 150 fF. Returned to vss, so a fast supply rise leaves the load gate low and the loads on until the amplifier charges it} 3260 80 0 0 0.2 0.2 {}
+T {MIM, about 250 fF: the dominant pole of the loop. The loop has to keep up with the ring's own pull into lock (a time constant near 5 ns at mid codes), or the locked phase overshoots and creeps after a code step; at 500 fF load_gate took 15 to 35 ns. A quarter of 500 fF (8/8) gained nothing more, and an earlier, starved amplifier rang on 150 fF. Returned to vss, so a fast supply rise leaves the load gate low and the loads on until the amplifier charges it} 3260 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 700 0 0 {name=Cwload_gate value=3f m=1}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l165 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l166 sig_type=std_logic lab=vss}
