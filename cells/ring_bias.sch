@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 1520 370 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l130 sig_type=std_logic lab=dac_bias}
 C {devices/lab_pin.sym} 1520 430 0 0 {name=l131 sig_type=std_logic lab=dac_bias}
 C {devices/lab_pin.sym} 1520 400 0 0 {name=l132 sig_type=std_logic lab=vdd}
-T {a diode of its own for the DAC units, at the bias diode's density, so their gates sit at the bias net's level. The units that a code step switches move charge into their gate net. On the shared bias net that dip slowed every stage for 15 to 25 ns after an 8-code step, here it reaches only the DAC and is back in about 10 ns. At the trimmed current (58 units) it took 20 ns} 1560 380 0 0 0.2 0.2 {}
+T {a diode of its own for the DAC units, at the bias diode's density, so their gates sit at the bias net's level. The units that a code step switches move charge into their gate net. On the shared bias net that dip slowed every stage for 15 to 25 ns after an 8-code step, here it reaches only the DAC and is back within 10 to 17 ns. At the trimmed current (58 units) it took about 20 ns at tt} 1560 380 0 0 0.2 0.2 {}
 
 T {START-UP} 0 560 0 0 0.3 0.3 {}
 T {A fast supply rise couples ibias and the bias net to vdd through the gates they drive, and the 20 uA and the trimmed current alone take some 40 ns to pull them back. So the ring stays stopped. Each net gets a kick to vss that holds only while its sense device draws less than a set part of its settled current, so it cannot stay on once the net is biased.} 0 590 0 0 0.2 0.2 {}
