@@ -268,7 +268,7 @@ T {matches Mamp_load1} 2960 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 100 0 0 {name=Chold model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3200 70 0 0 {name=l161 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 3200 130 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {MIM, about 250 fF: the dominant pole of the loop. The loop has to keep up with the ring's own pull into lock (a time constant near 5 ns at mid codes), or the locked phase overshoots and creeps after a code step; at 500 fF load_gate took 15 to 35 ns. A quarter of 500 fF (8/8) gained nothing more, and an earlier, starved amplifier rang on 150 fF. Returned to vss, so a fast supply rise leaves the load gate low and the loads on until the amplifier charges it} 3260 80 0 0 0.2 0.2 {}
+T {MIM, about 250 fF: the dominant pole of the loop. The loop has to keep up with the ring's own pull into lock (a time constant near 5 ns at mid codes), or the locked phase overshoots and creeps after a code step; at 500 fF load_gate took 15 to 35 ns. A quarter of 500 fF (8/8) gained nothing more, and an earlier, starved amplifier rang on 150 fF. At 250 fF the high lock edge at ss comes out 2 MHz lower (424.0 MHz) than at 500 fF. Returned to vss, so a fast supply rise leaves the load gate low and the loads on until the amplifier charges it} 3260 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2600 700 0 0 {name=Cwload_gate value=3f m=1}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l165 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l166 sig_type=std_logic lab=vss}
