@@ -29,9 +29,10 @@ SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
 EYE_RUN = 45e-9
 EYE_BEGIN = START + 3 * WORD
 
-# The ring's start-up phase settles with a time constant of 7 to 12 ns (end codes, tt to ss), so rx_clk200 is
-# within about 20 ps of its final phase at 40 ns.
-LOCK = 40e-9
+# From power-up at an end code the ring pulls into lock slowly, as it sits near its lock edge: at tt, code 56 on
+# the ring with the DAC on its own bias diode, rx_clk200 was still 60 ps from its final phase at 40 ns and within
+# 15 ps from 60 ns.
+LOCK = 60e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
