@@ -191,8 +191,8 @@ Review of the revised plan
      - serious
      - Spacing and step are judged over the locked codes from the one nearest −0.5 UI to the one nearest
        +0.5 UI, and every sweep steps outward from the mid code.
-     - ``ring`` bench 64-code table, stepped outward a code every 25 ns. ``phases`` bench steps outward and
-       walks back to the codes nearest ±0.5 UI.
+     - ``ring`` bench 64-code table, stepped outward with each code held until settled. ``phases`` bench steps
+       outward and closes the pair of codes around ±0.5 UI.
    * - P2
      - A 55/45 forwarded clock puts 21 ps of error into the quarter phases.
      - serious
@@ -215,3 +215,90 @@ Review of the revised plan
      - moderate
      - Table recounted.
      - Every bench prints bench_cpu_s, and the README records the CI run's time from its log.
+
+Review of the corners
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The benches of a clean-clone CI run took 316 CPU min, so CI can't finish within 120 min on a
+       two-core machine.
+     - serious
+     - CPU table recounted. The benches are cut at their causes: one start-up a phases run, codes that
+       settle faster, each ring code held only until it has settled, fewer saved vectors.
+     - Every bench prints bench_cpu_s and simulated_ns. The README sums the benches of a clean-clone
+       ``.ci/run`` and gives its wall time.
+   * - C2
+     - The closure between two bits (25 to 40 ps) is about one deskew step, so a coarse sweep finds no
+       failing code and a lane skewed by +0.45 UI can train to any code of an all-pass run.
+     - serious
+     - Training finds bit boundaries from the received word's bit alignment and centres between two, or half
+       a UI from one.
+     - cocotb cases with skews from −0.6 to +0.5 UI on the measured ring tables, and the lane on the logic's
+       codes at every corner. Not built yet (no logic or model); listed in ``signoff/pending``.
+   * - C3
+     - Code 0 stays locked at +0.97 to +1.07 UI, so the deskew range spans nearly 2 UI and a passing run can
+       end at an end code.
+     - serious
+     - Reach is judged as locked phase, and training treats an end code as the end of its search.
+     - The ``ring`` bench's 64-code table at every corner. The cocotb cases on the measured tables are not
+       built yet; listed in ``signoff/pending``.
+   * - C4
+     - A code step settles in 28 to 63 ns, longer than the training waited.
+     - moderate
+     - The DAC's units on a gate net of their own and a faster replica loop, so mid-code steps settle in about
+       half the time. Near the ends of the deskew range the ring's own pull into lock sets the settling. The
+       model carries the step as a first-order lag with the measured time constant.
+     - Settling before and after at three corners (datasheet, Settling). The ``ring`` bench prints each code's
+       dwell and settling at every corner. The model's lag and the cocotb case at the worst settling are not
+       built yet; listed in ``signoff/pending``.
+   * - C5
+     - Spacing over mismatch misses by a factor of two (16 samples at tt, 11.5 to 52.9 ps).
+     - serious
+     - Devices sized by their mismatch sensitivities before the ring is drawn.
+     - ``phases`` bench's 16 samples (row phase_spacing_mismatch) and ``make phases-mismatch``. The
+       sensitivity sizing is not done yet; listed in ``signoff/pending``.
+   * - C6
+     - The detune DAC's switches starve at ss, −40 °C, 1.71 V.
+     - serious
+     - Switches that keep every bit on its weight there, and the crossing kept as project rows.
+     - ``ring`` bench at ss_105C_1v71 with the temperature at −40 °C. Not built yet; listed in
+       ``signoff/pending``.
+   * - C7
+     - The injection ratio was read at the ring's metastable operating point (0.42 against 0.279 at ss,
+       −40 °C).
+     - moderate
+     - Read from the tail currents over whole clock periods of the locked sweeps.
+     - ``ring`` bench prints injection_ratio_code0, 32 and 63 from the sweeps at every corner.
+   * - C8
+     - Training walks into unlocked codes, where the ring slips and the FIFO gains or loses words.
+     - serious
+     - Training moves outward one side at a time and ends a side at the first code with no alignment or an
+       off-frequency count.
+     - cocotb case with slipping codes and the FIFO's flags watched. Not built yet; listed in
+       ``signoff/pending``.
+   * - C9
+     - Midway in code is not midway in phase, since the DAC steps 3.8 to 33 ps a code.
+     - serious
+     - DAC weighted for a locked phase linear in code, and training centres in phase.
+     - The ``ring`` bench's table and a step-ratio row at every corner, and the cocotb one- and two-boundary
+       cases. Not built yet; listed in ``signoff/pending``.
+   * - C10
+     - The CPU table could not close as written.
+     - serious
+     - Table recounted, the ss-cold run and the build counted, codes that settle faster.
+     - As C1.
+   * - C11
+     - The ring bench read a code after 25 ns, before it had settled.
+     - moderate
+     - Each code is held until its phase has settled, with the settling printed.
+     - ``ring`` bench prints each code's dwell and its phase change over the last 10 ns (at most 1 ps) at
+       every corner; the tt table at this dwell against a 100 ns dwell (datasheet, Ring).

@@ -511,6 +511,103 @@ Phases bench took unsettled codes as locked
   against slips, and the Python side repeats the check on the saved waveforms with the same edges and pairing.
   A code not settled within 80 ns counts as unlocked.
 
+Faster replica amplifier alone did not speed the detune
+  Symptom: with the replica amplifier's tail at 45 units against 15, a one-code step still took 25 to 30 ns
+  to settle within 1 ps at tt, and 32 to 40 took 35 ns.
+  Cause: the DAC units that a code step switches moved charge into the shared bias net (0.6 mV on a one-code
+  step, 6 mV on an 8-code step or a carry), and every stage followed it for 15 to 25 ns. The faster loop
+  followed it too, so load_gate overshot and the phase undershot by 22 ps.
+  Fix: the DAC's units hang on a gate net of their own, a diode at the bias diode's density fed twice the
+  trimmed current, and the replica loop's hold capacitor is halved to about 250 fF. The shared net now moves
+  by 0.5 mV or less, and mid-code steps settle in about half the time (datasheet, Settling).
+
+Replica amplifier offset moved with its tail
+  Symptom: with the amplifier's tail tripled the replica sat 3.4 mV lower at tt, stage 0 ran 0.5 % slow, trim
+  moved from band 49 to 50, and at ss the settled phase at code 57 moved by 0.06 UI.
+  Cause: the mirror load carried three times the current, so its diode sat higher against load_gate.
+  Fix: the tail went back to 15 units. The smaller hold capacitor and the DAC's own gate net carry the settling.
+
+Settling near the ends of the deskew range
+  Symptom: 8 to 7 settles in 52.6 to 62.6 ns and 16 to 15 in 35 to 38 ns at tt and ss, against 8 to 18 ns at
+  mid codes, before and after the bias and loop changes.
+  Cause: the ring's own pull into lock, whose time constant grows near the lock edge as Adler's relation
+  predicts (10 to 12 ns at code 7 against about 4.5 ns at code 32). A scratch run with load_gate and the bias
+  net held by ideal sources still took 52.6 ns for 8 to 7 at tt.
+  Fix: none in the bias net or the replica loop. Only a stronger injection would shorten it, and the
+  injection ratio is held for ω_L.
+
+Lower high lock edge at ss with the smaller hold capacitor
+  Symptom: after the settling change lock_high at ss_105C_1v71 came out near 424.0 MHz against 426.2 MHz.
+  Cause: about 2.0 of the 2.2 MHz comes with the smaller hold capacitor (a run with 500 fF gave 426.0 MHz). How
+  the capacitor moves the edge was not traced.
+  Fix: the smaller capacitor was kept for its settling, since the row still holds with 4 MHz to spare.
+
+Ring bench read a code before it had settled
+  Symptom: with a 25 ns dwell at tt codes 61 and 62 read locked and the worst step 33.5 ps; with 100 ns they
+  slipped and the worst step was 28.3 ps.
+  Cause: a code step settles in 10 to 60 ns, so the last 10 ns of a 25 ns dwell still held its settling.
+  Fix: each code is held until the lag's spread over the last 10 ns is at most 1 ps, and a code not settled
+  within 48 clock periods, or whose lag runs a whole UI, ends its side. Against a 100 ns dwell at tt the table
+  differs by at most 3.81 ps (datasheet, Ring).
+
+Settling read between the two ends of the window
+  Symptom: at tt codes 28 and 30 were taken 12.5 ns after their steps, the lag at the two ends of the last
+  10 ns being 0.3 and 0.5 ps apart, while it had dipped by 2 ps in between.
+  Cause: after a code step the lag jumps, turns back and creeps on, so two samples 10 ns apart can agree while
+  the lag moves.
+  Fix: the settling is the lag's spread over every ck0 edge of the last 10 ns.
+
+meas keeps seven digits
+  Symptom: the ring bench's run took code 27 as settled while the written table read 1.03 ps, and the two
+  readings differed by up to 0.64 ps.
+  Cause: a meas result is kept to seven significant digits, 0.1 ps for an edge time near 1.3 µs.
+  Fix: the lag is measured as one trigger-to-target interval, which keeps 1e-16 s. Run and table agree within
+  0.001 ps, and the bench prints the difference.
+
+Lane power-up moved by the transient's resolution
+  Symptom: once the ring bench's lane power-up run was stopped at lock, the ring locked 10 ns later than in the
+  uninterrupted run.
+  Cause: the interactive run used a different first step, and a ring started from its operating point with no
+  kick starts from numerical noise, which the first steps set.
+  Fix: the interactive run keeps the deck's own resolution and ceiling.
+
+Phases bench sample walked to its end code one code at a time
+  Symptom: a mismatch sample at tt stepped 9, 8, 7, 6, 5 from the nominal code nearest +0.5 UI and took 247 CPU
+  s against 150 s.
+  Cause: the +0.5 UI end moved by three codes in that sample (by eight in another), and each code costs 40 to
+  70 ns to settle.
+  Fix: from the nominal code a side steps by the nominal phase step near the end and, once codes on both sides
+  of 0.5 UI are measured, by interpolation between them.
+
+Second side entered from the far end settles slowly
+  Symptom: with both sides in one transient, code 24 entered from code 55 took 62.5 ns to settle (35 ns from
+  code 32 before), and code 20 entered from 55 took 75 ns.
+  Cause: a step of 0.6 UI in locked phase, with its overshoot and creep.
+  Fix: the second side takes only the codes the range still needs, then goes to the first side's crossing of
+  0.5 UI mirrored and closes the pair around it.
+
+Far jump taken as a slip at ff
+  Symptom: at ff_n40C_1v89 the second side went from code 57 straight to code 6, which was taken as unlocked
+  after 25 ns, and the range ended at +0.41 UI.
+  Cause: the step switches every DAC bit, and the lag ran 150 ps back and then 660 ps forward, past the 1 UI
+  slip bound, which was set on strides of at most 8 codes.
+  Fix: a code entered by a jump longer than a stride is taken as unlocked only when it has not settled within
+  the longest dwell (80 ns). Strides keep the quick slip verdict.
+
+Failed measures voided the interactive phases run
+  Symptom: a meas whose edge did not exist printed an error line that the project's error check takes as a
+  failed simulation.
+  Cause: a check looks for edges that a slipping or just-stepped code may not have.
+  Fix: a check's measure output is parsed on its own and kept out of the log, so a missing edge gives no
+  figures at that check and the code can't settle there. The rest of ngspice's output is still checked.
+
+Spacings repeat to about 1 ps between the two phases benches
+  Symptom: against the two-start-up bench at tt, codes 55 and 56, entered from the same codes, moved by up to
+  0.85 ps in a spacing, while codes 32, 40 and 48 repeated exactly and every phase within 0.005 UI.
+  Cause: the per-period spacings near the range ends jump between two values about 3 ps apart, so a four-period
+  mean moves by up to 1.15 ps with the window.
+  Fix: none. An eight-period mean was tried on both tables and was no better.
+
 Channel
 -------
 
@@ -544,3 +641,15 @@ Lane transient over its CPU budget
   of 225 ns that still compares 264 bits from 60 ns, and TSPC flip-flops of our own in serializer and retimer
   (see "Lane transient too slow for CI"). Device bypass was tried and dropped (see "Ring stalled after
   power-up at ff").
+
+Lane compared words before the ring had locked at an end code
+  Symptom: with the DAC on its own gate net the lane bench at tt chose code 56 and stopped, rx_clk200 wandering
+  73 ps over the compared words from 40 ns.
+  Cause: from power-up at a code near the lock edge the ring pulls in slowly; rx_clk200 was 60 ps from its final
+  phase at 40 ns and within 15 ps from 60 ns.
+  Fix: the compared words start at 60 ns. The bench's wander check (0.1 UI over the compared words) caught it.
+
+Scan choice moved with the scan's lock time
+  Symptom: with a shorter first-code lock in the detune scan the lane bench at tt chose code 8 instead of 56.
+  Cause: the two codes lie 13.0 and 14.1 ps from the eye centre, and the shorter lock moved code 8 by 5 ps.
+  Fix: none needed. Both are working codes until training replaces the scan.
