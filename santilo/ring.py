@@ -275,23 +275,28 @@ def edge_lags(reference, edges, clock_period=1 / CLOCK_HZ):
 
 
 def settling(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
-    """Spread of the lag over the last span of a code held from since to end, from the last edge before end back
-    to the edge nearest span before it; None when the code has no edge that far back.
+    """Spread of the lag over the last span of a code held from since to end; None when the code has no edges that
+    far back.
 
-    The lag of a code step can overshoot and turn back, so the spread, not the change between the two ends, is
-    taken.
+    The lag is taken as the mean of each two neighbouring edges, from the last pair before end back to the pair
+    centred nearest span before it. A locked ring in a transient can alternate between two edge lags about 1 ps
+    apart from period to period (the crossings interpolated on a time-step pattern that repeats every two
+    periods, at ff, code 35), which is no movement of its phase. The lag of a code step can overshoot and turn
+    back, so the spread, not the change between the two ends, is taken.
     """
     times = numpy.asarray(times, dtype=float)
     lags = numpy.asarray(lags, dtype=float)
     chosen = (times > since) & (times <= end)
     times, lags = times[chosen], lags[chosen]
-    if times.size < 2:
+    if times.size < 3:
         return None
-    earlier = int(numpy.argmin(numpy.abs(times - (times[-1] - span))))
-    if abs(times[earlier] - (times[-1] - span)) > clock_period / 4:
+    moves = numpy.remainder(lags - lags[-1] + clock_period / 2, clock_period) - clock_period / 2
+    centres = (times[1:] + times[:-1]) / 2
+    means = (moves[1:] + moves[:-1]) / 2
+    earlier = int(numpy.argmin(numpy.abs(centres - (centres[-1] - span))))
+    if abs(centres[earlier] - (centres[-1] - span)) > clock_period / 4:
         return None
-    moves = numpy.remainder(lags[earlier:] - lags[-1] + clock_period / 2, clock_period) - clock_period / 2
-    return float(numpy.ptp(moves))
+    return float(numpy.ptp(means[earlier:]))
 
 
 class Stepper:

@@ -319,7 +319,8 @@ def test_run_stepped_holds_and_steps_codes(tmp_path):
     assert [record[0] for record in stepper.records] == [32, 33]
     assert [record[3] for record in stepper.records] == ["settled", "settled"]
     since, end = stepper.records[1][1:3]
-    assert end - since == pytest.approx(12.5e-9, abs=0.1e-9)
+    # a settled code is taken once the two-edge means span 10 ns, 15 ns after its step
+    assert end - since == pytest.approx(15e-9, abs=0.1e-9)
     data = ring.ngspice.read_table(tmp_path / "shifted.txt", ["time", "reference", "edge"])
     times, lags = ring.edge_lags(ring.crossings(data["time"], data["reference"]),
                                  ring.crossings(data["time"], data["edge"]))
@@ -448,11 +449,21 @@ def test_settling_reads_the_change_over_the_last_span():
 
 
 def test_settling_sees_a_lag_that_turns_back():
-    # back at its start after 10 ns, 3 ps away halfway
+    # back at its start after 10 ns, 3 ps away halfway; the two-edge means around the peak read 2.25 ps
     times, lags = lag_run(lambda time: 800e-12 + 3e-12 * max(0.0, 1 - abs(time - 93.75e-9) / 5e-9))
-    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(3e-12, abs=1e-16)
-    times, lags = lag_run(lambda time: 1e-12 if time % 5e-9 > 2.5e-9 else PERIOD - 1e-12)
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(2.25e-12, abs=1e-16)
+    # a lag that crosses the period's wrap while it moves 2 ps reads 2 ps, not a period
+    times, lags = lag_run(lambda time: (PERIOD - 1e-12 + 0.2e-12 * (time - 90e-9) / 1e-9) % PERIOD)
     assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(2e-12, abs=1e-16)
+
+
+def test_settling_ignores_a_two_period_alternation():
+    # edge lags 1.29 ps apart on alternate periods, as a locked ring's transient gave at ff
+    times, lags = lag_run(lambda time: 741.56e-12 + (1.29e-12 if time % 5e-9 > 2.5e-9 else 0.0))
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(0.0, abs=1e-16)
+    times, lags = lag_run(lambda time: 741.56e-12 + 0.1e-12 * time / 1e-9
+                          + (1.29e-12 if time % 5e-9 > 2.5e-9 else 0.0))
+    assert ring.settling(times, lags, 50e-9, 100e-9) == pytest.approx(1e-12, abs=1e-16)
 
 
 def drive(stepper, lag, stop=2e-6):
