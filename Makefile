@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias phases-mismatch crossed test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell phases-mismatch crossed test plots clean
 
 all: netlists
 
@@ -60,6 +60,16 @@ ring-bias: venv netlists
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(ibias_scale|band_code|omega_l_pct|reach_(low|high)_over_omega_l|injection_ratio_code[0-9]+) = " $$log; \
 	done
+
+# The ring bench at tt with every code after the mid code held a fixed 100 ns, to compare its 64-code table
+# with the bench's own settled dwell; about 1,260 CPU s at tt, so it runs outside CI
+RING_DWELL_RUN := build/signoff/santilo.sim.ring-dwell
+
+ring-dwell: venv netlists
+	-signoff sim signoff/santilo.toml ring --corner $(TT) --at dwell_ns=100 --out $(RING_DWELL_RUN)
+	@log=$(RING_DWELL_RUN)/spec/ring/$(TT)_dwell_ns_100/command.log; \
+	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
+	  grep -E "^(phase_code[0-9]+_ui|settling_code[0-9]+_ps|deskew_(early_ui|late_ui|step_ps)) = " $$log
 
 # Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. Each run of the
 # bench keeps two ngspice processes busy. signoff sim exits 1 when a sample misses its row, so the spread is

@@ -67,9 +67,10 @@ Blocks
      - Figures at tt
      - Source
    * - serializer
-     - 13 TSPC flip-flops of the project's own (11 devices each): d0..d3 taken on the clk200 fall and d4..d7
-       on the rise, pass-gate half selects, q_k retimed on ck_(k+180)
-     - q stable 1119 ps before and 734 ps after each window (1071 / 766 at ss, 1152 / 713 at ff)
+     - 11 TSPC flip-flops of the project's own (11 devices each): d2, d3 taken on the clk200 fall and d4..d7
+       on the rise, pass-gate half selects, q_k retimed on ck_(k+180). d0 and d1 reach their select gates
+       directly, since ck180 and ck270 retime them inside d's stable window
+     - q stable 1118 ps before and 735 ps after each window (1068 / 766 at ss, 1151 / 714 at ff)
      - block bench
    * - mux4
      - NAND3 per window into four rotated NAND4 stacks
@@ -94,7 +95,7 @@ Blocks
        diode. The summing stage has no cross-coupled pair: a PMOS diode in parallel with a triode PMOS set by
        a replica loop, whose reference is a scaled delay-stage half, and an injection pair on the same loads.
        The loop's amplifier has a low-threshold PMOS pair and mirror, so it carries its 12 µA tail at every
-       corner and the ring locks within 37 to 129 ns of a 2 ns supply ramp
+       corner, and its hold capacitor of about 250 fF lets load_gate settle within 7 to 18 ns of a code step
      - stage 0's free-running delay at code 32 is 1.002 of a delay stage's (0.992 at ss, 1.108 at ff, where
        stages 0 and 1 together match stages 2 and 3 within 1.2 %), with every stage-0 current at 40 units of
        the detune diode
@@ -105,8 +106,10 @@ Blocks
      - ``ring`` bench, run 3
    * - ring_bias
      - PMOS diode on ibias, 114 fixed units plus one unit a band LSB; the bias-net diode runs at twice the
-       trimmed current (116 units), so a detune step dips the net by 1.7 mV for about 20 ns; start-up kicks on
-       ibias and the bias net release once each carries current
+       trimmed current (116 units). The detune DAC's units hang on a diode of their own (dac_bias, also 116
+       units at twice the trimmed current), so the charge that a code step switches stays off the stages' bias
+       net, which moves 0.5 mV or less on a step. Start-up kicks on ibias, the bias net and dac_bias release
+       once each carries current
      - band 0 runs at 385.6 MHz at ff, 105 °C, 1.71 V and band 127 at 414.3 MHz at ss, −40 °C, 1.71 V, each
        3.6 % beyond 400 MHz
      - block bench
@@ -120,21 +123,26 @@ Blocks
      - clock-to-q 188 / 191 ps at 10 mV, aperture 22 ps, input 2.7 to 5.7 fF
      - block bench
    * - retimer
-     - 14 TSPC flip-flops: s0 and s1 resampled, quartet on ck90, word on alternate ck90 edges; the
-       divider's reset release passes a two-flop synchroniser on ck90
-     - rxd stable at least 4.97 ns a period; release 246 ps after a ck90 edge
+     - TSPC flip-flops: s0 and s1 resampled, quartet on ck90, word on alternate ck90 edges. The divider and
+       the two-flop reset synchroniser on ck90 are the same flop with a reset on its second stage, so a
+       release takes effect only at the next ck90 edge
+     - rxd stable at least 4.97 ns a period; release 134 ps after a ck90 edge (186 at ss, 97 at ff)
      - block bench
 
 Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 3 of the README, CI on a clean clone of commit 2c8aba4). The ring bench trims the band by the
-logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, steps all 64 detune
-codes outward from code 32, a code every 25 ns, and starts the ring from latched states, from its operating
-point, at the end of the lane's clock path and after a 2 ns supply ramp. The phases bench drives the ring
-through the clock driver, clock channel, clock receiver and loaded bus, with each phase loaded by a slicer,
-the retimer's input cell and 12 fF of wire, and holds each code until its spacings have settled.
+netlists (run 4 of the README, CI on a clean clone of commit 4cd87ca). The ring bench trims the band by the
+logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
+from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
+ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
+lag of ck0 behind the injected clock has spread by at most 1 ps over the code's last 10 ns. A code that has
+not settled within 48 clock periods, or whose lag runs a whole UI, is unlocked and ends its side. The
+injection ratio is read from stage 0's tail and injection-tail currents, averaged over whole clock periods of
+a settled code. The phases bench drives the ring through the clock driver, clock channel, clock receiver and
+loaded bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of wire, steps both sides
+in one transient after one start-up, and holds each code until its spacings have settled.
 
 .. list-table::
    :header-rows: 1
@@ -148,45 +156,57 @@ the retimer's input cell and 12 fF of wire, and holds each code until its spacin
      - 41, 400.5 MHz
      - 42, 401.0 MHz
    * - Lock edges
-     - 360.0 to 431.5 MHz
-     - 366.0 to 426.2 MHz
-     - 340.5 to 456.5 MHz
+     - 359.9 to 431.3 MHz
+     - 365.9 to 424.0 MHz
+     - 340.5 to 456.6 MHz
    * - ω_L, one side
-     - 9.03 %
-     - 7.60 %
+     - 9.02 %
+     - 7.36 %
      - 14.56 %
    * - Injection off against the lock centre
-     - 0.89 %
-     - 1.10 %
+     - 0.94 %
+     - 1.41 %
      - 0.63 %
    * - Free-running at codes 0 and 63
-     - 373.3, 449.5 MHz
+     - 373.3, 449.6 MHz
      - 376.7, 439.9 MHz
-     - 369.0, 486.3 MHz
+     - 369.0, 486.4 MHz
    * - Reach below and above code 32
-     - 0.63, 1.50 ω_L
-     - 0.64, 1.45 ω_L
+     - 0.63, 1.51 ω_L
+     - 0.63, 1.55 ω_L
      - 0.51, 1.51 ω_L
+   * - Codes locked, each held until settled
+     - 0 to 60
+     - 0 to 60
+     - 0 to 61
+   * - Hold a code, least, mean and most
+     - 15.0, 38.5, 107.5 ns
+     - 17.5, 39.8, 120 ns
+     - 17.5, 28.3, 120 ns
    * - Deskew early and late
-     - 0.999, 0.988 UI
-     - 1.065, 0.924 UI
-     - 0.969, 0.610 UI
-   * - Largest step within ±0.5 UI
-     - 33.5 ps
-     - 31.0 ps
-     - 24.4 ps
-   * - Injection ratio at codes 0, 32, 63
-     - 0.291, 0.291, 0.291
-     - 0.287, 0.287, 0.288
-     - 0.293, 0.293, 0.292
+     - 0.787, 1.027 UI
+     - 0.767, 0.959 UI
+     - 0.719, 0.605 UI
+   * - Deskew range (codes nearest ±0.5 UI)
+     - 9 to 56
+     - 8 to 55
+     - 3 to 57
+   * - Largest and smallest step within ±0.5 UI
+     - 28.3, 6.1 ps
+     - 26.7, 1.4 ps
+     - 22.6, 5.1 ps
+   * - Injection ratio at codes 0, 32, 63 (63 read at the last locked code)
+     - 0.277, 0.276, 0.276 (60)
+     - 0.275, 0.275, 0.275 (60)
+     - 0.279, 0.279, 0.278 (61)
    * - Quarter-phase spacing error at the slicer clock pins
-     - 12.4 ps
-     - 16.8 ps
-     - 15.6 ps
+     - 12.1 ps
+     - 17.0 ps
+     - 13.1 ps
    * - Duty error at the bus end
-     - 0.135 %
-     - 0.149 %
-     - 0.294 %
+     - 0.132 %
+     - 0.142 %
+     - 0.290 %
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
      - 1.74 V
      - 1.65 V
@@ -195,22 +215,324 @@ the retimer's input cell and 12 fF of wire, and holds each code until its spacin
 The detune reaches past half a UI on both sides at every corner. Below code 32 the DAC takes two units a step
 and above it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked
 phase that reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run
-below the mid code is not there yet. At ff the lock range is about 15 %, against the 7.5 to 10 % planned.
-These items are listed in ``signoff/pending``.
+below the mid code is not there yet. The steps within ±0.5 UI are far from even (a ratio of 4.5 to 18.6
+between the largest and the smallest), which the DAC's redesign must mend. At ff the lock range is about 15 %,
+against the 7.5 to 10 % planned. These items are listed in ``signoff/pending``.
+
+The injection ratio is now read from the running ring: stage 0's tail and injection-tail currents, averaged
+over whole clock periods of a settled code. It reads 0.275 to 0.279 at the three corners, against 0.287 to
+0.293 from the DC operating point that the bench used before, which sits at the ring's metastable point.
 
 With ibias 20 % low and high (``make ring-bias`` at tt, the same commands run with their own output folders,
-on commit 2c8aba4) the band trim moves to codes 88 and 23, the injection ratio stays at 0.291, ω_L is 9.05 and
-9.00 %, the reach is 0.62 and 1.51 ω_L below and above code 32 in one and 0.63 and 1.51 ω_L in the other, and
-every ring row holds (deskew 0.880/0.961 and 0.905/0.951 UI, largest step 32.8 and 32.1 ps).
+on commit 2c8aba4, before the DAC had its own bias diode and before the bench held each code until settled)
+the band trim moves to codes 88 and 23, the injection ratio stays at 0.291, ω_L is 9.05 and 9.00 %, the reach
+is 0.62 and 1.51 ω_L below and above code 32 in one and 0.63 and 1.51 ω_L in the other, and every ring row
+holds (deskew 0.880/0.961 and 0.905/0.951 UI, largest step 32.8 and 32.1 ps). It has not been run on the
+present cells.
 
-Through the real clock path the phases bench at tt puts code 8 at +0.53 UI and code 56 at −0.51 UI, in line
-with the ring bench, once every deck that trims or runs a ring carries the same bias source.
+The phases bench measures seven or more codes at a corner and prints every spacing at each. In run 5 the
+spacings, and the error against 625 ps, were as follows (codes in the order of their phase, schematic).
 
-The 16 mismatch samples of the phases bench at tt in run 3 gave spacing errors from 11.5 to 52.9 ps (mean
-29.5 ps, sigma 11.5 ps), and 5 of them were within 25 ps. Every sample gave a value, with 7 to 10 locked codes
-in its deskew range. On the cells before stage 0 was matched to a delay stage the same run gave 17.7 to
-63.4 ps (mean 34.8 ps, sigma 14.2 ps), and with the old phase buffer 20.6 to 116.5 ps (mean 43.6 ps, sigma
-23.6 ps). The 64-sample spread (``make phases-mismatch``) has not been run on this ring.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code, phase
+     - ck0 to ck90, ck90 to ck180, ck180 to ck270, ck270 to ck0
+     - Error
+   * - tt
+     - 8, +0.528 UI
+     - 627.3, 617.6, 628.2, 627.5 ps
+     - 7.4 ps
+   * -
+     - 9, +0.485 UI
+     - 627.0, 616.8, 628.0, 628.4 ps
+     - 8.2 ps
+   * -
+     - 16, +0.250 UI
+     - 627.2, 617.0, 623.2, 632.3 ps
+     - 8.0 ps
+   * -
+     - 24, +0.102 UI
+     - 628.1, 614.2, 625.1, 632.8 ps
+     - 10.8 ps
+   * -
+     - 32, 0
+     - 627.5, 613.0, 626.1, 633.6 ps
+     - 12.0 ps
+   * -
+     - 40, −0.184 UI
+     - 629.6, 617.9, 628.3, 624.5 ps
+     - 7.1 ps
+   * -
+     - 48, −0.305 UI
+     - 630.4, 618.1, 629.3, 622.9 ps
+     - 6.9 ps
+   * -
+     - 56, −0.500 UI
+     - 631.2, 613.0, 628.3, 626.8 ps
+     - 12.0 ps
+   * -
+     - 57, −0.547 UI
+     - 632.3, 613.0, 630.5, 623.9 ps
+     - 12.0 ps
+   * - ss
+     - 7, +0.544 UI
+     - 616.5, 627.9, 615.8, 640.4 ps
+     - 15.4 ps
+   * -
+     - 8, +0.490 UI
+     - 617.0, 627.8, 616.3, 640.4 ps
+     - 15.4 ps
+   * -
+     - 9, +0.454 UI
+     - 617.5, 626.8, 615.8, 640.3 ps
+     - 15.3 ps
+   * -
+     - 16, +0.240 UI
+     - 617.1, 623.9, 616.8, 642.0 ps
+     - 17.0 ps
+   * -
+     - 24, +0.094 UI
+     - 617.5, 623.9, 616.6, 641.7 ps
+     - 16.7 ps
+   * -
+     - 32, 0
+     - 615.9, 625.5, 617.1, 641.0 ps
+     - 16.0 ps
+   * -
+     - 40, −0.176 UI
+     - 616.6, 632.4, 616.8, 634.5 ps
+     - 9.5 ps
+   * -
+     - 48, −0.306 UI
+     - 618.6, 628.4, 617.0, 635.9 ps
+     - 10.9 ps
+   * -
+     - 55, −0.489 UI
+     - 619.6, 623.5, 618.4, 638.6 ps
+     - 13.6 ps
+   * -
+     - 56, −0.525 UI
+     - 619.8, 623.7, 619.2, 636.8 ps
+     - 11.8 ps
+   * - ff
+     - 4, +0.504 UI
+     - 618.3, 630.1, 615.5, 636.3 ps
+     - 11.3 ps
+   * -
+     - 5, +0.478 UI
+     - 616.3, 631.3, 614.3, 638.1 ps
+     - 13.1 ps
+   * -
+     - 6, +0.441 UI
+     - 618.8, 629.2, 615.1, 637.2 ps
+     - 12.2 ps
+   * -
+     - 32, 0
+     - 622.7, 624.9, 617.6, 634.7 ps
+     - 9.7 ps
+   * -
+     - 40, −0.174 UI
+     - 617.7, 629.6, 619.3, 633.4 ps
+     - 8.4 ps
+   * -
+     - 48, −0.293 UI
+     - 621.6, 628.7, 621.0, 628.8 ps
+     - 4.0 ps
+   * -
+     - 56, −0.443 UI
+     - 620.6, 626.0, 619.9, 633.6 ps
+     - 8.6 ps
+   * -
+     - 57, −0.475 UI
+     - 620.8, 625.7, 619.9, 633.4 ps
+     - 8.4 ps
+   * -
+     - 58, −0.513 UI
+     - 622.9, 625.5, 620.4, 631.0 ps
+     - 6.0 ps
+
+At tt the error is largest at the mid code and at the −0.5 UI end (12.0 ps), and 7 to 11 ps between. A
+mismatch sample therefore measures the mid code and the pair of codes around each end of its own deskew range,
+found by measuring from the tt run's codes 56 and 9, which is three to eight codes a sample. The samples do
+not measure the codes between, where at tt the error is 1 to 5 ps smaller than at the mid code.
+
+The 16 mismatch samples of the phases bench at tt in run 5 gave spacing errors from 10.9 to 44.3 ps (mean
+27.3 ps, sigma 8.9 ps), and 6 of them were within 25 ps. Every sample gave a value, with 3 to 8 judged codes.
+In run 3, with seven or more codes of each sample's deskew range measured and the cells before the DAC had its
+own bias diode, the same samples gave 11.5 to 52.9 ps (mean 29.5 ps, sigma 11.5 ps), 5 within 25 ps. On the cells before
+stage 0 was matched to a delay stage the same run gave 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), and with
+the old phase buffer 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps). The 64-sample spread
+(``make phases-mismatch``) has not been run on this ring.
+
+Settling after a code step
+--------------------------
+
+A code step settles when the locked phase of ck0 stays within 1 ps of its final value, read after a hold of
+at least 150 ns. The figures below come from scratch decks of the ring alone on the bench clock (injection
+enabled, the code stepped through 1 kΩ, schematic netlists), on the cells before the change (commit 478bd96)
+and after it (commit 8decadc), at the band that trim picks at each corner (49, 41 and 42). Times come in steps
+of a clock period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Phase move at tt
+     - tt before, after
+     - ss before, after
+     - ff before, after
+   * - 32 to 33
+     - −18 ps
+     - 22.6, 15.1 ns
+     - 25.1, 15.1 ns
+     - 15.1, 10.1 ns
+   * - 33 to 32
+     - +18 ps
+     - 25.1, 10.1 ns
+     - 27.6, 12.6 ns
+     - 20.1, 7.6 ns
+   * - 32 to 31 (carry)
+     - +7 ps
+     - 22.6, 17.6 ns
+     - 27.6, 22.6 ns
+     - 20.1, 12.6 ns
+   * - 31 to 32 (carry)
+     - −7 ps
+     - 27.6, 15.1 ns
+     - 30.1, 17.6 ns
+     - 20.1, 10.1 ns
+   * - 47 to 48 (carry)
+     - −11 ps
+     - 27.6, 12.6 ns
+     - 37.6, 12.6 ns
+     - 10.1, 15.1 ns
+   * - 48 to 47 (carry)
+     - +11 ps
+     - 15.1, 15.1 ns
+     - 30.1, 22.6 ns
+     - 15.1, 17.6 ns
+   * - 16 to 15 (carry)
+     - +16 ps
+     - 35.1, 35.1 ns
+     - 40.1, 37.6 ns
+     - 22.6, 20.1 ns
+   * - 32 to 40
+     - −108 ps
+     - 32.6, 17.6 ns
+     - 37.6, 15.1 ns
+     - 25.1, 15.1 ns
+   * - 40 to 32
+     - +108 ps
+     - 40.1, 15.1 ns
+     - 45.1, 17.6 ns
+     - 32.6, 17.6 ns
+   * - 32 to 24
+     - +63 ps
+     - 27.6, 22.6 ns
+     - 20.1, 25.1 ns
+     - 15.1, 12.6 ns
+   * - 8 to 7
+     - +31 ps
+     - 60.1, 60.1 ns
+     - 65.1, 62.6 ns
+     - 22.6, 22.6 ns
+   * - 56 to 57
+     - −28 ps
+     - 40.1, 30.1 ns
+     - 22.6, 45.1 ns
+     - 25.1, 15.1 ns
+
+Before the change stage 0's replica loop was the slowest node (load_gate settled 15 to 35 ns after a step),
+and the charge that a step's DAC units switched dipped the shared bias net by up to 6 mV for 10 to 25 ns.
+The DAC now has a gate net of its own and the loop's hold capacitor is halved, so the shared bias net moves by
+0.5 mV or less, and load_gate settles in 7 to 20 ns. What remains at most codes is the locked phase's own
+relaxation under injection, with a time constant of about 4.5 ns at mid codes and 10 to 12 ns near the ends
+of the deskew range, where the ring sits close to its lock edge. A scratch run with load_gate and the bias net
+held by ideal sources still took 52.6 ns for 8 to 7 at tt. At the carries the DAC's units dump charge into the
+detune node (15 to 40 mV for 1 to 2 ns), which first kicks the phase the wrong way. A few before-figures read
+short because an undershoot passed within 1 ps early (ss 56 to 57 and 32 to 24); the after-tails are
+monotonic. The ring's supply current at code 32 rose from 1973 to 2076 µA at tt (1796 to 1894 at ss, 2144 to
+2244 at ff), the DAC's own diode. Stage 0's delay against a delay stage and the settled phases at every
+measured code moved by at most 0.7 ps.
+
+Bench cost
+----------
+
+Every bench is a Python command that writes plain ngspice decks of the schematic netlists, runs them with one
+thread each and prints the CPU seconds of its ngspice children (``bench_cpu_s``) and the nanoseconds it
+simulated (``simulated_ns``). Device evaluation takes about three quarters of every transient's time
+(BSIM4, with device bypass off), so a deck's cost goes with its MOSFET count and its accepted time points.
+The time step is set by truncation error, 11 to 17 ps on average in every deck. The figures below are from run 5 at
+tt_025C_1v80 (8 jobs on 8 cores), where not said otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - MOSFETs by block
+     - Equations
+     - Simulated
+     - Accepted points
+     - CPU
+   * - ring (ring bench; band, start-up, probe, chirp, ramp and sweep decks)
+     - summing_stage 37, delay_stage 3 × 9, detune_dac 27, ring_bias 30, phase_buffer 8 × 13: 225
+     - 1263 to 1275
+     - 3202.5 ns in 21 transients, 2432.5 ns of them in the two sweeps
+     - 185,682
+     - 703 s, 0.22 s a simulated ns
+   * - ring at the end of the clock path (ring bench's lane power-up; lane bench's detune scan)
+     - the ring, clock_tx (mux4 44, sst_driver 8), clock_receiver 32: 309
+     - 1887
+     - 40 ns; 210 ns
+     - 2,777; about 75 a ns
+     - 0.36 s a simulated ns (the scan at tt on the corners' main, a lightly loaded machine)
+   * - phases (one transient, band decks apart)
+     - the ring, clock_tx 52, clock_receiver 32, slicer 4 × 25, the retimer's clock input cells 16: 425
+     - 2534
+     - 445.5 ns, of which 379.5 ns stepping and 66 ns in five band decks
+     - 32,581
+     - 253 s, 0.60 s a stepped ns
+   * - lane (whole transistor lane)
+     - serializer 141, mux4 2 × 44, sst_driver 2 × 8, slicer 4 × 25, the ring 225, retimer 265, clock_receiver
+       32: 867
+     - 5351
+     - 220.7 ns (625.7 ns in the bench with band trim, scan and eye centre)
+     - 20,163
+     - 538 s, 2.44 s a simulated ns (687 s for the bench)
+   * - driver (impedance and edge decks)
+     - mux4, sst_driver, pad_esd, clock_receiver
+     -
+     -
+     -
+     - 1.6 s
+
+The ring bench's sweeps are three quarters of its cost. Each code is held until its lag has settled, 15 to
+107.5 ns at tt (mean 38.5 ns), because the locked phase relaxes under injection with a time constant of about
+4.5 ns at mid codes and 10 to 12 ns near the ends of the deskew range, and a code slipping past the lock edge
+is held 48 clock periods before it is called unlocked. The phases bench pays one start-up (about 45 ns) and
+seven to nine codes held until their four spacings have settled, 30 to 75 ns each, more after a jump across
+the range. A mismatch sample pays the same start-up and three to eight codes. The lane bench pays 60 ns before
+its compared words, because the ring pulls in slowly from power-up at a code near its lock edge.
+
+Against the bench that the corners' CI ran (run 3) the cost was cut at these causes:
+
+* The phases bench runs both sides in one transient after one start-up, and a mismatch sample measures the mid
+  code and the pair of codes around each end of its own range, found by interpolation from the tt run's codes.
+  Its band search starts from the tt run's band in a sample, and its band decks run 12 ns.
+* The ring bench stops its supply-ramp and lane power-up runs once the ring has locked, and its start-ups once
+  the ring swings fully, and its own decks use the KLU solver, which gave the same time points and edges for
+  11.5 % less CPU.
+* The DAC has its own bias diode and the replica loop a smaller hold capacitor, so mid-code steps settle in
+  about half the time (see Settling after a code step).
+* The lane's serializer lost two capture flip-flops and its retimer's divider and reset synchroniser are the
+  project's own flip-flop instead of kit cells, 64 MOSFETs fewer. The detune scan's first code and the
+  eye-centre run are shorter.
+
+The same deck runs 10 to 60 % slower in CPU seconds when every core is busy, so a bench's figure moves with
+the load. With two to six jobs on the machine during design the ring bench took 480 to 592 s at tt, the phases
+bench 184 to 260 s and the lane bench 438 to 539 s, on the same or nearly the same decks.
 
 Crossed corners
 ---------------

@@ -238,7 +238,11 @@ Phases bench over its CPU budget
   ff but moved a phase by 0.008 UI, because a code's phase and spacings depend on the code it was entered
   from. A stiffer bias net (see "Codes slow to settle after a detune step") cut the stepping time by about a
   third. Earlier, slips were decided at once and the sides' stride planned from the measured slope.
-  Fix: not yet. The budget of one minute is about 75 ns of this deck, less than its two start-ups.
+  Fix: partly. Both sides now run in one transient after one start-up, the band decks run 12 ns, and a
+  mismatch sample measures only the mid code and the pair of codes around each end of its range (see "Phases
+  bench sample walked to its end code one code at a time"). The budget is now 240 s at a corner and 150 s a
+  sample. In run 5 the corners took 253 to 319 CPU s and the samples 131 to 294 s (mean 235 s), paced by the
+  codes' settling.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
@@ -549,6 +553,15 @@ Ring bench read a code before it had settled
   Fix: each code is held until the lag's spread over the last 10 ns is at most 1 ps, and a code not settled
   within 48 clock periods, or whose lag runs a whole UI, ends its side. Against a 100 ns dwell at tt the table
   differs by at most 3.81 ps (datasheet, Ring).
+
+Locked code at ff never read settled
+  Symptom: in a clean-clone CI run the ring bench at ff_n40C_1v89 ended its upward sweep at code 35, unsettled
+  after 120 ns with a lag spread of 1.29 ps, so deskew_early read 0.055 UI.
+  Cause: the edge lags alternated between 741.56 and 742.85 ps on alternate clock periods for the whole hold,
+  a pattern of the interpolated crossings on a time-step sequence that repeats every two periods, not a
+  movement of the phase.
+  Fix: the settling is read on the means of each two neighbouring edges. A code can now be taken 15 ns after
+  its step instead of 12.5 ns. The ring bench at ff then swept codes 0 to 61 with every row met.
 
 Settling read between the two ends of the window
   Symptom: at tt codes 28 and 30 were taken 12.5 ns after their steps, the lag at the two ends of the last

@@ -20,53 +20,75 @@ carry dummy phase buffers. Stage 0 has no cross-coupled pair. Its loads are a PM
 triode PMOS whose gate a replica loop sets, so its low level and swing follow a delay stage's and stay fixed
 over the detune codes, while its delay goes as the inverse of its current. All currents mirror the lane's
 trimmed bias, and the injection tail follows stage 0's total current, so the injection ratio holds over the
-detune codes. The stages are CML pairs with tail current sources, which have no common-mode latch at
-power-up, and the bias has a start-up that pulls ibias and the bias net off vdd until they carry current.
+detune codes. The detune DAC's units hang on a bias diode of their own, so the charge that a code step
+switches stays off the stages' bias net. The stages are CML pairs with tail current sources, which have no
+common-mode latch at power-up, and the bias has a start-up that pulls ibias and the bias nets off vdd until
+they carry current.
 
 ## Results
 
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
 bit-by-bit model, which is not written yet. All of them come from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 2c8aba4
-on 8 cores, called "run 3" below. It ended in SIGNOFF OPEN.
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit aab7468
+on 8 cores, called "run 5" below. It ended in SIGNOFF OPEN.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 264 bits | 0 in 264 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
-| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.939 UI | 0.958 UI | 0.6 UI (slow corner, extracted) | `lane` |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.85 pJ | 6.70 pJ | 8.68 pJ | 30 pJ (typical) | `lane` |
-| Lock edges after band trim | 360.0, 431.5 MHz | 366.0, 426.2 MHz | 340.5, 456.5 MHz | 380, 420 MHz | `ring` |
-| Deskew reach early, late | 0.999, 0.988 UI | 1.065, 0.924 UI | 0.969, 0.610 UI | 0.5 UI each | `ring` |
-| Largest deskew step within ±0.5 UI | 33.5 ps | 31.0 ps | 24.4 ps | 39 ps | `ring` |
-| Quarter-phase spacing error at the slicer clock pins | 12.4 ps | 16.8 ps | 15.6 ps | 25 ps | `phases` |
-| Spacing error over 16 mismatch samples | 5 of 16 within 25 ps, 11.5 to 52.9 ps, mean 29.5 ps, sigma 11.5 ps | | | 25 ps, every sample | `phases` |
-| Duty error of the injected clock at the bus end | 0.135 % | 0.149 % | 0.294 % | 0.75 % | `phases` |
+| PRBS7 bit errors, whole transistor lane | 0 in 256 bits | 0 in 256 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
+| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.938 UI | 0.955 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.94 pJ | 6.81 pJ | 8.89 pJ | 30 pJ (typical) | `lane` |
+| Lock edges after band trim | 359.9, 431.3 MHz | 365.9, 424.0 MHz | 340.5, 456.6 MHz | 380, 420 MHz | `ring` |
+| Deskew reach early, late | 0.787, 1.027 UI | 0.767, 0.959 UI | 0.719, 0.605 UI | 0.5 UI each | `ring` |
+| Largest deskew step within ±0.5 UI | 28.3 ps | 26.7 ps | 22.6 ps | 39 ps | `ring` |
+| Smallest step within ±0.5 UI, and the ratio | 6.1 ps, 4.6 | 1.4 ps, 18.6 | 5.1 ps, 4.5 | 2 planned | `ring` |
+| Codes locked, each held until settled | 0 to 60 | 0 to 60 | 0 to 61 | | `ring` |
+| Quarter-phase spacing error at the slicer clock pins | 12.1 ps | 17.0 ps | 13.1 ps | 25 ps | `phases` |
+| Spacing error over 16 mismatch samples | 6 of 16 within 25 ps, 10.9 to 44.3 ps, mean 27.3 ps, sigma 8.9 ps | | | 25 ps, every sample | `phases` |
+| Duty error of the injected clock at the bus end | 0.132 % | 0.142 % | 0.290 % | 0.75 % | `phases` |
 | Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.51 V | must oscillate, and lock where injected | `ring` |
-| ω_L after trim (one side) | 9.03 % | 7.60 % | 14.56 % | 7.5 to 10 % planned | `ring` |
+| ω_L after trim (one side) | 9.02 % | 7.36 % | 14.56 % | 7.5 to 10 % planned | `ring` |
 | Band code, free-running at the mid code | 49, 399.3 MHz | 41, 400.5 MHz | 42, 401.0 MHz | | `ring` |
-| Injection off against the chirped lock centre | 0.89 % | 1.10 % | 0.63 % | 0.5 % planned | `ring` |
-| Detune reach below, above the mid code | 0.63, 1.50 ω_L | 0.64, 1.45 ω_L | 0.51, 1.51 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
-| Injection ratio at codes 0, 32, 63 | 0.291, 0.291, 0.291 | 0.287, 0.287, 0.288 | 0.293, 0.293, 0.292 | constant | `ring` |
+| Injection off against the chirped lock centre | 0.94 % | 1.41 % | 0.63 % | 0.5 % planned | `ring` |
+| Detune reach below, above the mid code | 0.63, 1.51 ω_L | 0.63, 1.55 ω_L | 0.51, 1.51 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
+| Injection ratio at codes 0, 32, 63, from the running ring | 0.277, 0.276, 0.276 (63 read at 60) | 0.275, 0.275, 0.275 (at 60) | 0.279, 0.279, 0.278 (at 61) | constant | `ring` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
-The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 3.
+The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 5, at
+301 to 310 ps.
 
-The band and detune codes used by the lane bench are provisional. Until the logic's band trim and
-training exist, the bench chooses the band code from the ring's free-running period with the logic's
-search rule, and the detune code from a short scan of sampling phase against the eye centre at the
-corner it runs.
+The ring bench now holds each detune code until the lag of ck0 behind the injected clock has spread by at most
+1 ps over its last 10 ns, so its table and its worst step are read on settled codes (28.3 ps at tt against
+33.5 ps read after a fixed 25 ns before). It reads the injection ratio from the tail currents of the running,
+locked ring, about 0.28 at every corner, where the operating point gave 0.29. The band and detune codes used by
+the lane bench are provisional. Until the logic's band trim and training exist, the bench chooses the band code
+from the ring's free-running period with the logic's search rule, and the detune code from a short scan of
+sampling phase against the eye centre at the corner it runs.
 
-In run 3, with 8 jobs at a time on 8 cores and two to four other ngspice runs on the same machine, the
-lane's transient took 751, 727 and 814 CPU s at tt, ss and ff (`lane_cpu_s`, budget 720) and the whole lane
-bench 1,069, 1,045 and 1,146 CPU s (budget 1,020). The ring bench took 1,107, 1,029 and 1,257 CPU s against
-720. The phases bench took 546 to 727 CPU s a run against 60, since it needs two start-ups and 8 or 9 settled
-codes, 550 to 650 ns of transient at about 0.8 CPU s a simulated ns. The same phases deck has taken 918 CPU s
-under heavy load and 521 s on a light one, so these figures depend on the load. The benches of run 3 took
-316 CPU minutes in all, 205 of them in the 19 phases runs, against the architecture's 200 for the whole run,
-so CI does not land on a 2-core machine within its 120 minutes. Run 3 took 74 minutes from start to verdict
-(22:01 when `.ci/run` started to 23:15, the last write of its log file). This stands in `signoff/pending`.
+### CPU time
+
+Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Run 5
+ran 8 jobs at a time on 8 cores, with up to 11 ngspice processes at once, since the ring bench runs two. It took
+25 minutes from start to verdict (05:23:51 when `.ci/run` started to 05:48:48, the last write of its log file).
+
+| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 5 in all | Run 3 in all |
+|---|---|---|---|---|---|---|
+| lane | 687 s | 686 s | 757 s | 840 s | 35.5 min | 54.3 min |
+| ring | 703 s | 692 s | 649 s | 540 s | 34.1 min | 56.6 min |
+| phases, corners | 253 s | 319 s | 270 s | 240 s | 14.0 min | 205 min for the corners and samples |
+| phases, 16 mismatch samples at tt | 131 to 294 s, mean 235 s | | | 150 s | 62.8 min | |
+| phases, the ck90 fault's reruns | 211 s | 209 s | 187 s | 240 s | 10.1 min | not summed |
+| driver | 1.6 s | 2.4 s | 2.9 s | 60 s | 0.1 min | |
+| all benches, with the fault's reruns | | | | 140 min | 156.6 min | 316 min without them |
+
+The benches of run 5 took 156.6 CPU minutes against 140, so CI is not yet within its budget on a 2-core
+machine, and the ring and phases benches are over their budgets a run. Both are paced by the settling of each
+code: the locked phase relaxes under injection with a time constant of about 4.5 ns at mid codes and 10 to
+12 ns near the ends of the deskew range, so a code held until its lag is steady within 1 ps over 10 ns takes
+15 to 120 ns (mean 38.5 ns at tt). The same decks run 10 to 60 % slower when every core is busy, so a bench's
+CPU time moves with the load. doc/datasheet.rst gives each bench's cost by deck. This stands in
+`signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
@@ -99,6 +121,7 @@ make test     # project tests, then signoff run on every configuration in signof
 |---|---|
 | `make ring` | the ring bench at tt |
 | `make ring-bias` | the ring bench at tt with ibias 20 % low and high, printing reach and injection ratio |
+| `make ring-dwell` | the ring bench at tt with every code held a fixed 100 ns, for comparison with its settled dwell |
 | `make phases-mismatch` | the phases bench over 64 mismatch samples at tt, spread written to build/phases_mismatch.txt |
 | `make crossed` | the driver, ring and phases benches at the four crossed corners |
 | `make plots` | the channel plot |
