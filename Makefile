@@ -50,7 +50,7 @@ ring: venv netlists
 	@grep -q "^bench_cpu_s = " $(RING_RUN)/command.log || { echo "the ring bench gave no result; see $(RING_RUN)/command.log"; exit 1; }
 
 # The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each. The two
-# runs go one after the other, since each runs two ngspice processes and an --at sweep runs its points at once.
+# runs go one after the other, since an --at sweep runs its points at once.
 RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias
 
 ring-bias: venv netlists
@@ -71,9 +71,9 @@ ring-dwell: venv netlists
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(phase_code[0-9]+_ui|settling_code[0-9]+_ps|deskew_(early_ui|late_ui|step_ps)) = " $$log
 
-# Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. Each run of the
-# bench keeps two ngspice processes busy. signoff sim exits 1 when a sample misses its row, so the spread is
-# written from the table whatever the verdict, and fails unless all 64 samples gave a value.
+# Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. signoff sim exits 1
+# when a sample misses its row, so the spread is written from the table whatever the verdict, and fails unless
+# all 64 samples gave a value.
 PHASES_SAMPLES := 64
 PHASES_JOBS ?= 4
 PHASES_RUN := build/signoff/phases_mismatch

@@ -621,13 +621,17 @@ def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S, op
 
 
 def run_all(folder, jobs):
-    """Run (name, deck) pairs two at a time, a deck being its text or a function of folder and name; returns each
-    log by name."""
+    """Run (name, deck) pairs one at a time, a deck being its text or a function of folder and name; returns each
+    log by name.
+
+    signoff runs as many benches at once as the machine has cores, so a bench that ran two decks at once put
+    up to 11 ngspice processes on 8 cores, and every deck's CPU time grew with the contention.
+    """
     def one(item):
         name, deck = item
         return deck(folder, name) if callable(deck) else ngspice.run(deck, folder, name)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=1) as pool:
         logs = pool.map(one, jobs)
         return dict(zip([name for name, _ in jobs], logs))
 
