@@ -385,7 +385,19 @@ def crossing(taken, side, mid=32):
     return abs(inner - mid) + (0.5 - abs(taken[inner])) / step, step
 
 
-class CornerPlan:
+class Plan:
+    """Codes measured so far, with their phases, in the order taken."""
+
+    def __init__(self, mid, last):
+        self.mid, self.last = mid, last
+        self.taken, self.order = {}, []
+
+    def record(self, code, phase):
+        self.taken[code] = phase
+        self.order.append(code)
+
+
+class CornerPlan(Plan):
     """Codes of a corner run: the up side outward from the mid code by strides from its own slope; then the down
     side, entered from the up side's last code, with the codes that the range still needs spread up to the up
     side's crossing of half a UI mirrored and a code at that crossing, outward by strides from there while short
@@ -393,14 +405,10 @@ class CornerPlan:
     gaps until the range holds minimum codes."""
 
     def __init__(self, minimum, mid=32, last=63, first_stride=8, wanted=3, margin=0.01):
-        self.minimum, self.mid, self.last = minimum, mid, last
+        super().__init__(mid, last)
+        self.minimum = minimum
         self.first_stride, self.wanted, self.margin = first_stride, wanted, margin
-        self.taken, self.order = {}, []
         self.second = None  # inner codes, first code at the mirrored crossing, phase step there
-
-    def record(self, code, phase):
-        self.taken[code] = phase
-        self.order.append(code)
 
     def next(self):
         if self.mid not in self.taken:
@@ -432,19 +440,15 @@ class CornerPlan:
         return widest_gap([code for code in sorted(self.taken) if codes[0] <= code <= codes[-1]])
 
 
-class SamplePlan:
+class SamplePlan(Plan):
     """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it
     and the nominal slope there (UI a code), the pair around +0.5 UI likewise, then the codes of the nominal
     worst spacing."""
 
     def __init__(self, early, late, worst, slopes, mid=32, last=63):
+        super().__init__(mid, last)
         self.starts = [(1, early, slopes[0]), (-1, late, slopes[1])]
-        self.worst, self.mid, self.last = list(worst), mid, last
-        self.taken, self.order = {}, []
-
-    def record(self, code, phase):
-        self.taken[code] = phase
-        self.order.append(code)
+        self.worst = list(worst)
 
     def next(self):
         if self.mid not in self.taken:

@@ -363,6 +363,32 @@ class Stepper:
         return None
 
 
+def start_interactive(text, folder, name, minutes):
+    """Writes the deck and starts an interactive ngspice on it, killed after minutes; returns the folder, the
+    process and its watchdog."""
+    folder, environment = ngspice.prepare(text, folder, name)
+    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    watchdog = threading.Timer(minutes * 60, process.kill)
+    watchdog.start()
+    return folder, process, watchdog
+
+
+def quit_interactive(process, output):
+    """Ends an interactive ngspice with quit, keeps the rest of its output and returns its exit code."""
+    process.stdin.write("quit\n")
+    process.stdin.close()
+    output.append(process.stdout.read())
+    return process.wait()
+
+
+def stop_interactive(process, watchdog):
+    watchdog.cancel()
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+
+
 def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, first_check, stop, step=STEP_S,
                 minutes=60):
     """Run a transient of the circuit in text (a deck with no analysis) in an interactive ngspice, reading the lag
@@ -373,11 +399,7 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
     (name to expression) are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit
     or the time-out raises.
     """
-    folder, environment = ngspice.prepare(text, folder, name)
-    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-    watchdog = threading.Timer(minutes * 60, process.kill)
-    watchdog.start()
+    folder, process, watchdog = start_interactive(text, folder, name, minutes)
     output = []
 
     def send(commands, mark):
@@ -429,15 +451,9 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
         write = [f"let {column} = {expression}" for column, expression in columns.items()]
         write += [f"wrdata {table} {' '.join(columns)}", *STATISTICS]
         send(write, "@@end")
-        process.stdin.write("quit\n")
-        process.stdin.close()
-        output.append(process.stdout.read())
-        code = process.wait()
+        code = quit_interactive(process, output)
     finally:
-        watchdog.cancel()
-        if process.poll() is None:
-            process.kill()
-            process.wait()
+        stop_interactive(process, watchdog)
     return ngspice.finish(folder, name, code, "".join(output))
 
 
@@ -644,11 +660,7 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
     step). The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice
     error, a non-zero exit or the time-out raises.
     """
-    folder, environment = ngspice.prepare(text, folder, name)
-    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-    watchdog = threading.Timer(minutes * 60, process.kill)
-    watchdog.start()
+    folder, process, watchdog = start_interactive(text, folder, name, minutes)
     output = []
 
     def send(commands, mark):
@@ -674,15 +686,9 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
         else:
             send([start, *write], "@@end")
         send(STATISTICS, "@@statistics")
-        process.stdin.write("quit\n")
-        process.stdin.close()
-        output.append(process.stdout.read())
-        code = process.wait()
+        code = quit_interactive(process, output)
     finally:
-        watchdog.cancel()
-        if process.poll() is None:
-            process.kill()
-            process.wait()
+        stop_interactive(process, watchdog)
     return ngspice.finish(folder, name, code, "".join(output))
 
 
