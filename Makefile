@@ -67,7 +67,7 @@ RING_DWELL_RUN := build/signoff/santilo.sim.ring-dwell
 
 ring-dwell: venv netlists
 	-signoff sim signoff/santilo.toml ring --corner $(TT) --at dwell_ns=100 --out $(RING_DWELL_RUN)
-	@log=$(RING_DWELL_RUN)/spec/ring/$(TT)_dwell_ns_100/command.log; \
+	@log=$$(ls $(RING_DWELL_RUN)/spec/ring/$(TT)_dwell_ns_100*/command.log); \
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(phase_code[0-9]+_ui|settling_code[0-9]+_ps|deskew_(early_ui|late_ui|step_ps)) = " $$log
 

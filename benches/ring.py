@@ -495,7 +495,12 @@ def main():
     entries, relative, ratios, notes, disagreement = {}, {}, {}, [], 0.0
     for name, codes in sides.items():
         result, data, reference = sweep_table(folder, name, records[name], vdd)
-        for (code, *_), reading in zip(records[name], readings[name]):
+        for (code, *_, status), reading in zip(records[name], readings[name]):
+            # A slipping ring skips or doubles an edge, so the run's one lag a period and the table's every edge
+            # can differ in whether they span 10 ns; only a code read as locked must agree.
+            unlocked = status in ("slipped", "unsettled") or result[code]["phase"] is None
+            if unlocked and (reading is None or result[code]["settling"] is None):
+                continue
             if (reading is None) != (result[code]["settling"] is None):
                 raise ngspice.SimulationError(f"{name}: code {code} has a lag spread in the run or the table only")
             if reading is not None:
