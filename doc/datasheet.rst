@@ -133,7 +133,8 @@ Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 4 of the README, CI on a clean clone of commit 4cd87ca). The ring bench trims the band by the
+netlists (run 6 of the README, CI on a clean clone of commit 9705fbf; run 5 on aab7468 gave the same
+figures). The ring bench trims the band by the
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
 from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
 ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
@@ -230,7 +231,7 @@ is 0.62 and 1.51 ω_L below and above code 32 in one and 0.63 and 1.51 ω_L in t
 holds (deskew 0.880/0.961 and 0.905/0.951 UI, largest step 32.8 and 32.1 ps). It has not been run on the
 present cells.
 
-The phases bench measures seven or more codes at a corner and prints every spacing at each. In run 5 the
+The phases bench measures seven or more codes at a corner and prints every spacing at each. In run 6 the
 spacings, and the error against 625 ps, were as follows (codes in the order of their phase, schematic).
 
 .. list-table::
@@ -358,7 +359,7 @@ mismatch sample therefore measures the mid code and the pair of codes around eac
 found by measuring from the tt run's codes 56 and 9, which is three to eight codes a sample. The samples do
 not measure the codes between, where at tt the error is 1 to 5 ps smaller than at the mid code.
 
-The 16 mismatch samples of the phases bench at tt in run 5 gave spacing errors from 10.9 to 44.3 ps (mean
+The 16 mismatch samples of the phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
 27.3 ps, sigma 8.9 ps), and 6 of them were within 25 ps. Every sample gave a value, with 3 to 8 judged codes.
 In run 3, with seven or more codes of each sample's deskew range measured and the cells before the DAC had its
 own bias diode, the same samples gave 11.5 to 52.9 ps (mean 29.5 ps, sigma 11.5 ps), 5 within 25 ps. On the cells before
@@ -464,8 +465,8 @@ Every bench is a Python command that writes plain ngspice decks of the schematic
 thread each and prints the CPU seconds of its ngspice children (``bench_cpu_s``) and the nanoseconds it
 simulated (``simulated_ns``). Device evaluation takes about three quarters of every transient's time
 (BSIM4, with device bypass off), so a deck's cost goes with its MOSFET count and its accepted time points.
-The time step is set by truncation error, 11 to 17 ps on average in every deck. The figures below are from run 5 at
-tt_025C_1v80 (8 jobs on 8 cores), where not said otherwise.
+The time step is set by truncation error, 11 to 17 ps on average in every deck. The figures below are from run 6 at
+tt_025C_1v80 (8 jobs on 8 cores, one deck a job at a time), where not said otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -481,7 +482,7 @@ tt_025C_1v80 (8 jobs on 8 cores), where not said otherwise.
      - 1263 to 1275
      - 3202.5 ns in 21 transients, 2432.5 ns of them in the two sweeps
      - 185,682
-     - 703 s, 0.22 s a simulated ns
+     - 590 s, 0.18 s a simulated ns
    * - ring at the end of the clock path (ring bench's lane power-up; lane bench's detune scan)
      - the ring, clock_tx (mux4 44, sst_driver 8), clock_receiver 32: 309
      - 1887
@@ -493,20 +494,20 @@ tt_025C_1v80 (8 jobs on 8 cores), where not said otherwise.
      - 2534
      - 445.5 ns, of which 379.5 ns stepping and 66 ns in five band decks
      - 32,581
-     - 253 s, 0.60 s a stepped ns
+     - 203 s, 0.48 s a stepped ns
    * - lane (whole transistor lane)
      - serializer 141, mux4 2 × 44, sst_driver 2 × 8, slicer 4 × 25, the ring 225, retimer 265, clock_receiver
        32: 867
      - 5351
      - 220.7 ns (625.7 ns in the bench with band trim, scan and eye centre)
      - 20,163
-     - 538 s, 2.44 s a simulated ns (687 s for the bench)
+     - 474 s, 2.15 s a simulated ns (613 s for the bench)
    * - driver (impedance and edge decks)
      - mux4, sst_driver, pad_esd, clock_receiver
      -
      -
      -
-     - 1.6 s
+     - 1.5 s
 
 The ring bench's sweeps are three quarters of its cost. Each code is held until its lag has settled, 15 to
 107.5 ns at tt (mean 38.5 ns), because the locked phase relaxes under injection with a time constant of about

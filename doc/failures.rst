@@ -241,8 +241,8 @@ Phases bench over its CPU budget
   Fix: partly. Both sides now run in one transient after one start-up, the band decks run 12 ns, and a
   mismatch sample measures only the mid code and the pair of codes around each end of its range (see "Phases
   bench sample walked to its end code one code at a time"). The budget is now 240 s at a corner and 150 s a
-  sample. In run 5 the corners took 253 to 319 CPU s and the samples 131 to 294 s (mean 235 s), paced by the
-  codes' settling.
+  sample. In run 6 the corners took 203 to 234 CPU s and the samples 138 to 275 s (mean 193 s), paced by the
+  codes' settling, so the samples are still over.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
@@ -563,6 +563,13 @@ Locked code at ff never read settled
   Fix: the settling is read on the means of each two neighbouring edges. A code can now be taken 15 ns after
   its step instead of 12.5 ns. The ring bench at ff then swept codes 0 to 61 with every row met.
 
+Fixed-dwell comparison stopped at a slipping code
+  Symptom: ``make ring-dwell`` at tt on the final cells stopped after its sweeps with "code 62 has a lag spread
+  in the run or the table only".
+  Cause: a slipping ring skips or doubles a ck0 edge, so the run's one lag a clock period and the table's every
+  edge can differ in whether two-edge means span the last 10 ns. The bench took any such difference as a fault.
+  Fix: the run and the table must agree only on codes that held their phase.
+
 Settling read between the two ends of the window
   Symptom: at tt codes 28 and 30 were taken 12.5 ns after their steps, the lag at the two ends of the last
   10 ns being 0.3 and 0.5 ps apart, while it had dipped by 2 ps in between.
@@ -634,6 +641,13 @@ First ladder too slow
   for a 500 ns channel run.
   Fix: six segments, four skin cells and two dielectric branches, fitted again to 4.0 dB at 800 MHz.
   The run takes 5.5 to 6.7 s and the ladder stays within 0.15 dB of the continuous RLGC to 4 GHz.
+
+Bench CPU grew with two decks a job
+  Symptom: the benches of a clean-clone CI run (run 5) took 156.6 CPU minutes, and the same decks 130.4 in the
+  next run (run 6), with the same figures to the last digit.
+  Cause: signoff runs one job a core, and the ring bench and the band searches ran two decks at a time, so up
+  to 11 ngspice processes shared 8 cores, and every deck's CPU time grew with the contention.
+  Fix: every bench runs its decks one at a time.
 
 Lane bench
 ----------

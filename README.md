@@ -30,8 +30,9 @@ they carry current.
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
 bit-by-bit model, which is not written yet. All of them come from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit aab7468
-on 8 cores, called "run 5" below. It ended in SIGNOFF OPEN.
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 9705fbf
+on 8 cores, called "run 6" below. It ended in SIGNOFF OPEN. Run 5, on commit aab7468, gave the same figures to
+the last digit, with each ring bench running two decks at a time.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
@@ -55,7 +56,7 @@ on 8 cores, called "run 5" below. It ended in SIGNOFF OPEN.
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
-The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 5, at
+The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 6, at
 301 to 310 ps.
 
 The ring bench now holds each detune code until the lag of ck0 behind the injected clock has spread by at most
@@ -68,26 +69,28 @@ sampling phase against the eye centre at the corner it runs.
 
 ### CPU time
 
-Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Run 5
-ran 8 jobs at a time on 8 cores, with up to 11 ngspice processes at once, since the ring bench runs two. It took
-25 minutes from start to verdict (05:23:51 when `.ci/run` started to 05:48:48, the last write of its log file).
+Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Every
+bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 6 took 21
+minutes from start to verdict (06:03:05 when `.ci/run` started to 06:24:06, the last write of its log file).
 
-| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 5 in all | Run 3 in all |
-|---|---|---|---|---|---|---|
-| lane | 687 s | 686 s | 757 s | 840 s | 35.5 min | 54.3 min |
-| ring | 703 s | 692 s | 649 s | 540 s | 34.1 min | 56.6 min |
-| phases, corners | 253 s | 319 s | 270 s | 240 s | 14.0 min | 205 min for the corners and samples |
-| phases, 16 mismatch samples at tt | 131 to 294 s, mean 235 s | | | 150 s | 62.8 min | |
-| phases, the ck90 fault's reruns | 211 s | 209 s | 187 s | 240 s | 10.1 min | not summed |
-| driver | 1.6 s | 2.4 s | 2.9 s | 60 s | 0.1 min | |
-| all benches, with the fault's reruns | | | | 140 min | 156.6 min | 316 min without them |
+| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 6 in all | Run 5 in all | Run 3 in all |
+|---|---|---|---|---|---|---|---|
+| lane | 613 s | 577 s | 639 s | 840 s | 30.5 min | 35.5 min | 54.3 min |
+| ring | 590 s | 574 s | 528 s | 540 s | 28.2 min | 34.1 min | 56.6 min |
+| phases, corners | 203 s | 234 s | 210 s | 240 s | 10.8 min | 14.0 min | 205 min for the corners and samples |
+| phases, 16 mismatch samples at tt | 138 to 275 s, mean 193 s | | | 150 s | 51.5 min | 62.8 min | |
+| phases, the ck90 fault's reruns | 191 s | 190 s | 175 s | 240 s | 9.3 min | 10.1 min | not summed |
+| driver | 1.5 s | 2.3 s | 2.6 s | 60 s | 0.1 min | 0.1 min | |
+| all benches, with the fault's reruns | | | | 140 min | 130.4 min | 156.6 min | 316 min without them |
 
-The benches of run 5 took 156.6 CPU minutes against 140, so CI is not yet within its budget on a 2-core
-machine, and the ring and phases benches are over their budgets a run. Both are paced by the settling of each
-code: the locked phase relaxes under injection with a time constant of about 4.5 ns at mid codes and 10 to
-12 ns near the ends of the deskew range, so a code held until its lag is steady within 1 ps over 10 ns takes
-15 to 120 ns (mean 38.5 ns at tt). The same decks run 10 to 60 % slower when every core is busy, so a bench's
-CPU time moves with the load. doc/datasheet.rst gives each bench's cost by deck. This stands in
+The benches of run 6 took 130.4 CPU minutes against 140, so on a 2-core machine CI needs about 65 minutes of
+benches besides its build and tests. In run 5 the ring bench ran two decks at a time, up to 11 ngspice
+processes shared the 8 cores, and the same decks took 20 % more CPU. The ring bench at tt and ss and most
+mismatch samples are still over their budgets a run. Both benches are paced by the settling of each code: the
+locked phase relaxes under injection with a time constant of about 4.5 ns at mid codes and 10 to 12 ns near
+the ends of the deskew range, so a code held until its lag is steady within 1 ps over 10 ns takes 15 to
+120 ns (mean 38.5 ns at tt). The same decks run 10 to 60 % slower when every core is busy, so a bench's CPU
+time moves with the load. doc/datasheet.rst gives each bench's cost by deck. The misses stand in
 `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
