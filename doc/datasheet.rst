@@ -224,13 +224,13 @@ The injection ratio is now read from the running ring: stage 0's tail and inject
 over whole clock periods of a settled code. It reads 0.275 to 0.279 at the three corners, against 0.287 to
 0.293 from the DC operating point that the bench used before, which sits at the ring's metastable point.
 
-A settled code can still be a few picoseconds from where it ends. At tt the table at the settled dwell was
-compared with one in which every code after the mid code is held a fixed 100 ns (``make ring-dwell``), both on
-the cells before the DAC had its own bias diode and with the settling read between single edges (commits
-947d0d3 and 1625967, same band and lock edges). The largest difference over the codes locked in both was
-3.81 ps (0.0061 UI) at code 53, the worst step read 27.69 against 28.26 ps and the early reach 0.789 against
-0.788 UI, and both runs locked codes 0 to 60. The 100 ns run took 1,260 CPU s against 556 s. The 25 ns dwell
-that the bench used before read 33.5 ps and 0.999 UI, with codes 61 and 62 taken as locked.
+A settled code can still be a few picoseconds from where it ends. The tt table of run 6 was compared with one
+in which every code after the mid code is held a fixed 100 ns (``make ring-dwell`` on commit 92215f2, the same
+cells and netlists, same band and lock edges). The largest difference over the codes locked in both is 2.31 ps
+(0.0037 UI) at code 56, the worst step reads 28.34 against 28.22 ps and the early and late reach 0.787 and
+1.027 against 0.785 and 1.029 UI, and both runs lock codes 0 to 60 with the same deskew range (codes 9 to 56).
+The 100 ns run took 1,287 CPU s against 590 s. The 25 ns dwell that the bench used before read a worst step of
+33.5 ps and an early reach of 0.999 UI, with codes 61 and 62 taken as locked.
 
 With ibias 20 % low and high (``make ring-bias`` at tt, the same commands run with their own output folders,
 on commit 2c8aba4, before the DAC had its own bias diode and before the bench held each code until settled)
