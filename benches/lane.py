@@ -3,7 +3,6 @@ import math
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy
@@ -109,7 +108,8 @@ def sampling_phases(folder, band, capacitance):
             f"xring {bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
             "code0 code1 code2 code3 code4 code5 ck0_ring ck90_ring ck180_ring ck270_ring data_vdd 0 ring",
             *[f"cphase{angle} ck{angle}_ring 0 {PHASE_LOAD:.3e}" for angle in (0, 90, 180, 270)]]
-    control = ["save v(ck0_ring)", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", ["v(ck0_ring)"])]
+    control = ["save v(ck0_ring)", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", ["v(ck0_ring)"]),
+               *ngspice.STATISTICS]
     ngspice.run(deck("lane detune scan", body, control), folder, "scan")
     table = ngspice.read_table(Path(folder) / "scan.txt", ["time", "v(ck0_ring)"])
     edges = measure.crossings(table["time"], table["v(ck0_ring)"], ngspice.supply_vdd() / 2, +1)
@@ -117,16 +117,10 @@ def sampling_phases(folder, band, capacitance):
     for code, _, end in schedule:
         chosen = edges[(edges > end - SCAN_AVERAGE) & (edges <= end)]
         if chosen.size >= 3 and numpy.all(numpy.abs(numpy.diff(chosen) - PERIOD) < 0.02 * PERIOD):
-            phases[code] = circular_mean(chosen - START, UI)
+            phases[code] = ring.circular_mean(chosen - START, UI)
     if not phases:
         raise MeasurementError("the ring locked at none of the scanned codes")
     return phases
-
-
-def circular_mean(times, period):
-    angles = 2 * math.pi * numpy.asarray(times) / period
-    mean = math.atan2(numpy.sin(angles).sum(), numpy.cos(angles).sum())
-    return (mean / (2 * math.pi)) % 1.0 * period
 
 
 def circular_distance(first, second, period):
@@ -148,7 +142,7 @@ def eye_centre(folder):
             "xpad rx_pad slicer_in data_vdd 0 pad_esd",
             *[f"xslicer{index} slicer_in vref 0 q{index} data_vdd 0 slicer" for index in range(4)]]
     control = ["save v(slicer_in) v(tx_pad)", f"tran 5p {EYE_RUN:.4e} 0 20p",
-               *write_control("eye_centre.txt", ["v(slicer_in)", "v(tx_pad)"])]
+               *write_control("eye_centre.txt", ["v(slicer_in)", "v(tx_pad)"]), *ngspice.STATISTICS]
     ngspice.run(deck("lane eye centre", body, control), folder, "eye_centre")
     table = ngspice.read_table(Path(folder) / "eye_centre.txt", ["time", "v(slicer_in)", "v(tx_pad)"])
     level = ngspice.supply_vdd() / 2
@@ -183,7 +177,7 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
     vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
     # A 50 ps step ceiling: every edge is still resolved by the error control, and quiet stretches cost less.
     control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", "rusage all",
-               *write_control("lane.txt", vectors)]
+               *write_control("lane.txt", vectors), *ngspice.STATISTICS]
     return deck("lane on transistors with its clock lane and aggressors", body, control), words, vectors
 
 
@@ -211,33 +205,9 @@ def clock_phase(edges):
     edges = numpy.asarray(edges, dtype=float)
     if edges.size < 8:
         raise MeasurementError(f"{edges.size} rx_clk200 rises are too few to judge lock")
-    reference = circular_mean(edges - START, WORD)
+    reference = ring.circular_mean(edges - START, WORD)
     offsets = (edges - START - reference + WORD / 2) % WORD - WORD / 2
     return offsets.max() - offsets.min(), offsets[-4:].mean() - offsets[:4].mean()
-
-
-def transient_stop(text):
-    """Stop time of the tran line in a deck's text."""
-    match = re.search(r"(?im)^\s*tran\s+\S+\s+(\S+)", text)
-    if not match:
-        raise MeasurementError("the deck has no tran line")
-    return ngspice_number(match.group(1))
-
-
-def ngspice_number(word):
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.lower())
-    if not match:
-        raise MeasurementError(f"'{word}' is not a number")
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
-
-
-def simulated_seconds(folder, since):
-    """Transient time over the decks written in folder from since on (a time stamp)."""
-    decks = [path for path in Path(folder).glob("*.sp") if path.stat().st_mtime >= since]
-    if not decks:
-        raise MeasurementError(f"no deck was written in {folder}")
-    return sum(transient_stop(path.read_text()) for path in decks if re.search(r"(?im)^\s*tran\s", path.read_text()))
 
 
 def time_points(log):
@@ -304,8 +274,6 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
     vdd = ngspice.supply_vdd()
 
-    started = time.time() - 1
-
     # band and detune codes
     band, free_running = ring.band_code(folder)
     capacitance = ring_input_capacitance(folder, band, MID_CODE, "lane")
@@ -338,7 +306,7 @@ def main():
     print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
     print(f"rx_clk200_wander_ps = {figures['clock_wander'] * 1e12:.1f}")
     print(f"rx_clk200_drift_ps = {figures['clock_drift'] * 1e12:.1f}")
-    print(f"simulated_ns = {simulated_seconds(folder, started) * 1e9:.1f}")
+    print(f"simulated_ns = {sum(found['simulated_s'] for found in ngspice.transients(folder).values()) * 1e9:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
     print(f"lane_accepted_points = {steps['accepted']}")
     print(f"lane_rejected_points = {steps['rejected']}")

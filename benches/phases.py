@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -60,7 +59,6 @@ NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 56,
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))
-SIMULATED = []  # (deck, transient seconds, accepted time points) of each deck run
 
 
 # BAND SEARCH
@@ -74,8 +72,6 @@ def free_running(folder, bands, measured, stop=None):
                           for band in bands])
     slow = []
     for band in bands:
-        points = len(ngspice.read_table(Path(folder) / f"{names[band]}.txt", ["time"])["time"])
-        SIMULATED.append((names[band], stops[band], points))
         try:
             measured[band] = ring.frequency_from(folder, names[band], BAND_SETTLE)
         except ValueError:
@@ -175,40 +171,6 @@ def check_window(output):
         return None
 
 
-class Session:
-    """An interactive ngspice on one deck, paused at each check while the bench decides."""
-
-    def __init__(self, text, folder, name):
-        self.folder, self.name = Path(folder), name
-        folder, environment = ngspice.prepare(text, folder, name)
-        self.process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marks = 0
-
-    def send(self, commands):
-        self.marks += 1
-        mark = f"@@mark{self.marks}"
-        self.process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
-        self.process.stdin.flush()
-        lines = []
-        while (line := self.process.stdout.readline()) and line.strip() != mark:
-            lines.append(line)
-        if not line:
-            raise ngspice.SimulationError(f"{self.name}: ngspice ended before {mark}")
-        return "".join(lines)
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=60)
-            except (OSError, subprocess.TimeoutExpired):
-                self.process.kill()
-                self.process.wait()
-        return self.process.returncode
-
-
 def run_codes(folder, body, plan, vdd, title):
     """One transient from start-up at the mid code through every code that plan asks for, each held until
     settled, slipped or the longest dwell, then entered from there. Returns the log and the written table.
@@ -218,20 +180,18 @@ def run_codes(folder, body, plan, vdd, title):
     name = "phases"
     table = f"{name}.txt"
     vectors = [f"v({node})" for node in BUS + tuple(PHASE_PINS)]
-    session = Session(deck(title, body, ["set num_threads=1"]), folder, name)
-    log = []
     settling = phases.Settling(PERIOD, round(SETTLE_SPAN / CHECK), MINIMUM_DWELL, LONGEST_DWELL,
                                phases.LOCK_TOLERANCE, SETTLED_LAG, SETTLED_SPACING, SLIP, WINDOW + 2 * PERIOD)
-    try:
-        log.append(session.send([f"source {name}.sp", "save " + " ".join(vectors),
-                                 f"stop when time = {FIRST_CHECK:.6e}",
-                                 f"tran 5p {STOP:.4e} 0 {MAXIMUM_STEP * 1e12:.0f}p"]))
+    with ngspice.Session(deck(title, body, ["set num_threads=1"]), folder, name) as session:
+        log = session.output
+        session.send([f"source {name}.sp", "save " + " ".join(vectors), f"stop when time = {FIRST_CHECK:.6e}",
+                      f"tran 5p {STOP:.4e} 0 {MAXIMUM_STEP * 1e12:.0f}p"])
         code, mid_lag, time = plan.next(), None, FIRST_CHECK
         judge_slips = False
         if code != MID_CODE:
             raise MeasurementError(f"the plan starts at code {code}, not at the mid code")
         while True:
-            window = check_window(session.send(check_measures(time, vdd)))
+            window = check_window(session.send(check_measures(time, vdd), keep=False))
             verdict = settling.check(time, window, judge_slips=judge_slips)
             if window is None:
                 log.append(f"check {time:.4e} {code} no edges\n")
@@ -258,17 +218,15 @@ def run_codes(folder, body, plan, vdd, title):
                 # whole UI forward after 15 ns, so a code entered by a longer jump than a stride is taken as
                 # unlocked only when it has not settled within the longest dwell.
                 judge_slips = abs(code - previous) <= FIRST_STRIDE
-                log.append(session.send(code_levels(code, vdd)))
+                session.send(code_levels(code, vdd))
                 settling.start(time)
             time += CHECK
             if time > STOP - CHECK:
                 log.append(f"unsettled {code} {settling.since:.6e} {time:.6e}\n")
                 break
-            log.append(session.send(["delete all", f"stop when time = {time:.6e}", "resume"]))
-        log.append(session.send(["rusage accept equations", *write_control(table, vectors)]))
-    finally:
-        code = session.close()
-    text = ngspice.finish(Path(folder), name, code, "".join(log))
+            session.send(["delete all", f"stop when time = {time:.6e}", "resume"])
+        session.send([*write_control(table, vectors), *ngspice.STATISTICS])
+        text = session.finish()
     return text, Path(folder) / table
 
 
@@ -283,16 +241,9 @@ def settled_codes(log):
     return found
 
 
-def rusage_count(log, label):
-    found = re.findall(rf"(?m)^\s*{label}\s*=\s*(\d+)\s*$", log)
-    if len(found) != 1:
-        raise MeasurementError(f"the log gives '{label}' {len(found)} times, not once")
-    return int(found[0])
-
-
 def measure_codes(log, path, vdd):
-    """Lag and spacings of each settled code from the written table, the codes that did not settle, the bus
-    duty error and the table's last time."""
+    """Lag and spacings of each settled code from the written table, the codes that did not settle and the bus
+    duty error."""
     table = ngspice.read_table(path, ["time", *[f"v({node})" for node in BUS + tuple(PHASE_PINS)]])
     times = table["time"]
     bus = table[f"v({BUS[0]})"] - table[f"v({BUS[1]})"]
@@ -319,7 +270,7 @@ def measure_codes(log, path, vdd):
         results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
     unsettled = [int(round(float(code))) for code in re.findall(r"(?m)^unsettled (\S+) ", log)]
     duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
-    return results, unsettled, duty, float(times[-1])
+    return results, unsettled, duty
 
 
 def code_phases(results):
@@ -372,8 +323,7 @@ def main():
         title = "phases bench, codes stepped up and then down from the mid code"
     log, path = run_codes(folder, lane_body(band, capacitance), plan, vdd, title)
     steps_cpu = cpu_seconds() - band_cpu
-    results, unsettled, duty, last_time = measure_codes(log, path, vdd)
-    SIMULATED.append(("phases", last_time, rusage_count(log, "Accepted timepoints")))
+    results, unsettled, duty = measure_codes(log, path, vdd)
     locked_phases = code_phases(results)
     spacing_table = {code: result["spacings"] for code, result in results.items() if result is not None}
     for code, result in results.items():
@@ -405,11 +355,10 @@ def main():
     print(f"bus_duty_error_pct = {duty:.3f}")
 
     # COST
-    # The band decks write every accepted time point to their tables, so their rows are counted; the stepping
-    # deck reports its own through rusage, and the capacitance deck is an ac analysis with no time points.
-    print(f"stepping_equations = {rusage_count(log, 'Circuit Equations')}")
-    print(f"simulated_ns = {sum(seconds for _, seconds, _ in SIMULATED) * 1e9:.1f}")
-    print(f"accepted_points = {sum(points for _, _, points in SIMULATED)}")
+    transients = ngspice.transients(folder)
+    print(f"stepping_equations = {transients['phases']['equations']:.0f}")
+    print(f"simulated_ns = {sum(found['simulated_s'] for found in transients.values()) * 1e9:.1f}")
+    print(f"accepted_points = {sum(found['accepted'] for found in transients.values()):.0f}")
     print(f"band_search_cpu_s = {band_cpu:.1f}")
     print(f"stepping_cpu_s = {steps_cpu:.1f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")

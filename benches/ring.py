@@ -387,19 +387,13 @@ GROUPS = {"band search": "ring_band", "latched start-ups": "ring_startup", "lane
 
 def run_statistics(folder):
     """Totals over every transient deck in folder, and each group's decks, simulated s, accepted points,
-    equations and analysis s; a deck without a log, or a transient without its statistics, raises."""
+    equations and analysis s."""
     totals = {"simulated_s": 0.0, "accepted": 0.0}
     groups = {}
-    for deck_path in sorted(Path(folder).glob("*.sp")):
-        log_path = deck_path.with_suffix(".log")
-        if not log_path.is_file():
-            raise ngspice.SimulationError(f"{deck_path.name} has no log")
-        if "ac lin" in deck_path.read_text():
-            continue
-        found = ring.statistics(log_path.read_text())
+    for name, found in ngspice.transients(folder).items():
         totals["simulated_s"] += found["simulated_s"]
         totals["accepted"] += found["accepted"]
-        group = next((group for group, prefix in GROUPS.items() if deck_path.stem.startswith(prefix)), "other")
+        group = next((group for group, prefix in GROUPS.items() if name.startswith(prefix)), "other")
         count, simulated, accepted, equations, analysis = groups.get(group, (0, 0.0, 0.0, 0.0, 0.0))
         groups[group] = (count + 1, simulated + found["simulated_s"], accepted + found["accepted"],
                          max(equations, found["equations"]), analysis + found["analysis_s"])

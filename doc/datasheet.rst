@@ -143,7 +143,9 @@ not settled within 48 clock periods, or whose lag runs a whole UI, is unlocked a
 injection ratio is read from stage 0's tail and injection-tail currents, averaged over whole clock periods of
 a settled code. The phases bench drives the ring through the clock driver, clock channel, clock receiver and
 loaded bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of wire, steps both sides
-in one transient after one start-up, and holds each code until its spacings have settled.
+in one transient after one start-up, and holds each code until its spacings have settled: each of the four
+has moved by less than 0.8 ps over the last 10 ns, and the lag by less than 10 ps. That lag bound only keeps
+slips out, since the phases bench judges spacings; the ring bench's 1 ps bound on the lag sets the phase table.
 
 .. list-table::
    :header-rows: 1
@@ -363,9 +365,15 @@ spacings, and the error against 625 ps, were as follows (codes in the order of t
      - 6.0 ps
 
 At tt the error is largest at the mid code and at the −0.5 UI end (12.0 ps), and 7 to 11 ps between. A
-mismatch sample therefore measures the mid code and the pair of codes around each end of its own deskew range,
-found by measuring from the tt run's codes 56 and 9, which is three to eight codes a sample. The samples do
-not measure the codes between, where at tt the error is 1 to 5 ps smaller than at the mid code.
+mismatch sample therefore measures the mid code and the code nearest each end of its own deskew range. It lands
+first on the tt run's codes 56 and 9 and moves from there by its measured phase and the tt run's phase step at
+that end (0.052 and 0.045 UI a code). A code ends its side once neither neighbour could lie nearer ±0.5 UI,
+taking a neighbour not measured as one local step away, give or take a fifth: the steps grow towards the ends
+of the range, and in the ring bench's 64-code tables a step strays by up to 15 % from the one beside it. On
+the tt table shifted by up to three codes and scaled by 0.85 to 1.15 this picks the same end codes as the whole
+table with three to seven codes (tests/test_phases.py). The samples do not measure the codes between, where at
+tt the error is 1 to 5 ps smaller than at the mid code. A corner run ends a side on the same test, so it no
+longer measures the code past ±0.5 UI when the one inside is the nearer by that margin.
 
 The 16 mismatch samples of the phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
 27.3 ps, sigma 8.9 ps), and 6 of them were within 25 ps. Every sample gave a value, with 3 to 8 judged codes.
@@ -528,7 +536,8 @@ its compared words, because the ring pulls in slowly from power-up at a code nea
 Against the bench that the corners' CI ran (run 3) the cost was cut at these causes:
 
 * The phases bench runs both sides in one transient after one start-up, and a mismatch sample measures the mid
-  code and the pair of codes around each end of its own range, found by interpolation from the tt run's codes.
+  code and the code nearest each end of its own range, found from the tt run's codes and phase steps (a pair
+  of codes around each end before, 6.5 codes a sample on average against 5.4 now on the shifted tt tables).
   Its band search starts from the tt run's band in a sample, and its band decks run 12 ns.
 * The ring bench stops its supply-ramp and lane power-up runs once the ring has locked, and its start-ups once
   the ring swings fully, and its own decks use the KLU solver, which gave the same time points and edges for

@@ -192,7 +192,7 @@ Review of the revised plan
      - Spacing and step are judged over the locked codes from the one nearest −0.5 UI to the one nearest
        +0.5 UI, and every sweep steps outward from the mid code.
      - ``ring`` bench 64-code table, stepped outward with each code held until settled. ``phases`` bench steps
-       outward and closes the pair of codes around ±0.5 UI.
+       outward and ends each side at the code nearest ±0.5 UI.
    * - P2
      - A 55/45 forwarded clock puts 21 ps of error into the quarter phases.
      - serious

@@ -642,6 +642,32 @@ First ladder too slow
   Fix: six segments, four skin cells and two dielectric branches, fitted again to 4.0 dB at 800 MHz.
   The run takes 5.5 to 6.7 s and the ladder stays within 0.15 dB of the continuous RLGC to 4 GHz.
 
+Ring bench over its CPU budget
+  Symptom: 590, 574 and 528 CPU s at tt, ss and ff in run 6 and 510, 512 and 462 s in run 7 on the same decks,
+  against 540; 614 s at tt on the same decks again in a run of three benches on a busier host.
+  Cause: the two sweeps are three quarters of the bench. A one-code step at a mid code needs about 25 ns to
+  spread by at most 1 ps over 10 ns, since the locked phase relaxes with a time constant of about 4.5 ns
+  there, and codes near the ends and past ±0.5 UI take 40 to 120 ns. The codes past ±0.5 UI, which the 64-code
+  table needs, are about a third of the sweeps (863 of 2385 ns at tt in run 7).
+  Tried: KLU (11.5 % less CPU on the same points); start-up, ramp and power-up runs that stop once swinging or
+  locked; decks one at a time; the DAC on its own bias diode and the smaller hold capacitor (see "Codes slow to
+  settle after a detune step"); DAC switches scaled to their bits' currents (0.5 to 2 µm for bits 0 to 3 and
+  the upper segment's first three, against 4 µm), which removed the turn-on overshoot of 6 to 11 ps after
+  codes 33 to 37 but cut the settling to 1 ps by only 0 to 2.5 ns a code in a scratch deck at tt, so the cells
+  were left as they were.
+  Fix: none beyond those. The bench stays within its budget on a quiet host and over it on a busy one.
+
+Mismatch samples over their CPU budget
+  Symptom: the 16 samples of run 6 took 138 to 275 CPU s (mean 193 s) against 150, and those of run 7 106 to
+  226 s (mean 177 s).
+  Cause: mismatch moves each end of a sample's range by up to six codes from the tt run's, so a sample pays one
+  or two codes more at each end after its jump there, and each code near an end takes 40 to 75 ns to settle.
+  The pair of codes around each end added a code to every side.
+  Tried: one start-up and a band search from the tt run's band (run 6); both ends from the tt run's codes and
+  phase steps (run 7); each end as the one code that no neighbour could better, so the pair is measured only
+  when the phases leave it open (this run). On the same three samples at tt the last change cut the simulated
+  time from 374 to 354, 384 to 314 and 478 to 396 ns.
+
 Bench CPU grew with two decks a job
   Symptom: the benches of a clean-clone CI run (run 5) took 156.6 CPU minutes, and the same decks 130.4 in the
   next run (run 6), with the same figures to the last digit.
@@ -675,6 +701,14 @@ Lane compared words before the ring had locked at an end code
   Cause: from power-up at a code near the lock edge the ring pulls in slowly; rx_clk200 was 60 ps from its final
   phase at 40 ns and within 15 ps from 60 ns.
   Fix: the compared words start at 60 ns. The bench's wander check (0.1 UI over the compared words) caught it.
+
+Window test failed when the compared words moved to 60 ns
+  Symptom: the test that sweeps rx_clk200's phase over a word found one phase with a word more than the window
+  allows.
+  Cause: with the lock time at 60 ns one phase of the test's grid put a rise within the 0.1 ns margin that the
+  stop keeps after the lock time, so that phase compared one word more; at 40 ns no grid phase fell there.
+  Fix: the test judges the phases within that margin on their own, at most two words over the 256 bits, and
+  every other phase at most one.
 
 Scan choice moved with the scan's lock time
   Symptom: with a shorter first-code lock in the detune scan the lane bench at tt chose code 8 instead of 56.

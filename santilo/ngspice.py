@@ -1,8 +1,9 @@
-"""Batch ngspice runs and their wrdata tables."""
+"""Batch and interactive ngspice runs, their wrdata tables and their transient statistics."""
 
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy
@@ -74,6 +75,93 @@ def run(deck, folder, name, minutes=30):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
     return finish(folder, name, done.returncode, done.stdout)
+
+
+
+class Session:
+    """An interactive ngspice on one deck, killed after minutes. send() returns each reply and keeps it in output,
+    unless told not to; finish() quits and keeps the log as run() does."""
+
+    def __init__(self, text, folder, name, minutes=60):
+        self.folder, environment = prepare(text, folder, name)
+        self.name, self.output, self.marks = name, [], 0
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.watchdog = threading.Timer(minutes * 60, self.process.kill)
+        self.watchdog.start()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.stop()
+
+    def send(self, commands, keep=True):
+        self.marks += 1
+        mark = f"@@mark{self.marks}"
+        self.process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
+        self.process.stdin.flush()
+        lines = []
+        while (line := self.process.stdout.readline()) and line.strip() != mark:
+            lines.append(line)
+        if not line:
+            raise SimulationError(f"{self.name}: ngspice ended or was stopped before {mark}")
+        reply = "".join(lines)
+        if keep:
+            self.output.append(reply)
+        return reply
+
+    def finish(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.output.append(self.process.stdout.read())
+        code = self.process.wait()
+        self.stop()
+        return finish(self.folder, self.name, code, "".join(self.output))
+
+    def stop(self):
+        self.watchdog.cancel()
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+# TRANSIENT STATISTICS
+
+STATISTICS = ["rusage accept equations time", "let simulated_s = time[length(time)-1]", "print simulated_s"]
+
+
+def statistics(log):
+    """Simulated seconds, accepted time points, circuit equations and analysis seconds that a transient's log
+    reports after STATISTICS."""
+    found = {}
+    for key, pattern in (("simulated_s", r"simulated_s\s*=\s*(\S+)"), ("accepted", r"Accepted timepoints\s*=\s*(\d+)"),
+                         ("equations", r"Circuit Equations\s*=\s*(\d+)"),
+                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*(\S+)")):
+        values = re.findall(rf"(?m)^\s*{pattern}\s*$", log)
+        if not values:
+            raise SimulationError(f"the log reports no {key}")
+        found[key] = float(values[-1])
+    return found
+
+
+def transients(folder):
+    """Statistics of every deck in folder by name, ac decks apart; a deck without a log, or a transient without
+    its statistics, raises."""
+    found = {}
+    for deck_path in sorted(Path(folder).glob("*.sp")):
+        if re.search(r"(?im)^\s*\.?ac\s+(lin|dec|oct)\b", deck_path.read_text()):
+            continue
+        log_path = deck_path.with_suffix(".log")
+        if not log_path.is_file():
+            raise SimulationError(f"{deck_path.name} has no log")
+        try:
+            found[deck_path.stem] = statistics(log_path.read_text())
+        except SimulationError as error:
+            raise SimulationError(f"{deck_path.name}: {error}") from None
+    if not found:
+        raise SimulationError(f"{folder} holds no transient deck")
+    return found
 
 
 def read_table(path, names):

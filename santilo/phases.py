@@ -293,56 +293,74 @@ def cautious_range(phases, mid=32, margin=0.01):
     return sorted(code for code in locked if low <= code <= high)
 
 
-def bracket_next(taken, side, start, slope=None, mid=32, last=63):
-    """Next code on one side while looking for the pair of neighbouring codes around half a UI, starting at
-    start; None once the pair is measured or the side has run into its end code or the mid code. taken maps
-    each code measured so far to its phase in UI, None for a code that did not lock.
+STEP_SPREAD = (0.8, 1.25)  # a step next to a measured one; the tables' steps near the ends stray about 15 % code to code
 
-    Between a code inside and one past half a UI the next code is interpolated; from one side only it is
-    extrapolated with slope (UI a code), or walked one code inward from a code past half a UI without one."""
+
+def _local_step(taken, side, code, slope=None, mid=32):
+    """Phase step (UI a code) at code: the secant to the nearest other locked code within three codes on the side,
+    else slope, else the secant to the nearest locked code on the side or the mid code."""
+    others = [other for other in _side_codes(taken, side, mid) if other != code and taken[other] is not None]
+    near = [other for other in others if abs(other - code) <= 3]
+    if not near and slope:
+        return slope
+    other = min(near or others or [mid], key=lambda other: abs(other - code))
+    reach = 0.0 if other == mid else abs(taken[other])
+    return abs(abs(taken[code]) - reach) / abs(code - other)
+
+
+def _could_be_nearer(reach, step, distance, outward):
+    """Whether a code one step outward (or inward) of a code at reach could lie nearer half a UI than distance,
+    its step anywhere in STEP_SPREAD of step."""
+    sense = 1 if outward else -1
+    low, high = sorted(reach + sense * step * factor for factor in STEP_SPREAD)
+    nearest = 0.0 if low <= 0.5 <= high else min(abs(low - 0.5), abs(high - 0.5))
+    return nearest < distance
+
+
+def end_next(taken, side, start, slope=None, mid=32, last=63):
+    """Next code on one side while looking for the code nearest half a UI, starting at start; None once it is
+    found. taken maps each code measured so far to its phase in UI, None for a code that did not lock.
+
+    The measured code nearest half a UI ends the side once neither neighbour could be nearer, a neighbour not yet
+    measured being taken a local step away (see _local_step), give or take STEP_SPREAD. A code more than a step
+    and a half from half a UI moves by the whole distance at that step. A side with no locked code walks one code
+    inward from its innermost."""
     codes = _side_codes(taken, side, mid)
     if not codes:
         return start
-    end = last if side > 0 else 0
-
-    def distance(code):
-        return abs(code - mid)
-
-    inside = [code for code in codes if _reach(taken[code]) < 0.5]
-    outside = [code for code in codes if _reach(taken[code]) >= 0.5]
-    inner = max(inside, key=distance, default=mid)
-    inner_reach = 0.0 if inner == mid else abs(taken[inner])
-    if not outside:
-        if inner == end:
-            return None
-        steps = math.ceil((0.5 - inner_reach) / slope) if slope else 1
-        return min(last, max(0, inner + side * max(1, steps)))
-    outer = min(outside, key=distance)
-    if distance(outer) - distance(inner) <= 1:
-        return None
-    if taken[outer] is not None and inner != mid:
-        fraction = (0.5 - inner_reach) / (abs(taken[outer]) - inner_reach)
-        position = distance(inner) + fraction * (distance(outer) - distance(inner))
-    elif taken[outer] is not None and slope:
-        position = distance(outer) - (abs(taken[outer]) - 0.5) / slope
-    elif slope and inner != mid:
-        position = distance(inner) + (0.5 - inner_reach) / slope
-    else:
-        return outer - side
-    step = min(max(round(position), distance(inner) + 1), distance(outer) - 1)
-    return mid + side * step
+    locked = [code for code in codes if taken[code] is not None]
+    if not locked:
+        inner = min(codes, key=lambda code: abs(code - mid)) - side
+        return None if inner == mid or inner in taken else inner
+    best = min(locked, key=lambda code: (abs(abs(taken[code]) - 0.5), abs(code - mid)))
+    reach = abs(taken[best])
+    distance = abs(reach - 0.5)
+    step = _local_step(taken, side, best, slope, mid)
+    if step > 0 and distance > 1.5 * step:
+        target = min(last, max(0, best + side * round((0.5 - reach) / step)))
+        if target not in taken and (target - mid) * side > 0:
+            return target
+    choices = []
+    for outward in (True, False):
+        code = best + side * (1 if outward else -1)
+        if code in taken or not 0 <= code <= last or (code - mid) * side <= 0:
+            continue
+        if step > 0 and _could_be_nearer(reach, step, distance, outward):
+            choices.append((abs(reach + (1 if outward else -1) * step - 0.5), code))
+    return min(choices)[1] if choices else None
 
 
 def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
     """Next code on one side of a corner run, stepping outward towards half a UI with a stride from the slope of
-    the last two codes; once a code passes half a UI, the pair around it is found as in bracket_next, with no
-    slope. A side whose slope leaves it well short of half a UI at its end code is spread over wanted codes.
-    order lists the codes in the order measured."""
+    the last two codes. The side ends at a code short of half a UI from which the next code outward can't be
+    nearer to it at that slope (see end_next), or, once a code passes half a UI, where end_next ends it with no
+    slope of its own. A side whose slope leaves it well short of half a UI at its end code is spread over wanted
+    codes. order lists the codes in the order measured."""
     codes = [code for code in order if (code - mid) * side > 0]
     if not codes:
         return mid + side * first_stride
     if any(_reach(taken[code]) >= 0.5 for code in codes):
-        return bracket_next(taken, side, codes[0], None, mid, last)
+        return end_next(taken, side, codes[0], None, mid, last)
     end = last if side > 0 else 0
     code = codes[-1]
     if code == end:
@@ -351,6 +369,8 @@ def stride_next(taken, order, side, mid=32, last=63, first_stride=8, wanted=3):
     reach, distance, gap = abs(taken[code]), abs(end - code), abs(code - previous)
     slope = (reach - (0.0 if previous == mid else abs(taken[previous]))) / gap
     steps = first_stride
+    if slope > 0 and not _could_be_nearer(reach, slope, 0.5 - reach, True):
+        return None
     if slope > 0:
         steps = min(first_stride, math.floor(0.7 * (0.5 - reach) / slope))
         if reach + slope * distance < 0.35:
@@ -371,17 +391,18 @@ def widest_gap(codes):
 
 def crossing(taken, side, mid=32):
     """Distance in codes from the mid code at which one side's phase crosses half a UI, interpolated between its
-    pair of neighbouring codes around it, and the phase step of that pair (UI a code); the outermost locked code
-    and None when the side has no such pair."""
+    outermost code short of half a UI and its innermost locked code past it, and the phase step between those
+    two (UI a code); the outermost code's distance and None when the side has no locked code past half a UI."""
     codes = _side_codes(taken, side, mid)
     inside = [code for code in codes if _reach(taken[code]) < 0.5]
     if not inside:
         raise MeasurementError(f"no code on the {'up' if side > 0 else 'down'} side is locked within half a UI")
     inner = max(inside, key=lambda code: abs(code - mid))
-    outer = inner + side
-    if taken.get(outer) is None:
+    past = [code for code in codes if _reach(taken[code]) >= 0.5 and abs(code - mid) > abs(inner - mid)]
+    outer = min(past, key=lambda code: abs(code - mid), default=None)
+    if outer is None or taken[outer] is None:
         return float(abs(inner - mid)), None
-    step = abs(taken[outer]) - abs(taken[inner])
+    step = (abs(taken[outer]) - abs(taken[inner])) / abs(outer - inner)
     return abs(inner - mid) + (0.5 - abs(taken[inner])) / step, step
 
 
@@ -401,7 +422,7 @@ class CornerPlan(Plan):
     """Codes of a corner run: the up side outward from the mid code by strides from its own slope; then the down
     side, entered from the up side's last code, with the codes that the range still needs spread up to the up
     side's crossing of half a UI mirrored and a code at that crossing, outward by strides from there while short
-    of half a UI, and its own pair around it found as in a mismatch sample; then codes filled into the widest
+    of half a UI, and its own end code found as in a mismatch sample; then codes filled into the widest
     gaps until the range holds minimum codes."""
 
     def __init__(self, minimum, mid=32, last=63, first_stride=8, wanted=3, margin=0.01):
@@ -424,7 +445,7 @@ class CornerPlan(Plan):
             self.second = ([code for code in dict.fromkeys(inner) if start < code < self.mid], start, step)
         inner, start, step = self.second
         if any(_reach(self.taken[code]) >= 0.5 for code in _side_codes(self.taken, -1, self.mid)):
-            code = bracket_next(self.taken, -1, start, step, self.mid, self.last)
+            code = end_next(self.taken, -1, start, step, self.mid, self.last)
             if code is not None:
                 return code
         else:
@@ -441,8 +462,8 @@ class CornerPlan(Plan):
 
 
 class SamplePlan(Plan):
-    """Codes of a mismatch sample: the mid code, the pair around -0.5 UI found from the nominal code nearest it
-    and the nominal slope there (UI a code), the pair around +0.5 UI likewise, then the codes of the nominal
+    """Codes of a mismatch sample: the mid code, the code nearest -0.5 UI found from the nominal code nearest it
+    and the nominal phase step there (UI a code), the code nearest +0.5 UI likewise, then the codes of the nominal
     worst spacing."""
 
     def __init__(self, early, late, worst, slopes, mid=32, last=63):
@@ -454,7 +475,7 @@ class SamplePlan(Plan):
         if self.mid not in self.taken:
             return self.mid
         for side, start, slope in self.starts:
-            code = bracket_next(self.taken, side, start, slope, self.mid, self.last)
+            code = end_next(self.taken, side, start, slope, self.mid, self.last)
             if code is not None:
                 return code
         return next((code for code in self.worst if code not in self.taken), None)

@@ -2,9 +2,6 @@
 
 import math
 import re
-import subprocess
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -363,32 +360,6 @@ class Stepper:
         return None
 
 
-def start_interactive(text, folder, name, minutes):
-    """Writes the deck and starts an interactive ngspice on it, killed after minutes; returns the folder, the
-    process and its watchdog."""
-    folder, environment = ngspice.prepare(text, folder, name)
-    process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=environment, stdin=subprocess.PIPE,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-    watchdog = threading.Timer(minutes * 60, process.kill)
-    watchdog.start()
-    return folder, process, watchdog
-
-
-def quit_interactive(process, output):
-    """Ends an interactive ngspice with quit, keeps the rest of its output and returns its exit code."""
-    process.stdin.write("quit\n")
-    process.stdin.close()
-    output.append(process.stdout.read())
-    return process.wait()
-
-
-def stop_interactive(process, watchdog):
-    watchdog.cancel()
-    if process.poll() is None:
-        process.kill()
-        process.wait()
-
-
 def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, first_check, stop, step=STEP_S,
                 minutes=60):
     """Run a transient of the circuit in text (a deck with no analysis) in an interactive ngspice, reading the lag
@@ -399,20 +370,6 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
     (name to expression) are written to table. Returns the log; an ngspice error, a failed check, a non-zero exit
     or the time-out raises.
     """
-    folder, process, watchdog = start_interactive(text, folder, name, minutes)
-    output = []
-
-    def send(commands, mark):
-        process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
-        process.stdin.flush()
-        lines = []
-        while (line := process.stdout.readline()) and line.strip() != mark:
-            lines.append(line)
-        output.extend(lines)
-        if not line:
-            raise ngspice.SimulationError(f"{name}: ngspice ended or was stopped before {mark}")
-        return "".join(lines)
-
     saves = sorted({node for expression in columns.values() for node in re.findall(r"v\([^()]*\)|@[^\s()*/+-]+",
                                                                                     expression)})
     clock = stepper.clock_period
@@ -427,12 +384,11 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
               f"targ {edge} val={level:g} rise=1 td=$&check_near",
               "let check_time = time[length(time)-1]",
               "print check_time check_edge check_lag"]
-    try:
-        send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}"], "@@source")
-        start = f"tran {step:g} {stop:g}"
-        target, index = first_check, 0
+    with ngspice.Session(text, folder, name, minutes) as session:
+        session.send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}"])
+        start, target = f"tran {step:g} {stop:g}", first_check
         while not stepper.done:
-            reply = send([f"stop when time > {target:.6e}", start, *sample], f"@@check{index}")
+            reply = session.send([f"stop when time > {target:.6e}", start, *sample])
             if re.search(r"(?im)^\s*error\b|failed", reply):
                 raise ngspice.SimulationError(f"{name}: the check at {target * 1e9:.2f} ns failed")
             values = dict(re.findall(r"(?m)^(check_\w+)\s*=\s*(\S+)\s*$", reply))
@@ -443,18 +399,11 @@ def run_stepped(text, folder, name, columns, table, stepper, crossings, alter, f
             if now < target:
                 raise ngspice.SimulationError(f"{name}: the transient ended at {now * 1e9:.2f} ns before the sweep")
             code = stepper.check(now, edge, lag % clock)
-            commands = ["delete all"]
-            if code is not None:
-                commands += alter(code)
-            send(commands, f"@@step{index}")
-            start, target, index = "resume", target + clock, index + 1
+            session.send(["delete all", *(alter(code) if code is not None else [])])
+            start, target = "resume", target + clock
         write = [f"let {column} = {expression}" for column, expression in columns.items()]
-        write += [f"wrdata {table} {' '.join(columns)}", *STATISTICS]
-        send(write, "@@end")
-        code = quit_interactive(process, output)
-    finally:
-        stop_interactive(process, watchdog)
-    return ngspice.finish(folder, name, code, "".join(output))
+        session.send([*write, f"wrdata {table} {' '.join(columns)}", *ngspice.STATISTICS])
+        return session.finish()
 
 
 def code_alters(name, vdd):
@@ -484,25 +433,6 @@ def period_average(time, signal, reference, start, end):
     ends = numpy.interp([first, last], time, signal)
     values = numpy.concatenate([[ends[0]], signal[chosen], [ends[1]]])
     return float(numpy.sum((values[1:] + values[:-1]) / 2 * numpy.diff(points)) / (last - first))
-
-
-# TRANSIENT STATISTICS
-
-STATISTICS = ["rusage accept equations time", "let simulated_s = time[length(time)-1]", "print simulated_s"]
-
-
-def statistics(log):
-    """Simulated seconds, accepted time points, circuit equations and analysis seconds that a transient deck's log
-    reports."""
-    found = {}
-    for key, pattern in (("simulated_s", r"simulated_s\s*=\s*(\S+)"), ("accepted", r"Accepted timepoints\s*=\s*(\d+)"),
-                         ("equations", r"Circuit Equations\s*=\s*(\d+)"),
-                         ("analysis_s", r"Total analysis time \(seconds\)\s*=\s*(\S+)")):
-        values = re.findall(rf"(?m)^\s*{pattern}\s*$", log)
-        if not values:
-            raise ngspice.SimulationError(f"the log reports no {key}")
-        found[key] = float(values[-1])
-    return found
 
 
 # BAND SEARCH
@@ -631,25 +561,19 @@ def deck(title, block, stop, vectors, table, operating_point="", step=STEP_S, op
     if stop:
         lines += [f"save {' '.join(saved(vectors))}", f"tran {step:g} {stop:g}"]
         lines += [f"let {name} = {expression}" for name, expression in vectors.items()]
-        lines += [f"wrdata {table} {' '.join(vectors)}", *STATISTICS]
+        lines += [f"wrdata {table} {' '.join(vectors)}", *ngspice.STATISTICS]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run_all(folder, jobs):
-    """Run (name, deck) pairs one at a time, a deck being its text or a function of folder and name; returns each
-    log by name.
+    """Run (name, deck) pairs one after another, a deck being its text or a function of folder and name; returns
+    each log by name.
 
     signoff runs as many benches at once as the machine has cores, so a bench that ran two decks at once put
     up to 11 ngspice processes on 8 cores, and every deck's CPU time grew with the contention.
     """
-    def one(item):
-        name, deck = item
-        return deck(folder, name) if callable(deck) else ngspice.run(deck, folder, name)
-
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        logs = pool.map(one, jobs)
-        return dict(zip([name for name, _ in jobs], logs))
+    return {name: deck(folder, name) if callable(deck) else ngspice.run(deck, folder, name) for name, deck in jobs}
 
 
 def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STEP_S, minutes=30, resolution=None):
@@ -660,36 +584,21 @@ def run_checked(text, folder, name, stop, vectors, table, done, checks, step=STE
     step). The output up to a check is the same as that of one uninterrupted run. Returns the log; an ngspice
     error, a non-zero exit or the time-out raises.
     """
-    folder, process, watchdog = start_interactive(text, folder, name, minutes)
-    output = []
-
-    def send(commands, mark):
-        process.stdin.write("".join(f"{command}\n" for command in [*commands, f"echo {mark}"]))
-        process.stdin.flush()
-        while (line := process.stdout.readline()) and line.strip() != mark:
-            output.append(line)
-        if not line:
-            raise ngspice.SimulationError(f"{name}: ngspice ended or was stopped before {mark}")
-
     write = [f"let {vector} = {expression}" for vector, expression in vectors.items()]
     write.append(f"wrdata {table} {' '.join(vectors)}")
-    try:
-        send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved(vectors))}"],
-             "@@source")
+    with ngspice.Session(text, folder, name, minutes) as session:
+        session.send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved(vectors))}"])
         start = f"tran {step:g} {stop:g}" if resolution is None else f"tran {resolution:g} {stop:g} 0 {step:g}"
-        for index, time in enumerate(sorted(time for time in checks if time < stop)):
-            send([f"stop when time > {time:g}", start, *write], f"@@check{index}")
+        for time in sorted(time for time in checks if time < stop):
+            session.send([f"stop when time > {time:g}", start, *write])
             if done():
                 break
-            send(["delete all"], f"@@clear{index}")
+            session.send(["delete all"])
             start = "resume"
         else:
-            send([start, *write], "@@end")
-        send(STATISTICS, "@@statistics")
-        code = quit_interactive(process, output)
-    finally:
-        stop_interactive(process, watchdog)
-    return ngspice.finish(folder, name, code, "".join(output))
+            session.send([start, *write])
+        session.send(ngspice.STATISTICS)
+        return session.finish()
 
 
 def free_running_deck(name, band, detune=32, stop=30e-9, initial=None, bias_scale=1.0, step=STEP_S):

@@ -227,19 +227,3 @@ def test_locked_clock_figures(sampled):
     # crossings of the ideal clock are interpolated between time points up to 20 ps apart
     assert figures["clock_wander"] < 25e-12
     assert abs(figures["clock_drift"]) < 25e-12
-
-
-def test_simulated_time_sums_every_transient(tmp_path):
-    (tmp_path / "scan.sp").write_text("scan\n.control\ntran 5p 2.1000e-07 0 20p\n.endc\n")
-    (tmp_path / "ring_band49.sp").write_text("* ring\n.control\ntran 2e-11 3e-08\n.endc\n")
-    (tmp_path / "eye.sp").write_text("eye\n.control\n  tran 5p 45n 0 20p\n.endc\n")
-    (tmp_path / "inject_capacitance.sp").write_text("ac\n.control\nac lin 1 400meg 400meg\n.endc\n")
-    assert bench.simulated_seconds(tmp_path, 0) == pytest.approx(285e-9)
-
-
-def test_simulated_time_refuses_garbled_or_missing_decks(tmp_path):
-    with pytest.raises(MeasurementError):
-        bench.simulated_seconds(tmp_path, 0)
-    (tmp_path / "lane.sp").write_text("lane\n.control\ntran 5p two_hundred_ns\n.endc\n")
-    with pytest.raises(MeasurementError):
-        bench.simulated_seconds(tmp_path, 0)

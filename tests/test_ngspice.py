@@ -32,3 +32,31 @@ def test_missing_header_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.supply_vdd()
+
+
+def statistics_log(simulated, accepted):
+    return (f"Accepted timepoints = {accepted}\n\nCircuit Equations = 1259\n\nTotal analysis time (seconds) = 2.5\n"
+            f"simulated_s = {simulated:.10e}\n")
+
+
+def test_transients_sum_each_deck_and_leave_out_ac(tmp_path):
+    (tmp_path / "first.sp").write_text("* a\n.control\ntran 20p 40n\n.endc\n")
+    (tmp_path / "first.log").write_text(statistics_log(40e-9, 2000))
+    (tmp_path / "second.sp").write_text("* b\n.control\n.endc\n")
+    (tmp_path / "second.log").write_text(statistics_log(125e-9, 7000))
+    (tmp_path / "load.sp").write_text("* c\nv1 a 0 dc 0.9 ac 1\n.control\nac lin 1 400meg 400meg\n.endc\n")
+    found = ngspice.transients(tmp_path)
+    assert sorted(found) == ["first", "second"]
+    assert sum(value["simulated_s"] for value in found.values()) == pytest.approx(165e-9)
+    assert found["second"]["accepted"] == 7000
+
+
+def test_transients_fail_without_a_log_or_statistics(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.transients(tmp_path)
+    (tmp_path / "first.sp").write_text("* a\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.transients(tmp_path)
+    (tmp_path / "first.log").write_text("Accepted timepoints = 2000\n")
+    with pytest.raises(ngspice.SimulationError, match="first.sp"):
+        ngspice.transients(tmp_path)

@@ -275,13 +275,15 @@ def test_corner_plan_on_a_shorter_down_side():
     table = {0: 0.9, 4: 0.7, 12: 0.5, 13: 0.47, 20: 0.25, 32: 0.0, 40: -0.1845, 48: -0.3057, 55: -0.4606,
              56: -0.5145}
     plan = run_plan(phases.CornerPlan(7), table_phase(table))
-    assert plan.order[5:] == [20, 8, 11, 12, 13]
-    assert phases.cautious_range(plan.taken) == [12, 13, 20, 32, 40, 48, 55, 56]
+    assert plan.order[5:] == [20, 8, 10, 12]  # two codes at a time by the local step, then 12 at 0.5 UI itself
+    assert phases.cautious_range(plan.taken) == [12, 20, 32, 40, 48, 55, 56]
 
 
-def test_crossing_between_the_pair_and_without_one():
+def test_crossing_between_the_codes_around_it_and_without_one():
     assert phases.crossing(TT, 1) == (pytest.approx(23 + 0.0394 / 0.0539), pytest.approx(0.0539))
     assert phases.crossing(TT, -1) == (pytest.approx(23 + 0.0209 / 0.0498), pytest.approx(0.0498))
+    assert phases.crossing({32: 0.0, 48: -0.40, 50: -0.56}, 1) == (pytest.approx(16 + 0.1 / 0.08),
+                                                                   pytest.approx(0.08))
     assert phases.crossing({32: 0.0, 40: -0.2, 48: -0.4, 49: None}, 1) == (16.0, None)
     assert phases.crossing({32: 0.0, 63: -0.45}, 1) == (31.0, None)
     with pytest.raises(MeasurementError):
@@ -303,49 +305,69 @@ def test_corner_plan_walks_in_from_unlocked_codes():
     assert phases.cautious_range(plan.taken)[-1] == 53
 
 
-@pytest.mark.parametrize("shift, early, late", [(0, 56, 9), (2, 54, 7), (-2, 58, 11)])
-def test_sample_plan_brackets_each_end(shift, early, late):
-    plan = run_plan(phases.SamplePlan(56, 9, (32,), (0.052, 0.045)), table_phase(TT, shift))
-    phase = table_phase(TT, shift)
-    deskew = phases.deskew_range({code: phase(code) for code in plan.order if phase(code) is not None})
-    assert (deskew.late, deskew.early) == (late, early)
-    for end in (early, late):
-        assert abs(phase(end)) < 0.5 or abs(phase(end - 1 if end > 32 else end + 1)) < 0.5
+# Settled locked phase at every code, ring bench at tt_025C_1v80 on the schematic (clean-clone CI run of commit
+# 592702d); codes 61 to 63 slipped.
+RING_TT = [1.0271, 0.9429, 0.872, 0.8078, 0.7471, 0.686, 0.6325, 0.5759, 0.5252, 0.4825, 0.4371, 0.3973, 0.3604,
+           0.3272, 0.2985, 0.2721, 0.2482, 0.227, 0.205, 0.1842, 0.1674, 0.1473, 0.133, 0.1147, 0.1012, 0.0843,
+           0.0722, 0.0577, 0.045, 0.0341, 0.0206, 0.0108, 0.0, -0.0299, -0.0567, -0.0825, -0.105, -0.1238, -0.1445,
+           -0.1606, -0.1782, -0.1941, -0.2105, -0.2254, -0.2412, -0.2544, -0.2711, -0.285, -0.3019, -0.3179,
+           -0.3374, -0.358, -0.3794, -0.4084, -0.4383, -0.4732, -0.5106, -0.5589, -0.6121, -0.6831, -0.7866]
+
+
+def ring_phase(shift, scale):
+    def phase(code):
+        code += shift
+        return RING_TT[code] * scale if 0 <= code < len(RING_TT) else None
+    return phase
+
+
+@pytest.mark.parametrize("scale", [0.85, 1.0, 1.15])
+@pytest.mark.parametrize("shift", [-3, -2, -1, 0, 1, 2, 3])
+def test_sample_plan_finds_the_codes_nearest_each_end(shift, scale):
+    phase = ring_phase(shift, scale)
+    plan = run_plan(phases.SamplePlan(56, 9, (32,), (0.052, 0.045)), phase)
+    found = phases.deskew_range({code: phase(code) for code in plan.order if phase(code) is not None})
+    whole = phases.deskew_range({code: phase(code) for code in range(64) if phase(code) is not None})
+    assert (found.early, found.late) == (whole.early, whole.late)
+    assert len(plan.order) <= 7
+
+
+def test_sample_plan_lands_on_both_ends_at_once():
+    assert run_plan(phases.SamplePlan(56, 9, (32,), (0.052, 0.045)), ring_phase(0, 1.0)).order == [32, 56, 9]
 
 
 def test_sample_plan_visits_the_worst_code():
     plan = run_plan(phases.SamplePlan(56, 9, (32, 24), (0.052, 0.045)), table_phase(TT))
-    assert plan.order == [32, 56, 55, 9, 8, 24]
+    assert plan.order == [32, 56, 9, 8, 24]
 
 
-def test_bracket_next_outward_inward_and_ends():
-    assert phases.bracket_next({32: 0.0}, 1, 56) == 56
-    assert phases.bracket_next({32: 0.0, 56: -0.45}, 1, 56) == 57
-    assert phases.bracket_next({32: 0.0, 56: -0.55}, 1, 56) == 55
-    assert phases.bracket_next({32: 0.0, 56: -0.55, 55: -0.48}, 1, 56) is None
-    assert phases.bracket_next({32: 0.0, 56: None, 55: None}, 1, 56) == 54
-    assert phases.bracket_next({32: 0.0, 63: -0.4}, 1, 63) is None
-    assert phases.bracket_next({32: 0.0, 9: 0.52}, -1, 9) == 10
-    assert phases.bracket_next({32: 0.0, 33: -0.6}, 1, 33) is None
+def test_end_next_outward_inward_and_ends():
+    assert phases.end_next({32: 0.0}, 1, 56, 0.05) == 56
+    assert phases.end_next({32: 0.0, 56: -0.45}, 1, 56, 0.05) == 57
+    assert phases.end_next({32: 0.0, 56: -0.49}, 1, 56, 0.05) is None  # 57 lies 0.03 UI past at the least
+    assert phases.end_next({32: 0.0, 56: -0.55}, 1, 56, 0.05) == 55
+    assert phases.end_next({32: 0.0, 9: 0.52}, -1, 9, 0.045) == 10
+    assert phases.end_next({32: 0.0, 9: 0.48}, -1, 9, 0.045) == 8
+    assert phases.end_next({32: 0.0, 56: None}, 1, 56, 0.05) == 55
+    assert phases.end_next({32: 0.0, 56: None, 55: None}, 1, 56, 0.05) == 54
+    assert phases.end_next({32: 0.0, 63: -0.45}, 1, 63, 0.05) is None
+    assert phases.end_next({32: 0.0, 33: -0.6}, 1, 33, 0.05) is None
 
 
-def test_bracket_next_jumps_by_the_slope_and_interpolates():
-    assert phases.bracket_next({32: 0.0, 9: 0.389}, -1, 9, 0.045) == 6  # three steps of 0.045 UI
-    assert phases.bracket_next({32: 0.0, 9: 0.389, 6: 0.498}, -1, 9, 0.045) == 5
-    assert phases.bracket_next({32: 0.0, 56: -0.62}, 1, 56, 0.052) == 54  # 0.12 UI back, to the nearer code
-    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.51}, 1, 56, 0.052) == 53
-    assert phases.bracket_next({32: 0.0, 56: -0.62, 54: -0.47}, 1, 56, 0.052) == 55
-    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.52}, 1, 48) == 55  # 0.91 of the way, either order
-    assert phases.bracket_next({32: 0.0, 56: -0.52, 48: -0.30}, 1, 48) == 55
-    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: -0.90}, 1, 48) == 51
-    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48) == 55
-    assert phases.bracket_next({32: 0.0, 48: -0.30, 56: None}, 1, 48, 0.05) == 52
+def test_end_next_jumps_by_the_step_and_takes_the_local_one():
+    assert phases.end_next({32: 0.0, 56: -0.62}, 1, 56, 0.052) == 54  # 0.12 UI back at 0.052 a code
+    assert phases.end_next({32: 0.0, 9: 0.389}, -1, 9, 0.045) == 7
+    assert phases.end_next({32: 0.0, 9: 0.389, 7: 0.456}, -1, 9, 0.045) == 6
+    assert phases.end_next({32: 0.0, 9: 0.389, 7: 0.456, 6: 0.498}, -1, 9, 0.045) is None
+    assert phases.end_next({32: 0.0, 56: -0.52, 55: -0.46}, 1, 56, 0.02) is None  # 0.06 from 55 to 56
+    assert phases.end_next({32: 0.0, 56: -0.52}, 1, 56, 0.02) == 55
+    assert phases.end_next({32: 0.0, 48: -0.30, 56: -0.52}, 1, 48) == 55  # 0.0275 a code from 48 to 56
 
 
 def test_sample_plan_after_a_shift_of_three_codes():
     shifted = {5: 0.537, 6: 0.498, 7: 0.456, 8: 0.421, 9: 0.389, 32: 0.0, 55: -0.477, 56: -0.526}
     plan = run_plan(phases.SamplePlan(56, 9, (55, 32), (0.052, 0.045)), table_phase(shifted))
-    assert plan.order == [32, 56, 55, 9, 6, 5]
+    assert plan.order == [32, 56, 55, 9, 7, 6]
 
 
 def test_stride_next_from_the_slope():
@@ -355,7 +377,11 @@ def test_stride_next_from_the_slope():
     taken[48] = -0.4
     assert phases.stride_next(taken, [32, 40, 48], 1) == 50  # 0.7 of the 4 codes left by the slope
     taken[50] = -0.52
+    assert phases.stride_next(taken, [32, 40, 48, 50], 1) is None  # 49 would lie 0.028 UI short at the least
+    taken[50] = -0.54
     assert phases.stride_next(taken, [32, 40, 48, 50], 1) == 49
+    assert phases.stride_next({32: 0.0, 40: -0.2, 48: -0.49}, [32, 40, 48], 1) is None
+    assert phases.stride_next({32: 0.0, 40: -0.2, 48: -0.47}, [32, 40, 48], 1) == 49
     assert phases.stride_next({32: 0.0, 24: 0.02}, [32, 24], -1) == 12  # short of 0.35 UI at code 0
 
 
@@ -518,17 +544,6 @@ def test_check_window_with_a_failed_measure_gives_nothing(drop):
 def test_code_levels_set_each_bit():
     assert bench().code_levels(41, 1.8) == [f"alter vcode{bit} dc = {level}" for bit, level in
                                             enumerate(["1.8", "0", "0", "1.8", "0", "1.8"])]
-
-
-def test_rusage_counts_once():
-    module = bench()
-    log = "Accepted timepoints = 30670\n\nCircuit Equations = 2518\n"
-    assert module.rusage_count(log, "Accepted timepoints") == 30670
-    assert module.rusage_count(log, "Circuit Equations") == 2518
-    with pytest.raises(MeasurementError):
-        module.rusage_count("Circuit Equations = 2518\n", "Accepted timepoints")
-    with pytest.raises(MeasurementError):
-        module.rusage_count(log + log, "Accepted timepoints")
 
 
 def test_a_sample_needs_nominal_codes_at_its_corner():

@@ -3,7 +3,7 @@ import math
 import numpy
 import pytest
 
-from santilo import ring
+from santilo import ngspice, ring
 
 
 def square(frequency, delay, time):
@@ -326,7 +326,7 @@ def test_run_stepped_holds_and_steps_codes(tmp_path):
                                  ring.crossings(data["time"], data["edge"]))
     assert lags[times < since][-1] == pytest.approx(100e-12, abs=0.5e-12)
     assert lags[times < end][-1] == pytest.approx(150e-12, abs=0.5e-12)
-    assert ring.statistics(log)["simulated_s"] == pytest.approx(end, abs=0.1e-9)
+    assert ngspice.statistics(log)["simulated_s"] == pytest.approx(end, abs=0.1e-9)
 
 
 def test_run_stepped_fails_on_a_broken_deck(tmp_path):
@@ -532,10 +532,10 @@ simulated_s = 1.4250200000e-07
 
 
 def test_statistics_of_a_log():
-    found = ring.statistics(LOG)
+    found = ngspice.statistics(LOG)
     assert found == {"simulated_s": pytest.approx(142.502e-9), "accepted": 8577, "equations": 1259,
                      "analysis_s": 27.5}
     with pytest.raises(ring.ngspice.SimulationError):
-        ring.statistics(LOG.replace("Accepted", "Rejected"))
+        ngspice.statistics(LOG.replace("Accepted", "Rejected"))
     with pytest.raises(ring.ngspice.SimulationError):
-        ring.statistics("")
+        ngspice.statistics("")
