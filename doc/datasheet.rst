@@ -133,8 +133,9 @@ Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 6 of the README, CI on a clean clone of commit 9705fbf; run 5 on aab7468 gave the same
-figures). The ring bench trims the band by the
+netlists (run 6, CI on a clean clone of commit 9705fbf; runs 5 and 8, on aab7468 and 06032f0, gave the same
+ring figures, and run 8 the same phases figures at ss, while at tt and ff its corner runs skipped a code past
+±0.5 UI: spacing error 12.05 and 13.92 ps, the worst at ff now at code 19, which run 6 did not measure). The ring bench trims the band by the
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
 from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
 ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
@@ -530,7 +531,8 @@ The ring bench's sweeps are three quarters of its cost. Each code is held until 
 4.5 ns at mid codes and 10 to 12 ns near the ends of the deskew range, and a code slipping past the lock edge
 is held 48 clock periods before it is called unlocked. The phases bench pays one start-up (about 45 ns) and
 seven to nine codes held until their four spacings have settled, 30 to 75 ns each, more after a jump across
-the range. A mismatch sample pays the same start-up and three to eight codes. The lane bench pays 60 ns before
+the range. A mismatch sample pays the same start-up and four to eight codes (run 8), of which three to eight
+are judged. The lane bench pays 60 ns before
 its compared words, because the ring pulls in slowly from power-up at a code near its lock edge.
 
 Against the bench that the corners' CI ran (run 3) the cost was cut at these causes:

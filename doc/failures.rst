@@ -239,10 +239,10 @@ Phases bench over its CPU budget
   from. A stiffer bias net (see "Codes slow to settle after a detune step") cut the stepping time by about a
   third. Earlier, slips were decided at once and the sides' stride planned from the measured slope.
   Fix: partly. Both sides now run in one transient after one start-up, the band decks run 12 ns, and a
-  mismatch sample measures only the mid code and the pair of codes around each end of its range (see "Phases
-  bench sample walked to its end code one code at a time"). The budget is now 240 s at a corner and 150 s a
-  sample. In run 6 the corners took 203 to 234 CPU s and the samples 138 to 275 s (mean 193 s), paced by the
-  codes' settling, so the samples are still over.
+  mismatch sample measures only the mid code and the code nearest each end of its range (see "Phases bench
+  sample walked to its end code one code at a time" and "Mismatch samples over their CPU budget"). The budget
+  is now 240 s at a corner and 150 s a sample. In run 8 the corners took 231 to 287 CPU s and the samples 111
+  to 237 s (mean 178 s), paced by the codes' settling, so the run at ss and the samples are still over.
 
 Quarter-phase spacing error of 40 ps at the mid code
   Symptom: 40 ps spacing error at code 32 at tt.
@@ -663,10 +663,12 @@ Mismatch samples over their CPU budget
   Cause: mismatch moves each end of a sample's range by up to six codes from the tt run's, so a sample pays one
   or two codes more at each end after its jump there, and each code near an end takes 40 to 75 ns to settle.
   The pair of codes around each end added a code to every side.
-  Tried: one start-up and a band search from the tt run's band (run 6); both ends from the tt run's codes and
-  phase steps (run 7); each end as the one code that no neighbour could better, so the pair is measured only
-  when the phases leave it open (this run). On the same three samples at tt the last change cut the simulated
-  time from 374 to 354, 384 to 314 and 478 to 396 ns.
+  Tried: one start-up and a band search from the tt run's band; both ends from the tt run's codes and phase
+  steps (runs 6 and 7); each end as the one code that no neighbour could better, so the pair is measured only
+  when the phases leave it open (run 8). The last change cut the samples' simulated time by 10 % (mean 322
+  against 359 ns in run 6; samples 1 to 3 from 374 to 354, 384 to 314 and 478 to 396 ns), but run 8 paid about
+  as much more a simulated nanosecond, so the samples took 111 to 237 CPU s (mean 178 s).
+  Fix: none yet; the miss stands in signoff/pending.
 
 Bench CPU grew with two decks a job
   Symptom: the benches of a clean-clone CI run (run 5) took 156.6 CPU minutes, and the same decks 130.4 in the

@@ -30,9 +30,11 @@ they carry current.
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
 bit-by-bit model, which is not written yet. All of them come from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 9705fbf
-on 8 cores, called "run 6" below. It ended in SIGNOFF OPEN. Run 5, on commit aab7468, gave the same figures to
-the last digit, with each ring bench running two decks at a time.
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 06032f0
+on 8 cores, called "run 8" below. It ended in SIGNOFF OPEN. Runs 6 and 7, on commits 9705fbf and 592702d, gave
+the same figures to the last digit except the phases bench's at tt and ff, where a corner run now skips a code
+past ±0.5 UI when the one inside is clearly the nearer (spacing error at ff 13.1 ps then, duty errors 0.132 and
+0.290 %).
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
@@ -44,9 +46,9 @@ the last digit, with each ring bench running two decks at a time.
 | Largest deskew step within ±0.5 UI | 28.3 ps | 26.7 ps | 22.6 ps | 39 ps | `ring` |
 | Smallest step within ±0.5 UI, and the ratio | 6.1 ps, 4.6 | 1.4 ps, 18.6 | 5.1 ps, 4.5 | 2 planned | `ring` |
 | Codes locked, each held until settled | 0 to 60 | 0 to 60 | 0 to 61 | | `ring` |
-| Quarter-phase spacing error at the slicer clock pins | 12.1 ps | 17.0 ps | 13.1 ps | 25 ps | `phases` |
+| Quarter-phase spacing error at the slicer clock pins | 12.1 ps | 17.0 ps | 13.9 ps | 25 ps | `phases` |
 | Spacing error over 16 mismatch samples | 6 of 16 within 25 ps, 10.9 to 44.3 ps, mean 27.3 ps, sigma 8.9 ps | | | 25 ps, every sample | `phases` |
-| Duty error of the injected clock at the bus end | 0.132 % | 0.142 % | 0.290 % | 0.75 % | `phases` |
+| Duty error of the injected clock at the bus end | 0.136 % | 0.142 % | 0.292 % | 0.75 % | `phases` |
 | Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.51 V | must oscillate, and lock where injected | `ring` |
 | ω_L after trim (one side) | 9.02 % | 7.36 % | 14.56 % | 7.5 to 10 % planned | `ring` |
 | Band code, free-running at the mid code | 49, 399.3 MHz | 41, 400.5 MHz | 42, 401.0 MHz | | `ring` |
@@ -56,7 +58,7 @@ the last digit, with each ring bench running two decks at a time.
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
-The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 6, at
+The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 8, at
 301 to 310 ps.
 
 The ring bench now holds each detune code until the lag of ck0 behind the injected clock has spread by at most
@@ -70,28 +72,30 @@ sampling phase against the eye centre at the corner it runs.
 ### CPU time
 
 Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Every
-bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 6 took 21
-minutes from start to verdict (06:03:05 when `.ci/run` started to 06:24:06, the last write of its log file).
+bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 8 took 21.3
+minutes from start to verdict (08:05:49 when `.ci/run` started to 08:27:07, when it ended).
 
-| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 6 in all | Run 5 in all | Run 3 in all |
+| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 8 in all | Run 6 in all | Run 3 in all |
 |---|---|---|---|---|---|---|---|
-| lane | 613 s | 577 s | 639 s | 840 s | 30.5 min | 35.5 min | 54.3 min |
-| ring | 590 s | 574 s | 528 s | 540 s | 28.2 min | 34.1 min | 56.6 min |
-| phases, corners | 203 s | 234 s | 210 s | 240 s | 10.8 min | 14.0 min | 205 min for the corners and samples |
-| phases, 16 mismatch samples at tt | 138 to 275 s, mean 193 s | | | 150 s | 51.5 min | 62.8 min | |
-| phases, the ck90 fault's reruns | 191 s | 190 s | 175 s | 240 s | 9.3 min | 10.1 min | not summed |
-| driver | 1.5 s | 2.3 s | 2.6 s | 60 s | 0.1 min | 0.1 min | |
-| all benches, with the fault's reruns | | | | 140 min | 130.4 min | 156.6 min | 316 min without them |
+| lane | 568 s | 638 s | 668 s | 840 s | 31.2 min | 30.5 min | 54.3 min |
+| ring | 544 s | 551 s | 495 s | 540 s | 26.5 min | 28.2 min | 56.6 min |
+| phases, corners | 231 s | 287 s | 238 s | 240 s | 12.6 min | 10.8 min | 205 min for the corners and samples |
+| phases, 16 mismatch samples at tt | 111 to 237 s, mean 178 s | | | 150 s | 47.5 min | 51.5 min | |
+| phases, the ck90 fault's reruns | 225 s | 237 s | 219 s | 240 s | 11.3 min | 9.3 min | not summed |
+| driver | 1.7 s | 2.5 s | 2.6 s | 60 s | 0.1 min | 0.1 min | |
+| all benches, with the fault's reruns | | | | 140 min | 129.3 min | 130.4 min | 316 min without them |
 
-The benches of run 6 took 130.4 CPU minutes against 140, so on a 2-core machine CI needs about 65 minutes of
-benches besides its build and tests. In run 5 the ring bench ran two decks at a time, up to 11 ngspice
-processes shared the 8 cores, and the same decks took 20 % more CPU. The ring bench at tt and ss and most
-mismatch samples are still over their budgets a run. Both benches are paced by the settling of each code: the
-locked phase relaxes under injection with a time constant of about 4.5 ns at mid codes and 10 to 12 ns near
-the ends of the deskew range, so a code held until its lag is steady within 1 ps over 10 ns takes 15 to
-120 ns (mean 38.5 ns at tt). The same decks run 10 to 60 % slower when every core is busy, so a bench's CPU
-time moves with the load. doc/datasheet.rst gives each bench's cost by deck. The misses stand in
-`signoff/pending`.
+The benches of run 8 took 129.3 CPU minutes against 140, so on a 2-core machine CI needs about 65 minutes of
+benches besides its build and tests. The same decks cost up to a third more CPU seconds in one run than in another
+on this machine: the ring bench took 510, 512 and 462 s in run 7 and the lane bench 479 to 503 s, on the decks
+of run 6 and with the same figures. Run 8 simulated 10 % less than run 6 in the mismatch samples (mean 322
+against 359 ns) and 4 and 3 % less in the phases runs at tt and ff, and paid about as much more a simulated
+nanosecond. The ring bench at tt and ss, the phases run at ss and the mismatch samples are over their budgets
+a run in run 8. Both benches are paced by the settling of each code: the locked phase relaxes under injection
+with a time constant of about 4.5 ns at mid codes and 10 to 12 ns near the ends of the deskew range, so a code
+held until its lag is steady within 1 ps over 10 ns takes 15 to 120 ns (mean 38.5 ns at tt), and a mismatch
+sample pays one or two codes more at each end, whose place moves by up to six codes from the tt run's.
+doc/datasheet.rst gives each bench's cost by deck. The misses stand in `signoff/pending`.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
