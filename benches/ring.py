@@ -526,9 +526,13 @@ def main():
             ratios[wanted] = injection_ratio(data, reference, since, end)
     relative[MID] = 0.0
     early, late, step, (first, last) = ring.deskew(relative)
+    smallest, ratio = ring.step_spread(relative, first, last)
     figures["deskew_early_ui"] = early
     figures["deskew_late_ui"] = late
     figures["deskew_step_ps"] = step * ring.UI_S * 1e12
+    figures["deskew_smallest_step_ps"] = smallest * ring.UI_S * 1e12
+    figures["deskew_step_ratio"] = ratio
+    figures["phase_monotonic"] = int(ring.monotonic(relative))
     figures["deskew_range_first_code"] = first
     figures["deskew_range_last_code"] = last
     for code in RATIO_CODES:

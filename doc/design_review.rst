@@ -289,8 +289,8 @@ Review of the corners
      - Midway in code is not midway in phase, since the DAC steps 3.8 to 33 ps a code.
      - serious
      - DAC weighted for a locked phase linear in code, and training centres in phase.
-     - The ``ring`` bench's table and a step-ratio row at every corner, and the cocotb one- and two-boundary
-       cases. Not built yet; listed in ``signoff/pending``.
+     - The ``ring`` bench's table and its rows deskew_step_ratio and phase_monotonic at every corner. The DAC's
+       weighting and the cocotb one- and two-boundary cases are not built yet; listed in ``signoff/pending``.
    * - C10
      - The CPU table could not close as written.
      - serious

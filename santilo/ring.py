@@ -255,6 +255,28 @@ def deskew(table, mid=MID_CODE, reach=0.5):
     return early, late, max(steps, default=0.0), (low, high)
 
 
+def step_spread(table, low, high):
+    """Smallest step (UI) between adjacent codes from low to high, and the largest over it; inf when a step is
+    zero."""
+    if high <= low or any(table.get(code) is None for code in range(low, high + 1)):
+        raise ValueError(f"codes {low} to {high} are not all locked")
+    steps = [abs(table[code + 1] - table[code]) for code in range(low, high)]
+    smallest = min(steps)
+    return smallest, (max(steps) / smallest if smallest > 0 else math.inf)
+
+
+def monotonic(table, mid=MID_CODE):
+    """Whether the phase falls at every step over the locked codes joined to the mid code."""
+    codes = [mid]
+    for step in (-1, 1):
+        code = mid + step
+        while table.get(code) is not None:
+            codes.append(code)
+            code += step
+    codes.sort()
+    return all(table[later] < table[earlier] for earlier, later in zip(codes[:-1], codes[1:]))
+
+
 # SETTLED SWEEPS
 
 def edge_lags(reference, edges, clock_period=1 / CLOCK_HZ):

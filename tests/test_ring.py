@@ -253,6 +253,31 @@ def test_deskew_step_is_the_worst_in_either_half(where):
     assert ring.deskew(table)[2] == pytest.approx(0.05)
 
 
+def test_step_spread_smallest_and_ratio():
+    table = linear_table(-0.03)
+    table.update({code: table[code] - 0.03 for code in range(41, 64)})  # one step of 0.06 between 40 and 41
+    assert ring.step_spread(table, 20, 50) == (pytest.approx(0.03), pytest.approx(2.0))
+    assert ring.step_spread(table, 20, 40) == (pytest.approx(0.03), pytest.approx(1.0))
+    table[30] = table[31]
+    assert ring.step_spread(table, 20, 40)[1] == math.inf
+    table[25] = None
+    with pytest.raises(ValueError):
+        ring.step_spread(table, 20, 40)
+
+
+def test_monotonic_in_either_order_of_a_bump():
+    table = linear_table(-0.03, 5, 60)
+    assert ring.monotonic(table)
+    table[45], table[46] = table[46], table[45]
+    assert not ring.monotonic(table)
+    table = linear_table(-0.03, 5, 60)
+    table[20] = table[19] + 0.01  # a step up below the mid code
+    assert not ring.monotonic(table)
+    table = linear_table(-0.03, 5, 60)
+    table[2] = 5.0  # beyond an unlocked code, so not joined to the mid code
+    assert ring.monotonic(table)
+
+
 def test_deskew_keeps_only_codes_joined_to_the_mid_code():
     table = linear_table(0.03, 20, 63)
     table[50] = None
