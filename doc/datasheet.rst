@@ -101,9 +101,15 @@ Blocks
        the detune diode
      - scratch ring decks after band trim
    * - detune_dac
-     - binary PMOS-unit array, two units a step below code 32 and six above, on a base of 240 units
-     - free-running 373.3, 399.3, 449.5 MHz at codes 0, 32, 63 (band 49)
-     - ``ring`` bench, run 3
+     - PMOS-unit array in eight segments of eight codes, 1, 2, 2, 4, 7, 8, 6 and 8 units a step, on the summing
+       stage's base of 240 units: each bit's own units and extra units through selects on code3, code5, the
+       XOR of code4 and code5, and code3 with code4, all on low-threshold switches sized for ss, −40 °C, 1.71 V
+     - 72 units at code 32 and 296 at code 63; locked-phase steps within ±0.5 UI 9.9 to 26.4 ps at tt
+     - ``ring`` bench
+   * - buffer_load
+     - the phase buffer's bias, tail, pair and mirror, with the first inverter's input as 5 fF, on stages 0 and 2
+     - the same load on the ring's nodes as a phase buffer's, with 6 devices fewer
+     - ``ring`` and ``phases`` benches
    * - ring_bias
      - PMOS diode on ibias, 114 fixed units plus one unit a band LSB; the bias-net diode runs at twice the
        trimmed current (116 units). The detune DAC's units hang on a diode of their own (dac_bias, also 116
@@ -495,7 +501,8 @@ tt_025C_1v80 (8 jobs on 8 cores, one deck a job at a time), where not said other
      - Accepted points
      - CPU
    * - ring (ring bench; band, start-up, probe, chirp, ramp and sweep decks)
-     - summing_stage 37, delay_stage 3 × 9, detune_dac 27, ring_bias 30, phase_buffer 8 × 13: 225
+     - summing_stage 37, delay_stage 3 × 9, detune_dac 27, ring_bias 30, phase_buffer 8 × 13: 225 (now detune_dac
+       57, phase_buffer 4 × 13 and buffer_load 4 × 7: 231)
      - 1263 to 1275
      - 3202.5 ns in 21 transients, 2432.5 ns of them in the two sweeps
      - 185,682

@@ -628,6 +628,42 @@ Spacings repeat to about 1 ps between the two phases benches
   mean moves by up to 1.15 ps with the window.
   Fix: none. An eight-period mean was tried on both tables and was no better.
 
+Locked phase steps uneven across the deskew range
+  Symptom: the two-slope DAC (two units a step below code 32, six above) stepped the settled locked phase 6.1 to
+  28.4 ps within ±0.5 UI at tt, 1.4 to 26.7 ps at ss and 5.1 to 22.6 ps at ff (ratios 4.6, 18.6 and 4.5, run
+  8), so training can't centre in code.
+  Cause: the phase moved by a unit of detune current varies about tenfold over the range: most at low currents,
+  near the lower end of the range, least near code 44, and more again near the upper lock edge.
+  Tried, each on the ring bench at tt, ss and ff on the schematic:
+  (1) eight segments whose units a step are linear in the segment bits, 1, 2, 2, 3, 6, 7, 7 and 8 (36 devices),
+  ratios 3.11, 3.14 and 3.11;
+  (2) segments 1, 1, 2, 3, 7, 7, 6 and 7, with a bank on the XOR of code4 and code5 and one on code3 and code4
+  together (51 devices), ratios 2.50, 2.58 and 4.64, and the late reach at ff fell to 0.491 UI, since code 32
+  drew only 56 units;
+  (3) segments 1, 2, 2, 4, 7, 8, 6 and 8 (57 devices, 72 units at code 32), ratios 2.52, 2.90 and 2.11, and
+  2.65, 2.68 and 2.06 with the low-threshold switches.
+  Within a segment the step falls by up to twice from its first code to its last, so the steps saw-tooth at
+  every segment, and the three corners want different counts: at ff a unit moves the phase half as far near
+  the low end as at tt.
+  Fix: partly; the third is kept. The step ratio stands in signoff/pending with its figures.
+
+Slow devices at -40 C missed the ring's rows with the new switches too
+  Symptom: at ss, −40 °C, 1.71 V the ring with the low-threshold switches gave lock_high 413.7 MHz, deskew early
+  0.35 UI and a worst step of 86.4 ps (ring bench with the temperature at −40 °C, schematic).
+  Cause: the free-running frequency with injection off lies 4.49 % above the lock centre there (400.5 against
+  383.3 MHz), because the injection pair is parked at its threshold, so band trim centres the ring near the
+  upper lock edge. Low-threshold switches of these sizes kept every branch within 0.1 % of its weight at five
+  corners in DC runs of the whole ring with the two-slope DAC's branches; the segmented DAC was not run that way.
+  Fix: none yet; the rows stand in signoff/pending with their figures.
+
+Multi-finger devices read a different bin in scratch decks
+  Symptom: a probe deck of one nfet_01v8_lvt, W=4 nf=2, stopped at ff with a negative Pclm, and where it ran its
+  current was 10 % off a W=2 nf=1 m=2 device.
+  Cause: the probe ran without the project's .spiceinit, whose ngbehavior=hsa makes ngspice bin a device by its
+  width a finger.
+  Fix: scratch decks run with the project's .spiceinit; with it both devices carry the same current. The
+  project's decks always had it.
+
 Channel
 -------
 

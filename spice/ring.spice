@@ -21,16 +21,13 @@ Xbuffer180 ring1_n ring1_p ck180 vdd vss phase_buffer
 Xbuffer90 ring3_p ring3_n ck90 vdd vss phase_buffer
 Xbuffer270 ring3_n ring3_p ck270 vdd vss phase_buffer
 
-* DUMMY BUFFERS
-* Stages 0 and 2 carry the same buffer pair as stages 1 and 3, so every stage sees the same load.
-Xdummy0_p ring0_p ring0_n dummy0_p vdd vss phase_buffer
-Xdummy0_n ring0_n ring0_p dummy0_n vdd vss phase_buffer
-Xdummy2_p ring2_p ring2_n dummy2_p vdd vss phase_buffer
-Xdummy2_n ring2_n ring2_p dummy2_n vdd vss phase_buffer
-Cdummy0_p dummy0_p vss 20f  $ stands in for a slicer clock pin
-Cdummy0_n dummy0_n vss 20f  $ stands in for a slicer clock pin
-Cdummy2_p dummy2_p vss 20f  $ stands in for a slicer clock pin
-Cdummy2_n dummy2_n vss 20f  $ stands in for a slicer clock pin
+* DUMMY LOADS
+* Stages 0 and 2 carry the input stages of a buffer pair, as stages 1 and 3 carry their buffers, so every stage
+* sees the same load.
+Xdummy0_p ring0_p ring0_n vdd vss buffer_load
+Xdummy0_n ring0_n ring0_p vdd vss buffer_load
+Xdummy2_p ring2_p ring2_n vdd vss buffer_load
+Xdummy2_n ring2_n ring2_p vdd vss buffer_load
 
 * WIRE LOADS
 Cwring0_p ring0_p vss 8f  $ estimated wire load

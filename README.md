@@ -16,12 +16,14 @@ moves the sampling phase. A 7-bit band trim centres the ring over process and te
 
 The ring is stage 0, a summing stage that adds the injected clock to the ring signal, and three delay
 stages. The quarter phases are taken from stages 1 and 3, which the detune never touches, and stages 0 and 2
-carry dummy phase buffers. Stage 0 has no cross-coupled pair. Its loads are a PMOS diode in parallel with a
+carry the input stages of dummy phase buffers. Stage 0 has no cross-coupled pair. Its loads are a PMOS diode in parallel with a
 triode PMOS whose gate a replica loop sets, so its low level and swing follow a delay stage's and stay fixed
 over the detune codes, while its delay goes as the inverse of its current. All currents mirror the lane's
 trimmed bias, and the injection tail follows stage 0's total current, so the injection ratio holds over the
 detune codes. The detune DAC's units hang on a bias diode of their own, so the charge that a code step
-switches stays off the stages' bias net. The stages are CML pairs with tail current sources, which have no
+switches stays off the stages' bias net. The DAC is segmented: each segment of eight codes steps by its own
+number of units, so that the locked phase moves by steps as even as eight segments allow, and its switches
+are low-threshold devices, so that every bit keeps its weight at slow devices, −40 °C and 1.71 V. The stages are CML pairs with tail current sources, which have no
 common-mode latch at power-up, and the bias has a start-up that pulls ibias and the bias nets off vdd until
 they carry current.
 
