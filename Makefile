@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell phases-mismatch crossed test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed test plots clean
 
 all: netlists
 
@@ -70,6 +70,20 @@ ring-dwell: venv netlists
 	@log=$$(ls $(RING_DWELL_RUN)/spec/ring/$(TT)_dwell_ns_100*/command.log); \
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(phase_code[0-9]+_ui|settling_code[0-9]+_ps|deskew_(early_ui|late_ui|step_ps)) = " $$log
+
+# Ring tables for the logic's test cases, one a corner in tests/cases: the ring bench's 64-code table beside a
+# free-running detune code sweep at the bench's band code. The bench's exit status is left to the table script,
+# which needs the bench's last figure. Outside CI; make -j3 ring-tables runs the three corners at once.
+RING_TABLE_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89
+RING_TABLES_RUN := build/signoff/santilo.sim.ring-tables
+
+ring-tables: $(addprefix ring-table-,$(RING_TABLE_CORNERS))
+
+ring-table-%: venv netlists
+	@mkdir -p build/signoff
+	@commit=$$(git rev-parse HEAD); \
+	  signoff sim signoff/santilo.toml ring --corner $* --out $(RING_TABLES_RUN)-$* > $(RING_TABLES_RUN)-$*.log 2>&1; \
+	  $(VENV)/bin/python benches/ring_tables.py $(RING_TABLES_RUN)-$* $* $$commit tests/cases/ring_table_$*.csv
 
 # Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. signoff sim exits 1
 # when a sample misses its row, so the spread is written from the table whatever the verdict, and fails unless
