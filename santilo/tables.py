@@ -11,9 +11,8 @@ from santilo import ngspice, ring
 
 CODES = 1 << ring.DETUNE_BITS
 COLUMNS = ["code", "locked", "phase_ui", "settling_ps", "dwell_ns", "free_running_mhz"]
-WINDOW_PERIODS = 3
-# Window means must agree within 1e-4 of a period, 40 kHz at 400 MHz, a tenth of a step of the logic's ring count
-STEADY = 1e-4
+PERIODS = 5  # whole periods a code is read over
+STEADY = 1e-4  # their spread, of their mean; 0.25 ps at 400 MHz
 LONGEST_PERIODS = 80  # clock periods a code may take to read steady, the first code's start-up included
 FIRST_CHECK_S = 10e-9
 
@@ -109,48 +108,46 @@ def netlists(values_csv, corner):
 
 # FREE-RUNNING SWEEP
 
-def window_spans(edges, since, periods=WINDOW_PERIODS):
-    """Spans (s) of the window of the last whole periods and of the window before it, from rising edges, or None
-    unless both windows begin after the first whole period after since."""
+def whole_periods(edges, since, count=PERIODS):
+    """The last count whole periods (s) from rising edges, or None unless they all follow the first whole period
+    after since."""
     edges = numpy.asarray(edges, dtype=float)
     if edges.ndim != 1 or numpy.any(numpy.diff(edges) <= 0):
         raise ValueError("edges must rise in time")
     edges = edges[edges > since]
-    if edges.size < 2 * periods + 2:
+    if edges.size < count + 2:
         return None
-    last, middle, first = edges[-1], edges[-1 - periods], edges[-1 - 2 * periods]
-    return middle - first, last - middle
+    return numpy.diff(edges[-count - 1:])
 
 
-def steady_frequency(spans, periods=WINDOW_PERIODS, tolerance=STEADY):
-    """Frequency (Hz) over the last window once its mean period is within tolerance of the window's before it,
-    else None."""
-    if spans is None:
+def steady_frequency(periods, tolerance=STEADY):
+    """Frequency (Hz) over the periods once they all lie within tolerance of their mean of each other, else None."""
+    if periods is None:
         return None
-    before, last = spans
-    if before <= 0 or last <= 0:
-        raise ValueError("window spans must be positive")
-    if abs(last - before) > tolerance * last:
+    periods = numpy.asarray(periods, dtype=float)
+    if periods.size < 2 or numpy.any(periods <= 0) or not numpy.all(numpy.isfinite(periods)):
+        raise ValueError("two or more positive periods are needed")
+    if numpy.ptp(periods) > tolerance * periods.mean():
         return None
-    return periods / last
+    return periods.size / periods.sum()
 
 
 class FreeSweep:
     """Detune codes stepped in the order given, each held until its free-running period is steady.
 
-    check() takes the time, the spans of the last two windows of whole periods and the edge before the earlier
-    window about once a clock period, and returns the code to step to, or None to hold. A code reads steady by
-    steady_frequency once that edge, too, came after the code was entered. The first whole period after a change
-    is several ps off either way, and a window that held it could match the next window by chance while the
-    period was still moving. A code that has not read steady within longest clock periods raises.
+    check() takes the time, the last whole periods and the edge before them about once a clock period, and returns
+    the code to step to, or None to hold. A code reads steady by steady_frequency once that edge, too, came after
+    the code was entered. The first whole period after a change is several ps off either way and the next ones
+    swing back, so the spread of a few periods, not the change between two windows, decides. A code that has not
+    read steady within longest clock periods raises.
     """
 
-    def __init__(self, codes, longest=LONGEST_PERIODS, periods=WINDOW_PERIODS, tolerance=STEADY,
+    def __init__(self, codes, longest=LONGEST_PERIODS, count=PERIODS, tolerance=STEADY,
                  clock_period=1 / ring.CLOCK_HZ):
         if not codes:
             raise ValueError("a sweep needs codes")
         self.codes, self.index, self.since = list(codes), 0, 0.0
-        self.longest, self.periods, self.tolerance, self.clock_period = longest, periods, tolerance, clock_period
+        self.longest, self.count, self.tolerance, self.clock_period = longest, count, tolerance, clock_period
         self.records = []  # (code, since, end, Hz)
         self.done = False
 
@@ -158,12 +155,11 @@ class FreeSweep:
     def code(self):
         return self.codes[self.index]
 
-    def check(self, time, spans, lead):
-        """spans as window_spans gives them (or None), with lead the edge before the earlier window."""
+    def check(self, time, periods, lead):
+        """periods as whole_periods gives them (or None), with lead the edge before the first of them."""
         if self.done:
             raise ValueError("the sweep has ended")
-        frequency = None if spans is None or lead <= self.since else steady_frequency(
-            spans, self.periods, self.tolerance)
+        frequency = None if periods is None or lead <= self.since else steady_frequency(periods, self.tolerance)
         if frequency is None:
             if time - self.since > self.longest * self.clock_period:
                 raise ValueError(f"detune code {self.code} had no steady period {(time - self.since) * 1e9:.1f} ns "
@@ -179,27 +175,27 @@ class FreeSweep:
 
 def run_free_sweep(text, folder, name, signal, sweep, alter, table, first_check=FIRST_CHECK_S, stop=20e-6,
                    step=ring.STEP_S, minutes=60):
-    """Run the circuit in text (a deck with no analysis) in an interactive ngspice, reading the ring's last two
-    windows of whole periods once a clock period and stepping the code when the sweep says so; then write time
-    and the signal to table. Returns the log; an ngspice error, a non-zero exit or the time-out raises.
+    """Run the circuit in text (a deck with no analysis) in an interactive ngspice, reading the ring's last whole
+    periods once a clock period and stepping the code when the sweep says so; then write time and the signal to
+    table. Returns the log; an ngspice error, a non-zero exit or the time-out raises.
 
     meas keeps seven digits of a time, 1 ps at 1 us, so each edge is found by rise=last before the one after it,
-    and each window is measured as one TRIG to TARG interval from a quarter of a clock period before its edges.
+    and each period is measured as one TRIG to TARG interval from a quarter of a clock period before its edges.
     """
     clock = sweep.clock_period
-    periods = sweep.periods
+    count = sweep.count
     saves = sorted(set(re.findall(r"v\([^()]*\)", signal)))
-    find = [f"let check_ring = {signal}", "meas tran check_edge0 when check_ring=0 rise=last"]
-    for index in range(1, 2 * periods + 2):
-        find += [f"let check_to = check_edge{index - 1} - {clock / 4:.6e}",
-                 f"meas tran check_edge{index} when check_ring=0 rise=last to=$&check_to"]
-    spans = []
-    for window, (start, end) in enumerate(((2 * periods, periods), (periods, 0))):
-        spans += [f"let check_from = check_edge{start} - {clock / 4:.6e}",
-                  f"let check_near = check_edge{end} - {clock / 4:.6e}",
-                  f"meas tran check_span{window} trig check_ring val=0 rise=1 td=$&check_from "
-                  "targ check_ring val=0 rise=1 td=$&check_near"]
-    sample = [*find, *spans, f"print check_edge{2 * periods + 1} check_span0 check_span1"]
+    sample = [f"let check_ring = {signal}", "meas tran check_edge0 when check_ring=0 rise=last"]
+    for index in range(1, count + 2):
+        sample += [f"let check_to = check_edge{index - 1} - {clock / 4:.6e}",
+                   f"meas tran check_edge{index} when check_ring=0 rise=last to=$&check_to"]
+    for index in range(count):
+        sample += [f"let check_from = check_edge{index + 1} - {clock / 4:.6e}",
+                   f"let check_near = check_edge{index} - {clock / 4:.6e}",
+                   f"meas tran check_period{index} trig check_ring val=0 rise=1 td=$&check_from "
+                   "targ check_ring val=0 rise=1 td=$&check_near"]
+    names = [f"check_edge{count + 1}", *(f"check_period{index}" for index in reversed(range(count)))]
+    sample.append(f"print {' '.join(names)}")
     with ngspice.Session(text, folder, name, minutes) as session:
         session.send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saves)}"])
         start, target = f"tran {step:g} {stop:g}", first_check
@@ -213,32 +209,31 @@ def run_free_sweep(text, folder, name, signal, sweep, alter, table, first_check=
                 raise ngspice.SimulationError(f"{name}: the transient ended before the sweep, near "
                                               f"{target * 1e9:.2f} ns")
 
-            # A failed meas keeps the value of an earlier check, so a reply with any error reads as no spans
+            # A failed meas keeps the value of an earlier check, so a reply with any error reads as no periods
             reply = session.send(sample, keep=False)
             values = dict(re.findall(r"(?m)^(check_\w+)\s*=\s*(\S+)\s*$", reply))
             try:
-                lead, before, last = (float(values[key]) for key in
-                                      (f"check_edge{2 * periods + 1}", "check_span0", "check_span1"))
+                lead, *periods = (float(values[key]) for key in names)
                 readable = not re.search(r"(?i)error|failed", reply)
             except (KeyError, ValueError):
                 readable = False
-            code = sweep.check(float(now.group(1)), (before, last) if readable else None, lead if readable else 0.0)
+            code = sweep.check(float(now.group(1)), periods if readable else None, lead if readable else 0.0)
             session.send(["delete all", *(alter(code) if code is not None else [])])
             start, target = "resume", target + clock
         session.send([f"let ring = {signal}", f"wrdata {table} ring", *ngspice.STATISTICS])
         return session.finish()
 
 
-def table_frequencies(time, signal, records, periods=WINDOW_PERIODS):
-    """Frequency (Hz) of each record's code from the written run, over the last window of whole periods before
-    its end; a code whose windows do not both follow its entry raises."""
+def table_frequencies(time, signal, records, count=PERIODS):
+    """Frequency (Hz) of each record's code from the written run, over its last whole periods before its end; a
+    code whose periods do not all follow its first whole period raises."""
     edges = ring.crossings(time, signal)
     result = {}
     for code, since, end, _ in records:
-        spans = window_spans(edges[edges <= end], since, periods)
-        if spans is None:
+        periods = whole_periods(edges[edges <= end], since, count)
+        if periods is None:
             raise ValueError(f"detune code {code} has too few whole periods in the written run")
-        result[code] = periods / spans[1]
+        result[code] = count / periods.sum()
     return result
 
 

@@ -111,30 +111,39 @@ def test_netlists_of_the_corner(tmp_path):
 
 # FREE-RUNNING SWEEP
 
-def test_window_spans_and_frequency_of_known_periods():
+def test_whole_periods_and_frequency_of_known_periods():
     edges = numpy.arange(20) * PERIOD
-    assert tables.window_spans(edges, 0.0) == pytest.approx((3 * PERIOD, 3 * PERIOD))
-    assert tables.steady_frequency(tables.window_spans(edges, 0.0)) == pytest.approx(400e6)
+    assert tables.whole_periods(edges, 0.0) == pytest.approx([PERIOD] * 5)
+    assert tables.steady_frequency(tables.whole_periods(edges, 0.0)) == pytest.approx(400e6)
     slower = numpy.arange(20) * 2 * PERIOD
-    assert tables.steady_frequency(tables.window_spans(slower, 0.0)) == pytest.approx(200e6)
-    # eight edges after since are needed, the first whole period being left out
-    assert tables.window_spans(edges[:8], 0.0) is None
-    assert tables.window_spans(edges[:8], -1e-12) is not None
+    assert tables.steady_frequency(tables.whole_periods(slower, 0.0)) == pytest.approx(200e6)
+    # seven edges after since are needed, the first whole period being left out
+    assert tables.whole_periods(edges[:7], 0.0) is None
+    assert tables.whole_periods(edges[:7], -1e-12) is not None
     with pytest.raises(ValueError):
-        tables.window_spans(edges[::-1], 0.0)
+        tables.whole_periods(edges[::-1], 0.0)
+    with pytest.raises(ValueError):
+        tables.steady_frequency([PERIOD, -PERIOD])
 
 
-def test_window_spans_leave_out_the_first_whole_period_after_the_change():
+def test_whole_periods_leave_out_the_first_whole_period_after_the_change():
     # the first whole period after the change at 0 is 20 ps longer than the rest
-    edges = numpy.concatenate([[1e-9], 1e-9 + 20e-12 + numpy.arange(1, 8) * PERIOD])
-    assert tables.window_spans(edges, 0.0) == pytest.approx((3 * PERIOD, 3 * PERIOD), abs=1e-18)
-    assert tables.window_spans(edges[:-1], 0.0) is None
+    edges = numpy.concatenate([[1e-9], 1e-9 + 20e-12 + numpy.arange(1, 7) * PERIOD])
+    assert tables.whole_periods(edges, 0.0) == pytest.approx([PERIOD] * 5, abs=1e-18)
+    assert tables.whole_periods(edges[:-1], 0.0) is None
 
 
-@pytest.mark.parametrize("before, last", [(7.5e-9, 7.5e-9 * (1 + 2e-4)), (7.5e-9 * (1 + 2e-4), 7.5e-9)])
-def test_a_window_off_by_twice_the_tolerance_is_not_steady_in_either_order(before, last):
-    assert tables.steady_frequency((before, last)) is None
-    assert tables.steady_frequency((before, before * (1 + 0.5e-4))) == pytest.approx(3 / (before * 1.00005))
+@pytest.mark.parametrize("odd", [0, 4])
+def test_one_period_off_by_twice_the_tolerance_is_not_steady_wherever_it_is(odd):
+    periods = [PERIOD] * 5
+    periods[odd] = PERIOD * (1 + 2e-4)
+    assert tables.steady_frequency(periods) is None
+    periods[odd] = PERIOD * (1 + 0.5e-4)
+    assert tables.steady_frequency(periods) == pytest.approx(5 / (5 * PERIOD + 0.5e-4 * PERIOD))
+
+
+def test_a_swing_that_averages_out_is_not_steady():
+    assert tables.steady_frequency([PERIOD * (1 + 2e-4), PERIOD * (1 - 2e-4)] * 2 + [PERIOD]) is None
 
 
 def settling_ring(tau=5e-9, step=0.25e-2):
@@ -155,8 +164,8 @@ def drive(sweep, ring_edges, stop=2e-6):
         time += PERIOD
         edges += ring_edges(sweep.code, sweep.since, time, edges[-1])
         seen = numpy.asarray([edge for edge in edges if edge <= time])
-        spans = tables.window_spans(seen, -1.0)
-        sweep.check(time, spans, seen[-8] if spans else 0.0)
+        periods = tables.whole_periods(seen, -1.0)
+        sweep.check(time, periods, seen[-7] if periods is not None else 0.0)
     return sweep.records
 
 
@@ -166,17 +175,17 @@ def test_free_sweep_holds_each_code_until_the_period_is_steady():
     for code, since, end, frequency in records:
         assert frequency == pytest.approx(1 / (PERIOD * (1 + 0.25e-2 * code)), rel=1e-4)
     for _, since, end, _ in records[1:]:
-        # a 6.25 ps step decaying with 5 ns: the window means agree within 0.25 ps 26 ns after the change
-        assert 26e-9 <= end - since <= 26e-9 + 3 * PERIOD
+        # a 6.25 ps step decaying with 5 ns: five periods spread by 0.25 ps once the first begins 3.1 tau after it
+        assert 15.4e-9 + 5 * PERIOD <= end - since <= 15.4e-9 + 7 * PERIOD
     slow = drive(tables.FreeSweep([0, 1]), settling_ring(tau=10e-9))
     assert slow[1][2] - slow[1][1] > records[1][2] - records[1][1]
 
 
-def test_free_sweep_reads_no_windows_from_before_the_change():
+def test_free_sweep_reads_no_periods_from_before_the_change():
     sweep = tables.FreeSweep([0, 1])
-    assert sweep.check(20e-9, (7.5e-9, 7.5e-9), 1e-9) == 1
-    assert sweep.check(22.5e-9, (7.5e-9, 7.5e-9), 19e-9) is None
-    assert sweep.check(40e-9, (7.5e-9, 7.5e-9), 21e-9) is None
+    assert sweep.check(20e-9, [PERIOD] * 5, 1e-9) == 1
+    assert sweep.check(22.5e-9, [PERIOD] * 5, 19e-9) is None
+    assert sweep.check(40e-9, [PERIOD] * 5, 21e-9) is None
     assert sweep.done and [record[0] for record in sweep.records] == [0, 1]
 
 
