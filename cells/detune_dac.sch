@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {PMOS unit sources (0.5/2, the bias unit, about 1 uA at tt after band trim) steered into the summing stage's detune diode by low-threshold NMOS switches. A code step adds the units of its segment of eight codes: 1, 2, 2 and 4 below code 32, and 7, 8, 6 and 8 from code 32 up. Each bit has its own sources on its switch, and extra sources through select switches in series with it: one unit a step where code3 is set, one where code4 and code5 differ, one more where code3 and code4 are both set, and five where code5 is set. Bits 3 to 5 carry what keeps the first step of each segment equal to the others. The counts follow the locked phase's step per unit of detune current at tt, ss and ff, which is largest near the ends of the deskew range and least near code 44, so that the steps within plus and minus half a UI are as even as eight segments allow. Code 32 draws 72 units and code 63 296. The switches sit on the detune diode's 0.83 V at ss, -40 C, 1.71 V with 1.71 V on their gates, so they are low-threshold and sized by their current for two in series.} -40 -1000 0 0 0.3 0.3 {}
+T {PMOS unit sources (0.5/2, the bias unit, about 1 uA at tt after band trim) steered into the summing stage's detune diode by low-threshold NMOS switches. A code step adds the units of its segment of eight codes: 1, 2, 2 and 4 below code 32, and 7, 8, 6 and 8 from code 32 up. Each bit has its own sources on its switch, and extra sources through select switches in series with it: one unit a step where code3 is set, one where code4 and code5 differ, one more where code3 and code4 are both set, and five where code5 is set. Bits 3 to 5 carry what keeps the first step of each segment equal to the others. The counts follow the locked phase's step per unit of detune current at tt, ss and ff, which is largest near the ends of the deskew range and least near code 44, so that the steps within plus and minus half a UI are as even as eight segments allow. Code 32 draws 72 units and code 63 296; the summing stage's base of 232 units keeps stage 0's current at code 32 where it was matched to a delay stage. The switches sit on the detune diode's 0.83 V at ss, -40 C, 1.71 V with 1.71 V on their gates, so they are low-threshold and sized by their current for two in series.} -40 -1000 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=code0}
 C {devices/ipin.sym} -200 -560 0 0 {name=p2 lab=code1}
 C {devices/ipin.sym} -200 -520 0 0 {name=p3 lab=code2}

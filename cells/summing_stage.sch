@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 1900 -310 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1880 -340 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {lower half, matches Rpull_up} 1940 -360 0 0 0.2 0.2 {}
 T {BIAS} 0 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mbase L=2 W=0.5 nf=1 mult=240 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mbase L=2 W=0.5 nf=1 mult=232 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l48 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l49 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l50 sig_type=std_logic lab=vdd}
-T {base current, 240 bias units; with the DAC the diode carries 240 to 490 units, 304 at code 32} 60 -120 0 0 0.2 0.2 {}
+T {base current, 232 bias units; with the DAC the diode carries 232 to 528 units, 304 at code 32, where stage 0 is matched to a delay stage} 60 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l51 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l52 sig_type=std_logic lab=detune}

@@ -102,7 +102,7 @@ Blocks
      - scratch ring decks after band trim
    * - detune_dac
      - PMOS-unit array in eight segments of eight codes, 1, 2, 2, 4, 7, 8, 6 and 8 units a step, on the summing
-       stage's base of 240 units: each bit's own units and extra units through selects on code3, code5, the
+       stage's base of 232 units: each bit's own units and extra units through selects on code3, code5, the
        XOR of code4 and code5, and code3 with code4, all on low-threshold switches sized for ss, −40 °C, 1.71 V
      - 72 units at code 32 and 296 at code 63; locked-phase steps within ±0.5 UI 9.9 to 26.4 ps at tt
      - ``ring`` bench
