@@ -52,6 +52,10 @@ PROBE_ROUNDS = 4
 
 TABLE_WINDOW_S = 10e-9
 SETTLED_S = 1e-12  # lag spread over the last TABLE_WINDOW_S of a locked code
+# The run reads its lags from measured crossings and the table from the written waveform, and the two spreads
+# differ by under 0.001 ps, so the run holds a code until 0.99 ps: a code that read exactly 1 ps in the run came
+# out just over it in the table and ended its side there.
+RUN_SETTLED_S = 0.99e-12
 LONGEST_PERIODS = 48  # clock periods a code may take to settle after a one-code step
 START_PERIODS = 80  # the mid code, from the kick
 FIRST_CHECK_S = 12.5e-9
@@ -203,7 +207,7 @@ def sweep_job(band, codes, scale, vdd, dwell, records, readings):
         block = ring.instance(name, band, codes[0], True, initial=KICK, bias_scale=scale, altered=True)
         text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} towards {codes[-1]}", block, None, {},
                          "", options=SOLVER)
-        stepper = ring.Stepper(codes, SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
+        stepper = ring.Stepper(codes, RUN_SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
         crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
         log = ring.run_stepped(text, folder, name, sweep_columns(name), f"{name}.txt", stepper, crossings,
                                ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)

@@ -269,9 +269,10 @@ Review of the corners
    * - C6
      - The detune DAC's switches starve at ss, −40 °C, 1.71 V.
      - serious
-     - Switches that keep every bit on its weight there, and the crossing kept as project rows.
-     - ``ring`` bench at ss_105C_1v71 with the temperature at −40 °C. Not built yet; listed in
-       ``signoff/pending``.
+     - Low-threshold switches sized for that corner, and the crossing kept as project rows.
+     - ``ring`` bench at ss_105C_1v71 with the temperature at −40 °C, rows lock_high_ss_cold,
+       deskew_early_ss_cold and deskew_step_ss_cold. They still miss there, since the injection pair's parking
+       level puts the lock centre 4.5 % below the trimmed frequency; listed in ``signoff/pending``.
    * - C7
      - The injection ratio was read at the ring's metastable operating point (0.42 against 0.279 at ss,
        −40 °C).
@@ -289,8 +290,9 @@ Review of the corners
      - Midway in code is not midway in phase, since the DAC steps 3.8 to 33 ps a code.
      - serious
      - DAC weighted for a locked phase linear in code, and training centres in phase.
-     - The ``ring`` bench's table and its rows deskew_step_ratio and phase_monotonic at every corner. The DAC's
-       weighting and the cocotb one- and two-boundary cases are not built yet; listed in ``signoff/pending``.
+     - The ``ring`` bench's table and its rows deskew_step_ratio and phase_monotonic at every corner, with the
+       DAC in eight segments of their own step; the ratio is still over 2 after three weightings, and the cocotb
+       one- and two-boundary cases are not built yet; both listed in ``signoff/pending``.
    * - C10
      - The CPU table could not close as written.
      - serious

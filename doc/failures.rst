@@ -656,6 +656,14 @@ Slow devices at -40 C missed the ring's rows with the new switches too
   corners in DC runs of the whole ring with the two-slope DAC's branches; the segmented DAC was not run that way.
   Fix: none yet; the rows stand in signoff/pending with their figures.
 
+Ring bench dropped a side at a code that settled at exactly 1 ps
+  Symptom: in a ring bench run at tt with low-threshold DAC switches the late reach read 0.30 UI. Code 13 had
+  settled in the run, but the table read its spread as 1.000 ps against the 1 ps bound, so codes 0 to 12 were
+  not counted, though they were locked.
+  Cause: the run reads its lags from measured crossings, the table from the written waveform, and the two
+  spreads differ by up to 0.00085 ps (every run so far).
+  Fix: the run holds a code until its spread is at most 0.99 ps, so the table's is at most 1 ps.
+
 Multi-finger devices read a different bin in scratch decks
   Symptom: a probe deck of one nfet_01v8_lvt, W=4 nf=2, stopped at ff with a negative Pclm, and where it ran its
   current was 10 % off a W=2 nf=1 m=2 device.
