@@ -51,11 +51,10 @@ DUTY_START = 20e-9
 
 # Codes of a mismatch sample, from the corner run at tt (schematic): the trimmed band and the frequency step
 # there (Hz a code, 49 to 50), the codes nearest -0.5 and +0.5 UI, where each sample starts to look for its own,
-# and the phase step there (about 0.05 UI a code, 55 to 56 and 8 to 9). The corner runs put the worst spacing at
-# the mid code (12.4 ps) and next to -0.5 UI (12.8 ps at code 55), which a sample measures as its own pair
-# there, so the mid code is the only one added.
-NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 56, "late": 9,
-                                  "slopes": (0.052, 0.045), "worst": (32,)}}
+# and the phase step there (UI a code, 51 to 52 and 16 to 17). The corner run puts the worst spacing at the
+# -0.5 UI end (code 52), which a sample measures as its own end code, and the mid code is added.
+NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 52, "late": 16,
+                                  "slopes": (0.042, 0.047), "worst": (32,)}}
 
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
 BUS = (bus_end("p"), bus_end("n"))

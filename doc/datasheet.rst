@@ -222,12 +222,37 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - 1.65 V
      - 1.51 V
 
-The detune reaches past half a UI on both sides at every corner. Below code 32 the DAC takes two units a step
-and above it six, which trades the planned frequency reach of 1.1 to 1.35 ω_L on the low side for a locked
-phase that reaches half a UI on both sides. Code 0 therefore stays locked, and the training's bounded run
-below the mid code is not there yet. The steps within ±0.5 UI are far from even (a ratio of 4.5 to 18.6
-between the largest and the smallest), which the DAC's redesign must mend. At ff the lock range is about 15 %,
-against the 7.5 to 10 % planned. These items are listed in ``signoff/pending``.
+The detune reaches past half a UI on both sides at every corner. The DAC steps in eight segments of eight
+codes, each with its own number of units a step (1, 2, 2, 4 below code 32 and 7, 8, 6, 8 above), chosen from
+the locked phase's step per unit of current in the ring bench's tables: largest at low currents near the lower
+end of the range, least near code 44 and larger again towards the upper lock edge. It draws 72 units at code
+32, and the summing stage's base is 232 units, so stage 0 carries at the mid code the 304 units it was matched
+at. Within ±0.5 UI the steps run 9.9 to 29.4 ps at tt, 11.4 to 30.5 ps at ss and 10.0 to 21.7 ps at ff
+(ratios 2.95, 2.69 and 2.17; ring bench in ``make ring-tables`` on commit ba13b00), against 6.1 to 28.4,
+1.4 to 26.7 and 5.1 to 22.6 ps (4.6, 18.6 and 4.5) with the two-slope DAC. The ratio row asks for 2. The
+steps saw-tooth within each segment, falling by up to half from its first code to its last, and the three
+corners want different counts near the low end, so eight segments leave the ratio between 2 and 3; three
+weightings are in doc/failures.rst. Every code's phase falls monotonically over the locked run at every
+corner. At ff the lock range is about 15 %, against the 7.5 to 10 % planned. These items are listed in
+``signoff/pending``.
+
+The DAC's switches are nfet_01v8_lvt, sized by the current each carries for two in series, because at ss,
+−40 °C and 1.71 V their sources sit on the detune diode at about 0.83 V under a 1.71 V gate, where standard
+devices left bits 4 and 5 at 56 to 58 % of their weight. The sizes keep at least 18 mV of headroom there in
+40 mismatch copies of each (DC runs of a branch on the real ring_bias and detune diode at five corners), and an
+off switch leaks under 0.03 % of a unit at ff, 105 °C. The extra units of a segment reach their bit's switch
+through selects on code3, code5, code3 with code4 in series, and the XOR of code4 and code5 from one AOI22
+and two inverters inside the cell. The DAC has 57 devices against 27 before; the dummy loads on stages 0 and
+2 are now the phase buffer's input stage (7 devices and a 5 fF stand-in for its first inverter, against 13),
+so the ring has 231 devices against 225.
+
+The ring tables that the logic's cocotb cases train on are written by ``make ring-tables`` into
+tests/cases/ring_table_<corner>.csv at tt, ss and ff: for each of the 64 codes the settled locked phase, the
+settling and dwell that the ring bench printed, and the free-running frequency with injection off and the
+forwarded clock held still, from a sweep of every code in one transient (each code read over five whole
+periods that agree within 1e-4). The present tables come from commit ba13b00; the working tree then also held
+this documentation and the ring bench's 0.99 ps hold (see doc/failures.rst), which was edited after the bench
+runs had started, so the tables' runs used ba13b00's bench.
 
 The injection ratio is now read from the running ring: stage 0's tail and injection-tail currents, averaged
 over whole clock periods of a settled code. It reads 0.275 to 0.279 at the three corners, against 0.287 to
@@ -587,44 +612,38 @@ every one.
      - 46.0 ps
 
 The ring and phases benches ran at the four crossed corners with ``signoff sim benches/crossed.toml`` on the
-present cells (commit 737742e), and the lane bench on the ring cells just before stage 0's currents and the
-bias diode were last changed (commit e761980).
+segmented DAC with low-threshold switches and the summing stage's base of 232 units (commit ba13b00, schematic
+netlists; the ring at ss, −40 °C as the ss_cold rows' run of ``make ring-tables``). The lane bench ran there
+only on the cells of commit e761980, before the DAC's redesign.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Lane: errors, eye, energy
-     - Ring: band, lock edges, deskew early and late, largest step
-     - Phases: spacing error, bus duty, locked phases at the range ends
+     - Ring: band, lock edges, deskew early and late, largest step, step ratio
+     - Phases: spacing error, bus duty
    * - ss, −40 °C, 1.71 V, resistors and capacitors high
-     - 0 in 264 bits, 0.947 UI, 6.62 pJ
-     - band 115, 353.0 to 414.2 MHz, **0.27** and 1.17 UI, **70.3 ps**
-     - 12.1 ps, **1.92 %**, +0.28 and −0.22 UI
+     - band 110, 352.8 to **413.7 MHz**, **0.37** and 1.02 UI, **107.9 ps**, 72.6
+     - 22.3 ps, **1.89 %**
    * - ff, 105 °C, 1.71 V, resistors and capacitors low
-     - 0 in 264 bits, 0.959 UI, 7.23 pJ
-     - band 6, 359.6 to 436.9 MHz, 0.65 and 0.62 UI, 29.1 ps
-     - 12.2 ps, 0.434 %, +0.52 and −0.52 UI
+     - band 5, 357.5 to 434.4 MHz, 0.81 and 0.85 UI, 22.6 ps, 2.42
+     - 8.5 ps, 0.435 %
    * - tt, 25 °C, 1.8 V, resistors and capacitors high
-     - 0 in 264 bits, 0.954 UI, 7.39 pJ
-     - band 49, 359.9 to 431.5 MHz, 0.99 and 0.99 UI, 33.5 ps
-     - 12.6 ps, 0.172 %, +0.53 and −0.51 UI
+     - band 49, 360.3 to 432.0 MHz, 0.70 and 1.24 UI, 29.4 ps, 2.89
+     - 13.1 ps, 0.162 %
    * - tt, 25 °C, 1.8 V, resistors and capacitors low
-     - 0 in 264 bits, 0.965 UI, 7.57 pJ
-     - band 49, 359.9 to 431.5 MHz, 1.01 and 0.99 UI, 33.3 ps
-     - 11.9 ps, 0.041 %, +0.53 and −0.51 UI
+     - band 49, 360.2 to 432.0 MHz, 0.70 and 1.24 UI, 29.4 ps, 3.04
+     - 9.9 ps, 0.041 %
 
-Figures in bold miss their rows. At ss, −40 °C and 1.71 V the ring misses lock_high (414.2 MHz against
-420 MHz), deskew_early and deskew_step, and the clock receiver's duty error at the bus end is 1.92 %
-against 0.75 %. Scratch decks traced three causes, each in doc/failures.rst. The detune DAC's steering
-switches barely conduct there, so its bits fall short of their weights and the phase steps back at the carry
-codes. The injection pair is parked at its threshold with injection off, so the free-running frequency lies
-4.4 % above the lock centre. The complement comparator of the clock receiver slows one edge because vref
-sits at its pair's threshold. The injection ratio of 0.42 that the bench printed there is read at the ring's
-metastable operating point; the oscillating ring gives 0.279. The lane still ran without errors at this
-corner, on the detune code that its own scan chose. These misses stand in ``signoff/pending``. The ring
-bench first stopped at this corner because band 0 (about 240 MHz) gave too few edges in its start-up runs,
-which was mended.
+Figures in bold miss their rows; the step ratio is over 2 everywhere, as at the three corners. At ss,
+−40 °C and 1.71 V the DAC's bits now keep their weights, and the phase is monotonic over the locked codes,
+but the free-running frequency with injection off still lies 4.5 % above the lock centre (400.5 against
+383.3 MHz), because the injection pair is parked at its threshold. Band trim therefore puts code 32 near the
+upper lock edge: the codes above it run out of lock range (deskew early 0.37 UI), lock_high reads 413.7 MHz,
+and the largest step sits next to the lower end of the locked run. The clock receiver's complement comparator
+still slows one edge there (duty error 1.89 %). These stand in ``signoff/pending`` as the ss_cold rows and the
+crossed corners' entry. With the two-slope DAC on svt switches the same corner gave 414.2 MHz, 0.27 UI and
+70.3 ps (commit 737742e).
 
 With the earlier phase buffer and replica amplifier, band trim at ff, 105 °C and 1.71 V stopped at band 0,
 2.8 % above 400 MHz. The fixed part of ring_bias is now 114 units, and band 0 there runs at 385.6 MHz.
