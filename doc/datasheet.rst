@@ -139,9 +139,8 @@ Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 6, CI on a clean clone of commit 9705fbf; runs 5 and 8, on aab7468 and 06032f0, gave the same
-ring figures, and run 8 the same phases figures at ss, while at tt and ff its corner runs skipped a code past
-±0.5 UI: spacing error 12.05 and 13.92 ps, the worst at ff now at code 19, which run 6 did not measure). The ring bench trims the band by the
+netlists (run 11, CI on a clean clone of commit 0a6c10a, with the segmented DAC; run 10 on a7bb3aa gave the
+same figures). Figures of the two-slope DAC below name their runs. The ring bench trims the band by the
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
 from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
 ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
@@ -162,65 +161,65 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - ss_105C_1v71
      - ff_n40C_1v89
    * - Band code, free-running at code 32
-     - 49, 399.3 MHz
-     - 41, 400.5 MHz
-     - 42, 401.0 MHz
+     - 49, 399.7 MHz
+     - 41, 400.9 MHz
+     - 41, 399.5 MHz
    * - Lock edges
-     - 359.9 to 431.3 MHz
-     - 365.9 to 424.0 MHz
-     - 340.5 to 456.6 MHz
+     - 360.3 to 432.0 MHz
+     - 366.2 to 424.3 MHz
+     - 339.1 to 455.1 MHz
    * - ω_L, one side
-     - 9.02 %
-     - 7.36 %
-     - 14.56 %
+     - 9.05 %
+     - 7.35 %
+     - 14.61 %
    * - Injection off against the lock centre
-     - 0.94 %
-     - 1.41 %
-     - 0.63 %
+     - 0.89 %
+     - 1.42 %
+     - 0.61 %
    * - Free-running at codes 0 and 63
-     - 373.3, 449.6 MHz
-     - 376.7, 439.9 MHz
-     - 369.0, 486.4 MHz
+     - 370.2, 456.3 MHz
+     - 373.7, 445.9 MHz
+     - 365.0, 498.2 MHz
    * - Reach below and above code 32
-     - 0.63, 1.51 ω_L
-     - 0.63, 1.55 ω_L
-     - 0.51, 1.51 ω_L
+     - 0.72, 1.68 ω_L
+     - 0.74, 1.74 ω_L
+     - 0.55, 1.74 ω_L
    * - Codes locked, each held until settled
-     - 0 to 60
-     - 0 to 60
-     - 0 to 61
+     - 3 to 55
+     - 3 to 53
+     - 0 to 58
    * - Hold a code, least, mean and most
-     - 15.0, 38.5, 107.5 ns
-     - 17.5, 39.8, 120 ns
-     - 17.5, 28.3, 120 ns
+     - 17.5, 46.9, 120 ns
+     - 17.5, 48.7, 120 ns
+     - 17.5, 29.7, 97.5 ns
    * - Deskew early and late
-     - 0.787, 1.027 UI
-     - 0.767, 0.959 UI
-     - 0.719, 0.605 UI
+     - 0.704, 1.236 UI
+     - 0.705, 1.151 UI
+     - 0.826, 0.735 UI
    * - Deskew range (codes nearest ±0.5 UI)
-     - 9 to 56
-     - 8 to 55
-     - 3 to 57
-   * - Largest and smallest step within ±0.5 UI
-     - 28.3, 6.1 ps
-     - 26.7, 1.4 ps
-     - 22.6, 5.1 ps
-   * - Injection ratio at codes 0, 32, 63 (63 read at the last locked code)
-     - 0.277, 0.276, 0.276 (60)
-     - 0.275, 0.275, 0.275 (60)
-     - 0.279, 0.279, 0.278 (61)
+     - 16 to 51
+     - 16 to 49
+     - 12 to 54
+   * - Largest and smallest step within ±0.5 UI, and their ratio
+     - 29.4, 9.9 ps, 2.95
+     - 30.5, 11.4 ps, 2.69
+     - 21.7, 10.0 ps, 2.17
+   * - Injection ratio at codes 0, 32, 63 (end codes read at the nearest locked code)
+     - 0.277, 0.276, 0.276
+     - 0.275, 0.275, 0.275
+     - 0.280, 0.279, 0.278
    * - Quarter-phase spacing error at the slicer clock pins
-     - 12.1 ps
-     - 17.0 ps
-     - 13.1 ps
+     - 12.8 ps
+     - 17.7 ps
+     - 10.6 ps
    * - Duty error at the bus end
-     - 0.132 %
-     - 0.142 %
-     - 0.290 %
+     - 0.145 %
+     - 0.145 %
+     - 0.295 %
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
      - 1.74 V
      - 1.65 V
-     - 1.51 V
+     - 1.50 V
 
 The detune reaches past half a UI on both sides at every corner. The DAC steps in eight segments of eight
 codes, each with its own number of units a step (1, 2, 2, 4 below code 32 and 7, 8, 6, 8 above), chosen from
@@ -273,8 +272,9 @@ is 0.62 and 1.51 ω_L below and above code 32 in one and 0.63 and 1.51 ω_L in t
 holds (deskew 0.880/0.961 and 0.905/0.951 UI, largest step 32.8 and 32.1 ps). It has not been run on the
 present cells.
 
-The phases bench measures seven or more codes at a corner and prints every spacing at each. In run 6 the
-spacings, and the error against 625 ps, were as follows (codes in the order of their phase, schematic).
+The phases bench measures seven or more codes at a corner and prints every spacing at each. In run 6, with the
+two-slope DAC, the spacings and the error against 625 ps were as follows (codes in the order of their phase,
+schematic); the printed spacings of run 11 are in its logs.
 
 .. list-table::
    :header-rows: 1
@@ -398,8 +398,8 @@ spacings, and the error against 625 ps, were as follows (codes in the order of t
 
 At tt the error is largest at the mid code and at the −0.5 UI end (12.0 ps), and 7 to 11 ps between. A
 mismatch sample therefore measures the mid code and the code nearest each end of its own deskew range. It lands
-first on the tt run's codes 56 and 9 and moves from there by its measured phase and the tt run's phase step at
-that end (0.052 and 0.045 UI a code). A code ends its side once neither neighbour could lie nearer ±0.5 UI,
+first on the tt run's codes nearest ±0.5 UI (52 and 16 with the segmented DAC) and moves from there by its
+measured phase and the tt run's phase step at that end (0.042 and 0.047 UI a code). A code ends its side once neither neighbour could lie nearer ±0.5 UI,
 taking a neighbour not measured as one local step away, give or take a fifth: the steps grow towards the ends
 of the range, and in the ring bench's 64-code tables a step strays by up to 15 % from the one beside it. On
 the tt table shifted by up to three codes and scaled by 0.85 to 1.15 this picks the same end codes as the whole
@@ -407,7 +407,9 @@ table with three to seven codes (tests/test_phases.py). The samples do not measu
 tt the error is 1 to 5 ps smaller than at the mid code. A corner run ends a side on the same test, so it no
 longer measures the code past ±0.5 UI when the one inside is the nearer by that margin.
 
-The 16 mismatch samples of the phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
+With the segmented DAC the 16 mismatch samples at tt in run 11 gave 14.0 to 54.8 ps (mean 25.9 ps, sigma
+12.3 ps), 11 of them within 25 ps, on a nominal 12.8 ps. On the two-slope DAC the 16 mismatch samples of the
+phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
 27.3 ps, sigma 8.9 ps), and 6 of them were within 25 ps. Every sample gave a value, with 3 to 8 judged codes.
 In run 3, with seven or more codes of each sample's deskew range measured and the cells before the DAC had its
 own bias diode, the same samples gave 11.5 to 52.9 ps (mean 29.5 ps, sigma 11.5 ps), 5 within 25 ps. On the cells before
@@ -421,8 +423,8 @@ Settling after a code step
 A code step settles when the locked phase of ck0 stays within 1 ps of its final value, read after a hold of
 at least 150 ns. The figures below come from scratch decks of the ring alone on the bench clock (injection
 enabled, the code stepped through 1 kΩ, schematic netlists), on the cells before the change (commit 478bd96)
-and after it (commit 8decadc), at the band that trim picks at each corner (49, 41 and 42). Times come in steps
-of a clock period.
+and after it (commit 8decadc), at the band that trim picks at each corner (49, 41 and 42), all with the two-slope
+DAC; the segmented DAC's settling was not measured this way. Times come in steps of a clock period.
 
 .. list-table::
    :header-rows: 1

@@ -714,6 +714,14 @@ Mismatch samples over their CPU budget
   as much more a simulated nanosecond, so the samples took 111 to 237 CPU s (mean 178 s).
   Fix: none yet; the miss stands in signoff/pending.
 
+Mismatch samples walked far with the segmented DAC
+  Symptom: in run 10 the 16 samples took 168 to 584 CPU s (mean 352 s) and up to 686 simulated ns, against
+  178 s in run 8.
+  Cause: a sample starts from the tt corner run's codes nearest ±0.5 UI and its phase steps there, which were
+  still the two-slope DAC's (codes 56 and 9, 0.052 and 0.045 UI a code). With the segmented DAC those codes lie
+  beyond the range, whose ends at tt are codes 52 and 16, so each sample walked four to seven codes back.
+  Fix: the nominal codes and steps come from the segmented DAC's tt run (52 and 16, 0.042 and 0.047 UI a code).
+
 Bench CPU grew with two decks a job
   Symptom: the benches of a clean-clone CI run (run 5) took 156.6 CPU minutes, and the same decks 130.4 in the
   next run (run 6), with the same figures to the last digit.

@@ -32,36 +32,36 @@ they carry current.
 Every figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
 junction areas and estimated wire loads). Nothing is extracted from layout yet, and no figure comes from the
 bit-by-bit model, which is not written yet. All of them come from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 06032f0
-on 8 cores, called "run 8" below. It ended in SIGNOFF OPEN. Runs 6 and 7, on commits 9705fbf and 592702d, gave
-the same figures to the last digit except the phases bench's at tt and ff, where a corner run now skips a code
-past ±0.5 UI when the one inside is clearly the nearer (spacing error at ff 13.1 ps then, duty errors 0.132 and
-0.290 %).
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 0a6c10a
+on 8 cores, called "run 11" below, with the segmented detune DAC on low-threshold switches. It ended in SIGNOFF
+OPEN. Run 10, on commit a7bb3aa with the same cells, gave the same figures at the corners; its mismatch samples
+started from the two-slope DAC's codes and are not used. Run 8 (commit 06032f0) had the two-slope DAC.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 256 bits | 0 in 256 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
-| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.938 UI | 0.955 UI | 0.6 UI (slow corner, extracted) | `lane` |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.94 pJ | 6.81 pJ | 8.89 pJ | 30 pJ (typical) | `lane` |
-| Lock edges after band trim | 359.9, 431.3 MHz | 365.9, 424.0 MHz | 340.5, 456.6 MHz | 380, 420 MHz | `ring` |
-| Deskew reach early, late | 0.787, 1.027 UI | 0.767, 0.959 UI | 0.719, 0.605 UI | 0.5 UI each | `ring` |
-| Largest deskew step within ±0.5 UI | 28.3 ps | 26.7 ps | 22.6 ps | 39 ps | `ring` |
-| Smallest step within ±0.5 UI, and the ratio | 6.1 ps, 4.6 | 1.4 ps, 18.6 | 5.1 ps, 4.5 | 2 planned | `ring` |
-| Codes locked, each held until settled | 0 to 60 | 0 to 60 | 0 to 61 | | `ring` |
-| Quarter-phase spacing error at the slicer clock pins | 12.1 ps | 17.0 ps | 13.9 ps | 25 ps | `phases` |
-| Spacing error over 16 mismatch samples | 6 of 16 within 25 ps, 10.9 to 44.3 ps, mean 27.3 ps, sigma 8.9 ps | | | 25 ps, every sample | `phases` |
-| Duty error of the injected clock at the bus end | 0.136 % | 0.142 % | 0.292 % | 0.75 % | `phases` |
-| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.51 V | must oscillate, and lock where injected | `ring` |
-| ω_L after trim (one side) | 9.02 % | 7.36 % | 14.56 % | 7.5 to 10 % planned | `ring` |
-| Band code, free-running at the mid code | 49, 399.3 MHz | 41, 400.5 MHz | 42, 401.0 MHz | | `ring` |
-| Injection off against the chirped lock centre | 0.94 % | 1.41 % | 0.63 % | 0.5 % planned | `ring` |
-| Detune reach below, above the mid code | 0.63, 1.51 ω_L | 0.63, 1.55 ω_L | 0.51, 1.51 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
-| Injection ratio at codes 0, 32, 63, from the running ring | 0.277, 0.276, 0.276 (63 read at 60) | 0.275, 0.275, 0.275 (at 60) | 0.279, 0.279, 0.278 (at 61) | constant | `ring` |
+| PRBS7 bit errors, whole transistor lane | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | 0 in at least 254 | `lane` |
+| Eye width at the slicer input, aggressors switching | 0.962 UI | 0.938 UI | 0.953 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.52 pJ | 6.68 pJ | 8.68 pJ | 30 pJ (typical) | `lane` |
+| Lock edges after band trim | 360.3, 432.0 MHz | 366.2, 424.3 MHz | 339.1, 455.1 MHz | 380, 420 MHz | `ring` |
+| Deskew reach early, late | 0.704, 1.236 UI | 0.705, 1.151 UI | 0.826, 0.735 UI | 0.5 UI each | `ring` |
+| Largest deskew step within ±0.5 UI | 29.4 ps | 30.5 ps | 21.7 ps | 39 ps | `ring` |
+| Smallest step within ±0.5 UI, and the ratio | 9.9 ps, 2.95 | 11.4 ps, 2.69 | 10.0 ps, 2.17 | ratio 2 (project row) | `ring` |
+| At ss, −40 °C, 1.71 V: lock high, deskew early, largest step | | 413.7 MHz, 0.37 UI, 107.9 ps | | 420 MHz, 0.5 UI, 39 ps (project rows) | `ring` |
+| Codes locked, each held until settled; deskew range | 3 to 55; 16 to 51 | 3 to 53; 16 to 49 | 0 to 58; 12 to 54 | | `ring` |
+| Quarter-phase spacing error at the slicer clock pins | 12.8 ps | 17.7 ps | 10.6 ps | 25 ps | `phases` |
+| Spacing error over 16 mismatch samples | 11 of 16 within 25 ps, 14.0 to 54.8 ps, mean 25.9 ps, sigma 12.3 ps | | | 25 ps, every sample | `phases` |
+| Duty error of the injected clock at the bus end | 0.145 % | 0.145 % | 0.295 % | 0.75 % | `phases` |
+| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.50 V | must oscillate, and lock where injected | `ring` |
+| ω_L after trim (one side) | 9.05 % | 7.35 % | 14.61 % | 7.5 to 10 % planned | `ring` |
+| Band code, free-running at the mid code | 49, 399.7 MHz | 41, 400.9 MHz | 41, 399.5 MHz | | `ring` |
+| Injection off against the chirped lock centre | 0.89 % | 1.42 % | 0.61 % | 0.5 % planned | `ring` |
+| Detune reach below, above the mid code | 0.72, 1.68 ω_L | 0.74, 1.74 ω_L | 0.55, 1.74 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
+| Injection ratio at codes 0, 32, 63, from the running ring (end codes read at the nearest locked code) | 0.277, 0.276, 0.276 | 0.275, 0.275, 0.275 | 0.280, 0.279, 0.278 | constant | `ring` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
 
-The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 8, at
-301 to 310 ps.
+The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 11, at
+303 to 310 ps.
 
 The ring bench now holds each detune code until the lag of ck0 behind the injected clock has spread by at most
 1 ps over its last 10 ns, so its table and its worst step are read on settled codes (28.3 ps at tt against
@@ -74,30 +74,28 @@ sampling phase against the eye centre at the corner it runs.
 ### CPU time
 
 Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Every
-bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 8 took 21.3
-minutes from start to verdict (08:05:49 when `.ci/run` started to 08:27:07, when it ended).
+bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 11 took 34.5
+minutes from start to verdict (11:19:54 when `.ci/run` started to 11:54:21, when it ended). The ring bench
+now also runs at ss, −40 °C, 1.71 V for its three project rows there.
 
-| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 8 in all | Run 6 in all | Run 3 in all |
-|---|---|---|---|---|---|---|---|
-| lane | 568 s | 638 s | 668 s | 840 s | 31.2 min | 30.5 min | 54.3 min |
-| ring | 544 s | 551 s | 495 s | 540 s | 26.5 min | 28.2 min | 56.6 min |
-| phases, corners | 231 s | 287 s | 238 s | 240 s | 12.6 min | 10.8 min | 205 min for the corners and samples |
-| phases, 16 mismatch samples at tt | 111 to 237 s, mean 178 s | | | 150 s | 47.5 min | 51.5 min | |
-| phases, the ck90 fault's reruns | 225 s | 237 s | 219 s | 240 s | 11.3 min | 9.3 min | not summed |
-| driver | 1.7 s | 2.5 s | 2.6 s | 60 s | 0.1 min | 0.1 min | |
-| all benches, with the fault's reruns | | | | 140 min | 129.3 min | 130.4 min | 316 min without them |
+| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 11 in all | Run 8 in all |
+|---|---|---|---|---|---|---|
+| lane | 903 s | 871 s | 921 s | 840 s | 44.9 min | 31.2 min |
+| ring | 702 s | 689 s, and 532 s at −40 °C | 571 s | 540 s | 41.6 min | 26.5 min |
+| phases, corners | 397 s | 419 s | 338 s | 240 s | 19.2 min | 12.6 min |
+| phases, 16 mismatch samples at tt | 151 to 311 s, mean 247 s | | | 150 s | 65.8 min | 47.5 min |
+| phases, the ck90 fault's reruns | 408 s | 316 s | 355 s | 240 s | 18.0 min | 11.3 min |
+| driver | 2.3 s | 2.3 s | 3.2 s | 60 s | 0.1 min | 0.1 min |
+| all benches, with the fault's reruns | | | | 200 min with build and tests | 189.6 min | 129.3 min |
 
-The benches of run 8 took 129.3 CPU minutes against 140, so on a 2-core machine CI needs about 65 minutes of
-benches besides its build and tests. The same decks cost up to a third more CPU seconds in one run than in another
-on this machine: the ring bench took 510, 512 and 462 s in run 7 and the lane bench 479 to 503 s, on the decks
-of run 6 and with the same figures. Run 8 simulated 10 % less than run 6 in the mismatch samples (mean 322
-against 359 ns) and 4 and 3 % less in the phases runs at tt and ff, and paid about as much more a simulated
-nanosecond. The ring bench at tt and ss, the phases run at ss and the mismatch samples are over their budgets
-a run in run 8. Both benches are paced by the settling of each code: the locked phase relaxes under injection
-with a time constant of about 4.5 ns at mid codes and 10 to 12 ns near the ends of the deskew range, so a code
-held until its lag is steady within 1 ps over 10 ns takes 15 to 120 ns (mean 38.5 ns at tt), and a mismatch
-sample pays one or two codes more at each end, whose place moves by up to six codes from the tt run's.
-doc/datasheet.rst gives each bench's cost by deck. The misses stand in `signoff/pending`.
+The benches of run 11 took 189.6 CPU minutes, within the architecture's 200 for the whole run with its build
+and tests but over the 140 that runs 8 and 9 held. The same lane decks, which the DAC's redesign changed by 6
+of 873 devices and which accepted nearly the same number of time points, took 568 s at tt in run 8, 645 s in run 10
+and 903 s in run 11, and a phases run at tt on the present cells took 283 s with two jobs on the machine
+against 397 s in run 11: most of the rise is the machine's speed from run to run, not the decks. The mismatch
+samples simulated 289 ns on average against 322 ns in run 8. The ss, −40 °C ring run adds 532 s. Every bench but the
+driver is over its budget a run in run 11; the misses stand in `signoff/pending`. doc/datasheet.rst gives each bench's
+cost by deck.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
