@@ -625,7 +625,7 @@ only on the cells of commit e761980, before the DAC's redesign.
      - Ring: band, lock edges, deskew early and late, largest step, step ratio
      - Phases: spacing error, bus duty
    * - ss, −40 °C, 1.71 V, resistors and capacitors high
-     - band 110, 352.8 to **413.7 MHz**, **0.37** and 1.02 UI, **107.9 ps**, 72.6
+     - band 110, 353.1 to **413.7 MHz**, **0.37** and 1.02 UI, **107.9 ps**, 72.6
      - 22.3 ps, **1.89 %**
    * - ff, 105 °C, 1.71 V, resistors and capacitors low
      - band 5, 357.5 to 434.4 MHz, 0.81 and 0.85 UI, 22.6 ps, 2.42
@@ -639,8 +639,8 @@ only on the cells of commit e761980, before the DAC's redesign.
 
 Figures in bold miss their rows; the step ratio is over 2 everywhere, as at the three corners. At ss,
 −40 °C and 1.71 V the DAC's bits now keep their weights, and the phase is monotonic over the locked codes,
-but the free-running frequency with injection off still lies 4.5 % above the lock centre (400.5 against
-383.3 MHz), because the injection pair is parked at its threshold. Band trim therefore puts code 32 near the
+but the free-running frequency with injection off still lies 4.4 % above the lock centre (400.4 against
+383.4 MHz), because the injection pair is parked at its threshold. Band trim therefore puts code 32 near the
 upper lock edge: the codes above it run out of lock range (deskew early 0.37 UI), lock_high reads 413.7 MHz,
 and the largest step sits next to the lower end of the locked run. The clock receiver's complement comparator
 still slows one edge there (duty error 1.89 %). These stand in ``signoff/pending`` as the ss_cold rows and the

@@ -272,7 +272,7 @@ Review of the corners
      - Low-threshold switches sized for that corner, and the crossing kept as project rows.
      - ``ring`` bench at ss_105C_1v71 with the temperature at −40 °C, rows lock_high_ss_cold,
        deskew_early_ss_cold and deskew_step_ss_cold. They still miss there, since the injection pair's parking
-       level puts the lock centre 4.5 % below the trimmed frequency; listed in ``signoff/pending``.
+       level puts the lock centre 4.4 % below the trimmed frequency; listed in ``signoff/pending``.
    * - C7
      - The injection ratio was read at the ring's metastable operating point (0.42 against 0.279 at ss,
        −40 °C).

@@ -649,9 +649,10 @@ Locked phase steps uneven across the deskew range
 
 Slow devices at -40 C missed the ring's rows with the new switches too
   Symptom: at ss, −40 °C, 1.71 V the ring with the low-threshold switches gave lock_high 413.7 MHz, deskew early
-  0.35 UI and a worst step of 86.4 ps (ring bench with the temperature at −40 °C, schematic).
-  Cause: the free-running frequency with injection off lies 4.49 % above the lock centre there (400.5 against
-  383.3 MHz), because the injection pair is parked at its threshold, so band trim centres the ring near the
+  0.35 UI and a worst step of 86.4 ps (ring bench with the temperature at −40 °C, schematic, summing stage base
+  of 240 units); with the base of 232 units run 11 gave 413.7 MHz, 0.37 UI and 107.9 ps.
+  Cause: the free-running frequency with injection off lies 4.4 to 4.5 % above the lock centre there (400.4 against
+  383.4 MHz in run 11), because the injection pair is parked at its threshold, so band trim centres the ring near the
   upper lock edge. Low-threshold switches of these sizes kept every branch within 0.1 % of its weight at five
   corners in DC runs of the whole ring with the two-slope DAC's branches; the segmented DAC was not run that way.
   Fix: none yet; the rows stand in signoff/pending with their figures.
