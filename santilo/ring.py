@@ -230,6 +230,17 @@ def relative_ui(phases, clock_period=1 / CLOCK_HZ, mid=MID_CODE):
             for code, value in phases.items()}
 
 
+def joined(table, mid=MID_CODE):
+    """Sorted locked codes joined to the mid code, as a sweep outward from it keeps them."""
+    run = [mid]
+    for step in (-1, 1):
+        code = mid + step
+        while table.get(code) is not None:
+            run.append(code)
+            code += step
+    return sorted(run)
+
+
 def deskew(table, mid=MID_CODE, reach=0.5):
     """Early and late reach (UI, magnitudes), worst step (UI) within the deskew range, and the range's end codes.
 
@@ -238,13 +249,7 @@ def deskew(table, mid=MID_CODE, reach=0.5):
     """
     if table.get(mid) is None:
         raise ValueError(f"code {mid} is not locked")
-    run = [mid]
-    for step in (-1, 1):
-        code = mid + step
-        while table.get(code) is not None:
-            run.append(code)
-            code += step
-    run.sort()
+    run = joined(table, mid)
     values = [table[code] for code in run]
     early = max(0.0, -min(values))
     late = max(0.0, max(values))
@@ -267,13 +272,7 @@ def step_spread(table, low, high):
 
 def monotonic(table, mid=MID_CODE):
     """Whether the phase falls at every step over the locked codes joined to the mid code."""
-    codes = [mid]
-    for step in (-1, 1):
-        code = mid + step
-        while table.get(code) is not None:
-            codes.append(code)
-            code += step
-    codes.sort()
+    codes = joined(table, mid)
     return all(table[later] < table[earlier] for earlier, later in zip(codes[:-1], codes[1:]))
 
 
