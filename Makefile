@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed logic test plots clean
 
 all: netlists
 
@@ -109,6 +109,10 @@ crossed: venv netlists
 	  grep -q "^bench_cpu_s = " build/signoff/crossed-$$bench-$$corner/spec/$$bench/$$corner/command.log \
 	    && echo "$$bench at $$corner: ran" || echo "$$bench at $$corner: no result, see build/crossed-$$bench-$$corner.log"; \
 	done; done
+
+# The logic bench alone: every cocotb suite in Icarus around the model
+logic: venv
+	$(VENV)/bin/python benches/logic.py
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py
