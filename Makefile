@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed logic-lint test plots clean
 
 all: netlists
 
@@ -109,6 +109,17 @@ crossed: venv netlists
 	  grep -q "^bench_cpu_s = " build/signoff/crossed-$$bench-$$corner/spec/$$bench/$$corner/command.log \
 	    && echo "$$bench at $$corner: ran" || echo "$$bench at $$corner: no result, see build/crossed-$$bench-$$corner.log"; \
 	done; done
+
+# Every RTL module as its own top: Verilator lint with every warning, Icarus, and Yosys synthesis through slang
+RTL := $(wildcard rtl/*.sv)
+
+logic-lint:
+	@for module in $(basename $(notdir $(RTL))); do \
+	  verilator --lint-only -Wall --top-module $$module $(RTL) || exit 1; \
+	  yosys -q -p "read_slang $(RTL) --top $$module; synth -top $$module" || exit 1; \
+	done
+	@mkdir -p build
+	iverilog -g2012 -o build/logic-lint.vvp $(RTL)
 
 plots: venv
 	$(VENV)/bin/python channel/plot.py
