@@ -14,7 +14,7 @@ CASES = ROOT / "benches" / "logic_cases"
 # Each suite is one Icarus build of its top with one cocotb module of cases. EXPECTED is the number of cases in
 # the module, so a module that stops early or loses a case fails the bench rather than passing short.
 SUITES = {
-    "datapath": ("lane_datapath", "datapath_cases", 0),
+    "datapath": ("lane_datapath", "datapath_cases", 9),
     "slice": ("santilo_logic", "slice_cases", 0),
     "reset": ("santilo_logic", "reset_cases", 0),
 }

@@ -10,29 +10,31 @@ module prbs_generator #(
   output logic [Order-1:0] state_o  // last Order bits sent, bit 0 newest
 );
 
-  logic [Order-1:0] state_d, state_q;
-  logic [Width-1:0] data_d, data_q;
+  // The last Order bits and the new word side by side, in the order sent
+  logic [Order-1:0] history_q;
+  logic [Order+Width-1:0] line;
+  logic [Width-1:0] data_q;
 
-  always_comb begin
-    state_d = state_q;
-    data_d  = '0;
-    for (int unsigned i = 0; i < Width; i++) begin
-      data_d[i] = state_d[Order-1] ^ state_d[Tap-1];
-      state_d   = {state_d[Order-2:0], data_d[i]};
-    end
+  assign line[Order-1:0] = history_q;
+
+  for (genvar i = 0; i < Width; i++) begin : gen_bit
+    assign line[Order+i] = line[i] ^ line[i+Order-Tap];
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q <= '1;
-      data_q  <= '0;
+      history_q <= '1;
+      data_q    <= '0;
     end else begin
-      state_q <= state_d;
-      data_q  <= data_d;
+      history_q <= line[Order+Width-1:Width];
+      data_q    <= line[Order+Width-1:Order];
     end
   end
 
-  assign data_o  = data_q;
-  assign state_o = state_q;
+  for (genvar j = 0; j < Order; j++) begin : gen_state
+    assign state_o[j] = history_q[Order-1-j];
+  end
+
+  assign data_o = data_q;
 
 endmodule
