@@ -15,7 +15,7 @@ module lane_datapath (
   output logic        fifo_underflow_o,
   input  logic        check_clear_i,
   output logic [15:0] check_errors_o,
-  output logic [6:0]  align_o,           // 127 without alignment; one UI later sampling lowers it by 1 (mod 127)
+  output logic [6:0]  align_o,           // 127 with no alignment, 1 lower (mod 127) for sampling 1 UI later
   output logic        align_stable_o,
   input  logic        count_gate_i,
   output logic [15:0] ring_count_o,

@@ -395,27 +395,29 @@ async def sampling_point_and_recentre(dut):
     Loopback(dut)
     reference = await steady_align(dut)
 
-    # Sampling point one UI later. Latencies run from the first lane clock edge that carries the move, at which
-    # lane_data_i takes the later bits.
-    await clocks.shift_lane(UI)
-    align_latency = await first_change(dut, "align_o", get_sim_time("step"))
-    later = await steady_align(dut)
-    move = (later - reference) % 127
-    dut._log.info("sampling point one UI later: alignment %d to %d, %s clk100 cycles after lane_data_i", reference,
-                  later, align_latency)
-    assert move == 126, f"a later sampling point moved the alignment by {move}, not -1 (126)"
-    assert align_latency is not None
-    record("datapath_align_latency_cycles", align_latency)
+    # Sampling point one UI later, sixteen times over, which carries the lane clock through a whole clk100
+    # cycle. Latencies run from the first lane clock edge that carries the move, at which lane_data_i takes the
+    # later bits.
+    moves, align_latencies, errors_latencies = [], [], []
+    for _ in range(16):
+        await clocks.shift_lane(UI)
+        moved_at = get_sim_time("step")
+        errors_change = cocotb.start_soon(first_change(dut, "check_errors_o", moved_at))
+        align_latencies.append(await first_change(dut, "align_o", moved_at))
+        errors_latencies.append(await errors_change)
+        later = await steady_align(dut)
+        moves.append((later - reference) % 127)
+        reference = later
+    dut._log.info("sampling point one UI later, 16 times: alignment moves %s", moves)
+    dut._log.info("clk100 cycles from lane_data_i to align_o %s, to check_errors_o %s", align_latencies,
+                  errors_latencies)
+    assert moves == [126] * 16, f"a later sampling point moved the alignment by {moves}, not -1 (126)"
+    assert None not in align_latencies and None not in errors_latencies
+    record("datapath_align_latency_cycles", max(align_latencies))
+    record("datapath_errors_latency_cycles", max(errors_latencies))
 
-    await clocks.shift_lane(UI)
-    errors_latency = await first_change(dut, "check_errors_o", get_sim_time("step"))
-    dut._log.info("check_errors_o changed %s clk100 cycles after lane_data_i", errors_latency)
-    assert errors_latency is not None
-    record("datapath_errors_latency_cycles", errors_latency)
-    await clocks.shift_lane(-2 * UI)
-    reference = await steady_align(dut)
-
-    # Re-centres keep the alignment but for whole words of 16 bits
+    # The sixteen moves delayed the lane clock by a whole word, which the FIFO took from its occupancy. Re-centres
+    # restore it and keep the alignment but for whole words of 16 bits.
     moves = []
     durations = []
     for offset in range(4):
