@@ -419,24 +419,32 @@ async def sampling_point_and_recentre(dut):
     # The sixteen moves delayed the lane clock by a whole word, which the FIFO took from its occupancy. Re-centres
     # restore it and keep the alignment but for whole words of 16 bits.
     moves = []
-    durations = []
+    restarts = []
+    settled = []
     for offset in range(4):
         await ClockCycles(dut.clk100_i, 13 + offset)
         await recentre(dut)
-        cycles = 0
-        while read(dut, "rx_valid_o") == 0 or cycles == 0:
+
+        # Cycles are counted from the clk100 edge that takes the pulse
+        valid, aligns = [], []
+        for _ in range(40):
             await FallingEdge(dut.clk100_i)
-            cycles += 1
-            assert cycles < 100, "the FIFO did not restart after a re-centre"
-        durations.append(cycles)
+            valid.append(read(dut, "rx_valid_o"))
+            aligns.append(read(dut, "align_o"))
+        assert 1 in valid, "the FIFO did not restart after a re-centre"
+        restarts.append(valid.index(1) + 1)
+        settled.append(max(cycle for cycle in range(1, 40) if aligns[cycle] != aligns[cycle - 1]) + 1)
+        assert all(valid[restarts[-1] - 1:]), "the FIFO missed a word after its restart"
+
         align = await steady_align(dut)
         move = (align - reference) % 127
         words = next((k for k in range(-2, 3) if (16 * k) % 127 == move), None)
         moves.append(words)
         assert words is not None, f"a re-centre moved the alignment by {move}, not a multiple of 16"
-    dut._log.info("re-centres moved the alignment by %s words of 16 bits and took %s clk100 cycles", moves,
-                  durations)
-    record("datapath_recentre_cycles", max(durations))
+    dut._log.info("re-centres moved the alignment by %s words of 16 bits; rx_valid_o returned after %s clk100 "
+                  "cycles and align_o settled after %s", moves, restarts, settled)
+    record("datapath_recentre_cycles", max(restarts))
+    record("datapath_recentre_align_cycles", max(settled))
 
 
 async def ring_count(dut, cycles=256):
@@ -464,6 +472,10 @@ async def ring_counter(dut):
     stale = await ring_count(dut)
     await clocks.stop_lane()
     stopped = await ring_count(dut)
+    await clear_checker(dut)
+    await ClockCycles(dut.clk100_i, 16)
+    await FallingEdge(dut.clk100_i)
+    assert read(dut, "align_stable_o") == 0, "a lane with a stopped clock reads as aligned"
     dut._log.info("counts %s by lane clock period in ps, %d before the clock stopped, %d after", counts, stale,
                   stopped)
     assert stopped in (0, 1), f"a stopped lane clock gave {stopped}"
