@@ -12,7 +12,7 @@ module align_finder (
 
   localparam logic [6:0] NoAlign = 7'd127;
 
-  // Position of each state in the sequence from the all-ones state; state 0 is never reached
+  // Position of each state in the sequence from the all-ones state. State 0 is never reached and reads NoAlign.
   function automatic logic [128*7-1:0] index_table();
     logic [128*7-1:0] positions;
     logic [6:0] state;

@@ -51,23 +51,29 @@ module lane_datapath (
   );
 
   // TRANSMIT
+  // The PRBS31 generator and checker hold still unless selected, to save power. The PRBS7 pair always runs,
+  // since align_o follows it.
   logic [15:0] prbs7_word, prbs31_word, tx_word_d, tx_word_q;
   logic [6:0] tx_prbs7_state;
   logic [30:0] tx_prbs31_state;
-  logic tx_toggle_q;
+  logic prbs31_selected, tx_toggle_q;
+
+  assign prbs31_selected = pattern_i == PatternPrbs31;
 
   prbs_generator #(.Order(7), .Tap(6)) u_tx_prbs7 (
-    .clk_i   (clk100_i),
-    .rst_ni  (rst100_n),
-    .data_o  (prbs7_word),
-    .state_o (tx_prbs7_state)
+    .clk_i    (clk100_i),
+    .rst_ni   (rst100_n),
+    .enable_i (1'b1),
+    .data_o   (prbs7_word),
+    .state_o  (tx_prbs7_state)
   );
 
   prbs_generator #(.Order(31), .Tap(28)) u_tx_prbs31 (
-    .clk_i   (clk100_i),
-    .rst_ni  (rst100_n),
-    .data_o  (prbs31_word),
-    .state_o (tx_prbs31_state)
+    .clk_i    (clk100_i),
+    .rst_ni   (rst100_n),
+    .enable_i (prbs31_selected),
+    .data_o   (prbs31_word),
+    .state_o  (tx_prbs31_state)
   );
 
   always_comb begin
@@ -124,7 +130,7 @@ module lane_datapath (
 
   // CHECKERS
   logic [6:0] rx_prbs7_state;
-  logic [15:0] prbs7_errors, prbs31_errors;
+  logic [15:0] prbs31_data, prbs7_errors, prbs31_errors;
   logic [30:0] rx_prbs31_state;
   logic prbs7_word_error, prbs31_word_error;
 
@@ -139,18 +145,20 @@ module lane_datapath (
     .errors_o     (prbs7_errors)
   );
 
+  assign prbs31_data = prbs31_selected ? rx_data_o : '0;
+
   prbs_checker #(.Order(31), .Tap(28)) u_check_prbs31 (
     .clk_i        (clk100_i),
     .rst_ni       (rst100_n),
-    .data_i       (rx_data_o),
-    .valid_i      (rx_valid_o),
+    .data_i       (prbs31_data),
+    .valid_i      (rx_valid_o && prbs31_selected),
     .clear_i      (check_clear_i),
     .state_o      (rx_prbs31_state),
     .word_error_o (prbs31_word_error),
     .errors_o     (prbs31_errors)
   );
 
-  assign check_errors_o = pattern_i == PatternPrbs31 ? prbs31_errors : prbs7_errors;
+  assign check_errors_o = prbs31_selected ? prbs31_errors : prbs7_errors;
 
   align_finder u_align (
     .clk_i          (clk100_i),

@@ -6,6 +6,7 @@ module prbs_generator #(
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,
+  input  logic             enable_i,
   output logic [Width-1:0] data_o,
   output logic [Order-1:0] state_o  // last Order bits sent, bit 0 newest
 );
@@ -25,7 +26,7 @@ module prbs_generator #(
     if (!rst_ni) begin
       history_q <= '1;
       data_q    <= '0;
-    end else begin
+    end else if (enable_i) begin
       history_q <= line[Order+Width-1:Width];
       data_q    <= line[Order+Width-1:Order];
     end

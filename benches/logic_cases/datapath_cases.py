@@ -28,7 +28,7 @@ def record(name, value):
 
 
 def prbs_bits(order, tap, count):
-    """The generator's sequence from the all-ones state, as the contract defines it."""
+    """Fibonacci sequence from the all-ones state, new bit = s[order-1] ^ s[tap-1]."""
     state = (1 << order) - 1
     bits = []
     for _ in range(count):
@@ -48,6 +48,7 @@ class Clocks:
     def __init__(self, dut, lane_period=CLK200):
         self.dut = dut
         self.lane_period = lane_period
+        self.clk200 = None
         self.lane = None
 
     async def start(self, lane_phase=LANE_PHASE):
@@ -250,8 +251,8 @@ async def prbs_through_gearboxes(dut, pattern, order, tap):
     assert read(dut, "rx_valid_o") == 1
     assert not read(dut, "fifo_overflow_o") and not read(dut, "fifo_underflow_o")
 
-    # The line carries the contract's polynomial, bit 0 first, so the checker is not merely consistent with the
-    # generator
+    # The line must carry x^order + x^tap + 1 with bit 0 first. A checker that merely matches a wrong generator
+    # would pass everything else.
     bits = loop.bits[-1500:]
     assert any(bits)
     wrong = sum(bits[n] != bits[n - order] ^ bits[n - tap] for n in range(order, len(bits)))
@@ -325,8 +326,8 @@ async def fifo_across_lane_phase(dut):
     cocotb.start_soon(stream(dut, PRBS7_LANE_WORDS))
     clocks = await start(dut, lane_phase=0)
 
-    # clk200 serves only the transmit side, which the stream stands in for here, so it is stopped to save
-    # simulation time; the lane clock's phase is taken against the clk100 edges, which are clk200's rising edges
+    # clk200 serves only the transmit side, which the stream stands in for here, and is stopped to save simulation
+    # time. The lane clock's phase is taken from the clk100 edges, which are clk200's rising edges.
     clocks.clk200.stop()
     failures = []
     for step in range(21):
