@@ -449,15 +449,19 @@ async def sampling_point_and_recentre(dut):
 
 
 async def ring_count(dut, cycles=256):
+    """Count of one gate of cycles clk100 cycles, and the clk100 cycles from the gate's fall to count_done_o."""
     await FallingEdge(dut.clk100_i)
     dut.count_gate_i.value = 1
-    await ClockCycles(dut.clk100_i, cycles)
+    await ClockCycles(dut.clk100_i, 2)
+    await FallingEdge(dut.clk100_i)
+    assert read(dut, "count_done_o") == 0, "count_done_o stayed high into a new gate"
+    await ClockCycles(dut.clk100_i, cycles - 2)
     await FallingEdge(dut.clk100_i)
     dut.count_gate_i.value = 0
-    for _ in range(64):
+    for wait in range(1, 65):
         await FallingEdge(dut.clk100_i)
         if read(dut, "count_done_o"):
-            return read(dut, "ring_count_o")
+            return read(dut, "ring_count_o"), wait
     raise AssertionError("count_done_o did not rise")
 
 
@@ -465,21 +469,27 @@ async def ring_count(dut, cycles=256):
 async def ring_counter(dut):
     clocks = await start(dut)
     counts = {}
+    waits = []
     for period, expected in ((5000, 512), (5102, 502), (4902, 522)):
         await clocks.retune_lane(period)
-        counts[period] = await ring_count(dut)
+        counts[period], wait = await ring_count(dut)
+        waits.append(wait)
         assert abs(counts[period] - expected) <= 1, f"{counts[period]} counts at {period} ps, not {expected}"
     await clocks.retune_lane(5000)
-    stale = await ring_count(dut)
+    stale, _ = await ring_count(dut)
     await clocks.stop_lane()
-    stopped = await ring_count(dut)
+    stopped, stopped_wait = await ring_count(dut)
     await clear_checker(dut)
     await ClockCycles(dut.clk100_i, 16)
     await FallingEdge(dut.clk100_i)
     assert read(dut, "align_stable_o") == 0, "a lane with a stopped clock reads as aligned"
     dut._log.info("counts %s by lane clock period in ps, %d before the clock stopped, %d after", counts, stale,
                   stopped)
+    dut._log.info("count_done_o rose %s clk100 cycles after the gate fell, %d with the clock stopped", waits,
+                  stopped_wait)
     assert stopped in (0, 1), f"a stopped lane clock gave {stopped}"
+    record("datapath_count_done_cycles", max(waits))
+    record("datapath_count_timeout_cycles", stopped_wait)
 
 
 @cocotb.test()
