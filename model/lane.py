@@ -1,0 +1,263 @@
+"""One lane for the logic's testbench: transmitted bits in, rx_clk200 edges and retimer words out."""
+
+import math
+import random as random_module
+
+from model import ring, sampling
+from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_S, UI_PER_PERIOD, theta_after
+
+WORD_BITS = 8
+WORD_S = WORD_BITS * UI_S  # clk200 period
+LATENCY_UI = 16  # clk200 launch to the slicer, whole UI
+UNLOCKED_SCALE = 1.15  # free-running frequency of a ring that never locks
+KEPT_BITS = 4096  # transmitted bits kept behind the sampling point
+EDGE_TOLERANCE_S = 1e-15
+SETTLED_TAUS = 40  # a lag this many time constants old has reached its target to 4e-18
+
+
+def eye_centre_error_ui(table, code, skew_ui):
+    """Distance (UI) from the settled phase of ck0 at code to the nearest eye centre, for a lane of skew_ui."""
+    position = table.settled_phase_ui(code) + skew_ui
+    return abs(position - round(position))
+
+
+class LaneModel:
+    """A lane's ring, slicers and retimer, bit by bit.
+
+    The forwarded clock rises at multiples of 2.5 ns. The eye centre of bit k of the line (bit i of the word
+    launched at w * 5 ns is bit 8 w + i) reaches the slicers at (k + 16) UI + clock_delay_s - skew_ui UI, so
+    that ck0 of a ring settled at code 32 decides skew_ui after an eye centre. The ring's phase against the
+    clock is stepped once a clock period by the exact solution of Adler's equation, with the detune of that
+    period; a change of code, band or injection takes effect at the next clock period.
+    """
+
+    def __init__(self, table, skew_ui=0.0, closure_s=sampling.CLOSURE_S, seed=1, settling_tau_s=None,
+                 frequency_scale=1.0, clock_delay_s=sampling.CLOCK_DELAY_S, transitions=True, locks=True,
+                 word_parity=None, aperture_s=sampling.APERTURE_S, offsets_s=(0.0,) * 4,
+                 spacing_errors_s=(0.0,) * 4, input_jitter_rms_s=0.0, crossings=None):
+        if word_parity not in (None, 0, 1):
+            raise ValueError("word_parity must be 0, 1 or None")
+        if len(offsets_s) != sampling.TAPS or len(spacing_errors_s) != sampling.TAPS:
+            raise ValueError("offsets_s and spacing_errors_s need one value a tap")
+        self.table = table
+        self.skew_ui = skew_ui
+        self.random = random_module.Random(seed)
+        self.settling_tau_s = settling_tau_s
+        self.frequency_scale = frequency_scale * (1.0 if locks else UNLOCKED_SCALE)
+        self.clock_delay_s = clock_delay_s
+        self.transitions = transitions
+        self.locks = locks
+        self.word_parity = self.random.randrange(2) if word_parity is None else word_parity
+        self.aperture_s = aperture_s
+        self.offsets_s = tuple(offsets_s)
+        self.spacing_errors_s = tuple(spacing_errors_s)
+        self.tap_delays_s = [sampling.sampling_instant_s(0.0, tap, clock_delay_s, spacing_errors_s[tap])
+                             for tap in range(sampling.TAPS)]
+        self.jitter_rad = 2 * math.pi * input_jitter_rms_s / CLOCK_PERIOD_S
+        self.crossings = crossings if crossings is not None else sampling.UniformClosure(closure_s)
+        self.data_start_s = LATENCY_UI * UI_S + clock_delay_s - skew_ui * UI_S
+
+        # settings
+        self.band = table.band
+        self.code = MID_CODE
+        self.injection = True
+        target = self.band_frequency_hz(self.band, self.code)
+        self.frequency_start_hz, self.frequency_target_hz = target, target
+        self.frequency_since_s, self.frequency_tau_s = 0.0, 0.0
+
+        # ring state at the clock grid
+        self.grid_s = 0.0
+        theta = ring.steady_theta(*self._detune_and_lock_range(0.0))
+        self.theta = 0.0 if theta is None else theta
+        self.clock_noise = 0.0
+        self._start_step()
+        self.cycle = -1  # last ring period whose edge is known
+        self.edges = {}
+        self.last_lag_s = 0.0
+        self.word_cycle = None  # ring period of the last rx_clk200 edge handed out
+
+        # line
+        self.line = []
+        self.line_first = None  # bit index of line[0]
+        self.sent_first = None
+        self.crossing_cache = {}
+
+    # SETTINGS
+
+    def band_frequency_hz(self, band, code):
+        """Free-running frequency of this lane's ring at a band and detune code."""
+        return (self.table.free_running_hz[code] * ring.band_scale(band, self.table.band)
+                * self.frequency_scale)
+
+    def _retarget(self, time_s, tau_s):
+        self.frequency_start_hz = self.frequency_hz(time_s)
+        self.frequency_target_hz = self.band_frequency_hz(self.band, self.code)
+        self.frequency_since_s, self.frequency_tau_s = time_s, tau_s
+
+    def set_detune(self, code, time_s):
+        if not 0 <= code < ring.CODES:
+            raise ValueError(f"detune code {code} out of range")
+        self.code = code
+        self._retarget(time_s, self._tau_s(code))
+
+    def set_band(self, code, time_s):
+        if not 0 <= code < 128:
+            raise ValueError(f"band code {code} out of range")
+        self.band = code
+        self._retarget(time_s, self._tau_s(None))
+
+    def set_injection(self, on, time_s):
+        self.injection = bool(on)
+
+    def _tau_s(self, code):
+        if self.settling_tau_s is not None:
+            return self.settling_tau_s
+        return self.table.settling_taus_s.get(code, self.table.settling_tau_typical_s)
+
+    # RING
+
+    def frequency_hz(self, time_s):
+        """Free-running frequency of the ring at time_s, the last setting reached through its first-order lag."""
+        elapsed = time_s - self.frequency_since_s
+        if elapsed > SETTLED_TAUS * self.frequency_tau_s:
+            return self.frequency_target_hz
+        return ring.lagged(self.frequency_start_hz, self.frequency_target_hz, max(0.0, elapsed),
+                           self.frequency_tau_s)
+
+    def _detune_and_lock_range(self, time_s):
+        frequency = self.frequency_hz(time_s)
+        if not self.injection:
+            return ring.detune(frequency), 0.0
+        scale = ring.band_scale(self.band, self.table.band) * self.frequency_scale
+        lock_range = self.table.lock_range * scale if self.locks else 0.0
+        return ring.detune(frequency, CLOCK_HZ, self.table.offset_hz * scale), lock_range
+
+    def _start_step(self):
+        self.step_detune, self.step_lock_range = self._detune_and_lock_range(self.grid_s + CLOCK_PERIOD_S / 2)
+
+    def _advance(self):
+        self.theta = theta_after(self.theta, self.step_detune, self.step_lock_range, CLOCK_PERIOD_S)
+        self.grid_s += CLOCK_PERIOD_S
+        if self.jitter_rad:
+            noise = self.random.gauss(0.0, self.jitter_rad)
+            self.theta -= noise - self.clock_noise
+            self.clock_noise = noise
+        self._start_step()
+
+    def theta_at(self, time_s):
+        """Ring phase against the ideal clock (rad, unwrapped), clock phase noise included."""
+        while time_s >= self.grid_s + CLOCK_PERIOD_S:
+            self._advance()
+        return theta_after(self.theta, self.step_detune, self.step_lock_range, time_s - self.grid_s) + self.clock_noise
+
+    def _ring_edge_s(self, cycle):
+        """Time of the ring's ck0 edge that starts ring period cycle: t = cycle T + tap phase(theta(t)) UI.
+
+        Solved by iteration from the last edge's lag, which converges at once on a settled ring.
+        """
+        base = cycle * CLOCK_PERIOD_S
+        time = base + self.last_lag_s
+        for _ in range(8):
+            lag = self.table.tap.phase_ui(self.theta_at(time)) * UI_S
+            moved = abs(base + lag - time)
+            time = base + lag
+            if moved < EDGE_TOLERANCE_S:
+                break
+        self.last_lag_s = lag
+        return time
+
+    def ring_edge_s(self, cycle):
+        while self.cycle < cycle:
+            self.cycle += 1
+            self.edges[self.cycle] = self._ring_edge_s(self.cycle)
+            self.edges.pop(self.cycle - 8, None)
+        return self.edges[cycle]
+
+    # LINE
+
+    def send(self, time_s, bits):
+        """Take the 8 bits put on serial_data at the clk200 rise at time_s (an int, bit 0 earliest, or 8 bits)."""
+        word = round(time_s / WORD_S)
+        if abs(time_s - word * WORD_S) > 1e-12:
+            raise ValueError(f"a word must be launched at a clk200 rise, not at {time_s} s")
+        if isinstance(bits, int):
+            if not 0 <= bits < 1 << WORD_BITS:
+                raise ValueError(f"word {bits} out of range")
+            values = [(bits >> index) & 1 for index in range(WORD_BITS)]
+        else:
+            values = [int(bit) for bit in bits]
+            if len(values) != WORD_BITS or any(bit not in (0, 1) for bit in values):
+                raise ValueError("a word is 8 bits of 0 or 1")
+        first = word * WORD_BITS
+        if self.line_first is None:
+            self.line_first = self.sent_first = first
+        elif first != self.line_first + len(self.line):
+            raise ValueError(f"words must be sent one a clk200 period in order; got the word at {time_s} s")
+        self.line.extend(values)
+        if len(self.line) > 2 * KEPT_BITS:
+            self.line = self.line[KEPT_BITS:]
+            self.line_first += KEPT_BITS
+            self.crossing_cache = {key: value for key, value in self.crossing_cache.items()
+                                   if key >= self.line_first}
+
+    def bit(self, index):
+        """Transmitted bit index of the line; low before the first word sent."""
+        if self.sent_first is None:
+            raise RuntimeError("no word has been sent yet")
+        if index < self.sent_first:
+            return 0
+        if index < self.line_first:
+            raise RuntimeError(f"bit {index} is no longer kept")
+        offset = index - self.line_first
+        if offset >= len(self.line):
+            raise RuntimeError(f"bit {index} has not been sent yet: send the words before asking for the next word")
+        return self.line[offset]
+
+    def _crossing_s(self, index, before, after):
+        """Crossing from bit index - 1 to bit index at the slicers, drawn once."""
+        crossing = self.crossing_cache.get(index)
+        if crossing is None:
+            boundary = self.data_start_s + (index - 0.5) * UI_S
+            crossing = self.crossings.crossing_s(boundary, before, after, self.random)
+            self.crossing_cache[index] = crossing
+        return crossing
+
+    def sample(self, tap, sample_s):
+        """Bit that the slicer on tap decides at sample_s."""
+        if not self.transitions:
+            return 0
+        position = (sample_s - self.data_start_s) / UI_S
+        later = math.floor(position + 0.5)
+        if position >= later:
+            later += 1
+        offset = later - self.line_first if self.line_first is not None else -1
+        if 1 <= offset < len(self.line):
+            before, after = self.line[offset - 1], self.line[offset]
+        else:
+            before, after = self.bit(later - 1), self.bit(later)
+        if before == after:
+            return before
+        return sampling.sampled_bit(sample_s, self._crossing_s(later, before, after), before, after, self.random,
+                                    self.aperture_s, self.offsets_s[tap])
+
+    def cycle_bits(self, cycle):
+        """The four bits decided on ck0 to ck270 in ring period cycle."""
+        edge = self.ring_edge_s(cycle)
+        return [self.sample(tap, edge + delay) for tap, delay in enumerate(self.tap_delays_s)]
+
+    # RETIMER
+
+    def next_word(self):
+        """Next rx_clk200 rising edge (s) and the 8 bits, bit 0 earliest, presented from it until the next.
+
+        rx_clk200 rises at ck90's decision in every other ring period, the periods of word_parity, and presents
+        the bits decided in the two ring periods before.
+        """
+        if self.word_cycle is None:
+            cycle = 2 + (self.word_parity - 2) % 2
+        else:
+            cycle = self.word_cycle + 2
+        edge = self.ring_edge_s(cycle)
+        word = self.cycle_bits(cycle - 2) + self.cycle_bits(cycle - 1)
+        self.word_cycle = cycle
+        return edge + UI_S + self.clock_delay_s, word
