@@ -167,6 +167,9 @@ class LaneModel:
         return time
 
     def ring_edge_s(self, cycle):
+        """Time of the ring's ck0 edge that starts ring period cycle; the last 8 periods are kept."""
+        if cycle not in self.edges and cycle <= self.cycle:
+            raise RuntimeError(f"ring period {cycle} is past")
         while self.cycle < cycle:
             self.cycle += 1
             self.edges[self.cycle] = self._ring_edge_s(self.cycle)
@@ -226,10 +229,7 @@ class LaneModel:
         """Bit that the slicer on tap decides at sample_s."""
         if not self.transitions:
             return 0
-        position = (sample_s - self.data_start_s) / UI_S
-        later = math.floor(position + 0.5)
-        if position >= later:
-            later += 1
+        later = math.floor((sample_s - self.data_start_s) / UI_S) + 1
         offset = later - self.line_first if self.line_first is not None else -1
         if 1 <= offset < len(self.line):
             before, after = self.line[offset - 1], self.line[offset]

@@ -16,6 +16,7 @@ COLUMNS = ("code", "locked", "phase_ui", "settling_ps", "dwell_ns", "free_runnin
 BIAS_UNITS = 114  # ring_bias units with the band code at zero, one more a band LSB
 SETTLED_PS = 1.0  # the ring bench's settling bound on the lag
 SETTLED_SPAN_S = 10e-9  # over the code's last 10 ns
+END_MARGIN = 1.005  # least lock range of a one-sided fit, of the one that just holds the end code
 STEPS_A_PERIOD = 4  # integration steps of the settling fit
 TAU_GRID_S = [0.5e-9 * 1.5 ** n for n in range(14)]  # 0.5 to 97 ns
 
@@ -145,7 +146,8 @@ class RingTable:
     on each side. With both edges in the table the lock range is half their distance and the offset their mean
     less the clock. With one edge (the locked run reaches an end code) the lock range is the one for which the
     phase falls against theta at a clock period a turn over the locked codes, as it does at the corners with two
-    edges; the offset then follows from the edge.
+    edges, but no less than 0.5 % above the least that keeps the end code locked; the offset then follows from
+    the edge.
     """
 
     def __init__(self, codes, locked, phase_ui, settling_ps, dwell_ns, free_running_hz, band, corner, source=""):
@@ -256,8 +258,10 @@ class RingTable:
             return covariance / sum((t - mean_theta) ** 2 for t in thetas)
 
         target = -UI_PER_PERIOD / (2 * math.pi)
-        low_range, high_range = least * (1 + 1e-9), least * 20
-        if not slope(low_range) > target > slope(high_range):
+        low_range, high_range = least * END_MARGIN, least * 20
+        if slope(low_range) <= target:
+            return low_range, edge - side * low_range - CLOCK_HZ
+        if slope(high_range) >= target:
             raise TableError(f"{self.source}: no lock range gives a phase slope of a clock period a turn")
         for _ in range(100):
             middle = (low_range + high_range) / 2

@@ -1,5 +1,7 @@
 """Slicer sampling of a lane: sampling instants of the quarter phases and the bit each slicer decides."""
 
+import math
+
 from model.ring import UI_S
 
 APERTURE_S = 22e-12  # slicer block bench, tt
@@ -11,6 +13,11 @@ TAPS = 4  # ck0, ck90, ck180, ck270
 def sampling_instant_s(ring_edge_s, tap, clock_delay_s=CLOCK_DELAY_S, spacing_error_s=0.0):
     """Decision time of the slicer on tap (0 to 3 for ck0 to ck270) in the ring period that starts at ring_edge_s."""
     return ring_edge_s + tap * UI_S + clock_delay_s + spacing_error_s
+
+
+def later_bit(sample_s, first_centre_s):
+    """Index of the later bit at the bit boundary nearest sample_s, bit 0's eye centre at first_centre_s."""
+    return math.floor((sample_s - first_centre_s) / UI_S) + 1
 
 
 def crossing_shift_s(offset_s, rising):
