@@ -247,6 +247,13 @@ class LaneModel:
 
     # RETIMER
 
+    def reset_divider(self, parity=None):
+        """Restart the divide-by-two at a new parity against the ring periods (drawn from the seed when None),
+        from the next word on."""
+        if parity not in (None, 0, 1):
+            raise ValueError("parity must be 0, 1 or None")
+        self.word_parity = self.random.randrange(2) if parity is None else parity
+
     def next_word(self):
         """Next rx_clk200 rising edge (s) and the 8 bits, bit 0 earliest, presented from it until the next.
 
@@ -254,9 +261,11 @@ class LaneModel:
         the bits decided in the two ring periods before.
         """
         if self.word_cycle is None:
-            cycle = 2 + (self.word_parity - 2) % 2
+            cycle = 2 + self.word_parity
         else:
             cycle = self.word_cycle + 2
+            if cycle % 2 != self.word_parity:
+                cycle += 1
         edge = self.ring_edge_s(cycle)
         word = self.cycle_bits(cycle - 2) + self.cycle_bits(cycle - 1)
         self.word_cycle = cycle

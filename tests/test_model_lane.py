@@ -78,6 +78,15 @@ def test_word_parity_moves_the_word_by_half(tt):
     assert odd.shifts(100, 1500)[0] - even.shifts(100, 1500)[0] == 4
 
 
+def test_divider_reset_moves_the_word_by_half(tt):
+    link = Link(LaneModel(tt, word_parity=0)).run(100)
+    before = link.shifts(200, 790)
+    link.lane.reset_divider(1)
+    link.run(100)
+    assert link.edges[100] - link.edges[99] == pytest.approx(3 * CLOCK_PERIOD_S, abs=1e-15)
+    assert link.shifts(900, 1500) == [before[0] + 4]  # one ring period's bits are not presented
+
+
 def test_rx_clock_edges_of_a_settled_ring(tt):
     link = Link(LaneModel(tt, word_parity=0, clock_delay_s=0.7e-9)).run(50)
     for count, edge in enumerate(link.edges):
