@@ -12,6 +12,7 @@ LATENCY_UI = 16  # clk200 launch to the slicer, whole UI
 UNLOCKED_SCALE = 1.15  # free-running frequency of a ring that never locks
 KEPT_BITS = 4096  # transmitted bits kept behind the sampling point
 EDGE_TOLERANCE_S = 1e-15
+QUIET_RAD = 1e-4
 SETTLED_TAUS = 40  # a lag this many time constants old has reached its target to 4e-18
 
 
@@ -40,6 +41,7 @@ class LaneModel:
         if len(offsets_s) != sampling.TAPS or len(spacing_errors_s) != sampling.TAPS:
             raise ValueError("offsets_s and spacing_errors_s need one value a tap")
         self.table = table
+        self.tap_phase_ui = table.tap.phase_ui
         self.skew_ui = skew_ui
         self.random = random_module.Random(seed)
         self.settling_tau_s = settling_tau_s
@@ -135,8 +137,16 @@ class LaneModel:
     def _start_step(self):
         self.step_detune, self.step_lock_range = self._detune_and_lock_range(self.grid_s + CLOCK_PERIOD_S / 2)
 
+    def _theta_after(self, theta, duration_s):
+        """theta_after with this clock period's detune; a phase that moves less than 1e-4 rad a period (0.04 ps)
+        is stepped by Euler's rule, whose fixed point is the exact locked phase."""
+        rate = ring.dtheta_dt(theta, self.step_detune, self.step_lock_range)
+        if abs(rate) * CLOCK_PERIOD_S < QUIET_RAD:
+            return theta + rate * duration_s
+        return theta_after(theta, self.step_detune, self.step_lock_range, duration_s)
+
     def _advance(self):
-        self.theta = theta_after(self.theta, self.step_detune, self.step_lock_range, CLOCK_PERIOD_S)
+        self.theta = self._theta_after(self.theta, CLOCK_PERIOD_S)
         self.grid_s += CLOCK_PERIOD_S
         if self.jitter_rad:
             noise = self.random.gauss(0.0, self.jitter_rad)
@@ -148,7 +158,7 @@ class LaneModel:
         """Ring phase against the ideal clock (rad, unwrapped), clock phase noise included."""
         while time_s >= self.grid_s + CLOCK_PERIOD_S:
             self._advance()
-        return theta_after(self.theta, self.step_detune, self.step_lock_range, time_s - self.grid_s) + self.clock_noise
+        return self._theta_after(self.theta, time_s - self.grid_s) + self.clock_noise
 
     def _ring_edge_s(self, cycle):
         """Time of the ring's ck0 edge that starts ring period cycle: t = cycle T + tap phase(theta(t)) UI.
@@ -158,7 +168,7 @@ class LaneModel:
         base = cycle * CLOCK_PERIOD_S
         time = base + self.last_lag_s
         for _ in range(8):
-            lag = self.table.tap.phase_ui(self.theta_at(time)) * UI_S
+            lag = self.tap_phase_ui(self.theta_at(time)) * UI_S
             moved = abs(base + lag - time)
             time = base + lag
             if moved < EDGE_TOLERANCE_S:
@@ -243,7 +253,10 @@ class LaneModel:
     def cycle_bits(self, cycle):
         """The four bits decided on ck0 to ck270 in ring period cycle."""
         edge = self.ring_edge_s(cycle)
-        return [self.sample(tap, edge + delay) for tap, delay in enumerate(self.tap_delays_s)]
+        sample = self.sample
+        delays = self.tap_delays_s
+        return [sample(0, edge + delays[0]), sample(1, edge + delays[1]), sample(2, edge + delays[2]),
+                sample(3, edge + delays[3])]
 
     # RETIMER
 
