@@ -249,3 +249,21 @@ def test_phase_noise_spreads_the_edges(tt):
     lags = [noisy.ring_edge_s(cycle) - quiet.ring_edge_s(cycle) for cycle in range(100, 2100)]
     rms = math.sqrt(sum(lag * lag for lag in lags) / len(lags))
     assert 0.5e-12 < rms < 5e-12
+
+
+@pytest.mark.parametrize("skew", [-2.0, 0.0, 2.0])
+def test_words_sent_by_the_previous_edge_are_enough(tt, skew):
+    lane = LaneModel(tt, skew_ui=skew)
+    draw = random.Random(1)
+    now, sent = 0.0, 0
+    for count in range(600):
+        while sent * WORD_S <= now:
+            lane.send(sent * WORD_S, draw.randrange(256))
+            sent += 1
+        if count == 200:
+            lane.set_detune(62, now)
+        if count == 400:
+            lane.set_detune(3, now)
+        edge, _ = lane.next_word()
+        assert edge > now
+        now = edge
