@@ -4,7 +4,7 @@ import math
 import random as random_module
 
 from model import ring, sampling
-from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_S, UI_PER_PERIOD, theta_after
+from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_S, theta_after
 
 WORD_BITS = 8
 WORD_S = WORD_BITS * UI_S  # clk200 period

@@ -107,7 +107,7 @@ class TapPhase:
 
     def __init__(self, thetas, phases_ui):
         if len(thetas) < 2 or any(b <= a for a, b in zip(thetas, thetas[1:])):
-            raise TableError("the locked codes' phases of the ring must rise with code")
+            raise TableError("the locked codes' Adler phases must rise with code")
         if any(b >= a for a, b in zip(phases_ui, phases_ui[1:])):
             raise TableError("the locked phase must fall with code")
         self.thetas = list(thetas) + [thetas[0] + 2 * math.pi]
