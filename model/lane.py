@@ -4,7 +4,7 @@ import math
 import random as random_module
 
 from model import ring, sampling
-from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_S, theta_after
+from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_PER_PERIOD, UI_S, theta_after
 
 WORD_BITS = 8
 WORD_S = WORD_BITS * UI_S  # clk200 period
@@ -13,6 +13,7 @@ UNLOCKED_SCALE = 1.15  # free-running frequency of a ring that never locks
 KEPT_BITS = 4096  # transmitted bits kept behind the sampling point
 EDGE_TOLERANCE_S = 1e-15
 QUIET_RAD = 1e-4
+UI_A_RADIAN = UI_PER_PERIOD / (2 * math.pi)
 SETTLED_TAUS = 40  # a lag this many time constants old has reached its target to 4e-18
 
 
@@ -72,6 +73,7 @@ class LaneModel:
         theta = ring.steady_theta(*self._detune_and_lock_range(0.0))
         self.theta = 0.0 if theta is None else theta
         self.clock_noise = 0.0
+        self.free_running, self.free_lag_ui = False, 0.0
         self._start_step()
         self.cycle = -1  # last ring period whose edge is known
         self.edges = {}
@@ -136,6 +138,26 @@ class LaneModel:
 
     def _start_step(self):
         self.step_detune, self.step_lock_range = self._detune_and_lock_range(self.grid_s + CLOCK_PERIOD_S / 2)
+        free = self.step_lock_range == 0
+        if free != self.free_running:
+            self._change_edge_map(free)
+
+    def _change_edge_map(self, free):
+        """Switch the edges between the tap phase of a locked ring and the even spacing of a free one, keeping the
+        edge where it is. An injected ring's taps sit at the tap phase of theta; without injection theta only
+        counts turns, so theta is mapped back through the inverse tap phase when injection returns."""
+        theta = self.theta + self.clock_noise
+        if free:
+            self.free_lag_ui = self.tap_phase_ui(theta) + theta * UI_A_RADIAN
+        else:
+            self.theta = self.table.tap.theta(self.free_lag_ui - theta * UI_A_RADIAN) - self.clock_noise
+        self.free_running = free
+
+    def lag_ui(self, theta):
+        """Lag of ck0 behind the clock (UI against the mid code) at ring phase theta."""
+        if self.free_running:
+            return self.free_lag_ui - theta * UI_A_RADIAN
+        return self.tap_phase_ui(theta)
 
     def _theta_after(self, theta, duration_s):
         """theta_after with this clock period's detune; a phase that moves less than 1e-4 rad a period (0.04 ps)
@@ -168,7 +190,7 @@ class LaneModel:
         base = cycle * CLOCK_PERIOD_S
         time = base + self.last_lag_s
         for _ in range(8):
-            lag = self.tap_phase_ui(self.theta_at(time)) * UI_S
+            lag = self.lag_ui(self.theta_at(time)) * UI_S
             moved = abs(base + lag - time)
             time = base + lag
             if moved < EDGE_TOLERANCE_S:

@@ -114,6 +114,17 @@ class TapPhase:
         self.phases = list(phases_ui) + [phases_ui[0] - UI_PER_PERIOD]
         self.first = thetas[0]
 
+    def theta(self, phase_ui):
+        """Inverse of phase_ui."""
+        turns = math.floor((self.phases[0] - phase_ui) / UI_PER_PERIOD)
+        reduced = phase_ui + UI_PER_PERIOD * turns
+        index = len(self.phases) - 1
+        while index > 1 and self.phases[index - 1] <= reduced:
+            index -= 1
+        theta_a, theta_b = self.thetas[index - 1], self.thetas[index]
+        phase_a, phase_b = self.phases[index - 1], self.phases[index]
+        return theta_a + (theta_b - theta_a) * (reduced - phase_a) / (phase_b - phase_a) + 2 * math.pi * turns
+
     def phase_ui(self, theta):
         turns = math.floor((theta - self.first) / (2 * math.pi))
         reduced = theta - 2 * math.pi * turns

@@ -138,13 +138,41 @@ def test_injection_off_runs_free(tt):
     lane.set_injection(False, 0.0)
     lane.set_band(tt.band + 6, 0.0)
     expected = lane.band_frequency_hz(tt.band + 6, 32)
-    assert ring_frequency_hz(lane, 200, 4200) == pytest.approx(expected, rel=1e-4)
+    assert ring_frequency_hz(lane, 200, 4200) == pytest.approx(expected, rel=1e-6)
     lane = LaneModel(tt)
     lane.set_injection(False, 0.0)
     lane.set_band(tt.band + 6, 0.0)
     link = Link(lane).run(600)
     rx = (len(link.edges) - 101) / (link.edges[-1] - link.edges[100])
     assert rx == pytest.approx(expected / 2, rel=1e-3)
+
+
+def test_free_ring_edges_are_even(tt):
+    lane = LaneModel(tt)
+    lane.set_detune(60, 0.0)
+    lane.set_injection(False, 0.0)
+    period = 1 / lane.band_frequency_hz(tt.band, 60)
+    previous = lane.ring_edge_s(100)
+    for cycle in range(101, 1000):
+        edge = lane.ring_edge_s(cycle)
+        assert edge - previous == pytest.approx(period, rel=1e-6)
+        previous = edge
+
+
+def test_injection_off_and_on_keeps_the_edges_and_locks_again(tt):
+    lane = LaneModel(tt)
+    lane.set_detune(20, 0.0)
+    previous = lane.ring_edge_s(0)
+    for cycle in range(1, 3000):
+        if cycle == 400:
+            lane.set_injection(False, previous)
+        if cycle == 1400:
+            lane.set_injection(True, previous)
+        edge = lane.ring_edge_s(cycle)
+        assert 0.9 * CLOCK_PERIOD_S < edge - previous < 1.1 * CLOCK_PERIOD_S
+        previous = edge
+    lag_ui = (previous - 2999 * CLOCK_PERIOD_S) / UI_S
+    assert math.remainder(lag_ui - tt.phase_ui[20], 4) == pytest.approx(0.0, abs=0.005)
 
 
 def test_unlocked_code_slips_at_the_beat(tt):
@@ -169,9 +197,9 @@ def test_locked_codes_hold_the_clock(tt):
 def test_ring_that_never_locks(tt):
     lane = LaneModel(tt, locks=False)
     shifted = 1.15 * (tt.free_running_hz[32] - tt.offset_hz)
-    assert ring_frequency_hz(lane, 100, 4100) == pytest.approx(shifted, rel=1e-4)
+    assert ring_frequency_hz(lane, 100, 4100) == pytest.approx(shifted, rel=1e-6)
     lane.set_injection(False, 0.0)
-    assert ring_frequency_hz(lane, 4200, 8200) == pytest.approx(1.15 * tt.free_running_hz[32], rel=1e-4)
+    assert ring_frequency_hz(lane, 4200, 8200) == pytest.approx(1.15 * tt.free_running_hz[32], rel=1e-6)
 
 
 def test_stuck_line_reads_low(tt):

@@ -112,6 +112,13 @@ def test_tap_phase_runs_a_clock_period_a_turn(table):
     assert all(b < a for a, b in zip(samples, samples[1:]))
 
 
+def test_tap_phase_inverse(table):
+    for theta in (-7.0, -1.2, 0.0, 0.4, 1.5, 2.5, 4.0, 11.0):
+        assert table.tap.theta(table.tap.phase_ui(theta)) == pytest.approx(theta, abs=1e-9)
+    first = table.locked_codes[0]
+    assert table.tap.theta(table.phase_ui[first]) == pytest.approx(table.theta(first), abs=1e-12)
+
+
 def test_fitted_lock_range_and_offset():
     figures = {}
     for corner in CORNERS:
