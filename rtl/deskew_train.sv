@@ -220,14 +220,15 @@ module deskew_train #(
   end
 
   // OUTPUTS
-  logic entering_pipeline, entering_count, final_recentre;
-  assign entering_pipeline = state_q == SETTLE && state_d == PIPELINE;
-  assign entering_count    = state_q == PIPELINE && state_d == COUNT;
-  assign final_recentre    = state_q == FINAL_SETTLE && state_d == FINAL_PIPELINE;
+  // A lane's FIFO is re-centred as its code steps, so the flush and refill are over before the count
+  logic entering_settle, entering_count, final_recentre;
+  assign entering_settle = state_q == SETTLE && timer_q == 8'd0;
+  assign entering_count  = state_q == PIPELINE && state_d == COUNT;
+  assign final_recentre  = state_q == FINAL_SETTLE && state_d == FINAL_PIPELINE;
 
   assign count_gate_o    = state_q == COUNT;
   assign check_clear_o   = entering_count;
-  assign fifo_recentre_o = final_recentre ? {Lanes{1'b1}} : (entering_pipeline ? recentre : '0);
+  assign fifo_recentre_o = final_recentre ? {Lanes{1'b1}} : (entering_settle ? recentre : '0);
   assign busy_o          = state_q != IDLE;
   assign done_o          = done_q;
   assign train_cycles_o  = train_cycles_q;

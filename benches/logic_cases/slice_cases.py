@@ -33,7 +33,7 @@ def boundary_codes(table, skew_ui):
         end = table.phase_ui[high] + skew_ui
         for turn in range(-3, 4):
             crossing = turn + 0.5
-            if (start - crossing) * (end - crossing) <= 0 and start != end:
+            if start > crossing >= end:
                 boundaries.append(low + (start - crossing) / (start - end))
     return sorted(boundaries)
 
@@ -53,7 +53,7 @@ def clipped_table(table, skew_ui):
             low = math.ceil(far) + 3
         else:
             high = math.floor(far) - 3
-    elif boundaries and boundaries[0] < MID_CODE:
+    elif boundaries and boundaries[0] <= MID_CODE:
         high = MID_CODE + 10
     else:
         low = MID_CODE - 10
@@ -229,7 +229,7 @@ async def training_ff(dut):
 @cocotb.test()
 async def training_slowest_settling(dut):
     """Every code step settles with the slowest time constant that any corner's dwell column gives."""
-    worst_s = max(ring_table(corner).settling_tau_worst_s() for corner in CORNERS)
+    worst_s = max(ring_table(corner).settling_tau_worst_s for corner in CORNERS)
     dut._log.info(f"settling time constant {worst_s * 1e9:.1f} ns")
     training_us, problems = await run_training(dut, "tt_025C_1v80", settling_tau_s=worst_s)
     assert not problems, "; ".join(problems)

@@ -15,6 +15,10 @@ CLK100_PS = 10000
 CLK200_PS = 5000
 PS = 1e-12
 
+# Lane clock edges and words go onto the ports on a 250 ps grid, so that lanes share simulator events. The
+# model samples at its own edge times; the grid only moves when the datapath sees them, by less than 250 ps.
+GRID_PS = 250
+
 # Closure between two bits at the slicer, from the schematic lane of run 11
 CLOSURE_S = {"tt_025C_1v80": 23.8e-12, "ss_105C_1v71": 38.8e-12, "ff_n40C_1v89": 29.4e-12}
 
@@ -76,6 +80,18 @@ def unsigned(handle):
         return int(str(value).lower().replace("x", "0").replace("z", "0"), 2)
 
 
+def on_grid(time_ps):
+    return -int(-time_ps // GRID_PS) * GRID_PS
+
+
+def word_value(bits):
+    """A lane model's word (bit 0 earliest) as lane_data_i's byte."""
+    value = 0
+    for index, bit in enumerate(bits):
+        value |= bit << index
+    return value
+
+
 class Slice:
     """santilo_logic between cocotb's clocks, its register bus and one LaneModel a lane."""
 
@@ -90,11 +106,17 @@ class Slice:
         self.detune = [None] * LANES
         self.inject = [None] * LANES
         self.log = dut._log
+        self.origin_ps = 0
 
     # CLOCKS AND RESET
 
     async def start(self, reset_cycles=8):
+        """Clocks from a multiple of clk100's period, which is time zero of the lane models."""
         dut = self.dut
+        now_ps = get_sim_time("ps")
+        self.origin_ps = -(-now_ps // CLK100_PS) * CLK100_PS
+        if self.origin_ps > now_ps:
+            await Timer(self.origin_ps - now_ps, "ps")
         dut.rst_ni.value = 0
         dut.lane_clock_i.value = 0
         dut.lane_data_i.value = 0
@@ -124,13 +146,13 @@ class Slice:
         serial = self.dut.serial_data_o
         while True:
             await FallingEdge(self.dut.clk200_i)
-            launch_s = (get_sim_time("ps") - CLK200_PS // 2) * PS
+            launch_s = (get_sim_time("ps") - self.origin_ps - CLK200_PS // 2) * PS
             word = unsigned(serial)
             for index, lane in enumerate(self.lanes):
                 lane.send(launch_s, (word >> (8 * index)) & 0xFF)
 
     def read_controls(self):
-        now_s = get_sim_time("ps") * PS
+        now_s = (get_sim_time("ps") - self.origin_ps) * PS
         band = unsigned(self.dut.band_o)
         detune = unsigned(self.dut.detune_o)
         inject = unsigned(self.dut.inject_enable_o)
@@ -161,10 +183,11 @@ class Slice:
         edges, so the datapath takes it at the next rise as it would take a retimer word.
         """
         dut = self.dut
+        origin = self.origin_ps
         events = []
         for index, lane in enumerate(self.lanes):
             edge_s, word = lane.next_word()
-            heapq.heappush(events, (round(edge_s / PS), index, 1, word))
+            heapq.heappush(events, (on_grid(origin + edge_s / PS), index, 1, word_value(word)))
         while True:
             time_ps, index, rising, word = heapq.heappop(events)
             now_ps = get_sim_time("ps")
@@ -174,8 +197,9 @@ class Slice:
                 if rising:
                     self.clock_bits |= 1 << index
                     edge_s, next_word = self.lanes[index].next_word()
-                    next_ps = round(edge_s / PS)
-                    fall_ps = time_ps + max(1, (next_ps - time_ps) // 2)
+                    next_ps = on_grid(origin + edge_s / PS)
+                    next_word = word_value(next_word)
+                    fall_ps = on_grid(time_ps + (next_ps - time_ps) / 2)
                     heapq.heappush(events, (fall_ps, index, 0, word))
                     heapq.heappush(events, (next_ps, index, 1, next_word))
                 else:
