@@ -4,7 +4,7 @@ import math
 import random as random_module
 
 from model import ring, sampling
-from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_S, UI_PER_PERIOD, theta_after
+from model.ring import CLOCK_HZ, CLOCK_PERIOD_S, MID_CODE, UI_PER_PERIOD, UI_S, theta_after
 
 WORD_BITS = 8
 WORD_S = WORD_BITS * UI_S  # clk200 period
@@ -12,6 +12,8 @@ LATENCY_UI = 16  # clk200 launch to the slicer, whole UI
 UNLOCKED_SCALE = 1.15  # free-running frequency of a ring that never locks
 KEPT_BITS = 4096  # transmitted bits kept behind the sampling point
 EDGE_TOLERANCE_S = 1e-15
+QUIET_RAD = 1e-4
+UI_A_RADIAN = UI_PER_PERIOD / (2 * math.pi)
 SETTLED_TAUS = 40  # a lag this many time constants old has reached its target to 4e-18
 
 
@@ -40,6 +42,7 @@ class LaneModel:
         if len(offsets_s) != sampling.TAPS or len(spacing_errors_s) != sampling.TAPS:
             raise ValueError("offsets_s and spacing_errors_s need one value a tap")
         self.table = table
+        self.tap_phase_ui = table.tap.phase_ui
         self.skew_ui = skew_ui
         self.random = random_module.Random(seed)
         self.settling_tau_s = settling_tau_s
@@ -70,6 +73,7 @@ class LaneModel:
         theta = ring.steady_theta(*self._detune_and_lock_range(0.0))
         self.theta = 0.0 if theta is None else theta
         self.clock_noise = 0.0
+        self.free_running, self.free_lag_ui = False, 0.0
         self._start_step()
         self.cycle = -1  # last ring period whose edge is known
         self.edges = {}
@@ -134,9 +138,37 @@ class LaneModel:
 
     def _start_step(self):
         self.step_detune, self.step_lock_range = self._detune_and_lock_range(self.grid_s + CLOCK_PERIOD_S / 2)
+        free = self.step_lock_range == 0
+        if free != self.free_running:
+            self._change_edge_map(free)
+
+    def _change_edge_map(self, free):
+        """Switch the edges between the tap phase of a locked ring and the even spacing of a free one, keeping the
+        edge where it is. An injected ring's taps sit at the tap phase of theta; without injection theta only
+        counts turns, so theta is mapped back through the inverse tap phase when injection returns."""
+        theta = self.theta + self.clock_noise
+        if free:
+            self.free_lag_ui = self.tap_phase_ui(theta) + theta * UI_A_RADIAN
+        else:
+            self.theta = self.table.tap.theta(self.free_lag_ui - theta * UI_A_RADIAN) - self.clock_noise
+        self.free_running = free
+
+    def lag_ui(self, theta):
+        """Lag of ck0 behind the clock (UI against the mid code) at ring phase theta."""
+        if self.free_running:
+            return self.free_lag_ui - theta * UI_A_RADIAN
+        return self.tap_phase_ui(theta)
+
+    def _theta_after(self, theta, duration_s):
+        """theta_after with this clock period's detune; a phase that moves less than 1e-4 rad a period (0.04 ps)
+        is stepped by Euler's rule, whose fixed point is the exact locked phase."""
+        rate = ring.dtheta_dt(theta, self.step_detune, self.step_lock_range)
+        if abs(rate) * CLOCK_PERIOD_S < QUIET_RAD:
+            return theta + rate * duration_s
+        return theta_after(theta, self.step_detune, self.step_lock_range, duration_s)
 
     def _advance(self):
-        self.theta = theta_after(self.theta, self.step_detune, self.step_lock_range, CLOCK_PERIOD_S)
+        self.theta = self._theta_after(self.theta, CLOCK_PERIOD_S)
         self.grid_s += CLOCK_PERIOD_S
         if self.jitter_rad:
             noise = self.random.gauss(0.0, self.jitter_rad)
@@ -148,7 +180,7 @@ class LaneModel:
         """Ring phase against the ideal clock (rad, unwrapped), clock phase noise included."""
         while time_s >= self.grid_s + CLOCK_PERIOD_S:
             self._advance()
-        return theta_after(self.theta, self.step_detune, self.step_lock_range, time_s - self.grid_s) + self.clock_noise
+        return self._theta_after(self.theta, time_s - self.grid_s) + self.clock_noise
 
     def _ring_edge_s(self, cycle):
         """Time of the ring's ck0 edge that starts ring period cycle: t = cycle T + tap phase(theta(t)) UI.
@@ -158,7 +190,7 @@ class LaneModel:
         base = cycle * CLOCK_PERIOD_S
         time = base + self.last_lag_s
         for _ in range(8):
-            lag = self.table.tap.phase_ui(self.theta_at(time)) * UI_S
+            lag = self.lag_ui(self.theta_at(time)) * UI_S
             moved = abs(base + lag - time)
             time = base + lag
             if moved < EDGE_TOLERANCE_S:
@@ -167,6 +199,9 @@ class LaneModel:
         return time
 
     def ring_edge_s(self, cycle):
+        """Time of the ring's ck0 edge that starts ring period cycle; the last 8 periods are kept."""
+        if cycle not in self.edges and cycle <= self.cycle:
+            raise RuntimeError(f"ring period {cycle} is past")
         while self.cycle < cycle:
             self.cycle += 1
             self.edges[self.cycle] = self._ring_edge_s(self.cycle)
@@ -226,10 +261,7 @@ class LaneModel:
         """Bit that the slicer on tap decides at sample_s."""
         if not self.transitions:
             return 0
-        position = (sample_s - self.data_start_s) / UI_S
-        later = math.floor(position + 0.5)
-        if position >= later:
-            later += 1
+        later = math.floor((sample_s - self.data_start_s) / UI_S) + 1
         offset = later - self.line_first if self.line_first is not None else -1
         if 1 <= offset < len(self.line):
             before, after = self.line[offset - 1], self.line[offset]
@@ -243,9 +275,19 @@ class LaneModel:
     def cycle_bits(self, cycle):
         """The four bits decided on ck0 to ck270 in ring period cycle."""
         edge = self.ring_edge_s(cycle)
-        return [self.sample(tap, edge + delay) for tap, delay in enumerate(self.tap_delays_s)]
+        sample = self.sample
+        delays = self.tap_delays_s
+        return [sample(0, edge + delays[0]), sample(1, edge + delays[1]), sample(2, edge + delays[2]),
+                sample(3, edge + delays[3])]
 
     # RETIMER
+
+    def reset_divider(self, parity=None):
+        """Restart the divide-by-two at a new parity against the ring periods (drawn from the seed when None),
+        from the next word on."""
+        if parity not in (None, 0, 1):
+            raise ValueError("parity must be 0, 1 or None")
+        self.word_parity = self.random.randrange(2) if parity is None else parity
 
     def next_word(self):
         """Next rx_clk200 rising edge (s) and the 8 bits, bit 0 earliest, presented from it until the next.
@@ -254,9 +296,11 @@ class LaneModel:
         the bits decided in the two ring periods before.
         """
         if self.word_cycle is None:
-            cycle = 2 + (self.word_parity - 2) % 2
+            cycle = 2 + self.word_parity
         else:
             cycle = self.word_cycle + 2
+            if cycle % 2 != self.word_parity:
+                cycle += 1
         edge = self.ring_edge_s(cycle)
         word = self.cycle_bits(cycle - 2) + self.cycle_bits(cycle - 1)
         self.word_cycle = cycle

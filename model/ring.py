@@ -16,6 +16,7 @@ COLUMNS = ("code", "locked", "phase_ui", "settling_ps", "dwell_ns", "free_runnin
 BIAS_UNITS = 114  # ring_bias units with the band code at zero, one more a band LSB
 SETTLED_PS = 1.0  # the ring bench's settling bound on the lag
 SETTLED_SPAN_S = 10e-9  # over the code's last 10 ns
+END_MARGIN = 1.005  # least lock range of a one-sided fit, of the one that just holds the end code
 STEPS_A_PERIOD = 4  # integration steps of the settling fit
 TAU_GRID_S = [0.5e-9 * 1.5 ** n for n in range(14)]  # 0.5 to 97 ns
 
@@ -106,12 +107,23 @@ class TapPhase:
 
     def __init__(self, thetas, phases_ui):
         if len(thetas) < 2 or any(b <= a for a, b in zip(thetas, thetas[1:])):
-            raise TableError("the locked codes' phases of the ring must rise with code")
+            raise TableError("the locked codes' Adler phases must rise with code")
         if any(b >= a for a, b in zip(phases_ui, phases_ui[1:])):
             raise TableError("the locked phase must fall with code")
         self.thetas = list(thetas) + [thetas[0] + 2 * math.pi]
         self.phases = list(phases_ui) + [phases_ui[0] - UI_PER_PERIOD]
         self.first = thetas[0]
+
+    def theta(self, phase_ui):
+        """Inverse of phase_ui."""
+        turns = math.floor((self.phases[0] - phase_ui) / UI_PER_PERIOD)
+        reduced = phase_ui + UI_PER_PERIOD * turns
+        index = len(self.phases) - 1
+        while index > 1 and self.phases[index - 1] <= reduced:
+            index -= 1
+        theta_a, theta_b = self.thetas[index - 1], self.thetas[index]
+        phase_a, phase_b = self.phases[index - 1], self.phases[index]
+        return theta_a + (theta_b - theta_a) * (reduced - phase_a) / (phase_b - phase_a) + 2 * math.pi * turns
 
     def phase_ui(self, theta):
         turns = math.floor((theta - self.first) / (2 * math.pi))
@@ -145,7 +157,8 @@ class RingTable:
     on each side. With both edges in the table the lock range is half their distance and the offset their mean
     less the clock. With one edge (the locked run reaches an end code) the lock range is the one for which the
     phase falls against theta at a clock period a turn over the locked codes, as it does at the corners with two
-    edges; the offset then follows from the edge.
+    edges, but no less than 0.5 % above the least that keeps the end code locked; the offset then follows from
+    the edge.
     """
 
     def __init__(self, codes, locked, phase_ui, settling_ps, dwell_ns, free_running_hz, band, corner, source=""):
@@ -256,8 +269,10 @@ class RingTable:
             return covariance / sum((t - mean_theta) ** 2 for t in thetas)
 
         target = -UI_PER_PERIOD / (2 * math.pi)
-        low_range, high_range = least * (1 + 1e-9), least * 20
-        if not slope(low_range) > target > slope(high_range):
+        low_range, high_range = least * END_MARGIN, least * 20
+        if slope(low_range) <= target:
+            return low_range, edge - side * low_range - CLOCK_HZ
+        if slope(high_range) >= target:
             raise TableError(f"{self.source}: no lock range gives a phase slope of a clock period a turn")
         for _ in range(100):
             middle = (low_range + high_range) / 2
