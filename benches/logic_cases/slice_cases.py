@@ -309,3 +309,40 @@ async def register_access(dut):
         if got != 0:
             problems.append(f"unmapped address {address:#04x} reads {got:#x}")
     assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def training_time_out(dut):
+    """With a time-out shorter than the search, the lanes still searching are flagged at code 32 and the training
+    ends at the time-out."""
+    table, specs, models = training_lanes("tt_025C_1v80")
+    bench = Slice(dut, models)
+    await bench.start()
+    await bench.set_bands([table.band] * LANES)
+    await bench.write(CONTROL, PRBS7)
+    timeout = 300
+    await bench.write(TIMEOUT, timeout)
+    await ClockCycles(dut.clk100_i, 50)
+
+    searching = []
+    await bench.write(CONTROL, PRBS7 | TRAIN_START)
+    while not searching:
+        await RisingEdge(dut.clk100_i)
+        if unsigned(dut.u_deskew_train.cycles_q) >= timeout:
+            searching = [int(lane.u_lane.state_q.value) in (1, 2, 3) for lane in
+                         (getattr(dut.u_deskew_train, f"gen_lane[{index}]") for index in range(LANES))]
+    await bench.wait_status(TRAIN_DONE, timeout + 200, poll_cycles=10)
+    train_cycles = await bench.read(TRAIN_CYCLES)
+    lane_fail = await bench.read(LANE_FAIL)
+    codes = await bench.detune_codes()
+    dut._log.info(f"time-out {timeout}: training took {train_cycles} cycles, {sum(searching)} lanes searching at "
+                  f"the time-out, LANE_FAIL {lane_fail:#06x}, codes {codes}")
+
+    settle_edge = await bench.read(SETTLE_EDGE)
+    pipeline = await bench.read(PIPELINE)
+    assert any(searching), "no lane was still searching at the time-out, so the case tests nothing"
+    assert train_cycles <= timeout + settle_edge + pipeline + 4, f"training took {train_cycles} cycles"
+    for lane in range(LANES):
+        if searching[lane]:
+            assert (lane_fail >> lane) & 1 and codes[lane] == MID_CODE, (
+                f"lane {lane} searching at the time-out but flagged {(lane_fail >> lane) & 1} at code {codes[lane]}")
