@@ -19,7 +19,7 @@ PS = 1e-12
 # model samples at its own edge times; the grid only moves when the datapath sees them, by less than 250 ps.
 GRID_PS = 250
 
-# Closure between two bits at the slicer, from the schematic lane of run 11
+# Closure between two bits at the slicer, from the schematic lane at each corner
 CLOSURE_S = {"tt_025C_1v80": 23.8e-12, "ss_105C_1v71": 38.8e-12, "ff_n40C_1v89": 29.4e-12}
 
 # REGISTER MAP
