@@ -7,6 +7,7 @@ from cocotb.utils import get_sim_time
 
 from model.lane import eye_centre_error_ui
 from model.ring import band_scale
+from slice_tables import boundary_codes, clipped_table
 from slice_harness import (BAND_COUNT_CYCLES, BAND_DONE, BAND_FAIL, BAND_START, BAND_TARGET, CHECK_CLEAR,
                            CLOSURE_S, CODES_PER_UI, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
                            LANE_BAND, LANE_COUNT, LANE_DETUNE, LANE_ERRORS, LANE_FAIL, LANE_SELECT, LANES,
@@ -21,61 +22,6 @@ TARGET_HZ = 400e6
 
 
 # TRAINING
-
-def crossing_codes(table, skew_ui, offset_ui):
-    """Fractional codes where the settled sampling point, skew_ui from the eye centre at code 32, is offset_ui
-    past an eye centre, over the locked run."""
-    codes = [code for code in table.codes if table.locked[code]]
-    crossings = []
-    for low, high in zip(codes, codes[1:]):
-        if high != low + 1:
-            continue
-        start = table.phase_ui[low] + skew_ui
-        end = table.phase_ui[high] + skew_ui
-        for turn in range(-3, 4):
-            crossing = turn + offset_ui
-            if start > crossing >= end:
-                crossings.append(low + (start - crossing) / (start - end))
-    return sorted(crossings)
-
-
-def boundary_codes(table, skew_ui):
-    return crossing_codes(table, skew_ui, 0.5)
-
-
-def clipped_table(table, skew_ui):
-    """The table with codes made unlocked past a point, so that one bit boundary is left in range.
-
-    Where two boundaries lie in range, the one farther from the mid code is cut off three codes inside it. Where
-    one does, the table is cut four codes beyond an eye centre that it bounds. The eye centres on both sides of
-    the boundary left stay in range.
-    """
-    codes = [code for code in table.codes if table.locked[code]]
-    low, high = codes[0], codes[-1]
-    boundaries = boundary_codes(table, skew_ui)
-    centres = crossing_codes(table, skew_ui, 0.0)
-    if len(boundaries) >= 2:
-        far = max(boundaries, key=lambda code: abs(code - MID_CODE))
-        kept = min(boundaries, key=lambda code: abs(code - MID_CODE))
-        below = [centre for centre in centres if centre < kept]
-        above = [centre for centre in centres if centre > kept]
-        if far < MID_CODE:
-            low = math.ceil(far) + 3
-            if below:
-                low = min(low, math.floor(max(below)) - 2)
-        else:
-            high = math.floor(far) - 3
-            if above:
-                high = max(high, math.ceil(min(above)) + 2)
-    elif boundaries:
-        below = [centre for centre in centres if centre < boundaries[0]]
-        above = [centre for centre in centres if centre > boundaries[0]]
-        if below:
-            low = max(low, math.floor(max(below)) - 4)
-        elif above:
-            high = min(high, math.ceil(min(above)) + 4)
-    return table.clipped(low, high)
-
 
 def training_lanes(corner, settling_tau_s=None):
     """Fourteen skewed lanes (whole and clipped tables), a lane with no transitions and one that never locks."""
