@@ -28,7 +28,7 @@ def record(name, value):
 
 
 def prbs_bits(order, tap, count):
-    """The generator's sequence from the all-ones state, as the contract defines it."""
+    """Fibonacci sequence from the all-ones state, new bit = s[order-1] ^ s[tap-1]."""
     state = (1 << order) - 1
     bits = []
     for _ in range(count):
@@ -48,6 +48,7 @@ class Clocks:
     def __init__(self, dut, lane_period=CLK200):
         self.dut = dut
         self.lane_period = lane_period
+        self.clk200 = None
         self.lane = None
 
     async def start(self, lane_phase=LANE_PHASE):
@@ -250,8 +251,8 @@ async def prbs_through_gearboxes(dut, pattern, order, tap):
     assert read(dut, "rx_valid_o") == 1
     assert not read(dut, "fifo_overflow_o") and not read(dut, "fifo_underflow_o")
 
-    # The line carries the contract's polynomial, bit 0 first, so the checker is not merely consistent with the
-    # generator
+    # The line must carry x^order + x^tap + 1 with bit 0 first. A checker that merely matches a wrong generator
+    # would pass everything else.
     bits = loop.bits[-1500:]
     assert any(bits)
     wrong = sum(bits[n] != bits[n - order] ^ bits[n - tap] for n in range(order, len(bits)))
@@ -325,8 +326,8 @@ async def fifo_across_lane_phase(dut):
     cocotb.start_soon(stream(dut, PRBS7_LANE_WORDS))
     clocks = await start(dut, lane_phase=0)
 
-    # clk200 serves only the transmit side, which the stream stands in for here, so it is stopped to save
-    # simulation time; the lane clock's phase is taken against the clk100 edges, which are clk200's rising edges
+    # clk200 serves only the transmit side, which the stream stands in for here, and is stopped to save simulation
+    # time. The lane clock's phase is taken from the clk100 edges, which are clk200's rising edges.
     clocks.clk200.stop()
     failures = []
     for step in range(21):
@@ -395,58 +396,72 @@ async def sampling_point_and_recentre(dut):
     Loopback(dut)
     reference = await steady_align(dut)
 
-    # Sampling point one UI later. Latencies run from the first lane clock edge that carries the move, at which
-    # lane_data_i takes the later bits.
-    await clocks.shift_lane(UI)
-    align_latency = await first_change(dut, "align_o", get_sim_time("step"))
-    later = await steady_align(dut)
-    move = (later - reference) % 127
-    dut._log.info("sampling point one UI later: alignment %d to %d, %s clk100 cycles after lane_data_i", reference,
-                  later, align_latency)
-    assert move == 126, f"a later sampling point moved the alignment by {move}, not -1 (126)"
-    assert align_latency is not None
-    record("datapath_align_latency_cycles", align_latency)
+    # Sampling point one UI later, sixteen times over, which carries the lane clock through a whole clk100
+    # cycle. Latencies run from the first lane clock edge that carries the move, at which lane_data_i takes the
+    # later bits.
+    moves, align_latencies, errors_latencies = [], [], []
+    for _ in range(16):
+        await clocks.shift_lane(UI)
+        moved_at = get_sim_time("step")
+        errors_change = cocotb.start_soon(first_change(dut, "check_errors_o", moved_at))
+        align_latencies.append(await first_change(dut, "align_o", moved_at))
+        errors_latencies.append(await errors_change)
+        later = await steady_align(dut)
+        moves.append((later - reference) % 127)
+        reference = later
+    dut._log.info("sampling point one UI later, 16 times: alignment moves %s", moves)
+    dut._log.info("clk100 cycles from lane_data_i to align_o %s, to check_errors_o %s", align_latencies,
+                  errors_latencies)
+    assert moves == [126] * 16, f"a later sampling point moved the alignment by {moves}, not -1 (126)"
+    assert None not in align_latencies and None not in errors_latencies
+    record("datapath_align_latency_cycles", max(align_latencies))
+    record("datapath_errors_latency_cycles", max(errors_latencies))
 
-    await clocks.shift_lane(UI)
-    errors_latency = await first_change(dut, "check_errors_o", get_sim_time("step"))
-    dut._log.info("check_errors_o changed %s clk100 cycles after lane_data_i", errors_latency)
-    assert errors_latency is not None
-    record("datapath_errors_latency_cycles", errors_latency)
-    await clocks.shift_lane(-2 * UI)
-    reference = await steady_align(dut)
-
-    # Re-centres keep the alignment but for whole words of 16 bits
+    # The sixteen moves delayed the lane clock by a whole word, which the FIFO took from its occupancy. Re-centres
+    # restore it and keep the alignment but for whole words of 16 bits.
     moves = []
-    durations = []
+    restarts = []
+    settled = []
     for offset in range(4):
         await ClockCycles(dut.clk100_i, 13 + offset)
         await recentre(dut)
-        cycles = 0
-        while read(dut, "rx_valid_o") == 0 or cycles == 0:
+
+        # Cycles are counted from the clk100 edge that takes the pulse
+        valid, aligns = [], []
+        for _ in range(40):
             await FallingEdge(dut.clk100_i)
-            cycles += 1
-            assert cycles < 100, "the FIFO did not restart after a re-centre"
-        durations.append(cycles)
+            valid.append(read(dut, "rx_valid_o"))
+            aligns.append(read(dut, "align_o"))
+        assert 1 in valid, "the FIFO did not restart after a re-centre"
+        restarts.append(valid.index(1) + 1)
+        settled.append(max(cycle for cycle in range(1, 40) if aligns[cycle] != aligns[cycle - 1]) + 1)
+        assert all(valid[restarts[-1] - 1:]), "the FIFO missed a word after its restart"
+
         align = await steady_align(dut)
         move = (align - reference) % 127
         words = next((k for k in range(-2, 3) if (16 * k) % 127 == move), None)
         moves.append(words)
         assert words is not None, f"a re-centre moved the alignment by {move}, not a multiple of 16"
-    dut._log.info("re-centres moved the alignment by %s words of 16 bits and took %s clk100 cycles", moves,
-                  durations)
-    record("datapath_recentre_cycles", max(durations))
+    dut._log.info("re-centres moved the alignment by %s words of 16 bits; rx_valid_o returned after %s clk100 "
+                  "cycles and align_o settled after %s", moves, restarts, settled)
+    record("datapath_recentre_cycles", max(restarts))
+    record("datapath_recentre_align_cycles", max(settled))
 
 
 async def ring_count(dut, cycles=256):
+    """Count of one gate of cycles clk100 cycles, and the clk100 cycles from the gate's fall to count_done_o."""
     await FallingEdge(dut.clk100_i)
     dut.count_gate_i.value = 1
-    await ClockCycles(dut.clk100_i, cycles)
+    await ClockCycles(dut.clk100_i, 2)
+    await FallingEdge(dut.clk100_i)
+    assert read(dut, "count_done_o") == 0, "count_done_o stayed high into a new gate"
+    await ClockCycles(dut.clk100_i, cycles - 2)
     await FallingEdge(dut.clk100_i)
     dut.count_gate_i.value = 0
-    for _ in range(64):
+    for wait in range(1, 65):
         await FallingEdge(dut.clk100_i)
         if read(dut, "count_done_o"):
-            return read(dut, "ring_count_o")
+            return read(dut, "ring_count_o"), wait
     raise AssertionError("count_done_o did not rise")
 
 
@@ -454,17 +469,27 @@ async def ring_count(dut, cycles=256):
 async def ring_counter(dut):
     clocks = await start(dut)
     counts = {}
+    waits = []
     for period, expected in ((5000, 512), (5102, 502), (4902, 522)):
         await clocks.retune_lane(period)
-        counts[period] = await ring_count(dut)
+        counts[period], wait = await ring_count(dut)
+        waits.append(wait)
         assert abs(counts[period] - expected) <= 1, f"{counts[period]} counts at {period} ps, not {expected}"
     await clocks.retune_lane(5000)
-    stale = await ring_count(dut)
+    stale, _ = await ring_count(dut)
     await clocks.stop_lane()
-    stopped = await ring_count(dut)
+    stopped, stopped_wait = await ring_count(dut)
+    await clear_checker(dut)
+    await ClockCycles(dut.clk100_i, 16)
+    await FallingEdge(dut.clk100_i)
+    assert read(dut, "align_stable_o") == 0, "a lane with a stopped clock reads as aligned"
     dut._log.info("counts %s by lane clock period in ps, %d before the clock stopped, %d after", counts, stale,
                   stopped)
+    dut._log.info("count_done_o rose %s clk100 cycles after the gate fell, %d with the clock stopped", waits,
+                  stopped_wait)
     assert stopped in (0, 1), f"a stopped lane clock gave {stopped}"
+    record("datapath_count_done_cycles", max(waits))
+    record("datapath_count_timeout_cycles", stopped_wait)
 
 
 @cocotb.test()
