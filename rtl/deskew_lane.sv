@@ -81,13 +81,11 @@ module deskew_lane (
   // CODE ARITHMETIC
   logic       at_end;
   logic [5:0] coarse_next, single_next, beside_last_good, late_start;
-  logic       reference_at_top;
 
   assign at_end           = late_q ? code_q == 6'd63 : code_q == 6'd0;
   assign single_next      = late_q ? code_q + 6'd1 : code_q - 6'd1;
   assign beside_last_good = late_q ? last_good_q + 6'd1 : last_good_q - 6'd1;
-  assign reference_at_top = reference_code_q == 6'd63;
-  assign late_start       = reference_code_q > 6'd59 ? 6'd63 : reference_code_q + 6'd4;
+  assign late_start       = reference_code_q + 6'd4;  // the reference is one of codes 29 to 35
   always_comb begin
     if (late_q) begin
       coarse_next = code_q > 6'd59 ? 6'd63 : code_q + 6'd4;
@@ -187,11 +185,7 @@ module deskew_lane (
             late_d            = 1'b0;
             coarse_d          = 1'b1;
             closure_d         = 3'd0;
-            code_d            = code_q < 6'd4 ? 6'd0 : code_q - 6'd4;
-            if (code_q == 6'd0) begin
-              late_d = 1'b1;
-              code_d = late_start;
-            end
+            code_d            = code_q - 6'd4;
           end else if (next_tries >= ReferenceTries) begin
             state_d = FAIL;
             code_d  = MidCode;
@@ -214,7 +208,7 @@ module deskew_lane (
             last_good_d = code_q;
             closure_d   = 3'd0;
             if (at_end) begin
-              if (late_q || reference_at_top) begin
+              if (late_q) begin
                 state_d = WAIT_CENTRE;
               end else begin
                 late_d      = 1'b1;
@@ -239,15 +233,11 @@ module deskew_lane (
             end else begin
               found_early_d  = 1'b1;
               early_halves_d = {1'b0, code_q} + {1'b0, last_good_q};
-              if (reference_at_top) begin
-                state_d = WAIT_CENTRE;
-              end else begin
-                late_d      = 1'b1;
-                coarse_d    = 1'b1;
-                closure_d   = 3'd0;
-                last_good_d = reference_code_q;
-                code_d      = late_start;
-              end
+              late_d         = 1'b1;
+              coarse_d       = 1'b1;
+              closure_d      = 3'd0;
+              last_good_d    = reference_code_q;
+              code_d         = late_start;
             end
           end else begin
             // Inside the closure: keep walking
@@ -268,7 +258,7 @@ module deskew_lane (
         REREAD: begin
           if (aligned && on_frequency) begin
             reference_align_d = align_i;
-            if (late_q || reference_at_top) begin
+            if (late_q) begin
               state_d = WAIT_CENTRE;
             end else begin
               state_d     = SEARCH;
