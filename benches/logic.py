@@ -19,6 +19,9 @@ SUITES = {
     "reset": ("santilo_logic", "reset_cases", 1),
 }
 
+# Figures that a suite's cases must write whenever the suite runs
+FIGURES = {"slice": ["training_us"], "reset": ["reset_unknowns"]}
+
 
 class BenchError(Exception):
     pass
@@ -74,8 +77,11 @@ def run_suite(name, folder):
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=top, build_dir=build, always=True,
                  timescale=("1ps", "1ps"), build_args=["-g2012"])
     results = build / "results.xml"
+    figures = folder / f"{name}.figures"
+    for stale in (results, figures):
+        stale.unlink(missing_ok=True)
     runner.test(hdl_toplevel=top, test_module=module, test_dir=CASES, build_dir=build, results_xml=results, seed=1,
-                extra_env={"LOGIC_FIGURES": str(folder / f"{name}.figures"), "PYTHONPATH": str(ROOT)})
+                extra_env={"LOGIC_FIGURES": str(figures), "PYTHONPATH": str(ROOT)})
     cases = case_results(results)
     if len(cases) != expected:
         raise BenchError(f"suite {name} ran {len(cases)} cases against {expected}")
@@ -97,9 +103,12 @@ def main():
             if not passed:
                 failures += 1
                 print(f"note: failed {name}.{case}")
-        figures_path = folder / f"{name}.figures"
-        if figures_path.exists():
-            figures.update(figure_file(figures_path))
+        if FIGURES.get(name):
+            written = figure_file(folder / f"{name}.figures")
+            for figure in FIGURES[name]:
+                if figure not in written:
+                    raise BenchError(f"suite {name} wrote no {figure}")
+            figures.update(written)
 
     print(f"failures = {failures}")
     for name, value in figures.items():
