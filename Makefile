@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phases-mismatch crossed logic-lint test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic-lint test plots clean
 
 all: netlists
 
@@ -84,6 +84,10 @@ ring-table-%: venv netlists
 	@commit=$$(git rev-parse HEAD); \
 	  signoff sim signoff/santilo.toml ring --corner $* --out $(RING_TABLES_RUN)-$* > $(RING_TABLES_RUN)-$*.log 2>&1; \
 	  $(VENV)/bin/python benches/ring_tables.py $(RING_TABLES_RUN)-$* $* $$commit tests/cases/ring_table_$*.csv
+
+# The training's phase table, from the typical ring table
+phase-table:
+	$(VENV)/bin/python -m santilo.phase_table tests/cases/ring_table_$(TT).csv rtl/phase_table.sv
 
 # Spread of the quarter-phase spacing error over 64 mismatch samples at the typical corner. signoff sim exits 1
 # when a sample misses its row, so the spread is written from the table whatever the verdict, and fails unless
