@@ -8,8 +8,14 @@ module deskew_lane (
   input  logic        decide_i,
   input  logic        timeout_i,
   input  logic        centre_i,
-  input  logic [7:0]  ui_halves_i,     // codes per UI in half codes
   input  logic [7:0]  count_cycles_i,
+
+  // Phase table scans at the end of the search
+  input  logic               phase_scan_i,
+  input  logic               centre_scan_i,
+  input  logic [5:0]         scan_code_i,
+  input  logic signed [10:0] scan_phase_i,  // table phase of scan_code_i, 1/256 UI
+  input  logic [12:0]        ui_span_i,     // table phase of one UI, 1/512 UI
 
   // Measurement of the code just visited
   input  logic [6:0]  align_i,
@@ -27,7 +33,7 @@ module deskew_lane (
   output logic        recentre_o,
   output logic        fail_o,
   output logic        two_boundaries_o,
-  output logic [7:0]  boundary_distance_o  // late less early boundary, in half codes
+  output logic [12:0] boundary_distance_o  // early less late boundary phase, 1/512 UI
 );
 
   typedef enum logic [2:0] {
@@ -109,24 +115,61 @@ module deskew_lane (
     endcase
   end
 
+  // BOUNDARY PHASES
+  // A boundary at half code h lies midway between the table phases of codes floor(h/2) and ceil(h/2), so the
+  // sum of the two, in 1/512 UI, is taken as the scan passes each of them.
+  logic signed [11:0] early_phase_q, early_phase_d;
+  logic signed [11:0] late_phase_q, late_phase_d;
+  logic signed [11:0] scan_phase_wide;
+  logic [5:0]         early_low, early_high, late_low, late_high;
+
+  assign scan_phase_wide = {scan_phase_i[10], scan_phase_i};
+  assign early_low       = early_halves_q[6:1];
+  assign early_high      = early_halves_q[6:1] + {5'd0, early_halves_q[0]};
+  assign late_low        = late_halves_q[6:1];
+  assign late_high       = late_halves_q[6:1] + {5'd0, late_halves_q[0]};
+
+  always_comb begin
+    early_phase_d = early_phase_q;
+    late_phase_d  = late_phase_q;
+    if (start_i) begin
+      early_phase_d = 12'sd0;
+      late_phase_d  = 12'sd0;
+    end else if (phase_scan_i) begin
+      if (scan_code_i == early_low) early_phase_d = early_phase_d + scan_phase_wide;
+      if (scan_code_i == early_high) early_phase_d = early_phase_d + scan_phase_wide;
+      if (scan_code_i == late_low) late_phase_d = late_phase_d + scan_phase_wide;
+      if (scan_code_i == late_high) late_phase_d = late_phase_d + scan_phase_wide;
+    end
+  end
+
   // CENTRING
-  logic signed [9:0] single_quarters;
-  logic [5:0]        centre_code;
+  // Target phase in 1/1024 UI: midway between two boundaries, or half a UI of the slice from a single one (the
+  // phase falls with code, so the late side lies below an early boundary)
+  logic signed [15:0] target, candidate, miss;
+  logic [15:0]        miss_size, best_miss_q, best_miss_d;
+  logic [5:0]         best_code_q, best_code_d;
+
   always_comb begin
     if (found_early_q && found_late_q) begin
-      single_quarters = $signed({3'd0, early_halves_q}) + $signed({3'd0, late_halves_q}) + 10'sd2;
+      target = 16'(early_phase_q) + 16'(late_phase_q);
     end else if (found_early_q) begin
-      single_quarters = $signed({2'd0, early_halves_q, 1'b0}) + $signed({2'd0, ui_halves_i}) + 10'sd2;
+      target = 16'(early_phase_q) * 16'sd2 - $signed({3'd0, ui_span_i});
     end else begin
-      single_quarters = $signed({2'd0, late_halves_q, 1'b0}) - $signed({2'd0, ui_halves_i}) + 10'sd2;
+      target = 16'(late_phase_q) * 16'sd2 + $signed({3'd0, ui_span_i});
     end
+  end
 
-    if (single_quarters < 10'sd0) begin
-      centre_code = 6'd0;
-    end else if (single_quarters > 10'sd255) begin
-      centre_code = 6'd63;
-    end else begin
-      centre_code = single_quarters[7:2];
+  assign candidate = 16'(scan_phase_i) * 16'sd4;
+  assign miss      = candidate - target;
+  assign miss_size = miss < 16'sd0 ? 16'(-miss) : 16'(miss);
+
+  always_comb begin
+    best_code_d = best_code_q;
+    best_miss_d = best_miss_q;
+    if (centre_scan_i && (scan_code_i == 6'd0 || miss_size < best_miss_q)) begin
+      best_code_d = scan_code_i;
+      best_miss_d = miss_size;
     end
   end
 
@@ -168,7 +211,7 @@ module deskew_lane (
     end else if (centre_i) begin
       if (state_q == WAIT_CENTRE) begin
         state_d = IDLE;
-        code_d  = centre_code;
+        code_d  = best_code_q;
       end
     end else if (decide_i) begin
       first_d    = 1'b0;
@@ -307,6 +350,10 @@ module deskew_lane (
       late_halves_q     <= 7'd0;
       first_q           <= 1'b0;
       recentre_q        <= 1'b0;
+      early_phase_q     <= 12'sd0;
+      late_phase_q      <= 12'sd0;
+      best_code_q       <= MidCode;
+      best_miss_q       <= 16'd0;
     end else begin
       state_q           <= state_d;
       code_q            <= code_d;
@@ -324,6 +371,10 @@ module deskew_lane (
       late_halves_q     <= late_halves_d;
       first_q           <= first_d;
       recentre_q        <= recentre_d;
+      early_phase_q     <= early_phase_d;
+      late_phase_q      <= late_phase_d;
+      best_code_q       <= best_code_d;
+      best_miss_q       <= best_miss_d;
     end
   end
 
@@ -337,6 +388,6 @@ module deskew_lane (
   assign recentre_o          = searching_o && recentre_q;
   assign fail_o              = state_q == FAIL;
   assign two_boundaries_o    = found_early_q && found_late_q;
-  assign boundary_distance_o = {1'b0, late_halves_q - early_halves_q};
+  assign boundary_distance_o = 13'(14'(early_phase_q) - 14'(late_phase_q));
 
 endmodule

@@ -1,4 +1,4 @@
-// Deskew training: lockstep code visits for every lane and the slice's codes-per-UI scale.
+// Deskew training: lockstep code visits for every lane, and centring in phase through the phase table.
 module deskew_train #(
   parameter int unsigned Lanes = 16
 ) (
@@ -11,7 +11,7 @@ module deskew_train #(
   input  logic [7:0]          pipeline_i,
   input  logic [7:0]          count_i,
   input  logic [15:0]         timeout_i,
-  input  logic [6:0]          codes_per_ui_i,
+  input  logic [9:0]          ui_span_i,  // 1/256 UI of table phase
 
   // Lane datapaths
   input  logic [Lanes*7-1:0]  align_i,
@@ -41,6 +41,9 @@ module deskew_train #(
     COUNT,
     COLLECT,
     DECIDE,
+    PHASE_SCAN,
+    SPAN,
+    CENTRE_SCAN,
     CENTRE,
     FINAL_SETTLE,
     FINAL_PIPELINE
@@ -56,10 +59,17 @@ module deskew_train #(
   logic [15:0] train_cycles_q, train_cycles_d;
 
   // LANES
-  logic [Lanes-1:0] searching, edge_settle, recentre, two_boundaries;
-  logic [7:0]       boundary_distance [Lanes];
-  logic [7:0]       ui_halves;
-  logic             decide, timeout, centre;
+  logic [Lanes-1:0]   searching, edge_settle, recentre, two_boundaries;
+  logic [12:0]        boundary_distance [Lanes];
+  logic [12:0]        ui_span_q, ui_span_d;
+  logic               decide, timeout, centre, phase_scan, centre_scan;
+  logic [5:0]         scan_code;
+  logic signed [10:0] scan_phase;
+
+  phase_table u_phase_table (
+    .code_i  (scan_code),
+    .phase_o (scan_phase)
+  );
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     deskew_lane u_lane (
@@ -69,8 +79,12 @@ module deskew_train #(
       .decide_i            (decide),
       .timeout_i           (timeout),
       .centre_i            (centre),
-      .ui_halves_i         (ui_halves),
       .count_cycles_i      (count_i),
+      .phase_scan_i        (phase_scan),
+      .centre_scan_i       (centre_scan),
+      .scan_code_i         (scan_code),
+      .scan_phase_i        (scan_phase),
+      .ui_span_i           (ui_span_q),
       .align_i             (align_i[lane*7 +: 7]),
       .align_stable_i      (align_stable_i[lane]),
       .check_errors_i      (check_errors_i[lane*16 +: 16]),
@@ -88,12 +102,12 @@ module deskew_train #(
     );
   end
 
-  // CODES PER UI
-  // The mean boundary distance of the lanes that found two, or the register's scale when none did
-  logic [11:0] distance_sum;
+  // UI SPAN
+  // The mean boundary distance of the lanes that found two, or the register's span when none did
+  logic [16:0] distance_sum;
   logic [4:0]  two_count;
   always_comb begin
-    distance_sum = 12'd0;
+    distance_sum = 17'd0;
     two_count    = 5'd0;
     for (int unsigned lane = 0; lane < Lanes; lane++) begin
       if (two_boundaries[lane]) begin
@@ -103,12 +117,19 @@ module deskew_train #(
     end
   end
 
-  logic [7:0] distance_mean;
-  assign distance_mean = two_count == 5'd0 ? 8'd0
-                         : 8'((distance_sum + {8'd0, two_count[4:1]}) / {7'd0, two_count});
-  assign ui_halves     = two_count == 5'd0 ? {codes_per_ui_i, 1'b0} : distance_mean;
+  logic [12:0] distance_mean;
+  assign distance_mean = two_count == 5'd0 ? 13'd0
+                         : 13'((distance_sum + {13'd0, two_count[4:1]}) / {12'd0, two_count});
+
+  always_comb begin
+    ui_span_d = ui_span_q;
+    if (state_q == SPAN) begin
+      ui_span_d = two_count == 5'd0 ? {2'd0, ui_span_i, 1'b0} : distance_mean;
+    end
+  end
 
   // SEQUENCER
+  logic       visiting;
   logic [7:0] settle_length;
   assign settle_length = |edge_settle ? settle_edge_i : settle_i;
 
@@ -162,6 +183,24 @@ module deskew_train #(
         state_d = SETTLE;
       end
 
+      // Every lane takes its boundaries' table phases in one pass of the table, then its nearest code in another
+      PHASE_SCAN: begin
+        if (timer_q == 8'd63) begin
+          state_d = SPAN;
+        end
+      end
+
+      SPAN: begin
+        timer_d = 8'd0;
+        state_d = CENTRE_SCAN;
+      end
+
+      CENTRE_SCAN: begin
+        if (timer_q == 8'd63) begin
+          state_d = CENTRE;
+        end
+      end
+
       CENTRE: begin
         timer_d = 8'd0;
         state_d = FINAL_SETTLE;
@@ -187,21 +226,25 @@ module deskew_train #(
     endcase
 
     // Nothing waits beyond the time-out
-    if (state_q != IDLE && state_q != CENTRE && state_q != FINAL_SETTLE && state_q != FINAL_PIPELINE) begin
+    if (visiting) begin
       if (cycles_q >= timeout_i) begin
-        state_d = CENTRE;
+        state_d = PHASE_SCAN;
         timer_d = 8'd0;
       end else if (state_q == SETTLE && searching == '0) begin
-        state_d = CENTRE;
+        state_d = PHASE_SCAN;
         timer_d = 8'd0;
       end
     end
   end
 
-  assign decide  = state_q == DECIDE;
-  assign timeout = state_q != IDLE && state_q != CENTRE && state_q != FINAL_SETTLE && state_q != FINAL_PIPELINE
-                   && cycles_q >= timeout_i;
-  assign centre  = state_q == CENTRE;
+  assign visiting    = state_q == SETTLE || state_q == PIPELINE || state_q == COUNT || state_q == COLLECT
+                       || state_q == DECIDE;
+  assign decide      = state_q == DECIDE;
+  assign timeout     = visiting && cycles_q >= timeout_i;
+  assign centre      = state_q == CENTRE;
+  assign phase_scan  = state_q == PHASE_SCAN;
+  assign centre_scan = state_q == CENTRE_SCAN;
+  assign scan_code   = timer_q[5:0];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -210,12 +253,14 @@ module deskew_train #(
       cycles_q       <= 16'd0;
       done_q         <= 1'b0;
       train_cycles_q <= 16'd0;
+      ui_span_q      <= 13'd0;
     end else begin
       state_q        <= state_d;
       timer_q        <= timer_d;
       cycles_q       <= cycles_d;
       done_q         <= done_d;
       train_cycles_q <= train_cycles_d;
+      ui_span_q      <= ui_span_d;
     end
   end
 

@@ -23,7 +23,7 @@ module registers (
   output logic [7:0]  pipeline_o,
   output logic [7:0]  count_o,
   output logic [15:0] timeout_o,
-  output logic [6:0]  codes_per_ui_o,
+  output logic [9:0]  ui_span_o,
   output logic [3:0]  lane_select_o,
   output logic        band_write_o,
   output logic        detune_write_o,
@@ -60,7 +60,7 @@ module registers (
   localparam logic [5:0] AddrPipeline        = 6'h09;
   localparam logic [5:0] AddrCount           = 6'h0a;
   localparam logic [5:0] AddrTimeout         = 6'h0b;
-  localparam logic [5:0] AddrCodesPerUi      = 6'h0c;
+  localparam logic [5:0] AddrUiSpan          = 6'h0c;
   localparam logic [5:0] AddrLaneSelect      = 6'h0d;
   localparam logic [5:0] AddrLaneBand        = 6'h0e;
   localparam logic [5:0] AddrLaneDetune      = 6'h0f;
@@ -72,7 +72,7 @@ module registers (
   logic [1:0]  pattern_q;
   logic [15:0] band_count_cycles_q, band_target_q, timeout_q;
   logic [7:0]  settle_q, settle_edge_q, pipeline_q, count_q;
-  logic [6:0]  codes_per_ui_q;
+  logic [9:0]  ui_span_q;
   logic [3:0]  lane_select_q;
   logic [15:0] read_data_q;
 
@@ -87,7 +87,7 @@ module registers (
       pipeline_q          <= 8'd10;
       count_q             <= 8'd16;
       timeout_q           <= 16'd2000;
-      codes_per_ui_q      <= 7'd36;
+      ui_span_q           <= 10'd256;
       lane_select_q       <= 4'd0;
     end else if (write_i) begin
       unique case (address_i)
@@ -99,7 +99,7 @@ module registers (
         AddrPipeline:        pipeline_q          <= write_data_i[7:0];
         AddrCount:           count_q             <= write_data_i[7:0];
         AddrTimeout:         timeout_q           <= write_data_i;
-        AddrCodesPerUi:      codes_per_ui_q      <= write_data_i[6:0];
+        AddrUiSpan:          ui_span_q           <= write_data_i[9:0];
         AddrLaneSelect:      lane_select_q       <= write_data_i[3:0];
         default: ;
       endcase
@@ -124,7 +124,7 @@ module registers (
   assign pipeline_o          = pipeline_q;
   assign count_o             = count_q;
   assign timeout_o           = timeout_q;
-  assign codes_per_ui_o      = codes_per_ui_q;
+  assign ui_span_o           = ui_span_q;
   assign lane_select_o       = lane_select_q;
 
   // READS
@@ -145,7 +145,7 @@ module registers (
         AddrPipeline:        read_data_q <= {8'd0, pipeline_q};
         AddrCount:           read_data_q <= {8'd0, count_q};
         AddrTimeout:         read_data_q <= timeout_q;
-        AddrCodesPerUi:      read_data_q <= {9'd0, codes_per_ui_q};
+        AddrUiSpan:          read_data_q <= {6'd0, ui_span_q};
         AddrLaneSelect:      read_data_q <= {12'd0, lane_select_q};
         AddrLaneBand:        read_data_q <= {9'd0, lane_band_i};
         AddrLaneDetune:      read_data_q <= {10'd0, lane_detune_i};

@@ -43,7 +43,7 @@ module santilo_logic #(
   logic [1:0]  user_pattern;
   logic [15:0] band_count_cycles, band_target, timeout;
   logic [7:0]  settle, settle_edge, pipeline, count_cycles;
-  logic [6:0]  codes_per_ui;
+  logic [9:0]  ui_span;
   logic [3:0]  lane_select;
   logic        band_write, detune_write;
   logic [6:0]  band_value;
@@ -80,7 +80,7 @@ module santilo_logic #(
     .pipeline_o          (pipeline),
     .count_o             (count_cycles),
     .timeout_o           (timeout),
-    .codes_per_ui_o      (codes_per_ui),
+    .ui_span_o           (ui_span),
     .lane_select_o       (lane_select),
     .band_write_o        (band_write),
     .detune_write_o      (detune_write),
@@ -142,7 +142,7 @@ module santilo_logic #(
     .pipeline_i      (pipeline),
     .count_i         (count_cycles),
     .timeout_i       (timeout),
-    .codes_per_ui_i  (codes_per_ui),
+    .ui_span_i       (ui_span),
     .align_i         (align),
     .align_stable_i  (align_stable),
     .check_errors_i  (check_errors),

@@ -9,16 +9,19 @@ from model.lane import eye_centre_error_ui
 from model.ring import band_scale
 from slice_tables import boundary_codes, clipped_table
 from slice_harness import (BAND_COUNT_CYCLES, BAND_DONE, BAND_FAIL, BAND_START, BAND_TARGET, CHECK_CLEAR,
-                           CLOSURE_S, CODES_PER_UI, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
+                           CLOSURE_S, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
                            LANE_BAND, LANE_COUNT, LANE_DETUNE, LANE_ERRORS, LANE_FAIL, LANE_SELECT, LANES,
                            PATTERN_SHIFT, PIPELINE, SETTLE, SETTLE_EDGE, STATUS, TIMEOUT, TRAIN_CYCLES,
-                           TRAIN_DONE, TRAIN_START, Slice, make_lane, ring_table, unsigned, write_figure)
+                           TRAIN_DONE, TRAIN_START, UI_SPAN, Slice, make_lane, ring_table, unsigned, write_figure)
 
 SKEWS_UI = (-0.6, -0.45, -0.3, 0.0, 0.3, 0.45, 0.5)
 PRBS7 = 1 << PATTERN_SHIFT
 TOLERANCE_UI = 0.1
 MID_CODE = 32
 TARGET_HZ = 400e6
+
+# Two passes of the 64-code phase table and the cycle between them, after the search ends
+CENTRING_CYCLES = 2 * 64 + 2
 
 
 # TRAINING
@@ -206,14 +209,14 @@ async def register_access(dut):
     problems = []
 
     defaults = {BAND_COUNT_CYCLES: 256, BAND_TARGET: 512, SETTLE: 8, SETTLE_EDGE: 12, PIPELINE: 10, COUNT: 16,
-                TIMEOUT: 2000, CODES_PER_UI: 36, LANE_SELECT: 0, CONTROL: 0}
+                TIMEOUT: 2000, UI_SPAN: 256, LANE_SELECT: 0, CONTROL: 0}
     for address, value in defaults.items():
         got = await bench.read(address)
         if got != value:
             problems.append(f"register {address:#04x} resets to {got} against {value}")
 
     widths = {BAND_COUNT_CYCLES: 16, BAND_TARGET: 16, SETTLE: 8, SETTLE_EDGE: 8, PIPELINE: 8, COUNT: 8,
-              TIMEOUT: 16, CODES_PER_UI: 7, LANE_SELECT: 4}
+              TIMEOUT: 16, UI_SPAN: 10, LANE_SELECT: 4}
     for address, width in widths.items():
         for value in (0x5A5A & ((1 << width) - 1), 0xA5A5 & ((1 << width) - 1)):
             await bench.write(address, value)
@@ -287,7 +290,8 @@ async def training_time_out(dut):
     settle_edge = await bench.read(SETTLE_EDGE)
     pipeline = await bench.read(PIPELINE)
     assert any(searching), "no lane was still searching at the time-out, so the case tests nothing"
-    assert train_cycles <= timeout + settle_edge + pipeline + 4, f"training took {train_cycles} cycles"
+    assert train_cycles <= timeout + CENTRING_CYCLES + settle_edge + pipeline + 4, (
+        f"training took {train_cycles} cycles")
     for lane in range(LANES):
         if searching[lane]:
             assert (lane_fail >> lane) & 1 and codes[lane] == MID_CODE, (
