@@ -14,7 +14,7 @@ module deskew_lane (
   input  logic               phase_scan_i,
   input  logic               centre_scan_i,
   input  logic [5:0]         scan_code_i,
-  input  logic signed [10:0] scan_phase_i,  // table phase of scan_code_i, 1/256 UI
+  input  logic signed [11:0] scan_phase_i,  // scaled table phase of scan_code_i, 1/256 UI
   input  logic [12:0]        ui_span_i,     // table phase of one UI, 1/512 UI
 
   // Measurement of the code just visited
@@ -33,7 +33,8 @@ module deskew_lane (
   output logic        recentre_o,
   output logic        fail_o,
   output logic        two_boundaries_o,
-  output logic [12:0] boundary_distance_o  // early less late boundary phase, 1/512 UI
+  output logic signed [12:0] early_phase_o,  // boundary phases, 1/512 UI
+  output logic signed [12:0] late_phase_o
 );
 
   typedef enum logic [2:0] {
@@ -117,13 +118,13 @@ module deskew_lane (
 
   // BOUNDARY PHASES
   // A boundary at half code h lies midway between the table phases of codes floor(h/2) and ceil(h/2), so the
-  // sum of the two, in 1/512 UI, is taken as the scan passes each of them.
-  logic signed [11:0] early_phase_q, early_phase_d;
-  logic signed [11:0] late_phase_q, late_phase_d;
-  logic signed [11:0] scan_phase_wide;
+  // sum of the two, in 1/512 UI, is taken as each pass of the table reaches them.
+  logic signed [12:0] early_phase_q, early_phase_d;
+  logic signed [12:0] late_phase_q, late_phase_d;
+  logic signed [12:0] scan_phase_wide;
   logic [5:0]         early_low, early_high, late_low, late_high;
 
-  assign scan_phase_wide = {scan_phase_i[10], scan_phase_i};
+  assign scan_phase_wide = {scan_phase_i[11], scan_phase_i};
   assign early_low       = early_halves_q[6:1];
   assign early_high      = early_halves_q[6:1] + {5'd0, early_halves_q[0]};
   assign late_low        = late_halves_q[6:1];
@@ -132,10 +133,11 @@ module deskew_lane (
   always_comb begin
     early_phase_d = early_phase_q;
     late_phase_d  = late_phase_q;
-    if (start_i) begin
-      early_phase_d = 12'sd0;
-      late_phase_d  = 12'sd0;
-    end else if (phase_scan_i) begin
+    if (start_i || (phase_scan_i && scan_code_i == 6'd0)) begin
+      early_phase_d = 13'sd0;
+      late_phase_d  = 13'sd0;
+    end
+    if (phase_scan_i) begin
       if (scan_code_i == early_low) early_phase_d = early_phase_d + scan_phase_wide;
       if (scan_code_i == early_high) early_phase_d = early_phase_d + scan_phase_wide;
       if (scan_code_i == late_low) late_phase_d = late_phase_d + scan_phase_wide;
@@ -350,8 +352,8 @@ module deskew_lane (
       late_halves_q     <= 7'd0;
       first_q           <= 1'b0;
       recentre_q        <= 1'b0;
-      early_phase_q     <= 12'sd0;
-      late_phase_q      <= 12'sd0;
+      early_phase_q     <= 13'sd0;
+      late_phase_q      <= 13'sd0;
       best_code_q       <= MidCode;
       best_miss_q       <= 16'd0;
     end else begin
@@ -388,6 +390,7 @@ module deskew_lane (
   assign recentre_o          = searching_o && recentre_q;
   assign fail_o              = state_q == FAIL;
   assign two_boundaries_o    = found_early_q && found_late_q;
-  assign boundary_distance_o = 13'(14'(early_phase_q) - 14'(late_phase_q));
+  assign early_phase_o       = early_phase_q;
+  assign late_phase_o        = late_phase_q;
 
 endmodule

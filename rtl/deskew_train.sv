@@ -1,4 +1,4 @@
-// Deskew training: lockstep code visits for every lane, and centring in phase through the phase table.
+// Deskew training: lockstep code visits for every lane, and centring in phase through the scaled phase table.
 module deskew_train #(
   parameter int unsigned Lanes = 16
 ) (
@@ -42,6 +42,10 @@ module deskew_train #(
     COLLECT,
     DECIDE,
     PHASE_SCAN,
+    SUMS,
+    PRODUCTS,
+    DIVIDE,
+    SCALES,
     SPAN,
     CENTRE_SCAN,
     CENTRE,
@@ -60,16 +64,26 @@ module deskew_train #(
 
   // LANES
   logic [Lanes-1:0]   searching, edge_settle, recentre, two_boundaries;
-  logic [12:0]        boundary_distance [Lanes];
+  logic signed [12:0] early_phase [Lanes];
+  logic signed [12:0] late_phase [Lanes];
   logic [12:0]        ui_span_q, ui_span_d;
   logic               decide, timeout, centre, phase_scan, centre_scan;
   logic [5:0]         scan_code;
-  logic signed [10:0] scan_phase;
+  logic signed [10:0] table_phase;
+  logic signed [11:0] scan_phase;
+  logic [9:0]         scale_early_q, scale_early_d, scale_late_q, scale_late_d;  // 1/256
+  logic               scaled_q, scaled_d;
 
   phase_table u_phase_table (
     .code_i  (scan_code),
-    .phase_o (scan_phase)
+    .phase_o (table_phase)
   );
+
+  // The early scale applies where the table phase is positive, the late scale elsewhere
+  logic signed [21:0] scaled_phase;
+  assign scaled_phase = 22'(table_phase) * $signed({12'd0, table_phase < 11'sd0 ? scale_late_q : scale_early_q})
+                        + 22'sd128;
+  assign scan_phase   = 12'(scaled_phase >>> 8);
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     deskew_lane u_lane (
@@ -98,7 +112,8 @@ module deskew_train #(
       .recentre_o          (recentre[lane]),
       .fail_o              (fail_o[lane]),
       .two_boundaries_o    (two_boundaries[lane]),
-      .boundary_distance_o (boundary_distance[lane])
+      .early_phase_o       (early_phase[lane]),
+      .late_phase_o        (late_phase[lane])
     );
   end
 
@@ -111,7 +126,7 @@ module deskew_train #(
     two_count    = 5'd0;
     for (int unsigned lane = 0; lane < Lanes; lane++) begin
       if (two_boundaries[lane]) begin
-        distance_sum = distance_sum + {4'd0, boundary_distance[lane]};
+        distance_sum = distance_sum + 17'(early_phase[lane] - late_phase[lane]);
         two_count    = two_count + 5'd1;
       end
     end
@@ -124,7 +139,159 @@ module deskew_train #(
   always_comb begin
     ui_span_d = ui_span_q;
     if (state_q == SPAN) begin
-      ui_span_d = two_count == 5'd0 ? {2'd0, ui_span_i, 1'b0} : distance_mean;
+      if (scaled_q) begin
+        ui_span_d = 13'd512;
+      end else begin
+        ui_span_d = two_count == 5'd0 ? {2'd0, ui_span_i, 1'b0} : distance_mean;
+      end
+    end
+  end
+
+  // TWO SCALES
+  // Each lane with two boundaries gives scale_early * a + scale_late * b = 1 UI, where a and b are the parts of
+  // its boundary distance with positive and negative table phase (1/128 UI). The least-squares scales replace
+  // the table's own (1.0) when the lanes give a well-conditioned fit with both scales between 0.5 and 2.
+  logic [3:0]  fit_lane;
+  logic [10:0] part_early, part_late;
+  logic [21:0] sum_aa_q, sum_bb_q, sum_ab_q;
+  logic [14:0] sum_a_q, sum_b_q;
+  logic [43:0] product;
+  logic [43:0] product_q [6];
+  logic        second_pass_q, second_pass_d, usable_q, overflow_q;
+  logic [21:0] factor_x, factor_y;
+
+  assign fit_lane = timer_q[3:0];
+
+  logic signed [12:0] early, late, early_positive, late_positive, early_negative, late_negative;
+  always_comb begin
+    early          = early_phase[fit_lane];
+    late           = late_phase[fit_lane];
+    early_positive = early > 13'sd0 ? early : 13'sd0;
+    late_positive  = late > 13'sd0 ? late : 13'sd0;
+    early_negative = early < 13'sd0 ? -early : 13'sd0;
+    late_negative  = late < 13'sd0 ? -late : 13'sd0;
+    part_early     = 11'((early_positive - late_positive) >>> 2);
+    part_late      = 11'((late_negative - early_negative) >>> 2);
+  end
+
+  always_comb begin
+    unique case (timer_q[2:0])
+      3'd0:    begin factor_x = sum_aa_q;        factor_y = sum_bb_q;        end
+      3'd1:    begin factor_x = sum_ab_q;        factor_y = sum_ab_q;        end
+      3'd2:    begin factor_x = {7'd0, sum_a_q}; factor_y = sum_bb_q;        end
+      3'd3:    begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_b_q}; end
+      3'd4:    begin factor_x = sum_aa_q;        factor_y = {7'd0, sum_b_q}; end
+      default: begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_a_q}; end
+    endcase
+  end
+  assign product = {22'd0, factor_x} * {22'd0, factor_y};
+
+  // Determinant and numerators; a fit is usable when the determinant is at least 1/16 of aa * bb
+  logic [43:0] determinant, numerator_early, numerator_late;
+  logic        fit_usable;
+  assign determinant     = product_q[0] - product_q[1];
+  assign numerator_early = product_q[2] - product_q[3];
+  assign numerator_late  = product_q[4] - product_q[5];
+  assign fit_usable      = two_count >= 5'd2 && {determinant, 4'd0} >= {4'd0, product_q[0]}
+                           && product_q[2] > product_q[3] && product_q[4] > product_q[5];
+
+  // Restoring division of numerator * 2^15 by the determinant, ten quotient bits a cycle down from bit 9
+  logic [58:0] remainder_early_q, remainder_late_q, remainder_early_d, remainder_late_d;
+  logic [9:0]  quotient_early_q, quotient_late_q, quotient_early_d, quotient_late_d;
+  logic [58:0] divisor;
+  assign divisor = {15'd0, determinant} << (4'd9 - timer_q[3:0]);
+
+  always_comb begin
+    remainder_early_d = remainder_early_q;
+    remainder_late_d  = remainder_late_q;
+    quotient_early_d  = quotient_early_q;
+    quotient_late_d   = quotient_late_q;
+    if (state_q == PRODUCTS && timer_q == 8'd6) begin
+      remainder_early_d = {numerator_early, 15'd0};
+      remainder_late_d  = {numerator_late, 15'd0};
+      quotient_early_d  = 10'd0;
+      quotient_late_d   = 10'd0;
+    end else if (state_q == DIVIDE) begin
+      if (remainder_early_q >= divisor) begin
+        remainder_early_d = remainder_early_q - divisor;
+        quotient_early_d  = quotient_early_q | (10'd1 << (4'd9 - timer_q[3:0]));
+      end
+      if (remainder_late_q >= divisor) begin
+        remainder_late_d = remainder_late_q - divisor;
+        quotient_late_d  = quotient_late_q | (10'd1 << (4'd9 - timer_q[3:0]));
+      end
+    end
+  end
+
+  // A numerator of 2^10 determinants or more would overflow the quotient
+  logic overflow;
+  assign overflow = {15'd0, numerator_early, 15'd0} >= {5'd0, determinant, 25'd0}
+                    || {15'd0, numerator_late, 15'd0} >= {5'd0, determinant, 25'd0};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sum_aa_q          <= 22'd0;
+      sum_bb_q          <= 22'd0;
+      sum_ab_q          <= 22'd0;
+      sum_a_q           <= 15'd0;
+      sum_b_q           <= 15'd0;
+      for (int unsigned index = 0; index < 6; index++) begin
+        product_q[index] <= 44'd0;
+      end
+      usable_q          <= 1'b0;
+      overflow_q        <= 1'b0;
+      remainder_early_q <= 59'd0;
+      remainder_late_q  <= 59'd0;
+      quotient_early_q  <= 10'd0;
+      quotient_late_q   <= 10'd0;
+    end else begin
+      if (state_q == PHASE_SCAN) begin
+        sum_aa_q <= 22'd0;
+        sum_bb_q <= 22'd0;
+        sum_ab_q <= 22'd0;
+        sum_a_q  <= 15'd0;
+        sum_b_q  <= 15'd0;
+      end else if (state_q == SUMS && two_boundaries[fit_lane]) begin
+        sum_aa_q <= sum_aa_q + 22'({11'd0, part_early} * {11'd0, part_early});
+        sum_bb_q <= sum_bb_q + 22'({11'd0, part_late} * {11'd0, part_late});
+        sum_ab_q <= sum_ab_q + 22'({11'd0, part_early} * {11'd0, part_late});
+        sum_a_q  <= sum_a_q + {4'd0, part_early};
+        sum_b_q  <= sum_b_q + {4'd0, part_late};
+      end
+      if (state_q == PRODUCTS && timer_q < 8'd6) begin
+        product_q[timer_q[2:0]] <= product;
+      end
+      if (state_q == PRODUCTS && timer_q == 8'd6) begin
+        usable_q   <= fit_usable;
+        overflow_q <= overflow;
+      end
+      remainder_early_q <= remainder_early_d;
+      remainder_late_q  <= remainder_late_d;
+      quotient_early_q  <= quotient_early_d;
+      quotient_late_q   <= quotient_late_d;
+    end
+  end
+
+  always_comb begin
+    scale_early_d = scale_early_q;
+    scale_late_d  = scale_late_q;
+    scaled_d      = scaled_q;
+    second_pass_d = second_pass_q;
+    if (state_q == IDLE) begin
+      scale_early_d = 10'd256;
+      scale_late_d  = 10'd256;
+      scaled_d      = 1'b0;
+      second_pass_d = 1'b0;
+    end
+    if (state_q == SCALES) begin
+      second_pass_d = 1'b1;
+    end
+    if (state_q == SCALES && usable_q && !overflow_q
+                 && quotient_early_q >= 10'd128 && quotient_early_q < 10'd512
+                 && quotient_late_q >= 10'd128 && quotient_late_q < 10'd512) begin
+      scale_early_d = quotient_early_q;
+      scale_late_d  = quotient_late_q;
+      scaled_d      = 1'b1;
     end
   end
 
@@ -183,11 +350,42 @@ module deskew_train #(
         state_d = SETTLE;
       end
 
-      // Every lane takes its boundaries' table phases in one pass of the table, then its nearest code in another
+      // Every lane takes its boundaries' table phases in a pass of the table, once as tabled and once scaled by
+      // the slice's fit, then its nearest code in a third pass
       PHASE_SCAN: begin
         if (timer_q == 8'd63) begin
-          state_d = SPAN;
+          timer_d = 8'd0;
+          if (second_pass_q) begin
+            state_d = SPAN;
+          end else begin
+            state_d = SUMS;
+          end
         end
+      end
+
+      SUMS: begin
+        if (timer_q == 8'(Lanes - 1)) begin
+          timer_d = 8'd0;
+          state_d = PRODUCTS;
+        end
+      end
+
+      PRODUCTS: begin
+        if (timer_q == 8'd6) begin
+          timer_d = 8'd0;
+          state_d = DIVIDE;
+        end
+      end
+
+      DIVIDE: begin
+        if (timer_q == 8'd9) begin
+          state_d = SCALES;
+        end
+      end
+
+      SCALES: begin
+        timer_d = 8'd0;
+        state_d = PHASE_SCAN;
       end
 
       SPAN: begin
@@ -254,6 +452,10 @@ module deskew_train #(
       done_q         <= 1'b0;
       train_cycles_q <= 16'd0;
       ui_span_q      <= 13'd0;
+      scale_early_q  <= 10'd256;
+      scale_late_q   <= 10'd256;
+      scaled_q       <= 1'b0;
+      second_pass_q  <= 1'b0;
     end else begin
       state_q        <= state_d;
       timer_q        <= timer_d;
@@ -261,6 +463,10 @@ module deskew_train #(
       done_q         <= done_d;
       train_cycles_q <= train_cycles_d;
       ui_span_q      <= ui_span_d;
+      scale_early_q  <= scale_early_d;
+      scale_late_q   <= scale_late_d;
+      scaled_q       <= scaled_d;
+      second_pass_q  <= second_pass_d;
     end
   end
 

@@ -20,8 +20,9 @@ TOLERANCE_UI = 0.1
 MID_CODE = 32
 TARGET_HZ = 400e6
 
-# Two passes of the 64-code phase table and the cycle between them, after the search ends
-CENTRING_CYCLES = 2 * 64 + 2
+# Centring after the search: three passes of the 64-code phase table, the two-scale fit (16 lanes, 7 products,
+# 10 quotient bits and a cycle to set the scales) and a cycle each to set the span and the codes
+CENTRING_CYCLES = 3 * 64 + 16 + 7 + 10 + 1 + 2
 
 
 # TRAINING
@@ -90,6 +91,10 @@ async def run_training(dut, corner, settling_tau_s=None):
     fifo_after = await bench.read(FIFO_ERROR)
 
     training_us = train_cycles * 0.01
+    train = dut.u_deskew_train
+    dut._log.info(f"{corner}: scales {int(train.scale_early_q.value) / 256:.3f} early and "
+                  f"{int(train.scale_late_q.value) / 256:.3f} late (fit used {int(train.scaled_q.value)}), "
+                  f"UI span {int(train.ui_span_q.value)}/512 UI")
     dut._log.info(f"{corner}: training took {train_cycles} clk100 cycles ({training_us:.2f} us, "
                   f"{elapsed_us:.2f} us to the status poll), LANE_FAIL {lane_fail:#06x}, FIFO_ERROR {fifo_error:#06x}")
 
