@@ -277,7 +277,7 @@ module deskew_train #(
     scale_late_d  = scale_late_q;
     scaled_d      = scaled_q;
     second_pass_d = second_pass_q;
-    if (state_q == IDLE) begin
+    if (state_q == IDLE && start_i) begin
       scale_early_d = 10'd256;
       scale_late_d  = 10'd256;
       scaled_d      = 1'b0;
