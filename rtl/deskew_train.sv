@@ -1,4 +1,4 @@
-// Deskew training: lockstep code visits for every lane and the slice's codes-per-UI scale.
+// Deskew training: lockstep code visits for every lane, and centring in phase through the scaled phase table.
 module deskew_train #(
   parameter int unsigned Lanes = 16
 ) (
@@ -11,7 +11,7 @@ module deskew_train #(
   input  logic [7:0]          pipeline_i,
   input  logic [7:0]          count_i,
   input  logic [15:0]         timeout_i,
-  input  logic [6:0]          codes_per_ui_i,
+  input  logic [9:0]          ui_span_i,  // 1/256 UI of table phase
 
   // Lane datapaths
   input  logic [Lanes*7-1:0]  align_i,
@@ -41,6 +41,13 @@ module deskew_train #(
     COUNT,
     COLLECT,
     DECIDE,
+    PHASE_SCAN,
+    SUMS,
+    PRODUCTS,
+    DIVIDE,
+    SCALES,
+    SPAN,
+    CENTRE_SCAN,
     CENTRE,
     FINAL_SETTLE,
     FINAL_PIPELINE
@@ -56,10 +63,27 @@ module deskew_train #(
   logic [15:0] train_cycles_q, train_cycles_d;
 
   // LANES
-  logic [Lanes-1:0] searching, edge_settle, recentre, two_boundaries;
-  logic [7:0]       boundary_distance [Lanes];
-  logic [7:0]       ui_halves;
-  logic             decide, timeout, centre;
+  logic [Lanes-1:0]   searching, edge_settle, recentre, two_boundaries;
+  logic signed [12:0] early_phase [Lanes];
+  logic signed [12:0] late_phase [Lanes];
+  logic [12:0]        ui_span_q, ui_span_d;
+  logic               decide, timeout, centre, phase_scan, centre_scan;
+  logic [5:0]         scan_code;
+  logic signed [10:0] table_phase;
+  logic signed [11:0] scan_phase;
+  logic [9:0]         scale_early_q, scale_early_d, scale_late_q, scale_late_d;  // 1/256
+  logic               scaled_q, scaled_d;
+
+  phase_table u_phase_table (
+    .code_i  (scan_code),
+    .phase_o (table_phase)
+  );
+
+  // The early scale applies where the table phase is positive, the late scale elsewhere
+  logic signed [21:0] scaled_phase;
+  assign scaled_phase = 22'(table_phase) * $signed({12'd0, table_phase < 11'sd0 ? scale_late_q : scale_early_q})
+                        + 22'sd128;
+  assign scan_phase   = 12'(scaled_phase >>> 8);
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     deskew_lane u_lane (
@@ -69,8 +93,12 @@ module deskew_train #(
       .decide_i            (decide),
       .timeout_i           (timeout),
       .centre_i            (centre),
-      .ui_halves_i         (ui_halves),
       .count_cycles_i      (count_i),
+      .phase_scan_i        (phase_scan),
+      .centre_scan_i       (centre_scan),
+      .scan_code_i         (scan_code),
+      .scan_phase_i        (scan_phase),
+      .ui_span_i           (ui_span_q),
       .align_i             (align_i[lane*7 +: 7]),
       .align_stable_i      (align_stable_i[lane]),
       .check_errors_i      (check_errors_i[lane*16 +: 16]),
@@ -84,31 +112,191 @@ module deskew_train #(
       .recentre_o          (recentre[lane]),
       .fail_o              (fail_o[lane]),
       .two_boundaries_o    (two_boundaries[lane]),
-      .boundary_distance_o (boundary_distance[lane])
+      .early_phase_o       (early_phase[lane]),
+      .late_phase_o        (late_phase[lane])
     );
   end
 
-  // CODES PER UI
-  // The mean boundary distance of the lanes that found two, or the register's scale when none did
-  logic [11:0] distance_sum;
+  // UI SPAN
+  // The mean boundary distance of the lanes that found two, or the register's span when none did
+  logic [16:0] distance_sum;
   logic [4:0]  two_count;
   always_comb begin
-    distance_sum = 12'd0;
+    distance_sum = 17'd0;
     two_count    = 5'd0;
     for (int unsigned lane = 0; lane < Lanes; lane++) begin
       if (two_boundaries[lane]) begin
-        distance_sum = distance_sum + {4'd0, boundary_distance[lane]};
+        distance_sum = distance_sum + 17'(early_phase[lane] - late_phase[lane]);
         two_count    = two_count + 5'd1;
       end
     end
   end
 
-  logic [7:0] distance_mean;
-  assign distance_mean = two_count == 5'd0 ? 8'd0
-                         : 8'((distance_sum + {8'd0, two_count[4:1]}) / {7'd0, two_count});
-  assign ui_halves     = two_count == 5'd0 ? {codes_per_ui_i, 1'b0} : distance_mean;
+  logic [12:0] distance_mean;
+  assign distance_mean = two_count == 5'd0 ? 13'd0
+                         : 13'((distance_sum + {13'd0, two_count[4:1]}) / {12'd0, two_count});
+
+  always_comb begin
+    ui_span_d = ui_span_q;
+    if (state_q == SPAN) begin
+      if (scaled_q) begin
+        ui_span_d = 13'd512;
+      end else begin
+        ui_span_d = two_count == 5'd0 ? {2'd0, ui_span_i, 1'b0} : distance_mean;
+      end
+    end
+  end
+
+  // TWO SCALES
+  // Each lane with two boundaries gives scale_early * a + scale_late * b = 1 UI, where a and b are the parts of
+  // its boundary distance with positive and negative table phase (1/128 UI). The least-squares scales replace
+  // the table's own (1.0) when the lanes give a well-conditioned fit with both scales between 0.5 and 2.
+  logic [3:0]  fit_lane;
+  logic [10:0] part_early, part_late;
+  logic [21:0] sum_aa_q, sum_bb_q, sum_ab_q;
+  logic [14:0] sum_a_q, sum_b_q;
+  logic [43:0] product;
+  logic [43:0] product_q [6];
+  logic        second_pass_q, second_pass_d, usable_q, overflow_q;
+  logic [21:0] factor_x, factor_y;
+
+  assign fit_lane = timer_q[3:0];
+
+  logic signed [12:0] early, late, early_positive, late_positive, early_negative, late_negative;
+  always_comb begin
+    early          = early_phase[fit_lane];
+    late           = late_phase[fit_lane];
+    early_positive = early > 13'sd0 ? early : 13'sd0;
+    late_positive  = late > 13'sd0 ? late : 13'sd0;
+    early_negative = early < 13'sd0 ? -early : 13'sd0;
+    late_negative  = late < 13'sd0 ? -late : 13'sd0;
+    part_early     = 11'((early_positive - late_positive) >>> 2);
+    part_late      = 11'((late_negative - early_negative) >>> 2);
+  end
+
+  always_comb begin
+    unique case (timer_q[2:0])
+      3'd0:    begin factor_x = sum_aa_q;        factor_y = sum_bb_q;        end
+      3'd1:    begin factor_x = sum_ab_q;        factor_y = sum_ab_q;        end
+      3'd2:    begin factor_x = {7'd0, sum_a_q}; factor_y = sum_bb_q;        end
+      3'd3:    begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_b_q}; end
+      3'd4:    begin factor_x = sum_aa_q;        factor_y = {7'd0, sum_b_q}; end
+      default: begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_a_q}; end
+    endcase
+  end
+  assign product = {22'd0, factor_x} * {22'd0, factor_y};
+
+  // Determinant and numerators; a fit is usable when the determinant is at least 1/16 of aa * bb
+  logic [43:0] determinant, numerator_early, numerator_late;
+  logic        fit_usable;
+  assign determinant     = product_q[0] - product_q[1];
+  assign numerator_early = product_q[2] - product_q[3];
+  assign numerator_late  = product_q[4] - product_q[5];
+  assign fit_usable      = two_count >= 5'd2 && {determinant, 4'd0} >= {4'd0, product_q[0]}
+                           && product_q[2] > product_q[3] && product_q[4] > product_q[5];
+
+  // Restoring division of numerator * 2^15 by the determinant, ten quotient bits a cycle down from bit 9
+  logic [58:0] remainder_early_q, remainder_late_q, remainder_early_d, remainder_late_d;
+  logic [9:0]  quotient_early_q, quotient_late_q, quotient_early_d, quotient_late_d;
+  logic [58:0] divisor;
+  assign divisor = {15'd0, determinant} << (4'd9 - timer_q[3:0]);
+
+  always_comb begin
+    remainder_early_d = remainder_early_q;
+    remainder_late_d  = remainder_late_q;
+    quotient_early_d  = quotient_early_q;
+    quotient_late_d   = quotient_late_q;
+    if (state_q == PRODUCTS && timer_q == 8'd6) begin
+      remainder_early_d = {numerator_early, 15'd0};
+      remainder_late_d  = {numerator_late, 15'd0};
+      quotient_early_d  = 10'd0;
+      quotient_late_d   = 10'd0;
+    end else if (state_q == DIVIDE) begin
+      if (remainder_early_q >= divisor) begin
+        remainder_early_d = remainder_early_q - divisor;
+        quotient_early_d  = quotient_early_q | (10'd1 << (4'd9 - timer_q[3:0]));
+      end
+      if (remainder_late_q >= divisor) begin
+        remainder_late_d = remainder_late_q - divisor;
+        quotient_late_d  = quotient_late_q | (10'd1 << (4'd9 - timer_q[3:0]));
+      end
+    end
+  end
+
+  // A numerator of 2^10 determinants or more would overflow the quotient
+  logic overflow;
+  assign overflow = {15'd0, numerator_early, 15'd0} >= {5'd0, determinant, 25'd0}
+                    || {15'd0, numerator_late, 15'd0} >= {5'd0, determinant, 25'd0};
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      sum_aa_q          <= 22'd0;
+      sum_bb_q          <= 22'd0;
+      sum_ab_q          <= 22'd0;
+      sum_a_q           <= 15'd0;
+      sum_b_q           <= 15'd0;
+      for (int unsigned index = 0; index < 6; index++) begin
+        product_q[index] <= 44'd0;
+      end
+      usable_q          <= 1'b0;
+      overflow_q        <= 1'b0;
+      remainder_early_q <= 59'd0;
+      remainder_late_q  <= 59'd0;
+      quotient_early_q  <= 10'd0;
+      quotient_late_q   <= 10'd0;
+    end else begin
+      if (state_q == PHASE_SCAN) begin
+        sum_aa_q <= 22'd0;
+        sum_bb_q <= 22'd0;
+        sum_ab_q <= 22'd0;
+        sum_a_q  <= 15'd0;
+        sum_b_q  <= 15'd0;
+      end else if (state_q == SUMS && two_boundaries[fit_lane]) begin
+        sum_aa_q <= sum_aa_q + 22'({11'd0, part_early} * {11'd0, part_early});
+        sum_bb_q <= sum_bb_q + 22'({11'd0, part_late} * {11'd0, part_late});
+        sum_ab_q <= sum_ab_q + 22'({11'd0, part_early} * {11'd0, part_late});
+        sum_a_q  <= sum_a_q + {4'd0, part_early};
+        sum_b_q  <= sum_b_q + {4'd0, part_late};
+      end
+      if (state_q == PRODUCTS && timer_q < 8'd6) begin
+        product_q[timer_q[2:0]] <= product;
+      end
+      if (state_q == PRODUCTS && timer_q == 8'd6) begin
+        usable_q   <= fit_usable;
+        overflow_q <= overflow;
+      end
+      remainder_early_q <= remainder_early_d;
+      remainder_late_q  <= remainder_late_d;
+      quotient_early_q  <= quotient_early_d;
+      quotient_late_q   <= quotient_late_d;
+    end
+  end
+
+  always_comb begin
+    scale_early_d = scale_early_q;
+    scale_late_d  = scale_late_q;
+    scaled_d      = scaled_q;
+    second_pass_d = second_pass_q;
+    if (state_q == IDLE && start_i) begin
+      scale_early_d = 10'd256;
+      scale_late_d  = 10'd256;
+      scaled_d      = 1'b0;
+      second_pass_d = 1'b0;
+    end
+    if (state_q == SCALES) begin
+      second_pass_d = 1'b1;
+    end
+    if (state_q == SCALES && usable_q && !overflow_q
+                 && quotient_early_q >= 10'd128 && quotient_early_q < 10'd512
+                 && quotient_late_q >= 10'd128 && quotient_late_q < 10'd512) begin
+      scale_early_d = quotient_early_q;
+      scale_late_d  = quotient_late_q;
+      scaled_d      = 1'b1;
+    end
+  end
 
   // SEQUENCER
+  logic       visiting;
   logic [7:0] settle_length;
   assign settle_length = |edge_settle ? settle_edge_i : settle_i;
 
@@ -162,6 +350,55 @@ module deskew_train #(
         state_d = SETTLE;
       end
 
+      // Every lane takes its boundaries' table phases in a pass of the table, once as tabled and once scaled by
+      // the slice's fit, then its nearest code in a third pass
+      PHASE_SCAN: begin
+        if (timer_q == 8'd63) begin
+          timer_d = 8'd0;
+          if (second_pass_q) begin
+            state_d = SPAN;
+          end else begin
+            state_d = SUMS;
+          end
+        end
+      end
+
+      SUMS: begin
+        if (timer_q == 8'(Lanes - 1)) begin
+          timer_d = 8'd0;
+          state_d = PRODUCTS;
+        end
+      end
+
+      PRODUCTS: begin
+        if (timer_q == 8'd6) begin
+          timer_d = 8'd0;
+          state_d = DIVIDE;
+        end
+      end
+
+      DIVIDE: begin
+        if (timer_q == 8'd9) begin
+          state_d = SCALES;
+        end
+      end
+
+      SCALES: begin
+        timer_d = 8'd0;
+        state_d = PHASE_SCAN;
+      end
+
+      SPAN: begin
+        timer_d = 8'd0;
+        state_d = CENTRE_SCAN;
+      end
+
+      CENTRE_SCAN: begin
+        if (timer_q == 8'd63) begin
+          state_d = CENTRE;
+        end
+      end
+
       CENTRE: begin
         timer_d = 8'd0;
         state_d = FINAL_SETTLE;
@@ -187,21 +424,25 @@ module deskew_train #(
     endcase
 
     // Nothing waits beyond the time-out
-    if (state_q != IDLE && state_q != CENTRE && state_q != FINAL_SETTLE && state_q != FINAL_PIPELINE) begin
+    if (visiting) begin
       if (cycles_q >= timeout_i) begin
-        state_d = CENTRE;
+        state_d = PHASE_SCAN;
         timer_d = 8'd0;
       end else if (state_q == SETTLE && searching == '0) begin
-        state_d = CENTRE;
+        state_d = PHASE_SCAN;
         timer_d = 8'd0;
       end
     end
   end
 
-  assign decide  = state_q == DECIDE;
-  assign timeout = state_q != IDLE && state_q != CENTRE && state_q != FINAL_SETTLE && state_q != FINAL_PIPELINE
-                   && cycles_q >= timeout_i;
-  assign centre  = state_q == CENTRE;
+  assign visiting    = state_q == SETTLE || state_q == PIPELINE || state_q == COUNT || state_q == COLLECT
+                       || state_q == DECIDE;
+  assign decide      = state_q == DECIDE;
+  assign timeout     = visiting && cycles_q >= timeout_i;
+  assign centre      = state_q == CENTRE;
+  assign phase_scan  = state_q == PHASE_SCAN;
+  assign centre_scan = state_q == CENTRE_SCAN;
+  assign scan_code   = timer_q[5:0];
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -210,12 +451,22 @@ module deskew_train #(
       cycles_q       <= 16'd0;
       done_q         <= 1'b0;
       train_cycles_q <= 16'd0;
+      ui_span_q      <= 13'd0;
+      scale_early_q  <= 10'd256;
+      scale_late_q   <= 10'd256;
+      scaled_q       <= 1'b0;
+      second_pass_q  <= 1'b0;
     end else begin
       state_q        <= state_d;
       timer_q        <= timer_d;
       cycles_q       <= cycles_d;
       done_q         <= done_d;
       train_cycles_q <= train_cycles_d;
+      ui_span_q      <= ui_span_d;
+      scale_early_q  <= scale_early_d;
+      scale_late_q   <= scale_late_d;
+      scaled_q       <= scaled_d;
+      second_pass_q  <= second_pass_d;
     end
   end
 

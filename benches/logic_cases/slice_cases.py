@@ -9,16 +9,20 @@ from model.lane import eye_centre_error_ui
 from model.ring import band_scale
 from slice_tables import boundary_codes, clipped_table
 from slice_harness import (BAND_COUNT_CYCLES, BAND_DONE, BAND_FAIL, BAND_START, BAND_TARGET, CHECK_CLEAR,
-                           CLOSURE_S, CODES_PER_UI, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
+                           CLOSURE_S, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
                            LANE_BAND, LANE_COUNT, LANE_DETUNE, LANE_ERRORS, LANE_FAIL, LANE_SELECT, LANES,
                            PATTERN_SHIFT, PIPELINE, SETTLE, SETTLE_EDGE, STATUS, TIMEOUT, TRAIN_CYCLES,
-                           TRAIN_DONE, TRAIN_START, Slice, make_lane, ring_table, unsigned, write_figure)
+                           TRAIN_DONE, TRAIN_START, UI_SPAN, Slice, make_lane, ring_table, unsigned, write_figure)
 
 SKEWS_UI = (-0.6, -0.45, -0.3, 0.0, 0.3, 0.45, 0.5)
 PRBS7 = 1 << PATTERN_SHIFT
 TOLERANCE_UI = 0.1
 MID_CODE = 32
 TARGET_HZ = 400e6
+
+# Centring after the search: three passes of the 64-code phase table, the two-scale fit (16 lanes, 7 products,
+# 10 quotient bits and a cycle to set the scales) and a cycle each to set the span and the codes
+CENTRING_CYCLES = 3 * 64 + 16 + 7 + 10 + 1 + 2
 
 
 # TRAINING
@@ -87,6 +91,10 @@ async def run_training(dut, corner, settling_tau_s=None):
     fifo_after = await bench.read(FIFO_ERROR)
 
     training_us = train_cycles * 0.01
+    train = dut.u_deskew_train
+    dut._log.info(f"{corner}: scales {int(train.scale_early_q.value) / 256:.3f} early and "
+                  f"{int(train.scale_late_q.value) / 256:.3f} late (fit used {int(train.scaled_q.value)}), "
+                  f"UI span {int(train.ui_span_q.value)}/512 UI")
     dut._log.info(f"{corner}: training took {train_cycles} clk100 cycles ({training_us:.2f} us, "
                   f"{elapsed_us:.2f} us to the status poll), LANE_FAIL {lane_fail:#06x}, FIFO_ERROR {fifo_error:#06x}")
 
@@ -206,14 +214,14 @@ async def register_access(dut):
     problems = []
 
     defaults = {BAND_COUNT_CYCLES: 256, BAND_TARGET: 512, SETTLE: 8, SETTLE_EDGE: 12, PIPELINE: 10, COUNT: 16,
-                TIMEOUT: 2000, CODES_PER_UI: 36, LANE_SELECT: 0, CONTROL: 0}
+                TIMEOUT: 2000, UI_SPAN: 256, LANE_SELECT: 0, CONTROL: 0}
     for address, value in defaults.items():
         got = await bench.read(address)
         if got != value:
             problems.append(f"register {address:#04x} resets to {got} against {value}")
 
     widths = {BAND_COUNT_CYCLES: 16, BAND_TARGET: 16, SETTLE: 8, SETTLE_EDGE: 8, PIPELINE: 8, COUNT: 8,
-              TIMEOUT: 16, CODES_PER_UI: 7, LANE_SELECT: 4}
+              TIMEOUT: 16, UI_SPAN: 10, LANE_SELECT: 4}
     for address, width in widths.items():
         for value in (0x5A5A & ((1 << width) - 1), 0xA5A5 & ((1 << width) - 1)):
             await bench.write(address, value)
@@ -287,7 +295,8 @@ async def training_time_out(dut):
     settle_edge = await bench.read(SETTLE_EDGE)
     pipeline = await bench.read(PIPELINE)
     assert any(searching), "no lane was still searching at the time-out, so the case tests nothing"
-    assert train_cycles <= timeout + settle_edge + pipeline + 4, f"training took {train_cycles} cycles"
+    assert train_cycles <= timeout + CENTRING_CYCLES + settle_edge + pipeline + 4, (
+        f"training took {train_cycles} cycles")
     for lane in range(LANES):
         if searching[lane]:
             assert (lane_fail >> lane) & 1 and codes[lane] == MID_CODE, (
