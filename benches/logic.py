@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import resource
 import sys
@@ -103,16 +104,19 @@ def main():
             if not passed:
                 failures += 1
                 print(f"note: failed {name}.{case}")
-        if FIGURES.get(name):
-            written = figure_file(folder / f"{name}.figures")
-            for figure in FIGURES[name]:
-                if figure not in written:
-                    raise BenchError(f"suite {name} wrote no {figure}")
-            figures.update(written)
+        path = folder / f"{name}.figures"
+        written = figure_file(path) if path.exists() or FIGURES.get(name) else {}
+        for figure in FIGURES.get(name, []):
+            if figure not in written:
+                raise BenchError(f"suite {name} wrote no {figure}")
+        figures.update(written)
 
     print(f"failures = {failures}")
     for name, value in figures.items():
-        print(f"{name} = {value:g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:g}")
+        else:
+            print(f"note: {name} is {value}, not a figure")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"bench_cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 

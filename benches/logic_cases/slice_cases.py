@@ -99,6 +99,7 @@ async def run_training(dut, corner, settling_tau_s=None):
                   f"{elapsed_us:.2f} us to the status poll), LANE_FAIL {lane_fail:#06x}, FIFO_ERROR {fifo_error:#06x}")
 
     problems = []
+    worst_ui = 0.0
     for lane, spec in enumerate(specs):
         lane_table = spec["table"]
         code = codes[lane]
@@ -111,6 +112,7 @@ async def run_training(dut, corner, settling_tau_s=None):
                           f" table, boundaries at codes {boundaries}: code {code}, {error_ui:.3f} UI from an eye "
                           f"centre, flagged {failed}, errors after {errors[lane]}, codes seen (code:align/stable/"
                           f"errors/count) {seen}")
+            worst_ui = max(worst_ui, abs(error_ui))
             if failed:
                 problems.append(f"lane {lane} flagged")
             if not abs(error_ui) <= TOLERANCE_UI:
@@ -126,7 +128,7 @@ async def run_training(dut, corner, settling_tau_s=None):
                 problems.append(f"lane {lane} not flagged at code {MID_CODE} (code {code}, flagged {failed})")
     if train_cycles > timeout + 50:
         problems.append(f"training took {train_cycles} cycles against a time-out of {timeout}")
-    return training_us, problems
+    return training_us, worst_ui, problems
 
 
 @cocotb.test()
@@ -180,20 +182,25 @@ async def band_trim(dut):
 
 @cocotb.test()
 async def training_tt(dut):
-    training_us, problems = await run_training(dut, "tt_025C_1v80")
+    training_us, worst_ui, problems = await run_training(dut, "tt_025C_1v80")
+    write_figure("centre_error_tt_ui", f"{worst_ui:.3f}")
     write_figure("training_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
 
 
 @cocotb.test()
 async def training_ss(dut):
-    training_us, problems = await run_training(dut, "ss_105C_1v71")
+    training_us, worst_ui, problems = await run_training(dut, "ss_105C_1v71")
+    write_figure("centre_error_ss_ui", f"{worst_ui:.3f}")
+    write_figure("training_ss_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
 
 
 @cocotb.test()
 async def training_ff(dut):
-    training_us, problems = await run_training(dut, "ff_n40C_1v89")
+    training_us, worst_ui, problems = await run_training(dut, "ff_n40C_1v89")
+    write_figure("centre_error_ff_ui", f"{worst_ui:.3f}")
+    write_figure("training_ff_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
 
 
@@ -202,7 +209,8 @@ async def training_slowest_settling(dut):
     """Every code step settles with the slowest time constant that any corner's dwell column gives."""
     worst_s = max(ring_table(corner).settling_tau_worst_s for corner in CORNERS)
     dut._log.info(f"settling time constant {worst_s * 1e9:.1f} ns")
-    training_us, problems = await run_training(dut, "tt_025C_1v80", settling_tau_s=worst_s)
+    training_us, worst_ui, problems = await run_training(dut, "tt_025C_1v80", settling_tau_s=worst_s)
+    write_figure("centre_error_slowest_settling_ui", f"{worst_ui:.3f}")
     assert not problems, "; ".join(problems)
 
 
