@@ -5,7 +5,7 @@ Santilo carries 16 single-ended lanes at 1.6 Gb/s (UI = 625 ps) across an organi
 400 MHz clock and quarter-rate sampling. Each lane's receive clock is an injection-locked ring whose
 detuning is the lane's deskew. The slice runs from 1.8 V ±5 % over −40 to 105 °C on SKY130.
 
-This datasheet covers the transistor lane with the reworked ring. Figures are from ngspice on the schematic netlists
+This datasheet covers the transistor lane with the reworked ring, and the slice's logic. Figures are from ngspice on the schematic netlists
 (kit junction areas, estimated wire loads) unless a row says otherwise. Rows marked "block bench" come from
 block testbenches run while designing, which are not part of CI. The other rows name the committed bench
 or test that gives them.
@@ -651,6 +651,299 @@ With the earlier phase buffer and replica amplifier, band trim at ff, 105 °C an
 2.8 % above 400 MHz. The fixed part of ring_bias is now 114 units, and band 0 there runs at 385.6 MHz.
 
 .. image:: plots/eye_ss_105C_1v71.png
+
+Logic
+-----
+
+The logic serves the 16 lanes of a slice with 16-bit words on clk100. Each lane has a 16:8 gearbox on clk200
+into its serializer, an 8:16 gearbox on the lane's rx_clk200, an 8-word asynchronous FIFO into clk100 with Gray
+pointers, PRBS7 and PRBS31 generators and self-synchronising checkers, an alignment finder and a gated ring
+counter. Band trim, deskew training and the registers are shared. The RTL is in ``rtl/``, one module a file,
+and ``make logic-lint`` runs Verilator, Icarus and a Yosys synthesis on every module.
+
+Bit 0 of every word goes first on the line. The 8:16 pairing and the retimer's word boundary are arbitrary
+after each reset or re-centre, so the received words start at an arbitrary bit of the sent ones. The checkers
+lock from the data, and whole-word and bit framing between lanes is left to the link layer.
+
+Top-level ports
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Clock
+     - Description
+   * - clk100_i, clk200_i, rst_ni
+     - 1 each
+     -
+     - clk200 is twice clk100 and in phase with it; reset is asynchronous, active low, and released on each
+       domain's own clock through a synchroniser
+   * - tx_data_i, rx_data_o
+     - 16 × 16
+     - clk100
+     - user words, sent when the pattern is user data
+   * - serial_data_o
+     - 16 × 8
+     - clk200
+     - to the serializers
+   * - lane_data_i, lane_clock_i
+     - 16 × 8, 16
+     - each lane's rx_clk200
+     - from the retimers
+   * - band_o, detune_o, inject_enable_o
+     - 16 × 7, 16 × 6, 16
+     - static
+     - to each lane's ring
+   * - address_i, write_data_i, write_i, read_i, read_data_o
+     - 6, 16, 1, 1, 16
+     - clk100
+     - register port, one-cycle strobes, read data registered
+
+Alignment and bit boundaries
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A lane's alignment is the number of PRBS7 steps between its transmit generator's state and the state formed by
+the last seven received bits, taken in the same clk100 cycle (0 to 126, from a 128-entry index table; 127 means
+no alignment). It holds while the ring is locked and the FIFO steady. A sampling point one UI later moves it by
+−1 modulo 127, a ring slip by a multiple of 4, a FIFO re-centre by a multiple of 16. A move of exactly ±1 marks a
+bit boundary whether or not any bit fails there, which is what training looks for, since the closure between two
+bits (24 to 39 ps on the schematic lane) is about one deskew step.
+
+Band trim
+~~~~~~~~~
+
+With injection off on every lane and the detune at code 32, a binary search sets the 7 bands at once, each
+decision counting rx_clk200 edges for BAND_COUNT_CYCLES (256) against BAND_TARGET (512, a 400 MHz ring). The
+search ends by counting codes c and c + 1 and keeping the nearer, so the residual is half a band step plus one
+count (0.2 %). Nine decisions take 25.1 µs. A lane whose kept count is 0 or more than a quarter of the target
+away is flagged in BAND_FAIL. Injection comes back on when the trim ends.
+
+Deskew training
+~~~~~~~~~~~~~~~
+
+The 16 lanes train in parallel and visit their codes in lockstep. Each visit waits SETTLE cycles (8), or
+SETTLE_EDGE (12) at a lane's first code, at a re-read and where the code is more than 20 from 32, then PIPELINE
+(10), then counts for COUNT (16) with the checkers cleared. A lane's FIFO re-centre is pulsed with the code step,
+so its flush and refill end before the count. Each lane then:
+
+* takes a reference alignment at code 32, or at the nearest of 31, 33, 30, 34, 29 and 35 that is aligned and on
+  frequency;
+* searches the early side (codes falling) and then the late side in strides of 4 while the alignment equals the
+  reference, and in single codes from the last equal code once it differs;
+* places a boundary midway between the last code with the reference alignment and the first code whose alignment
+  differs by exactly ±1, in half codes; a code without alignment but with an on-frequency count lies inside the
+  closure (at most 6 in a row);
+* ends a side at code 0 or 63, or at a code whose ring count is off frequency (outside 2 × COUNT ± 1) or whose
+  alignment jumps by anything other than 0 or ±1, and then re-centres its FIFO and reads the reference again at
+  the side's last good code.
+
+The DAC's phase steps still vary by about 3:1 over the deskew range, so training centres in phase rather than in
+code. A 64-entry table of the typical ring's settled phase against code (``rtl/phase_table.sv``, generated by
+``santilo/phase_table.py`` from the tt ring table) is scaled separately above and below code 32 by a
+least-squares fit to the lanes that found two boundaries, which must lie one UI apart. The fit is used when at
+least two lanes found two boundaries and it is well conditioned with both scales within 0.5 to 2, otherwise one
+span is taken from those lanes, or from UI_SPAN when none found two. A lane with two boundaries is set to the
+code nearest the midpoint of their scaled phases, and a lane with one to the code half a UI from it on the scaled
+table. The centring takes 228 cycles after the search. A lane with no boundary or no reference, or still
+searching at TIMEOUT, is flagged in LANE_FAIL and left at code 32. Every FIFO is re-centred on its trained code
+before the training reports done.
+
+Registers
+~~~~~~~~~
+
+A write is one clk100 cycle with write_i high. A read is one cycle with read_i high, and read_data_o holds the
+value from the next clk100 edge until the next read. Unmapped addresses read 0 and ignore writes, and writes to
+read-only registers are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Description
+   * - 0x00
+     - CONTROL
+     - RW
+     - 0x0000
+     - bit 0 starts band trim, bit 1 starts training, bit 2 re-centres every FIFO, bit 3 clears every checker
+       (bits 0 to 3 are strobes and read 0); bits 5:4 select the pattern outside training (0 user data, 1 PRBS7,
+       2 PRBS31)
+   * - 0x01
+     - STATUS
+     - R
+     - 0x0000
+     - bit 0 band trim busy, bit 1 training busy, bit 2 band trim done, bit 3 training done (done bits clear at
+       the next start)
+   * - 0x02
+     - LANE_FAIL
+     - R
+     - 0x0000
+     - one bit a lane, set by the last training
+   * - 0x03
+     - BAND_FAIL
+     - R
+     - 0x0000
+     - one bit a lane, set by the last band trim
+   * - 0x04
+     - FIFO_ERROR
+     - R
+     - 0x0000
+     - one bit a lane, its FIFO's overflow or underflow flag (sticky until a re-centre)
+   * - 0x05
+     - BAND_COUNT_CYCLES
+     - RW
+     - 256
+     - clk100 cycles of counting a band-trim decision
+   * - 0x06
+     - BAND_TARGET
+     - RW
+     - 512
+     - rx_clk200 edges expected over BAND_COUNT_CYCLES
+   * - 0x07
+     - SETTLE
+     - RW
+     - 8
+     - clk100 cycles after a code step
+   * - 0x08
+     - SETTLE_EDGE
+     - RW
+     - 12
+     - settling at a first code, a re-read, codes more than 20 from 32, before each band-trim count and before
+       the final re-centre
+   * - 0x09
+     - PIPELINE
+     - RW
+     - 10
+     - clk100 cycles from the end of settling to the count
+   * - 0x0A
+     - COUNT
+     - RW
+     - 16
+     - clk100 cycles of counting and checking at each code
+   * - 0x0B
+     - TIMEOUT
+     - RW
+     - 2000
+     - clk100 cycles from the start of training after which searching lanes are flagged
+   * - 0x0C
+     - UI_SPAN
+     - RW
+     - 256
+     - bits 9:0, one UI in the phase table's 1/256 UI, used only when no lane found two boundaries
+   * - 0x0D
+     - LANE_SELECT
+     - RW
+     - 0
+     - lane that 0x0E to 0x12 refer to
+   * - 0x0E
+     - LANE_BAND
+     - RW
+     - 64
+     - band code of the selected lane; a write sets it while band trim is idle
+   * - 0x0F
+     - LANE_DETUNE
+     - RW
+     - 32
+     - detune code of the selected lane; a write sets it while the lane is not searching
+   * - 0x10
+     - LANE_ERRORS
+     - R
+     - 0
+     - checker errors of the selected lane since the last clear
+   * - 0x11
+     - LANE_ALIGN
+     - R
+     -
+     - bits 6:0 alignment of the selected lane, bit 7 alignment stable
+   * - 0x12
+     - LANE_COUNT
+     - R
+     - 0
+     - last ring count of the selected lane
+   * - 0x13
+     - TRAIN_CYCLES
+     - R
+     - 0
+     - clk100 cycles of the last training, start to done
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench (``benches/logic.py``) runs three cocotb suites in Icarus and prints the failed cases as
+``failures``, the unknown outputs after reset as ``reset_unknowns`` and the training time on the tt table as
+``training_us``. Every lane of the slice suites is the bit-by-bit model (``model/``): a ring phase per lane from
+Adler's equation fitted to the ring table of the corner, the code step as a first-order lag whose time constant
+is fitted to the table's dwell and settling, a ring that slips at the beat frequency past its lock edge, and
+crossings spread uniformly over the closure of the schematic lane at the corner (23.8, 38.8 and 29.4 ps at tt,
+ss and ff). Skew is the sampling point's distance from the eye centre at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Suite and case
+     - What must hold
+   * - datapath: reset_outputs_known
+     - no output unknown four cycles after reset
+   * - datapath: prbs7 and prbs31 through the gearboxes
+     - no error in 2000 words, and exactly 3 for one flipped bit
+   * - datapath: user data through the gearboxes
+     - every sent bit received in order at one bit shift
+   * - datapath: FIFO across the lane clock's phase
+     - 21 phases from 0 to 10 ns, 10⁴ words each, no word lost and no flag
+   * - datapath: word boundary moved by 1 to 7 bits
+     - no error, alignment moved by exactly the shift
+   * - datapath: sampling point and re-centre
+     - each UI later moves the alignment by −1, a re-centre by a multiple of 16
+   * - datapath: ring counter, FIFO flags
+     - 512, 502 and 522 counts ±1 at 200, 196 and 204 MHz; 0 with a stopped clock; overflow and underflow at
+       ±2 % and cleared by a re-centre
+   * - slice: band trim
+     - every lane at the band nearest 400 MHz, six of them with the target 0.9 LSB between two codes
+   * - slice: training at tt, ss and ff
+     - skews of −0.6, −0.45, −0.3, 0, +0.3, +0.45 and +0.5 UI, each on the whole table and on a table clipped to
+       one boundary in range; trained within 0.1 UI of an eye centre; a lane with no transitions and a ring that
+       never locks flagged at code 32 within the time-out; no FIFO flag or checker error on a trained lane
+   * - slice: slowest settling
+     - the tt case with every code step lagging by the largest fitted time constant of the three tables
+       (28.3 ns)
+   * - slice: time-out
+     - a training cut short by TIMEOUT flags its searching lanes at code 32
+   * - slice: register access
+     - every read-write register written and read back, unmapped addresses read 0
+   * - reset
+     - every output bit of the slice known 20 clk100 cycles after reset
+
+In run 13 every case passed (``failures = 0``, ``reset_unknowns = 0``), and the trainings gave these figures,
+all from the model:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring table
+     - Worst trained point from an eye centre, 14 lanes
+     - Training time, 16 lanes
+   * - tt_025C_1v80
+     - 0.023 UI
+     - 11.20 µs
+   * - ss_105C_1v71
+     - 0.043 UI
+     - 10.84 µs
+   * - ff_n40C_1v89
+     - 0.083 UI
+     - 11.32 µs
+   * - tt_025C_1v80, slowest settling
+     - 0.025 UI
+     - 11.20 µs
+
+At ff only one lane finds two boundaries, so the fit falls back to one span and the trained points sit furthest
+from their centres there. The centring's fallbacks for a poorly conditioned fit or a scale outside 0.5 to 2 are
+not driven by any case. No gate-level or timing run of the logic has been made, and metastability is not
+simulated, so the FIFO's flush handshake and the synchronisers are argued from their structure rather than
+tested.
 
 Channel
 -------

@@ -39,7 +39,8 @@ First review
      - serious
      - At least 256 clk100 cycles a decision, and the search ends by comparing codes c and c+1.
      - The ``ring`` bench finds the band code by the logic's rule and prints trim_residual_pct at every
-       corner. The cocotb case with the target 0.9 LSB between codes waits for the logic.
+       corner. The ``logic`` bench's band_trim case puts 400 MHz 0.9 LSB between two codes on six lanes, and
+       every lane must end at the nearer code.
    * - 4
      - Cutting the injection tail for band trim counts a different oscillator, 13 to 19 MHz off the lock
        centre.
@@ -66,13 +67,16 @@ First review
      - A 4-deep asynchronous FIFO loses one word in three to five at one word per 10 ns.
      - serious
      - 8 entries, and 10 cycles of pipeline allowed per training code.
-     - cocotb sweep of the lane clock's phase. Not written yet (no logic).
+     - The ``logic`` bench's fifo_across_lane_phase case: the lane clock's phase from 0 to 10 ns in 0.5 ns
+       steps, 10⁴ words each, with no word lost and no FIFO flag.
    * - 8
      - Training can centre between two eyes, or off the phase centre near the reach ends.
      - serious
      - Longest passing run bounded by failing codes, centring through an arcsine table, longer settling
        away from the mid code.
-     - cocotb lanes with eye centres from -0.6 to +0.5 UI. Not written yet (no logic).
+     - The ``logic`` bench's training cases: skews from −0.6 to +0.5 UI on the ring tables of tt, ss and ff,
+       each trained within 0.1 UI of an eye centre. Training centres in phase through the typical ring's phase
+       table rather than through an arcsine table.
    * - 9
      - CI time did not close, and the ring bench as first planned took about 50 minutes a corner.
      - serious
@@ -171,7 +175,8 @@ Review of the first lane
      - The retimer's reset release was not synchronised, so its divide-by-two could go metastable.
      - moderate
      - Reset release synchronised to the ring's clock in the retimer.
-     - Lane runs from reset at every corner. The cocotb case with a moved word boundary waits for the logic.
+     - Lane runs from reset at every corner. The ``logic`` bench's word_boundary_shift case moves the word
+       boundary by 1 to 7 bits, and the checker must lock with the alignment moved by exactly the shift.
 
 Review of the revised plan
 --------------------------
@@ -208,8 +213,9 @@ Review of the revised plan
      - With both end codes locked, training finds no bounded run.
      - serious
      - Reach of 1.1 to 1.35 ω_L each side, and the arcsine table scaled to each lane's lock edges.
-     - ``ring`` bench prints reach_low_over_omega_l and reach_high_over_omega_l at every corner. The cocotb
-       training cases wait for the logic.
+     - ``ring`` bench prints reach_low_over_omega_l and reach_high_over_omega_l at every corner. The reach
+       was kept as built (C3), and the ``logic`` bench's training cases run on the measured tables, where code
+       0 or 3 stays locked, each skew with two boundaries in range and with one.
    * - P5
      - The CPU table did not add up.
      - moderate
@@ -242,15 +248,16 @@ Review of the corners
      - serious
      - Training finds bit boundaries from the received word's bit alignment and centres between two, or half
        a UI from one.
-     - cocotb cases with skews from −0.6 to +0.5 UI on the measured ring tables, and the lane on the logic's
-       codes at every corner. Not built yet (no logic or model); listed in ``signoff/pending``.
+     - The ``logic`` bench's training cases, skews from −0.6 to +0.5 UI on the ring tables of tt, ss and ff with
+       the closure of the schematic lane at each, trained within 0.1 UI of an eye centre. The lane on the
+       logic's codes at every corner is not built yet; listed in ``signoff/pending``.
    * - C3
      - Code 0 stays locked at +0.97 to +1.07 UI, so the deskew range spans nearly 2 UI and a passing run can
        end at an end code.
      - serious
      - Reach is judged as locked phase, and training treats an end code as the end of its search.
-     - The ``ring`` bench's 64-code table at every corner. The cocotb cases on the measured tables are not
-       built yet; listed in ``signoff/pending``.
+     - The ``ring`` bench's 64-code table at every corner, and the ``logic`` bench's training cases on those
+       tables, where a search side ends at an end code.
    * - C4
      - A code step settles in 28 to 63 ns, longer than the training waited.
      - moderate
@@ -258,8 +265,9 @@ Review of the corners
        half the time. Near the ends of the deskew range the ring's own pull into lock sets the settling. The
        model carries the step as a first-order lag with the measured time constant.
      - Settling before and after at three corners (datasheet, Settling). The ``ring`` bench prints each code's
-       dwell and settling at every corner. The model's lag and the cocotb case at the worst settling are not
-       built yet; listed in ``signoff/pending``.
+       dwell and settling at every corner. The model carries each code step as a first-order lag fitted to the
+       table's dwell and settling, and the ``logic`` bench's training_slowest_settling case lags every step by
+       the largest fitted time constant (28.3 ns).
    * - C5
      - Spacing over mismatch misses by a factor of two (16 samples at tt, 11.5 to 52.9 ps).
      - serious
@@ -284,15 +292,17 @@ Review of the corners
      - serious
      - Training moves outward one side at a time and ends a side at the first code with no alignment or an
        off-frequency count.
-     - cocotb case with slipping codes and the FIFO's flags watched. Not built yet; listed in
-       ``signoff/pending``.
+     - The ``logic`` bench's training cases: in the model a code past the lock edge slips the lane clock at
+       the beat frequency, and no trained lane may show a FIFO flag or a checker error.
    * - C9
      - Midway in code is not midway in phase, since the DAC steps 3.8 to 33 ps a code.
      - serious
      - DAC weighted for a locked phase linear in code, and training centres in phase.
      - The ``ring`` bench's table and its rows deskew_step_ratio and phase_monotonic at every corner, with the
-       DAC in eight segments of their own step; the ratio is still over 2 after three weightings, and the cocotb
-       one- and two-boundary cases are not built yet; both listed in ``signoff/pending``.
+       DAC in eight segments of their own step. The ratio is still over 2 after three weightings (listed in
+       ``signoff/pending``), so training centres in phase through the typical ring's phase table, scaled on each
+       side of code 32 by the lanes that found two boundaries. The ``logic`` bench's one- and two-boundary cases
+       on the three tables hold every trained point within 0.1 UI of its eye centre.
    * - C10
      - The CPU table could not close as written.
      - serious

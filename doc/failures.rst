@@ -769,3 +769,44 @@ Scan choice moved with the scan's lock time
   Symptom: with a shorter first-code lock in the detune scan the lane bench at tt chose code 8 instead of 56.
   Cause: the two codes lie 13.0 and 14.1 ps from the eye centre, and the shorter lock moved code 8 by 5 ps.
   Fix: none needed. Both are working codes until training replaces the scan.
+
+Logic and model
+---------------
+
+Training centred in code missed the eye centre
+  Symptom: at tt and ss 10 and 11 of the 14 trained lanes of the logic bench sat 0.10 to 0.175 UI from their
+  eye centres (ff within 0.033 UI), so training_tt, training_ss and training_slowest_settling failed.
+  Cause: the training set a lane midway in code between two boundaries, or half a UI from one boundary on the
+  mean codes-per-UI of the lanes that found two. The DAC's phase step still varies about 3:1 over the deskew
+  range, so midway in code is not midway in phase.
+  Fix: see the next two entries.
+
+Training centred through one phase table still missed at ss
+  Symptom: centring in phase through a 64-entry table of the tt ring's settled phase, with one slice-wide span
+  for a UI, held tt within 0.023 UI and ff within 0.083 UI, but three ss lanes with a single early boundary
+  (skews +0.45 and +0.5 UI) landed 0.128 to 0.137 UI from their centres.
+  Cause: the ss ring's phase curve differs from tt's in shape, about 0.9 times as steep below code 32 and 1.2
+  times above, so a half UI taken from one span was short on the late side.
+  Fix: the table is scaled separately above and below code 32 by a least-squares fit to the lanes that found two
+  boundaries. Every case passes, worst 0.023, 0.043 and 0.083 UI at tt, ss and ff. The fit costs about 10,800
+  generic cells of multipliers and dividers.
+
+FIFO re-centre ran into the count
+  Symptom: every first code and every re-read after an unlocked code showed 2 to 5 checker errors, and lanes
+  whose side ended at an unlocked code gave up after three re-reads and missed their other side.
+  Cause: the FIFO re-centre was pulsed at the start of the pipeline wait, and its flush and refill (about 10
+  clk100 cycles, 13 until the alignment settles) ran into the count.
+  Fix: the re-centre is pulsed with the code step, on the first settling cycle.
+
+Clipped tables cut away the eye
+  Symptom: at ff five one-boundary lanes trained to unlocked codes.
+  Cause: the test's clipped tables, which leave only one boundary in range, also cut away the eye centre that
+  the lane had to reach.
+  Fix: the clipping keeps the eye centres on both sides of the remaining boundary in range.
+
+PRBS logic too slow in Icarus
+  Symptom: the datapath suite took 61.5 CPU s, 53 s of it in the FIFO's phase sweep.
+  Cause: Icarus re-evaluated the PRBS generators' and checkers' combinational loops over their 16 bits on every
+  clk100 cycle, for PRBS7 and PRBS31 alike.
+  Fix: the PRBS logic as continuous vector logic, and the PRBS31 pair held still unless selected. The suite
+  takes 33 to 43 CPU s.
