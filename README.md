@@ -30,11 +30,12 @@ they carry current.
 ## Results
 
 Every circuit figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
-junction areas and estimated wire loads), and nothing is extracted from layout yet. The logic's figures come
-from the RTL in Icarus around the bit-by-bit model, as the table says. The circuit figures come from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 0a6c10a
-on 8 cores, called "run 11" below, with the segmented detune DAC on low-threshold switches. It ended in SIGNOFF
-OPEN. Run 10, on commit a7bb3aa with the same cells, gave the same figures at the corners; its mismatch samples
+junction areas and estimated wire loads), and nothing is extracted from layout yet. The logic's figures come from
+the RTL in Icarus around the bit-by-bit model, as the table says. The circuit figures come from one CI run
+(`.ci/run`, which calls `make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone
+of commit 0a6c10a on 8 cores, called "run 11" below, with the segmented detune DAC on low-threshold switches. It
+ended in SIGNOFF OPEN. Run 13, on commit c5a07c5 with the same cells and the logic, gave the same circuit figures.
+Run 10, on commit a7bb3aa with the same cells, gave the same figures at the corners too; its mismatch samples
 started from the two-slope DAC's codes and are not used. Run 8 (commit 06032f0) had the two-slope DAC.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
@@ -84,29 +85,29 @@ sampling phase against the eye centre at the corner it runs.
 
 ### CPU time
 
-Each bench prints the CPU seconds of its ngspice runs (`bench_cpu_s`) and the nanoseconds it simulated. Every
-bench runs one deck at a time, so signoff's 8 jobs on 8 cores keep 8 ngspice processes busy. Run 11 took 34.5
-minutes from start to verdict (11:19:54 when `.ci/run` started to 11:54:21, when it ended). The ring bench
-now also runs at ss, −40 °C, 1.71 V for its three project rows there.
+Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they
+simulated. Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8
+processes busy. Run 13, a clean clone of commit c5a07c5, took 34.2 minutes from the clone at 14:07:15 to the
+end of `.ci/run` at 14:41:29, and gave the same circuit figures as run 11. The ring bench also runs at ss,
+−40 °C, 1.71 V for its three project rows there.
 
-| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 11 in all | Run 8 in all |
+| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 13 in all | Run 11 in all |
 |---|---|---|---|---|---|---|
-| lane | 903 s | 871 s | 921 s | 840 s | 44.9 min | 31.2 min |
-| ring | 702 s | 689 s, and 532 s at −40 °C | 571 s | 540 s | 41.6 min | 26.5 min |
-| phases, corners | 397 s | 419 s | 338 s | 240 s | 19.2 min | 12.6 min |
-| phases, 16 mismatch samples at tt | 151 to 311 s, mean 247 s | | | 150 s | 65.8 min | 47.5 min |
-| phases, the ck90 fault's reruns | 408 s | 316 s | 355 s | 240 s | 18.0 min | 11.3 min |
-| driver | 2.3 s | 2.3 s | 3.2 s | 60 s | 0.1 min | 0.1 min |
-| all benches, with the fault's reruns | | | | 200 min with build and tests | 189.6 min | 129.3 min |
+| lane | 853 s | 803 s | 925 s | 840 s | 43.0 min | 44.9 min |
+| ring | 658 s | 652 s, and 529 s at −40 °C | 561 s | 540 s | 40.0 min | 41.6 min |
+| phases, corners | 395 s | 455 s | 350 s | 240 s | 20.0 min | 19.2 min |
+| phases, 16 mismatch samples at tt | 126 to 347 s, mean 239 s | | | 150 s | 63.8 min | 65.8 min |
+| phases, the ck90 fault's reruns | 376 s | 288 s | 312 s | 240 s | 16.3 min | 18.0 min |
+| logic, and the logic fault's rerun | 114 s, 101 s | | | 180 s | 3.6 min | |
+| driver | 2.4 s | 2.3 s | 2.5 s | 60 s | 0.1 min | 0.1 min |
+| all benches, with the faults' reruns | | | | 200 min with build and tests | 186.8 min | 189.6 min |
 
-The benches of run 11 took 189.6 CPU minutes, within the architecture's 200 for the whole run with its build
-and tests but over the 140 that runs 8 and 9 held. The same lane decks, which the DAC's redesign changed by 6
-of 873 devices and which accepted nearly the same number of time points, took 568 s at tt in run 8, 645 s in run 10
-and 903 s in run 11, and a phases run at tt on the present cells took 283 s with two jobs on the machine
-against 397 s in run 11: most of the rise is the machine's speed from run to run, not the decks. The mismatch
-samples simulated 289 ns on average against 322 ns in run 8. The ss, −40 °C ring run adds 532 s. Every bench but the
-driver is over its budget a run in run 11; the misses stand in `signoff/pending`. doc/datasheet.rst gives each bench's
-cost by deck.
+The benches of run 13 took 186.8 CPU minutes, within the architecture's 200 for the whole run with its build
+and tests. The same lane decks took 568 s at tt in run 8 and 853 to 903 s in runs 11 and 13, and a phases run
+at tt on the present cells took 283 s with two jobs on the machine against 395 s in run 13, so most of the rise
+since run 8 is the machine's speed from run to run, not the decks. Every ngspice bench but the driver is over
+its budget a run in run 13, and the misses stand in `signoff/pending`. doc/datasheet.rst gives each bench's cost
+by deck.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
