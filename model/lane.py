@@ -253,7 +253,13 @@ class LaneModel:
         crossing = self.crossing_cache.get(index)
         if crossing is None:
             boundary = self.data_start_s + (index - 0.5) * UI_S
-            crossing = self.crossings.crossing_s(boundary, before, after, self.random)
+            depth = getattr(self.crossings, "history_bits", 0)
+            if depth:
+                history = [self.bit(earlier) for earlier in range(index - depth + 1, index + 1)]
+                crossing = self.crossings.crossing_s(boundary, before, after, self.random, index=index,
+                                                     history=history)
+            else:
+                crossing = self.crossings.crossing_s(boundary, before, after, self.random)
             self.crossing_cache[index] = crossing
         return crossing
 
