@@ -20,6 +20,8 @@ SOURCE_OHM = 50.0  # SST driver and the bench's aggressor sources
 DRIVER_EDGE_S = 47e-12  # 20-80 %, driver bench at tt
 AGGRESSOR_RAMP_S = 60e-12  # bench PWL, 0 to 100 %
 LINEAR_20_80 = 0.6  # 20-80 % of a linear ramp as a fraction of the whole ramp
+KEPT_JITTER = 8192  # transitions whose jitter is kept; only the last history's worth is ever asked again
+COARSE_S = 8e-12  # first search for a data crossing; the slope at vref allows no second crossing this close
 SETTLED = 1e-4  # least change of a settled step over the record's last nanosecond, and most before the edge
 
 # line order in every vector: aggressor A, victim, aggressor B
@@ -241,8 +243,10 @@ class ChannelCrossings:
 
     def __init__(self, responses, vdd, aggressor_a=None, aggressor_b=None, jitter_rms_s=0.0, duty_s=0.0, seed=1,
                  history_bits=16, ui_s=UI_S, aggressor_offset_s=0.0):
-        if history_bits < 2:
-            raise ValueError("at least two bits of history are needed")
+        if history_bits < 2 or (history_bits + 2) * ui_s > responses.time[-1]:
+            raise ValueError(f"{history_bits} bits of history do not fit the step responses' record")
+        if abs(aggressor_offset_s) > ui_s:
+            raise ValueError("the aggressors' offset must lie within a UI")
         if not jitter_rms_s >= 0:
             raise ValueError(f"jitter rms {jitter_rms_s} must not be negative")
         self.responses = responses
@@ -257,12 +261,18 @@ class ChannelCrossings:
         self.ui_s = ui_s
         self.aggressor_offset_s = aggressor_offset_s
         self.delay_s = crossing_time(responses.time, responses.victim, 0.5)
-        self.window = numpy.arange(-ui_s / 2, ui_s / 2, STEP_S)
+        self.table_start = responses.time[0]
+        self.table_step = responses.time[1] - responses.time[0]
+        self.table_span = responses.time.size * self.table_step
+        self.table_values = numpy.concatenate([responses.victim, responses.far_end, responses.near_end])
+        self.aggressor_cache = {}
+        self.coarse = numpy.arange(-ui_s / 2, ui_s / 2, COARSE_S)
+        self.fine = numpy.arange(0.0, COARSE_S + STEP_S / 2, STEP_S)
         self.reference_s = self.eye_centre_s()
 
     def eye_centre_s(self, bits=None):
-        """Midpoint of the earliest and latest crossing, from each bit's launch, over a PRBS7 record without
-        jitter; also half a UI before the eye centre."""
+        """Midpoint of the earliest and latest crossing, each from its bit's nominal launch, over a PRBS7 record
+        without jitter. The eye centre is half a UI later."""
         bits = prbs7(127 + self.history_bits) if bits is None else bits
         offsets = []
         for index in range(self.history_bits - 1, len(bits)):
@@ -274,9 +284,41 @@ class ChannelCrossings:
     def _jitter(self, index):
         value = self.jitter_s.get(index)
         if value is None:
+            if len(self.jitter_s) > KEPT_JITTER:
+                self.jitter_s = {kept: drawn for kept, drawn in self.jitter_s.items()
+                                 if kept > index - self.history_bits}
             value = self.random.gauss(0.0, self.jitter_rms_s) if self.jitter_rms_s else 0.0
             self.jitter_s[index] = value
         return value
+
+    def _aggressor_transitions(self, index, count):
+        """Launches from the nominal launch of bit index, table offsets and signed sizes of the aggressors'
+        transitions from bit index - count to bit index + 1; one bit past the victim's, since B's crosstalk comes
+        without the line's delay."""
+        key = tuple(index % pattern.size for pattern in self.patterns if pattern is not None) + (count,)
+        found = self.aggressor_cache.get(key)
+        if found is None:
+            launches, offsets, sizes = [], [], []
+            for group, pattern in ((1, self.patterns[0]), (2, self.patterns[1])):
+                if pattern is None:
+                    continue
+                bits = pattern[numpy.arange(index - count, index + 2) % pattern.size]
+                changes = numpy.flatnonzero(numpy.diff(bits)) + 1
+                launches.append((changes - count) * self.ui_s + self.aggressor_offset_s)
+                offsets.append(numpy.full(changes.size, group * self.table_span))
+                sizes.append(self.vdd * (bits[changes] - bits[changes - 1]))
+            found = tuple(numpy.concatenate(parts) if parts else numpy.zeros(0) for parts in (launches, offsets, sizes))
+            self.aggressor_cache[key] = found
+        return found
+
+    def _offset(self, time, start_level, launches, sizes, rising):
+        """Waveform less vref at the times, positive past the crossing."""
+        position = (time[None, :] - launches[:, None] - self.table_start) / self.table_step
+        below = position.astype(int)
+        fraction = position - below
+        steps = self.table_values[below] * (1 - fraction) + self.table_values[below + 1] * fraction
+        values = start_level + sizes @ steps
+        return values - self.vdd / 2 if rising else self.vdd / 2 - values
 
     def crossing_from_history(self, index, history, jitter=True):
         """Crossing time, from the nominal launch of bit index, of the transition into bit index; history holds
@@ -285,33 +327,27 @@ class ChannelCrossings:
         if history.size < 2 or not numpy.all((history == 0) | (history == 1)) or history[-1] == history[-2]:
             raise ValueError("history must end in a transition of 0s and 1s")
         first = index - history.size + 1
-        time = self.delay_s + self.window
-
-        # victim
         changes = numpy.flatnonzero(numpy.diff(history)) + 1
         sizes = (history[changes] - history[changes - 1]).astype(float)
         launches = (changes - history.size + 1) * self.ui_s + sizes * self.duty_s / 2
         if jitter:
             launches += [self._jitter(first + change) for change in changes]
-        waveform = superpose(time, self.responses.time, self.responses.victim, history[0] * self.vdd, launches,
-                             self.vdd * sizes)
+        aggressor_launches, aggressor_offsets, aggressor_sizes = self._aggressor_transitions(index, history.size)
 
-        # aggressors, one bit past the victim's since B's crosstalk comes without the line's delay
-        for pattern, response in zip(self.patterns, (self.responses.far_end, self.responses.near_end)):
-            if pattern is None:
-                continue
-            bits = pattern[numpy.arange(first - 1, index + 2) % pattern.size]
-            changes = numpy.flatnonzero(numpy.diff(bits)) + 1
-            launches = (changes - history.size) * self.ui_s + self.aggressor_offset_s
-            waveform += superpose(time, self.responses.time, response, 0.0, launches,
-                                  self.vdd * (bits[changes] - bits[changes - 1]))
+        # The three responses sit end to end in one table, each group moved by its own offset.
+        launches = numpy.concatenate([launches, aggressor_launches - aggressor_offsets])
+        sizes = numpy.concatenate([self.vdd * sizes, aggressor_sizes])
+        start_level, rising = float(history[0] * self.vdd), bool(history[-1] > history[-2])
 
-        level = self.vdd / 2
-        offset = waveform - level if history[-1] > history[-2] else level - waveform
+        # the crossing nearest the step's own delay on a coarse grid, then on the fine grid within it
+        time = self.delay_s + self.coarse
+        offset = self._offset(time, start_level, launches, sizes, rising)
         cross = numpy.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
         if cross.size == 0:
             raise ValueError(f"transition {index} does not cross vref within half a UI of the step's delay")
-        pick = cross[numpy.argmin(numpy.abs(time[cross] - self.delay_s))]
+        time = time[cross[numpy.argmin(numpy.abs(time[cross] - self.delay_s))]] + self.fine
+        offset = self._offset(time, start_level, launches, sizes, rising)
+        pick = numpy.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
         fraction = -offset[pick] / (offset[pick + 1] - offset[pick])
         return time[pick] + fraction * (time[pick + 1] - time[pick])
 

@@ -72,3 +72,47 @@ def eye_width_ui(time, values, level, start, stop, reference=0.0, ui_s=UI_S):
     """Eye width at the slicer input by the lane testbench's rule: one UI less the spread of the level crossings
     folded on the UI grid."""
     return measure.eye(time, values, level, start, stop, ui=ui_s, reference=reference)
+
+
+# LANE FIGURES
+SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}  # the lane testbench's PRBS7 seeds
+SETTLING_BITS = 32
+COMPARED_BITS = 256
+
+
+def lane_figures(responses, vdd, jitter_rms_s=0.0, duty_s=0.0, aggressors=True, seed=1, ui_s=UI_S):
+    """Eye width and timing margin at the slicer input over the lane testbench's 256 PRBS7 bits, the slicers
+    clocked at the eye centre."""
+    from model import channel
+
+    count = SETTLING_BITS + COMPARED_BITS + 1
+    victim, first, second = (numpy.array(measure.prbs7(count, SEEDS[name]))
+                             for name in ("victim", "aggressor_a", "aggressor_b"))
+    time = numpy.arange(0.0, count * ui_s, channel.STEP_S)
+    values = channel.slicer_input(time, victim, responses, vdd, *((first, second) if aggressors else (None, None)),
+                                  jitter_rms_s=jitter_rms_s, duty_s=duty_s, seed=seed, ui_s=ui_s)
+    start, stop = SETTLING_BITS * ui_s, (count - 1) * ui_s
+    eye = eye_width_ui(time, values, vdd / 2, start, stop, ui_s=ui_s)
+    first_edge = start + (eye.centre - start) % ui_s + ui_s
+    edges = quarter_rate_edges(first_edge, COMPARED_BITS // TAPS - 1, ui_s)
+    return eye, waveform_margin(time, values, vdd / 2, edges, ui_s)
+
+
+if __name__ == "__main__":
+    import resource
+    import sys
+
+    from model import channel
+
+    # driver bench 20-80 % edges and supplies of run 13
+    corners = {"tt_025C_1v80": (47.0e-12, 1.80), "ss_105C_1v71": (57.4e-12, 1.71), "ff_n40C_1v89": (38.3e-12, 1.89)}
+    jitter = float(sys.argv[1]) if len(sys.argv) > 1 else 0.0
+    for corner, (edge, vdd) in corners.items():
+        before = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+        responses = channel.step_responses(edge)
+        eye, result = lane_figures(responses, vdd, jitter_rms_s=jitter)
+        alone, _ = lane_figures(responses, vdd, jitter_rms_s=jitter, aggressors=False)
+        cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime - before
+        print(f"{corner} edge {edge * 1e12:.1f} ps jitter {jitter * 1e12:.1f} ps rms: eye {eye.width_ui:.4f} UI "
+              f"({alone.width_ui:.4f} without aggressors), margin early {result.early_ui:.4f} late "
+              f"{result.late_ui:.4f} smallest {result.smallest_ui:.4f} UI, cpu {cpu:.2f} s")

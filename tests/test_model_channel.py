@@ -335,6 +335,21 @@ def test_crossings_follow_the_superposed_waveform(model):
     assert 3e-12 < max(offsets) - min(offsets) < 0.05 * UI
 
 
+def test_each_crossing_carries_its_own_jitter(model):
+    victim, first, second = prbs_patterns(120)
+    jittered = channel.ChannelCrossings(model, VDD, first, second, jitter_rms_s=5e-12, seed=2, ui_s=UI)
+    moves = []
+    for index in range(20, 120):
+        if victim[index] != victim[index - 1]:
+            history = victim[index - 15:index + 1]
+            move = jittered.crossing_from_history(index, history) - jittered.crossing_from_history(index, history,
+                                                                                                   jitter=False)
+            # Only this transition's own step moves with its jitter, not the others' tails under it.
+            assert move == pytest.approx(jittered.jitter_s[index], rel=0.06, abs=0.3e-12)
+            moves.append(move)
+    assert 3e-12 < numpy.std(moves) < 7e-12
+
+
 @pytest.fixture(scope="module")
 def tt_table():
     from model.ring import RingTable
