@@ -1,9 +1,12 @@
 """Timing margin at the slicers and eye width at the slicer input, as the lane testbench measures them."""
 
+import resource
+import sys
 from typing import NamedTuple
 
 import numpy
 
+from model import channel
 from model.ring import UI_S
 from model.sampling import TAPS
 from santilo import measure
@@ -83,8 +86,6 @@ COMPARED_BITS = 256
 def lane_figures(responses, vdd, jitter_rms_s=0.0, duty_s=0.0, aggressors=True, seed=1, ui_s=UI_S):
     """Eye width and timing margin at the slicer input over the lane testbench's 256 PRBS7 bits, the slicers
     clocked at the eye centre."""
-    from model import channel
-
     count = SETTLING_BITS + COMPARED_BITS + 1
     victim, first, second = (numpy.array(measure.prbs7(count, SEEDS[name]))
                              for name in ("victim", "aggressor_a", "aggressor_b"))
@@ -99,11 +100,6 @@ def lane_figures(responses, vdd, jitter_rms_s=0.0, duty_s=0.0, aggressors=True, 
 
 
 if __name__ == "__main__":
-    import resource
-    import sys
-
-    from model import channel
-
     # driver bench 20-80 % edges and supplies of run 13
     corners = {"tt_025C_1v80": (47.0e-12, 1.80), "ss_105C_1v71": (57.4e-12, 1.71), "ff_n40C_1v89": (38.3e-12, 1.89)}
     jitter = float(sys.argv[1]) if len(sys.argv) > 1 else 0.0
