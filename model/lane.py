@@ -248,7 +248,7 @@ class LaneModel:
             raise RuntimeError(f"bit {index} has not been sent yet: send the words before asking for the next word")
         return self.line[offset]
 
-    def _crossing_s(self, index, before, after):
+    def data_crossing_s(self, index, before, after):
         """Crossing from bit index - 1 to bit index at the slicers, drawn once."""
         crossing = self.crossing_cache.get(index)
         if crossing is None:
@@ -275,7 +275,7 @@ class LaneModel:
             before, after = self.bit(later - 1), self.bit(later)
         if before == after:
             return before
-        return sampling.sampled_bit(sample_s, self._crossing_s(later, before, after), before, after, self.random,
+        return sampling.sampled_bit(sample_s, self.data_crossing_s(later, before, after), before, after, self.random,
                                     self.aperture_s, self.offsets_s[tap])
 
     def cycle_bits(self, cycle):

@@ -1,5 +1,6 @@
 """Timing margin at the slicers and eye width at the slicer input, as the lane testbench measures them."""
 
+import math
 import resource
 import sys
 from typing import NamedTuple
@@ -7,10 +8,16 @@ from typing import NamedTuple
 import numpy
 
 from model import channel
+from model.lane import WORD_S
 from model.ring import UI_S
-from model.sampling import TAPS
+from model.sampling import TAPS, crossing_shift_s
 from santilo import measure
 from santilo.measure import MeasurementError
+
+SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}  # the lane testbench's PRBS7 seeds
+SETTLING_BITS = 32
+COMPARED_BITS = 256
+RUN_BITS = 16  # beyond the sampled bits, to find the crossings that bound a run
 
 
 class Margin(NamedTuple):
@@ -47,10 +54,14 @@ def slicer_margin(crossings, edges):
 
 
 def timing_margin(crossings, slicer_edges, ui_s=UI_S):
-    """Timing margin over the four slicers, each side and the smaller of the two, with the slicer that sets it."""
+    """Timing margin over the four slicers, each side and the smaller of the two, with the slicer that sets it.
+    crossings is one list for every slicer, or four lists where slicer offsets move them."""
     if len(slicer_edges) != TAPS:
         raise MeasurementError(f"{len(slicer_edges)} slicers given, not {TAPS}")
-    sides = [slicer_margin(crossings, edges) for edges in slicer_edges]
+    if len(crossings) == TAPS and all(numpy.ndim(item) == 1 for item in crossings):
+        sides = [slicer_margin(own, edges) for own, edges in zip(crossings, slicer_edges)]
+    else:
+        sides = [slicer_margin(crossings, edges) for edges in slicer_edges]
     early_slicer = min(range(TAPS), key=lambda slicer: sides[slicer][0])
     late_slicer = min(range(TAPS), key=lambda slicer: sides[slicer][1])
     early, late = sides[early_slicer][0], sides[late_slicer][1]
@@ -71,6 +82,33 @@ def quarter_rate_edges(first_s, count, ui_s=UI_S, spacing_errors_s=(0.0,) * TAPS
             for slicer in range(TAPS)]
 
 
+def lane_margin(lane, words, first_cycle, last_cycle):
+    """Timing margin of a lane model's four slicers at its own sampling instants over ring periods first_cycle
+    to last_cycle, after sending words (lists of 8 bits, one a clk200 period from time 0) to the fresh lane.
+    Each slicer sees the lane's crossings moved by its own offset."""
+    for number, word in enumerate(words):
+        lane.send(number * WORD_S, word)
+    edges = [[] for _ in range(TAPS)]
+    for cycle in range(first_cycle, last_cycle + 1):
+        ring_edge = lane.ring_edge_s(cycle)
+        for tap in range(TAPS):
+            edges[tap].append(ring_edge + lane.tap_delays_s[tap])
+
+    # every transition from well before the first sample to well after the last, within the bits sent, so that
+    # a run of equal bits at either end still finds its crossing
+    lowest = math.floor((edges[0][0] - lane.data_start_s) / UI_S) - RUN_BITS
+    highest = min(math.ceil((edges[-1][-1] - lane.data_start_s) / UI_S) + RUN_BITS,
+                  lane.line_first + len(lane.line) - 1)
+    crossings = [[] for _ in range(TAPS)]
+    for index in range(lowest, highest + 1):
+        before, after = lane.bit(index - 1), lane.bit(index)
+        if before != after:
+            crossing = lane.data_crossing_s(index, before, after)
+            for tap in range(TAPS):
+                crossings[tap].append(crossing + crossing_shift_s(lane.offsets_s[tap], after > before))
+    return timing_margin([sorted(own) for own in crossings], edges)
+
+
 def eye_width_ui(time, values, level, start, stop, reference=0.0, ui_s=UI_S):
     """Eye width at the slicer input by the lane testbench's rule: one UI less the spread of the level crossings
     folded on the UI grid."""
@@ -78,9 +116,6 @@ def eye_width_ui(time, values, level, start, stop, reference=0.0, ui_s=UI_S):
 
 
 # LANE FIGURES
-SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}  # the lane testbench's PRBS7 seeds
-SETTLING_BITS = 32
-COMPARED_BITS = 256
 
 
 def lane_figures(responses, vdd, jitter_rms_s=0.0, duty_s=0.0, aggressors=True, seed=1, ui_s=UI_S):

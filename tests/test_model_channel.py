@@ -382,3 +382,34 @@ def test_lane_model_at_the_boundary_sees_the_closure(tt_table, model):
     link = Link(channel_lane(tt_table, model, 0.5, jitter_rms_s=5e-12)).run(120)
     errors = [sum(link.received[i] != link.sent[i + shift] for i in range(100, 900)) for shift in (-16, -15)]
     assert min(errors) > 20
+
+
+def random_words(count, seed=11):
+    draw = numpy.random.default_rng(seed)
+    return [list(draw.integers(0, 2, 8)) for _ in range(count)]
+
+
+def test_margin_at_the_lane_models_sampling_instants(tt_table):
+    # crossings exactly on the bit boundaries, ck0 0.2 UI after the eye centre
+    for order in (1, -1):
+        errors = [10e-12, -5e-12, 0.0, 3e-12][::order]
+        offsets = [0.0, 0.0, 2e-12, 0.0][::order]
+        lane = LaneModel(tt_table, skew_ui=0.2, closure_s=0.0, word_parity=0, spacing_errors_s=errors,
+                         offsets_s=offsets)
+        result = margin.lane_margin(lane, random_words(40), 10, 70)
+        early = [0.7 * UI + error - offset for error, offset in zip(errors, offsets)]
+        late = [0.3 * UI - error - offset for error, offset in zip(errors, offsets)]
+        assert result.early_s == pytest.approx(min(early), abs=0.05e-12)
+        assert result.late_s == pytest.approx(min(late), abs=0.05e-12)
+        assert result.early_slicer == int(numpy.argmin(early)) and result.late_slicer == int(numpy.argmin(late))
+        assert result.smallest_ui == pytest.approx(min(late) / UI, abs=1e-4)
+
+
+def test_margin_of_the_lane_model_through_the_channel(tt_table, model):
+    crossings = channel.ChannelCrossings(model, VDD, measure.prbs7(127, 0x35), measure.prbs7(127, 0x5A))
+    lane = LaneModel(tt_table, skew_ui=0.0, word_parity=0, crossings=crossings)
+    result = margin.lane_margin(lane, random_words(40), 10, 70)
+
+    # at the eye centre each side is half the eye, which the channel closes by about 0.03 UI
+    assert 0.47 < result.early_ui < 0.5 and 0.47 < result.late_ui < 0.5
+    assert result.early_ui + result.late_ui > 0.95
