@@ -117,7 +117,7 @@ def end_voltages(frequency, driven, near=LANE_NEAR, far=LANE_FAR, skin=None):
     system = far_diagonal @ (v_v - v_i @ near_diagonal) - (i_v - i_i @ near_diagonal)
     right = ((i_i - far_diagonal @ v_i) @ drive_near[:, :, None])[:, :, 0] + drive_far
     near_voltage = numpy.linalg.solve(system, right[:, :, None])[:, :, 0]
-    far_voltage = ((v_v - v_i @ near_diagonal) @ near_voltage[:, :, None])[:, :, 0] + (v_i @ drive_near[:, :, None])[:, :, 0]
+    far_voltage = ((v_v - v_i @ near_diagonal) @ near_voltage[:, :, None] + v_i @ drive_near[:, :, None])[:, :, 0]
     return near_voltage, far_voltage
 
 
@@ -191,7 +191,8 @@ def crossing_time(time, values, level):
     if above.size == 0 or above[0] == 0:
         raise ValueError(f"the response never rises through {level:g}")
     index = above[0]
-    return time[index - 1] + (level - values[index - 1]) * (time[index] - time[index - 1]) / (values[index] - values[index - 1])
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
 
 
 # SUPERPOSITION

@@ -25,7 +25,8 @@ def lane_ends(suffix, driven):
     cards = []
     for node, port in sources.items():
         if port == driven:
-            cards += [f"V{node}{suffix} e{node}{suffix} 0 dc 0 ac 1", f"R{node}{suffix} e{node}{suffix} {nodes[node]} 50"]
+            cards += [f"V{node}{suffix} e{node}{suffix} 0 dc 0 ac 1",
+                      f"R{node}{suffix} e{node}{suffix} {nodes[node]} 50"]
         else:
             cards.append(f"R{node}{suffix} {nodes[node]} 0 50")
     for node in ("vn", "vf", "af", "bn"):
@@ -50,7 +51,8 @@ def ladder(tmp_path_factory):
                       "set wr_vecnames", *control, f"wrdata ladder.txt {' '.join(columns[1:])}", ".endc", ".end", ""])
     run(deck, folder, "ladder", minutes=2)
     table = read_table(folder / "ladder.txt", columns)
-    responses = {name: table[f"{name}_real"] + 1j * table[f"{name}_imaginary"] for name in ("victim", "far_end", "near_end")}
+    responses = {name: table[f"{name}_real"] + 1j * table[f"{name}_imaginary"]
+                 for name in ("victim", "far_end", "near_end")}
     return table["frequency"], responses
 
 
@@ -68,7 +70,8 @@ def model_in_band(frequency, ramps):
     return {name: channel.step_response(frequency, transfers[name], ramps[name])[1] for name in transfers}
 
 
-def ladder_steps(ladder):
+def both_steps(ladder):
+    """Step responses of the ladder and of the continuous line, both cut at the ladder's top frequency."""
     frequency, responses = ladder
     ramps = {"victim": channel.DRIVER_EDGE_S / channel.LINEAR_20_80, "far_end": channel.AGGRESSOR_RAMP_S,
              "near_end": channel.AGGRESSOR_RAMP_S}
@@ -79,8 +82,8 @@ def ladder_steps(ladder):
 
 # STEP RESPONSES AGAINST THE LADDER
 def test_victim_step_matches_the_ladder(ladder, model):
-    time, ladder_steps_, model_steps = ladder_steps(ladder)
-    simulated, computed = ladder_steps_["victim"], model_steps["victim"]
+    time, ladder_steps, model_steps = both_steps(ladder)
+    simulated, computed = ladder_steps["victim"], model_steps["victim"]
 
     # The ladder's six lumped sections add about 4 ps to the 50 % delay of the continuous line.
     flight = stripline.DELAY * stripline.LENGTH
@@ -98,7 +101,7 @@ def test_victim_step_matches_the_ladder(ladder, model):
 
 
 def test_crosstalk_matches_the_ladder(ladder, model):
-    time, simulated, computed = ladder_steps(ladder)
+    time, simulated, computed = both_steps(ladder)
     flight = stripline.DELAY * stripline.LENGTH
     for name in ("far_end", "near_end"):
         ladder_step, model_step = simulated[name], computed[name]
