@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint training-plot test plots clean
 
 all: netlists
 
@@ -117,6 +117,11 @@ crossed: venv netlists
 # The logic bench alone: every cocotb suite in Icarus around the model
 logic: venv
 	$(VENV)/bin/python benches/logic.py
+
+# The training trace of one lane at tt, from the logic bench's slice suite
+training-plot: venv
+	$(VENV)/bin/python benches/logic.py --suite slice
+	$(VENV)/bin/python benches/training_plot.py build/logic/training_trace_tt.csv doc/plots/training_trace_tt.png
 
 # Every RTL module as its own top: Verilator lint with every warning, Icarus, and Yosys synthesis through slang
 RTL := $(wildcard rtl/*.sv)

@@ -939,6 +939,15 @@ all from the model:
      - 0.025 UI
      - 11.20 µs
 
+The training of lane 1 on the tt table (skew −0.45 UI, two boundaries in range) is drawn below from the trace
+that the training_tt case writes, by ``make training-plot`` on the tree of run 14 (RTL on the model). The lane
+reads its reference at code 32 and strides down to code 8, where the alignment has moved by one bit. It then walks
+single codes down from code 12 and places the early boundary at code 9, between codes 10 and 8, with code 9 inside
+the closure. On the late side code 36 has moved, codes 33 and 34 lie inside the closure and code 35 has moved, so
+the late boundary is placed at 33.5 (the table puts the two at 8.56 and 33.48). The lane is set to code 18.
+
+.. image:: plots/training_trace_tt.png
+
 At ff only one lane finds two boundaries, so the fit falls back to one span and the trained points sit furthest
 from their centres there. The centring's fallbacks for a poorly conditioned fit or a scale outside 0.5 to 2 are
 not driven by any case. No gate-level or timing run of the logic has been made, and metastability is not

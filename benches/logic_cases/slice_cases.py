@@ -1,4 +1,6 @@
 import math
+import os
+from pathlib import Path
 
 import cocotb
 import numpy as np
@@ -17,6 +19,7 @@ from slice_harness import (BAND_COUNT_CYCLES, BAND_DONE, BAND_FAIL, BAND_START, 
 SKEWS_UI = (-0.6, -0.45, -0.3, 0.0, 0.3, 0.45, 0.5)
 PRBS7 = 1 << PATTERN_SHIFT
 TOLERANCE_UI = 0.1
+TRACE_LANE = 1  # skew -0.45 UI on the whole table, two boundaries in range
 MID_CODE = 32
 TARGET_HZ = 400e6
 
@@ -47,7 +50,7 @@ def training_lanes(corner, settling_tau_s=None):
 
 
 async def record_visits(dut, visits):
-    """What each lane saw at every code: code, alignment, stable, checker errors and ring count."""
+    """What each searching lane saw at every code: code, alignment, stable, checker errors and ring count."""
     train = dut.u_deskew_train
     while True:
         await RisingEdge(train.decide)
@@ -56,7 +59,10 @@ async def record_visits(dut, visits):
         stable = unsigned(train.align_stable_i)
         errors = unsigned(train.check_errors_i)
         counts = unsigned(train.ring_count_i)
+        searching = unsigned(train.searching)
         for lane in range(LANES):
+            if not (searching >> lane) & 1:
+                continue
             visits[lane].append(((detune >> (6 * lane)) & 0x3F, (align >> (7 * lane)) & 0x7F,
                                  (stable >> lane) & 1, (errors >> (16 * lane)) & 0xFFFF,
                                  (counts >> (16 * lane)) & 0xFFFF))
@@ -128,7 +134,21 @@ async def run_training(dut, corner, settling_tau_s=None):
                 problems.append(f"lane {lane} not flagged at code {MID_CODE} (code {code}, flagged {failed})")
     if train_cycles > timeout + 50:
         problems.append(f"training took {train_cycles} cycles against a time-out of {timeout}")
-    return training_us, worst_ui, problems
+    return training_us, worst_ui, problems, dict(specs=specs, visits=visits, codes=codes)
+
+
+def write_trace(path, record, lane):
+    """One lane's visits as CSV for the training plot, with its skew, table boundaries and trained code."""
+    spec = record["specs"][lane]
+    boundaries = " ".join(f"{b:.2f}" for b in boundary_codes(spec["table"], spec["skew_ui"]))
+    lines = [f"# lane {lane}, skew {spec['skew_ui']:+.2f} UI, {'clipped' if spec['clipped'] else 'whole'} table "
+             f"{spec['table'].corner}, written by the logic bench's training_tt case",
+             f"# boundaries {boundaries}",
+             f"# trained {record['codes'][lane]}",
+             "visit,code,alignment,stable,errors,count"]
+    for visit, (code, alignment, stable, errors, count) in enumerate(record["visits"][lane]):
+        lines.append(f"{visit},{code},{alignment},{stable},{errors},{count}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 @cocotb.test()
@@ -182,7 +202,8 @@ async def band_trim(dut):
 
 @cocotb.test()
 async def training_tt(dut):
-    training_us, worst_ui, problems = await run_training(dut, "tt_025C_1v80")
+    training_us, worst_ui, problems, record = await run_training(dut, "tt_025C_1v80")
+    write_trace(Path(os.environ["LOGIC_FIGURES"]).with_name("training_trace_tt.csv"), record, TRACE_LANE)
     write_figure("centre_error_tt_ui", f"{worst_ui:.3f}")
     write_figure("training_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
@@ -190,7 +211,7 @@ async def training_tt(dut):
 
 @cocotb.test()
 async def training_ss(dut):
-    training_us, worst_ui, problems = await run_training(dut, "ss_105C_1v71")
+    training_us, worst_ui, problems, _ = await run_training(dut, "ss_105C_1v71")
     write_figure("centre_error_ss_ui", f"{worst_ui:.3f}")
     write_figure("training_ss_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
@@ -198,7 +219,7 @@ async def training_ss(dut):
 
 @cocotb.test()
 async def training_ff(dut):
-    training_us, worst_ui, problems = await run_training(dut, "ff_n40C_1v89")
+    training_us, worst_ui, problems, _ = await run_training(dut, "ff_n40C_1v89")
     write_figure("centre_error_ff_ui", f"{worst_ui:.3f}")
     write_figure("training_ff_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
@@ -209,7 +230,7 @@ async def training_slowest_settling(dut):
     """Every code step settles with the slowest time constant that any corner's dwell column gives."""
     worst_s = max(ring_table(corner).settling_tau_worst_s for corner in CORNERS)
     dut._log.info(f"settling time constant {worst_s * 1e9:.1f} ns")
-    training_us, worst_ui, problems = await run_training(dut, "tt_025C_1v80", settling_tau_s=worst_s)
+    training_us, worst_ui, problems, _ = await run_training(dut, "tt_025C_1v80", settling_tau_s=worst_s)
     write_figure("centre_error_slowest_settling_ui", f"{worst_ui:.3f}")
     assert not problems, "; ".join(problems)
 

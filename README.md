@@ -145,6 +145,7 @@ make test     # project tests, then signoff run on every configuration in signof
 | `make crossed` | the driver, ring and phases benches at the four crossed corners |
 | `make logic` | the logic bench alone: every cocotb suite in Icarus around the model |
 | `make logic-lint` | Verilator lint, an Icarus build and a Yosys synthesis of every RTL module |
+| `make training-plot` | the logic bench's slice suite, then doc/plots/training_trace_tt.png from its tt trace |
 | `make phase-table` | rtl/phase_table.sv, the training's phase table, from the tt ring table |
 | `make plots` | the channel plot |
 
