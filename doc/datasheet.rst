@@ -954,6 +954,72 @@ not driven by any case. No gate-level or timing run of the logic has been made, 
 simulated, so the FIFO's flush handshake and the synchronisers are argued from their structure rather than
 tested.
 
+Model
+-----
+
+The bit-by-bit model (``model/``) carries each lane's ring phase as a state. The ring part solves Adler's
+equation, dθ/dt = Δω(code) − ω_L sin θ, exactly over each clock period, with Δω from the free-running frequency of
+a ring table and ω_L and the injection-off offset from the frequencies where the table's locked run ends. The tap
+phase of ck0 is interpolated through the table, so every locked code of the three committed tables is reproduced
+within 0.005 UI, and past the lock edge the ring slips at the beat frequency. A code step is a first-order lag of
+the detune, with a time constant fitted to the table's dwell and settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring table
+     - ω_L, one side
+     - Injection-off offset
+     - Settling time constant, typical and worst
+   * - tt_025C_1v80
+     - 9.34 %
+     - 2.16 %
+     - 5.6, 26.2 ns
+   * - ss_105C_1v71
+     - 7.84 %
+     - 1.53 %
+     - 5.4, 28.4 ns
+   * - ff_n40C_1v89
+     - 17.44 %
+     - 3.96 %
+     - 4.2, 17.8 ns
+
+The chirps of the ring bench give ω_L of 9.05, 7.35 and 14.61 %. At ff code 0 and code 58 both lock, which no
+constant lock range of 14.61 % with one offset allows, so the fit there takes the lock range that makes the
+locked phase fall one clock period a turn of θ.
+
+The channel part gives the step responses at the victim's receiver pad from the stripline's RLGC (its own, and
+the crosstalk from both aggressors), with the lane bench's terminations and 200 fF pads. The transmitted
+waveform is their superposition over the bits, with a seeded Gaussian jitter a transition. Against an ngspice ac
+run of the ladder, the victim's 50 % delay is 223.5 ps against 227.7 ps, and the loss at 800 MHz 3.97 dB. The
+timing margin at a slicer follows the architecture's definition, and the crossings of the summed waveform can
+replace the logic bench's uniform closure. With no transmit jitter ``python -m model.margin`` gives these figures on the tree of run 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver edge of the corner
+     - Eye width at the slicer input, both aggressors
+     - Schematic lane, run 13
+     - Timing margin at the eye centre, smaller side
+   * - 47.0 ps (tt)
+     - 0.974 UI
+     - 0.962 UI
+     - 0.486 UI
+   * - 57.4 ps (ss)
+     - 0.974 UI
+     - 0.938 UI
+     - 0.486 UI
+   * - 38.3 ps (ff)
+     - 0.973 UI
+     - 0.953 UI
+     - 0.486 UI
+
+The model's eye is 7 to 22 ps wider than the schematic lane's because the transmitter's own jitter is not yet
+characterised. In model runs with a transmit jitter added, about 2.0, 5.8 and 3.8 ps rms gave the schematic's
+eyes. Neither the model bench, which is to measure
+these parameters from block runs at each corner, nor the comparison with the transistor lane is built yet.
+
 Channel
 -------
 
