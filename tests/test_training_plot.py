@@ -1,11 +1,13 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-
-import training_plot  # noqa: E402
+# Loaded by path, since benches/ also holds scripts whose names would shadow packages
+SPEC = importlib.util.spec_from_file_location("training_plot",
+                                              Path(__file__).resolve().parents[1] / "benches" / "training_plot.py")
+training_plot = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(training_plot)
 
 TRACE = """# lane 1, skew -0.45 UI, whole table tt_025C_1v80, written by the logic bench's training_tt case
 # boundaries 8.56 33.48
