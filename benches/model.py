@@ -1,0 +1,358 @@
+#!/usr/bin/env python3
+
+import importlib.util
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).absolute().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.ring import RingTable  # noqa: E402
+from santilo import characterise, decks, measure, ngspice, ring, tables  # noqa: E402
+from santilo.measure import UI, MeasurementError  # noqa: E402
+
+
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ring_bench = bench_module("ring")
+phases_bench = bench_module("phases")
+driver_bench = bench_module("driver")
+
+MID = ring.MID_CODE
+PERIOD = 1 / ring.CLOCK_HZ
+PARALLEL = 3  # ngspice processes at once
+
+# Detune codes. The one-code steps next to the mid code give the settling, 32 to 31 being the DAC's carry; the
+# wider steps beyond them follow the DAC's segments (slopes change near codes 8, 24, 32 and 48 at tt).
+LOW_CODES = [32, 31, 30, 28, 24, 16, 8, 4, 0]
+HIGH_CODES = [32, 33, 34, 36, 40, 48, 52, 56, 60, 63]
+FREE_CODES = sorted(set(LOW_CODES) | set(HIGH_CODES))
+STEP_CODES = {31: 32, 30: 31, 33: 32, 34: 33}  # code entered by a one-code step: the code before it
+CARRY_CODE = 31
+PATH_CODES = [16, 24, 32, 40, 48]  # clock pad to decision, entered upward from code 16
+
+# Locked sweeps, held as the ring bench holds its codes
+SETTLED_S = ring_bench.RUN_SETTLED_S
+SPAN_S = ring_bench.TABLE_WINDOW_S
+LONGEST_PERIODS = 64  # a step of up to eight codes
+START_PERIODS = ring_bench.START_PERIODS
+FIRST_CHECK_S = ring_bench.FIRST_CHECK_S
+SWEEP_STOP_S = 3e-6
+
+# Clock path. A code is held until the pad to ck0 lag spreads by 2 ps or less over 5 ns, or for 40 periods, and
+# its delays are read over its last two periods.
+PATH_SETTLED_S = 2e-12
+PATH_SPAN_S = 5e-9
+PATH_LONGEST_PERIODS = 40
+PATH_START_PERIODS = 60
+PATH_FIRST_CHECK_S = 15e-9
+PATH_WINDOW_S = 2 * PERIOD
+PATH_STOP_S = 1.2e-6
+CLOCK_DELAY_GUESS_S = 0.7e-9  # pad to ck0 decision at the mid code, for picking the decision that follows a pad rise
+
+# Slicer deck: data edges swept from FIRST_OFFSET to LAST_OFFSET after the ck0 rise, a rising and a falling edge at
+# each offset. The decision flipped near 40 ps at tt (150 ps data edges).
+FIRST_OFFSET_S = -15e-12
+LAST_OFFSET_S = 75e-12
+OFFSET_STEP_S = 3e-12
+DATA_EDGE_S = 150e-12  # 0 to 100 %, near the channel's edge at the slicer
+SLICER_FIRST_CYCLE = 2
+LATE_S = 20e-12  # a decision this much later than a settled one counts as inside the aperture
+
+
+def run_parallel(jobs):
+    """Call each job (a function of no arguments), PARALLEL at once; returns their results in order."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# LOCKED SWEEPS
+
+def locked_sweep(folder, name, band, codes, vdd):
+    block = ring.instance(name, band, codes[0], True, initial=ring_bench.KICK, altered=True)
+    text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} through {codes[-1]}", block, None, {}, "",
+                     options=ring_bench.SOLVER)
+    stepper = ring.Stepper(codes, SETTLED_S, SPAN_S, LONGEST_PERIODS, START_PERIODS)
+    crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
+    ring.run_stepped(text, folder, name, ring_bench.sweep_columns(name), f"{name}.txt", stepper, crossings,
+                     ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
+    result, _, _ = ring_bench.sweep_table(folder, name, stepper.records, vdd)
+    return result
+
+
+def sweep_phases(result):
+    """Phase of each held code in UI against the sweep's own mid code, None where it did not hold; a code after an
+    unlocked one is not counted."""
+    phases, ended = {}, False
+    for code, entry in result.items():
+        phases[code] = None if ended else entry["phase"]
+        ended = ended or entry["phase"] is None
+    return ring.relative_ui(phases)
+
+
+# FREE-RUNNING SWEEP
+
+def free_sweep(folder, band, vdd):
+    name = "model_free"
+    block = ring.instance(name, band, FREE_CODES[0], False, initial=ring_bench.KICK, clock_edges=[], altered=True)
+    text = ring.deck(f"ring free-running at band {band}, detune stepped through {len(FREE_CODES)} codes", block,
+                     None, {}, "", options=ring_bench.SOLVER)
+    sweep = tables.FreeSweep(FREE_CODES)
+    signal = f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"
+    tables.run_free_sweep(text, folder, name, signal, sweep, ring.code_alters(name, vdd), f"{name}.txt")
+    data = ngspice.read_table(Path(folder) / f"{name}.txt", ["time", "ring"])
+    return tables.table_frequencies(data["time"], data["ring"], sweep.records)
+
+
+# CLOCK PATH
+
+class Holding(ring.Stepper):
+    """A Stepper that goes on to the next code after one that has not settled within its longest dwell."""
+
+    def _finish(self, time, status):
+        if status == "unsettled" and self.index + 1 < len(self.codes):
+            self.records.append((self.code, self.since, time, status))
+            self.readings.append(ring.settling(self.times, self.lags, self.since, time, self.span, self.clock_period))
+            self._enter(self.index + 1, time)
+            return self.code
+        return super()._finish(time, status)
+
+
+def path_columns():
+    columns = {"pad": "v(clock_far)-v(vref)"}
+    for name, pin in zip(phases_bench.phases.PHASES, phases_bench.PHASE_PINS):
+        columns[f"{name}_pin"] = f"v({pin})"
+        columns[f"{name}_decision"] = f"v(xslicer_{name}.outn)"
+    return columns
+
+
+def clock_path(folder, band, capacitance, vdd):
+    """The ring at the end of the clock path with its slicers deciding a static one, codes stepped upward."""
+    name = "model_path"
+    body = []
+    for line in phases_bench.lane_body(band, capacitance):
+        if line.startswith("vcode"):
+            bit = int(line[5])
+            line = f"vcode{bit} code{bit}_source 0 dc {{{PATH_CODES[0] >> bit & 1}*vdd}}"
+        body.append(line)
+    text = decks.deck("ring at the end of the clock path, detune stepped upward", body, ["set num_threads=1"])
+    stepper = Holding(PATH_CODES, PATH_SETTLED_S, PATH_SPAN_S, PATH_LONGEST_PERIODS, PATH_START_PERIODS)
+    crossings = ("v(clock_far)-v(vref)", f"v({phases_bench.PHASE_PINS[0]})", vdd / 2)
+    alter = lambda code: phases_bench.code_levels(code, vdd)  # noqa: E731
+    ring.run_stepped(text, folder, name, path_columns(), f"{name}.txt", stepper, crossings, alter,
+                     PATH_FIRST_CHECK_S, PATH_STOP_S)
+    data = ngspice.read_table(Path(folder) / f"{name}.txt", ["time", *path_columns()])
+    return stepper.records, stepper.readings, data
+
+
+def path_delays(records, data, phase_ui, vdd):
+    """Delay from the clock pad's rise to each slicer's decision over the last periods of each code, and its
+    spread, by code and tap; the decision taken is the one near the model's sampling instant for that code."""
+    time = data["time"]
+    found = {}
+    for code, since, end, _ in records:
+        start = end - PATH_WINDOW_S - PERIOD
+        pads = ring.crossings(time, data["pad"])
+        pads = pads[(pads >= start) & (pads <= end - PERIOD)]
+        for tap, name in enumerate(phases_bench.phases.PHASES):
+            decisions = measure.crossings(time, data[f"{name}_decision"], vdd / 2, -1)
+            expected = CLOCK_DELAY_GUESS_S + (tap + phase_ui[code]) * UI
+            found[(code, tap)] = characterise.pad_delays(pads, decisions, PERIOD, expected)
+    return found
+
+
+# SLICER
+
+def slicer_plan():
+    offsets = numpy.arange(FIRST_OFFSET_S, LAST_OFFSET_S + OFFSET_STEP_S / 2, OFFSET_STEP_S)
+    edges = []
+    for index, offset in enumerate(offsets):
+        for turn in range(2):
+            cycle = SLICER_FIRST_CYCLE + 2 * index + turn
+            edges.append((cycle, float(offset), turn == 0))
+    return edges
+
+
+def slicer_deck():
+    """Four slicers on the data node (50 um of wire, as in the lane), each clock pin and output loaded by its wire
+    and the retimer's input; data edges placed about each ck0 rise by the plan."""
+    plan = slicer_plan()
+    changes = [(decks.START + cycle * PERIOD + offset, 1 if rising else 0) for cycle, offset, rising in plan]
+    stop = decks.START + (plan[-1][0] + 1.5) * PERIOD
+    body = [*decks.clock_sources(),
+            "vslicer_vdd lane_vdd 0 {vdd}",
+            "vreference reference_source 0 {vdd/2}",
+            "rreference reference_source vref 50",
+            "cvref vref 0 10f",
+            f"vdata data_source 0 {decks.pwl(changes, 0, DATA_EDGE_S)}",
+            "rdata data_source core 50",
+            "ccore core 0 10f",
+            "* The retimer's input inverter on each output (0.84/0.42 um) and its clock cell on each phase stand",
+            "* for the retimer, whose flip-flops cost most of this deck's time and do not touch the decision."]
+    for index, name in enumerate(phases_bench.phases.PHASES):
+        body += [f"xslicer{index} core vref {name} s{index} lane_vdd 0 slicer",
+                 f"xclock_load{index} {name} 0 0 lane_vdd lane_vdd clock_load{index} sky130_fd_sc_hd__clkbuf_1",
+                 f"cclock_load{index} clock_load{index} 0 5f",
+                 f"c{name} {name} 0 12f",
+                 f"xoutput_load{index} s{index} 0 0 lane_vdd lane_vdd output_load{index} sky130_fd_sc_hd__inv_1",
+                 f"cs{index} s{index} 0 5f"]
+    vectors = ["v(ck0)", "v(xslicer0.outn)", "v(xslicer0.outp)"]
+    control = ["save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 20p", *decks.write_control("slicer.txt", vectors),
+               *ngspice.STATISTICS]
+    return decks.deck("slicer aperture and offset", body, control), vectors, plan
+
+
+def slicer_figures(folder, vdd):
+    text, vectors, plan = slicer_deck()
+    ngspice.run(text, folder, "slicer")
+    data = ngspice.read_table(Path(folder) / "slicer.txt", ["time", *vectors])
+    found = characterise.decisions(data["time"], data["v(ck0)"], data["v(xslicer0.outn)"], data["v(xslicer0.outp)"],
+                                   vdd)
+    by_cycle = {round((rise - decks.START) / PERIOD): (bit, delay) for rise, bit, delay in found}
+    figures = {}
+    for rising, sense in ((True, "rise"), (False, "fall")):
+        chosen = [(offset, *by_cycle[cycle]) for cycle, offset, edge in plan if edge == rising]
+        if len(chosen) != len(plan) // 2:
+            raise MeasurementError("a slicer decision is missing")
+        offsets, bits, delays = zip(*chosen)
+        figures[sense] = characterise.aperture(offsets, bits, delays, rising, LATE_S)
+    return figures
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = ngspice.supply_vdd()
+    figures, notes = {}, []
+
+    # BAND, SLICER AND DRIVER
+    def driver_edges():
+        text, vectors = driver_bench.edge_deck()
+        text = text.replace("\n.endc\n", "\n" + "\n".join(ngspice.STATISTICS) + "\n.endc\n")
+        ngspice.run(text, folder, "edges", minutes=10)
+        return driver_bench.edges(ngspice.read_table(folder / "edges.txt", ["time", *vectors]), vdd)
+
+    (band, free_mid), slicer, driver = run_parallel([lambda: phases_bench.band_code(folder),
+                                                     lambda: slicer_figures(folder, vdd), driver_edges])
+    capacitance = decks.ring_input_capacitance(folder, band, MID, "model")
+
+    # RING AND CLOCK PATH
+    path, low, high, free = run_parallel([lambda: clock_path(folder, band, capacitance, vdd),
+                                          lambda: locked_sweep(folder, "model_sweep_low", band, LOW_CODES, vdd),
+                                          lambda: locked_sweep(folder, "model_sweep_high", band, HIGH_CODES, vdd),
+                                          lambda: free_sweep(folder, band, vdd)])
+
+    # LOCKED PHASES AND ADLER FIT
+    phases = sweep_phases(low) | {code: value for code, value in sweep_phases(high).items() if code != MID}
+    phases = {code: phases.get(code) for code in FREE_CODES}
+    entries = low | {code: entry for code, entry in high.items() if code != MID}
+    unlocked = [code for code in FREE_CODES if code in entries and phases[code] is None]
+    centre, lock_range, intercept, rms = characterise.adler_fit(free, phases, unlocked)
+
+    figures["band_code"] = band
+    figures["free_running_mhz"] = free_mid / 1e6
+    for code in FREE_CODES:
+        figures[f"free_running_code{code:02d}_mhz"] = free[code] / 1e6
+    for code in FREE_CODES:
+        if code not in entries:
+            notes.append(f"note: detune code {code} was not entered, because its sweep ended nearer code {MID}")
+            continue
+        figures[f"locked_code{code:02d}"] = int(phases[code] is not None)
+        if phases[code] is not None:
+            figures[f"phase_code{code:02d}_ui"] = phases[code]
+        if entries[code]["settling"] is not None:
+            figures[f"settling_code{code:02d}_ps"] = entries[code]["settling"] * 1e12
+        figures[f"dwell_code{code:02d}_ns"] = entries[code]["dwell"] * 1e9
+    figures["adler_centre_mhz"] = centre / 1e6
+    figures["lock_range_mhz"] = lock_range / 1e6
+    figures["omega_l_pct"] = lock_range / centre * 100
+    figures["lock_low_mhz"] = (centre - lock_range) / 1e6
+    figures["lock_high_mhz"] = (centre + lock_range) / 1e6
+    figures["inject_off_offset_pct"] = (centre - ring.CLOCK_HZ) / ring.CLOCK_HZ * 100
+    figures["adler_fit_rms_ui"] = rms
+
+    # RING TABLE
+    steps = {code: (entries[code]["settling"] * 1e12, entries[code]["dwell"] * 1e9) for code in STEP_CODES
+             if code in entries and phases[code] is not None and entries[code]["settling"] is not None}
+    rows = characterise.table_rows(free, phases, steps, centre, lock_range)
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    path = folder / "ring_table.csv"
+    tables.write(path, [f"Ring table at {corner}, from the model bench: --corner {corner}, band code {band}.",
+                        f"Measured codes {' '.join(str(code) for code in FREE_CODES)}; the others are interpolated: "
+                        "free-running frequency linear in code, locked phase linear in Adler's theta.",
+                        "settling_ps and dwell_ns are given at the codes entered by a one-code step only."], rows)
+    table = RingTable.from_csv(path)
+    figures["table_lock_range_mhz"] = table.lock_range_hz / 1e6
+    figures["table_offset_mhz"] = table.offset_hz / 1e6
+
+    # SETTLING
+    for code, previous in STEP_CODES.items():
+        if code not in steps:
+            notes.append(f"note: code {code} gave no settling")
+            continue
+        settling_ps, dwell_ns = steps[code]
+        tau = characterise.settling_tau_s(table, previous, code, dwell_ns * 1e-9, max(settling_ps, 1e-3))
+        if tau is None:
+            raise MeasurementError(f"the step from {previous} to {code} gives no time constant")
+        figures[f"settling_tau_code{code:02d}_ns"] = tau * 1e9
+    figures["settling_tau_carry_ns"] = figures[f"settling_tau_code{CARRY_CODE:02d}_ns"]
+
+    # DRIVER AND SLICER
+    figures["driver_edge_rise_ps"] = driver["edge_rise"] * 1e12
+    figures["driver_edge_fall_ps"] = driver["edge_fall"] * 1e12
+    for sense, (flip, width, delay) in slicer.items():
+        figures[f"slicer_flip_{sense}_ps"] = flip * 1e12
+        figures[f"slicer_aperture_{sense}_ps"] = width * 1e12
+        figures[f"slicer_decision_{sense}_ps"] = delay * 1e12
+    figures["slicer_aperture_ps"] = max(slicer["rise"][1], slicer["fall"][1]) * 1e12
+    figures["slicer_sampling_offset_ps"] = (slicer["rise"][0] + slicer["fall"][0]) / 2 * 1e12
+    figures["slicer_threshold_offset_ps"] = (slicer["rise"][0] - slicer["fall"][0]) / 2 * 1e12
+
+    # CLOCK PAD TO DECISION
+    records, readings, data = path
+    path_phase = {code: phases.get(code) for code, *_ in records}
+    for code, value in path_phase.items():
+        if value is None:
+            raise MeasurementError(f"clock path code {code} has no locked phase from the ring sweeps")
+    delays = path_delays(records, data, path_phase, vdd)
+    residuals = []
+    for (code, tap), (delay, spread) in delays.items():
+        figures[f"pad_to_decision_code{code:02d}_ck{tap * 90}_ps"] = delay * 1e12
+        residuals.append(delay - (tap + path_phase[code]) * UI)
+    for (code, since, end, status), reading in zip(records, readings):
+        if reading is not None:
+            figures[f"path_settling_code{code:02d}_ps"] = reading * 1e12
+        figures[f"path_dwell_code{code:02d}_ns"] = (end - since) * 1e9
+        if status != "settled":
+            notes.append(f"note: clock path code {code} was {status} after {(end - since) * 1e9:.1f} ns")
+    figures["clock_delay_ps"] = float(numpy.mean(residuals)) * 1e12
+    figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in notes:
+        print(line)
+    for name, found in ngspice.transients(folder).items():
+        print(f"note: deck {name}: {found['simulated_s'] * 1e9:.1f} simulated ns, {found['accepted']:.0f} accepted "
+              f"points, {found['analysis_s']:.1f} analysis s")
+    print(f"wrote {path}")
+    print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
+        print(f"model bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,187 @@
+import math
+
+import numpy
+import pytest
+
+from model.ring import RingTable
+from santilo import characterise, tables
+from santilo.measure import MeasurementError
+
+CENTRE = 404e6
+LOCK_RANGE = 36e6
+INTERCEPT = 0.1
+CODES = [0, 4, 8, 16, 24, 28, 31, 32, 33, 36, 40, 48, 56, 63]
+
+
+def frequency(code):
+    return 370e6 + 1.4e6 * code + 0.004e6 * code * code
+
+
+def measured(codes=CODES, centre=CENTRE, lock_range=LOCK_RANGE):
+    free = {code: frequency(code) for code in codes}
+    phases = {}
+    for code in codes:
+        inside = abs(free[code] - centre) < lock_range
+        phases[code] = float(characterise.adler_phase_ui(free[code], centre, lock_range, INTERCEPT)) if inside else None
+    mid = phases[32]
+    return free, {code: None if value is None else value - mid for code, value in phases.items()}
+
+
+# ADLER FIT
+
+def test_fit_recovers_centre_and_lock_range():
+    free, phases = measured()
+    unlocked = [code for code, value in phases.items() if value is None]
+    assert unlocked
+    centre, lock_range, _, rms = characterise.adler_fit(free, phases, unlocked)
+    assert centre == pytest.approx(CENTRE, abs=0.2e6)
+    assert lock_range == pytest.approx(LOCK_RANGE, abs=0.3e6)
+    assert rms < 1e-3
+
+
+def test_fit_tells_a_wider_lock_range():
+    free, phases = measured(lock_range=2 * LOCK_RANGE)
+    _, lock_range, _, _ = characterise.adler_fit(free, phases)
+    assert lock_range == pytest.approx(2 * LOCK_RANGE, rel=0.03)
+
+
+def test_fit_rejects_a_phase_that_rises_with_frequency():
+    free, phases = measured()
+    flipped = {code: None if value is None else -value for code, value in phases.items()}
+    with pytest.raises(MeasurementError):
+        characterise.adler_fit(free, flipped)
+
+
+def test_fit_rejects_missing_and_garbled_input():
+    free, phases = measured()
+    few = {code: phases[code] for code in (31, 32)}
+    with pytest.raises(MeasurementError):
+        characterise.adler_fit(free, few)
+    with pytest.raises(MeasurementError):
+        characterise.adler_fit({code: value for code, value in free.items() if code != 33}, phases)
+    with pytest.raises(MeasurementError):
+        characterise.adler_fit(free, phases | {33: math.nan})
+    with pytest.raises(MeasurementError):
+        characterise.adler_fit(free | {33: free[31]}, phases)
+
+
+# RING TABLE
+
+def built_table(tmp_path, steps=None):
+    free, phases = measured()
+    centre, lock_range, _, _ = characterise.adler_fit(free, phases, [c for c, v in phases.items() if v is None])
+    rows = characterise.table_rows(free, phases, steps or {}, centre, lock_range)
+    path = tmp_path / "table.csv"
+    tables.write(path, ["Ring table at tt_025C_1v80: --corner tt_025C_1v80, band code 49."], rows)
+    return RingTable.from_csv(path), rows, free, phases
+
+
+def test_table_keeps_measured_codes_and_follows_adler_between(tmp_path):
+    table, rows, free, phases = built_table(tmp_path)
+    for code, value in phases.items():
+        assert table.locked[code] == (value is not None)
+        if value is not None:
+            assert table.phase_ui[code] == pytest.approx(value, abs=1e-4)
+    mid = float(characterise.adler_phase_ui(frequency(32), CENTRE, LOCK_RANGE, INTERCEPT))
+    for code in (12, 20, 26, 38, 44):
+        true = float(characterise.adler_phase_ui(frequency(code), CENTRE, LOCK_RANGE, INTERCEPT)) - mid
+        assert table.phase_ui[code] == pytest.approx(true, abs=0.01)
+    assert float(rows[20][5]) == pytest.approx((free[16] + free[24]) / 2e6, abs=1e-3)
+
+
+def test_table_locks_past_the_last_measured_code_only_inside_the_range(tmp_path):
+    table, _, _, _ = built_table(tmp_path)
+    for code in range(64):
+        inside = abs(frequency(code) - CENTRE) < LOCK_RANGE
+        if code not in CODES and table.locked[code] != inside:
+            # linear interpolation of the frequency may move an edge code by one
+            assert abs(frequency(code) - CENTRE) == pytest.approx(LOCK_RANGE, abs=0.7e6)
+
+
+def test_table_needs_both_end_codes():
+    free, phases = measured()
+    del free[63]
+    with pytest.raises(MeasurementError):
+        characterise.table_rows(free, phases, {}, CENTRE, LOCK_RANGE)
+
+
+# SETTLING
+
+def test_settling_time_constant_round_trip(tmp_path):
+    table, _, _, _ = built_table(tmp_path)
+    for tau in (10e-9, 30e-9):
+        spread = table.step_lag_spread_ps(32, 31, 60e-9, tau)
+        assert characterise.settling_tau_s(table, 32, 31, 60e-9, spread) == pytest.approx(tau, rel=0.02)
+    slow = table.step_lag_spread_ps(32, 31, 60e-9, 40e-9)
+    assert characterise.settling_tau_s(table, 32, 31, 60e-9, slow) > 2 * 15e-9
+
+
+# SLICER
+
+def edge_waveform(time, at, level_from, level_to, edge=50e-12):
+    return level_from + (level_to - level_from) * numpy.clip((time - at) / edge + 0.5, 0, 1)
+
+
+def test_decisions_read_the_side_that_falls_and_its_delay():
+    vdd, period = 1.8, 2.5e-9
+    time = numpy.arange(0, 10e-9, 1e-12)
+    clock = numpy.zeros_like(time)
+    positive = numpy.full_like(time, vdd)
+    negative = numpy.full_like(time, vdd)
+    for cycle, bit in enumerate([1, 0, 1]):
+        rise = 1e-9 + cycle * period
+        clock += edge_waveform(time, rise, 0, vdd) - edge_waveform(time, rise + period / 2, 0, vdd)
+        side = positive if bit else negative
+        side -= edge_waveform(time, rise + 120e-12 + 10e-12 * cycle, 0, vdd)
+        side += edge_waveform(time, rise + period / 2 + 50e-12, 0, vdd)
+    found = characterise.decisions(time, clock, positive, negative, vdd)
+    assert [bit for _, bit, _ in found] == [1, 0, 1]
+    assert [delay for *_, delay in found] == pytest.approx([120e-12, 130e-12, 140e-12], abs=1e-12)
+    with pytest.raises(MeasurementError):
+        characterise.decisions(time, clock, numpy.full_like(time, vdd), numpy.full_like(time, vdd), vdd)
+
+
+def sweep(flip, width, rising=True):
+    offsets = numpy.arange(-60e-12, 61e-12, 2e-12)
+    new, old = (1, 0) if rising else (0, 1)
+    bits = numpy.where(offsets < flip, new, old)
+    delays = 150e-12 + numpy.where(numpy.abs(offsets - flip) < width / 2, 40e-12, 0.0)
+    return offsets, bits, delays
+
+
+def test_aperture_finds_flip_and_width_either_way():
+    for rising in (True, False):
+        flip, width, settled = characterise.aperture(*sweep(5e-12, 12e-12, rising), rising, 20e-12)
+        assert flip == pytest.approx(5e-12, abs=1.1e-12)
+        assert width == pytest.approx(12e-12, abs=2.1e-12)
+        assert settled == pytest.approx(150e-12)
+    offsets, bits, delays = sweep(-7e-12, 24e-12)
+    assert characterise.aperture(offsets[::-1], bits[::-1], delays[::-1], True, 20e-12)[1] == pytest.approx(
+        24e-12, abs=2.1e-12)
+
+
+def test_aperture_rejects_a_sweep_that_never_flips_or_flips_twice():
+    offsets, bits, delays = sweep(5e-12, 12e-12)
+    with pytest.raises(MeasurementError):
+        characterise.aperture(offsets, numpy.ones_like(bits), delays, True, 20e-12)
+    twice = bits.copy()
+    twice[-3] = 1
+    with pytest.raises(MeasurementError):
+        characterise.aperture(offsets, twice, delays, True, 20e-12)
+    with pytest.raises(MeasurementError):
+        characterise.aperture(offsets, bits, delays, False, 20e-12)
+
+
+# CLOCK PAD TO DECISION
+
+def test_pad_delays_pick_the_decision_near_the_expected_one():
+    period = 2.5e-9
+    pads = numpy.arange(5) * period
+    decisions = pads + 0.7e-9 + numpy.array([0, 1, 0, 1, 0]) * 1e-12
+    delay, spread = characterise.pad_delays(pads, decisions, period, 0.6e-9)
+    assert delay == pytest.approx(0.7004e-9, abs=1e-13)
+    assert spread == pytest.approx(1e-12)
+    later, _ = characterise.pad_delays(pads, decisions, period, 0.7e-9 + period)
+    assert later - delay == pytest.approx(period, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        characterise.pad_delays(pads[:1], decisions, period, 0.7e-9)
