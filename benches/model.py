@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import importlib.util
+import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -48,6 +49,10 @@ START_PERIODS = ring_bench.START_PERIODS
 FIRST_CHECK_S = ring_bench.FIRST_CHECK_S
 SWEEP_STOP_S = 3e-6
 
+# Free-running sweep. Five whole periods within 3e-4 of their mean: 0.12 MHz, 0.003 UI of locked phase at a lock
+# range of 36 MHz. The table bench's 1e-4 held each code for 32 ns on average here.
+FREE_STEADY = 3e-4
+
 # Clock path. A code is held until the pad to ck0 lag spreads by 2 ps or less over 5 ns, or for 40 periods, and
 # its delays are read over its last two periods.
 PATH_SETTLED_S = 2e-12
@@ -86,8 +91,14 @@ def locked_sweep(folder, name, band, codes, vdd):
     crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
     ring.run_stepped(text, folder, name, ring_bench.sweep_columns(name), f"{name}.txt", stepper, crossings,
                      ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
+    keep_records(folder, name, stepper.records)
     result, _, _ = ring_bench.sweep_table(folder, name, stepper.records, vdd)
     return result
+
+
+def keep_records(folder, name, records):
+    """The codes a run held, with their times and status, beside its log."""
+    (Path(folder) / f"{name}_records.json").write_text(json.dumps(records))
 
 
 def sweep_phases(result):
@@ -107,9 +118,10 @@ def free_sweep(folder, band, vdd):
     block = ring.instance(name, band, FREE_CODES[0], False, initial=ring_bench.KICK, clock_edges=[], altered=True)
     text = ring.deck(f"ring free-running at band {band}, detune stepped through {len(FREE_CODES)} codes", block,
                      None, {}, "", options=ring_bench.SOLVER)
-    sweep = tables.FreeSweep(FREE_CODES)
+    sweep = tables.FreeSweep(FREE_CODES, tolerance=FREE_STEADY)
     signal = f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"
     tables.run_free_sweep(text, folder, name, signal, sweep, ring.code_alters(name, vdd), f"{name}.txt")
+    keep_records(folder, name, sweep.records)
     data = ngspice.read_table(Path(folder) / f"{name}.txt", ["time", "ring"])
     return tables.table_frequencies(data["time"], data["ring"], sweep.records)
 
@@ -151,6 +163,7 @@ def clock_path(folder, band, capacitance, vdd):
     alter = lambda code: phases_bench.code_levels(code, vdd)  # noqa: E731
     ring.run_stepped(text, folder, name, path_columns(), f"{name}.txt", stepper, crossings, alter,
                      PATH_FIRST_CHECK_S, PATH_STOP_S)
+    keep_records(folder, name, stepper.records)
     data = ngspice.read_table(Path(folder) / f"{name}.txt", ["time", *path_columns()])
     return stepper.records, stepper.readings, data
 
@@ -258,7 +271,13 @@ def main():
     phases = {code: phases.get(code) for code in FREE_CODES}
     entries = low | {code: entry for code, entry in high.items() if code != MID}
     unlocked = [code for code in FREE_CODES if code in entries and phases[code] is None]
-    centre, lock_range, intercept, rms = characterise.adler_fit(free, phases, unlocked)
+    try:
+        centre, lock_range, intercept, rms = characterise.adler_fit(free, phases, unlocked)
+    except MeasurementError:
+        # A step of several codes near the edge can slip on its way to a code that holds when entered from its
+        # neighbour, so the unlocked codes then bound nothing.
+        centre, lock_range, intercept, rms = characterise.adler_fit(free, phases)
+        notes.append(f"note: no lock range leaves out unlocked codes {unlocked}; the fit takes the locked codes only")
 
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mid / 1e6

@@ -54,30 +54,39 @@ def adler_fit(free_hz, phase_ui, unlocked=(), worst_rms_ui=FIT_RMS_UI):
     if span <= 0:
         raise MeasurementError("the locked codes span no frequency")
 
-    def error(centre, lock_range):
-        if lock_range <= numpy.max(numpy.abs(frequencies - centre)):
-            return math.inf, 0.0
-        if outside.size and lock_range >= numpy.min(numpy.abs(outside - centre)):
-            return math.inf, 0.0
+    # The lock range is searched between the least that covers the locked codes and the most that leaves out the
+    # unlocked ones (or four spans more), as a fraction of that interval, so that a narrow interval is not missed.
+    def lock_range_of(centre, fraction):
+        least = float(numpy.max(numpy.abs(frequencies - centre)))
+        most = float(numpy.min(numpy.abs(outside - centre))) if outside.size else least + 4 * span
+        if most <= least:
+            return None
+        return least + fraction * (most - least)
+
+    def error(centre, fraction):
+        lock_range = lock_range_of(centre, fraction)
+        if lock_range is None:
+            return math.inf, 0.0, 0.0
         shape = adler_phase_ui(frequencies, centre, lock_range, 0.0)
         intercept = float(numpy.mean(phases - shape))
-        return float(numpy.sqrt(numpy.mean((phases - shape - intercept) ** 2))), intercept
+        return float(numpy.sqrt(numpy.mean((phases - shape - intercept) ** 2))), lock_range, intercept
 
     centres = (frequencies[0], frequencies[-1])
-    ranges = (span / 2, 4 * span)
-    best = (math.inf, 0.0, 0.0, 0.0)
+    fractions = (1e-6, 1.0 - 1e-6)
+    best = (math.inf, 0.0, 0.0, 0.0, 0.0)
     for _ in range(FIT_ROUNDS):
         for centre in numpy.linspace(*centres, FIT_POINTS):
-            for lock_range in numpy.linspace(*ranges, FIT_POINTS):
-                rms, intercept = error(centre, lock_range)
+            for fraction in numpy.linspace(*fractions, FIT_POINTS):
+                rms, lock_range, intercept = error(centre, fraction)
                 if rms < best[0]:
-                    best = (rms, float(centre), float(lock_range), intercept)
+                    best = (rms, float(centre), lock_range, intercept, float(fraction))
         if not math.isfinite(best[0]):
             raise MeasurementError("no lock range covers the locked codes and leaves out the unlocked ones")
         centre_step = (centres[1] - centres[0]) / (FIT_POINTS - 1)
-        range_step = (ranges[1] - ranges[0]) / (FIT_POINTS - 1)
+        fraction_step = (fractions[1] - fractions[0]) / (FIT_POINTS - 1)
         centres = (best[1] - 2 * centre_step, best[1] + 2 * centre_step)
-        ranges = (max(best[2] - 2 * range_step, span / 2), best[2] + 2 * range_step)
+        fractions = (max(best[4] - 2 * fraction_step, 1e-9), min(best[4] + 2 * fraction_step, 1.0 - 1e-9))
+    best = best[:4]
     rms, centre, lock_range, intercept = best
     if rms > worst_rms_ui:
         raise MeasurementError(f"the locked phases miss Adler's relation by {rms:.3f} UI rms")
