@@ -32,26 +32,29 @@ MID = ring.MID_CODE
 PERIOD = 1 / ring.CLOCK_HZ
 PARALLEL = 3  # ngspice processes at once
 
-# Detune codes. The one-code steps next to the mid code give the settling, 32 to 31 being the DAC's carry; the
-# wider steps beyond them follow the DAC's segments (slopes change near codes 8, 24, 32 and 48 at tt).
-LOW_CODES = [32, 31, 30, 28, 24, 16, 8, 4, 0]
-HIGH_CODES = [32, 33, 34, 36, 40, 48, 52, 56, 60, 63]
+# Detune codes. The one-code steps 32 to 31 and 16 to 15 (the DAC's carries) and 32 to 33 give the settling; the
+# wider steps follow the DAC's segments (slopes change near codes 8, 24, 32 and 48 at tt), and the last ones find
+# the lock edges, near codes 3 and 55 at tt and ss.
+LOW_CODES = [32, 31, 24, 16, 15, 8, 4, 0]
+HIGH_CODES = [32, 33, 40, 48, 52, 56, 60, 63]
 FREE_CODES = sorted(set(LOW_CODES) | set(HIGH_CODES))
-STEP_CODES = {31: 32, 30: 31, 33: 32, 34: 33}  # code entered by a one-code step: the code before it
+STEP_CODES = {31: 32, 33: 32, 15: 16}  # code entered by a one-code step: the code before it
 CARRY_CODE = 31
 PATH_CODES = [16, 24, 32, 40, 48]  # clock pad to decision, entered upward from code 16
 
 # Locked sweeps, held as the ring bench holds its codes
 SETTLED_S = ring_bench.RUN_SETTLED_S
 SPAN_S = ring_bench.TABLE_WINDOW_S
-LONGEST_PERIODS = 64  # a step of up to eight codes
+LONGEST_PERIODS = ring_bench.LONGEST_PERIODS
 START_PERIODS = ring_bench.START_PERIODS
 FIRST_CHECK_S = ring_bench.FIRST_CHECK_S
 SWEEP_STOP_S = 3e-6
 
-# Free-running sweep. Five whole periods within 3e-4 of their mean: 0.12 MHz, 0.003 UI of locked phase at a lock
-# range of 36 MHz. The table bench's 1e-4 held each code for 32 ns on average here.
-FREE_STEADY = 3e-4
+# Free-running codes, a deck each from the operating point at the code, which settles the bias that a code step
+# in one transient waits for (about 30 ns a code at tt, within 3e-4 of the frequency). The period holds from the
+# first cycles, as in the phases bench's band search.
+FREE_STOP_S = 12e-9
+FREE_SETTLE_S = 3e-9
 
 # Clock path. A code is held until the pad to ck0 lag spreads by 2 ps or less over 5 ns, or for 40 periods, and
 # its delays are read over its last two periods.
@@ -111,19 +114,12 @@ def sweep_phases(result):
     return ring.relative_ui(phases)
 
 
-# FREE-RUNNING SWEEP
+# FREE-RUNNING CODES
 
-def free_sweep(folder, band, vdd):
-    name = "model_free"
-    block = ring.instance(name, band, FREE_CODES[0], False, initial=ring_bench.KICK, clock_edges=[], altered=True)
-    text = ring.deck(f"ring free-running at band {band}, detune stepped through {len(FREE_CODES)} codes", block,
-                     None, {}, "", options=ring_bench.SOLVER)
-    sweep = tables.FreeSweep(FREE_CODES, tolerance=FREE_STEADY)
-    signal = f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"
-    tables.run_free_sweep(text, folder, name, signal, sweep, ring.code_alters(name, vdd), f"{name}.txt")
-    keep_records(folder, name, sweep.records)
-    data = ngspice.read_table(Path(folder) / f"{name}.txt", ["time", "ring"])
-    return tables.table_frequencies(data["time"], data["ring"], sweep.records)
+def free_running(folder, band, code):
+    name = f"model_free{code}"
+    ngspice.run(ring.free_running_deck(name, band, code, FREE_STOP_S), folder, name)
+    return ring.frequency_from(folder, name, FREE_SETTLE_S)
 
 
 # CLOCK PATH
@@ -261,23 +257,19 @@ def main():
     capacitance = decks.ring_input_capacitance(folder, band, MID, "model")
 
     # RING AND CLOCK PATH
-    path, low, high, free = run_parallel([lambda: clock_path(folder, band, capacitance, vdd),
-                                          lambda: locked_sweep(folder, "model_sweep_low", band, LOW_CODES, vdd),
-                                          lambda: locked_sweep(folder, "model_sweep_high", band, HIGH_CODES, vdd),
-                                          lambda: free_sweep(folder, band, vdd)])
+    others = [code for code in FREE_CODES if code != MID]
+    jobs = [lambda code=code: free_running(folder, band, code) for code in others]
+    jobs += [lambda: clock_path(folder, band, capacitance, vdd),
+             lambda: locked_sweep(folder, "model_sweep_low", band, LOW_CODES, vdd),
+             lambda: locked_sweep(folder, "model_sweep_high", band, HIGH_CODES, vdd)]
+    *frequencies, path, low, high = run_parallel(jobs)
+    free = dict(zip(others, frequencies)) | {MID: free_mid}
 
-    # LOCKED PHASES AND ADLER FIT
+    # LOCKED PHASES AND LOCK EDGES
     phases = sweep_phases(low) | {code: value for code, value in sweep_phases(high).items() if code != MID}
-    phases = {code: phases.get(code) for code in FREE_CODES}
     entries = low | {code: entry for code, entry in high.items() if code != MID}
-    unlocked = [code for code in FREE_CODES if code in entries and phases[code] is None]
-    try:
-        centre, lock_range, intercept, rms = characterise.adler_fit(free, phases, unlocked)
-    except MeasurementError:
-        # A step of several codes near the edge can slip on its way to a code that holds when entered from its
-        # neighbour, so the unlocked codes then bound nothing.
-        centre, lock_range, intercept, rms = characterise.adler_fit(free, phases)
-        notes.append(f"note: no lock range leaves out unlocked codes {unlocked}; the fit takes the locked codes only")
+    phases = {code: phases[code] for code in FREE_CODES if code in entries}
+    edges = characterise.lock_edges(free, phases)
 
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mid / 1e6
@@ -293,27 +285,37 @@ def main():
         if entries[code]["settling"] is not None:
             figures[f"settling_code{code:02d}_ps"] = entries[code]["settling"] * 1e12
         figures[f"dwell_code{code:02d}_ns"] = entries[code]["dwell"] * 1e9
-    figures["adler_centre_mhz"] = centre / 1e6
-    figures["lock_range_mhz"] = lock_range / 1e6
-    figures["omega_l_pct"] = lock_range / centre * 100
-    figures["lock_low_mhz"] = (centre - lock_range) / 1e6
-    figures["lock_high_mhz"] = (centre + lock_range) / 1e6
-    figures["inject_off_offset_pct"] = (centre - ring.CLOCK_HZ) / ring.CLOCK_HZ * 100
-    figures["adler_fit_rms_ui"] = rms
+    for side, edge in zip(("low", "high"), edges):
+        if edge is None:
+            notes.append(f"note: the {side} side stays locked to its end code, so it has no lock edge")
+            continue
+        figures[f"lock_{side}_mhz"] = edge[0] / 1e6
+        figures[f"lock_{side}_resolution_mhz"] = edge[1] / 1e6
 
     # RING TABLE
+    # The table is written twice: the model's lock range and offset from the first, whose unmeasured phases are
+    # linear in frequency, place the second's in Adler's theta.
     steps = {code: (entries[code]["settling"] * 1e12, entries[code]["dwell"] * 1e9) for code in STEP_CODES
              if code in entries and phases[code] is not None and entries[code]["settling"] is not None}
-    rows = characterise.table_rows(free, phases, steps, centre, lock_range)
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    path = folder / "ring_table.csv"
-    tables.write(path, [f"Ring table at {corner}, from the model bench: --corner {corner}, band code {band}.",
-                        f"Measured codes {' '.join(str(code) for code in FREE_CODES)}; the others are interpolated: "
-                        "free-running frequency linear in code, locked phase linear in Adler's theta.",
-                        "settling_ps and dwell_ns are given at the codes entered by a one-code step only."], rows)
-    table = RingTable.from_csv(path)
-    figures["table_lock_range_mhz"] = table.lock_range_hz / 1e6
-    figures["table_offset_mhz"] = table.offset_hz / 1e6
+    path_csv = folder / "ring_table.csv"
+    heading = [f"Ring table at {corner}, from the model bench: --corner {corner}, band code {band}.",
+               f"Measured codes {' '.join(str(code) for code in phases)}, free-running also at "
+               f"{' '.join(str(code) for code in FREE_CODES if code not in phases)}. Free-running frequency linear "
+               "in code between them, locked phase linear in Adler's theta, lock edges midway between the last "
+               "locked and first unlocked measured code.",
+               "settling_ps and dwell_ns are given at the codes entered by a one-code step only."]
+    tables.write(path_csv, heading, characterise.table_rows(free, phases, steps))
+    first = RingTable.from_csv(path_csv)
+    rows = characterise.table_rows(free, phases, steps, ring.CLOCK_HZ + first.offset_hz, first.lock_range_hz)
+    tables.write(path_csv, heading, rows)
+    table = RingTable.from_csv(path_csv)
+    figures["omega_l_mhz"] = table.lock_range_hz / 1e6
+    figures["omega_l_pct"] = table.lock_range_hz / (ring.CLOCK_HZ + table.offset_hz) * 100
+    figures["inject_off_offset_mhz"] = table.offset_hz / 1e6
+    figures["inject_off_offset_pct"] = table.offset_hz / (ring.CLOCK_HZ + table.offset_hz) * 100
+    figures["table_locked_first_code"] = table.locked_codes[0]
+    figures["table_locked_last_code"] = table.locked_codes[-1]
 
     # SETTLING
     for code, previous in STEP_CODES.items():
@@ -365,7 +367,7 @@ def main():
     for name, found in ngspice.transients(folder).items():
         print(f"note: deck {name}: {found['simulated_s'] * 1e9:.1f} simulated ns, {found['accepted']:.0f} accepted "
               f"points, {found['analysis_s']:.1f} analysis s")
-    print(f"wrote {path}")
+    print(f"wrote {path_csv}")
     print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
 
 

@@ -1,5 +1,5 @@
-"""Block measurements for the lane model: Adler fit of the locked codes, the model's ring table, code settling,
-slicer aperture and offset, and the clock pad to slicer decision delay."""
+"""Block measurements for the lane model: lock edges and the model's ring table from measured codes, code
+settling, slicer aperture and offset, and the clock pad to slicer decision delay."""
 
 import math
 
@@ -9,88 +9,31 @@ from santilo import ring
 from santilo.measure import MeasurementError, crossings
 
 UI_PER_PERIOD = 4
-FIT_ROUNDS = 8
-FIT_POINTS = 41
-FIT_RMS_UI = 0.05  # worst rms error of a fit that is taken as Adler's relation
 TAU_GRID_S = [0.25e-9 * 1.5 ** n for n in range(16)]  # 0.25 to 110 ns
 
 
-# ADLER FIT
+# LOCK EDGES
 
-def adler_phase_ui(frequency_hz, centre_hz, lock_range_hz, intercept_ui):
-    """Locked lag of ck0 (UI) at a free-running frequency: a clock period later for each turn of theta."""
-    ratio = (numpy.asarray(frequency_hz, dtype=float) - centre_hz) / lock_range_hz
-    return intercept_ui - UI_PER_PERIOD / (2 * math.pi) * numpy.arcsin(ratio)
-
-
-def _fit_points(free_hz, phase_ui):
-    codes = sorted(code for code in phase_ui if phase_ui[code] is not None)
-    missing = [code for code in codes if code not in free_hz]
+def lock_edges(free_hz, phase_ui, mid=ring.MID_CODE):
+    """Free-running frequencies (Hz) of the lower and upper lock edge, each midway between the last locked and
+    the first unlocked measured code outward from the mid code, as the model takes them from a ring table; None
+    on a side whose locked run reaches its last measured code. Also the edge's uncertainty, half the distance."""
+    if phase_ui.get(mid) is None:
+        raise MeasurementError(f"code {mid} is not locked")
+    missing = [code for code in phase_ui if code not in free_hz]
     if missing:
-        raise MeasurementError(f"locked codes {missing} have no free-running frequency")
-    if len(codes) < 3:
-        raise MeasurementError(f"{len(codes)} locked codes, three or more are needed for an Adler fit")
-    frequencies = numpy.array([free_hz[code] for code in codes], dtype=float)
-    phases = numpy.array([phase_ui[code] for code in codes], dtype=float)
-    if not (numpy.all(numpy.isfinite(frequencies)) and numpy.all(numpy.isfinite(phases))):
-        raise MeasurementError("a frequency or phase of the fit is not finite")
-    if numpy.any(numpy.diff(frequencies) <= 0):
-        raise MeasurementError("the free-running frequency does not rise with code over the locked codes")
-    return codes, frequencies, phases
-
-
-def adler_fit(free_hz, phase_ui, unlocked=(), worst_rms_ui=FIT_RMS_UI):
-    """Centre (free-running Hz at theta = 0), one-sided lock range (Hz), intercept (UI) and rms error (UI) of the
-    locked phases against their free-running frequencies by Adler's relation.
-
-    free_hz and phase_ui map codes to values, a phase of None marking a code that did not lock. The lock range
-    must cover every locked code and, where unlocked codes are given, no unlocked one. The intercept is solved in
-    closed form, and centre and range by a grid that is narrowed round its best point. A fit whose rms error
-    exceeds worst_rms_ui raises.
-    """
-    codes, frequencies, phases = _fit_points(free_hz, phase_ui)
-    outside = numpy.array([free_hz[code] for code in unlocked], dtype=float)
-    span = frequencies[-1] - frequencies[0]
-    if span <= 0:
-        raise MeasurementError("the locked codes span no frequency")
-
-    # The lock range is searched between the least that covers the locked codes and the most that leaves out the
-    # unlocked ones (or four spans more), as a fraction of that interval, so that a narrow interval is not missed.
-    def lock_range_of(centre, fraction):
-        least = float(numpy.max(numpy.abs(frequencies - centre)))
-        most = float(numpy.min(numpy.abs(outside - centre))) if outside.size else least + 4 * span
-        if most <= least:
-            return None
-        return least + fraction * (most - least)
-
-    def error(centre, fraction):
-        lock_range = lock_range_of(centre, fraction)
-        if lock_range is None:
-            return math.inf, 0.0, 0.0
-        shape = adler_phase_ui(frequencies, centre, lock_range, 0.0)
-        intercept = float(numpy.mean(phases - shape))
-        return float(numpy.sqrt(numpy.mean((phases - shape - intercept) ** 2))), lock_range, intercept
-
-    centres = (frequencies[0], frequencies[-1])
-    fractions = (1e-6, 1.0 - 1e-6)
-    best = (math.inf, 0.0, 0.0, 0.0, 0.0)
-    for _ in range(FIT_ROUNDS):
-        for centre in numpy.linspace(*centres, FIT_POINTS):
-            for fraction in numpy.linspace(*fractions, FIT_POINTS):
-                rms, lock_range, intercept = error(centre, fraction)
-                if rms < best[0]:
-                    best = (rms, float(centre), lock_range, intercept, float(fraction))
-        if not math.isfinite(best[0]):
-            raise MeasurementError("no lock range covers the locked codes and leaves out the unlocked ones")
-        centre_step = (centres[1] - centres[0]) / (FIT_POINTS - 1)
-        fraction_step = (fractions[1] - fractions[0]) / (FIT_POINTS - 1)
-        centres = (best[1] - 2 * centre_step, best[1] + 2 * centre_step)
-        fractions = (max(best[4] - 2 * fraction_step, 1e-9), min(best[4] + 2 * fraction_step, 1.0 - 1e-9))
-    best = best[:4]
-    rms, centre, lock_range, intercept = best
-    if rms > worst_rms_ui:
-        raise MeasurementError(f"the locked phases miss Adler's relation by {rms:.3f} UI rms")
-    return centre, lock_range, intercept, rms
+        raise MeasurementError(f"codes {missing} have no free-running frequency")
+    edges = []
+    for sense in (-1, 1):
+        side = sorted((code for code in phase_ui if (code - mid) * sense > 0), key=lambda code: abs(code - mid))
+        last, edge = mid, None
+        for code in side:
+            if phase_ui[code] is None:
+                edge = ((free_hz[last] + free_hz[code]) / 2, abs(free_hz[last] - free_hz[code]) / 2)
+                break
+            last = code
+        edges.append(edge)
+    return edges
 
 
 # RING TABLE FOR THE MODEL
@@ -106,54 +49,62 @@ def interpolated_frequencies(free_hz, codes=range(64)):
     return {code: float(numpy.interp(code, measured, values)) for code in codes}
 
 
-def table_rows(free_hz, phase_ui, steps, centre_hz, lock_range_hz, mid=ring.MID_CODE, codes=64):
+def table_rows(free_hz, phase_ui, steps, centre_hz=None, lock_range_hz=None, mid=ring.MID_CODE, codes=64):
     """Rows (code, locked, phase_ui, settling_ps, dwell_ns, free_running_mhz) of a ring table from the measured
     codes.
 
     phase_ui maps each measured code to its locked phase (UI against the mid code) or None. A code between two
-    measured locked codes is locked; one beyond the last measured locked code of a side is locked while Adler's
-    relation keeps it inside the lock range, up to the first measured unlocked code. A phase not measured is
-    interpolated in theta between the measured codes, or carried on at a clock period a turn beyond them.
-    steps maps the codes entered by a one-code step to (settling_ps, dwell_ns); the others are left empty.
+    measured locked codes is locked, and one between the last locked and the first unlocked measured code is
+    locked when its free-running frequency lies inside the lock edge midway between theirs. A phase not measured
+    is interpolated linearly in Adler's theta, given the centre and lock range, or else linearly in frequency,
+    and carried on at a clock period a turn beyond the measured codes. steps maps the codes entered by a
+    one-code step to (settling_ps, dwell_ns); the others are left empty.
     """
     frequency = interpolated_frequencies(free_hz, range(codes))
-    if phase_ui.get(mid) is None:
-        raise MeasurementError(f"code {mid} is not locked")
-
-    def theta(code):
-        return math.asin(max(-1.0, min(1.0, (frequency[code] - centre_hz) / lock_range_hz)))
-
-    locked = {mid}
+    low, high = lock_edges(free_hz, phase_ui, mid)
+    locked = set()
+    for code in range(codes):
+        if code in phase_ui:
+            inside = phase_ui[code] is not None
+        else:
+            inside = (low is None or frequency[code] > low[0]) and (high is None or frequency[code] < high[0])
+        if inside:
+            locked.add(code)
+    run = {mid}
     for sense in (-1, 1):
         code = mid + sense
-        while 0 <= code < codes:
-            if code in phase_ui:
-                if phase_ui[code] is None:
-                    break
-            else:
-                beyond = any((other - code) * sense > 0 and phase_ui[other] is not None for other in phase_ui)
-                if not beyond and abs(frequency[code] - centre_hz) >= lock_range_hz:
-                    break
-            locked.add(code)
+        while code in locked:
+            run.add(code)
             code += sense
-    known = sorted((theta(code), phase_ui[code]) for code in locked if code in phase_ui)
-    thetas = [value for value, _ in known]
+    if centre_hz is None:
+        def position(code):
+            return frequency[code]
+        slope = None
+    else:
+        def position(code):
+            return math.asin(max(-1.0, min(1.0, (frequency[code] - centre_hz) / lock_range_hz)))
+        slope = -UI_PER_PERIOD / (2 * math.pi)
+    known = sorted((position(code), phase_ui[code]) for code in run if code in phase_ui)
+    places = [value for value, _ in known]
     phases = [value for _, value in known]
-    slope = -UI_PER_PERIOD / (2 * math.pi)
     rows = []
     for code in range(codes):
         phase = ""
-        if code in locked:
+        if code in run:
             if code in phase_ui:
                 value = phase_ui[code]
-            elif thetas[0] <= theta(code) <= thetas[-1]:
-                value = float(numpy.interp(theta(code), thetas, phases))
+            elif places[0] <= position(code) <= places[-1]:
+                value = float(numpy.interp(position(code), places, phases))
             else:
-                end = 0 if theta(code) < thetas[0] else -1
-                value = phases[end] + slope * (theta(code) - thetas[end])
+                end = 0 if position(code) < places[0] else -1
+                local = slope
+                if local is None:
+                    neighbour = 1 if end == 0 else -2
+                    local = (phases[neighbour] - phases[end]) / (places[neighbour] - places[end])
+                value = phases[end] + local * (position(code) - places[end])
             phase = f"{value:.4f}"
         settling, dwell = steps.get(code, ("", ""))
-        rows.append([str(code), "1" if code in locked else "0", phase,
+        rows.append([str(code), "1" if code in run else "0", phase,
                      f"{settling:.3f}" if settling != "" else "", f"{dwell:.1f}" if dwell != "" else "",
                      f"{frequency[code] / 1e6:.3f}"])
     return rows

@@ -7,9 +7,8 @@ from model.ring import RingTable
 from santilo import characterise, tables
 from santilo.measure import MeasurementError
 
-CENTRE = 404e6
-LOCK_RANGE = 36e6
-INTERCEPT = 0.1
+CENTRE = 418e6
+LOCK_RANGE = 40e6
 CODES = [0, 4, 8, 16, 24, 28, 31, 32, 33, 36, 40, 48, 56, 63]
 
 
@@ -17,60 +16,53 @@ def frequency(code):
     return 370e6 + 1.4e6 * code + 0.004e6 * code * code
 
 
+def adler_ui(code, centre=CENTRE, lock_range=LOCK_RANGE):
+    return -2 / math.pi * math.asin((frequency(code) - centre) / lock_range)
+
+
 def measured(codes=CODES, centre=CENTRE, lock_range=LOCK_RANGE):
     free = {code: frequency(code) for code in codes}
     phases = {}
     for code in codes:
         inside = abs(free[code] - centre) < lock_range
-        phases[code] = float(characterise.adler_phase_ui(free[code], centre, lock_range, INTERCEPT)) if inside else None
-    mid = phases[32]
-    return free, {code: None if value is None else value - mid for code, value in phases.items()}
+        phases[code] = adler_ui(code, centre, lock_range) - adler_ui(32, centre, lock_range) if inside else None
+    return free, phases
 
 
-# ADLER FIT
+# LOCK EDGES
 
-def test_fit_recovers_centre_and_lock_range():
+def test_lock_edges_lie_midway_between_the_last_locked_and_first_unlocked_codes():
     free, phases = measured()
-    unlocked = [code for code, value in phases.items() if value is None]
-    assert unlocked
-    centre, lock_range, _, rms = characterise.adler_fit(free, phases, unlocked)
-    assert centre == pytest.approx(CENTRE, abs=0.2e6)
-    assert lock_range == pytest.approx(LOCK_RANGE, abs=0.3e6)
-    assert rms < 1e-3
+    assert phases[4] is None and phases[8] is not None and phases[48] is not None and phases[56] is None
+    (low, low_half), (high, high_half) = characterise.lock_edges(free, phases)
+    assert low == pytest.approx((frequency(4) + frequency(8)) / 2)
+    assert low_half == pytest.approx((frequency(8) - frequency(4)) / 2)
+    assert high == pytest.approx((frequency(48) + frequency(56)) / 2)
+    assert low < CENTRE - LOCK_RANGE + 2 * low_half and high > CENTRE + LOCK_RANGE - 2 * high_half
 
 
-def test_fit_tells_a_wider_lock_range():
+def test_lock_edges_stop_at_the_first_unlocked_code_and_miss_a_side_that_stays_locked():
     free, phases = measured(lock_range=2 * LOCK_RANGE)
-    _, lock_range, _, _ = characterise.adler_fit(free, phases)
-    assert lock_range == pytest.approx(2 * LOCK_RANGE, rel=0.03)
-
-
-def test_fit_rejects_a_phase_that_rises_with_frequency():
+    low, high = characterise.lock_edges(free, phases)
+    assert low is None and high is None
     free, phases = measured()
-    flipped = {code: None if value is None else -value for code, value in phases.items()}
-    with pytest.raises(MeasurementError):
-        characterise.adler_fit(free, flipped)
+    phases[40] = None
+    assert characterise.lock_edges(free, phases)[1][0] == pytest.approx((frequency(36) + frequency(40)) / 2)
 
 
-def test_fit_rejects_missing_and_garbled_input():
+def test_lock_edges_reject_missing_input():
     free, phases = measured()
-    few = {code: phases[code] for code in (31, 32)}
     with pytest.raises(MeasurementError):
-        characterise.adler_fit(free, few)
+        characterise.lock_edges(free, phases | {32: None})
     with pytest.raises(MeasurementError):
-        characterise.adler_fit({code: value for code, value in free.items() if code != 33}, phases)
-    with pytest.raises(MeasurementError):
-        characterise.adler_fit(free, phases | {33: math.nan})
-    with pytest.raises(MeasurementError):
-        characterise.adler_fit(free | {33: free[31]}, phases)
+        characterise.lock_edges({code: value for code, value in free.items() if code != 33}, phases)
 
 
 # RING TABLE
 
-def built_table(tmp_path, steps=None):
+def built_table(tmp_path, theta=True):
     free, phases = measured()
-    centre, lock_range, _, _ = characterise.adler_fit(free, phases, [c for c, v in phases.items() if v is None])
-    rows = characterise.table_rows(free, phases, steps or {}, centre, lock_range)
+    rows = characterise.table_rows(free, phases, {}, CENTRE if theta else None, LOCK_RANGE if theta else None)
     path = tmp_path / "table.csv"
     tables.write(path, ["Ring table at tt_025C_1v80: --corner tt_025C_1v80, band code 49."], rows)
     return RingTable.from_csv(path), rows, free, phases
@@ -82,20 +74,26 @@ def test_table_keeps_measured_codes_and_follows_adler_between(tmp_path):
         assert table.locked[code] == (value is not None)
         if value is not None:
             assert table.phase_ui[code] == pytest.approx(value, abs=1e-4)
-    mid = float(characterise.adler_phase_ui(frequency(32), CENTRE, LOCK_RANGE, INTERCEPT))
     for code in (12, 20, 26, 38, 44):
-        true = float(characterise.adler_phase_ui(frequency(code), CENTRE, LOCK_RANGE, INTERCEPT)) - mid
-        assert table.phase_ui[code] == pytest.approx(true, abs=0.01)
+        assert table.phase_ui[code] == pytest.approx(adler_ui(code) - adler_ui(32), abs=0.01)
     assert float(rows[20][5]) == pytest.approx((free[16] + free[24]) / 2e6, abs=1e-3)
 
 
-def test_table_locks_past_the_last_measured_code_only_inside_the_range(tmp_path):
-    table, _, _, _ = built_table(tmp_path)
+def test_table_without_theta_interpolates_in_frequency(tmp_path):
+    table, _, free, phases = built_table(tmp_path, theta=False)
+    share = (table.free_running_hz[20] - frequency(16)) / (frequency(24) - frequency(16))
+    assert table.phase_ui[20] == pytest.approx(phases[16] + share * (phases[24] - phases[16]), abs=1e-3)
+
+
+def test_table_locks_unmeasured_codes_inside_the_measured_edges(tmp_path):
+    table, _, free, phases = built_table(tmp_path)
+    (low, low_half), (high, high_half) = characterise.lock_edges(free, phases)
     for code in range(64):
-        inside = abs(frequency(code) - CENTRE) < LOCK_RANGE
-        if code not in CODES and table.locked[code] != inside:
-            # linear interpolation of the frequency may move an edge code by one
-            assert abs(frequency(code) - CENTRE) == pytest.approx(LOCK_RANGE, abs=0.7e6)
+        if code not in CODES:
+            inside = low < float(numpy.interp(code, CODES, [free[c] for c in CODES])) < high
+            assert table.locked[code] == inside
+    assert table.lock_range_hz == pytest.approx((high - low) / 2, abs=(low_half + high_half) / 2)
+    assert table.lock_range_hz == pytest.approx(LOCK_RANGE, rel=0.1)
 
 
 def test_table_needs_both_end_codes():
