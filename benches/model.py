@@ -65,7 +65,9 @@ PATH_START_PERIODS = 60
 PATH_FIRST_CHECK_S = 15e-9
 PATH_WINDOW_S = 2 * PERIOD
 PATH_STOP_S = 1.2e-6
-CLOCK_DELAY_GUESS_S = 0.7e-9  # pad to ck0 decision at the mid code, for picking the decision that follows a pad rise
+# Pad to ck0 decision at the mid code, to pick the decision that belongs to a pad rise; 1.12 to 1.48 ns measured
+# at tt, ss and ff. A pick a period off shows as a spread over codes and slicers beyond half a UI, which raises.
+CLOCK_DELAY_GUESS_S = 1.3e-9
 
 # Slicer deck: data edges swept from FIRST_OFFSET to LAST_OFFSET after the ck0 rise, a rising and a falling edge at
 # each offset. The decision flipped near 40 ps at tt (150 ps data edges).
@@ -357,6 +359,8 @@ def main():
         figures[f"path_dwell_code{code:02d}_ns"] = (end - since) * 1e9
         if status != "settled":
             notes.append(f"note: clock path code {code} was {status} after {(end - since) * 1e9:.1f} ns")
+    if numpy.ptp(residuals) > UI / 2:
+        raise MeasurementError(f"the clock delay spreads by {numpy.ptp(residuals) * 1e12:.0f} ps over codes and slicers")
     figures["clock_delay_ps"] = float(numpy.mean(residuals)) * 1e12
     figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
 
