@@ -69,10 +69,11 @@ def figure_file(path):
     return figures
 
 
-def run_suite(name, folder):
+def run_cases(name, top, module, expected, folder, extra_env=None):
+    """One Icarus build of top and one run of a cocotb module of cases in folder/name; (case, passed) for each
+    case, which must number expected."""
     from cocotb_tools.runner import get_runner
 
-    top, module, expected = SUITES[name]
     build = folder / name
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=top, build_dir=build, always=True,
@@ -81,12 +82,28 @@ def run_suite(name, folder):
     figures = folder / f"{name}.figures"
     for stale in (results, figures):
         stale.unlink(missing_ok=True)
+    environment = {"LOGIC_FIGURES": str(figures), "PYTHONPATH": str(ROOT)} | (extra_env or {})
     runner.test(hdl_toplevel=top, test_module=module, test_dir=CASES, build_dir=build, results_xml=results, seed=1,
-                extra_env={"LOGIC_FIGURES": str(figures), "PYTHONPATH": str(ROOT)})
+                extra_env=environment)
     cases = case_results(results)
     if len(cases) != expected:
         raise BenchError(f"suite {name} ran {len(cases)} cases against {expected}")
     return cases
+
+
+def run_suite(name, folder):
+    top, module, expected = SUITES[name]
+    return run_cases(name, top, module, expected, folder)
+
+
+def suite_figures(name, folder, required=()):
+    """The figures a suite's cases wrote, each of required among them."""
+    path = folder / f"{name}.figures"
+    written = figure_file(path) if path.exists() or required else {}
+    for figure in required:
+        if figure not in written:
+            raise BenchError(f"suite {name} wrote no {figure}")
+    return written
 
 
 def main():
@@ -104,12 +121,7 @@ def main():
             if not passed:
                 failures += 1
                 print(f"note: failed {name}.{case}")
-        path = folder / f"{name}.figures"
-        written = figure_file(path) if path.exists() or FIGURES.get(name) else {}
-        for figure in FIGURES.get(name, []):
-            if figure not in written:
-                raise BenchError(f"suite {name} wrote no {figure}")
-        figures.update(written)
+        figures.update(suite_figures(name, folder, FIGURES.get(name, [])))
 
     print(f"failures = {failures}")
     for name, value in figures.items():
