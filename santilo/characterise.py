@@ -218,3 +218,41 @@ def pad_delays(pad_edges, decision_edges, period, expected):
     if len(delays) < 2:
         raise MeasurementError("fewer than two pad rises have a decision near the expected delay")
     return float(numpy.mean(delays)), float(numpy.ptp(delays))
+
+
+def pin_delays(pad_edges, pin_edges, decision_edges, period, expected, longest):
+    """Mean delay from each pad rise to the clock pin's rise before the decision picked as pad_delays picks it,
+    and the mean delay from that pin rise to the decision (s). A decision with no pin rise within longest before
+    it raises."""
+    pad_edges = numpy.asarray(pad_edges, dtype=float)
+    pin_edges = numpy.asarray(pin_edges, dtype=float)
+    decision_edges = numpy.asarray(decision_edges, dtype=float)
+    if pad_edges.size < 2 or pin_edges.size < 2 or decision_edges.size < 2:
+        raise MeasurementError("too few pad rises, pin rises or decisions")
+    to_pin, to_decision = [], []
+    for pad in pad_edges:
+        near = decision_edges[numpy.abs(decision_edges - pad - expected) < period / 2]
+        if near.size != 1:
+            continue
+        before = pin_edges[pin_edges < near[0]]
+        if before.size == 0 or near[0] - before[-1] > longest:
+            raise MeasurementError(f"no clock pin rise within {longest * 1e12:.0f} ps before the decision at "
+                                   f"{near[0] * 1e9:.3f} ns")
+        to_pin.append(before[-1] - pad)
+        to_decision.append(near[0] - before[-1])
+    if len(to_pin) < 2:
+        raise MeasurementError("fewer than two pad rises have a decision near the expected delay")
+    return float(numpy.mean(to_pin)), float(numpy.mean(to_decision))
+
+
+def source_delay(pad_edges, first_rise, period):
+    """Delay from the forwarded clock's source rises (first_rise plus whole periods) to the pad's rises, on the
+    circle of one period; a spread of more than a tenth of a period raises."""
+    pad_edges = numpy.asarray(pad_edges, dtype=float)
+    if pad_edges.size < 2 or not numpy.all(numpy.isfinite(pad_edges)):
+        raise MeasurementError("too few pad rises")
+    delay = ring.circular_mean(pad_edges - first_rise, period)
+    wrapped = (pad_edges - first_rise - delay + period / 2) % period - period / 2
+    if numpy.ptp(wrapped) > period / 10:
+        raise MeasurementError(f"the pad's rises spread by {numpy.ptp(wrapped) * 1e12:.0f} ps against the source")
+    return delay

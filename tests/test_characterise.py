@@ -183,3 +183,40 @@ def test_pad_delays_pick_the_decision_near_the_expected_one():
     assert later - delay == pytest.approx(period, abs=1e-13)
     with pytest.raises(MeasurementError):
         characterise.pad_delays(pads[:1], decisions, period, 0.7e-9)
+
+
+def test_pin_delays_split_the_pad_to_decision_delay_at_the_pin():
+    period = 2.5e-9
+    pads = numpy.arange(6) * period + 0.1e-9
+    pins = pads + 1.232e-9
+    decisions = pins + 45e-12
+    to_pin, to_decision = characterise.pin_delays(pads, pins, decisions, period, 1.3e-9, 200e-12)
+    assert to_pin == pytest.approx(1.232e-9, abs=1e-15)
+    assert to_decision == pytest.approx(45e-12, abs=1e-15)
+
+    # the quarter phases' pins all rise in every period, so the last rise before the decision is taken
+    others = numpy.sort(numpy.concatenate([pins, pins + 625e-12, pins - 625e-12]))
+    assert characterise.pin_delays(pads, others, decisions, period, 1.3e-9, 200e-12)[0] == pytest.approx(1.232e-9)
+
+
+def test_pin_delays_reject_a_decision_with_no_pin_before_it():
+    period = 2.5e-9
+    pads = numpy.arange(6) * period
+    decisions = pads + 1.3e-9
+    with pytest.raises(MeasurementError):
+        characterise.pin_delays(pads, pads + 0.9e-9, decisions, period, 1.3e-9, 200e-12)
+    with pytest.raises(MeasurementError):
+        characterise.pin_delays(pads, [], decisions, period, 1.3e-9, 200e-12)
+
+
+def test_source_delay_on_the_circle_of_a_period():
+    period = 2.5e-9
+    pads = 2.5e-9 + numpy.arange(8) * period + 0.7262e-9 + numpy.array([1, -1] * 4) * 1e-12
+    assert characterise.source_delay(pads, 2.5e-9, period) == pytest.approx(0.7262e-9, abs=1e-15)
+    # a delay just short of a period does not average to half a period
+    late = 2.5e-9 + numpy.arange(8) * period + period - 1e-12 + numpy.array([1, -1] * 4) * 2e-12
+    assert characterise.source_delay(late, 2.5e-9, period) == pytest.approx(period - 1e-12, abs=1e-14)
+    with pytest.raises(MeasurementError):
+        characterise.source_delay(pads[:1], 2.5e-9, period)
+    with pytest.raises(MeasurementError):
+        characterise.source_delay(pads + numpy.arange(8) * 0.1e-9, 2.5e-9, period)
