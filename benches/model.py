@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import importlib.util
 import json
 import os
@@ -12,6 +13,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import measured  # noqa: E402
 from model.ring import RingTable  # noqa: E402
 from santilo import characterise, decks, measure, ngspice, ring, tables  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
@@ -27,6 +29,7 @@ def bench_module(name):
 ring_bench = bench_module("ring")
 phases_bench = bench_module("phases")
 driver_bench = bench_module("driver")
+logic_bench = bench_module("logic")
 
 MID = ring.MID_CODE
 PERIOD = 1 / ring.CLOCK_HZ
@@ -68,6 +71,10 @@ PATH_STOP_S = 1.2e-6
 # Pad to ck0 decision at the mid code, to pick the decision that belongs to a pad rise; 1.12 to 1.48 ns measured
 # at tt, ss and ff. A pick a period off shows as a spread over codes and slicers beyond half a UI, which raises.
 CLOCK_DELAY_GUESS_S = 1.3e-9
+PIN_TO_DECISION_S = 200e-12  # longest clock pin to decision; 44 to 45 ps at tt
+
+# Figures the training case must write
+TRAINING_FIGURES = ["training_us", "band_code_trained", "detune_code_trained", "margin_ui", "margin_1e12_ui"]
 
 # Slicer deck: data edges swept from FIRST_OFFSET to LAST_OFFSET after the ck0 rise, a rising and a falling edge at
 # each offset. The decision flipped near 40 ps at tt (150 ps data edges).
@@ -168,18 +175,58 @@ def clock_path(folder, band, capacitance, vdd):
 
 def path_delays(records, data, phase_ui, vdd):
     """Delay from the clock pad's rise to each slicer's decision over the last periods of each code, and its
-    spread, by code and tap; the decision taken is the one near the model's sampling instant for that code."""
+    spread, by code and tap; the decision taken is the one near the model's sampling instant for that code. Also
+    the delays from the pad to the clock pin before that decision and from the pin to the decision."""
     time = data["time"]
-    found = {}
+    found, pins = {}, {}
     for code, since, end, _ in records:
         start = end - PATH_WINDOW_S - PERIOD
         pads = ring.crossings(time, data["pad"])
         pads = pads[(pads >= start) & (pads <= end - PERIOD)]
         for tap, name in enumerate(phases_bench.phases.PHASES):
             decisions = measure.crossings(time, data[f"{name}_decision"], vdd / 2, -1)
+            rises = measure.crossings(time, data[f"{name}_pin"], vdd / 2, +1)
             expected = CLOCK_DELAY_GUESS_S + (tap + phase_ui[code]) * UI
             found[(code, tap)] = characterise.pad_delays(pads, decisions, PERIOD, expected)
-    return found
+            pins[(code, tap)] = characterise.pin_delays(pads, rises, decisions, PERIOD, expected, PIN_TO_DECISION_S)
+    return found, pins
+
+
+def path_parameters(records, data, path_phase, slicer, vdd):
+    """Clock pad to decision figures and the lane model's clock parameters from the clock path deck.
+
+    The model's clock delay runs from the clock pad's rise to ck0's sampling instant at code 32: the clock pin's
+    rise plus the slicer's sampling offset (the data's 50 % point that the decision flips at), less the locked
+    phase and the tap, averaged over codes and slicers. Each slicer's spacing error is its own mean less that.
+    """
+    delays, pins = path_delays(records, data, path_phase, vdd)
+    figures = {}
+    residuals = []
+    for (code, tap), (delay, spread) in delays.items():
+        figures[f"pad_to_decision_code{code:02d}_ck{tap * 90}_ps"] = delay * 1e12
+        residuals.append(delay - (tap + path_phase[code]) * UI)
+    if numpy.ptp(residuals) > UI / 2:
+        raise MeasurementError(f"the clock delay spreads by {numpy.ptp(residuals) * 1e12:.0f} ps over codes and "
+                               "slicers")
+    figures["clock_delay_ps"] = float(numpy.mean(residuals)) * 1e12
+    figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
+
+    offset = (slicer["rise"][0] + slicer["fall"][0]) / 2
+    sampling = {key: to_pin + offset - (key[1] + path_phase[key[0]]) * UI for key, (to_pin, _) in pins.items()}
+    clock_delay = float(numpy.mean(list(sampling.values())))
+    taps = range(len(phases_bench.phases.PHASES))
+    spacing = [float(numpy.mean([value for (code, tap), value in sampling.items() if tap == chosen])) - clock_delay
+               for chosen in taps]
+    figures["pin_to_decision_ps"] = float(numpy.mean([late for _, late in pins.values()])) * 1e12
+    figures["clock_sampling_delay_ps"] = clock_delay * 1e12
+    for tap in taps:
+        figures[f"sampling_spacing_error_ck{tap * 90}_ps"] = spacing[tap] * 1e12
+    pads = ring.crossings(data["time"], data["pad"])
+    source = characterise.source_delay(pads[pads > records[0][2] - PATH_WINDOW_S], decks.START, PERIOD)
+    figures["clock_source_to_pad_ps"] = source * 1e12
+    parameters = {"clock_delay_s": clock_delay, "spacing_errors_s": spacing, "source_delay_s": source,
+                  "sampling_offset_s": offset, "threshold_offset_s": (slicer["rise"][0] - slicer["fall"][0]) / 2}
+    return figures, parameters
 
 
 # SLICER
@@ -240,10 +287,11 @@ def slicer_figures(folder, vdd):
     return figures
 
 
-# MAIN
+# BLOCK MEASUREMENTS
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def measurements(folder):
+    """The block measurements, their figures printed, the ring table and the model's parameters written; returns
+    the CPU seconds of the ngspice runs."""
     vdd = ngspice.supply_vdd()
     figures, notes = {}, []
 
@@ -348,21 +396,17 @@ def main():
     for code, value in path_phase.items():
         if value is None:
             raise MeasurementError(f"clock path code {code} has no locked phase from the ring sweeps")
-    delays = path_delays(records, data, path_phase, vdd)
-    residuals = []
-    for (code, tap), (delay, spread) in delays.items():
-        figures[f"pad_to_decision_code{code:02d}_ck{tap * 90}_ps"] = delay * 1e12
-        residuals.append(delay - (tap + path_phase[code]) * UI)
     for (code, since, end, status), reading in zip(records, readings):
         if reading is not None:
             figures[f"path_settling_code{code:02d}_ps"] = reading * 1e12
         figures[f"path_dwell_code{code:02d}_ns"] = (end - since) * 1e9
         if status != "settled":
             notes.append(f"note: clock path code {code} was {status} after {(end - since) * 1e9:.1f} ns")
-    if numpy.ptp(residuals) > UI / 2:
-        raise MeasurementError(f"the clock delay spreads by {numpy.ptp(residuals) * 1e12:.0f} ps over codes and slicers")
-    figures["clock_delay_ps"] = float(numpy.mean(residuals)) * 1e12
-    figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
+    found, parameters = path_parameters(records, data, path_phase, slicer, vdd)
+    figures |= found
+    parameters |= {"corner": corner, "vdd": vdd, "driver_edge_rise_s": driver["edge_rise"],
+                   "driver_edge_fall_s": driver["edge_fall"]}
+    measured.write_parameters(folder, parameters)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -371,13 +415,49 @@ def main():
     for name, found in ngspice.transients(folder).items():
         print(f"note: deck {name}: {found['simulated_s'] * 1e9:.1f} simulated ns, {found['accepted']:.0f} accepted "
               f"points, {found['analysis_s']:.1f} analysis s")
-    print(f"wrote {path_csv}")
-    print(f"bench_cpu_s = {decks.cpu_seconds():.1f}")
+    print(f"wrote {path_csv} and {folder / measured.PARAMETERS}")
+    return decks.cpu_seconds()
+
+
+# TRAINING ON THE MODEL
+
+def training(folder):
+    """The logic's band trim and training in Icarus around lane models built on this run's measurements."""
+    cases = logic_bench.run_cases("training", "santilo_logic", "model_cases", 1, folder,
+                                  {"MODEL_DIR": str(folder)})
+    figures = logic_bench.suite_figures("training", folder, TRAINING_FIGURES)
+    for name, value in figures.items():
+        if name not in TRAINING_FIGURES:
+            print(f"{name} = {value:g}")
+    for name in TRAINING_FIGURES:
+        print(f"{name} = {figures[name]:g}")
+    failed = [case for case, passed in cases if not passed]
+    for case in failed:
+        print(f"note: training case {case} failed, see {folder / 'training'}")
+    return failed
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--training-only", action="store_true",
+                        help="train on the ring table and parameters already in the run folder")
+    arguments = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).absolute()
+    measured_cpu = 0.0 if arguments.training_only else measurements(folder)
+    failed = training(folder)
+    total = decks.cpu_seconds()
+    print(f"measurement_cpu_s = {measured_cpu:.1f}")
+    print(f"training_cpu_s = {total - measured_cpu:.1f}")
+    print(f"bench_cpu_s = {total:.1f}")
+    if failed:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
+    except (ngspice.SimulationError, ValueError, OSError, KeyError, logic_bench.BenchError) as error:
         print(f"model bench stopped: {error}", file=sys.stderr)
         sys.exit(1)

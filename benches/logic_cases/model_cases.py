@@ -1,0 +1,132 @@
+import math
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles
+from cocotb.utils import get_sim_time
+
+from model import measured
+from model.ring import UI_S
+from model.sampling import UniformClosure
+from slice_harness import (BAND_DONE, BAND_FAIL, BAND_START, CHECK_CLEAR, CONTROL, FIFO_ERROR, LANE_ERRORS,
+                           LANE_FAIL, LANES, PATTERN_SHIFT, TIMEOUT, TRAIN_CYCLES, TRAIN_DONE, TRAIN_START, Slice,
+                           make_lane, write_figure)
+
+PRBS7 = 1 << PATTERN_SHIFT
+TOLERANCE_UI = 0.1
+TRIM_LIMIT_CYCLES = 4000
+SEED = 300
+
+# Lanes 1 to 15 spread over -0.6 to +0.5 UI, so that some see two bit boundaries and give the fit its scale
+SKEWS_UI = [-0.6 + 1.1 * index / (LANES - 2) for index in range(LANES - 1)]
+
+# Margin over 1024 ring periods (4096 bits) after the code has settled; the random jitter from 4000 periods
+MARGIN_CYCLES = 1024
+JITTER_CYCLES = 4000
+INPUT_JITTER_RMS_S = 10e-12  # the stretch row's injected input jitter, on the data and on the forwarded clock
+
+
+def slice_lanes(table, parameters, found):
+    """Lane 0 is the transistor lane on the channel's crossings; the others carry the channel's closure as a
+    uniform spread, which costs a twentieth of the crossings' time."""
+    closure = UniformClosure(measured.closure_s(found))
+    options = measured.lane_options(parameters)
+    models = [measured.transistor_lane(table, parameters, found, seed=SEED)]
+    for index, skew in enumerate(SKEWS_UI, start=1):
+        models.append(make_lane(table, skew_ui=skew, crossings=closure, seed=SEED + index, **options))
+    return models
+
+
+def skews(parameters):
+    return [measured.transistor_skew_ui(parameters), *SKEWS_UI]
+
+
+def margin_figures(table, parameters, steps, band, code):
+    """Timing margin of lane 0 at its trained codes, without random jitter and with the input jitter, and the
+    estimate at 1e-12: the margin without it less Q(1e-12) times the total random jitter, which adds the data's
+    input jitter and the sampling instant's jitter that the ring lets through from the clock's."""
+    clean = measured.margin_at(table, parameters, measured.crossings(parameters, steps), band, code, MARGIN_CYCLES)
+    noisy = measured.margin_at(table, parameters, measured.crossings(parameters, steps, INPUT_JITTER_RMS_S, SEED),
+                               band, code, MARGIN_CYCLES, INPUT_JITTER_RMS_S, SEED)
+    sampling_s = measured.sampling_jitter_s(table, parameters, band, code, INPUT_JITTER_RMS_S, JITTER_CYCLES)
+    random_s = math.hypot(INPUT_JITTER_RMS_S, sampling_s)
+    estimate_s = measured.margin_at_rate_s(clean.smallest_s, random_s)
+    return {"margin_ui": clean.smallest_ui, "margin_early_ui": clean.early_ui, "margin_late_ui": clean.late_ui,
+            "margin_bits": 4 * MARGIN_CYCLES, "margin_jitter_ui": noisy.smallest_ui,
+            "sampling_jitter_ps": sampling_s * 1e12, "random_jitter_ps": random_s * 1e12,
+            "q_1e12": measured.q_factor(), "margin_1e12_ui": estimate_s / UI_S}
+
+
+@cocotb.test()
+async def training_on_model(dut):
+    """Band trim and training of the 16 lanes on the model bench's ring table and parameters."""
+    table, parameters = measured.read(Path(os.environ["MODEL_DIR"]))
+    steps = measured.responses(parameters)
+    found = measured.crossings(parameters, steps)
+    lanes = slice_lanes(table, parameters, found)
+    bench = Slice(dut, lanes)
+    await bench.start()
+
+    # BAND TRIM
+    start_ps = get_sim_time("ps")
+    await bench.write(CONTROL, BAND_START)
+    await bench.wait_status(BAND_DONE, TRIM_LIMIT_CYCLES, poll_cycles=200)
+    trim_us = (get_sim_time("ps") - start_ps) * 1e-6
+    bands = await bench.band_codes()
+    band_fail = await bench.read(BAND_FAIL)
+
+    # TRAINING
+    await bench.write(CONTROL, PRBS7)
+    await ClockCycles(dut.clk100_i, 50)
+    timeout = await bench.read(TIMEOUT)
+    await bench.write(CONTROL, PRBS7 | TRAIN_START)
+    await bench.wait_status(TRAIN_DONE, timeout + 500)
+    train_cycles = await bench.read(TRAIN_CYCLES)
+    lane_fail = await bench.read(LANE_FAIL)
+    fifo_error = await bench.read(FIFO_ERROR)
+    codes = await bench.detune_codes()
+
+    # The trained codes carry PRBS7 with a clean checker
+    await bench.write(CONTROL, PRBS7 | CHECK_CLEAR)
+    await ClockCycles(dut.clk100_i, 100)
+    errors = [await bench.lane_register(lane, LANE_ERRORS) for lane in range(LANES)]
+
+    positions = [measured.sampling_position_ui(skew, measured.settled_phase_ui(table, band, code))
+                 for skew, band, code in zip(skews(parameters), bands, codes)]
+    for lane in range(LANES):
+        dut._log.info(f"lane {lane:2d} skew {skews(parameters)[lane]:+.3f} UI: band {bands[lane]}, code "
+                      f"{codes[lane]}, {positions[lane]:+.3f} UI from an eye centre, flagged "
+                      f"{(lane_fail >> lane) & 1}, {errors[lane]} checker errors after training")
+
+    # FIGURES
+    figures = {"band_trim_us": trim_us, "training_us": train_cycles * 0.01, "band_code_trained": bands[0],
+               "detune_code_trained": codes[0], "lane0_skew_ui": measured.transistor_skew_ui(parameters),
+               "lane0_centre_error_ui": positions[0], "centre_error_worst_ui": max(abs(value) for value in positions),
+               "lanes_flagged": bin(lane_fail).count("1"), "closure_ps": measured.closure_s(found) * 1e12}
+    for parity in (0, 1):
+        lane = measured.transistor_lane(table, parameters, found, whole_ui=True, word_parity=parity)
+        lane.set_band(bands[0], 0.0)
+        lane.set_detune(codes[0], 0.0)
+        figures[f"lane0_latency_parity{parity}_bits"] = measured.latency_bits(lane, parameters["source_delay_s"])
+    figures["lane0_eye_centre_after_grid_ps"] = (
+        (parameters["source_delay_s"] + measured.PAD_TO_SLICER_S + UI_S / 2) % UI_S * 1e12)
+    figures |= margin_figures(table, parameters, steps, bands[0], codes[0])
+    for name, value in figures.items():
+        write_figure(name, f"{value:.4f}" if isinstance(value, float) else value)
+
+    problems = []
+    if band_fail:
+        problems.append(f"BAND_FAIL {band_fail:#06x}")
+    if lane_fail:
+        problems.append(f"LANE_FAIL {lane_fail:#06x}")
+    if fifo_error:
+        problems.append(f"FIFO_ERROR {fifo_error:#06x}")
+    for lane in range(LANES):
+        if not abs(positions[lane]) <= TOLERANCE_UI:
+            problems.append(f"lane {lane} trained {positions[lane]:+.3f} UI from an eye centre")
+        if errors[lane]:
+            problems.append(f"lane {lane} {errors[lane]} checker errors after training")
+    if train_cycles > timeout:
+        problems.append(f"training took {train_cycles} cycles against a time-out of {timeout}")
+    assert not problems, "; ".join(problems)

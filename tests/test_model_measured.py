@@ -1,0 +1,141 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from model import measured
+from model.lane import WORD_S
+from model.ring import UI_S, RingTable
+from model.sampling import UniformClosure
+
+TABLE = Path(__file__).parent / "cases" / "ring_table_tt_025C_1v80.csv"
+
+
+def parameters(clock_delay_ui=2.3, source_delay_ui=0.3, spacing_s=(0.0,) * 4, threshold_s=0.0):
+    return {"corner": "tt_025C_1v80", "vdd": 1.8, "clock_delay_s": clock_delay_ui * UI_S + measured.PAD_TO_SLICER_S,
+            "spacing_errors_s": list(spacing_s), "source_delay_s": source_delay_ui * UI_S,
+            "sampling_offset_s": 34.5e-12, "threshold_offset_s": threshold_s, "driver_edge_rise_s": 47e-12,
+            "driver_edge_fall_s": 31.6e-12}
+
+
+def run_folder(folder, values):
+    shutil.copy(TABLE, folder / measured.TABLE)
+    measured.write_parameters(folder, values)
+    return folder
+
+
+# READING
+
+def test_read_gives_the_table_and_parameters(tmp_path):
+    table, values = measured.read(run_folder(tmp_path, parameters()))
+    assert table.band == RingTable.from_csv(TABLE).band
+    assert values["clock_delay_s"] == pytest.approx(2.3 * UI_S + measured.PAD_TO_SLICER_S)
+
+
+@pytest.mark.parametrize("change", [
+    lambda values: values.pop("clock_delay_s"),
+    lambda values: values.update(source_delay_s=float("nan")),
+    lambda values: values.update(spacing_errors_s=[0.0, 0.0, 0.0]),
+    lambda values: values.update(threshold_offset_s="-3 ps"),
+    lambda values: values.update(driver_edge_rise_s=0.0),
+    lambda values: values.update(clock_delay_s=-1e-9),
+])
+def test_read_rejects_a_missing_or_garbled_parameter(tmp_path, change):
+    values = parameters()
+    change(values)
+    with pytest.raises(measured.ParameterError):
+        measured.read(run_folder(tmp_path, values))
+
+
+def test_read_rejects_missing_files_and_text_that_is_not_json(tmp_path):
+    with pytest.raises(measured.ParameterError):
+        measured.read(tmp_path)
+    (tmp_path / measured.PARAMETERS).write_text("clock_delay_s = 1.2e-9\n")
+    with pytest.raises(measured.ParameterError):
+        measured.read(tmp_path)
+    (tmp_path / measured.PARAMETERS).write_text(json.dumps(parameters()))
+    with pytest.raises(OSError):
+        measured.read(tmp_path)
+
+
+# LANE 0
+
+def test_skew_follows_the_clock_delay_less_the_data_path_and_half_a_ui():
+    assert measured.transistor_skew_ui(parameters(2.3)) == pytest.approx(16 + 2.3 - 0.5)
+    assert measured.transistor_skew_ui(parameters(2.4)) - measured.transistor_skew_ui(parameters(2.3)) == (
+        pytest.approx(0.1))
+    assert measured.sampling_position_ui(17.8, 0.0) == pytest.approx(-0.2)
+    assert measured.sampling_position_ui(17.8, 0.513) == pytest.approx(0.313)
+
+
+def test_lane_zero_puts_the_eye_centre_behind_the_pad_and_samples_where_the_delays_say():
+    table = RingTable.from_csv(TABLE)
+    lane = measured.transistor_lane(table, parameters(2.3), UniformClosure(0.0), whole_ui=True)
+    # bit k crosses the clock pad's time grid at k UI and its eye centre reaches the slicer after the pad's
+    # resistor and half a UI
+    assert lane.data_start_s == pytest.approx(measured.PAD_TO_SLICER_S + UI_S / 2, abs=1e-16)
+    sample = lane.ring_edge_s(40) + lane.tap_delays_s[0]
+    assert sample - 40 * 4 * UI_S == pytest.approx(2.3 * UI_S + measured.PAD_TO_SLICER_S, abs=1e-15)
+    position = (sample - lane.data_start_s) / UI_S
+    assert position - round(position) == pytest.approx(-0.2, abs=1e-6)
+
+    wrapped = measured.transistor_lane(table, parameters(2.3), UniformClosure(0.0))
+    assert wrapped.skew_ui == pytest.approx(-0.2)
+
+
+def test_latency_counts_the_retimer_periods_and_the_source_delay():
+    table = RingTable.from_csv(TABLE)
+    # Clock delay 2.5 UI past the pad resistor: ck0 samples the eye centre of bit 4 c - 10 in period c - 3, and
+    # rx_clk200 rises at 4 c + 3.5 UI, 3.8 UI on the transmit grid, inside word c / 2 for even c and (c - 1) / 2
+    # for odd c.
+    values = parameters(2.5, 0.3)
+    found = []
+    for parity in (0, 1):
+        lane = measured.transistor_lane(table, values, UniformClosure(0.0), whole_ui=True, word_parity=parity)
+        found.append(measured.latency_bits(lane, values["source_delay_s"]))
+    assert found == [10, 6]
+    lane = measured.transistor_lane(table, values, UniformClosure(0.0), whole_ui=True, word_parity=0)
+    assert measured.latency_bits(lane, values["source_delay_s"] + WORD_S) == 18
+
+
+# MARGIN
+
+def test_margin_on_crossings_at_the_bit_boundaries_splits_the_ui_at_the_sampling_point():
+    table = RingTable.from_csv(TABLE)
+    result = measured.margin_at(table, parameters(2.3), UniformClosure(0.0), table.band, 32, 64)
+    assert result.early_ui == pytest.approx(0.3, abs=1e-6)
+    assert result.late_ui == pytest.approx(0.7, abs=1e-6)
+    later = measured.margin_at(table, parameters(2.3, spacing_s=(0.0, 20e-12, 0.0, 0.0)), UniformClosure(0.0),
+                               table.band, 32, 64)
+    assert later.early_ui == pytest.approx(0.3, abs=1e-6)
+    assert later.late_ui == pytest.approx(0.7 - 20e-12 / UI_S, abs=1e-6)
+    assert later.late_slicer == 1
+
+
+def test_sampling_jitter_is_zero_without_input_jitter_and_linear_in_it():
+    table = RingTable.from_csv(TABLE)
+    values = parameters()
+    assert measured.sampling_jitter_s(table, values, table.band, 32, 0.0, 400) == 0.0
+    ten = measured.sampling_jitter_s(table, values, table.band, 32, 10e-12, 2000)
+    twenty = measured.sampling_jitter_s(table, values, table.band, 32, 20e-12, 2000)
+    assert 1e-12 < ten < 10e-12
+    assert twenty / ten == pytest.approx(2.0, rel=0.05)
+
+
+def test_q_factor_and_margin_at_a_rate():
+    assert measured.q_factor(1e-12) == pytest.approx(7.0345, abs=1e-3)
+    assert 0.5 * math.erfc(measured.q_factor(1e-6) / math.sqrt(2)) == pytest.approx(1e-6, rel=1e-6)
+    assert measured.margin_at_rate_s(300e-12, 10e-12) == pytest.approx(300e-12 - 70.345e-12, abs=1e-14)
+    with pytest.raises(ValueError):
+        measured.margin_at_rate_s(300e-12, -1e-12)
+    with pytest.raises(ValueError):
+        measured.q_factor(0.0)
+
+
+def test_closure_of_the_channel_matches_its_eye():
+    values = parameters()
+    found = measured.crossings(values, measured.responses(values))
+    # the channel part gives an eye of 0.9735 UI at tt's driver edge with both aggressors
+    assert measured.closure_s(found) == pytest.approx((1 - 0.9735) * UI_S, abs=2e-12)
