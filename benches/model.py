@@ -212,15 +212,12 @@ def path_parameters(records, data, path_phase, slicer, vdd):
     figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
 
     offset = (slicer["rise"][0] + slicer["fall"][0]) / 2
-    sampling = {key: to_pin + offset - (key[1] + path_phase[key[0]]) * UI for key, (to_pin, _) in pins.items()}
-    clock_delay = float(numpy.mean(list(sampling.values())))
-    taps = range(len(phases_bench.phases.PHASES))
-    spacing = [float(numpy.mean([value for (code, tap), value in sampling.items() if tap == chosen])) - clock_delay
-               for chosen in taps]
+    to_pin = {key: early for key, (early, _) in pins.items()}
+    clock_delay, spacing = characterise.sampling_delays(to_pin, path_phase, offset, UI)
     figures["pin_to_decision_ps"] = float(numpy.mean([late for _, late in pins.values()])) * 1e12
     figures["clock_sampling_delay_ps"] = clock_delay * 1e12
-    for tap in taps:
-        figures[f"sampling_spacing_error_ck{tap * 90}_ps"] = spacing[tap] * 1e12
+    for tap, error in enumerate(spacing):
+        figures[f"sampling_spacing_error_ck{tap * 90}_ps"] = error * 1e12
     pads = ring.crossings(data["time"], data["pad"])
     source = characterise.source_delay(pads[pads > records[0][2] - PATH_WINDOW_S], decks.START, PERIOD)
     figures["clock_source_to_pad_ps"] = source * 1e12

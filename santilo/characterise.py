@@ -256,3 +256,23 @@ def source_delay(pad_edges, first_rise, period):
     if numpy.ptp(wrapped) > period / 10:
         raise MeasurementError(f"the pad's rises spread by {numpy.ptp(wrapped) * 1e12:.0f} ps against the source")
     return delay
+
+
+def sampling_delays(pin_delays_s, phase_ui, sampling_offset_s, ui):
+    """The lane model's clock delay and each slicer's spacing error from the pad to clock pin delays by (code,
+    tap): pin delay plus the slicer's sampling offset less (tap + locked phase) UI, averaged over codes and taps,
+    and each tap's own mean less that."""
+    if not pin_delays_s:
+        raise MeasurementError("no pad to pin delays")
+    taps = sorted({tap for _, tap in pin_delays_s})
+    codes = sorted({code for code, _ in pin_delays_s})
+    if any((code, tap) not in pin_delays_s for code in codes for tap in taps):
+        raise MeasurementError("a code lacks a tap's pad to pin delay")
+    missing = [code for code in codes if phase_ui.get(code) is None]
+    if missing:
+        raise MeasurementError(f"codes {missing} have no locked phase")
+    sampling = {(code, tap): delay + sampling_offset_s - (tap + phase_ui[code]) * ui
+                for (code, tap), delay in pin_delays_s.items()}
+    clock_delay = float(numpy.mean(list(sampling.values())))
+    spacing = [float(numpy.mean([sampling[(code, tap)] for code in codes])) - clock_delay for tap in taps]
+    return clock_delay, spacing

@@ -220,3 +220,21 @@ def test_source_delay_on_the_circle_of_a_period():
         characterise.source_delay(pads[:1], 2.5e-9, period)
     with pytest.raises(MeasurementError):
         characterise.source_delay(pads + numpy.arange(8) * 0.1e-9, 2.5e-9, period)
+
+
+def test_sampling_delays_remove_the_tap_and_the_locked_phase():
+    ui = 625e-12
+    phases = {16: 0.513, 32: 0.0, 48: -0.383}
+    errors = [3e-12, 5e-12, -3e-12, -1e-12]
+    pins = {(code, tap): 1.2e-9 + (tap + phase) * ui + errors[tap] for code, phase in phases.items()
+            for tap in range(4)}
+    delay, spacing = characterise.sampling_delays(pins, phases, 34.5e-12, ui)
+    assert delay == pytest.approx(1.2355e-9, abs=1e-16)
+    assert spacing == pytest.approx([2e-12, 4e-12, -4e-12, -2e-12], abs=1e-16)
+    with pytest.raises(MeasurementError):
+        characterise.sampling_delays(pins, {16: 0.513, 32: 0.0}, 34.5e-12, ui)
+    del pins[(48, 2)]
+    with pytest.raises(MeasurementError):
+        characterise.sampling_delays(pins, phases, 34.5e-12, ui)
+    with pytest.raises(MeasurementError):
+        characterise.sampling_delays({}, phases, 34.5e-12, ui)
