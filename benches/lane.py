@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import math
 import os
 import re
@@ -10,7 +11,8 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santilo import measure, ngspice, ring  # noqa: E402
+from model import margin  # noqa: E402
+from santilo import characterise, measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
                            clock_sources, code_pins, cpu_seconds, deck, inner_net, pad_esd, pwl,
@@ -38,6 +40,23 @@ WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
 PHASE_LOAD = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase in the scan
+
+# Slicer probes in the lane, ck0 to ck270 in slicer order
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+CLOCK_PAD = ("v(clock_far)", "v(vref)")
+PINS = [f"v(xlane.xreceive.{name})" for name in PHASES]
+OUTPUTS = [(f"v(xlane.xreceive.xslicer{index}.outn)", f"v(xlane.xreceive.xslicer{index}.outp)")
+           for index in range(len(PHASES))]
+
+
+def bench_module(name):
+    specification = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+model_bench = bench_module("model")
 
 
 # SOURCES
@@ -174,7 +193,8 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
             f"{bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
             "code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rx_clk200 "
             "data_vdd 0 lane"]
-    vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)"]
+    vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)",
+                                                      *CLOCK_PAD, *PINS, *[name for pair in OUTPUTS for name in pair]]
     # A 50 ps step ceiling: every edge is still resolved by the error control, and quiet stretches cost less.
     control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", "rusage all",
                *write_control("lane.txt", vectors), *ngspice.STATISTICS]
@@ -244,6 +264,56 @@ def analyse(table, words, vdd, slicer):
             "clock_wander": wander, "clock_drift": drift}
 
 
+# TIMING MARGIN AND SAMPLING INSTANTS
+
+def slicer_edges(times, pins, vdd, start, stop):
+    """Rising mid-supply crossings of each slicer's clock pin from start to stop."""
+    edges = []
+    for name, values in zip(PHASES, pins, strict=True):
+        rises = measure.crossings(times, values, vdd / 2, +1)
+        rises = rises[(rises >= start) & (rises <= stop)]
+        if rises.size < 2:
+            raise MeasurementError(f"{name} rises {rises.size} times at its slicer from {start * 1e9:.1f} to "
+                                   f"{stop * 1e9:.1f} ns")
+        edges.append(rises)
+    return edges
+
+
+def timing_margin(times, slicer_input, pins, vdd, start, stop):
+    """Timing margin of the transistor lane by the model's own rule, the slicer input's mid-supply crossings
+    against the rises of each slicer's clock pin from start to stop."""
+    if len(pins) != len(PHASES):
+        raise MeasurementError(f"{len(pins)} slicer clock pins given, not {len(PHASES)}")
+    return margin.waveform_margin(times, slicer_input, vdd / 2, slicer_edges(times, pins, vdd, start, stop), UI)
+
+
+def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
+    """Mean delay and its spread from each clock pad rise between start and stop to each slicer's clock pin rise
+    and to its decision, as (pin, decision) pairs of (mean, spread) in slicer order. The decision taken for a pad
+    rise is the one near expected (one a slicer), as the model bench picks it, and the pin rise the one that
+    launched that decision."""
+    if not len(pins) == len(outputs) == len(expected) == len(PHASES):
+        raise MeasurementError("the sampling instants need a clock pin, two outputs and a guess for every slicer")
+    pads = ring.crossings(times, pad)
+    pads = pads[(pads >= start) & (pads <= stop)]
+    result = []
+    for pin, (negative, positive), guess in zip(pins, outputs, expected):
+        found = characterise.decisions(times, pin, negative, positive, vdd, start)
+        rises = numpy.array([rise for rise, _, _ in found])
+        delays = numpy.array([delay for _, _, delay in found])
+        decision = characterise.pad_delays(pads, rises + delays, PERIOD, guess)
+        clock = characterise.pad_delays(pads, rises, PERIOD, decision[0] - float(numpy.median(delays)))
+        result.append((clock, decision))
+    return result
+
+
+def expected_decisions(phases, code):
+    """Pad to decision delay of each slicer at code by the model bench's rule, its guess at the mid code moved by
+    the scanned phase of code against the mid code's, wrapped to half a UI."""
+    moved = math.remainder(phases[code] - phases[MID_CODE], UI) if MID_CODE in phases else 0.0
+    return [model_bench.CLOCK_DELAY_GUESS_S + tap * UI + moved for tap in range(len(PHASES))]
+
+
 def eye_plot(path, times, values, window, vdd, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -306,6 +376,29 @@ def main():
     print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
     print(f"rx_clk200_wander_ps = {figures['clock_wander'] * 1e12:.1f}")
     print(f"rx_clk200_drift_ps = {figures['clock_drift'] * 1e12:.1f}")
+
+    # timing margin and sampling instants
+    # Clock edges stop a word before the window's end so that each one has a crossing after it (PRBS7 runs are
+    # at most 7 bits), and pad rises two words before it so that each one's decisions lie within the run.
+    begin, end = figures["window"]
+    pins = [table[name] for name in PINS]
+    timing = timing_margin(table["time"], table[vectors[9]], pins, vdd, begin, end - WORD)
+    for side, seconds, ui in (("left", timing.early_s, timing.early_ui), ("right", timing.late_s, timing.late_ui),
+                              (None, timing.smallest_s, timing.smallest_ui)):
+        name = f"margin_{side}" if side else "margin"
+        print(f"{name}_ps = {seconds * 1e12:.1f}")
+        print(f"{name}_ui = {ui:.4f}")
+    print(f"note: {PHASES[timing.early_slicer]} sets the left margin and {PHASES[timing.late_slicer]} the right")
+    pad = table[CLOCK_PAD[0]] - table[CLOCK_PAD[1]]
+    outputs = [(table[negative], table[positive]) for negative, positive in OUTPUTS]
+    instants = sampling_instants(table["time"], pad, pins, outputs, vdd, begin, end - 2 * WORD,
+                                 expected_decisions(phases, code))
+    for name, ((pin, pin_spread), (decision, decision_spread)) in zip(PHASES, instants):
+        print(f"pad_to_pin_{name}_ps = {pin * 1e12:.1f}")
+        print(f"pad_to_pin_{name}_spread_ps = {pin_spread * 1e12:.1f}")
+        print(f"pad_to_decision_{name}_ps = {decision * 1e12:.1f}")
+        print(f"pad_to_decision_{name}_spread_ps = {decision_spread * 1e12:.1f}")
+
     print(f"simulated_ns = {sum(found['simulated_s'] for found in ngspice.transients(folder).values()) * 1e9:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
     print(f"lane_accepted_points = {steps['accepted']}")
