@@ -307,11 +307,25 @@ def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
     return result
 
 
+def scanned_ui(phases, code):
+    """Scanned ck0 phase of code against the mid code's in UI, unwrapped over the scanned codes between them, each
+    step taken within half a UI. The scan reads phases modulo a UI, and the deskew range spans close to 2 UI."""
+    if MID_CODE not in phases or code not in phases:
+        raise MeasurementError(f"the scan has no locked phase at code {MID_CODE} or {code}")
+    step = 1 if code > MID_CODE else -1
+    path = [scanned for scanned in SCAN_CODES if step * MID_CODE <= step * scanned <= step * code]
+    path = sorted(path, key=lambda scanned: step * scanned)
+    missing = [scanned for scanned in path if scanned not in phases]
+    if missing:
+        raise MeasurementError(f"the scan did not lock at code {missing[0]}, between code {MID_CODE} and {code}")
+    moved = sum(math.remainder(phases[after] - phases[before], UI) for before, after in zip(path, path[1:]))
+    return moved / UI
+
+
 def expected_decisions(phases, code):
-    """Pad to decision delay of each slicer at code by the model bench's rule, its guess at the mid code moved by
-    the scanned phase of code against the mid code's, wrapped to half a UI."""
-    moved = math.remainder(phases[code] - phases[MID_CODE], UI) if MID_CODE in phases else 0.0
-    return [model_bench.CLOCK_DELAY_GUESS_S + tap * UI + moved for tap in range(len(PHASES))]
+    """Pad to decision delay of each slicer at code by the model bench's rule: its guess at the mid code, moved by
+    the scanned phase of code."""
+    return [model_bench.CLOCK_DELAY_GUESS_S + (tap + scanned_ui(phases, code)) * UI for tap in range(len(PHASES))]
 
 
 def eye_plot(path, times, values, window, vdd, title):

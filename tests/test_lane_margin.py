@@ -173,10 +173,40 @@ def test_sampling_instants_need_every_slicer(times):
                                 guesses()[:3])
 
 
+def scan(steps_ui):
+    """Scanned phases modulo a UI, code 32 at 100 ps, each scanned code steps_ui[code] UI after the one nearer 32."""
+    phases = {bench.MID_CODE: 100e-12}
+    for direction in (-1, 1):
+        codes = sorted(bench.SCAN_CODES, key=lambda code: direction * code)
+        codes = [code for code in codes if direction * code > direction * bench.MID_CODE]
+        previous = bench.MID_CODE
+        for code in codes:
+            phases[code] = phases[previous] + steps_ui[code] * UI
+            previous = code
+    return {code: value % UI for code, value in phases.items()}
+
+
+STEPS_UI = {24: 0.25, 16: 0.32, 8: 0.40, 40: -0.2, 48: -0.17, 56: -0.28}  # the lane scan at tt, band 49
+
+
+@pytest.mark.parametrize("code, expected", [(32, 0.0), (24, 0.25), (16, 0.57), (8, 0.97), (40, -0.2),
+                                            (56, -0.65)])
+def test_scanned_phase_unwraps_past_half_a_ui(code, expected):
+    assert bench.scanned_ui(scan(STEPS_UI), code) == pytest.approx(expected, abs=1e-9)
+
+
+def test_scanned_phase_needs_every_code_between():
+    phases = scan(STEPS_UI)
+    del phases[24]
+    assert bench.scanned_ui(phases, 40) == pytest.approx(-0.2, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        bench.scanned_ui(phases, 16)
+    del phases[bench.MID_CODE]
+    with pytest.raises(MeasurementError):
+        bench.scanned_ui(phases, 40)
+
+
 def test_expected_decisions_follow_the_scanned_phase():
-    mid = bench.MID_CODE
-    phases = {mid: 100e-12, 16: 100e-12 + 0.3 * UI, 8: (100e-12 + 0.8 * UI) % UI}
     guess = bench.model_bench.CLOCK_DELAY_GUESS_S
-    assert bench.expected_decisions(phases, mid) == pytest.approx([guess + tap * UI for tap in range(4)])
-    assert bench.expected_decisions(phases, 16) == pytest.approx([guess + (tap + 0.3) * UI for tap in range(4)])
-    assert bench.expected_decisions(phases, 8) == pytest.approx([guess + (tap - 0.2) * UI for tap in range(4)])
+    found = bench.expected_decisions(scan(STEPS_UI), 16)
+    assert found == pytest.approx([guess + (tap + 0.57) * UI for tap in range(4)], abs=1e-15)
