@@ -288,10 +288,10 @@ def timing_margin(times, slicer_input, pins, vdd, start, stop):
 
 
 def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
-    """Mean delay and its spread from each clock pad rise between start and stop to each slicer's clock pin rise
-    and to its decision, as (pin, decision) pairs of (mean, spread) in slicer order. The decision taken for a pad
-    rise is the one near expected (one a slicer), as the model bench picks it, and the pin rise the one that
-    launched that decision."""
+    """Delays from each clock pad rise between start and stop to each slicer's clock pin rise, to its decision,
+    and to its decisions of a one and of a zero alone, each as (mean, spread), in slicer order. The decision taken
+    for a pad rise is the one near expected (one a slicer), as the model bench picks it, and the pin rise the one
+    that launched that decision."""
     if not len(pins) == len(outputs) == len(expected) == len(PHASES):
         raise MeasurementError("the sampling instants need a clock pin, two outputs and a guess for every slicer")
     pads = ring.crossings(times, pad)
@@ -300,10 +300,12 @@ def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
     for pin, (negative, positive), guess in zip(pins, outputs, expected):
         found = characterise.decisions(times, pin, negative, positive, vdd, start)
         rises = numpy.array([rise for rise, _, _ in found])
+        bits = numpy.array([bit for _, bit, _ in found])
         delays = numpy.array([delay for _, _, delay in found])
         decision = characterise.pad_delays(pads, rises + delays, PERIOD, guess)
         clock = characterise.pad_delays(pads, rises, PERIOD, decision[0] - float(numpy.median(delays)))
-        result.append((clock, decision))
+        one, zero = (characterise.pad_delays(pads, (rises + delays)[bits == bit], PERIOD, guess) for bit in (1, 0))
+        result.append((clock, decision, one, zero))
     return result
 
 
@@ -407,11 +409,13 @@ def main():
     outputs = [(table[negative], table[positive]) for negative, positive in OUTPUTS]
     instants = sampling_instants(table["time"], pad, pins, outputs, vdd, begin, end - 2 * WORD,
                                  expected_decisions(phases, code))
-    for name, ((pin, pin_spread), (decision, decision_spread)) in zip(PHASES, instants):
+    for name, ((pin, pin_spread), (decision, decision_spread), (one, _), (zero, _)) in zip(PHASES, instants):
         print(f"pad_to_pin_{name}_ps = {pin * 1e12:.1f}")
         print(f"pad_to_pin_{name}_spread_ps = {pin_spread * 1e12:.1f}")
         print(f"pad_to_decision_{name}_ps = {decision * 1e12:.1f}")
         print(f"pad_to_decision_{name}_spread_ps = {decision_spread * 1e12:.1f}")
+        print(f"pad_to_decision_one_{name}_ps = {one * 1e12:.1f}")
+        print(f"pad_to_decision_zero_{name}_ps = {zero * 1e12:.1f}")
 
     print(f"simulated_ns = {sum(found['simulated_s'] for found in ngspice.transients(folder).values()) * 1e9:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")

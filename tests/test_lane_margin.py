@@ -113,8 +113,8 @@ DECISION = 120e-12
 
 
 def sampling_waveforms(times, decision_delays=(DECISION, DECISION)):
-    """Pad crossing vref at PAD_FIRST + k PERIOD, slicer j's pin PIN_DELAY + j UI later, and its outn falling
-    decision_delays[0] after the pin on even cycles, outp decision_delays[1] after it on odd ones."""
+    """Pad crossing vref at PAD_FIRST + k PERIOD, slicer j's pin PIN_DELAY + j UI later, and its outn falling (a
+    one) decision_delays[0] after the pin on even cycles, outp (a zero) decision_delays[1] after it on odd ones."""
     cycles = numpy.arange(CYCLES + 2)
     pads = PAD_FIRST + cycles * PERIOD
     pad = levels(times, pads, pads + PERIOD / 2) - VDD / 2
@@ -136,9 +136,11 @@ def test_sampling_instants_known_answer(times, moved):
     pad, pins, outputs = sampling_waveforms(times)
     found = bench.sampling_instants(times, pad, pins, outputs, VDD, PAD_FIRST, PAD_FIRST + 8 * PERIOD,
                                     guesses(moved))
-    for tap, ((pin, pin_spread), (decision, decision_spread)) in enumerate(found):
+    for tap, ((pin, pin_spread), (decision, decision_spread), (one, _), (zero, _)) in enumerate(found):
         assert pin == pytest.approx(PIN_DELAY + tap * UI, abs=0.01e-12)
         assert decision == pytest.approx(PIN_DELAY + tap * UI + DECISION, abs=0.01e-12)
+        assert one == pytest.approx(decision, abs=0.01e-12)
+        assert zero == pytest.approx(decision, abs=0.01e-12)
         assert pin_spread == pytest.approx(0.0, abs=0.01e-12)
         assert decision_spread == pytest.approx(0.0, abs=0.01e-12)
 
@@ -146,10 +148,22 @@ def test_sampling_instants_known_answer(times, moved):
 def test_sampling_instants_spread_of_unequal_decisions(times):
     pad, pins, outputs = sampling_waveforms(times, (100e-12, 160e-12))
     found = bench.sampling_instants(times, pad, pins, outputs, VDD, PAD_FIRST, PAD_FIRST + 8 * PERIOD, guesses())
-    (pin, _), (decision, spread) = found[1]
+    (pin, _), (decision, spread), (one, one_spread), (zero, zero_spread) = found[1]
     assert pin == pytest.approx(PIN_DELAY + UI, abs=0.01e-12)
     assert decision == pytest.approx(PIN_DELAY + UI + 130e-12, abs=4e-12)
     assert spread == pytest.approx(60e-12, abs=0.01e-12)
+    assert one == pytest.approx(PIN_DELAY + UI + 100e-12, abs=0.01e-12)
+    assert zero == pytest.approx(PIN_DELAY + UI + 160e-12, abs=0.01e-12)
+    assert one_spread == pytest.approx(0.0, abs=0.01e-12)
+    assert zero_spread == pytest.approx(0.0, abs=0.01e-12)
+
+
+def test_sampling_instants_refuse_a_slicer_that_never_decides_a_zero(times):
+    pad, pins, outputs = sampling_waveforms(times)
+    negative, _ = outputs[2]
+    outputs[2] = (negative, numpy.full(times.size, VDD))
+    with pytest.raises(MeasurementError):
+        bench.sampling_instants(times, pad, pins, outputs, VDD, PAD_FIRST, PAD_FIRST + 8 * PERIOD, guesses())
 
 
 def test_sampling_instants_refuse_a_slicer_that_never_decides(times):
