@@ -1020,6 +1020,54 @@ characterised. In model runs with a transmit jitter added, about 2.0, 5.8 and 3.
 eyes. Neither the model bench, which is to measure
 these parameters from block runs at each corner, nor the comparison with the transistor lane is built yet.
 
+The model bench (``benches/model.py``) is written but not yet in the signoff configuration. At a corner it
+measures the band code, the free-running frequency at 15 detune codes, the locked phase at 13 codes held until
+settled, the settling at three code steps, the driver's edges, the slicer's sampling and threshold offsets, and
+the delay from the clock pad to each slicer's clock pin and decision at five codes through the real clock path.
+From these it writes a ring table and a parameter file, builds the model, and runs the RTL's band trim and
+training on 16 lanes of it in Icarus. Lane 0 stands for the transistor lane. Its skew follows from the measured
+clock delay, since clock and data leave through identical cells and lines, and it runs on the channel part's
+crossings. At tt (schematic, run through a configuration of its own outside CI) it gave:
+
+* ω_L 8.85 %, the clock pad to the sampling instant 1264.9 ps;
+* training 12.12 µs, lane 0 at band 49 and detune code 17, 0.002 UI from its eye centre, every lane within
+  0.020 UI;
+* the model's timing margin at lane 0's trained code 0.474 UI, and 0.336 UI at 1e-12, estimated as the
+  jitter-free margin less 7.03 times 12.2 ps of random jitter (10 ps rms on the data, and the 7.1 ps rms that
+  the ring leaves of 10 ps rms on the clock);
+* 393 CPU s, against 240 in the architecture's table.
+
+At ff a training-only rerun on this bench's measurements put three of its 16 lanes 0.11 to 0.12 UI from their
+eye centres, and the same happens on the committed ff table, so the centring at ff needs more work before this
+bench can join CI.
+
+The lane bench now also prints the transistor lane's timing margin at its own scanned code, by the same rule as
+the model, with each slicer's clock pin as the edge (run 15).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Before the clock edge
+     - After the clock edge
+     - Timing margin
+   * - tt_025C_1v80, 16
+     - 0.464 UI
+     - 0.494 UI
+     - 0.464 UI
+   * - ss_105C_1v71, 24
+     - 0.446 UI
+     - 0.476 UI
+     - 0.446 UI
+   * - ff_n40C_1v89, 40
+     - 0.494 UI
+     - 0.441 UI
+     - 0.441 UI
+
+A StrongARM slicer decides a zero 20 to 68 ps after a one, so the lane's delay from the clock pad to a decision
+depends on the bit. The model bench measures it with every slicer deciding a one, which agrees with the lane's
+ones within 7 ps at the three corners.
+
 Channel
 -------
 
