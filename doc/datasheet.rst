@@ -1027,7 +1027,7 @@ the delay from the clock pad to each slicer's clock pin and decision at five cod
 From these it writes a ring table and a parameter file, builds the model, and runs the RTL's band trim and
 training on 16 lanes of it in Icarus. Lane 0 stands for the transistor lane. Its skew follows from the measured
 clock delay, since clock and data leave through identical cells and lines, and it runs on the channel part's
-crossings. At tt (schematic, run through a configuration of its own outside CI) it gave:
+crossings. At tt (schematic, commit 57eacae, run through a configuration of its own outside CI) it gave:
 
 * ω_L 8.85 %, the clock pad to the sampling instant 1264.9 ps;
 * training 12.12 µs, lane 0 at band 49 and detune code 17, 0.002 UI from its eye centre, every lane within

@@ -810,3 +810,21 @@ PRBS logic too slow in Icarus
   clk100 cycle, for PRBS7 and PRBS31 alike.
   Fix: the PRBS logic as continuous vector logic, and the PRBS31 pair held still unless selected. The suite
   takes 33 to 43 CPU s.
+
+Channel step response shifted in time
+  Symptom: the model's victim step arrived late against the ladder's ngspice ac run, and a single-pole known
+  answer was 0.4 % off.
+  Cause: the inverse FFT carried a time shift of the wrong sign and half a sample of offset.
+  Fix: the shift's sign and the sample grid mended. The 50 % delay is 223.5 ps against the ladder's 227.7 ps.
+
+Lane bench guessed the clock pad to decision delay a period off
+  Symptom: the lane bench's guess for which slicer decision belongs to a clock pad edge came out 0.58 ns early
+  at tt.
+  Cause: the scan reads the ring's phase within one UI, so code 16 read −0.43 UI instead of +0.57 UI.
+  Fix: the scanned phase is unwrapped step by step from code 32.
+
+Model bench over its CPU budget
+  Symptom: the model bench's block measurements took 352, 411 and 302 CPU s at tt, ss and ff against 240.
+  Cause: the clock-path deck costs 99 to 130 s for its five codes, and the two locked sweeps 96 to 180 s,
+  mostly at the codes next to the lock edges.
+  Fix: none yet. The bench stays outside the configuration, and the item stands in ``signoff/pending``.

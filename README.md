@@ -34,9 +34,10 @@ junction areas and estimated wire loads), and nothing is extracted from layout y
 the RTL in Icarus around the bit-by-bit model, as the table says. The circuit figures come from one CI run
 (`.ci/run`, which calls `make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone
 of commit 0a6c10a on 8 cores, called "run 11" below, with the segmented detune DAC on low-threshold switches. It
-ended in SIGNOFF OPEN. Run 13, on commit c5a07c5 with the same cells and the logic, gave the same circuit figures.
-Run 10, on commit a7bb3aa with the same cells, gave the same figures at the corners too; its mismatch samples
-started from the two-slope DAC's codes and are not used. Run 8 (commit 06032f0) had the two-slope DAC.
+ended in SIGNOFF OPEN. Runs 13, 14 and 15, on commits c5a07c5, b31b809 and 68ba5a0 with the same cells and the
+logic, gave the same circuit figures. Run 10, on commit a7bb3aa with the same cells, gave the same figures at the
+corners too; its mismatch samples started from the two-slope DAC's codes and are not used. Run 8 (commit 06032f0)
+had the two-slope DAC.
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
@@ -87,27 +88,28 @@ sampling phase against the eye centre at the corner it runs.
 
 Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they
 simulated. Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8
-processes busy. Run 13, a clean clone of commit c5a07c5, took 34.2 minutes from the clone at 14:07:15 to the
-end of `.ci/run` at 14:41:29, and gave the same circuit figures as run 11. The ring bench also runs at ss,
-−40 °C, 1.71 V for its three project rows there.
+processes busy. Run 15, a clean clone of commit 68ba5a0, took 30.6 minutes from the clone at 16:33:16 to the end
+of `.ci/run` at 17:03:53 on a quiet machine. Run 13 (commit c5a07c5) took 34.2 minutes, and run 14 (commit
+b31b809) 38.3 minutes with two other jobs on the machine. All three gave the same circuit figures as run 11. The
+ring bench also runs at ss, −40 °C, 1.71 V for its three project rows there.
 
-| Bench | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 13 in all | Run 11 in all |
+| Bench | Run 15 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 15 in all | Run 13 in all |
 |---|---|---|---|---|---|---|
-| lane | 853 s | 803 s | 925 s | 840 s | 43.0 min | 44.9 min |
-| ring | 658 s | 652 s, and 529 s at −40 °C | 561 s | 540 s | 40.0 min | 41.6 min |
-| phases, corners | 395 s | 455 s | 350 s | 240 s | 20.0 min | 19.2 min |
-| phases, 16 mismatch samples at tt | 126 to 347 s, mean 239 s | | | 150 s | 63.8 min | 65.8 min |
-| phases, the ck90 fault's reruns | 376 s | 288 s | 312 s | 240 s | 16.3 min | 18.0 min |
-| logic, and the logic fault's rerun | 114 s, 101 s | | | 180 s | 3.6 min | |
-| driver | 2.4 s | 2.3 s | 2.5 s | 60 s | 0.1 min | 0.1 min |
-| all benches, with the faults' reruns | | | | 200 min with build and tests | 186.8 min | 189.6 min |
+| lane | 722 s | 699 s | 772 s | 840 s | 36.5 min | 43.0 min |
+| ring | 628 s | 624 s, and 476 s at −40 °C | 520 s | 540 s | 37.5 min | 40.0 min |
+| phases, corners | 329 s | 353 s | 265 s | 240 s | 15.8 min | 20.0 min |
+| phases, 16 mismatch samples at tt | 132 to 252 s, mean 195 s | | | 150 s | 52.1 min | 63.8 min |
+| phases, the ck90 fault's reruns | 345 s | 332 s | 379 s | 240 s | 17.6 min | 16.3 min |
+| logic, and the logic fault's rerun | 96 s, 100 s | | | 180 s | 3.3 min | 3.6 min |
+| driver | 2.7 s | 2.1 s | 3.0 s | 60 s | 0.1 min | 0.1 min |
+| all benches, with the faults' reruns | | | | 200 min with build and tests | 162.9 min | 186.8 min |
 
-The benches of run 13 took 186.8 CPU minutes, within the architecture's 200 for the whole run with its build
-and tests. The same lane decks took 568 s at tt in run 8 and 853 to 903 s in runs 11 and 13, and a phases run
-at tt on the present cells took 283 s with two jobs on the machine against 395 s in run 13, so most of the rise
-since run 8 is the machine's speed from run to run, not the decks. Every ngspice bench but the driver is over
-its budget a run in run 13, and the misses stand in `signoff/pending`. doc/datasheet.rst gives each bench's cost
-by deck.
+The benches took 162.9 CPU minutes in run 15, 186.8 in run 13 and 188.3 in run 14, within the architecture's
+200 for the whole run with its build and tests. The same decks run up to a third slower when the machine is
+busy (the lane at tt took 568 s in run 8, 853 s in run 13 and 722 s in run 15), so the per-run budgets are held
+with no margin. In run 15 the lane bench kept its budget at every corner, while the ring bench at tt and ss, the
+phases bench and its fault's reruns, and the mismatch samples did not. These misses stand in `signoff/pending`,
+and doc/datasheet.rst gives each bench's cost by deck.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
