@@ -1,7 +1,6 @@
 """Step responses of the coupled stripline with the lane's pads and sources, and the waveform at the slicer."""
 
 import math
-import random as random_module
 from typing import NamedTuple
 
 import numpy
@@ -20,7 +19,6 @@ SOURCE_OHM = 50.0  # SST driver and the bench's aggressor sources
 DRIVER_EDGE_S = 47e-12  # 20-80 %, driver bench at tt
 AGGRESSOR_RAMP_S = 60e-12  # bench PWL, 0 to 100 %
 LINEAR_20_80 = 0.6  # 20-80 % of a linear ramp as a fraction of the whole ramp
-KEPT_JITTER = 8192  # transitions whose jitter is kept; only the last history's worth is ever asked again
 COARSE_S = 8e-12  # first search for a data crossing; the slope at vref allows no second crossing this close
 SETTLED = 1e-4  # least change of a settled step over the record's last nanosecond, and most before the edge
 
@@ -236,28 +234,25 @@ def slicer_input(time, bits, responses, vdd, aggressor_a=None, aggressor_b=None,
 class ChannelCrossings:
     """Data crossings at the slicer where the superposed waveform crosses vref: the victim's recent bits with
     their transmit jitter and both aggressors' bench PRBS, bit k of each launched at k UI. The lane model passes
-    the transmitted history up to the later bit of each transition.
+    the transmitted history up to the later bit of each transition, and the launch slot of that transition in
+    jitter, a TransmitJitter; each earlier bit of the history takes the slot as many UI before.
 
     Crossings are returned against the eye centre of a PRBS7 record without jitter (the midpoint of its earliest
     and latest crossing), so that the eye centre stays where the lane model puts it.
     """
 
-    def __init__(self, responses, vdd, aggressor_a=None, aggressor_b=None, jitter_rms_s=0.0, duty_s=0.0, seed=1,
+    def __init__(self, responses, vdd, aggressor_a=None, aggressor_b=None, jitter=None, duty_s=0.0,
                  history_bits=16, ui_s=UI_S, aggressor_offset_s=0.0):
         if history_bits < 2 or (history_bits + 2) * ui_s > responses.time[-1]:
             raise ValueError(f"{history_bits} bits of history do not fit the step responses' record")
         if abs(aggressor_offset_s) > ui_s:
             raise ValueError("the aggressors' offset must lie within a UI")
-        if not jitter_rms_s >= 0:
-            raise ValueError(f"jitter rms {jitter_rms_s} must not be negative")
         self.responses = responses
         self.vdd = vdd
         self.patterns = [None if pattern is None else numpy.asarray(pattern, dtype=int)
                          for pattern in (aggressor_a, aggressor_b)]
-        self.jitter_rms_s = jitter_rms_s
+        self.jitter = jitter
         self.duty_s = duty_s
-        self.random = random_module.Random(seed)
-        self.jitter_s = {}
         self.history_bits = history_bits
         self.ui_s = ui_s
         self.aggressor_offset_s = aggressor_offset_s
@@ -281,16 +276,6 @@ class ChannelCrossings:
             if history[-1] != history[-2]:
                 offsets.append(self.crossing_from_history(index, history, jitter=False))
         return (min(offsets) + max(offsets)) / 2
-
-    def _jitter(self, index):
-        value = self.jitter_s.get(index)
-        if value is None:
-            if len(self.jitter_s) > KEPT_JITTER:
-                self.jitter_s = {kept: drawn for kept, drawn in self.jitter_s.items()
-                                 if kept > index - self.history_bits}
-            value = self.random.gauss(0.0, self.jitter_rms_s) if self.jitter_rms_s else 0.0
-            self.jitter_s[index] = value
-        return value
 
     def _aggressor_transitions(self, index, count):
         """Launches from the nominal launch of bit index, table offsets and signed sizes of the aggressors'
@@ -321,18 +306,19 @@ class ChannelCrossings:
         values = start_level + sizes @ steps
         return values - self.vdd / 2 if rising else self.vdd / 2 - values
 
-    def crossing_from_history(self, index, history, jitter=True):
+    def crossing_from_history(self, index, history, jitter=True, slot=None):
         """Crossing time, from the nominal launch of bit index, of the transition into bit index; history holds
-        the victim's bits up to and including bit index, earliest first."""
+        the victim's bits up to and including bit index, earliest first. The transition into bit index is
+        launched in slot, index unless given."""
         history = numpy.asarray(history)
         if history.size < 2 or not numpy.all((history == 0) | (history == 1)) or history[-1] == history[-2]:
             raise ValueError("history must end in a transition of 0s and 1s")
-        first = index - history.size + 1
         changes = numpy.flatnonzero(numpy.diff(history)) + 1
         sizes = (history[changes] - history[changes - 1]).astype(float)
         launches = (changes - history.size + 1) * self.ui_s + sizes * self.duty_s / 2
-        if jitter:
-            launches += [self._jitter(first + change) for change in changes]
+        if jitter and self.jitter is not None:
+            first_slot = (index if slot is None else slot) - history.size + 1
+            launches += [self.jitter.at(first_slot + change) for change in changes]
         aggressor_launches, aggressor_offsets, aggressor_sizes = self._aggressor_transitions(index, history.size)
 
         # The three responses sit end to end in one table, each group moved by its own offset.
@@ -352,10 +338,11 @@ class ChannelCrossings:
         fraction = -offset[pick] / (offset[pick + 1] - offset[pick])
         return time[pick] + fraction * (time[pick + 1] - time[pick])
 
-    def crossing_s(self, boundary_s, before, after, random, index=None, history=None):
-        """Crossing at the slicer of the transition at boundary_s; random is the lane's and is not used."""
+    def crossing_s(self, boundary_s, before, after, random, index=None, history=None, slot=None):
+        """Crossing at the slicer of the transition at boundary_s, launched in slot; random is the lane's and is
+        not used."""
         if index is None or history is None:
             raise ValueError("the channel's crossings need the bit index and the transmitted history")
         if len(history) != self.history_bits or history[-1] != after or history[-2] != before:
             raise ValueError("history does not end in the transition asked for")
-        return boundary_s + self.crossing_from_history(index, history) - self.reference_s
+        return boundary_s + self.crossing_from_history(index, history, slot=slot) - self.reference_s

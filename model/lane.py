@@ -31,12 +31,19 @@ class LaneModel:
     that ck0 of a ring settled at code 32 decides skew_ui after an eye centre. The ring's phase against the
     clock is stepped once a clock period by the exact solution of Adler's equation, with the detune of that
     period; a change of code, band or injection takes effect at the next clock period.
+
+    clock_jitter is a TransmitJitter whose slot 4 n delays the clock's rising edge of period n. The clock is
+    injected once a period, at its rising edge, so the falling edge's slot 4 n + 2 is not used. The ring's
+    edge can't jump when the clock's does, so its lag behind the clock takes up the clock's move, and Adler's
+    equation then pulls it back. A data crossing takes its jitter from its crossings object, by the slot
+    nearest its boundary in the clock pad's time, which is the clock's slot of the same launch in a lane whose
+    clock and data share cells and lines.
     """
 
     def __init__(self, table, skew_ui=0.0, closure_s=sampling.CLOSURE_S, seed=1, settling_tau_s=None,
                  frequency_scale=1.0, clock_delay_s=sampling.CLOCK_DELAY_S, transitions=True, locks=True,
                  word_parity=None, aperture_s=sampling.APERTURE_S, offsets_s=(0.0,) * 4,
-                 spacing_errors_s=(0.0,) * 4, input_jitter_rms_s=0.0, crossings=None):
+                 spacing_errors_s=(0.0,) * 4, clock_jitter=None, crossings=None):
         if word_parity not in (None, 0, 1):
             raise ValueError("word_parity must be 0, 1 or None")
         if len(offsets_s) != sampling.TAPS or len(spacing_errors_s) != sampling.TAPS:
@@ -56,7 +63,7 @@ class LaneModel:
         self.spacing_errors_s = tuple(spacing_errors_s)
         self.tap_delays_s = [sampling.sampling_instant_s(0.0, tap, clock_delay_s, spacing_errors_s[tap])
                              for tap in range(sampling.TAPS)]
-        self.jitter_rad = 2 * math.pi * input_jitter_rms_s / CLOCK_PERIOD_S
+        self.clock_jitter = clock_jitter
         self.crossings = crossings if crossings is not None else sampling.UniformClosure(closure_s)
         self.data_start_s = LATENCY_UI * UI_S + clock_delay_s - skew_ui * UI_S
 
@@ -69,10 +76,10 @@ class LaneModel:
         self.frequency_since_s, self.frequency_tau_s = 0.0, 0.0
 
         # ring state at the clock grid
-        self.grid_s = 0.0
+        self.period, self.grid_s = 0, 0.0
+        self.clock_shift_s = self._clock_shift_s(0)  # delay of the clock's rising edge this period
         theta = ring.steady_theta(*self._detune_and_lock_range(0.0))
         self.theta = 0.0 if theta is None else theta
-        self.clock_noise = 0.0
         self.free_running, self.free_lag_ui = False, 0.0
         self._start_step()
         self.cycle = -1  # last ring period whose edge is known
@@ -144,20 +151,21 @@ class LaneModel:
 
     def _change_edge_map(self, free):
         """Switch the edges between the tap phase of a locked ring and the even spacing of a free one, keeping the
-        edge where it is. An injected ring's taps sit at the tap phase of theta; without injection theta only
-        counts turns, so theta is mapped back through the inverse tap phase when injection returns."""
-        theta = self.theta + self.clock_noise
+        edge where it is. An injected ring's taps sit at the tap phase of theta behind the clock as it arrives;
+        without injection theta only counts turns against the ideal clock, so theta is mapped back through the
+        inverse tap phase when injection returns."""
+        shift_ui = self.clock_shift_s / UI_S
         if free:
-            self.free_lag_ui = self.tap_phase_ui(theta) + theta * UI_A_RADIAN
+            self.free_lag_ui = self.tap_phase_ui(self.theta) + shift_ui + self.theta * UI_A_RADIAN
         else:
-            self.theta = self.table.tap.theta(self.free_lag_ui - theta * UI_A_RADIAN) - self.clock_noise
+            self.theta = self.table.tap.theta(self.free_lag_ui - self.theta * UI_A_RADIAN - shift_ui)
         self.free_running = free
 
     def lag_ui(self, theta):
-        """Lag of ck0 behind the clock (UI against the mid code) at ring phase theta."""
+        """Lag of ck0 behind the ideal clock (UI against the mid code) at ring phase theta."""
         if self.free_running:
             return self.free_lag_ui - theta * UI_A_RADIAN
-        return self.tap_phase_ui(theta)
+        return self.tap_phase_ui(theta) + self.clock_shift_s / UI_S
 
     def _theta_after(self, theta, duration_s):
         """theta_after with this clock period's detune; a phase that moves less than 1e-4 rad a period (0.04 ps)
@@ -167,20 +175,26 @@ class LaneModel:
             return theta + rate * duration_s
         return theta_after(theta, self.step_detune, self.step_lock_range, duration_s)
 
+    def _clock_shift_s(self, period):
+        return 0.0 if self.clock_jitter is None else self.clock_jitter.at(UI_PER_PERIOD * period)
+
     def _advance(self):
         self.theta = self._theta_after(self.theta, CLOCK_PERIOD_S)
-        self.grid_s += CLOCK_PERIOD_S
-        if self.jitter_rad:
-            noise = self.random.gauss(0.0, self.jitter_rad)
-            self.theta -= noise - self.clock_noise
-            self.clock_noise = noise
+        self.period += 1
+        self.grid_s = self.period * CLOCK_PERIOD_S
+        shift = self._clock_shift_s(self.period)
+        if shift != self.clock_shift_s:
+            if not self.free_running:
+                move_ui = (shift - self.clock_shift_s) / UI_S
+                self.theta = self.table.tap.theta(self.tap_phase_ui(self.theta) - move_ui)
+            self.clock_shift_s = shift
         self._start_step()
 
     def theta_at(self, time_s):
-        """Ring phase against the ideal clock (rad, unwrapped), clock phase noise included."""
+        """Ring phase (rad, unwrapped) against the clock as it arrives, or against the ideal clock while free."""
         while time_s >= self.grid_s + CLOCK_PERIOD_S:
             self._advance()
-        return self._theta_after(self.theta, time_s - self.grid_s) + self.clock_noise
+        return self._theta_after(self.theta, time_s - self.grid_s)
 
     def _ring_edge_s(self, cycle):
         """Time of the ring's ck0 edge that starts ring period cycle: t = cycle T + tap phase(theta(t)) UI.
@@ -257,7 +271,7 @@ class LaneModel:
             if depth:
                 history = [self.bit(earlier) for earlier in range(index - depth + 1, index + 1)]
                 crossing = self.crossings.crossing_s(boundary, before, after, self.random, index=index,
-                                                     history=history)
+                                                     history=history, slot=round(boundary / UI_S))
             else:
                 crossing = self.crossings.crossing_s(boundary, before, after, self.random)
             self.crossing_cache[index] = crossing

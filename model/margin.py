@@ -82,31 +82,55 @@ def quarter_rate_edges(first_s, count, ui_s=UI_S, spacing_errors_s=(0.0,) * TAPS
             for slicer in range(TAPS)]
 
 
-def lane_margin(lane, words, first_cycle, last_cycle):
-    """Timing margin of a lane model's four slicers at its own sampling instants over ring periods first_cycle
-    to last_cycle, after sending words (lists of 8 bits, one a clk200 period from time 0) to the fresh lane.
-    Each slicer sees the lane's crossings moved by its own offset."""
-    for number, word in enumerate(words):
-        lane.send(number * WORD_S, word)
+def lane_timing(lane, words, first_cycle, last_cycle):
+    """Sampling instants of a lane model's four slicers (a list a slicer) over ring periods first_cycle to
+    last_cycle, and its data crossings (by the index of the later bit) from well before the first to well after
+    the last, within the words (lists of 8 bits, one a clk200 period from time 0) sent to the fresh lane.
+
+    The words are sent as the periods need them and the crossings drawn as they go, because the lane keeps only
+    the last few thousand bits.
+    """
     edges = [[] for _ in range(TAPS)]
+    crossings = {}
+    sent, next_index = 0, None
     for cycle in range(first_cycle, last_cycle + 1):
         ring_edge = lane.ring_edge_s(cycle)
+        samples = [ring_edge + delay for delay in lane.tap_delays_s]
         for tap in range(TAPS):
-            edges[tap].append(ring_edge + lane.tap_delays_s[tap])
+            edges[tap].append(samples[tap])
 
-    # every transition from well before the first sample to well after the last, within the bits sent, so that
-    # a run of equal bits at either end still finds its crossing
-    lowest = math.floor((edges[0][0] - lane.data_start_s) / UI_S) - RUN_BITS
-    highest = min(math.ceil((edges[-1][-1] - lane.data_start_s) / UI_S) + RUN_BITS,
-                  lane.line_first + len(lane.line) - 1)
-    crossings = [[] for _ in range(TAPS)]
-    for index in range(lowest, highest + 1):
-        before, after = lane.bit(index - 1), lane.bit(index)
-        if before != after:
-            crossing = lane.data_crossing_s(index, before, after)
-            for tap in range(TAPS):
-                crossings[tap].append(crossing + crossing_shift_s(lane.offsets_s[tap], after > before))
-    return timing_margin([sorted(own) for own in crossings], edges)
+        # every transition from well before the first sample to well after the last, within the bits sent, so
+        # that a run of equal bits at either end still finds its crossing
+        wanted = math.ceil((samples[-1] - lane.data_start_s) / UI_S) + RUN_BITS
+        while sent < len(words) and (sent == 0 or lane.line_first + len(lane.line) <= wanted):
+            lane.send(sent * WORD_S, words[sent])
+            sent += 1
+        if next_index is None:
+            next_index = math.floor((samples[0] - lane.data_start_s) / UI_S) - RUN_BITS
+        highest = min(wanted, lane.line_first + len(lane.line) - 1)
+        for index in range(next_index, highest + 1):
+            before, after = lane.bit(index - 1), lane.bit(index)
+            if before != after:
+                crossings[index] = lane.data_crossing_s(index, before, after)
+        next_index = max(next_index, highest + 1)
+    return edges, crossings
+
+
+def lane_margin(lane, words, first_cycle, last_cycle):
+    """Timing margin of a lane model's four slicers at its own sampling instants over ring periods first_cycle
+    to last_cycle (lane_timing). Each slicer sees the lane's crossings moved by its own offset."""
+    edges, crossings = lane_timing(lane, words, first_cycle, last_cycle)
+    return slicer_timing_margin(lane, edges, crossings)
+
+
+def slicer_timing_margin(lane, edges, crossings):
+    """Timing margin of lane_timing's sampling instants and crossings, each slicer with the lane's offset."""
+    shifted = [[] for _ in range(TAPS)]
+    for index, crossing in crossings.items():
+        rising = lane.bit(index) > lane.bit(index - 1)
+        for tap in range(TAPS):
+            shifted[tap].append(crossing + crossing_shift_s(lane.offsets_s[tap], rising))
+    return timing_margin([sorted(own) for own in shifted], edges)
 
 
 def eye_width_ui(time, values, level, start, stop, reference=0.0, ui_s=UI_S):

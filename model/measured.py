@@ -4,11 +4,12 @@ low error rate."""
 import json
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 from model import channel, margin
 from model.lane import LATENCY_UI, WORD_S, LaneModel
 from model.ring import UI_S, RingTable, band_scale
-from model.sampling import TAPS, UniformClosure
+from model.sampling import TAPS
 from santilo.measure import prbs7
 
 PARAMETERS = "model_parameters.json"
@@ -101,10 +102,11 @@ def responses(parameters):
     return channel.step_responses(parameters["driver_edge_rise_s"])
 
 
-def crossings(parameters, steps, jitter_rms_s=0.0, seed=1):
-    """Data crossings through the channel with both aggressors on the lane testbench's PRBS7."""
+def crossings(parameters, steps, jitter=None):
+    """Data crossings through the channel with both aggressors on the lane testbench's PRBS7, the victim's
+    transitions moved by a TransmitJitter when one is given."""
     return channel.ChannelCrossings(steps, parameters["vdd"], prbs7(127, margin.SEEDS["aggressor_a"]),
-                                    prbs7(127, margin.SEEDS["aggressor_b"]), jitter_rms_s=jitter_rms_s, seed=seed)
+                                    prbs7(127, margin.SEEDS["aggressor_b"]), jitter=jitter)
 
 
 def closure_s(found):
@@ -135,30 +137,70 @@ def words(count, seed=margin.SEEDS["victim"]):
     return [bits[8 * word:8 * word + 8] for word in range(count)]
 
 
-def margin_at(table, parameters, found, band, code, cycles, input_jitter_rms_s=0.0, seed=1):
-    """Timing margin of the transistor lane at a band and detune code over cycles ring periods after it has
-    settled, at the model's own sampling instants."""
-    lane = transistor_lane(table, parameters, found, seed=seed, input_jitter_rms_s=input_jitter_rms_s)
+class Timing(NamedTuple):
+    edges: list  # sampling instants, a list a slicer
+    crossings: dict  # data crossing at the slicers by the index of the later bit
+    data_start_s: float  # eye centre of bit 0
+    margin: margin.Margin
+
+
+def timing_at(table, parameters, found, band, code, cycles, clock_jitter=None, seed=1):
+    """Sampling instants, crossings and timing margin of the transistor lane at a band and detune code over
+    cycles ring periods after it has settled, at the model's own sampling instants."""
+    lane = transistor_lane(table, parameters, found, seed=seed, clock_jitter=clock_jitter)
     lane.set_band(band, 0.0)
     lane.set_detune(code, 0.0)
     last = SETTLE_CYCLES + cycles
-    count = last // 2 + 2 * LATENCY_UI
-    return margin.lane_margin(lane, words(count), SETTLE_CYCLES, last)
+    edges, found_crossings = margin.lane_timing(lane, words(last // 2 + 2 * LATENCY_UI), SETTLE_CYCLES, last)
+    return Timing(edges, found_crossings, lane.data_start_s, margin.slicer_timing_margin(lane, edges, found_crossings))
 
 
-def sampling_jitter_s(table, parameters, band, code, input_jitter_rms_s, cycles, seed=1):
-    """Rms movement of ck0's edge that an input jitter of input_jitter_rms_s on the forwarded clock gives, the
-    ring's own tracking included: the same lane with and without it, edge by edge."""
-    edges = []
-    for jitter in (0.0, input_jitter_rms_s):
-        lane = LaneModel(table, crossings=UniformClosure(0.0), seed=seed, input_jitter_rms_s=jitter,
-                         **lane_options(parameters))
-        lane.set_band(band, 0.0)
-        lane.set_detune(code, 0.0)
-        edges.append([lane.ring_edge_s(cycle) for cycle in range(SETTLE_CYCLES, SETTLE_CYCLES + cycles)])
-    moves = [jittered - clean for clean, jittered in zip(*edges)]
-    mean = sum(moves) / len(moves)
-    return math.sqrt(sum((move - mean) ** 2 for move in moves) / len(moves))
+def margin_at(table, parameters, found, band, code, cycles, clock_jitter=None, seed=1):
+    """Timing margin of the transistor lane at a band and detune code over cycles ring periods after it has
+    settled, at the model's own sampling instants."""
+    return timing_at(table, parameters, found, band, code, cycles, clock_jitter, seed).margin
+
+
+def common_jitter_timing(table, parameters, steps, band, code, cycles, jitter, seed=1):
+    """timing_at with one TransmitJitter on the data's transitions and on the forwarded clock's edges."""
+    return timing_at(table, parameters, crossings(parameters, steps, jitter), band, code, cycles,
+                     clock_jitter=jitter, seed=seed)
+
+
+class Displacement(NamedTuple):
+    rms_s: float  # crossing against the sampling edge that judges it
+    sampling_rms_s: float  # the sampling edges alone
+    mean_s: float
+    pairs: int
+
+
+def displacement(clean, jittered):
+    """Relative displacement of each data crossing and the sampling edge that judges it, from a jitter-free
+    Timing to a jittered one of the same lane, bits and periods.
+
+    Every sampling instant is paired with the transitions at the two bit boundaries on either side of it, where
+    there is one, since only these can reach it. The displacement is the crossing's move less the edge's, and
+    the figures are root mean squares over every pair of the four slicers.
+    """
+    if len(clean.edges) != TAPS or len(jittered.edges) != TAPS or clean.data_start_s != jittered.data_start_s:
+        raise ValueError("the two timings are not of one lane")
+    if [len(own) for own in clean.edges] != [len(own) for own in jittered.edges] or not clean.edges[0]:
+        raise ValueError("the two timings do not cover the same sampling instants")
+    moves, edge_moves = [], []
+    for tap in range(TAPS):
+        for edge, moved in zip(clean.edges[tap], jittered.edges[tap]):
+            edge_moves.append(moved - edge)
+            centre = round((edge - clean.data_start_s) / UI_S)
+            for later in (centre, centre + 1):
+                if later in clean.crossings:
+                    if later not in jittered.crossings:
+                        raise ValueError(f"the jittered timing has no transition into bit {later}")
+                    moves.append(jittered.crossings[later] - clean.crossings[later] - edge_moves[-1])
+    if not moves:
+        raise ValueError("no sampling instant has a transition beside it")
+    return Displacement(math.sqrt(sum(move * move for move in moves) / len(moves)),
+                        math.sqrt(sum(move * move for move in edge_moves) / len(edge_moves)),
+                        sum(moves) / len(moves), len(moves))
 
 
 def q_factor(rate=RATE):
@@ -176,7 +218,8 @@ def q_factor(rate=RATE):
 
 
 def margin_at_rate_s(deterministic_s, random_rms_s, rate=RATE):
-    """Margin left at rate: the deterministic margin less Q(rate) times the total random jitter."""
+    """Margin left at rate: the deterministic margin less Q(rate) times the rms of the random displacement
+    between the data and its sampling edge, which is taken as Gaussian."""
     if not random_rms_s >= 0:
         raise ValueError(f"random jitter {random_rms_s} must not be negative")
     return deterministic_s - q_factor(rate) * random_rms_s

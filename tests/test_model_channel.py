@@ -6,6 +6,7 @@ import pytest
 
 from channel import stripline
 from model import channel, margin
+from model.jitter import TransmitJitter
 from model.lane import LaneModel
 from santilo import measure
 from santilo.ngspice import read_table, run
@@ -340,17 +341,36 @@ def test_crossings_follow_the_superposed_waveform(model):
 
 def test_each_crossing_carries_its_own_jitter(model):
     victim, first, second = prbs_patterns(120)
-    jittered = channel.ChannelCrossings(model, VDD, first, second, jitter_rms_s=5e-12, seed=2, ui_s=UI)
+    jitter = TransmitJitter("white", 5e-12, seed=2, ui_s=UI)
+    jittered = channel.ChannelCrossings(model, VDD, first, second, jitter=jitter, ui_s=UI)
     moves = []
     for index in range(20, 120):
         if victim[index] != victim[index - 1]:
             history = victim[index - 15:index + 1]
-            move = jittered.crossing_from_history(index, history) - jittered.crossing_from_history(index, history,
-                                                                                                   jitter=False)
+            clean = jittered.crossing_from_history(index, history, jitter=False)
+            move = jittered.crossing_from_history(index, history) - clean
             # Only this transition's own step moves with its jitter, not the others' tails under it.
-            assert move == pytest.approx(jittered.jitter_s[index], rel=0.06, abs=0.3e-12)
+            assert move == pytest.approx(jitter.at(index), rel=0.06, abs=0.3e-12)
             moves.append(move)
+
+            # launched 37 slots later, it takes that slot's jitter
+            later = jittered.crossing_from_history(index, history, slot=index + 37) - clean
+            assert later == pytest.approx(jitter.at(index + 37), rel=0.06, abs=0.3e-12)
     assert 3e-12 < numpy.std(moves) < 7e-12
+
+
+def test_common_jitter_moves_every_transition_alike(model):
+    # A constant delay of every launch moves the victim's whole waveform, so without aggressors each crossing
+    # moves by exactly that.
+    victim, _, _ = prbs_patterns(80)
+    clean = channel.ChannelCrossings(model, VDD, ui_s=UI)
+    late = channel.ChannelCrossings(model, VDD, ui_s=UI,
+                                    jitter=TransmitJitter("sine", 7e-12 / math.sqrt(2), 1.0, ui_s=UI))
+    for index in range(20, 80):
+        if victim[index] != victim[index - 1]:
+            history = victim[index - 15:index + 1]
+            move = late.crossing_from_history(index, history) - clean.crossing_from_history(index, history)
+            assert move == pytest.approx(7e-12, abs=0.02e-12)
 
 
 @pytest.fixture(scope="module")
@@ -361,7 +381,7 @@ def tt_table():
 
 def channel_lane(table, model, skew_ui, jitter_rms_s=0.0):
     crossings = channel.ChannelCrossings(model, VDD, measure.prbs7(127, 0x35), measure.prbs7(127, 0x5A),
-                                         jitter_rms_s=jitter_rms_s, seed=5)
+                                         jitter=TransmitJitter("white", jitter_rms_s, seed=5))
     return LaneModel(table, skew_ui=skew_ui, word_parity=0, crossings=crossings)
 
 

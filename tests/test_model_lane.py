@@ -2,9 +2,11 @@ import math
 import random
 from pathlib import Path
 
+import numpy
 import pytest
 
 from model import ring
+from model.jitter import TransmitJitter
 from model.lane import WORD_S, LaneModel, eye_centre_error_ui
 from model.ring import CLOCK_PERIOD_S, UI_S, RingTable
 
@@ -271,12 +273,73 @@ def test_eye_centre_error(tt):
         eye_centre_error_ui(tt, 60, 0.0)
 
 
-def test_phase_noise_spreads_the_edges(tt):
-    quiet = LaneModel(tt)
-    noisy = LaneModel(tt, input_jitter_rms_s=5e-12, seed=3)
-    lags = [noisy.ring_edge_s(cycle) - quiet.ring_edge_s(cycle) for cycle in range(100, 2100)]
-    rms = math.sqrt(sum(lag * lag for lag in lags) / len(lags))
-    assert 0.5e-12 < rms < 5e-12
+# CLOCK JITTER
+
+def edge_moves(table, jitter, code, cycles=range(100, 2100), injection=True):
+    """Move of each ck0 edge with clock_jitter, and the rising edge's own delay in that period."""
+    lanes = [LaneModel(table), LaneModel(table, clock_jitter=jitter)]
+    for lane in lanes:
+        lane.set_detune(code, 0.0)
+        lane.set_injection(injection, 0.0)
+    moves = [lanes[1].ring_edge_s(cycle) - lanes[0].ring_edge_s(cycle) for cycle in cycles]
+    return numpy.array(moves), numpy.array([jitter.at(4 * cycle) for cycle in cycles])
+
+
+def rms(values):
+    return float(numpy.sqrt(numpy.mean(numpy.square(values))))
+
+
+def test_white_clock_jitter_spreads_the_edges(tt):
+    moves, _ = edge_moves(tt, TransmitJitter("white", 5e-12, seed=3), 32)
+    assert 0.5e-12 < rms(moves) < 5e-12
+
+
+@pytest.mark.parametrize("code", [17, 32, 45])
+def test_slow_clock_jitter_moves_the_edges_with_the_clock(tt, code):
+    # The tap phase falls 0.5 to 1.7 times as fast against theta here as one period a turn, and the edge must
+    # still follow a slow clock delay one for one.
+    moves, clock = edge_moves(tt, TransmitJitter("sine", 10e-12, 100e3), code)
+    assert numpy.max(numpy.abs(clock)) > 10e-12
+    assert numpy.max(numpy.abs(moves - clock)) < 0.15e-12
+
+
+def test_clock_jitter_far_past_the_ring_bandwidth_barely_moves_the_edges(tt):
+    # The rising edges alternate by twice 14.1 ps at 200 MHz; the ring's pole near 25 MHz passes about a fifth.
+    moves, clock = edge_moves(tt, TransmitJitter("sine", 10e-12, 200e6), 17)
+    assert rms(clock) == pytest.approx(14.14e-12, rel=1e-3)
+    assert 0.1 < rms(moves) / rms(clock) < 0.3
+
+
+def test_clock_jitter_inside_the_ring_bandwidth_is_tracked(tt):
+    moves, clock = edge_moves(tt, TransmitJitter("sine", 10e-12, 2e6), 17)
+    assert rms(moves - clock) < 0.15 * rms(clock)
+    assert rms(moves) == pytest.approx(rms(clock), rel=0.05)
+
+
+def test_free_ring_ignores_clock_jitter(tt):
+    # The ring leaves the clock where the clock's first edge had put it, and stays there.
+    moves, clock = edge_moves(tt, TransmitJitter("white", 10e-12, seed=3), 32, range(100, 400), injection=False)
+    assert numpy.ptp(moves) < 1e-15
+    assert numpy.ptp(clock) > 30e-12
+
+
+def test_clock_jitter_across_injection_off_and_on_keeps_the_edges(tt):
+    lane = LaneModel(tt, clock_jitter=TransmitJitter("white", 10e-12, seed=3))
+    lane.set_detune(20, 0.0)
+    previous = lane.ring_edge_s(0)
+    steps = []
+    for cycle in range(1, 3000):
+        if cycle == 1000:
+            lane.set_injection(False, cycle * CLOCK_PERIOD_S)
+        if cycle == 2000:
+            lane.set_injection(True, cycle * CLOCK_PERIOD_S)
+        edge = lane.ring_edge_s(cycle)
+        steps.append(edge - previous)
+        previous = edge
+    assert max(abs(step - CLOCK_PERIOD_S) for step in steps[100:990]) < 0.1e-9
+    assert max(abs(step - CLOCK_PERIOD_S) for step in steps[2400:]) < 0.1e-9
+    assert math.remainder((previous - 2999 * CLOCK_PERIOD_S) / UI_S - tt.phase_ui[20], 4) == (
+        pytest.approx(0.0, abs=0.1))
 
 
 @pytest.mark.parametrize("skew", [-2.0, 0.0, 2.0])

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from model import measured
+from model.jitter import TransmitJitter
 from model.lane import WORD_S
 from model.ring import UI_S, RingTable
 from model.sampling import UniformClosure
@@ -114,14 +115,140 @@ def test_margin_on_crossings_at_the_bit_boundaries_splits_the_ui_at_the_sampling
     assert later.late_slicer == 1
 
 
-def test_sampling_jitter_is_zero_without_input_jitter_and_linear_in_it():
+# TRANSMIT JITTER
+
+CODE = 17  # the code trained at tt
+CYCLES = 400  # a period of 1 MHz
+
+
+class Step:
+    """No delay before slot first, delay_s from it on."""
+
+    def __init__(self, first, delay_s):
+        self.first, self.delay_s = first, delay_s
+
+    def at(self, slot):
+        return self.delay_s if slot >= self.first else 0.0
+
+
+@pytest.fixture(scope="module")
+def bench():
     table = RingTable.from_csv(TABLE)
     values = parameters()
-    assert measured.sampling_jitter_s(table, values, table.band, 32, 0.0, 400) == 0.0
-    ten = measured.sampling_jitter_s(table, values, table.band, 32, 10e-12, 2000)
-    twenty = measured.sampling_jitter_s(table, values, table.band, 32, 20e-12, 2000)
-    assert 1e-12 < ten < 10e-12
-    assert twenty / ten == pytest.approx(2.0, rel=0.05)
+    steps = measured.responses(values)
+    clean = measured.timing_at(table, values, measured.crossings(values, steps), table.band, CODE, CYCLES)
+    return table, values, steps, clean
+
+
+def jittered(bench, jitter, where):
+    """Timing with jitter on the data and the clock alike, on the data alone or on the clock alone."""
+    table, values, steps, _ = bench
+    if where == "common":
+        return measured.common_jitter_timing(table, values, steps, table.band, CODE, CYCLES, jitter)
+    found = measured.crossings(values, steps, jitter if where == "data" else None)
+    return measured.timing_at(table, values, found, table.band, CODE, CYCLES,
+                              clock_jitter=jitter if where == "clock" else None)
+
+
+def displacements(bench, jitter):
+    return {where: measured.displacement(bench[3], jittered(bench, jitter, where)).rms_s
+            for where in ("common", "data", "clock")}
+
+
+def test_clock_and_data_take_one_launch_slot():
+    # In the lane with its whole UI, data boundary k is launched in slot k and the clock's rising edge of
+    # period n in slot 4 n, so a step at slot 2000 reaches both at once: bit 2000 and period 500.
+    table = RingTable.from_csv(TABLE)
+    values = parameters()
+    steps = measured.responses(values)
+    step = Step(2000, 10e-12)
+    lanes = [measured.transistor_lane(table, values, measured.crossings(values, steps, jitter), whole_ui=True,
+                                      clock_jitter=jitter) for jitter in (None, step)]
+    for lane in lanes:
+        lane.set_detune(CODE, 0.0)
+        for number, word in enumerate(measured.words(270)):
+            lane.send(number * WORD_S, word)
+    moves = [lanes[1].ring_edge_s(cycle) - lanes[0].ring_edge_s(cycle) for cycle in range(450, 650)]
+    assert moves[:50] == [0.0] * 50
+    assert 0.05e-12 < moves[50] < 2e-12
+    assert moves[-1] == pytest.approx(10e-12, abs=0.05e-12)
+    for index in range(1950, 2100):
+        before, after = lanes[0].bit(index - 1), lanes[0].bit(index)
+        if before != after:
+            move = lanes[1].data_crossing_s(index, before, after) - lanes[0].data_crossing_s(index, before, after)
+            if index < 2000:
+                assert move == 0.0
+            else:
+                assert move == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_data_crossings_take_the_slot_of_their_time_in_the_lane_without_its_whole_ui(bench):
+    table, values, steps, clean = bench
+    jitter = TransmitJitter("white", 10e-12, seed=5)
+    moved = jittered(bench, jitter, "data")
+    # the wrapped lane's bits are 18 UI later than the whole lane's, and so are their slots
+    assert clean.data_start_s == pytest.approx(measured.PAD_TO_SLICER_S + 18.5 * UI_S, abs=1e-16)
+    for index in list(clean.crossings)[:100]:
+        move = moved.crossings[index] - clean.crossings[index]
+        assert move == pytest.approx(jitter.at(index + 18), rel=0.1, abs=0.5e-12)
+
+
+def test_common_jitter_at_1_mhz_leaves_the_margin(bench):
+    # The sampling edge follows the clock's delay about 10 ns late (the ring's time constant near 6 ns, the
+    # clock path and the hold over a period), so 2 pi 1 MHz 10 ns of the 14 ps peak is left, about 0.9 ps.
+    jitter = TransmitJitter("sine", 10e-12, 1e6)
+    common = jittered(bench, jitter, "common")
+    assert abs(common.margin.smallest_s - bench[3].margin.smallest_s) < 1e-12
+    found = displacements(bench, jitter)
+    assert found["common"] < 0.1 * found["data"]
+    # Either side alone moves by the whole jitter, so a swapped sign or a ring edge that moves twice as far
+    # would leave 10 to 20 ps.
+    assert found["data"] == pytest.approx(10e-12, rel=0.05)
+    assert found["clock"] == pytest.approx(10e-12, rel=0.05)
+
+
+def test_common_jitter_at_200_mhz_costs_about_what_independent_jitter_does(bench):
+    # The ring passes about a fifth of the clock's jitter at 200 MHz, so the part common to the sampling edge
+    # can add to the data's own displacement or take from it by about that much: 25 % allows for it.
+    found = displacements(bench, TransmitJitter("sine", 10e-12, 200e6))
+    independent = math.hypot(found["data"], found["clock"])
+    assert found["data"] == pytest.approx(10e-12, rel=0.05)
+    assert found["clock"] < 0.3 * found["data"]
+    assert found["common"] == pytest.approx(independent, rel=0.25)
+
+
+def test_white_jitter_of_zero_rms_leaves_the_jitter_free_margin(bench):
+    clean = bench[3]
+    found = measured.displacement(clean, jittered(bench, TransmitJitter("white", 0.0, seed=5), "common"))
+    assert found.rms_s == 0.0 and found.sampling_rms_s == 0.0
+    assert found.pairs > 2 * CYCLES
+    assert measured.margin_at_rate_s(clean.margin.smallest_s, found.rms_s) == clean.margin.smallest_s
+
+
+def test_white_jitter_displaces_the_data_and_its_edge_independently(bench):
+    jitter = TransmitJitter("white", 10e-12, seed=5)
+    found = displacements(bench, jitter)
+    assert found["data"] == pytest.approx(10e-12, rel=0.1)
+    assert 2e-12 < found["clock"] < 7e-12
+    assert found["common"] == pytest.approx(math.hypot(found["data"], found["clock"]), rel=0.05)
+
+
+def test_displacement_needs_two_timings_of_one_lane(bench):
+    table, values, steps, clean = bench
+    shorter = measured.timing_at(table, values, measured.crossings(values, steps), table.band, CODE, CYCLES - 1)
+    with pytest.raises(ValueError):
+        measured.displacement(clean, shorter)
+    elsewhere = measured.timing_at(table, parameters(2.4), measured.crossings(values, steps), table.band, CODE,
+                                   CYCLES)
+    with pytest.raises(ValueError):
+        measured.displacement(clean, elsewhere)
+    missing = clean._replace(crossings={})
+    with pytest.raises(ValueError):
+        measured.displacement(clean, missing)
+    with pytest.raises(ValueError):
+        measured.displacement(missing, missing)
+    with pytest.raises(ValueError):
+        measured.displacement(clean, clean._replace(edges=clean.edges[:3]))
 
 
 def test_q_factor_and_margin_at_a_rate():
