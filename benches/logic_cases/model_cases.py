@@ -1,4 +1,3 @@
-import math
 import os
 from pathlib import Path
 
@@ -7,6 +6,7 @@ from cocotb.triggers import ClockCycles
 from cocotb.utils import get_sim_time
 
 from model import measured
+from model.jitter import TransmitJitter
 from model.ring import UI_S
 from model.sampling import UniformClosure
 from slice_harness import (BAND_DONE, BAND_FAIL, BAND_START, CHECK_CLEAR, CONTROL, FIFO_ERROR, LANE_ERRORS,
@@ -21,10 +21,12 @@ SEED = 300
 # Lanes 1 to 15 spread over -0.6 to +0.5 UI, so that some see two bit boundaries and give the fit its scale
 SKEWS_UI = [-0.6 + 1.1 * index / (LANES - 2) for index in range(LANES - 1)]
 
-# Margin over 1024 ring periods (4096 bits) after the code has settled; the random jitter from 4000 periods
+# Margin over 1024 ring periods (4096 bits) after the code has settled, and the jitter's displacements over as
+# many
 MARGIN_CYCLES = 1024
-JITTER_CYCLES = 4000
-INPUT_JITTER_RMS_S = 10e-12  # the stretch row's injected input jitter, on the data and on the forwarded clock
+JITTER_CYCLES = 1024
+INPUT_JITTER_RMS_S = 10e-12  # the stretch row's injected input jitter
+BANDLIMITED_CORNER_HZ = 2e6  # first-order low pass, well inside the ring's 20 to 36 MHz
 
 
 def slice_lanes(table, parameters, found):
@@ -43,19 +45,36 @@ def skews(parameters):
 
 
 def margin_figures(table, parameters, steps, band, code):
-    """Timing margin of lane 0 at its trained codes, without random jitter and with the input jitter, and the
-    estimate at 1e-12: the margin without it less Q(1e-12) times the total random jitter, which adds the data's
-    input jitter and the sampling instant's jitter that the ring lets through from the clock's."""
-    clean = measured.margin_at(table, parameters, measured.crossings(parameters, steps), band, code, MARGIN_CYCLES)
-    noisy = measured.margin_at(table, parameters, measured.crossings(parameters, steps, INPUT_JITTER_RMS_S, SEED),
-                               band, code, MARGIN_CYCLES, INPUT_JITTER_RMS_S, SEED)
-    sampling_s = measured.sampling_jitter_s(table, parameters, band, code, INPUT_JITTER_RMS_S, JITTER_CYCLES)
-    random_s = math.hypot(INPUT_JITTER_RMS_S, sampling_s)
-    estimate_s = measured.margin_at_rate_s(clean.smallest_s, random_s)
-    return {"margin_ui": clean.smallest_ui, "margin_early_ui": clean.early_ui, "margin_late_ui": clean.late_ui,
-            "margin_bits": 4 * MARGIN_CYCLES, "margin_jitter_ui": noisy.smallest_ui,
-            "sampling_jitter_ps": sampling_s * 1e12, "random_jitter_ps": random_s * 1e12,
-            "q_1e12": measured.q_factor(), "margin_1e12_ui": estimate_s / UI_S}
+    """Timing margin of lane 0 at its trained codes without jitter, and its estimate at 1e-12 under transmit
+    jitter that reaches the data and the forwarded clock alike.
+
+    The estimate is the jitter-free margin less Q(1e-12) times the rms displacement of each data crossing against
+    the sampling edge that judges it, both runs on the same bits and the displacement taken as Gaussian. It is
+    given for two spectra of INPUT_JITTER_RMS_S, each one sequence seeded with SEED:
+
+    * white from one launch edge to the next, which a crossing and its sampling edge never share, because the
+      clock edges that placed the sampling edge left about a clock delay before the crossing (margin_1e12_ui, the
+      stretch row's figure);
+    * white through a first-order low pass at BANDLIMITED_CORNER_HZ, which the ring tracks except for the
+      filter's skirt above the ring's bandwidth (margin_1e12_bandlimited_ui).
+    """
+    clean = measured.timing_at(table, parameters, measured.crossings(parameters, steps), band, code, MARGIN_CYCLES)
+    reference = clean if JITTER_CYCLES == MARGIN_CYCLES else measured.timing_at(
+        table, parameters, measured.crossings(parameters, steps), band, code, JITTER_CYCLES)
+    figures = {"margin_ui": clean.margin.smallest_ui, "margin_early_ui": clean.margin.early_ui,
+               "margin_late_ui": clean.margin.late_ui, "margin_bits": 4 * MARGIN_CYCLES,
+               "jitter_bits": 4 * JITTER_CYCLES, "q_1e12": measured.q_factor()}
+    spectra = {"": TransmitJitter("white", INPUT_JITTER_RMS_S, seed=SEED),
+               "_bandlimited": TransmitJitter("lowpass", INPUT_JITTER_RMS_S, BANDLIMITED_CORNER_HZ, seed=SEED)}
+    for suffix, jitter in spectra.items():
+        jittered = measured.common_jitter_timing(table, parameters, steps, band, code, JITTER_CYCLES, jitter)
+        found = measured.displacement(reference, jittered)
+        figures |= {f"margin_jitter{suffix}_ui": jittered.margin.smallest_ui,
+                    f"sampling_jitter{suffix}_ps": found.sampling_rms_s * 1e12,
+                    f"displacement{suffix}_ps": found.rms_s * 1e12,
+                    f"margin_1e12{suffix}_ui": measured.margin_at_rate_s(reference.margin.smallest_s,
+                                                                         found.rms_s) / UI_S}
+    return figures
 
 
 @cocotb.test()
