@@ -44,10 +44,6 @@ class TransmitJitter:
         self.blocks = []
         self.last = 0.0
 
-    def __repr__(self):
-        corner = "" if self.frequency_hz is None else f" at {self.frequency_hz / 1e6:g} MHz"
-        return f"{self.spectrum} jitter of {self.rms_s * 1e12:g} ps rms{corner}"
-
     def _draw(self):
         white = self.random.standard_normal(BLOCK) * self.rms_s
         if self.spectrum == "white":
