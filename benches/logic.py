@@ -16,7 +16,7 @@ CASES = ROOT / "benches" / "logic_cases"
 # the module, so a module that stops early or loses a case fails the bench rather than passing short.
 SUITES = {
     "datapath": ("lane_datapath", "datapath_cases", 9),
-    "slice": ("santilo_logic", "slice_cases", 7),
+    "slice": ("santilo_logic", "slice_cases", 8),
     "reset": ("santilo_logic", "reset_cases", 1),
 }
 

@@ -79,11 +79,30 @@ module deskew_train #(
     .phase_o (table_phase)
   );
 
-  // The early scale applies where the table phase is positive, the late scale elsewhere
-  logic signed [21:0] scaled_phase;
-  assign scaled_phase = 22'(table_phase) * $signed({12'd0, table_phase < 11'sd0 ? scale_late_q : scale_early_q})
+  // KNEE
+  // Within a quarter UI of code 32 the ring follows the typical table to 0.025 UI at every corner, while beyond
+  // it the curve bends with the corner's lock range (at ff code 0 lies at half the table's phase). The table is
+  // therefore kept as it is inside the knee and scaled only beyond it, early and late on their own scales.
+  localparam logic signed [10:0] Knee = 11'sd64;  // 1/256 UI
+
+  logic signed [10:0] inner_phase, outer_phase;
+  always_comb begin
+    if (table_phase > Knee) begin
+      inner_phase = Knee;
+      outer_phase = table_phase - Knee;
+    end else if (table_phase < -Knee) begin
+      inner_phase = -Knee;
+      outer_phase = table_phase + Knee;
+    end else begin
+      inner_phase = table_phase;
+      outer_phase = 11'sd0;
+    end
+  end
+
+  logic signed [21:0] scaled_outer;
+  assign scaled_outer = 22'(outer_phase) * $signed({12'd0, outer_phase < 11'sd0 ? scale_late_q : scale_early_q})
                         + 22'sd128;
-  assign scan_phase   = 12'(scaled_phase >>> 8);
+  assign scan_phase   = 12'(inner_phase) + 12'(scaled_outer >>> 8);
 
   for (genvar lane = 0; lane < Lanes; lane++) begin : gen_lane
     deskew_lane u_lane (
@@ -148,58 +167,69 @@ module deskew_train #(
   end
 
   // TWO SCALES
-  // Each lane with two boundaries gives scale_early * a + scale_late * b = 1 UI, where a and b are the parts of
-  // its boundary distance with positive and negative table phase (1/128 UI). The least-squares scales replace
-  // the table's own (1.0) when the lanes give a well-conditioned fit with both scales between 0.5 and 2.
+  // Each lane with two boundaries gives scale_early * a + scale_late * b = r, where a and b are the parts of its
+  // boundary distance beyond the knee on the early and late side and r is what the knee leaves of one UI (1/128
+  // UI each). The least-squares scales apply when at least two lanes give a well-conditioned fit. Otherwise one
+  // scale for both sides is fitted to every such lane, so that a single lane with two boundaries still scales
+  // the table. Either is used only with its scales between 0.25 and 2.
+  localparam logic signed [12:0] KneeSum = 13'sd128;  // the knee in the lanes' 1/512 UI
+
   logic [3:0]  fit_lane;
   logic [10:0] part_early, part_late;
-  logic [21:0] sum_aa_q, sum_bb_q, sum_ab_q;
-  logic [14:0] sum_a_q, sum_b_q;
+  logic [7:0]  residual;
+  logic [21:0] sum_aa_q, sum_bb_q, sum_ab_q, sum_ar_q, sum_br_q;
   logic [43:0] product;
   logic [43:0] product_q [6];
-  logic        second_pass_q, second_pass_d, usable_q, overflow_q;
+  logic        second_pass_q, second_pass_d, usable_q, common_q, overflow_q;
   logic [21:0] factor_x, factor_y;
 
   assign fit_lane = timer_q[3:0];
 
-  logic signed [12:0] early, late, early_positive, late_positive, early_negative, late_negative;
+  logic signed [12:0] early, late, early_inner, late_inner, early_beyond, late_beyond, early_below, late_below;
   always_comb begin
-    early          = early_phase[fit_lane];
-    late           = late_phase[fit_lane];
-    early_positive = early > 13'sd0 ? early : 13'sd0;
-    late_positive  = late > 13'sd0 ? late : 13'sd0;
-    early_negative = early < 13'sd0 ? -early : 13'sd0;
-    late_negative  = late < 13'sd0 ? -late : 13'sd0;
-    part_early     = 11'((early_positive - late_positive) >>> 2);
-    part_late      = 11'((late_negative - early_negative) >>> 2);
+    early        = early_phase[fit_lane];
+    late         = late_phase[fit_lane];
+    early_inner  = early > KneeSum ? KneeSum : (early < -KneeSum ? -KneeSum : early);
+    late_inner   = late > KneeSum ? KneeSum : (late < -KneeSum ? -KneeSum : late);
+    early_beyond = early > KneeSum ? early - KneeSum : 13'sd0;
+    late_beyond  = late > KneeSum ? late - KneeSum : 13'sd0;
+    early_below  = early < -KneeSum ? -KneeSum - early : 13'sd0;
+    late_below   = late < -KneeSum ? -KneeSum - late : 13'sd0;
+    part_early   = 11'((early_beyond - late_beyond) >>> 2);
+    part_late    = 11'((late_below - early_below) >>> 2);
+    residual     = 8'((13'sd514 - early_inner + late_inner) >>> 2);
   end
 
   always_comb begin
     unique case (timer_q[2:0])
-      3'd0:    begin factor_x = sum_aa_q;        factor_y = sum_bb_q;        end
-      3'd1:    begin factor_x = sum_ab_q;        factor_y = sum_ab_q;        end
-      3'd2:    begin factor_x = {7'd0, sum_a_q}; factor_y = sum_bb_q;        end
-      3'd3:    begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_b_q}; end
-      3'd4:    begin factor_x = sum_aa_q;        factor_y = {7'd0, sum_b_q}; end
-      default: begin factor_x = sum_ab_q;        factor_y = {7'd0, sum_a_q}; end
+      3'd0:    begin factor_x = sum_aa_q; factor_y = sum_bb_q; end
+      3'd1:    begin factor_x = sum_ab_q; factor_y = sum_ab_q; end
+      3'd2:    begin factor_x = sum_ar_q; factor_y = sum_bb_q; end
+      3'd3:    begin factor_x = sum_ab_q; factor_y = sum_br_q; end
+      3'd4:    begin factor_x = sum_aa_q; factor_y = sum_br_q; end
+      default: begin factor_x = sum_ab_q; factor_y = sum_ar_q; end
     endcase
   end
   assign product = {22'd0, factor_x} * {22'd0, factor_y};
 
-  // Determinant and numerators; a fit is usable when the determinant is at least 1/16 of aa * bb
-  logic [43:0] determinant, numerator_early, numerator_late;
-  logic        fit_usable;
-  assign determinant     = product_q[0] - product_q[1];
-  assign numerator_early = product_q[2] - product_q[3];
-  assign numerator_late  = product_q[4] - product_q[5];
-  assign fit_usable      = two_count >= 5'd2 && {determinant, 4'd0} >= {4'd0, product_q[0]}
-                           && product_q[2] > product_q[3] && product_q[4] > product_q[5];
+  // Determinant and numerators; the two-scale fit is usable when the determinant is at least 1/16 of aa * bb
+  logic [43:0] determinant, numerator_early, numerator_late, numerator_common, denominator_common;
+  logic        fit_usable, common_usable;
+  assign determinant        = product_q[0] - product_q[1];
+  assign numerator_early    = product_q[2] - product_q[3];
+  assign numerator_late     = product_q[4] - product_q[5];
+  assign numerator_common   = {22'd0, sum_ar_q} + {22'd0, sum_br_q};
+  assign denominator_common = {22'd0, sum_aa_q} + {22'd0, sum_bb_q} + {21'd0, sum_ab_q, 1'b0};
+  assign fit_usable         = two_count >= 5'd2 && {determinant, 4'd0} >= {4'd0, product_q[0]}
+                              && product_q[2] > product_q[3] && product_q[4] > product_q[5];
+  assign common_usable      = two_count >= 5'd1 && denominator_common != 44'd0 && numerator_common != 44'd0;
 
-  // Restoring division of numerator * 2^15 by the determinant, ten quotient bits a cycle down from bit 9
-  logic [58:0] remainder_early_q, remainder_late_q, remainder_early_d, remainder_late_d;
+  // Restoring division of numerator * 2^8 by the denominator, ten quotient bits a cycle down from bit 9
+  logic [53:0] remainder_early_q, remainder_late_q, remainder_early_d, remainder_late_d;
   logic [9:0]  quotient_early_q, quotient_late_q, quotient_early_d, quotient_late_d;
-  logic [58:0] divisor;
-  assign divisor = {15'd0, determinant} << (4'd9 - timer_q[3:0]);
+  logic [43:0] denominator_q;
+  logic [53:0] divisor;
+  assign divisor = {10'd0, denominator_q} << (4'd9 - timer_q[3:0]);
 
   always_comb begin
     remainder_early_d = remainder_early_q;
@@ -207,8 +237,8 @@ module deskew_train #(
     quotient_early_d  = quotient_early_q;
     quotient_late_d   = quotient_late_q;
     if (state_q == PRODUCTS && timer_q == 8'd6) begin
-      remainder_early_d = {numerator_early, 15'd0};
-      remainder_late_d  = {numerator_late, 15'd0};
+      remainder_early_d = {2'd0, fit_usable ? numerator_early : numerator_common, 8'd0};
+      remainder_late_d  = {2'd0, fit_usable ? numerator_late : numerator_common, 8'd0};
       quotient_early_d  = 10'd0;
       quotient_late_d   = 10'd0;
     end else if (state_q == DIVIDE) begin
@@ -223,25 +253,28 @@ module deskew_train #(
     end
   end
 
-  // A numerator of 2^10 determinants or more would overflow the quotient
+  // A numerator of 4 denominators or more would overflow the quotient
   logic overflow;
-  assign overflow = {15'd0, numerator_early, 15'd0} >= {5'd0, determinant, 25'd0}
-                    || {15'd0, numerator_late, 15'd0} >= {5'd0, determinant, 25'd0};
+  assign overflow = fit_usable ? {2'd0, numerator_early} >= {determinant, 2'd0}
+                                 || {2'd0, numerator_late} >= {determinant, 2'd0}
+                               : {2'd0, numerator_common} >= {denominator_common, 2'd0};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       sum_aa_q          <= 22'd0;
       sum_bb_q          <= 22'd0;
       sum_ab_q          <= 22'd0;
-      sum_a_q           <= 15'd0;
-      sum_b_q           <= 15'd0;
+      sum_ar_q          <= 22'd0;
+      sum_br_q          <= 22'd0;
       for (int unsigned index = 0; index < 6; index++) begin
         product_q[index] <= 44'd0;
       end
       usable_q          <= 1'b0;
+      common_q          <= 1'b0;
       overflow_q        <= 1'b0;
-      remainder_early_q <= 59'd0;
-      remainder_late_q  <= 59'd0;
+      denominator_q     <= 44'd0;
+      remainder_early_q <= 54'd0;
+      remainder_late_q  <= 54'd0;
       quotient_early_q  <= 10'd0;
       quotient_late_q   <= 10'd0;
     end else begin
@@ -249,21 +282,23 @@ module deskew_train #(
         sum_aa_q <= 22'd0;
         sum_bb_q <= 22'd0;
         sum_ab_q <= 22'd0;
-        sum_a_q  <= 15'd0;
-        sum_b_q  <= 15'd0;
+        sum_ar_q <= 22'd0;
+        sum_br_q <= 22'd0;
       end else if (state_q == SUMS && two_boundaries[fit_lane]) begin
         sum_aa_q <= sum_aa_q + 22'({11'd0, part_early} * {11'd0, part_early});
         sum_bb_q <= sum_bb_q + 22'({11'd0, part_late} * {11'd0, part_late});
         sum_ab_q <= sum_ab_q + 22'({11'd0, part_early} * {11'd0, part_late});
-        sum_a_q  <= sum_a_q + {4'd0, part_early};
-        sum_b_q  <= sum_b_q + {4'd0, part_late};
+        sum_ar_q <= sum_ar_q + 22'({11'd0, part_early} * {14'd0, residual});
+        sum_br_q <= sum_br_q + 22'({11'd0, part_late} * {14'd0, residual});
       end
       if (state_q == PRODUCTS && timer_q < 8'd6) begin
         product_q[timer_q[2:0]] <= product;
       end
       if (state_q == PRODUCTS && timer_q == 8'd6) begin
-        usable_q   <= fit_usable;
-        overflow_q <= overflow;
+        usable_q      <= fit_usable;
+        common_q      <= !fit_usable && common_usable;
+        overflow_q    <= overflow;
+        denominator_q <= fit_usable ? determinant : denominator_common;
       end
       remainder_early_q <= remainder_early_d;
       remainder_late_q  <= remainder_late_d;
@@ -286,9 +321,9 @@ module deskew_train #(
     if (state_q == SCALES) begin
       second_pass_d = 1'b1;
     end
-    if (state_q == SCALES && usable_q && !overflow_q
-                 && quotient_early_q >= 10'd128 && quotient_early_q < 10'd512
-                 && quotient_late_q >= 10'd128 && quotient_late_q < 10'd512) begin
+    if (state_q == SCALES && (usable_q || common_q) && !overflow_q
+                 && quotient_early_q >= 10'd64 && quotient_early_q < 10'd512
+                 && quotient_late_q >= 10'd64 && quotient_late_q < 10'd512) begin
       scale_early_d = quotient_early_q;
       scale_late_d  = quotient_late_q;
       scaled_d      = 1'b1;

@@ -9,6 +9,7 @@ from cocotb.utils import get_sim_time
 from model import measured
 from model.ring import UI_S
 from model.sampling import UniformClosure
+from slice_tables import SPREAD_SKEWS_UI
 from slice_harness import (BAND_DONE, BAND_FAIL, BAND_START, CHECK_CLEAR, CONTROL, FIFO_ERROR, LANE_ERRORS,
                            LANE_FAIL, LANES, PATTERN_SHIFT, TIMEOUT, TRAIN_CYCLES, TRAIN_DONE, TRAIN_START, Slice,
                            make_lane, write_figure)
@@ -17,9 +18,6 @@ PRBS7 = 1 << PATTERN_SHIFT
 TOLERANCE_UI = 0.1
 TRIM_LIMIT_CYCLES = 4000
 SEED = 300
-
-# Lanes 1 to 15 spread over -0.6 to +0.5 UI, so that some see two bit boundaries and give the fit its scale
-SKEWS_UI = [-0.6 + 1.1 * index / (LANES - 2) for index in range(LANES - 1)]
 
 # Margin over 1024 ring periods (4096 bits) after the code has settled; the random jitter from 4000 periods
 MARGIN_CYCLES = 1024
@@ -33,13 +31,13 @@ def slice_lanes(table, parameters, found):
     closure = UniformClosure(measured.closure_s(found))
     options = measured.lane_options(parameters)
     models = [measured.transistor_lane(table, parameters, found, seed=SEED)]
-    for index, skew in enumerate(SKEWS_UI, start=1):
+    for index, skew in enumerate(SPREAD_SKEWS_UI, start=1):
         models.append(make_lane(table, skew_ui=skew, crossings=closure, seed=SEED + index, **options))
     return models
 
 
 def skews(parameters):
-    return [measured.transistor_skew_ui(parameters), *SKEWS_UI]
+    return [measured.transistor_skew_ui(parameters), *SPREAD_SKEWS_UI]
 
 
 def margin_figures(table, parameters, steps, band, code):
@@ -94,10 +92,18 @@ async def training_on_model(dut):
 
     positions = [measured.sampling_position_ui(skew, measured.settled_phase_ui(table, band, code))
                  for skew, band, code in zip(skews(parameters), bands, codes)]
+    train = dut.u_deskew_train
+    dut._log.info(f"scales {int(train.scale_early_q.value) / 256:.3f} early and "
+                  f"{int(train.scale_late_q.value) / 256:.3f} late (fit used {int(train.scaled_q.value)}), UI span "
+                  f"{int(train.ui_span_q.value)}/512 UI")
     for lane in range(LANES):
-        dut._log.info(f"lane {lane:2d} skew {skews(parameters)[lane]:+.3f} UI: band {bands[lane]}, code "
-                      f"{codes[lane]}, {positions[lane]:+.3f} UI from an eye centre, flagged "
-                      f"{(lane_fail >> lane) & 1}, {errors[lane]} checker errors after training")
+        unit = getattr(train, f"gen_lane[{lane}]").u_lane
+        found = [f"{side} {int(halves.value) / 2:.1f}" for side, flag, halves in
+                 (("early", unit.found_early_q, unit.early_halves_q), ("late", unit.found_late_q, unit.late_halves_q))
+                 if int(flag.value)]
+        dut._log.info(f"lane {lane:2d} skew {skews(parameters)[lane]:+.3f} UI: band {bands[lane]}, boundaries at "
+                      f"{', '.join(found) or 'none'}, code {codes[lane]}, {positions[lane]:+.3f} UI from an eye "
+                      f"centre, flagged {(lane_fail >> lane) & 1}, {errors[lane]} checker errors after training")
 
     # FIGURES
     figures = {"band_trim_us": trim_us, "training_us": train_cycles * 0.01, "band_code_trained": bands[0],

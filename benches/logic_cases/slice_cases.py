@@ -9,7 +9,7 @@ from cocotb.utils import get_sim_time
 
 from model.lane import eye_centre_error_ui
 from model.ring import band_scale
-from slice_tables import boundary_codes, clipped_table
+from slice_tables import SPREAD_SKEWS_UI, boundary_codes, clipped_table
 from slice_harness import (BAND_COUNT_CYCLES, BAND_DONE, BAND_FAIL, BAND_START, BAND_TARGET, CHECK_CLEAR,
                            CLOSURE_S, CONTROL, CORNERS, COUNT, FIFO_ERROR, LANE_ALIGN,
                            LANE_BAND, LANE_COUNT, LANE_DETUNE, LANE_ERRORS, LANE_FAIL, LANE_SELECT, LANES,
@@ -20,6 +20,7 @@ SKEWS_UI = (-0.6, -0.45, -0.3, 0.0, 0.3, 0.45, 0.5)
 PRBS7 = 1 << PATTERN_SHIFT
 TOLERANCE_UI = 0.1
 TRACE_LANE = 1  # skew -0.45 UI on the whole table, two boundaries in range
+TRANSISTOR_SKEW_FF_UI = 0.277  # the fraction of the transistor lane's skew on the model bench at ff
 MID_CODE = 32
 TARGET_HZ = 400e6
 
@@ -30,17 +31,21 @@ CENTRING_CYCLES = 3 * 64 + 16 + 7 + 10 + 1 + 2
 
 # TRAINING
 
-def training_lanes(corner, settling_tau_s=None):
-    """Fourteen skewed lanes (whole and clipped tables), a lane with no transitions and one that never locks."""
+def training_lanes(corner, settling_tau_s=None, skews=None):
+    """Fourteen skewed lanes (whole and clipped tables), a lane with no transitions and one that never locks; or
+    with skews given, one lane on the whole table at each."""
     table = ring_table(corner)
     closure_s = CLOSURE_S[corner]
     specs = []
-    for clipped in (False, True):
-        for skew in SKEWS_UI:
-            lane_table = clipped_table(table, skew) if clipped else table
-            specs.append(dict(table=lane_table, skew_ui=skew, good=True, clipped=clipped))
-    specs.append(dict(table=table, skew_ui=0.0, good=False, clipped=False, transitions=False))
-    specs.append(dict(table=table, skew_ui=0.0, good=False, clipped=False, locks=False))
+    if skews is not None:
+        specs = [dict(table=table, skew_ui=skew, good=True, clipped=False) for skew in skews]
+    else:
+        for clipped in (False, True):
+            for skew in SKEWS_UI:
+                lane_table = clipped_table(table, skew) if clipped else table
+                specs.append(dict(table=lane_table, skew_ui=skew, good=True, clipped=clipped))
+        specs.append(dict(table=table, skew_ui=0.0, good=False, clipped=False, transitions=False))
+        specs.append(dict(table=table, skew_ui=0.0, good=False, clipped=False, locks=False))
     models = []
     for index, spec in enumerate(specs):
         models.append(make_lane(spec["table"], skew_ui=spec["skew_ui"], closure_s=closure_s, seed=100 + index,
@@ -68,8 +73,8 @@ async def record_visits(dut, visits):
                                  (counts >> (16 * lane)) & 0xFFFF))
 
 
-async def run_training(dut, corner, settling_tau_s=None):
-    table, specs, models = training_lanes(corner, settling_tau_s)
+async def run_training(dut, corner, settling_tau_s=None, skews=None):
+    table, specs, models = training_lanes(corner, settling_tau_s, skews)
     bench = Slice(dut, models)
     await bench.start()
     await bench.set_bands([table.band] * LANES)
@@ -222,6 +227,17 @@ async def training_ff(dut):
     training_us, worst_ui, problems, _ = await run_training(dut, "ff_n40C_1v89")
     write_figure("centre_error_ff_ui", f"{worst_ui:.3f}")
     write_figure("training_ff_us", f"{training_us:.2f}")
+    assert not problems, "; ".join(problems)
+
+
+@cocotb.test()
+async def training_ff_spread(dut):
+    """The ff table with the model bench's skews, where most lanes see one boundary and the centring leans on
+    the table's shape up to half a UI from code 32."""
+    skews = [TRANSISTOR_SKEW_FF_UI, *SPREAD_SKEWS_UI]
+    training_us, worst_ui, problems, _ = await run_training(dut, "ff_n40C_1v89", skews=skews)
+    write_figure("centre_error_ff_spread_ui", f"{worst_ui:.3f}")
+    write_figure("training_ff_spread_us", f"{training_us:.2f}")
     assert not problems, "; ".join(problems)
 
 

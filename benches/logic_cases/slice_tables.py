@@ -1,6 +1,10 @@
 import math
 
 MID_CODE = 32
+LANES = 16
+
+# The model bench's lanes 1 to 15, spread over -0.6 to +0.5 UI so that some see two bit boundaries
+SPREAD_SKEWS_UI = [-0.6 + 1.1 * index / (LANES - 2) for index in range(LANES - 1)]
 
 
 def crossing_codes(table, skew_ui, offset_ui):
