@@ -98,9 +98,8 @@ async def training_on_model(dut):
                   f"{int(train.ui_span_q.value)}/512 UI")
     for lane in range(LANES):
         unit = getattr(train, f"gen_lane[{lane}]").u_lane
-        boundaries = [f"{side} {int(halves.value) / 2:.1f}" for side, flag, halves in
-                 (("early", unit.found_early_q, unit.early_halves_q), ("late", unit.found_late_q, unit.late_halves_q))
-                 if int(flag.value)]
+        sides = (("early", unit.found_early_q, unit.early_halves_q), ("late", unit.found_late_q, unit.late_halves_q))
+        boundaries = [f"{side} {int(halves.value) / 2:.1f}" for side, flag, halves in sides if int(flag.value)]
         dut._log.info(f"lane {lane:2d} skew {skews(parameters)[lane]:+.3f} UI: band {bands[lane]}, boundaries at "
                       f"{', '.join(boundaries) or 'none'}, code {codes[lane]}, {positions[lane]:+.3f} UI from an eye "
                       f"centre, flagged {(lane_fail >> lane) & 1}, {errors[lane]} checker errors after training")
