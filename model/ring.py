@@ -184,7 +184,7 @@ class RingTable:
         path = Path(path)
         text = path.read_text()
         header = [line for line in text.splitlines() if line.startswith("#")]
-        corner = re.search(r"--corner (\S+)", " ".join(header))
+        corner = re.search(r"--corner (\w+)", " ".join(header))
         band = re.search(r"band code (\d+)", " ".join(header))
         if not corner or not band:
             raise TableError(f"{path}: the header names no corner or no band code")

@@ -169,6 +169,12 @@ def test_header_fields(table):
     assert table.band == {"tt_025C_1v80": 49, "ss_105C_1v71": 41, "ff_n40C_1v89": 41}[table.corner]
 
 
+def test_corner_stops_at_the_punctuation_after_it(tmp_path):
+    # the model bench's header: "Ring table at tt_025C_1v80, from the model bench: --corner tt_025C_1v80, band ..."
+    path = rewritten(tmp_path, lambda text: text.replace("--corner tt_025C_1v80 on", "--corner tt_025C_1v80, on"))
+    assert RingTable.from_csv(path).corner == "tt_025C_1v80"
+
+
 def test_clipped_table(table):
     clipped = table.clipped(20, 44)
     assert clipped.locked_codes == list(range(20, 45))
