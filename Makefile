@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint training-plot test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint training-plot bathtub-plot test plots clean
 
 all: netlists
 
@@ -122,6 +122,17 @@ logic: venv
 training-plot: venv
 	$(VENV)/bin/python benches/logic.py --suite slice
 	$(VENV)/bin/python benches/training_plot.py build/logic/training_trace_tt.csv doc/plots/training_trace_tt.png
+
+# Timing margin of lane 0 against its sampling position at tt and ss: the model's scan over every locked code
+# on each lane run's own measurements, with the transistor lane's margins at its trained code. The runs default
+# to those that make test leaves; BATHTUB_RUN names the commit or run that made them, for the titles.
+LANE_RUNS := build/signoff/santilo/spec/lane
+BATHTUB_TT ?= $(LANE_RUNS)/$(TT)
+BATHTUB_SS ?= $(LANE_RUNS)/ss_105C_1v71
+BATHTUB_RUN ?= commit $(shell git rev-parse --short HEAD)
+
+bathtub-plot: venv
+	$(VENV)/bin/python benches/bathtub_plot.py --run "$(BATHTUB_RUN)" doc/plots $(BATHTUB_TT) $(BATHTUB_SS)
 
 # Every RTL module as its own top: Verilator lint with every warning, Icarus, and Yosys synthesis through slang
 RTL := $(wildcard rtl/*.sv)
