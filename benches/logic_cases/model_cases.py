@@ -129,4 +129,5 @@ async def training_on_model(dut):
             problems.append(f"lane {lane} {errors[lane]} checker errors after training")
     if train_cycles > timeout:
         problems.append(f"training took {train_cycles} cycles against a time-out of {timeout}")
+    write_figure("training_problems", len(problems))
     assert not problems, "; ".join(problems)
