@@ -4,8 +4,8 @@ import argparse
 import importlib.util
 import json
 import os
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from model import measured  # noqa: E402
 from model.ring import RingTable  # noqa: E402
 from santilo import characterise, decks, measure, ngspice, ring, tables  # noqa: E402
+from santilo.characterise import CLOCK_DELAY_GUESS_S, PIN_TO_DECISION_S  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 
 
@@ -33,34 +34,47 @@ logic_bench = bench_module("logic")
 
 MID = ring.MID_CODE
 PERIOD = 1 / ring.CLOCK_HZ
-PARALLEL = 3  # ngspice processes at once
 
-# Detune codes. The one-code steps 32 to 31 and 16 to 15 (the DAC's carries) and 32 to 33 give the settling; the
-# wider steps follow the DAC's segments (slopes change near codes 8, 24, 32 and 48 at tt), and the last ones find
-# the lock edges, near codes 3 and 55 at tt and ss.
-LOW_CODES = [32, 31, 24, 16, 15, 8, 4, 0]
-HIGH_CODES = [32, 33, 40, 48, 52, 56, 60, 63]
-FREE_CODES = sorted(set(LOW_CODES) | set(HIGH_CODES))
-STEP_CODES = {31: 32, 33: 32, 15: 16}  # code entered by a one-code step: the code before it
-CARRY_CODE = 31
-PATH_CODES = [16, 24, 32, 40, 48]  # clock pad to decision, entered upward from code 16
+# Detune codes. The clock path deck gives the locked phase from code 16 to 48, stepped upward because a code
+# entered from below settles in about two thirds of the time of one entered from above. Each ring-alone sweep
+# starts at one of those end codes and carries the table on towards a lock edge, with a one-code step for the
+# settling fit. Code 4 is the last locked code at tt and ss; entered from 15, it had not settled after 120 ns.
+PATH_CODES = [16, 24, 32, 40, 48]
+LOW_CODES = [16, 15, 8, 4, 0]
+HIGH_CODES = [48, 49, 52, 56, 60, 63]
+STEP_CODES = {15: 16, 49: 48}  # code entered by a one-code step: the code before it
+# The detune DAC switches a segment of eight codes at a time, so the free-running frequency is close to linear
+# between the segments' ends. From 16 to 48 the clock path's phases carry the table and the frequency only
+# places the codes between them in Adler's theta, so 24 and 40 are left out (0.002 UI on the baseline tables).
+FREE_CODES = [0, 8, 16, 48, 56, 63]
 
-# Locked sweeps, held as the ring bench holds its codes
+# Ring-alone sweeps. The first code only carries the clock path's phase over, so it is held as the clock path
+# deck holds its codes, and the one-code steps as the ring bench holds its codes. Past the clock path's codes the
+# lag relaxes at omega_L cos(theta), with time constants up to about 25 ns near the lock edges, so a code is held
+# until its lag moves by 4 ps or less over 10 ns (then at most 12 ps, or 0.02 UI, from its settled value, against
+# the training's tolerance of 0.1 UI), 30 to 35 ns less than to 1 ps. The move must also have shrunk to 0.7 of the
+# one over the 10 ns before, since code 56 at tt, just past the edge, ran on at 0.4 ps/ns and would pass on the
+# bound alone.
 SETTLED_S = ring_bench.RUN_SETTLED_S
 SPAN_S = ring_bench.TABLE_WINDOW_S
+START_SETTLED_S = 2e-12
+START_SPAN_S = 5e-9
+OUTER_SETTLED_S = 4e-12
+OUTER_DECAY = 0.7
 LONGEST_PERIODS = ring_bench.LONGEST_PERIODS
 START_PERIODS = ring_bench.START_PERIODS
 FIRST_CHECK_S = ring_bench.FIRST_CHECK_S
 SWEEP_STOP_S = 3e-6
+PHASE_WINDOW_S = ring_bench.TABLE_WINDOW_S
 
-# Free-running codes, a deck each from the operating point at the code, which settles the bias that a code step
-# in one transient waits for (about 30 ns a code at tt, within 3e-4 of the frequency). The period holds from the
-# first cycles, as in the phases bench's band search.
+# Free-running codes, a transient each from the operating point at the code, which settles the bias that a code
+# step in one transient waits for (about 30 ns a code at tt, within 3e-4 of the frequency). The period holds from
+# the first cycles, as in the phases bench's band search.
 FREE_STOP_S = 12e-9
 FREE_SETTLE_S = 3e-9
 
 # Clock path. A code is held until the pad to ck0 lag spreads by 2 ps or less over 5 ns, or for 40 periods, and
-# its delays are read over its last two periods.
+# its delays and locked phase are read over its last two periods.
 PATH_SETTLED_S = 2e-12
 PATH_SPAN_S = 5e-9
 PATH_LONGEST_PERIODS = 40
@@ -68,16 +82,14 @@ PATH_START_PERIODS = 60
 PATH_FIRST_CHECK_S = 15e-9
 PATH_WINDOW_S = 2 * PERIOD
 PATH_STOP_S = 1.2e-6
-# Pad to ck0 decision at the mid code, to pick the decision that belongs to a pad rise; 1.12 to 1.48 ns measured
-# at tt, ss and ff. A pick a period off shows as a spread over codes and slicers beyond half a UI, which raises.
-CLOCK_DELAY_GUESS_S = 1.3e-9
-PIN_TO_DECISION_S = 200e-12  # longest clock pin to decision; 44 to 45 ps at tt
 
 # Figures the training case must write
-TRAINING_FIGURES = ["training_us", "band_code_trained", "detune_code_trained", "margin_ui", "margin_1e12_ui"]
+TRAINING_FIGURES = ["training_us", "band_code_trained", "detune_code_trained", "margin_ui", "margin_1e12_ui",
+                    "centre_error_worst_ui", "lanes_flagged", "training_problems"]
 
-# Slicer deck: data edges swept from FIRST_OFFSET to LAST_OFFSET after the ck0 rise, a rising and a falling edge at
-# each offset. The decision flipped near 40 ps at tt (150 ps data edges).
+# Slicer deck: data edges swept from FIRST_OFFSET to LAST_OFFSET after a slicer's clock rise. Each of the four
+# slicers takes an edge at its own quarter phase in every period, rising at ck0 and ck180 and falling at ck90 and
+# ck270, so a period holds four points of the sweep. The decision flipped near 40 ps at tt (150 ps data edges).
 FIRST_OFFSET_S = -15e-12
 LAST_OFFSET_S = 75e-12
 OFFSET_STEP_S = 3e-12
@@ -86,26 +98,27 @@ SLICER_FIRST_CYCLE = 2
 LATE_S = 20e-12  # a decision this much later than a settled one counts as inside the aperture
 
 
-def run_parallel(jobs):
-    """Call each job (a function of no arguments), PARALLEL at once; returns their results in order."""
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = [pool.submit(job) for job in jobs]
-        return [future.result() for future in futures]
+def cpu_s():
+    """CPU seconds of this bench and every process it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 # LOCKED SWEEPS
 
 def locked_sweep(folder, name, band, codes, vdd):
+    """The ring alone, started at the first code and stepped through the others, each held until settled."""
     block = ring.instance(name, band, codes[0], True, initial=ring_bench.KICK, altered=True)
     text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} through {codes[-1]}", block, None, {}, "",
                      options=ring_bench.SOLVER)
-    stepper = ring.Stepper(codes, SETTLED_S, SPAN_S, LONGEST_PERIODS, START_PERIODS)
+    bounds = {code: (OUTER_SETTLED_S, SPAN_S, OUTER_DECAY) for code in codes[1:] if code not in STEP_CODES}
+    bounds[codes[0]] = (START_SETTLED_S, START_SPAN_S)
+    stepper = ring.Stepper(codes, SETTLED_S, SPAN_S, LONGEST_PERIODS, START_PERIODS, bounds=bounds)
     crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
     ring.run_stepped(text, folder, name, ring_bench.sweep_columns(name), f"{name}.txt", stepper, crossings,
                      ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
     keep_records(folder, name, stepper.records)
-    result, _, _ = ring_bench.sweep_table(folder, name, stepper.records, vdd)
-    return result
+    return sweep_result(folder, name, stepper.records, vdd)
 
 
 def keep_records(folder, name, records):
@@ -113,22 +126,43 @@ def keep_records(folder, name, records):
     (Path(folder) / f"{name}_records.json").write_text(json.dumps(records))
 
 
-def sweep_phases(result):
-    """Phase of each held code in UI against the sweep's own mid code, None where it did not hold; a code after an
-    unlocked one is not counted."""
-    phases, ended = {}, False
-    for code, entry in result.items():
-        phases[code] = None if ended else entry["phase"]
-        ended = ended or entry["phase"] is None
-    return ring.relative_ui(phases)
+def sweep_result(folder, name, records, vdd):
+    """Settled lag (s, or None), lag spread over the last window (s) and dwell (s) of each code held."""
+    data = ring_bench.table(folder, name, list(ring_bench.sweep_columns(name)))
+    reference, edges = ring_bench.rising(data, "inject"), ring_bench.rising(data, "ck0", vdd / 2)
+    # The first code's own start-up can run its lag by half a period, which code_phases counts as a slip.
+    schedule = [(code, max(since, end - 2 * PHASE_WINDOW_S) if index == 0 else since, end)
+                for index, (code, since, end, _) in enumerate(records)]
+    lags = ring.code_phases(reference, edges, schedule, PHASE_WINDOW_S)
+    times, each = ring.edge_lags(reference, edges)
+    result = {}
+    for code, since, end, status in records:
+        spread = ring.settling(times, each, since, end, SPAN_S)
+        result[code] = {"lag": lags[code] if status == "settled" else None, "settling": spread, "dwell": end - since,
+                        "status": status}
+    return result
 
 
 # FREE-RUNNING CODES
 
-def free_running(folder, band, code):
-    name = f"model_free{code}"
-    ngspice.run(ring.free_running_deck(name, band, code, FREE_STOP_S), folder, name)
-    return ring.frequency_from(folder, name, FREE_SETTLE_S)
+def free_running(folder, band, codes, vdd):
+    """Free-running frequency at each code: one ring with injection off, a transient at each code in turn."""
+    name = "model_free"
+    block = ring.instance(name, band, codes[0], False, initial=ring_bench.KICK, altered=True)
+    text = ring.deck(f"ring free-running at band {band}, detune codes {codes[0]} to {codes[-1]} in turn", block, None,
+                     {}, "")
+    ring3 = f"v(xring_{name}.ring3_p)-v(xring_{name}.ring3_n)"
+    with ngspice.Session(text, folder, name) as session:
+        session.send([f"source {name}.sp", "set wr_singlescale", "set wr_vecnames",
+                      f"save {' '.join(ring.saved({'ring3': ring3}))}"])
+        for code in codes:
+            reply = session.send([*ring.code_alters(name, vdd)(code), f"tran {ring.STEP_S:g} {FREE_STOP_S:g}",
+                                  f"let ring3 = {ring3}", f"wrdata {name}_code{code:02d}.txt ring3",
+                                  *ngspice.STATISTICS])
+            if ngspice.FATAL.search(reply):
+                raise ngspice.SimulationError(f"{name}: the transient at code {code} failed")
+        session.finish()
+    return {code: ring.frequency_from(folder, f"{name}_code{code:02d}", FREE_SETTLE_S) for code in codes}
 
 
 # CLOCK PATH
@@ -173,6 +207,19 @@ def clock_path(folder, band, capacitance, vdd):
     return stepper.records, stepper.readings, data
 
 
+def path_phases(records, data, vdd):
+    """Locked phase of ck0's pin behind the clock pad at each settled code of the clock path deck, in UI against
+    the mid code; a code that did not settle is left out."""
+    reference = ring.crossings(data["time"], data["pad"])
+    edges = measure.crossings(data["time"], data["ck0_pin"], vdd / 2, +1)
+    settled = [(code, max(since, end - 2 * PATH_WINDOW_S), end) for code, since, end, status in records
+               if status == "settled"]
+    lags = ring.code_phases(reference, edges, settled, PATH_WINDOW_S)
+    if lags.get(MID) is None:
+        raise MeasurementError(f"the clock path deck did not lock at code {MID}")
+    return {code: value for code, value in ring.relative_ui(lags).items() if value is not None}
+
+
 def path_delays(records, data, phase_ui, vdd):
     """Delay from the clock pad's rise to each slicer's decision over the last periods of each code, and its
     spread, by code and tap; the decision taken is the one near the model's sampling instant for that code. Also
@@ -180,6 +227,8 @@ def path_delays(records, data, phase_ui, vdd):
     time = data["time"]
     found, pins = {}, {}
     for code, since, end, _ in records:
+        if code not in phase_ui:
+            continue
         start = end - PATH_WINDOW_S - PERIOD
         pads = ring.crossings(time, data["pad"])
         pads = pads[(pads >= start) & (pads <= end - PERIOD)]
@@ -211,7 +260,7 @@ def path_parameters(records, data, path_phase, slicer, vdd):
     figures["clock_delay_ps"] = float(numpy.mean(residuals)) * 1e12
     figures["clock_delay_spread_ps"] = float(numpy.ptp(residuals)) * 1e12
 
-    offset = (slicer["rise"][0] + slicer["fall"][0]) / 2
+    offset = (slicer[True][0] + slicer[False][0]) / 2
     to_pin = {key: early for key, (early, _) in pins.items()}
     clock_delay, spacing = characterise.sampling_delays(to_pin, path_phase, offset, UI)
     figures["pin_to_decision_ps"] = float(numpy.mean([late for _, late in pins.values()])) * 1e12
@@ -222,27 +271,30 @@ def path_parameters(records, data, path_phase, slicer, vdd):
     source = characterise.source_delay(pads[pads > records[0][2] - PATH_WINDOW_S], decks.START, PERIOD)
     figures["clock_source_to_pad_ps"] = source * 1e12
     parameters = {"clock_delay_s": clock_delay, "spacing_errors_s": spacing, "source_delay_s": source,
-                  "sampling_offset_s": offset, "threshold_offset_s": (slicer["rise"][0] - slicer["fall"][0]) / 2}
+                  "sampling_offset_s": offset, "threshold_offset_s": (slicer[True][0] - slicer[False][0]) / 2}
     return figures, parameters
 
 
 # SLICER
 
 def slicer_plan():
+    """(cycle, slicer, offset, rising) of every data edge: each offset once rising and once falling, the rising
+    ones shared between the slicers on ck0 and ck180 and the falling ones between ck90 and ck270."""
     offsets = numpy.arange(FIRST_OFFSET_S, LAST_OFFSET_S + OFFSET_STEP_S / 2, OFFSET_STEP_S)
-    edges = []
+    plan = []
     for index, offset in enumerate(offsets):
-        for turn in range(2):
-            cycle = SLICER_FIRST_CYCLE + 2 * index + turn
-            edges.append((cycle, float(offset), turn == 0))
-    return edges
+        cycle = SLICER_FIRST_CYCLE + index // 2
+        for sense in range(2):
+            plan.append((cycle, 2 * (index % 2) + sense, float(offset), sense == 0))
+    return sorted(plan)
 
 
 def slicer_deck():
     """Four slicers on the data node (50 um of wire, as in the lane), each clock pin and output loaded by its wire
-    and the retimer's input; data edges placed about each ck0 rise by the plan."""
+    and the retimer's input; data edges placed about the slicers' clock rises by the plan."""
     plan = slicer_plan()
-    changes = [(decks.START + cycle * PERIOD + offset, 1 if rising else 0) for cycle, offset, rising in plan]
+    changes = [(decks.START + cycle * PERIOD + slicer * UI + offset, 1 if rising else 0)
+               for cycle, slicer, offset, rising in plan]
     stop = decks.START + (plan[-1][0] + 1.5) * PERIOD
     body = [*decks.clock_sources(),
             "vslicer_vdd lane_vdd 0 {vdd}",
@@ -254,6 +306,7 @@ def slicer_deck():
             "ccore core 0 10f",
             "* The retimer's input inverter on each output (0.84/0.42 um) and its clock cell on each phase stand",
             "* for the retimer, whose flip-flops cost most of this deck's time and do not touch the decision."]
+    vectors = []
     for index, name in enumerate(phases_bench.phases.PHASES):
         body += [f"xslicer{index} core vref {name} s{index} lane_vdd 0 slicer",
                  f"xclock_load{index} {name} 0 0 lane_vdd lane_vdd clock_load{index} sky130_fd_sc_hd__clkbuf_1",
@@ -261,36 +314,39 @@ def slicer_deck():
                  f"c{name} {name} 0 12f",
                  f"xoutput_load{index} s{index} 0 0 lane_vdd lane_vdd output_load{index} sky130_fd_sc_hd__inv_1",
                  f"cs{index} s{index} 0 5f"]
-    vectors = ["v(ck0)", "v(xslicer0.outn)", "v(xslicer0.outp)"]
+        vectors += [f"v({name})", f"v(xslicer{index}.outn)", f"v(xslicer{index}.outp)"]
     control = ["save " + " ".join(vectors), f"tran 1p {stop:.4e} 0 20p", *decks.write_control("slicer.txt", vectors),
                *ngspice.STATISTICS]
     return decks.deck("slicer aperture and offset", body, control), vectors, plan
 
 
 def slicer_figures(folder, vdd):
+    """Flip point, aperture and settled decision delay (s) of rising and falling data edges."""
     text, vectors, plan = slicer_deck()
     ngspice.run(text, folder, "slicer")
     data = ngspice.read_table(Path(folder) / "slicer.txt", ["time", *vectors])
-    found = characterise.decisions(data["time"], data["v(ck0)"], data["v(xslicer0.outn)"], data["v(xslicer0.outp)"],
-                                   vdd)
-    by_cycle = {round((rise - decks.START) / PERIOD): (bit, delay) for rise, bit, delay in found}
-    figures = {}
-    for rising, sense in ((True, "rise"), (False, "fall")):
-        chosen = [(offset, *by_cycle[cycle]) for cycle, offset, edge in plan if edge == rising]
-        if len(chosen) != len(plan) // 2:
-            raise MeasurementError("a slicer decision is missing")
-        offsets, bits, delays = zip(*chosen)
-        figures[sense] = characterise.aperture(offsets, bits, delays, rising, LATE_S)
-    return figures
+    decided = {}
+    for index, name in enumerate(phases_bench.phases.PHASES):
+        decided[index] = characterise.decisions(data["time"], data[f"v({name})"], data[f"v(xslicer{index}.outn)"],
+                                                data[f"v(xslicer{index}.outp)"], vdd)
+    swept = characterise.sweep_by_sense(plan, decided, decks.START, PERIOD, UI)
+    return {rising: characterise.aperture(*swept[rising], rising, LATE_S) for rising in (True, False)}
 
 
 # BLOCK MEASUREMENTS
 
 def measurements(folder):
     """The block measurements, their figures printed, the ring table and the model's parameters written; returns
-    the CPU seconds of the ngspice runs."""
+    the CPU seconds they took."""
+    start_cpu = cpu_s()
     vdd = ngspice.supply_vdd()
-    figures, notes = {}, []
+    figures, notes, cpu = {}, [], {}
+
+    def timed(step, job):
+        before = cpu_s()
+        result = job()
+        cpu[step] = cpu_s() - before
+        return result
 
     # BAND, SLICER AND DRIVER
     def driver_edges():
@@ -299,39 +355,56 @@ def measurements(folder):
         ngspice.run(text, folder, "edges", minutes=10)
         return driver_bench.edges(ngspice.read_table(folder / "edges.txt", ["time", *vectors]), vdd)
 
-    (band, free_mid), slicer, driver = run_parallel([lambda: phases_bench.band_code(folder),
-                                                     lambda: slicer_figures(folder, vdd), driver_edges])
-    capacitance = decks.ring_input_capacitance(folder, band, MID, "model")
+    band, free_mid = timed("band", lambda: phases_bench.band_code(folder))
+    slicer = timed("slicer", lambda: slicer_figures(folder, vdd))
+    driver = timed("driver", driver_edges)
+    capacitance = timed("capacitance", lambda: decks.ring_input_capacitance(folder, band, MID, "model"))
 
     # RING AND CLOCK PATH
-    others = [code for code in FREE_CODES if code != MID]
-    jobs = [lambda code=code: free_running(folder, band, code) for code in others]
-    jobs += [lambda: clock_path(folder, band, capacitance, vdd),
-             lambda: locked_sweep(folder, "model_sweep_low", band, LOW_CODES, vdd),
-             lambda: locked_sweep(folder, "model_sweep_high", band, HIGH_CODES, vdd)]
-    *frequencies, path, low, high = run_parallel(jobs)
-    free = dict(zip(others, frequencies)) | {MID: free_mid}
+    free = timed("free", lambda: free_running(folder, band, FREE_CODES, vdd)) | {MID: free_mid}
+    records, readings, data = timed("path", lambda: clock_path(folder, band, capacitance, vdd))
+    low = timed("sweep_low", lambda: locked_sweep(folder, "model_sweep_low", band, LOW_CODES, vdd))
+    high = timed("sweep_high", lambda: locked_sweep(folder, "model_sweep_high", band, HIGH_CODES, vdd))
 
     # LOCKED PHASES AND LOCK EDGES
-    phases = sweep_phases(low) | {code: value for code, value in sweep_phases(high).items() if code != MID}
-    entries = low | {code: entry for code, entry in high.items() if code != MID}
-    phases = {code: phases[code] for code in FREE_CODES if code in entries}
-    edges = characterise.lock_edges(free, phases)
+    path_phase = path_phases(records, data, vdd)
+    for code in (LOW_CODES[0], HIGH_CODES[0]):
+        if code not in path_phase:
+            raise MeasurementError(f"code {code}, where a ring-alone sweep is anchored, did not settle on the clock "
+                                   "path")
+    phases = dict(path_phase)
+    entries = {}
+    for sweep in (low, high):
+        lags = {code: entry["lag"] for code, entry in sweep.items()}
+        anchor = next(iter(sweep))
+        for code, value in characterise.anchored_phases(lags, path_phase[anchor], UI, PERIOD).items():
+            if code != anchor:
+                phases[code] = value
+                entries[code] = sweep[code]
+    phases = dict(sorted(phases.items()))
+    frequency = characterise.interpolated_frequencies(free)
+    edges = characterise.lock_edges(frequency, phases)
 
     figures["band_code"] = band
     figures["free_running_mhz"] = free_mid / 1e6
-    for code in FREE_CODES:
+    for code in sorted(free):
         figures[f"free_running_code{code:02d}_mhz"] = free[code] / 1e6
-    for code in FREE_CODES:
+    for code in sorted(set(LOW_CODES + HIGH_CODES) - set(PATH_CODES)):
         if code not in entries:
             notes.append(f"note: detune code {code} was not entered, because its sweep ended nearer code {MID}")
-            continue
-        figures[f"locked_code{code:02d}"] = int(phases[code] is not None)
-        if phases[code] is not None:
-            figures[f"phase_code{code:02d}_ui"] = phases[code]
-        if entries[code]["settling"] is not None:
-            figures[f"settling_code{code:02d}_ps"] = entries[code]["settling"] * 1e12
-        figures[f"dwell_code{code:02d}_ns"] = entries[code]["dwell"] * 1e9
+    for code, value in phases.items():
+        figures[f"locked_code{code:02d}"] = int(value is not None)
+        if value is not None:
+            figures[f"phase_code{code:02d}_ui"] = value
+    for code, entry in sorted(entries.items()):
+        if entry["settling"] is not None:
+            figures[f"settling_code{code:02d}_ps"] = entry["settling"] * 1e12
+        figures[f"dwell_code{code:02d}_ns"] = entry["dwell"] * 1e9
+    for name, sweep in (("low", low), ("high", high)):
+        anchor, entry = next(iter(sweep.items()))
+        if entry["settling"] is not None:
+            figures[f"sweep_{name}_start_settling_ps"] = entry["settling"] * 1e12
+        figures[f"sweep_{name}_start_dwell_ns"] = entry["dwell"] * 1e9
     for side, edge in zip(("low", "high"), edges):
         if edge is None:
             notes.append(f"note: the {side} side stays locked to its end code, so it has no lock edge")
@@ -347,14 +420,16 @@ def measurements(folder):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     path_csv = folder / "ring_table.csv"
     heading = [f"Ring table at {corner}, from the model bench: --corner {corner}, band code {band}.",
-               f"Measured codes {' '.join(str(code) for code in phases)}, free-running also at "
-               f"{' '.join(str(code) for code in FREE_CODES if code not in phases)}. Free-running frequency linear "
-               "in code between them, locked phase linear in Adler's theta, lock edges midway between the last "
-               "locked and first unlocked measured code.",
+               f"Locked phases measured at codes {' '.join(str(code) for code in path_phase)} on the clock path and "
+               f"at {' '.join(str(code) for code in phases if code not in path_phase)} on the ring alone, "
+               "carried on from the path's phase at the code where each ring-alone sweep starts. Free-running "
+               f"frequency measured at codes {' '.join(str(code) for code in sorted(free))}, linear in code between "
+               "them, locked phase linear in Adler's theta, lock edges midway between the last locked and first "
+               "unlocked measured code.",
                "settling_ps and dwell_ns are given at the codes entered by a one-code step only."]
-    tables.write(path_csv, heading, characterise.table_rows(free, phases, steps))
+    tables.write(path_csv, heading, characterise.table_rows(frequency, phases, steps))
     first = RingTable.from_csv(path_csv)
-    rows = characterise.table_rows(free, phases, steps, ring.CLOCK_HZ + first.offset_hz, first.lock_range_hz)
+    rows = characterise.table_rows(frequency, phases, steps, ring.CLOCK_HZ + first.offset_hz, first.lock_range_hz)
     tables.write(path_csv, heading, rows)
     table = RingTable.from_csv(path_csv)
     figures["omega_l_mhz"] = table.lock_range_hz / 1e6
@@ -374,25 +449,20 @@ def measurements(folder):
         if tau is None:
             raise MeasurementError(f"the step from {previous} to {code} gives no time constant")
         figures[f"settling_tau_code{code:02d}_ns"] = tau * 1e9
-    figures["settling_tau_carry_ns"] = figures[f"settling_tau_code{CARRY_CODE:02d}_ns"]
 
     # DRIVER AND SLICER
     figures["driver_edge_rise_ps"] = driver["edge_rise"] * 1e12
     figures["driver_edge_fall_ps"] = driver["edge_fall"] * 1e12
-    for sense, (flip, width, delay) in slicer.items():
+    for rising, sense in ((True, "rise"), (False, "fall")):
+        flip, width, delay = slicer[rising]
         figures[f"slicer_flip_{sense}_ps"] = flip * 1e12
         figures[f"slicer_aperture_{sense}_ps"] = width * 1e12
         figures[f"slicer_decision_{sense}_ps"] = delay * 1e12
-    figures["slicer_aperture_ps"] = max(slicer["rise"][1], slicer["fall"][1]) * 1e12
-    figures["slicer_sampling_offset_ps"] = (slicer["rise"][0] + slicer["fall"][0]) / 2 * 1e12
-    figures["slicer_threshold_offset_ps"] = (slicer["rise"][0] - slicer["fall"][0]) / 2 * 1e12
+    figures["slicer_aperture_ps"] = max(slicer[True][1], slicer[False][1]) * 1e12
+    figures["slicer_sampling_offset_ps"] = (slicer[True][0] + slicer[False][0]) / 2 * 1e12
+    figures["slicer_threshold_offset_ps"] = (slicer[True][0] - slicer[False][0]) / 2 * 1e12
 
     # CLOCK PAD TO DECISION
-    records, readings, data = path
-    path_phase = {code: phases.get(code) for code, *_ in records}
-    for code, value in path_phase.items():
-        if value is None:
-            raise MeasurementError(f"clock path code {code} has no locked phase from the ring sweeps")
     for (code, since, end, status), reading in zip(records, readings):
         if reading is not None:
             figures[f"path_settling_code{code:02d}_ps"] = reading * 1e12
@@ -405,21 +475,25 @@ def measurements(folder):
                    "driver_edge_fall_s": driver["edge_fall"]}
     measured.write_parameters(folder, parameters)
 
+    for step, seconds in cpu.items():
+        figures[f"cpu_{step}_s"] = seconds
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for line in notes:
         print(line)
     for name, found in ngspice.transients(folder).items():
-        print(f"note: deck {name}: {found['simulated_s'] * 1e9:.1f} simulated ns, {found['accepted']:.0f} accepted "
-              f"points, {found['analysis_s']:.1f} analysis s")
+        print(f"note: deck {name}: {found['simulated_s'] * 1e9:.1f} simulated ns (the last transient), "
+              f"{found['accepted']:.0f} accepted points, {found['analysis_s']:.1f} analysis s")
     print(f"wrote {path_csv} and {folder / measured.PARAMETERS}")
-    return decks.cpu_seconds()
+    return cpu_s() - start_cpu
 
 
 # TRAINING ON THE MODEL
 
 def training(folder):
-    """The logic's band trim and training in Icarus around lane models built on this run's measurements."""
+    """The logic's band trim and training in Icarus around lane models built on this run's measurements; returns
+    the failed cases. A case that failed on the training's own problems has written them as figures, which rows
+    judge, so only a case that failed without counting any is an error of the bench."""
     cases = logic_bench.run_cases("training", "santilo_logic", "model_cases", 1, folder,
                                   {"MODEL_DIR": str(folder)})
     figures = logic_bench.suite_figures("training", folder, TRAINING_FIGURES)
@@ -431,6 +505,8 @@ def training(folder):
     failed = [case for case, passed in cases if not passed]
     for case in failed:
         print(f"note: training case {case} failed, see {folder / 'training'}")
+    if failed and not figures["training_problems"] > 0:
+        raise logic_bench.BenchError(f"training case {', '.join(failed)} failed with no training problem counted")
     return failed
 
 
@@ -443,13 +519,11 @@ def main():
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).absolute()
     measured_cpu = 0.0 if arguments.training_only else measurements(folder)
-    failed = training(folder)
-    total = decks.cpu_seconds()
+    training(folder)
+    total = cpu_s()
     print(f"measurement_cpu_s = {measured_cpu:.1f}")
     print(f"training_cpu_s = {total - measured_cpu:.1f}")
     print(f"bench_cpu_s = {total:.1f}")
-    if failed:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

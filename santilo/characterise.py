@@ -11,6 +11,11 @@ from santilo.measure import MeasurementError, crossings
 UI_PER_PERIOD = 4
 TAU_GRID_S = [0.25e-9 * 1.5 ** n for n in range(16)]  # 0.25 to 110 ns
 
+# Pad to ck0 decision at the mid code, to pick the decision that belongs to a pad rise; 1.12 to 1.48 ns measured
+# at tt, ss and ff. A pick a period off shows as a spread over codes and slicers beyond half a UI, which raises.
+CLOCK_DELAY_GUESS_S = 1.3e-9
+PIN_TO_DECISION_S = 200e-12  # longest clock pin to decision; 44 to 45 ps at tt
+
 
 # LOCK EDGES
 
@@ -34,6 +39,23 @@ def lock_edges(free_hz, phase_ui, mid=ring.MID_CODE):
             last = code
         edges.append(edge)
     return edges
+
+
+# LOCKED PHASES
+
+def anchored_phases(lags_s, anchor_ui, ui, clock_period):
+    """Locked phases (UI) of a sweep that starts at its anchor code, shifted so that the anchor takes anchor_ui,
+    its phase from another run. lags_s holds each code's settled lag (s) in the order held, or None where the code
+    did not hold; that code and every one after it stay None."""
+    codes = list(lags_s)
+    if not codes or lags_s[codes[0]] is None:
+        raise MeasurementError("the sweep's anchor code did not lock")
+    anchor = lags_s[codes[0]]
+    phases, ended = {}, False
+    for code in codes:
+        ended = ended or lags_s[code] is None
+        phases[code] = None if ended else anchor_ui + math.remainder(lags_s[code] - anchor, clock_period) / ui
+    return phases
 
 
 # RING TABLE FOR THE MODEL
@@ -164,6 +186,26 @@ def decisions(time, clock, positive, negative, vdd, start=0.0):
         first_zero = zero[0] if zero.size else math.inf
         bit = 1 if first_one < first_zero else 0
         result.append((float(rise), bit, float(min(first_one, first_zero) - rise)))
+    return result
+
+
+def sweep_by_sense(plan, decided, start, period, ui):
+    """Offsets, bits and delays of the planned data edges, gathered by sense over the slicers.
+
+    plan holds (cycle, slicer, offset, rising) for each data edge, placed offset after the slicer's clock rise in
+    that cycle; decided maps each slicer to its decisions (clock s, bit, delay s), whose clock rises fall at start
+    plus the slicer's quarter phase plus whole periods. A planned edge whose decision is missing raises."""
+    found = {}
+    for slicer, decisions_found in decided.items():
+        for rise, bit, delay in decisions_found:
+            found[(slicer, round((rise - start - slicer * ui) / period))] = (bit, delay)
+    result = {}
+    for rising in (True, False):
+        chosen = [(offset, *found[(slicer, cycle)]) for cycle, slicer, offset, edge in plan
+                  if edge == rising and (slicer, cycle) in found]
+        if len(chosen) != sum(1 for *_, edge in plan if edge == rising):
+            raise MeasurementError("a slicer decision is missing")
+        result[rising] = tuple(zip(*chosen)) if chosen else ((), (), ())
     return result
 
 

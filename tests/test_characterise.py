@@ -58,6 +58,30 @@ def test_lock_edges_reject_missing_input():
         characterise.lock_edges({code: value for code, value in free.items() if code != 33}, phases)
 
 
+# ANCHORED PHASES
+
+def test_anchored_phases_start_from_the_anchor_and_stop_at_the_first_unlocked_code():
+    ui, period = 625e-12, 2.5e-9
+    lags = {16: 1.2e-9, 15: 1.23e-9, 8: 1.55e-9, 4: None, 0: 1.9e-9}
+    found = characterise.anchored_phases(lags, 0.5, ui, period)
+    assert found[16] == pytest.approx(0.5)
+    assert found[15] == pytest.approx(0.548)
+    assert found[8] == pytest.approx(1.06)
+    assert found[4] is None and found[0] is None
+
+    # an earlier lag that wraps to the end of the period still counts from the anchor
+    high = characterise.anchored_phases({48: 0.02e-9, 52: 2.4825e-9, 56: 2.42e-9}, -0.38, ui, period)
+    assert high[52] == pytest.approx(-0.38 - 0.06)
+    assert high[56] == pytest.approx(-0.38 - 0.16)
+
+
+def test_anchored_phases_need_a_locked_anchor():
+    with pytest.raises(MeasurementError):
+        characterise.anchored_phases({16: None, 15: 1.2e-9}, 0.5, 625e-12, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        characterise.anchored_phases({}, 0.5, 625e-12, 2.5e-9)
+
+
 # RING TABLE
 
 def built_table(tmp_path, theta=True):
@@ -137,6 +161,33 @@ def test_decisions_read_the_side_that_falls_and_its_delay():
     assert [delay for *_, delay in found] == pytest.approx([120e-12, 130e-12, 140e-12], abs=1e-12)
     with pytest.raises(MeasurementError):
         characterise.decisions(time, clock, numpy.full_like(time, vdd), numpy.full_like(time, vdd), vdd)
+
+
+def test_sweep_by_sense_gathers_each_slicers_edges_by_their_cycle():
+    ui, period, start = 625e-12, 2.5e-9, 2.5e-9
+    plan = [(2, 0, -5e-12, True), (2, 1, 0.0, False), (2, 2, 5e-12, True), (2, 3, 10e-12, False),
+            (3, 0, 15e-12, True), (3, 1, 20e-12, False)]
+    decided = {slicer: [] for slicer in range(4)}
+    for cycle, slicer, offset, rising in plan:
+        rise = start + cycle * period + slicer * ui
+        decided[slicer].append((rise, int(rising) if offset < 8e-12 else int(not rising), 100e-12 + offset))
+    decided[3].append((start + 5 * period + 3 * ui, 1, 90e-12))  # a decision no edge was planned for
+    found = characterise.sweep_by_sense(plan, decided, start, period, ui)
+    offsets, bits, delays = found[True]
+    assert offsets == pytest.approx((-5e-12, 5e-12, 15e-12)) and bits == (1, 1, 0)
+    assert delays == pytest.approx((95e-12, 105e-12, 115e-12))
+    offsets, bits, delays = found[False]
+    assert offsets == pytest.approx((0.0, 10e-12, 20e-12)) and bits == (0, 1, 1)
+    assert delays == pytest.approx((100e-12, 110e-12, 120e-12))
+
+    # decisions a period late leave the first planned cycle without one
+    shifted = dict(decided)
+    shifted[0] = [(rise + period, bit, delay) for rise, bit, delay in decided[0]]
+    with pytest.raises(MeasurementError):
+        characterise.sweep_by_sense(plan, shifted, start, period, ui)
+    del decided[1][0]
+    with pytest.raises(MeasurementError):
+        characterise.sweep_by_sense(plan, decided, start, period, ui)
 
 
 def sweep(flip, width, rising=True):

@@ -535,6 +535,41 @@ def test_stepper_ends_a_side_at_a_slip_or_at_the_longest_hold():
     assert records[1][2] - records[1][1] == pytest.approx(20 * PERIOD, abs=PERIOD)
 
 
+def test_stepper_holds_a_code_to_its_own_bound():
+    tight = drive(ring.Stepper([32, 33, 34]), settling_lag())
+    loose = drive(ring.Stepper([32, 33, 34], bounds={34: (4e-12, 10e-9)}), settling_lag())
+    assert [record[3] for record in loose] == ["settled"] * 3
+    assert loose[1][2] - loose[1][1] == pytest.approx(tight[1][2] - tight[1][1])
+    # 10 ps step, tau 5 ns: the change over 10 ns falls to 4 ps 15 ns after the first edge of the code
+    assert 15e-9 <= loose[2][2] - loose[2][1] <= 20.5e-9 < tight[2][2] - tight[2][1]
+    short = drive(ring.Stepper([32, 33], bounds={33: (1e-12, 5e-9)}), settling_lag())
+    assert short[1][2] - short[1][1] < tight[1][2] - tight[1][1]
+
+
+def test_stepper_tells_a_decaying_lag_from_a_creeping_one():
+    def creeping_lag():
+        entered = {}
+
+        def lag(time, code):
+            since = entered.setdefault(code, time)
+            if code == 32:
+                return 0.0
+            if code == 33:
+                return 40e-12 * math.exp(-(time - since) / 20e-9)
+            return 0.3e-12 * (time - since) / 1e-9  # running on at 0.3 ps/ns, as a code just past a lock edge does
+        return lag
+
+    def sweep(codes, decay):
+        stepper = ring.Stepper(codes, longest=40, bounds={code: (4e-12, 10e-9, decay) for code in codes[1:]})
+        return drive(stepper, creeping_lag())
+    assert [record[3] for record in sweep([32, 34], None)] == ["settled", "settled"]
+    assert [record[3] for record in sweep([32, 34], 0.7)] == ["settled", "unsettled"]
+    decaying = sweep([32, 33], 0.7)
+    assert decaying[1][3] == "settled"
+    # 40 ps decaying at 20 ns: under 4 ps over 10 ns after 40 ns, the spread before it twice as large
+    assert 40e-9 <= decaying[1][2] - decaying[1][1] <= 50e-9
+
+
 def test_stepper_with_a_fixed_dwell_enters_every_code():
     def slipping(time, code):
         return 0.0 if code < 33 else (time % 100e-9) / 100e-9 * PERIOD
