@@ -52,15 +52,15 @@ FREE_CODES = [0, 8, 16, 48, 56, 63]
 # deck holds its codes, and the one-code steps as the ring bench holds its codes. Past the clock path's codes the
 # lag relaxes at omega_L cos(theta), with time constants up to about 25 ns near the lock edges, so a code is held
 # until its lag moves by 4 ps or less over 10 ns (then at most 12 ps, or 0.02 UI, from its settled value, against
-# the training's tolerance of 0.1 UI), 30 to 35 ns less than to 1 ps. The move must also have shrunk to 0.7 of the
-# one over the 10 ns before, since code 56 at tt, just past the edge, ran on at 0.4 ps/ns and would pass on the
-# bound alone.
+# the training's tolerance of 0.1 UI), 30 to 35 ns less than to 1 ps. A code just past a lock edge can pass that
+# bound while its lag creeps at the edge: code 56 at tt passed it after 93 ns and slipped after 420 ns. A lag
+# creeping at 0.4 ps/ns there lies within about 0.16 MHz of the edge, against the 1.2 to 2.5 MHz between the
+# measured codes that bracket each edge of the table.
 SETTLED_S = ring_bench.RUN_SETTLED_S
 SPAN_S = ring_bench.TABLE_WINDOW_S
 START_SETTLED_S = 2e-12
 START_SPAN_S = 5e-9
 OUTER_SETTLED_S = 4e-12
-OUTER_DECAY = 0.7
 LONGEST_PERIODS = ring_bench.LONGEST_PERIODS
 START_PERIODS = ring_bench.START_PERIODS
 FIRST_CHECK_S = ring_bench.FIRST_CHECK_S
@@ -111,7 +111,7 @@ def locked_sweep(folder, name, band, codes, vdd):
     block = ring.instance(name, band, codes[0], True, initial=ring_bench.KICK, altered=True)
     text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} through {codes[-1]}", block, None, {}, "",
                      options=ring_bench.SOLVER)
-    bounds = {code: (OUTER_SETTLED_S, SPAN_S, OUTER_DECAY) for code in codes[1:] if code not in STEP_CODES}
+    bounds = {code: (OUTER_SETTLED_S, SPAN_S) for code in codes[1:] if code not in STEP_CODES}
     bounds[codes[0]] = (START_SETTLED_S, START_SPAN_S)
     stepper = ring.Stepper(codes, SETTLED_S, SPAN_S, LONGEST_PERIODS, START_PERIODS, bounds=bounds)
     crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)

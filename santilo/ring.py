@@ -325,9 +325,7 @@ class Stepper:
     the first that slips (its lag runs a quarter of a clock period) or has not settled within longest clock
     periods ends the sweep, and so does the last code once it has settled. With dwell given (seconds), each
     code after the first is held exactly that long instead, and the sweep runs through every code. bounds, when
-    given, maps a code to its own (settled, span) in place of the sweep's, or to (settled, span, decay): such a
-    code has settled only once its lag's spread over the last span is also within decay of its spread over the
-    span before, as an exponential approach gives and a lag creeping at a steady rate does not.
+    given, maps a code to its own (settled, span) in place of the sweep's.
     """
 
     def __init__(self, codes, settled=1e-12, span=10e-9, longest=48, first_longest=80, dwell=None,
@@ -335,8 +333,8 @@ class Stepper:
         if not codes:
             raise ValueError("a sweep needs codes")
         self.codes = list(codes)
-        self.bounds = {code: (*bound, None)[:3] for code, bound in (bounds or {}).items()}
-        self.default_bound = (settled, span, None)
+        self.bounds = dict(bounds or {})
+        self.default_bound = (settled, span)
         self.settled, self.span, self.clock_period = settled, span, clock_period
         self.longest, self.first_longest = longest, first_longest
         self.dwell = dwell
@@ -352,7 +350,7 @@ class Stepper:
     def _enter(self, index, time):
         self.index, self.since = index, time
         self.times, self.lags, self.travel = [], [], 0.0
-        self.settled, self.span, self.decay = self.bounds.get(self.code, self.default_bound)
+        self.settled, self.span = self.bounds.get(self.code, self.default_bound)
 
     def _finish(self, time, status):
         self.records.append((self.code, self.since, time, status))
@@ -376,9 +374,6 @@ class Stepper:
         first = self.index == 0
         change = settling(self.times, self.lags, self.since, time, self.span, self.clock_period)
         quiet = change is not None and change <= self.settled
-        if quiet and self.decay is not None:
-            before = settling(self.times, self.lags, self.since, time - self.span, self.span, self.clock_period)
-            quiet = before is not None and change <= self.decay * before
         if self.dwell is not None and not first:
             return self._finish(time, "held") if time - self.since >= self.dwell - self.clock_period / 2 else None
         if quiet and (self.dwell is None or time - self.since >= self.dwell - self.clock_period / 2):

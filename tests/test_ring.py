@@ -546,30 +546,6 @@ def test_stepper_holds_a_code_to_its_own_bound():
     assert short[1][2] - short[1][1] < tight[1][2] - tight[1][1]
 
 
-def test_stepper_tells_a_decaying_lag_from_a_creeping_one():
-    def creeping_lag():
-        entered = {}
-
-        def lag(time, code):
-            since = entered.setdefault(code, time)
-            if code == 32:
-                return 0.0
-            if code == 33:
-                return 40e-12 * math.exp(-(time - since) / 20e-9)
-            return 0.3e-12 * (time - since) / 1e-9  # running on at 0.3 ps/ns, as a code just past a lock edge does
-        return lag
-
-    def sweep(codes, decay):
-        stepper = ring.Stepper(codes, longest=40, bounds={code: (4e-12, 10e-9, decay) for code in codes[1:]})
-        return drive(stepper, creeping_lag())
-    assert [record[3] for record in sweep([32, 34], None)] == ["settled", "settled"]
-    assert [record[3] for record in sweep([32, 34], 0.7)] == ["settled", "unsettled"]
-    decaying = sweep([32, 33], 0.7)
-    assert decaying[1][3] == "settled"
-    # 40 ps decaying at 20 ns: under 4 ps over 10 ns after 40 ns, the spread before it twice as large
-    assert 40e-9 <= decaying[1][2] - decaying[1][1] <= 50e-9
-
-
 def test_stepper_with_a_fixed_dwell_enters_every_code():
     def slipping(time, code):
         return 0.0 if code < 33 else (time % 100e-9) / 100e-9 * PERIOD
