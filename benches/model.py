@@ -43,10 +43,9 @@ PATH_CODES = [16, 24, 32, 40, 48]
 LOW_CODES = [16, 15, 8, 4, 0]
 HIGH_CODES = [48, 49, 52, 56, 60, 63]
 STEP_CODES = {15: 16, 49: 48}  # code entered by a one-code step: the code before it
-# The detune DAC switches a segment of eight codes at a time, so the free-running frequency is close to linear
-# between the segments' ends. From 16 to 48 the clock path's phases carry the table and the frequency only
-# places the codes between them in Adler's theta, so 24 and 40 are left out (0.002 UI on the baseline tables).
-FREE_CODES = [0, 8, 16, 48, 56, 63]
+# The detune DAC switches a segment of eight codes at a time, so the free-running frequency is taken at the
+# segments' ends and linear between them (0.13 to 0.36 MHz off at the codes measured between them at tt).
+FREE_CODES = [0, 8, 16, 24, 40, 48, 56, 63]
 
 # Ring-alone sweeps. The first code only carries the clock path's phase over, so it is held as the clock path
 # deck holds its codes, and the one-code steps as the ring bench holds its codes. Past the clock path's codes the
