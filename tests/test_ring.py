@@ -535,6 +535,17 @@ def test_stepper_ends_a_side_at_a_slip_or_at_the_longest_hold():
     assert records[1][2] - records[1][1] == pytest.approx(20 * PERIOD, abs=PERIOD)
 
 
+def test_stepper_holds_a_code_to_its_own_bound():
+    tight = drive(ring.Stepper([32, 33, 34]), settling_lag())
+    loose = drive(ring.Stepper([32, 33, 34], bounds={34: (4e-12, 10e-9)}), settling_lag())
+    assert [record[3] for record in loose] == ["settled"] * 3
+    assert loose[1][2] - loose[1][1] == pytest.approx(tight[1][2] - tight[1][1])
+    # 10 ps step, tau 5 ns: the change over 10 ns falls to 4 ps 15 ns after the first edge of the code
+    assert 15e-9 <= loose[2][2] - loose[2][1] <= 20.5e-9 < tight[2][2] - tight[2][1]
+    short = drive(ring.Stepper([32, 33], bounds={33: (1e-12, 5e-9)}), settling_lag())
+    assert short[1][2] - short[1][1] < tight[1][2] - tight[1][1]
+
+
 def test_stepper_with_a_fixed_dwell_enters_every_code():
     def slipping(time, code):
         return 0.0 if code < 33 else (time % 100e-9) / 100e-9 * PERIOD
