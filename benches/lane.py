@@ -3,6 +3,7 @@ import importlib.util
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import margin  # noqa: E402
+from model import margin, measured  # noqa: E402
 from santilo import characterise, measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
@@ -20,15 +21,8 @@ from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bu
 
 DATA_DELAY = 0.5e-9  # d0..d7 change this long after clk200 rises
 RESET = 5e-9
-SEEDS = {"victim": 0x7F, "aggressor_a": 0x35, "aggressor_b": 0x5A}
-
-MID_CODE = 32
-SCAN_CODES = [8, 16, 24, 32, 40, 48, 56]
-SCAN_STEP = 25e-9
-SCAN_LOCK = 35e-9  # extra time on the first scanned code for the ring to start and lock
-SCAN_AVERAGE = 10e-9  # ck0 edges averaged at the end of each code's step
-EYE_RUN = 45e-9
-EYE_BEGIN = START + 3 * WORD
+SEEDS = margin.SEEDS
+MID_CODE = ring.MID_CODE
 
 # From power-up at an end code the ring pulls into lock slowly, as it sits near its lock edge: at tt, code 56 on
 # the ring with the DAC on its own bias diode, rx_clk200 was still 60 ps from its final phase at 40 ns and within
@@ -37,16 +31,23 @@ LOCK = 60e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
+SETTLED = 5e-12  # ck0 within this of its final phase counts as settled
+FINAL_EDGES = 16  # ck0 rises that give the final phase
+
+# PRBS7 repeats every 127 bits, an odd count, so 127 ring periods put every bit of the pattern at every slicer.
+MODEL_CYCLES = 127
+SAMPLING_LIMIT = 20e-12  # model against transistor sampling instants, as the design review asks
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
-PHASE_LOAD = 30e-15  # slicer clock pin, retimer clock buffer and wire on each phase in the scan
 
 # Slicer probes in the lane, ck0 to ck270 in slicer order
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 CLOCK_PAD = ("v(clock_far)", "v(vref)")
+TRANSMIT_PAD = "v(tx_pad)"
 PINS = [f"v(xlane.xreceive.{name})" for name in PHASES]
 OUTPUTS = [(f"v(xlane.xreceive.xslicer{index}.outn)", f"v(xlane.xreceive.xslicer{index}.outp)")
            for index in range(len(PHASES))]
+TRAINING_FIGURES = "training.figures"
 
 
 def bench_module(name):
@@ -57,6 +58,7 @@ def bench_module(name):
 
 
 model_bench = bench_module("model")
+logic_bench = bench_module("logic")
 
 
 # SOURCES
@@ -90,90 +92,6 @@ def aggressor_sources(count, offset, pad=pad_esd):
             "vaggressor_vdd aggressor_vdd 0 {vdd}"]
 
 
-# DECKS
-
-
-# DETUNE SCAN
-
-def scan_codes():
-    """Code schedule: the first code also covers start-up and lock."""
-    schedule = []
-    begin = 0.0
-    for index, code in enumerate(SCAN_CODES):
-        length = SCAN_STEP + (SCAN_LOCK if index == 0 else 0.0)
-        schedule.append((code, begin, begin + length))
-        begin += length
-    return schedule
-
-
-def code_sources(schedule, band):
-    """Band pins static, code pins stepped by PWL through 1 kohm."""
-    lines = static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)}, "pin_")
-    for bit in range(6):
-        changes = [(begin, code >> bit & 1) for code, begin, _ in schedule[1:]]
-        lines.append(f"vcode{bit} code{bit}_source 0 {pwl(changes, schedule[0][0] >> bit & 1)}")
-        lines.append(f"rcode{bit} code{bit}_source code{bit} 1k")
-    return lines
-
-
-def sampling_phases(folder, band, capacitance):
-    """ck0 phase of a ring on the bus end, modulo one UI after the transmit grid, for each scanned code."""
-    schedule = scan_codes()
-    stop = schedule[-1][2]
-    body = [*clock_sources(), *bias_sources(), *clock_lane("clock_vdd", capacitance),
-            "* RING AT THE BUS END",
-            "vdata_vdd data_vdd 0 {vdd}",
-            *code_sources(schedule, band), *static_pins({"inject_enable": 1}, "pin_"),
-            f"xring {bus_end('p')} {bus_end('n')} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
-            "code0 code1 code2 code3 code4 code5 ck0_ring ck90_ring ck180_ring ck270_ring data_vdd 0 ring",
-            *[f"cphase{angle} ck{angle}_ring 0 {PHASE_LOAD:.3e}" for angle in (0, 90, 180, 270)]]
-    control = ["save v(ck0_ring)", f"tran 5p {stop:.4e} 0 20p", *write_control("scan.txt", ["v(ck0_ring)"]),
-               *ngspice.STATISTICS]
-    ngspice.run(deck("lane detune scan", body, control), folder, "scan")
-    table = ngspice.read_table(Path(folder) / "scan.txt", ["time", "v(ck0_ring)"])
-    edges = measure.crossings(table["time"], table["v(ck0_ring)"], ngspice.supply_vdd() / 2, +1)
-    phases = {}
-    for code, _, end in schedule:
-        chosen = edges[(edges > end - SCAN_AVERAGE) & (edges <= end)]
-        if chosen.size >= 3 and numpy.all(numpy.abs(numpy.diff(chosen) - PERIOD) < 0.02 * PERIOD):
-            phases[code] = ring.circular_mean(chosen - START, UI)
-    if not phases:
-        raise MeasurementError("the ring locked at none of the scanned codes")
-    return phases
-
-
-def circular_distance(first, second, period):
-    difference = (first - second) % period
-    return min(difference, period - difference)
-
-
-def eye_centre(folder):
-    """Eye centre at the slicer input and the launch phase at the transmit pad, both after the transmit grid."""
-    words = prbs_words(int(EYE_RUN / WORD) + 1, SEEDS["victim"])
-    body = [*clock_sources(), *data_sources(words), *bias_sources(),
-            "* DATA PATH",
-            "vdata_vdd data_vdd 0 {vdd}",
-            "xtransmit d0 d1 d2 d3 d4 d5 d6 d7 clk200 ck0 ck90 ck180 ck270 tx_pad data_vdd 0 tx_lane",
-            "xchannel quiet_a tx_pad quiet_b_near quiet_a_far rx_pad quiet_b 0 channel_coupled",
-            "rquiet_a quiet_a 0 50", "rquiet_b quiet_b 0 50",
-            pad_esd("pad_a_far", "quiet_a_far", "data_vdd"),
-            pad_esd("pad_b_near", "quiet_b_near", "data_vdd"),
-            "xpad rx_pad slicer_in data_vdd 0 pad_esd",
-            *[f"xslicer{index} slicer_in vref 0 q{index} data_vdd 0 slicer" for index in range(4)]]
-    control = ["save v(slicer_in) v(tx_pad)", f"tran 5p {EYE_RUN:.4e} 0 20p",
-               *write_control("eye_centre.txt", ["v(slicer_in)", "v(tx_pad)"]), *ngspice.STATISTICS]
-    ngspice.run(deck("lane eye centre", body, control), folder, "eye_centre")
-    table = ngspice.read_table(Path(folder) / "eye_centre.txt", ["time", "v(slicer_in)", "v(tx_pad)"])
-    level = ngspice.supply_vdd() / 2
-    received = measure.eye(table["time"], table["v(slicer_in)"], level, EYE_BEGIN, EYE_RUN, reference=START)
-    launched = measure.eye(table["time"], table["v(tx_pad)"], level, EYE_BEGIN, EYE_RUN, reference=START)
-    return received.centre, (launched.centre - UI / 2) % UI
-
-
-def choose_code(phases, centre):
-    return min(phases, key=lambda code: (circular_distance(phases[code], centre, UI), abs(code - MID_CODE)))
-
-
 # WHOLE LANE
 
 def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
@@ -194,7 +112,8 @@ def lane_deck(band, code, capacitance, aggressor_offset, stop=LANE_STOP):
             "code0 code1 code2 code3 code4 code5 reset rxd0 rxd1 rxd2 rxd3 rxd4 rxd5 rxd6 rxd7 rx_clk200 "
             "data_vdd 0 lane"]
     vectors = [f"v(rxd{bit})" for bit in range(8)] + ["v(rx_clk200)", slicer, "i(vdata_vdd)", "i(vclock_vdd)",
-                                                      *CLOCK_PAD, *PINS, *[name for pair in OUTPUTS for name in pair]]
+                                                      *CLOCK_PAD, *PINS, *[name for pair in OUTPUTS for name in pair],
+                                                      TRANSMIT_PAD]
     # A 50 ps step ceiling: every edge is still resolved by the error control, and quiet stretches cost less.
     control = ["save " + " ".join(vectors), f"tran 5p {stop:.4e} 0 50p", "rusage all",
                *write_control("lane.txt", vectors), *ngspice.STATISTICS]
@@ -279,12 +198,22 @@ def slicer_edges(times, pins, vdd, start, stop):
     return edges
 
 
-def timing_margin(times, slicer_input, pins, vdd, start, stop):
-    """Timing margin of the transistor lane by the model's own rule, the slicer input's mid-supply crossings
-    against the rises of each slicer's clock pin from start to stop."""
+def timing_margin(times, slicer_input, pins, vdd, start, stop, sampling_offset_s=0.0, threshold_offset_s=0.0):
+    """Timing margin of the transistor lane by the model's own rule: the slicer input's mid-supply crossings
+    against each slicer's sampling instant, its clock pin's rise from start to stop plus sampling_offset_s. A
+    rising crossing counts threshold_offset_s later and a falling one as much earlier, as the model moves them."""
     if len(pins) != len(PHASES):
         raise MeasurementError(f"{len(pins)} slicer clock pins given, not {len(PHASES)}")
-    return margin.waveform_margin(times, slicer_input, vdd / 2, slicer_edges(times, pins, vdd, start, stop), UI)
+    for name, value in (("sampling offset", sampling_offset_s), ("threshold offset", threshold_offset_s)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) > UI / 2:
+            raise MeasurementError(f"the slicer's {name} {value!r} is not a time within half a UI")
+    level = vdd / 2
+    moved = [measure.crossings(times, slicer_input, level, sense) + margin.crossing_shift_s(threshold_offset_s,
+                                                                                            sense > 0)
+             for sense in (+1, -1)]
+    crossings = numpy.sort(numpy.concatenate(moved))
+    instants = [rises + sampling_offset_s for rises in slicer_edges(times, pins, vdd, start, stop)]
+    return margin.timing_margin(crossings, instants, UI)
 
 
 def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
@@ -309,25 +238,85 @@ def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
     return result
 
 
-def scanned_ui(phases, code):
-    """Scanned ck0 phase of code against the mid code's in UI, unwrapped over the scanned codes between them, each
-    step taken within half a UI. The scan reads phases modulo a UI, and the deskew range spans close to 2 UI."""
-    if MID_CODE not in phases or code not in phases:
-        raise MeasurementError(f"the scan has no locked phase at code {MID_CODE} or {code}")
-    step = 1 if code > MID_CODE else -1
-    path = [scanned for scanned in SCAN_CODES if step * MID_CODE <= step * scanned <= step * code]
-    path = sorted(path, key=lambda scanned: step * scanned)
-    missing = [scanned for scanned in path if scanned not in phases]
-    if missing:
-        raise MeasurementError(f"the scan did not lock at code {missing[0]}, between code {MID_CODE} and {code}")
-    moved = sum(math.remainder(phases[after] - phases[before], UI) for before, after in zip(path, path[1:]))
-    return moved / UI
+def settled_time(edges, period=PERIOD, tolerance=SETTLED, final=FINAL_EDGES):
+    """Time of the first clock edge after which every edge stays within tolerance of the final phase, the
+    circular mean of the last final edges against the period's grid; None when those edges spread wider."""
+    edges = numpy.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 * final or not numpy.all(numpy.isfinite(edges)):
+        raise MeasurementError(f"{edges.size} clock edges are too few to find the settled phase")
+    if numpy.any(numpy.diff(edges) <= 0):
+        raise MeasurementError("clock edges run backwards")
+    reference = ring.circular_mean(edges[-final:], period)
+    errors = numpy.abs((edges - reference + period / 2) % period - period / 2)
+    outside = numpy.flatnonzero(errors > tolerance)
+    if outside.size and outside[-1] >= edges.size - final:
+        return None
+    return float(edges[outside[-1] + 1]) if outside.size else float(edges[0])
 
 
-def expected_decisions(phases, code):
-    """Pad to decision delay of each slicer at code by the model bench's rule: its guess at the mid code, moved by
-    the scanned phase of code."""
-    return [model_bench.CLOCK_DELAY_GUESS_S + (tap + scanned_ui(phases, code)) * UI for tap in range(len(PHASES))]
+# MODEL AGAINST TRANSISTORS
+
+def trained_codes(path):
+    """Band and detune codes of lane 0, the transistor lane, from the training's figure file."""
+    try:
+        figures = logic_bench.figure_file(path)
+    except logic_bench.BenchError as error:
+        raise MeasurementError(f"the training gave no codes: {error}") from None
+    codes = []
+    for name, highest in (("band_code_trained", 127), ("detune_code_trained", 63)):
+        value = figures.get(name)
+        if value is None or not math.isfinite(value) or value != round(value) or not 0 <= value <= highest:
+            raise MeasurementError(f"the training gave {name} = {value}, not a code from 0 to {highest}")
+        codes.append(int(value))
+    return tuple(codes)
+
+
+def aggressor_offset_s(parameters, found):
+    """Launch of the aggressors' bits after the transmit grid, modulo a UI, where the model launches them with the
+    victim's: the model puts the victim's mean data crossing at the clock pad's rise, found.reference_s after
+    the victim's launch, and clock and data leave through identical cells."""
+    source = parameters.get("source_delay_s")
+    reference = getattr(found, "reference_s", None)
+    for name, value in (("source_delay_s", source), ("the data's crossing delay", reference)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < 10e-9:
+            raise MeasurementError(f"{name} {value!r} is not a delay")
+    return (source - reference) % UI
+
+
+def model_instants(parameters, phase_ui):
+    """The model's sampling instant of each slicer after the clock pad's rise, with ck0 at phase_ui (UI against
+    the mid code): its clock delay, the tap, the phase and the slicer's spacing error."""
+    delay = parameters.get("clock_delay_s")
+    errors = parameters.get("spacing_errors_s")
+    values = [delay, phase_ui, *(errors if isinstance(errors, list) else [None])]
+    if (not isinstance(errors, list) or len(errors) != len(PHASES)
+            or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)):
+        raise MeasurementError("the model's clock delay, spacing errors or phase is missing or not a number")
+    return [delay + (tap + phase_ui) * UI + errors[tap] for tap in range(len(PHASES))]
+
+
+def instant_differences(model, transistor):
+    """Transistor less model sampling instant of each slicer."""
+    if len(model) != len(PHASES) or len(transistor) != len(PHASES):
+        raise MeasurementError(f"sampling instants need {len(PHASES)} slicers on both sides")
+    if not all(math.isfinite(value) for value in [*model, *transistor]):
+        raise MeasurementError("a sampling instant is not a number")
+    return [late - early for early, late in zip(model, transistor)]
+
+
+def margin_error_pct(model_ui, transistor_ui):
+    """The model's error on timing margin against the transistors', in percent of the transistors'."""
+    for name, value in (("model", model_ui), ("transistor", transistor_ui)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"the {name} margin {value!r} is not a number")
+    if not transistor_ui > 0:
+        raise MeasurementError(f"the transistor margin {transistor_ui:.4f} UI leaves no margin to compare with")
+    return 100 * abs(model_ui - transistor_ui) / transistor_ui
+
+
+def own_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
 
 
 def eye_plot(path, times, values, window, vdd, title):
@@ -356,76 +345,110 @@ def eye_plot(path, times, values, window, vdd, title):
 # MAIN
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).absolute()
     corner = os.environ.get("SIGNOFF_CORNER", f"corner of {ngspice.header().name}")
     vdd = ngspice.supply_vdd()
 
-    # band and detune codes
-    band, free_running = ring.band_code(folder)
-    capacitance = ring_input_capacitance(folder, band, MID_CODE, "lane")
-    phases = sampling_phases(folder, band, capacitance)
-    centre, launch = eye_centre(folder)
-    code = choose_code(phases, centre)
-    print(f"band_code = {band}")
-    print(f"free_running_mhz = {free_running:.2f}")
-    print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
-    for scanned in SCAN_CODES:
-        if scanned in phases:
-            print(f"ck0_phase_code{scanned}_ps = {phases[scanned] * 1e12:.1f}")
-        else:
-            print(f"note: the ring was not locked at the end of detune code {scanned}")
-    print(f"eye_centre_ps = {centre * 1e12:.1f}")
-    print(f"detune_code = {code}")
-    print("note: band and detune codes are provisional, from this bench's own scan, until the logic's training exists")
+    # MODEL AND TRAINING
+    measurement_cpu = model_bench.measurements(folder)
+    failed = model_bench.training(folder)
+    training_cpu = cpu_seconds() - measurement_cpu
+    for case in failed:
+        print(f"note: training case {case} failed; the lane runs on the codes it wrote")
+    band, code = trained_codes(folder / TRAINING_FIGURES)
+    table, parameters = measured.read(folder)
+    found = measured.crossings(parameters, measured.responses(parameters))
+    offset = aggressor_offset_s(parameters, found)
+    print(f"aggressor_offset_ps = {offset * 1e12:.1f}")
+    print("note: the aggressors launch where the model launches them, with the victim's bits, found from the clock "
+          "source to pad delay less the model's data crossing delay")
 
-    # whole lane
-    text, words, vectors = lane_deck(band, code, capacitance, launch)
+    # WHOLE LANE
+    capacitance = ring_input_capacitance(folder, band, MID_CODE, "lane", name="lane_inject_capacitance")
+    text, words, vectors = lane_deck(band, code, capacitance, offset)
     before = cpu_seconds()
     log = ngspice.run(text, folder, "lane", minutes=60)
     lane_cpu = cpu_seconds() - before
     steps = time_points(log)
-    table = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
-    figures = analyse(table, words, vdd, vectors[9])
+    table_lane = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
+    times, slicer = table_lane["time"], table_lane[vectors[9]]
+    figures = analyse(table_lane, words, vdd, vectors[9])
+    print(f"inject_capacitance_ff = {capacitance * 1e15:.2f}")
     for name in ("prbs7_errors", "prbs7_bits", "latency_bits"):
         print(f"{name} = {figures[name]}")
     print(f"eye_width_ui = {figures['eye_width_ui']:.3f}")
     print(f"energy_pj_per_bit = {figures['energy_pj_per_bit']:.3f}")
     print(f"rx_clk200_wander_ps = {figures['clock_wander'] * 1e12:.1f}")
     print(f"rx_clk200_drift_ps = {figures['clock_drift'] * 1e12:.1f}")
+    pins = [table_lane[name] for name in PINS]
+    settled = settled_time(measure.crossings(times, pins[0], vdd / 2, +1))
+    if settled is None:
+        print(f"note: ck0 spreads by more than {SETTLED * 1e12:.0f} ps over its last {FINAL_EDGES} rises")
+    else:
+        print(f"ck0_settled_ns = {settled * 1e9:.1f}")
+    print(f"note: compared words from {LOCK * 1e9:.0f} ns; ck0 settled is its first rise after which every rise "
+          f"stays within {SETTLED * 1e12:.0f} ps of its final phase")
 
-    # timing margin and sampling instants
+    # TIMING MARGIN
     # Clock edges stop a word before the window's end so that each one has a crossing after it (PRBS7 runs are
     # at most 7 bits), and pad rises two words before it so that each one's decisions lie within the run.
     begin, end = figures["window"]
-    pins = [table[name] for name in PINS]
-    timing = timing_margin(table["time"], table[vectors[9]], pins, vdd, begin, end - WORD)
-    for side, seconds, ui in (("left", timing.early_s, timing.early_ui), ("right", timing.late_s, timing.late_ui),
-                              (None, timing.smallest_s, timing.smallest_ui)):
-        name = f"margin_{side}" if side else "margin"
-        print(f"{name}_ps = {seconds * 1e12:.1f}")
-        print(f"{name}_ui = {ui:.4f}")
-    print(f"note: {PHASES[timing.early_slicer]} sets the left margin and {PHASES[timing.late_slicer]} the right")
-    pad = table[CLOCK_PAD[0]] - table[CLOCK_PAD[1]]
-    outputs = [(table[negative], table[positive]) for negative, positive in OUTPUTS]
-    instants = sampling_instants(table["time"], pad, pins, outputs, vdd, begin, end - 2 * WORD,
-                                 expected_decisions(phases, code))
-    for name, ((pin, pin_spread), (decision, decision_spread), (one, _), (zero, _)) in zip(PHASES, instants):
+    transistor = timing_margin(times, slicer, pins, vdd, begin, end - WORD, parameters["sampling_offset_s"],
+                               parameters["threshold_offset_s"])
+    model = measured.margin_at(table, parameters, found, band, code, MODEL_CYCLES)
+    for side, result in (("model", model), ("transistor", transistor)):
+        print(f"margin_{side}_early_ui = {result.early_ui:.4f}")
+        print(f"margin_{side}_late_ui = {result.late_ui:.4f}")
+        print(f"margin_{side}_ui = {result.smallest_ui:.4f}")
+        print(f"margin_{side}_ps = {result.smallest_s * 1e12:.1f}")
+        print(f"note: {side} margin set by {PHASES[result.early_slicer]} before its sampling instant and "
+              f"{PHASES[result.late_slicer]} after it")
+    print(f"margin_error_pct = {margin_error_pct(model.smallest_ui, transistor.smallest_ui):.2f}")
+    print("note: both margins are taken at each slicer's sampling instant, its clock pin's mid-supply rise plus the "
+          "slicer's sampling offset from the model bench, with rising crossings moved by its threshold offset and "
+          f"falling ones the other way; the model over {MODEL_CYCLES} ring periods, the transistors over the "
+          "compared words")
+
+    # SAMPLING INSTANTS
+    pad = table_lane[CLOCK_PAD[0]] - table_lane[CLOCK_PAD[1]]
+    outputs = [(table_lane[negative], table_lane[positive]) for negative, positive in OUTPUTS]
+    expected = model_instants(parameters, measured.settled_phase_ui(table, band, code))
+    instants = sampling_instants(times, pad, pins, outputs, vdd, begin, end - 2 * WORD, expected)
+    offset_s = parameters["sampling_offset_s"]
+    differences = instant_differences(expected, [pin + offset_s for (pin, _), *_ in instants])
+    for name, model_s, difference, ((pin, pin_spread), (decision, spread), (one, _), (zero, _)) in zip(
+            PHASES, expected, differences, instants):
+        print(f"sampling_model_{name}_ps = {model_s * 1e12:.1f}")
+        print(f"sampling_transistor_{name}_ps = {(pin + offset_s) * 1e12:.1f}")
+        print(f"sampling_difference_{name}_ps = {difference * 1e12:.1f}")
         print(f"pad_to_pin_{name}_ps = {pin * 1e12:.1f}")
         print(f"pad_to_pin_{name}_spread_ps = {pin_spread * 1e12:.1f}")
         print(f"pad_to_decision_{name}_ps = {decision * 1e12:.1f}")
-        print(f"pad_to_decision_{name}_spread_ps = {decision_spread * 1e12:.1f}")
+        print(f"pad_to_decision_{name}_spread_ps = {spread * 1e12:.1f}")
         print(f"pad_to_decision_one_{name}_ps = {one * 1e12:.1f}")
         print(f"pad_to_decision_zero_{name}_ps = {zero * 1e12:.1f}")
+    worst = max(differences, key=abs)
+    print(f"sampling_difference_worst_ps = {abs(worst) * 1e12:.1f}")
+    if abs(worst) > SAMPLING_LIMIT:
+        print(f"note: a sampling instant lies {worst * 1e12:+.1f} ps from the model's, against "
+              f"{SAMPLING_LIMIT * 1e12:.0f} ps")
+    print("note: sampling instants run from the clock pad's rise to the clock pin's rise plus the sampling offset, "
+          "for a one and a zero alike; the decisions are printed beside them, and a zero comes later")
 
-    print(f"simulated_ns = {sum(found['simulated_s'] for found in ngspice.transients(folder).values()) * 1e9:.1f}")
+    # CPU
+    lane_ns = ngspice.transients(folder)["lane"]["simulated_s"] * 1e9
+    print(f"lane_simulated_ns = {lane_ns:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
     print(f"lane_accepted_points = {steps['accepted']}")
     print(f"lane_rejected_points = {steps['rejected']}")
-    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    print(f"measurement_cpu_s = {measurement_cpu:.1f}")
+    print(f"training_cpu_s = {training_cpu:.1f}")
+    print(f"bench_cpu_s = {cpu_seconds() + own_cpu_seconds():.1f}")
+    print("note: bench_cpu_s counts this script's own time with its simulators'")
 
     # The figures stand without the plot, so a missing matplotlib is a note, not a failure.
     try:
-        eye_plot(folder / "eye.png", table["time"], table[vectors[9]], figures["window"], vdd,
+        eye_plot(folder / "eye.png", times, slicer, figures["window"], vdd,
                  f"{corner} schematic, ngspice transient")
     except ImportError:
         print("note: eye.png not written because matplotlib is not installed")
@@ -434,6 +457,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, MeasurementError, ImportError, OSError) as error:
+    except (ngspice.SimulationError, ValueError, KeyError, ImportError, OSError, logic_bench.BenchError) as error:
         print(f"lane bench stopped: {error}", file=sys.stderr)
         sys.exit(1)

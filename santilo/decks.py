@@ -152,7 +152,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def ring_input_capacitance(folder, band, code, bench):
+def ring_input_capacitance(folder, band, code, bench, name="inject_capacitance"):
     """Capacitance of one lane's inject_p input at the bus common mode, 400 MHz, injection enabled."""
     pins = code_pins(band, code) | {"inject_enable": 1}
     body = [*bias_sources(), *static_pins(pins, "pin_"),
@@ -163,7 +163,7 @@ def ring_input_capacitance(folder, band, code, bench):
             "code0 code1 code2 code3 code4 code5 ck0 ck90 ck180 ck270 vdd 0 ring"]
     control = ["ac lin 1 400meg 400meg", "let inject_capacitance = -imag(i(vinject_p))/(2*pi*400e6)",
                "print inject_capacitance"]
-    log = ngspice.run(deck(f"{bench} ring input capacitance", body, control), folder, "inject_capacitance")
+    log = ngspice.run(deck(f"{bench} ring input capacitance", body, control), folder, name)
     value = ngspice.measures(log).get("inject_capacitance")
     if value is None or not 0 < value < 1e-12:
         raise MeasurementError(f"ring input capacitance {value} is not plausible")

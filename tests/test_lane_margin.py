@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import sys
 from pathlib import Path
 
@@ -69,6 +70,34 @@ def test_margin_known_answer_in_both_orders(times, delays, left_slicer, right_sl
     assert found.early_ui == pytest.approx(0.4, abs=1e-4)
     assert found.late_ui == pytest.approx(0.44, abs=1e-4)
     assert (found.early_slicer, found.late_slicer) == (left_slicer, right_slicer)
+
+
+@pytest.mark.parametrize("sampling, threshold", [(30e-12, 5e-12), (30e-12, -5e-12), (-20e-12, 5e-12)])
+def test_margin_at_the_sampling_instant_with_the_threshold_offset(times, sampling, threshold):
+    # Every pin 300 ps after its crossing: the instant is 300 ps plus the sampling offset after the latest
+    # crossing, and a rising crossing moves by the threshold offset one way, a falling one the other.
+    found = bench.timing_margin(times, alternating_data(times), slicer_pins(times, [300e-12] * 4), VDD, FIRST + UI,
+                                FIRST + CYCLES * PERIOD, sampling, threshold)
+    assert found.early_s == pytest.approx(300e-12 + sampling - abs(threshold), abs=0.01e-12)
+    assert found.late_s == pytest.approx(UI - 300e-12 - sampling - abs(threshold), abs=0.01e-12)
+
+
+def test_margin_threshold_offset_delays_rising_crossings(times):
+    # Slicers 0 and 2 sample after a rising crossing, 1 and 3 after a falling one.
+    delays = (300e-12, 250e-12, 300e-12, 300e-12)
+    later = bench.timing_margin(times, alternating_data(times), slicer_pins(times, delays), VDD, FIRST + UI,
+                                FIRST + CYCLES * PERIOD, 0.0, 40e-12)
+    earlier = bench.timing_margin(times, alternating_data(times), slicer_pins(times, delays), VDD, FIRST + UI,
+                                  FIRST + CYCLES * PERIOD, 0.0, -40e-12)
+    assert (later.early_s, later.early_slicer) == (pytest.approx(260e-12, abs=0.01e-12), 0)
+    assert (earlier.early_s, earlier.early_slicer) == (pytest.approx(210e-12, abs=0.01e-12), 1)
+
+
+@pytest.mark.parametrize("sampling, threshold", [(float("nan"), 0.0), (0.0, None), (UI, 0.0)])
+def test_margin_refuses_a_garbled_offset(times, sampling, threshold):
+    with pytest.raises(MeasurementError):
+        bench.timing_margin(times, alternating_data(times), slicer_pins(times, [300e-12] * 4), VDD, FIRST + UI,
+                            FIRST + CYCLES * PERIOD, sampling, threshold)
 
 
 def test_margin_takes_the_smaller_side(times):
@@ -187,40 +216,149 @@ def test_sampling_instants_need_every_slicer(times):
                                 guesses()[:3])
 
 
-def scan(steps_ui):
-    """Scanned phases modulo a UI, code 32 at 100 ps, each scanned code steps_ui[code] UI after the one nearer 32."""
-    phases = {bench.MID_CODE: 100e-12}
-    for direction in (-1, 1):
-        codes = sorted(bench.SCAN_CODES, key=lambda code: direction * code)
-        codes = [code for code in codes if direction * code > direction * bench.MID_CODE]
-        previous = bench.MID_CODE
-        for code in codes:
-            phases[code] = phases[previous] + steps_ui[code] * UI
-            previous = code
-    return {code: value % UI for code, value in phases.items()}
+# SETTLING OF THE RING
+
+def settling_edges(errors):
+    return bench.START + PERIOD * numpy.arange(len(errors)) + 1.1e-9 + numpy.asarray(errors)
 
 
-STEPS_UI = {24: 0.25, 16: 0.32, 8: 0.40, 40: -0.2, 48: -0.17, 56: -0.28}  # the lane scan at tt, band 49
+def test_settled_time_is_the_edge_after_the_last_one_outside():
+    errors = numpy.zeros(60)
+    errors[:10] = numpy.linspace(-200e-12, -20e-12, 10)
+    errors[14] = 6e-12
+    edges = settling_edges(errors)
+    assert bench.settled_time(edges) == pytest.approx(edges[15], abs=1e-15)
 
 
-@pytest.mark.parametrize("code, expected", [(32, 0.0), (24, 0.25), (16, 0.57), (8, 0.97), (40, -0.2),
-                                            (56, -0.65)])
-def test_scanned_phase_unwraps_past_half_a_ui(code, expected):
-    assert bench.scanned_ui(scan(STEPS_UI), code) == pytest.approx(expected, abs=1e-9)
+def test_settled_time_of_a_ring_settled_from_the_start_and_one_moving_the_other_way():
+    edges = settling_edges(numpy.full(40, 3e-12))
+    assert bench.settled_time(edges) == pytest.approx(edges[0], abs=1e-15)
+    errors = numpy.zeros(40)
+    errors[20] = -5.5e-12
+    edges = settling_edges(errors)
+    assert bench.settled_time(edges) == pytest.approx(edges[21], abs=1e-15)
 
 
-def test_scanned_phase_needs_every_code_between():
-    phases = scan(STEPS_UI)
-    del phases[24]
-    assert bench.scanned_ui(phases, 40) == pytest.approx(-0.2, abs=1e-9)
+def test_settled_time_across_the_period_boundary():
+    # final phase just after the grid, with early edges just before it: a small error, not a period
+    errors = numpy.full(40, 1e-12 - 1.1e-9)
+    errors[5] = -3e-12 - 1.1e-9
+    edges = settling_edges(errors)
+    assert bench.settled_time(edges) == pytest.approx(edges[0], abs=1e-15)
+
+
+def test_settled_time_is_none_while_the_ring_still_moves():
+    edges = settling_edges(numpy.linspace(-100e-12, 0.0, 40))
+    assert bench.settled_time(edges) is None
+
+
+@pytest.mark.parametrize("edges", [settling_edges(numpy.zeros(10)), settling_edges(numpy.zeros(40))[::-1],
+                                   numpy.append(settling_edges(numpy.zeros(40)), numpy.nan)])
+def test_settled_time_refuses_too_few_or_garbled_edges(edges):
     with pytest.raises(MeasurementError):
-        bench.scanned_ui(phases, 16)
-    del phases[bench.MID_CODE]
+        bench.settled_time(edges)
+
+
+# TRAINED CODES
+
+def figure_file(folder, text):
+    path = folder / "training.figures"
+    path.write_text(text)
+    return path
+
+
+def test_trained_codes_from_the_figures(tmp_path):
+    path = figure_file(tmp_path, "training_us = 12.1200\nband_code_trained = 49\ndetune_code_trained = 17\n"
+                                 "margin_ui = 0.4735\n")
+    assert bench.trained_codes(path) == (49, 17)
+
+
+@pytest.mark.parametrize("text", ["band_code_trained = 49\n", "detune_code_trained = 17\n",
+                                  "band_code_trained = 49\ndetune_code_trained = 17.5\n",
+                                  "band_code_trained = 128\ndetune_code_trained = 17\n",
+                                  "band_code_trained = 49\ndetune_code_trained = -1\n",
+                                  "band_code_trained = 49\ndetune_code_trained = nan\n",
+                                  "band_code_trained = 49\ndetune_code_trained seventeen\n",
+                                  "band_code_trained = 49\ndetune_code_trained = x\n", ""])
+def test_missing_or_garbled_training_codes_are_refused(tmp_path, text):
     with pytest.raises(MeasurementError):
-        bench.scanned_ui(phases, 40)
+        bench.trained_codes(figure_file(tmp_path, text))
 
 
-def test_expected_decisions_follow_the_scanned_phase():
-    guess = bench.model_bench.CLOCK_DELAY_GUESS_S
-    found = bench.expected_decisions(scan(STEPS_UI), 16)
-    assert found == pytest.approx([guess + (tap + 0.57) * UI for tap in range(4)], abs=1e-15)
+def test_no_training_figures_is_refused(tmp_path):
+    with pytest.raises(MeasurementError):
+        bench.trained_codes(tmp_path / "training.figures")
+
+
+# AGGRESSORS
+
+class Found:
+    def __init__(self, reference_s):
+        self.reference_s = reference_s
+
+
+def test_aggressors_launch_the_data_crossing_delay_before_the_clock_pad():
+    assert bench.aggressor_offset_s({"source_delay_s": 726.4e-12}, Found(215.0e-12)) == pytest.approx(
+        511.4e-12, abs=1e-16)
+    assert bench.aggressor_offset_s({"source_delay_s": 1.1e-9}, Found(0.2e-9)) == pytest.approx(
+        0.9e-9 - UI, abs=1e-16)
+    assert bench.aggressor_offset_s({"source_delay_s": 0.2e-9}, Found(0.3e-9)) == pytest.approx(
+        UI - 0.1e-9, abs=1e-16)
+
+
+@pytest.mark.parametrize("parameters, found", [({}, Found(0.2e-9)), ({"source_delay_s": float("nan")}, Found(0.2e-9)),
+                                               ({"source_delay_s": 0.7e-9}, Found(None)),
+                                               ({"source_delay_s": 0.7e-9}, object())])
+def test_aggressor_offset_refuses_a_missing_delay(parameters, found):
+    with pytest.raises(MeasurementError):
+        bench.aggressor_offset_s(parameters, found)
+
+
+# MODEL AGAINST TRANSISTORS
+
+MODEL = {"clock_delay_s": 1.2649e-9, "spacing_errors_s": [2e-12, 4.5e-12, -4e-12, -2.5e-12]}
+
+
+def test_model_instants_add_the_tap_the_phase_and_the_spacing_error():
+    found = bench.model_instants(MODEL, 0.25)
+    expected = [1.2649e-9 + (tap + 0.25) * UI + MODEL["spacing_errors_s"][tap] for tap in range(4)]
+    assert found == pytest.approx(expected, abs=1e-16)
+    assert found[0] == pytest.approx(1423.15e-12, abs=0.01e-12)
+    assert bench.model_instants(MODEL, -0.4)[3] == pytest.approx(1.2649e-9 + 2.6 * UI - 2.5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("parameters, phase", [({"spacing_errors_s": [0.0] * 4}, 0.0),
+                                               ({**MODEL, "spacing_errors_s": [0.0] * 3}, 0.0),
+                                               ({**MODEL, "clock_delay_s": "1.26 ns"}, 0.0),
+                                               (MODEL, float("nan")), (MODEL, None)])
+def test_model_instants_refuse_missing_parameters(parameters, phase):
+    with pytest.raises(MeasurementError):
+        bench.model_instants(parameters, phase)
+
+
+def test_instant_differences_are_transistor_less_model():
+    model = [1.0e-9, 1.6e-9, 2.2e-9, 2.9e-9]
+    transistor = [1.01e-9, 1.59e-9, 2.2e-9, 2.93e-9]
+    assert bench.instant_differences(model, transistor) == pytest.approx([10e-12, -10e-12, 0.0, 30e-12], abs=1e-16)
+    assert bench.instant_differences(transistor, model) == pytest.approx([-10e-12, 10e-12, 0.0, -30e-12],
+                                                                         abs=1e-16)
+
+
+@pytest.mark.parametrize("model, transistor", [([1e-9] * 3, [1e-9] * 4), ([1e-9] * 4, [1e-9] * 3 + [math.nan])])
+def test_instant_differences_need_every_slicer(model, transistor):
+    with pytest.raises(MeasurementError):
+        bench.instant_differences(model, transistor)
+
+
+def test_margin_error_is_against_the_transistor_margin():
+    assert bench.margin_error_pct(0.40, 0.50) == pytest.approx(20.0, abs=1e-9)
+    assert bench.margin_error_pct(0.50, 0.40) == pytest.approx(25.0, abs=1e-9)
+    assert bench.margin_error_pct(0.4735, 0.4735) == pytest.approx(0.0, abs=1e-9)
+    assert bench.margin_error_pct(0.2, 0.1) == pytest.approx(100.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, transistor", [(None, 0.4), (0.4, None), (math.nan, 0.4), (0.4, math.inf),
+                                               (0.4, 0.0), (0.4, -0.1), ("0.4", 0.4)])
+def test_margin_error_refuses_a_missing_or_empty_margin(model, transistor):
+    with pytest.raises(MeasurementError):
+        bench.margin_error_pct(model, transistor)
