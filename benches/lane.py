@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import margin, measured  # noqa: E402
+from model import channel, margin, measured  # noqa: E402
 from santilo import characterise, measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
@@ -31,11 +31,13 @@ LOCK = 60e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
-SETTLED = 5e-12  # ck0 within this of its final phase counts as settled
+SETTLED = 2e-12  # ck0 settled within this of its final phase, on average
+AVERAGED_EDGES = 8  # ck0 rises averaged, since the data move each edge by about 3 ps
 FINAL_EDGES = 16  # ck0 rises that give the final phase
 
 # PRBS7 repeats every 127 bits, an odd count, so 127 ring periods put every bit of the pattern at every slicer.
-MODEL_CYCLES = 127
+PATTERN_BITS = 127
+MODEL_CYCLES = PATTERN_BITS
 SAMPLING_LIMIT = 20e-12  # model against transistor sampling instants, as the design review asks
 
 PAD_CORE_PORT = 1  # pad_esd: pad core vdd vss
@@ -241,20 +243,25 @@ def sampling_instants(times, pad, pins, outputs, vdd, start, stop, expected):
     return result
 
 
-def settled_time(edges, period=PERIOD, tolerance=SETTLED, final=FINAL_EDGES):
-    """Time of the first clock edge after which every edge stays within tolerance of the final phase, the
-    circular mean of the last final edges against the period's grid; None when those edges spread wider."""
+def settling(edges, lock, period=PERIOD, tolerance=SETTLED, final=FINAL_EDGES, average=AVERAGED_EDGES):
+    """Settling of a clock from its edges: the first edge from which every run of average edges keeps its mean
+    within tolerance of the final phase (the circular mean of the last final edges against the period's grid),
+    None when the final edges themselves do not, and that mean's error from the first edge after lock."""
     edges = numpy.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 2 * final or not numpy.all(numpy.isfinite(edges)):
         raise MeasurementError(f"{edges.size} clock edges are too few to find the settled phase")
     if numpy.any(numpy.diff(edges) <= 0):
         raise MeasurementError("clock edges run backwards")
+    if not edges[0] <= lock <= edges[-final]:
+        raise MeasurementError(f"no clock edge at {lock * 1e9:.1f} ns, before the final ones")
     reference = ring.circular_mean(edges[-final:], period)
-    errors = numpy.abs((edges - reference + period / 2) % period - period / 2)
-    outside = numpy.flatnonzero(errors > tolerance)
-    if outside.size and outside[-1] >= edges.size - final:
-        return None
-    return float(edges[outside[-1] + 1]) if outside.size else float(edges[0])
+    errors = (edges - reference + period / 2) % period - period / 2
+    means = numpy.convolve(errors, numpy.full(average, 1 / average), "valid")
+    outside = numpy.flatnonzero(numpy.abs(means) > tolerance)
+    at_lock = float(means[min(numpy.searchsorted(edges, lock), means.size - 1)])
+    if outside.size and outside[-1] >= edges.size - final - average + 1:
+        return None, at_lock
+    return (float(edges[outside[-1] + 1]) if outside.size else float(edges[0])), at_lock
 
 
 # MODEL AGAINST TRANSISTORS
@@ -284,6 +291,45 @@ def aggressor_offset_s(parameters, found):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value < 10e-9:
             raise MeasurementError(f"{name} {value!r} is not a delay")
     return (source - reference) % UI
+
+
+def transmit_alignment(times, pad, vdd, sent, offset, start, stop):
+    """The aggressors' bit index less the victim's at the transmit pad, modulo the PRBS7 period, and the pad's
+    mean crossing after the aggressors' launch grid (START + offset + whole UI). Each mid-supply crossing of the
+    pad from start to stop belongs to the aggressor bit launched nearest it, and exactly one lead must match every
+    crossing to a transition of the sent bits, in number and in direction."""
+    events = sorted((time, sense) for sense in (+1, -1) for time in measure.crossings(times, pad, vdd / 2, sense)
+                    if start <= time <= stop)
+    if len(events) < 16:
+        raise MeasurementError(f"the transmit pad crosses mid supply {len(events)} times from {start * 1e9:.1f} to "
+                               f"{stop * 1e9:.1f} ns")
+    places = (numpy.array([time for time, _ in events]) - START - offset) / UI
+    slots = numpy.floor(places + 0.5).astype(int)
+    senses = numpy.array([sense for _, sense in events])
+    sent = numpy.asarray(sent, dtype=int)
+    leads = []
+    for lead in range(PATTERN_BITS):
+        index = slots - lead
+        if index.min() < 1 or index.max() >= sent.size:
+            continue
+        moves = sent[index] - sent[index - 1]
+        transitions = numpy.count_nonzero(numpy.diff(sent[index.min() - 1:index.max() + 1]))
+        if numpy.array_equal(moves, senses) and transitions == len(events):
+            leads.append(lead)
+    if len(leads) != 1:
+        raise MeasurementError(f"the transmit pad's crossings match the sent bits at {len(leads)} leads, not one")
+    return leads[0], float(numpy.mean(places - slots)) * UI
+
+
+def aligned_crossings(parameters, steps, lead):
+    """The model's data crossings with each aggressor bit met by the victim bit lead places before it, as the
+    transmit pad shows them in the lane."""
+    if not isinstance(lead, int) or not 0 <= lead < PATTERN_BITS:
+        raise MeasurementError(f"lead {lead!r} is not a bit count within the PRBS7 period")
+    patterns = [measure.prbs7(PATTERN_BITS, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
+    first, second = ([pattern[(index + lead) % PATTERN_BITS] for index in range(PATTERN_BITS)]
+                     for pattern in patterns)
+    return channel.ChannelCrossings(steps, parameters["vdd"], first, second)
 
 
 def model_instants(parameters, phase_ui):
@@ -360,7 +406,8 @@ def main():
         print(f"note: training case {case} failed; the lane runs on the codes it wrote")
     band, code = trained_codes(folder / TRAINING_FIGURES)
     table, parameters = measured.read(folder)
-    found = measured.crossings(parameters, measured.responses(parameters))
+    steps = measured.responses(parameters)
+    found = measured.crossings(parameters, steps)
     offset = aggressor_offset_s(parameters, found)
     print(f"aggressor_offset_ps = {offset * 1e12:.1f}")
     print("note: the aggressors launch where the model launches them, with the victim's bits, found from the clock "
@@ -372,7 +419,7 @@ def main():
     before = cpu_seconds()
     log = ngspice.run(text, folder, "lane", minutes=60)
     lane_cpu = cpu_seconds() - before
-    steps = time_points(log)
+    points = time_points(log)
     table_lane = ngspice.read_table(folder / "lane.txt", ["time", *vectors])
     times, slicer = table_lane["time"], table_lane[vectors[9]]
     figures = analyse(table_lane, words, vdd, vectors[9])
@@ -384,20 +431,27 @@ def main():
     print(f"rx_clk200_wander_ps = {figures['clock_wander'] * 1e12:.1f}")
     print(f"rx_clk200_drift_ps = {figures['clock_drift'] * 1e12:.1f}")
     pins = [table_lane[name] for name in PINS]
-    settled = settled_time(measure.crossings(times, pins[0], vdd / 2, +1))
+    settled, at_lock = settling(measure.crossings(times, pins[0], vdd / 2, +1), LOCK)
     if settled is None:
-        print(f"note: ck0 spreads by more than {SETTLED * 1e12:.0f} ps over its last {FINAL_EDGES} rises")
+        print(f"note: ck0 moves by more than {SETTLED * 1e12:.0f} ps over its last {FINAL_EDGES} rises")
     else:
         print(f"ck0_settled_ns = {settled * 1e9:.1f}")
-    print(f"note: compared words from {LOCK * 1e9:.0f} ns; ck0 settled is its first rise after which every rise "
-          f"stays within {SETTLED * 1e12:.0f} ps of its final phase")
+    print(f"ck0_error_at_lock_ps = {at_lock * 1e12:.1f}")
+    print(f"note: words compared from {LOCK * 1e9:.0f} ns; ck0 is settled from the first rise after which every "
+          f"{AVERAGED_EDGES} rises average within {SETTLED * 1e12:.0f} ps of its final phase")
 
     # TIMING MARGIN
     # Clock edges stop a word before the window's end so that each one has a crossing after it (PRBS7 runs are
     # at most 7 bits), and pad rises two words before it so that each one's decisions lie within the run.
     begin, end = figures["window"]
+    lead, launch = transmit_alignment(times, table_lane[TRANSMIT_PAD], vdd, sent_stream(words), offset, begin, end)
+    print(f"aggressor_lead_bits = {lead}")
+    print(f"transmit_pad_after_aggressors_ps = {launch * 1e12:.1f}")
+    print("note: the model's aggressor bits meet the victim's as the lane's transmit pad shows them")
     transistor = timing_margin(times, slicer, pins, vdd, begin, end - WORD, parameters["sampling_offset_s"],
                                parameters["threshold_offset_s"])
+    if lead:
+        found = aligned_crossings(parameters, steps, lead)
     model = measured.margin_at(table, parameters, found, band, code, MODEL_CYCLES)
     for side, result in (("model", model), ("transistor", transistor)):
         print(f"margin_{side}_early_ui = {result.early_ui:.4f}")
@@ -442,8 +496,8 @@ def main():
     lane_ns = ngspice.transients(folder)["lane"]["simulated_s"] * 1e9
     print(f"lane_simulated_ns = {lane_ns:.1f}")
     print(f"lane_cpu_s = {lane_cpu:.1f}")
-    print(f"lane_accepted_points = {steps['accepted']}")
-    print(f"lane_rejected_points = {steps['rejected']}")
+    print(f"lane_accepted_points = {points['accepted']}")
+    print(f"lane_rejected_points = {points['rejected']}")
     print(f"measurement_cpu_s = {measurement_cpu:.1f}")
     print(f"training_cpu_s = {training_cpu:.1f}")
     print(f"bench_cpu_s = {cpu_seconds() + own_cpu_seconds():.1f}")

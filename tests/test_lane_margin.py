@@ -222,41 +222,56 @@ def settling_edges(errors):
     return bench.START + PERIOD * numpy.arange(len(errors)) + 1.1e-9 + numpy.asarray(errors)
 
 
-def test_settled_time_is_the_edge_after_the_last_one_outside():
-    errors = numpy.zeros(60)
-    errors[:10] = numpy.linspace(-200e-12, -20e-12, 10)
-    errors[14] = 6e-12
+def test_settling_known_answer():
+    # 5 ps low over edges 0 to 29, so the last window of 8 that averages beyond 2 ps starts at edge 26
+    errors = numpy.zeros(80)
+    errors[:30] = -5e-12
     edges = settling_edges(errors)
-    assert bench.settled_time(edges) == pytest.approx(edges[15], abs=1e-15)
+    settled, at_lock = bench.settling(edges, edges[20] - 1e-12)
+    assert settled == pytest.approx(edges[27], abs=1e-15)
+    assert at_lock == pytest.approx(-5e-12, abs=1e-16)
+    _, at_lock = bench.settling(edges, edges[26] - 1e-12)
+    assert at_lock == pytest.approx(-2.5e-12, abs=1e-16)
 
 
-def test_settled_time_of_a_ring_settled_from_the_start_and_one_moving_the_other_way():
-    edges = settling_edges(numpy.full(40, 3e-12))
-    assert bench.settled_time(edges) == pytest.approx(edges[0], abs=1e-15)
-    errors = numpy.zeros(40)
-    errors[20] = -5.5e-12
+def test_settling_averages_the_data_jitter_and_keeps_the_sign():
+    errors = numpy.tile([3e-12, -3e-12], 40)
+    errors[10:20] += 6e-12
     edges = settling_edges(errors)
-    assert bench.settled_time(edges) == pytest.approx(edges[21], abs=1e-15)
+    settled, at_lock = bench.settling(edges, edges[12] - 1e-12)
+    assert settled == pytest.approx(edges[18], abs=1e-15)
+    assert at_lock == pytest.approx(6e-12, abs=1e-16)
+    mirrored = settling_edges(-errors)
+    settled, at_lock = bench.settling(mirrored, mirrored[12] - 1e-12)
+    assert settled == pytest.approx(mirrored[18], abs=1e-15)
+    assert at_lock == pytest.approx(-6e-12, abs=1e-16)
 
 
-def test_settled_time_across_the_period_boundary():
+def test_settling_across_the_period_boundary():
     # final phase just after the grid, with early edges just before it: a small error, not a period
     errors = numpy.full(40, 1e-12 - 1.1e-9)
     errors[5] = -3e-12 - 1.1e-9
     edges = settling_edges(errors)
-    assert bench.settled_time(edges) == pytest.approx(edges[0], abs=1e-15)
+    settled, at_lock = bench.settling(edges, edges[0])
+    assert settled == pytest.approx(edges[0], abs=1e-15)
+    assert at_lock == pytest.approx(-0.5e-12, abs=1e-16)
 
 
-def test_settled_time_is_none_while_the_ring_still_moves():
+def test_settling_is_none_while_the_ring_still_moves():
     edges = settling_edges(numpy.linspace(-100e-12, 0.0, 40))
-    assert bench.settled_time(edges) is None
+    settled, at_lock = bench.settling(edges, edges[0])
+    assert settled is None
+    assert -75e-12 < at_lock < -65e-12
 
 
-@pytest.mark.parametrize("edges", [settling_edges(numpy.zeros(10)), settling_edges(numpy.zeros(40))[::-1],
-                                   numpy.append(settling_edges(numpy.zeros(40)), numpy.nan)])
-def test_settled_time_refuses_too_few_or_garbled_edges(edges):
+@pytest.mark.parametrize("edges, lock", [(settling_edges(numpy.zeros(10)), 0.0),
+                                         (settling_edges(numpy.zeros(40))[::-1], 10e-9),
+                                         (numpy.append(settling_edges(numpy.zeros(40)), numpy.nan), 10e-9),
+                                         (settling_edges(numpy.zeros(40)), 0.0),
+                                         (settling_edges(numpy.zeros(40)), 1e-6)])
+def test_settling_refuses_too_few_or_garbled_edges(edges, lock):
     with pytest.raises(MeasurementError):
-        bench.settled_time(edges)
+        bench.settling(edges, lock)
 
 
 # TRAINED CODES
@@ -362,3 +377,57 @@ def test_margin_error_is_against_the_transistor_margin():
 def test_margin_error_refuses_a_missing_or_empty_margin(model, transistor):
     with pytest.raises(MeasurementError):
         bench.margin_error_pct(model, transistor)
+
+
+# TRANSMIT ALIGNMENT
+
+def transmit_pad(sent, lead, offset, delay, stop):
+    """The victim's bit n crossing mid supply at START + offset + (n + lead) UI + delay, bit 0 leaving at time 0."""
+    times = numpy.arange(0.0, stop, STEP)
+    moves = [bench.START + offset + (index + lead) * UI + delay for index in range(1, len(sent))]
+    rises = [time for time, index in zip(moves, range(1, len(sent))) if sent[index] > sent[index - 1]]
+    falls = [time for time, index in zip(moves, range(1, len(sent))) if sent[index] < sent[index - 1]]
+    return times, levels(times, rises, falls, VDD * sent[0])
+
+
+ALIGNMENT_STOP = 120e-9
+SENT = bench.sent_stream(bench.prbs_words(30, bench.SEEDS["victim"]))
+
+
+@pytest.mark.parametrize("lead, offset, delay", [(0, 501e-12, 16e-12), (5, 100e-12, -100e-12), (126, 0.0, 250e-12),
+                                                 (40, 600e-12, -300e-12)])
+def test_transmit_alignment_known_answer(lead, offset, delay):
+    times, pad = transmit_pad(SENT, lead, offset, delay, ALIGNMENT_STOP)
+    found, launch = bench.transmit_alignment(times, pad, VDD, SENT, offset, 20e-9, 110e-9)
+    assert found == lead
+    assert launch == pytest.approx(delay, abs=0.01e-12)
+
+
+def test_transmit_alignment_refuses_a_wrong_bit():
+    sent = list(SENT)
+    times, pad = transmit_pad(sent, 3, 200e-12, 10e-12, ALIGNMENT_STOP)
+    sent[100] ^= 1
+    with pytest.raises(MeasurementError):
+        bench.transmit_alignment(times, pad, VDD, sent, 200e-12, 20e-9, 110e-9)
+
+
+def test_transmit_alignment_refuses_an_inverted_pad_and_a_quiet_one():
+    times, pad = transmit_pad(SENT, 3, 200e-12, 10e-12, ALIGNMENT_STOP)
+    with pytest.raises(MeasurementError):
+        bench.transmit_alignment(times, VDD - pad, VDD, SENT, 200e-12, 20e-9, 110e-9)
+    with pytest.raises(MeasurementError):
+        bench.transmit_alignment(times, numpy.zeros(times.size), VDD, SENT, 200e-12, 20e-9, 110e-9)
+
+
+def test_aligned_crossings_rotate_both_aggressors():
+    parameters = {"vdd": VDD, "driver_edge_rise_s": 47e-12}
+    steps = bench.measured.responses(parameters)
+    first, second = (bench.measure.prbs7(127, bench.SEEDS[name]) for name in ("aggressor_a", "aggressor_b"))
+    same = bench.aligned_crossings(parameters, steps, 0)
+    assert list(same.patterns[0]) == first and list(same.patterns[1]) == second
+    moved = bench.aligned_crossings(parameters, steps, 3)
+    assert list(moved.patterns[0]) == first[3:] + first[:3]
+    assert list(moved.patterns[1]) == second[3:] + second[:3]
+    for lead in (-1, 127, 2.0):
+        with pytest.raises(MeasurementError):
+            bench.aligned_crossings(parameters, steps, lead)
