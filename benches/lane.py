@@ -31,8 +31,10 @@ LOCK = 60e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
-SETTLED = 2e-12  # ck0 settled within this of its final phase, on average
-AVERAGED_EDGES = 8  # ck0 rises averaged, since the data move each edge by about 3 ps
+# ck0 counts as settled within SETTLED of its final phase, averaged over AVERAGED_EDGES rises, since the data move
+# each rise by about 3 ps and the average still wanders by 2 ps over the compared words at ss.
+SETTLED = 3e-12
+AVERAGED_EDGES = 8
 FINAL_EDGES = 16  # ck0 rises that give the final phase
 
 # PRBS7 repeats every 127 bits, an odd count, so 127 ring periods put every bit of the pattern at every slicer.

@@ -223,28 +223,28 @@ def settling_edges(errors):
 
 
 def test_settling_known_answer():
-    # 5 ps low over edges 0 to 29, so the last window of 8 that averages beyond 2 ps starts at edge 26
+    # 7 ps low over edges 0 to 29, so the last window of 8 that averages beyond 3 ps starts at edge 26
     errors = numpy.zeros(80)
-    errors[:30] = -5e-12
+    errors[:30] = -7e-12
     edges = settling_edges(errors)
     settled, at_lock = bench.settling(edges, edges[20] - 1e-12)
     assert settled == pytest.approx(edges[27], abs=1e-15)
-    assert at_lock == pytest.approx(-5e-12, abs=1e-16)
+    assert at_lock == pytest.approx(-7e-12, abs=1e-16)
     _, at_lock = bench.settling(edges, edges[26] - 1e-12)
-    assert at_lock == pytest.approx(-2.5e-12, abs=1e-16)
+    assert at_lock == pytest.approx(-3.5e-12, abs=1e-16)
 
 
 def test_settling_averages_the_data_jitter_and_keeps_the_sign():
     errors = numpy.tile([3e-12, -3e-12], 40)
-    errors[10:20] += 6e-12
+    errors[10:20] += 7e-12  # beyond 3 ps from windows that hold 4 of these edges or more
     edges = settling_edges(errors)
     settled, at_lock = bench.settling(edges, edges[12] - 1e-12)
-    assert settled == pytest.approx(edges[18], abs=1e-15)
-    assert at_lock == pytest.approx(6e-12, abs=1e-16)
+    assert settled == pytest.approx(edges[17], abs=1e-15)
+    assert at_lock == pytest.approx(7e-12, abs=1e-16)
     mirrored = settling_edges(-errors)
     settled, at_lock = bench.settling(mirrored, mirrored[12] - 1e-12)
-    assert settled == pytest.approx(mirrored[18], abs=1e-15)
-    assert at_lock == pytest.approx(-6e-12, abs=1e-16)
+    assert settled == pytest.approx(mirrored[17], abs=1e-15)
+    assert at_lock == pytest.approx(-7e-12, abs=1e-16)
 
 
 def test_settling_across_the_period_boundary():
