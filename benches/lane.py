@@ -24,10 +24,11 @@ RESET = 5e-9
 SEEDS = margin.SEEDS
 MID_CODE = ring.MID_CODE
 
-# From power-up at an end code the ring pulls into lock slowly, as it sits near its lock edge: at tt, code 56 on
-# the ring with the DAC on its own bias diode, rx_clk200 was still 60 ps from its final phase at 40 ns and within
-# 15 ps from 60 ns.
-LOCK = 60e-9
+# The words are compared from LOCK. From power-up on the trained codes ck0 settled within SETTLED of its final
+# phase by 49.7, 27.4 and 9.0 ns at tt, ss and ff (codes 17, 26 and 48), and rx_clk200 wandered by the same 22 to
+# 38 ps over the compared words whether they began at 40, 50 or 60 ns. An end code pulls in more slowly, since it
+# sits near its lock edge.
+LOCK = 50e-9
 LANE_STOP = LOCK + 32 * WORD + UI + 0.1e-9  # 32 rx_clk200 rises, 256 bits, at any phase of rx_clk200
 MINIMUM_BITS = 254
 WANDER_LIMIT = 0.1 * UI  # rx_clk200 phase, peak to peak over the compared words
@@ -439,6 +440,8 @@ def main():
     else:
         print(f"ck0_settled_ns = {settled * 1e9:.1f}")
     print(f"ck0_error_at_lock_ps = {at_lock * 1e12:.1f}")
+    if abs(at_lock) > SETTLED:
+        print(f"note: ck0 is still {at_lock * 1e12:+.1f} ps from its final phase when the words are compared")
     print(f"note: words compared from {LOCK * 1e9:.0f} ns; ck0 is settled from the first rise after which every "
           f"{AVERAGED_EDGES} rises average within {SETTLED * 1e12:.0f} ps of its final phase")
 
