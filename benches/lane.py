@@ -65,9 +65,6 @@ def bench_module(name):
 model_bench = bench_module("model")
 logic_bench = bench_module("logic")
 
-# The model bench runs three decks at once, which the lane bench must not do beside the other benches.
-model_bench.PARALLEL = 1
-
 
 # SOURCES
 
