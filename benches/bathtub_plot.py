@@ -49,6 +49,7 @@ class Run(NamedTuple):
     band: int
     code: int
     figures: dict  # MARGIN_NAMES from the lane bench's log
+    lead: int  # aggressor bits against the victim's at the lane's transmit pad
 
 
 # READERS
@@ -104,6 +105,14 @@ def lane_margins(path):
     return figures
 
 
+def aggressor_lead(path):
+    """The lane's aggressor lead in bits from the lane bench's log, which its model margin was taken with."""
+    lead = read_figures(path, ["aggressor_lead_bits"])["aggressor_lead_bits"]
+    if lead != round(lead) or not 0 <= lead < measured.PATTERN_BITS:
+        raise PlotError(f"aggressor_lead_bits = {lead:g} in {path} is not a bit count within the PRBS7 period")
+    return int(lead)
+
+
 def read_run(folder):
     folder = Path(folder)
     if not folder.is_dir():
@@ -116,7 +125,8 @@ def read_run(folder):
     if corner != table.corner:
         raise PlotError(f"{folder}: the parameters are of {corner!r} and the ring table of {table.corner!r}")
     band, code = trained_codes(folder / TRAINING)
-    return Run(folder, corner, table, parameters, band, code, lane_margins(folder / LOG))
+    return Run(folder, corner, table, parameters, band, code, lane_margins(folder / LOG),
+               aggressor_lead(folder / LOG))
 
 
 # SCAN
@@ -161,7 +171,7 @@ def scan_run(run, cycles=SCAN_CYCLES):
     codes = locked_codes(run.table, run.band)
     if run.code not in codes:
         raise PlotError(f"{run.folder}: the trained code {run.code} does not lock at band {run.band}")
-    found = measured.crossings(run.parameters, measured.responses(run.parameters))
+    found = measured.crossings(run.parameters, measured.responses(run.parameters), lead=run.lead)
     points = scan(run.table, run.parameters, found, run.band, codes, cycles)
     return points, trained_point(run, points)
 

@@ -321,17 +321,6 @@ def transmit_alignment(times, pad, vdd, sent, offset, start, stop):
     return leads[0], float(numpy.mean(places - slots)) * UI
 
 
-def aligned_crossings(parameters, steps, lead):
-    """The model's data crossings with each aggressor bit met by the victim bit lead places before it, as the
-    transmit pad shows them in the lane."""
-    if not isinstance(lead, int) or not 0 <= lead < PATTERN_BITS:
-        raise MeasurementError(f"lead {lead!r} is not a bit count within the PRBS7 period")
-    patterns = [measure.prbs7(PATTERN_BITS, SEEDS[name]) for name in ("aggressor_a", "aggressor_b")]
-    first, second = ([pattern[(index + lead) % PATTERN_BITS] for index in range(PATTERN_BITS)]
-                     for pattern in patterns)
-    return channel.ChannelCrossings(steps, parameters["vdd"], first, second)
-
-
 def model_instants(parameters, phase_ui):
     """The model's sampling instant of each slicer after the clock pad's rise, with ck0 at phase_ui (UI against
     the mid code): its clock delay, the tap, the phase and the slicer's spacing error."""
@@ -453,7 +442,7 @@ def main():
     transistor = timing_margin(times, slicer, pins, vdd, begin, end - WORD, parameters["sampling_offset_s"],
                                parameters["threshold_offset_s"])
     if lead:
-        found = aligned_crossings(parameters, steps, lead)
+        found = measured.crossings(parameters, steps, lead=lead)
     model = measured.margin_at(table, parameters, found, band, code, MODEL_CYCLES)
     for side, result in (("model", model), ("transistor", transistor)):
         print(f"margin_{side}_early_ui = {result.early_ui:.4f}")

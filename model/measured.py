@@ -23,6 +23,7 @@ PAD_TO_SLICER_S = 1e-12
 
 SETTLE_CYCLES = 200  # ring periods after a code is set before the margin is read (500 ns, 20 of the slowest lag)
 RATE = 1e-12
+PATTERN_BITS = 127  # PRBS7
 RETIMER_PERIODS = 3  # ring periods from ck0's decision of a word's first bit to the rx_clk200 rise presenting it
 
 
@@ -102,11 +103,15 @@ def responses(parameters):
     return channel.step_responses(parameters["driver_edge_rise_s"])
 
 
-def crossings(parameters, steps, jitter=None):
+def crossings(parameters, steps, jitter=None, lead=0):
     """Data crossings through the channel with both aggressors on the lane testbench's PRBS7, the victim's
-    transitions moved by a TransmitJitter when one is given."""
-    return channel.ChannelCrossings(steps, parameters["vdd"], prbs7(127, margin.SEEDS["aggressor_a"]),
-                                    prbs7(127, margin.SEEDS["aggressor_b"]), jitter=jitter)
+    transitions moved by a TransmitJitter when one is given. With lead, each aggressor bit meets the victim bit
+    lead places before it, as a transistor lane's transmit pad can show them."""
+    if not isinstance(lead, int) or isinstance(lead, bool) or not 0 <= lead < PATTERN_BITS:
+        raise ValueError(f"lead {lead!r} is not a bit count within the PRBS7 period")
+    first, second = (prbs7(PATTERN_BITS, margin.SEEDS[name]) for name in ("aggressor_a", "aggressor_b"))
+    return channel.ChannelCrossings(steps, parameters["vdd"], first[lead:] + first[:lead],
+                                    second[lead:] + second[:lead], jitter=jitter)
 
 
 def closure_s(found):

@@ -52,6 +52,7 @@ def test_run_read_from_a_lane_folder(tmp_path):
     assert (run.band, run.code) == (49, 17)
     assert run.figures == {"margin_transistor_early_ui": 0.4580, "margin_transistor_late_ui": 0.4410,
                            "margin_model_early_ui": 0.4640, "margin_model_late_ui": 0.4863}
+    assert run.lead == 0
 
 
 def test_notes_and_other_figures_in_the_log_are_passed_over(tmp_path):
@@ -69,8 +70,12 @@ def test_notes_and_other_figures_in_the_log_are_passed_over(tmp_path):
     lambda text: text.replace("margin_model_early_ui = 0.4640", "margin_model_early_ui = nan"),
     lambda text: text.replace("margin_model_late_ui = 0.4863", "margin_model_late_ui = -0.1"),
     lambda text: text + "margin_transistor_early_ui = 0.4000\n",
+    lambda text: text.replace("aggressor_lead_bits = 0\n", ""),
+    lambda text: text.replace("aggressor_lead_bits = 0", "aggressor_lead_bits = 1.5"),
+    lambda text: text.replace("aggressor_lead_bits = 0", "aggressor_lead_bits = 127"),
     lambda text: "",
-], ids=["garbled", "missing", "no equals sign", "nan", "negative", "given twice", "empty"])
+], ids=["garbled", "missing", "no equals sign", "nan", "negative", "given twice", "no lead", "fractional lead",
+        "lead past the pattern", "empty"])
 def test_garbled_log_fails(tmp_path, change):
     folder = lane_folder(tmp_path, log=change(LOG.read_text()))
     with pytest.raises(bathtub_plot.PlotError):
@@ -155,6 +160,21 @@ def test_scan_at_the_trained_code_gives_margin_at_and_the_lane_bench_figure(tmp_
             bathtub_plot.trained_point(moved, points)
     with pytest.raises(bathtub_plot.PlotError):
         bathtub_plot.trained_point(run, points[:1])
+
+
+def test_scan_takes_the_lane_s_aggressor_lead(tmp_path):
+    run = bathtub_plot.read_run(lane_folder(tmp_path, log=LOG.read_text().replace("aggressor_lead_bits = 0",
+                                                                                   "aggressor_lead_bits = 5")))
+    steps = measured.responses(run.parameters)
+    shifted = measured.margin_at(run.table, run.parameters, measured.crossings(run.parameters, steps, lead=5),
+                                 run.band, 30, bathtub_plot.SCAN_CYCLES)
+    plain = measured.margin_at(run.table, run.parameters, measured.crossings(run.parameters, steps), run.band, 30,
+                               bathtub_plot.SCAN_CYCLES)
+    run = run._replace(code=30, figures=run.figures | {"margin_model_early_ui": round(shifted.early_ui, 4),
+                                                       "margin_model_late_ui": round(shifted.late_ui, 4)})
+    points, trained = bathtub_plot.scan_run(run)
+    assert (trained.early_ui, trained.late_ui) == (shifted.early_ui, shifted.late_ui)
+    assert (shifted.early_ui, shifted.late_ui) != (plain.early_ui, plain.late_ui)
 
 
 def test_trained_code_that_does_not_lock_fails_before_the_scan(tmp_path):

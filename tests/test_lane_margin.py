@@ -417,17 +417,3 @@ def test_transmit_alignment_refuses_an_inverted_pad_and_a_quiet_one():
         bench.transmit_alignment(times, VDD - pad, VDD, SENT, 200e-12, 20e-9, 110e-9)
     with pytest.raises(MeasurementError):
         bench.transmit_alignment(times, numpy.zeros(times.size), VDD, SENT, 200e-12, 20e-9, 110e-9)
-
-
-def test_aligned_crossings_rotate_both_aggressors():
-    parameters = {"vdd": VDD, "driver_edge_rise_s": 47e-12}
-    steps = bench.measured.responses(parameters)
-    first, second = (bench.measure.prbs7(127, bench.SEEDS[name]) for name in ("aggressor_a", "aggressor_b"))
-    same = bench.aligned_crossings(parameters, steps, 0)
-    assert list(same.patterns[0]) == first and list(same.patterns[1]) == second
-    moved = bench.aligned_crossings(parameters, steps, 3)
-    assert list(moved.patterns[0]) == first[3:] + first[:3]
-    assert list(moved.patterns[1]) == second[3:] + second[:3]
-    for lead in (-1, 127, 2.0):
-        with pytest.raises(MeasurementError):
-            bench.aligned_crossings(parameters, steps, lead)

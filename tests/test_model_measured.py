@@ -10,6 +10,7 @@ from model.jitter import TransmitJitter
 from model.lane import WORD_S
 from model.ring import UI_S, RingTable
 from model.sampling import UniformClosure
+from santilo.measure import prbs7
 
 TABLE = Path(__file__).parent / "cases" / "ring_table_tt_025C_1v80.csv"
 
@@ -266,3 +267,17 @@ def test_closure_of_the_channel_matches_its_eye():
     found = measured.crossings(values, measured.responses(values))
     # the channel part gives an eye of 0.9735 UI at tt's driver edge with both aggressors
     assert measured.closure_s(found) == pytest.approx((1 - 0.9735) * UI_S, abs=2e-12)
+
+
+def test_crossings_rotate_both_aggressors_by_the_lead():
+    parameters = {"vdd": 1.8, "driver_edge_rise_s": 47e-12}
+    steps = measured.responses(parameters)
+    first, second = (prbs7(127, measured.margin.SEEDS[name]) for name in ("aggressor_a", "aggressor_b"))
+    same = measured.crossings(parameters, steps)
+    assert list(same.patterns[0]) == first and list(same.patterns[1]) == second
+    moved = measured.crossings(parameters, steps, lead=3)
+    assert list(moved.patterns[0]) == first[3:] + first[:3]
+    assert list(moved.patterns[1]) == second[3:] + second[:3]
+    for lead in (-1, 127, 2.0, True):
+        with pytest.raises(ValueError):
+            measured.crossings(parameters, steps, lead=lead)
