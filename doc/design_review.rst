@@ -62,7 +62,11 @@ First review
      - serious
      - The delay from the clock pad to each slicer's decision is characterised at five or more codes and added
        to the model's sampling time.
-     - Lane bench comparison of model and transistor sampling instants. Not written yet (no model).
+     - The ``model`` bench measures the clock pad to each slicer's clock pin and decision at codes 16, 24, 32, 40
+       and 48 through the real clock path at every corner. The ``lane`` bench prints the model's and the
+       transistor lane's sampling instants at the trained code for every slicer, and their difference, beside
+       margin_error_pct (row model_agreement) at every corner. At commit 8c7d1b4 the worst difference was 10.3 ps
+       at tt and 11.4 ps at ss.
    * - 7
      - A 4-deep asynchronous FIFO loses one word in three to five at one word per 10 ns.
      - serious
@@ -75,8 +79,11 @@ First review
      - Longest passing run bounded by failing codes, centring through an arcsine table, longer settling
        away from the mid code.
      - The ``logic`` bench's training cases: skews from −0.6 to +0.5 UI on the ring tables of tt, ss and ff,
-       each trained within 0.1 UI of an eye centre. Training centres in phase through the typical ring's phase
-       table rather than through an arcsine table.
+       each trained within 0.1 UI of an eye centre, and the training_ff_spread case on the ff table with the
+       model bench's skews. The ``model`` bench trains 16 lanes on the ring measured at each corner, held by the
+       rows training_centre and training_clean. Training centres in phase through the typical ring's phase
+       table, used as it stands within 0.25 UI of code 32 and scaled beyond it, rather than through an arcsine
+       table.
    * - 9
      - CI time did not close, and the ring bench as first planned took about 50 minutes a corner.
      - serious
@@ -249,15 +256,18 @@ Review of the corners
      - Training finds bit boundaries from the received word's bit alignment and centres between two, or half
        a UI from one.
      - The ``logic`` bench's training cases, skews from −0.6 to +0.5 UI on the ring tables of tt, ss and ff with
-       the closure of the schematic lane at each, trained within 0.1 UI of an eye centre. The lane on the
-       logic's codes at every corner is not built yet; listed in ``signoff/pending``.
+       the closure of the schematic lane at each, trained within 0.1 UI of an eye centre. The ``model`` bench
+       trains on the blocks measured at each corner (rows training_centre, training_clean), and the ``lane``
+       bench runs the transistor lane on the band and detune codes that training found for lane 0, at every
+       corner (rows prbs7_errors and prbs7_bits).
    * - C3
      - Code 0 stays locked at +0.97 to +1.07 UI, so the deskew range spans nearly 2 UI and a passing run can
        end at an end code.
      - serious
      - Reach is judged as locked phase, and training treats an end code as the end of its search.
      - The ``ring`` bench's 64-code table at every corner, and the ``logic`` bench's training cases on those
-       tables, where a search side ends at an end code.
+       tables, where a search side ends at an end code. At ff code 0 locks in the ``model`` bench's table too,
+       and its training runs on it at every CI run.
    * - C4
      - A code step settles in 28 to 63 ns, longer than the training waited.
      - moderate
@@ -267,7 +277,8 @@ Review of the corners
      - Settling before and after at three corners (datasheet, Settling). The ``ring`` bench prints each code's
        dwell and settling at every corner. The model carries each code step as a first-order lag fitted to the
        table's dwell and settling, and the ``logic`` bench's training_slowest_settling case lags every step by
-       the largest fitted time constant (28.3 ns).
+       the largest fitted time constant (28.3 ns). The ``model`` bench measures the one-code steps 16 to 15 (a
+       carry of the DAC) and 48 to 49 at every corner and prints the fitted time constants.
    * - C5
      - Spacing over mismatch misses by a factor of two (16 samples at tt, 11.5 to 52.9 ps).
      - serious
@@ -301,8 +312,10 @@ Review of the corners
      - The ``ring`` bench's table and its rows deskew_step_ratio and phase_monotonic at every corner, with the
        DAC in eight segments of their own step. The ratio is still over 2 after three weightings (listed in
        ``signoff/pending``), so training centres in phase through the typical ring's phase table, scaled on each
-       side of code 32 by the lanes that found two boundaries. The ``logic`` bench's one- and two-boundary cases
-       on the three tables hold every trained point within 0.1 UI of its eye centre.
+       side of code 32 by the lanes that found two boundaries; the table is used as it stands within 0.25 UI of
+       code 32, where the ring follows it to 0.025 UI at every corner. The ``logic`` bench's one- and
+       two-boundary cases on the three tables, and the ``model`` bench's training on the blocks measured at each
+       corner, hold every trained point within 0.1 UI of its eye centre.
    * - C10
      - The CPU table could not close as written.
      - serious
@@ -314,3 +327,84 @@ Review of the corners
      - Each code is held until its phase has settled, with the settling printed.
      - ``ring`` bench prints each code's dwell and its phase change over the last 10 ns (at most 1 ps) at
        every corner; the tt table at this dwell against a 100 ns dwell (datasheet, Ring).
+
+Review of the logic and the model
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The detune DAC switches its sources instead of steering them, so each carry dumps charge into the detune
+       node and kicks the DAC's bias.
+     - serious
+     - Every branch steered between the detune diode and a dump node by a complementary pair, before the ring
+       is drawn.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M2
+     - The model bench ran three ngspice processes at once beside signoff's own jobs.
+     - moderate
+     - One ngspice process at a time in every bench.
+     - Every bench runs its decks one after another and prints bench_cpu_s; the ``model`` and ``lane`` benches
+       also print each measurement step's CPU (cpu_*_s).
+   * - M3
+     - The logic maps to 75,608 sky130hd cells, too many for the stock flow within CI.
+     - serious
+     - Repeated arithmetic on one shared sequential datapath, the lane hardened once.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M4
+     - The band barely reaches 400 MHz at ss, −40 °C, 1.71 V, with the injection gates parked at vdd/2.
+     - serious
+     - Injection pair parked at its switching average, the band widened.
+     - Not built yet; the ss-cold rows stay in ``signoff/pending``.
+   * - M5
+     - The CPU table was already spent on a slower machine.
+     - serious
+     - Cut at the causes, every bench held to its line.
+     - Every bench prints bench_cpu_s, and the README sums a clean-clone run with its wall time. The benches
+       over their lines are listed in ``signoff/pending``.
+   * - M6
+     - Serial centring and the time-out push training past 20 µs.
+     - serious
+     - Centring by addressed reads within 250 cycles, a time-out of at most 1,750 cycles.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M7
+     - The CPU table summed below what the benches cost.
+     - serious
+     - Table recounted with measured and target columns.
+     - As M5.
+   * - M8
+     - The ring bench reads device currents inside the ring, which an extracted ring does not have.
+     - serious
+     - Ports and ring-level nets only in CI.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M9
+     - No 7-bit band of equal steps reaches 10 % past 400 MHz at ss cold and still trims at ff hot.
+     - serious
+     - A band whose step grows with the code, or an eighth bit.
+     - Not built yet; listed in ``signoff/pending``.
+   * - M10
+     - A nominal 5 ns constraint on the lane clock misses band trim's first trial at ss hot.
+     - moderate
+     - Each lane clock constrained at the fastest ring that band trim counts.
+     - Not built yet; listed in ``signoff/pending`` with the flow.
+   * - M11
+     - The PRBS checker's error count misses setup by 1.19 ns at the slow corner.
+     - serious
+     - The count pipelined.
+     - Not built yet; listed in ``signoff/pending`` with the flow.
+   * - M12
+     - The stretch estimate treated the data's jitter and the forwarded clock's as independent.
+     - moderate
+     - One transmit jitter sequence drives the data's transitions and the clock's edges, each through its own
+       path, the clock's through the ring's Adler state.
+     - ``tests/test_model_jitter.py`` and ``tests/test_model_measured.py``: common jitter at 1 MHz leaves the
+       margin within 1 ps, common jitter at 200 MHz costs within 25 % of independent jitter. The ``model``
+       bench prints margin_1e12_ui (white jitter, the stretch row) and margin_1e12_bandlimited_ui (a 2 MHz low
+       pass) at every corner.

@@ -770,6 +770,21 @@ Scan choice moved with the scan's lock time
   Cause: the two codes lie 13.0 and 14.1 ps from the eye centre, and the shorter lock moved code 8 by 5 ps.
   Fix: none needed. Both are working codes until training replaces the scan.
 
+Lane bench over its CPU line on the trained codes
+  Symptom: the lane bench took 1000.8, 1008.7 and 832.2 CPU s at tt, ss and ff (commit b3fe748) against 960,
+  once it measured the blocks and trained on the model before its transient.
+  Cause: the model's block measurements, one deck at a time inside the bench, took 446, 438 and 269 s, and the
+  lane transient 514, 528 and 533 s. The same decks varied by up to 60 % with the machine's load.
+  Fix: the words are compared from 50 ns instead of 60, since the ring settles on its trained codes by 49.7 ns
+  at tt, and the model bench's cuts carry over. At commit 8c7d1b4 the bench took 841.6 and 871.2 CPU s at tt and
+  ss.
+
+ck0 settling read at single rises
+  Symptom: ck0 read as settled only from 159.7 ns at tt, with every rise held within 5 ps of its final phase.
+  Cause: the data move each rise by about 3 ps, and an average of 8 rises still wanders by 2 ps over the
+  compared words at ss.
+  Fix: the average of 8 rises is held within 3 ps.
+
 Logic and model
 ---------------
 
@@ -824,7 +839,84 @@ Lane bench guessed the clock pad to decision delay a period off
   Fix: the scanned phase is unwrapped step by step from code 32.
 
 Model bench over its CPU budget
-  Symptom: the model bench's block measurements took 352, 411 and 302 CPU s at tt, ss and ff against 240.
+  Symptom: the model bench's block measurements took 352, 411 and 302 CPU s at tt, ss and ff against 240, with
+  three ngspice processes at once.
   Cause: the clock-path deck costs 99 to 130 s for its five codes, and the two locked sweeps 96 to 180 s,
-  mostly at the codes next to the lock edges.
-  Fix: none yet. The bench stays outside the configuration, and the item stands in ``signoff/pending``.
+  mostly at the codes next to the lock edges, which relax slowly.
+  Fix: one deck at a time; the clock path deck's five settled codes go into the ring table, so the ring-alone
+  sweeps start at its end codes and cover only the codes towards and past the lock edges, held to 4 ps over
+  10 ns there; free-running runs at the segment ends only, in one session; one slicer sweep for all four
+  slicers. At commit 937e0a5 the bench took 315.1, 379.4 and 238.2 CPU s, still over 240 at tt and ss. The
+  attempts that did not help:
+
+  * every ring-alone code held to 1 ps over 10 ns with code 8 dropped: 336.0 s at tt, and code 4 entered from
+    code 15 had not settled after 120 ns;
+  * free-running runs of 10 ns with a 2.5 ns settle: code 16 gave two rises and the bench stopped;
+  * a test that the lag's movement must be shrinking could not tell code 56 at tt, which slips after about
+    420 ns, from a locked code;
+  * free-running codes 24 and 40 dropped: the table's frequency moved by up to 2.9 MHz;
+  * the clock path stepped 32, 24, 16, 40, 48: 147.5 ns against 142.5, since downward steps settle slower;
+  * Adler's relation fitted to the clock path's phases alone: 0.02 to 0.05 UI rms and lock edges 6 to 30 MHz
+    off, so the edges still need the ring-alone codes;
+  * a 30 ps step ceiling saved 21 % but moved a one-code step by 6.5 %, and reltol 3e-3 saved 6 %.
+
+  The five-code clock path deck is now 40 % of the bench, and the codes next to the lock edges cost 70 to 100 ns
+  each at tt and ss.
+
+Loose settled bound passes a code just past the lock edge
+  Symptom: at tt, code 56 met 4 ps over 10 ns after 93 ns and went into the model bench's table as locked, so the
+  table was locked to code 57 and ω_L came out 7 % above the baseline's.
+  Cause: just past the edge the lag creeps through Adler's slow region at 0.2 to 0.4 ps/ns for about 300 ns
+  before it slips.
+  Fix: none. Such a code lies within about 0.16 MHz of the edge, against the 2 to 3 MHz by which the table's
+  midway edge can be off either way.
+
+Four-slicer sweep moved the rising flip
+  Symptom: with all four slicers read in one sweep, the rising data edge's flip point came 6 ps later at tt, ss
+  and ff, and the sampling offset 3 ps later.
+  Cause: not established. The neighbouring slicers' resets at ck0's rise are the suspect.
+  Fix: none yet. The later offset is carried into the model, and the lane bench's sampling instants agree with
+  the model's within 10.3 and 11.4 ps at tt and ss (commit 8c7d1b4).
+
+Training on the ff model missed three eye centres by 0.11 to 0.12 UI
+  Symptom: the model bench at ff trained lanes 6, 7 and 11 to +0.119, +0.112 and −0.109 UI from their eye
+  centres. The committed ff table with the same skews gave 0.113, 0.107 and 0.112 UI, while the logic bench's
+  own ff case passed at 0.083 UI.
+  Cause: the ff ring's phase against code differs from the tt table in shape as well as size. Within 0.25 UI of
+  code 32 it follows the table to 0.025 UI, but towards code 0 it flattens to about half the table's phase. One
+  early scale, fitted at 0.656 to lanes whose early boundaries lay at codes 7 to 16, was about 0.7 of the ring's
+  slope between codes 17 and 31, where the one-boundary lanes centre. The boundaries themselves were found
+  within half a code of the table's.
+  Fix: the table is used as it stands within 0.25 UI of code 32 and scaled only beyond it, and a single lane
+  with two boundaries gives one common scale. Training on the ff measurements then held 0.034 UI, and the logic
+  bench 0.023, 0.021 and 0.043 UI at tt, ss and ff, with a new ff case on the model bench's skews at 0.030 UI.
+
+Ring edge overstated the clock's jitter
+  Symptom: in the model the ring's edge moved 1.72 times a slow delay of the forwarded clock at code 17 (0.5 to
+  2.1 times across the codes), and 10 ps rms on the clock left 7.06 ps rms at the sampling edge.
+  Cause: the clock's phase noise was added to Adler's θ in ideal radians and then mapped through the tap phase,
+  whose slope against θ is not one period a turn.
+  Fix: the clock's move goes into the ring's lag behind the clock through the inverse tap phase. A slow delay
+  now moves the edge one for one, a fast one barely moves it, and the sampling jitter is 4.41 ps at tt.
+
+Stretch estimate drew the data's and the clock's jitter apart
+  Symptom: 0.336 UI at 1e-12 at tt against the stretch row's 0.4.
+  Cause: the data's and the forwarded clock's 10 ps rms were drawn independently, so the ring's tracking of the
+  part they share could not appear.
+  Fix: one transmit jitter sequence drives the data's transmit edges and the clock's rising edges by launch
+  slot, and the estimate takes the rms displacement of each crossing against the edge that judges it. White
+  jitter still gives 0.351 UI at tt; jitter through a 2 MHz low pass gives 0.427 UI.
+
+Model bench's ring table named its corner with a comma
+  Symptom: the ring table of a model bench run gave its corner as "tt_025C_1v80," against "tt_025C_1v80" in the
+  model's parameters.
+  Cause: the table reader took everything after "--corner" up to the next space, and the model bench's header
+  puts a comma there.
+  Fix: the corner is read as one word of letters, digits and underscores.
+
+Margin scan disagreed with the lane bench at ss
+  Symptom: the model's early margin at the trained code read 0.4988 UI in the margin scan and 0.4976 UI in the
+  lane bench at ss, and the two agreed at tt.
+  Cause: the lane bench's model took each aggressor bit one victim bit later, as the lane's transmit pad showed
+  them at ss, and the scan did not.
+  Fix: the model's crossings carry the aggressors' lead, and both take it from the lane run.
