@@ -3,7 +3,6 @@ import importlib.util
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import channel, margin, measured  # noqa: E402
+from model import margin, measured  # noqa: E402
 from santilo import characterise, measure, ngspice, ring  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
@@ -352,11 +351,6 @@ def margin_error_pct(model_ui, transistor_ui):
     return 100 * abs(model_ui - transistor_ui) / transistor_ui
 
 
-def own_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
-
 def eye_plot(path, times, values, window, vdd, title):
     import matplotlib
     matplotlib.use("Agg")
@@ -389,8 +383,9 @@ def main():
 
     # MODEL AND TRAINING
     measurement_cpu = model_bench.measurements(folder)
+    before = model_bench.cpu_s()
     failed = model_bench.training(folder)
-    training_cpu = cpu_seconds() - measurement_cpu
+    training_cpu = model_bench.cpu_s() - before
     for case in failed:
         print(f"note: training case {case} failed; the lane runs on the codes it wrote")
     band, code = trained_codes(folder / TRAINING_FIGURES)
@@ -491,7 +486,7 @@ def main():
     print(f"lane_rejected_points = {points['rejected']}")
     print(f"measurement_cpu_s = {measurement_cpu:.1f}")
     print(f"training_cpu_s = {training_cpu:.1f}")
-    print(f"bench_cpu_s = {cpu_seconds() + own_cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {model_bench.cpu_s():.1f}")
     print("note: bench_cpu_s counts this script's own time with its simulators'")
 
     # The figures stand without the plot, so a missing matplotlib is a note, not a failure.
