@@ -776,8 +776,9 @@ Lane bench over its CPU line on the trained codes
   Cause: the model's block measurements, one deck at a time inside the bench, took 446, 438 and 269 s, and the
   lane transient 514, 528 and 533 s. The same decks varied by up to 60 % with the machine's load.
   Fix: the words are compared from 50 ns instead of 60, since the ring settles on its trained codes by 49.7 ns
-  at tt, and the model bench's cuts carry over. At commit 8c7d1b4 the bench took 841.6 and 871.2 CPU s at tt and
-  ss.
+  at tt, and the model bench's cuts carry over. At commit 8c7d1b4 the bench took 841.6, 871.2 and 809.0 CPU s at
+  tt, ss and ff with a few jobs on the machine, and in run 17, with 8 jobs on 8 cores, 991, 1004 and 1002 s. The
+  line still holds only on a quiet machine.
 
 ck0 settling read at single rises
   Symptom: ck0 read as settled only from 159.7 ns at tt, with every rise held within 5 ps of its final phase.
@@ -861,7 +862,13 @@ Model bench over its CPU budget
   * a 30 ps step ceiling saved 21 % but moved a one-code step by 6.5 %, and reltol 3e-3 saved 6 %.
 
   The five-code clock path deck is now 40 % of the bench, and the codes next to the lock edges cost 70 to 100 ns
-  each at tt and ss.
+  each at tt and ss. In run 17, with 8 jobs on 8 cores, the bench took 429, 440 and 357 CPU s.
+
+Logic bench over its line with the ff case on the model bench's skews
+  Symptom: the logic bench took 156 CPU s and the logic fault's rerun 149 s in run 17, against 240 s for both.
+  Cause: the slice suite gained a training case of 16 lanes at ff, and the machine ran the suites about 1.5 times
+  slower than in run 15 (96 and 100 s there with seven cases).
+  Fix: none yet.
 
 Loose settled bound passes a code just past the lock edge
   Symptom: at tt, code 56 met 4 ps over 10 ns after 93 ns and went into the model bench's table as locked, so the

@@ -30,20 +30,34 @@ they carry current.
 ## Results
 
 Every circuit figure below comes from ngspice runs of the schematic netlists (xschem leaf cells with the kit's
-junction areas and estimated wire loads), and nothing is extracted from layout yet. The logic's figures come from
-the RTL in Icarus around the bit-by-bit model, as the table says. The circuit figures come from one CI run
-(`.ci/run`, which calls `make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone
-of commit 0a6c10a on 8 cores, called "run 11" below, with the segmented detune DAC on low-threshold switches. It
-ended in SIGNOFF OPEN. Runs 13, 14 and 15, on commits c5a07c5, b31b809 and 68ba5a0 with the same cells and the
-logic, gave the same circuit figures. Run 10, on commit a7bb3aa with the same cells, gave the same figures at the
-corners too; its mismatch samples started from the two-slope DAC's codes and are not used. Run 8 (commit 06032f0)
-had the two-slope DAC.
+junction areas and estimated wire loads), and nothing is extracted from layout yet. The model's figures come from
+the bit-by-bit Python model built on block measurements of the schematic at the same corner, and the logic's from
+the RTL in Icarus around that model, as the table says. Every figure comes from one CI run (`.ci/run`, which calls
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 5c7feb8 on 8
+cores, called "run 17" below. It ended in SIGNOFF OPEN with all three planted faults caught. The ring, phases and
+driver figures are the same as in runs 11 to 16 on the same cells.
+
+The lane now runs on the codes that the logic found on the model. At each corner the lane bench measures the
+blocks, builds the model, runs the RTL's band trim and training on 16 lanes of it, and runs the whole transistor
+lane with the band and detune codes that training gave lane 0, the lane that stands for the transistor lane. It
+then compares the transistor lane's timing margin with the model's at the same code, both taken at each slicer's
+sampling instant (its clock pin's rise plus the slicer's sampling offset, which is how the model's clock delay is
+defined).
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, whole transistor lane | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | 0 in at least 254 | `lane` |
-| Eye width at the slicer input, aggressors switching | 0.962 UI | 0.938 UI | 0.953 UI | 0.6 UI (slow corner, extracted) | `lane` |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.52 pJ | 6.68 pJ | 8.68 pJ | 30 pJ (typical) | `lane` |
+| Band and detune code found by the logic on the model, used by the transistor lane | 49, 17 | 41, 25 | 41, 43 | | `lane` |
+| PRBS7 bit errors, whole transistor lane on those codes | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | 0 in at least 254 | `lane` |
+| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.941 UI | 0.958 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.45 pJ | 6.64 pJ | 8.66 pJ | 30 pJ (typical) | `lane` |
+| Timing margin at the trained code, transistor lane, smaller side | 0.477 UI | 0.422 UI | 0.457 UI | | `lane` |
+| Timing margin at the trained code, model, smaller side | 0.471 UI | 0.429 UI | 0.457 UI | | `lane` |
+| Model's error on the timing margin | 1.33 % | 1.49 % | 0.12 % | 20 % | `lane` |
+| Sampling instant, model against transistor lane, worst slicer | 10.3 ps | 11.4 ps | 3.7 ps | 20 ps (design review) | `lane` |
+| Training time of 16 lanes, RTL on the measured model (estimate) | 11.64 µs | 12.60 µs | 14.16 µs | 20 µs | `model` |
+| Worst lane from its eye centre after training, 16 lanes on the measured model | 0.024 UI | 0.035 UI | 0.023 UI | 0.1 UI (project row) | `model` |
+| Margin at 1e-12 with 10 ps rms of transmit jitter common to data and clock, white (estimate, model) | 0.348 UI | 0.304 UI | 0.319 UI | 0.4 UI (stretch) | `model` |
+| The same with the jitter through a 2 MHz first-order low pass (estimate, model) | 0.425 UI | 0.382 UI | 0.416 UI | | `model` |
 | Lock edges after band trim | 360.3, 432.0 MHz | 366.2, 424.3 MHz | 339.1, 455.1 MHz | 380, 420 MHz | `ring` |
 | Deskew reach early, late | 0.704, 1.236 UI | 0.705, 1.151 UI | 0.826, 0.735 UI | 0.5 UI each | `ring` |
 | Largest deskew step within ±0.5 UI | 29.4 ps | 30.5 ps | 21.7 ps | 39 ps | `ring` |
@@ -51,70 +65,74 @@ had the two-slope DAC.
 | At ss, −40 °C, 1.71 V: lock high, deskew early, largest step | | 413.7 MHz, 0.37 UI, 107.9 ps | | 420 MHz, 0.5 UI, 39 ps (project rows) | `ring` |
 | Codes locked, each held until settled; deskew range | 3 to 55; 16 to 51 | 3 to 53; 16 to 49 | 0 to 58; 12 to 54 | | `ring` |
 | Quarter-phase spacing error at the slicer clock pins | 12.8 ps | 17.7 ps | 10.6 ps | 25 ps | `phases` |
-| Spacing error over 16 mismatch samples | 11 of 16 within 25 ps, 14.0 to 54.8 ps, mean 25.9 ps, sigma 12.3 ps | | | 25 ps, every sample | `phases` |
+| Spacing error over 16 mismatch samples | 11 of 16 within 25 ps, 14.0 to 54.8 ps | | | 25 ps, every sample | `phases` |
 | Duty error of the injected clock at the bus end | 0.145 % | 0.145 % | 0.295 % | 0.75 % | `phases` |
 | Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.50 V | must oscillate, and lock where injected | `ring` |
-| ω_L after trim (one side) | 9.05 % | 7.35 % | 14.61 % | 7.5 to 10 % planned | `ring` |
+| ω_L after trim (one side), chirped lock edges | 9.05 % | 7.35 % | 14.61 % | 7.5 to 10 % planned | `ring` |
 | Band code, free-running at the mid code | 49, 399.7 MHz | 41, 400.9 MHz | 41, 399.5 MHz | | `ring` |
 | Injection off against the chirped lock centre | 0.89 % | 1.42 % | 0.61 % | 0.5 % planned | `ring` |
 | Detune reach below, above the mid code | 0.72, 1.68 ω_L | 0.74, 1.74 ω_L | 0.55, 1.74 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
 | Injection ratio at codes 0, 32, 63, from the running ring (end codes read at the nearest locked code) | 0.277, 0.276, 0.276 | 0.275, 0.275, 0.275 | 0.280, 0.279, 0.278 | constant | `ring` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
-| Logic bench: failed cases, outputs unknown after reset (RTL around the model, run 13) | 0, 0 | | | 0, 0 | `logic` |
-| Trained point from the eye centre, worst of 14 lanes (model's ring table of the corner, run 13) | 0.023 UI | 0.043 UI | 0.083 UI | 0.1 UI (the bench's cases) | `logic` |
-| Training time of 16 lanes, estimate (RTL on the model, committed ring tables, run 13) | 11.20 µs | 10.84 µs | 11.32 µs | 20 µs | `logic` |
+| Logic bench: failed cases, outputs unknown after reset (RTL around the model) | 0, 0 | | | 0, 0 | `logic` |
+| Trained point from the eye centre, worst of 14 lanes (committed ring table of the corner) | 0.023 UI | 0.021 UI | 0.043 UI | 0.1 UI (the bench's cases) | `logic` |
+| Training time of 16 lanes, estimate (RTL on the model, committed ring tables) | 11.20 µs | 10.84 µs | 11.32 µs | 20 µs | `logic` |
 
-The planted fault (the ck90 phase buffer hung on stage 2) was caught by the phase_spacing row in run 11, at
-303 to 310 ps.
+The two margin-at-1e-12 rows are estimates from the model, not rates that a run has shown. Each is the model's
+jitter-free margin at lane 0's trained code less 7.03 (Q at 1e-12) times the rms displacement of each data
+crossing against the sampling edge that judges it, taken as Gaussian, with one seeded sequence of 10 ps rms
+transmit jitter driving the data's transitions and the forwarded clock's rising edges alike over 1024 ring
+periods. The model adds no other noise, and the slicer's own noise, the supply and the ring's noise are not in
+it. With jitter white from edge to edge the ring can't follow it and the displacement is 10.9 to 12.3 ps rms, so
+the stretch row is missed. Jitter held well inside the ring's 20 to 36 MHz of tracking bandwidth moves the
+sampling edge with the data, and leaves 3.6 to 4.1 ps. The stretch row is printed and gates nothing. The ring's
+own small-signal tracking bandwidth is taken from Adler's equation and has not been measured on the schematic.
 
-The logic's figures come from run 13. Its training runs the RTL on the model with the ring tables that
-`make ring-tables` measured on the schematic ring at each corner (tests/cases/), each lane's crossings spread over
-the closure of the schematic lane at that corner and no input jitter, so the training time is the model's
-estimate. The model bench, which will characterise the blocks at each corner in CI and run the training on the
-model built from them, is not written yet, so the specification's training_time row stays pending. The planted
-logic fault (the training taking only a move of +1 as a bit boundary) was caught by the logic_failures row in
-run 13.
+In run 17 the ck90 phase buffer hung on stage 2 was caught by the phase_spacing row at 303 to 310 ps, the
+training taking only a move of +1 as a bit boundary by the logic_failures row (5 cases failed), and bit 3's
+differ units of the detune DAC on bit 5's node by the training_centre row (0.181, 0.244 and 0.126 UI at tt, ss
+and ff).
 
-The ring bench now holds each detune code until the lag of ck0 behind the injected clock has spread by at most
-1 ps over its last 10 ns, so its table and its worst step are read on settled codes (28.3 ps at tt against
-33.5 ps read after a fixed 25 ns before). It reads the injection ratio from the tail currents of the running,
-locked ring, about 0.28 at every corner, where the operating point gave 0.29. The band and detune codes used by
-the lane bench are provisional. Until the logic's band trim and training exist, the bench chooses the band code
-from the ring's free-running period with the logic's search rule, and the detune code from a short scan of
-sampling phase against the eye centre at the corner it runs.
+The logic bench trains the RTL on the model with the ring tables that `make ring-tables` measured on the schematic
+ring at each corner (tests/cases/), each lane's crossings spread over the closure of the schematic lane and no
+input jitter. The model bench trains on the blocks it measures at the corner in the same run, lane 0 on the
+channel's own crossings, so the specification's training_time row is judged there.
+
+![Eye at the slicer input, tt_025C_1v80, schematic lane on its trained codes, run 17](doc/plots/eye_tt_025C_1v80.png)
+
+![Timing margin against the sampling instant, tt_025C_1v80, model and schematic lane at the trained code, run 17](doc/plots/bathtub_tt_025C_1v80.png)
 
 ### CPU time
 
-Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they
-simulated. Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8
-processes busy. Run 15, a clean clone of commit 68ba5a0, took 30.6 minutes from the clone at 16:33:16 to the end
-of `.ci/run` at 17:03:53 on a quiet machine. Run 13 (commit c5a07c5) took 34.2 minutes, and run 14 (commit
-b31b809) 38.3 minutes with two other jobs on the machine. All three gave the same circuit figures as run 11. The
-ring bench also runs at ss, −40 °C, 1.71 V for its three project rows there.
+Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they simulated.
+Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8 processes busy. Run
+17 took 47.7 minutes from the start of `.ci/run` at 23:03:43 to its end at 23:51:25, on a machine where the same
+ring, phases and logic decks took 1.35 to 1.6 times the CPU of run 15 (the phases bench at tt 495 s against
+329 s). The model bench, the lane's own block measurements and training, and the detune DAC fault's reruns are new
+in this run.
 
-| Bench | Run 15 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Budget a run | Run 15 in all | Run 13 in all |
+| Bench | Run 17 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Line a run (architecture) | Run 17 in all | Run 15 in all |
 |---|---|---|---|---|---|---|
-| lane | 722 s | 699 s | 772 s | 840 s | 36.5 min | 43.0 min |
-| ring | 628 s | 624 s, and 476 s at −40 °C | 520 s | 540 s | 37.5 min | 40.0 min |
-| phases, corners | 329 s | 353 s | 265 s | 240 s | 15.8 min | 20.0 min |
-| phases, 16 mismatch samples at tt | 132 to 252 s, mean 195 s | | | 150 s | 52.1 min | 63.8 min |
-| phases, the ck90 fault's reruns | 345 s | 332 s | 379 s | 240 s | 17.6 min | 16.3 min |
-| logic, and the logic fault's rerun | 96 s, 100 s | | | 180 s | 3.3 min | 3.6 min |
-| driver | 2.7 s | 2.1 s | 3.0 s | 60 s | 0.1 min | 0.1 min |
-| all benches, with the faults' reruns | | | | 200 min with build and tests | 162.9 min | 186.8 min |
+| lane (measurements, training and the transient) | 991 s | 1004 s | 1002 s | 960 s | 50.0 min | 36.5 min (transient and scan) |
+| model | 429 s | 440 s | 357 s | 240 s | 20.4 min | |
+| model, the detune DAC fault's reruns | 323 s | 413 s | 359 s | 240 s | 18.3 min | |
+| ring | 846 s | 794 s, and 675 s at −40 °C | 659 s | 540 s | 49.6 min | 37.5 min |
+| phases, corners | 495 s | 538 s | 444 s | 240 s | 24.6 min | 15.8 min |
+| phases, 16 mismatch samples at tt | 206 to 333 s, mean 266 s | | | 150 s | 71.0 min | 52.1 min |
+| phases, the ck90 fault's reruns | 438 s | 367 s | 401 s | 240 s | 20.1 min | 17.6 min |
+| logic, and the logic fault's rerun | 156 s, 149 s | | | 240 s | 5.1 min | 3.3 min |
+| driver | 1.9 s | 1.9 s | 4.3 s | 60 s | 0.1 min | 0.1 min |
+| all benches, with the faults' reruns | | | | 215 min with build and tests | 259.1 min | 162.9 min |
 
-The benches took 162.9 CPU minutes in run 15, 186.8 in run 13 and 188.3 in run 14, within the architecture's
-200 for the whole run with its build and tests. The same decks run up to a third slower when the machine is
-busy (the lane at tt took 568 s in run 8, 853 s in run 13 and 722 s in run 15), so the per-run budgets are held
-with no margin. In run 15 the lane bench kept its budget at every corner, while the ring bench at tt and ss, the
-phases bench and its fault's reruns, and the mismatch samples did not. These misses stand in `signoff/pending`,
-and doc/datasheet.rst gives each bench's cost by deck.
+The benches took 259.1 CPU minutes in run 17, against the architecture's 215 for the whole run, and every line
+but the driver's was missed on this machine; on two cores the run would take over 120 minutes. The lane bench's
+transient took 590, 592 and 669 s of its total, and the block measurements inside it 350, 379 and 285 s. These
+misses stand in `signoff/pending`, doc/failures.rst records the attempts, and doc/datasheet.rst gives each
+bench's cost by deck.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
-
-![Eye at the slicer input, tt_025C_1v80, schematic lane, drawn by the lane bench in its probe run](doc/plots/eye_tt_025C_1v80.png)
 
 The three corners of record are tt_025C_1v80, ss_105C_1v71 and ff_n40C_1v89. The crossed corners (ss at
 −40 °C and 1.71 V, ff at 105 °C and 1.71 V, tt with resistors and capacitors high and low) are run outside CI
@@ -148,6 +166,7 @@ make test     # project tests, then signoff run on every configuration in signof
 | `make logic` | the logic bench alone: every cocotb suite in Icarus around the model |
 | `make logic-lint` | Verilator lint, an Icarus build and a Yosys synthesis of every RTL module |
 | `make training-plot` | the logic bench's slice suite, then doc/plots/training_trace_tt.png from its tt trace |
+| `make bathtub-plot` | doc/plots/bathtub_tt_025C_1v80.png and bathtub_ss_105C_1v71.png, the model's timing margin against the sampling instant over every locked code beside the schematic lane's at its trained code, from the lane runs that `make test` leaves (BATHTUB_TT, BATHTUB_SS and BATHTUB_RUN choose others) |
 | `make phase-table` | rtl/phase_table.sv, the training's phase table, from the tt ring table |
 | `make plots` | the channel plot |
 
@@ -159,8 +178,8 @@ make test     # project tests, then signoff run on every configuration in signof
 | `spice/` | hand-written levels: `tx_lane`, `clock_tx`, `ring`, `rx_lane`, `clock_rx`, `lane` |
 | `channel/` | the stripline model and its generator |
 | `rtl/` | the slice's SystemVerilog, one module a file; `phase_table.sv` is generated by `santilo/phase_table.py` |
-| `model/` | the bit-by-bit Python model: the ring's phase by Adler's equation from a ring table, the slicers, and a lane for the logic bench |
-| `benches/` | command benches run by signoff (`lane.py`, `ring.py`, `phases.py`, `driver.py`, `logic.py`), the logic bench's cocotb suites in `logic_cases/`, the model bench's block measurements (`model.py`, not yet in the configuration), the training plot, and the crossed-corner configuration |
+| `model/` | the bit-by-bit Python model: the ring's phase by Adler's equation from a ring table, the slicers, the channel's step responses and the timing margin, transmit jitter common to data and clock, and a lane for the logic bench built on the measured parameters |
+| `benches/` | command benches run by signoff (`lane.py`, `ring.py`, `phases.py`, `driver.py`, `logic.py`), the logic bench's cocotb suites in `logic_cases/`, the model bench (`model.py`: block measurements at the corner, then the logic's training on the model built from them, which the lane bench runs too), the training and margin plots, and the crossed-corner configuration |
 | `santilo/` | measurements, ring arithmetic, deck pieces and ngspice runs used by the benches |
 | `tests/` | pytest tests of the measurements, the channel, the model, the phase table and the benches' own logic; `tests/cases/` holds the ring tables, `tests/faults/` the planted faults |
 | `doc/` | datasheet, design review, design failures and plots |
