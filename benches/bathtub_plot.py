@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 
 import argparse
+import importlib.util
 import math
 import re
 import resource
@@ -13,10 +14,20 @@ sys.path.insert(0, str(ROOT))
 
 from model import measured  # noqa: E402
 from model.ring import TableError, band_scale  # noqa: E402
+from santilo.measure import MeasurementError  # noqa: E402
+
+
+def bench_module(name):
+    specification = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+lane_bench = bench_module("lane")
 
 TRAINING = "training.figures"
 LOG = "command.log"
-CODE_NAMES = {"band_code_trained": 127, "detune_code_trained": 63}  # highest code of each
 MARGIN_NAMES = ("margin_transistor_early_ui", "margin_transistor_late_ui", "margin_model_early_ui",
                 "margin_model_late_ui")
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (.*)$")
@@ -54,9 +65,9 @@ class Run(NamedTuple):
 
 # READERS
 
-def read_figures(path, names, every_line=False):
+def read_figures(path, names):
     """The named figures of a file of `name = value` lines, each exactly once. Other lines (notes, the paths
-    written) are passed over unless every_line is set, as for a figures file."""
+    written) are passed over."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no {path.name} at {path}")
@@ -66,11 +77,9 @@ def read_figures(path, names, every_line=False):
             continue
         match = FIGURE_LINE.match(line.strip())
         if not match:
-            if every_line:
-                raise PlotError(f"unparsed figure line {line!r} in {path}")
             continue
         name, text = match.groups()
-        if name not in names and not every_line:
+        if name not in names:
             continue
         try:
             value = float(text)
@@ -88,12 +97,11 @@ def read_figures(path, names, every_line=False):
 
 
 def trained_codes(path):
-    """Band and detune codes of lane 0 from the training's figures file."""
-    figures = read_figures(path, list(CODE_NAMES), every_line=True)
-    for name, highest in CODE_NAMES.items():
-        if figures[name] != round(figures[name]) or not 0 <= figures[name] <= highest:
-            raise PlotError(f"{name} = {figures[name]:g} in {path} is not a code from 0 to {highest}")
-    return int(figures["band_code_trained"]), int(figures["detune_code_trained"])
+    """Band and detune codes of lane 0 from the training's figures file, read as the lane bench reads them."""
+    try:
+        return lane_bench.trained_codes(path)
+    except MeasurementError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
 def lane_margins(path):
