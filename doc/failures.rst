@@ -784,7 +784,7 @@ ck0 settling read at single rises
   Symptom: ck0 read as settled only from 159.7 ns at tt, with every rise held within 5 ps of its final phase.
   Cause: the data move each rise by about 3 ps, and an average of 8 rises still wanders by 2 ps over the
   compared words at ss.
-  Fix: the average of 8 rises is held within 3 ps.
+  Fix: the average of 8 rises is held within 3 ps (lane bench at tt, ss and ff, commit b3fe748, schematic).
 
 Logic and model
 ---------------
@@ -872,7 +872,8 @@ Logic bench over its line with the ff case on the model bench's skews
 
 Loose settled bound passes a code just past the lock edge
   Symptom: at tt, code 56 met 4 ps over 10 ns after 93 ns and went into the model bench's table as locked, so the
-  table was locked to code 57 and ω_L came out 7 % above the baseline's.
+  table was locked to code 57 and ω_L came out 7 % above the baseline's (model bench at tt, commit 937e0a5, against
+  commit 5f9e9b7, schematic).
   Cause: just past the edge the lag creeps through Adler's slow region at 0.2 to 0.4 ps/ns for about 300 ns
   before it slips.
   Fix: none. Such a code lies within about 0.16 MHz of the edge, against the 2 to 3 MHz by which the table's
@@ -880,14 +881,14 @@ Loose settled bound passes a code just past the lock edge
 
 Four-slicer sweep moved the rising flip
   Symptom: with all four slicers read in one sweep, the rising data edge's flip point came 6 ps later at tt, ss
-  and ff, and the sampling offset 3 ps later.
+  and ff, and the sampling offset 3 ps later (model bench, commit 937e0a5 against 5f9e9b7, schematic).
   Cause: not established. The neighbouring slicers' resets at ck0's rise are the suspect.
   Fix: none yet. The later offset is carried into the model, and the lane bench's sampling instants agree with
   the model's within 10.3 and 11.4 ps at tt and ss (commit 8c7d1b4).
 
 Training on the ff model missed three eye centres by 0.11 to 0.12 UI
-  Symptom: the model bench at ff trained lanes 6, 7 and 11 to +0.119, +0.112 and −0.109 UI from their eye
-  centres. The committed ff table with the same skews gave 0.113, 0.107 and 0.112 UI, while the logic bench's
+  Symptom: the model bench at ff (commit 5f9e9b7, model on the schematic's block runs) trained lanes 6, 7 and 11
+  to +0.119, +0.112 and −0.109 UI from their eye centres. The committed ff table with the same skews gave 0.113, 0.107 and 0.112 UI, while the logic bench's
   own ff case passed at 0.083 UI.
   Cause: the ff ring's phase against code differs from the tt table in shape as well as size. Within 0.25 UI of
   code 32 it follows the table to 0.025 UI, but towards code 0 it flattens to about half the table's phase. One
@@ -895,24 +896,27 @@ Training on the ff model missed three eye centres by 0.11 to 0.12 UI
   slope between codes 17 and 31, where the one-boundary lanes centre. The boundaries themselves were found
   within half a code of the table's.
   Fix: the table is used as it stands within 0.25 UI of code 32 and scaled only beyond it, and a single lane
-  with two boundaries gives one common scale. Training on the ff measurements then held 0.034 UI, and the logic
-  bench 0.023, 0.021 and 0.043 UI at tt, ss and ff, with a new ff case on the model bench's skews at 0.030 UI.
+  with two boundaries gives one common scale. Training on the same ff measurements then held 0.034 UI (commit
+  488766f, model), and the logic bench 0.023, 0.021 and 0.043 UI at tt, ss and ff, with a new ff case on the
+  model bench's skews at 0.030 UI (run 17, model).
 
 Ring edge overstated the clock's jitter
   Symptom: in the model the ring's edge moved 1.72 times a slow delay of the forwarded clock at code 17 (0.5 to
-  2.1 times across the codes), and 10 ps rms on the clock left 7.06 ps rms at the sampling edge.
+  2.1 times across the codes), and 10 ps rms on the clock left 7.06 ps rms at the sampling edge (model on the tt
+  block runs of the model bench at commit 5f9e9b7).
   Cause: the clock's phase noise was added to Adler's θ in ideal radians and then mapped through the tap phase,
   whose slope against θ is not one period a turn.
   Fix: the clock's move goes into the ring's lag behind the clock through the inverse tap phase. A slow delay
-  now moves the edge one for one, a fast one barely moves it, and the sampling jitter is 4.41 ps at tt.
+  now moves the edge one for one, a fast one barely moves it, and the sampling jitter is 4.41 ps at tt on the
+  same block runs (commit 3e976bb, model).
 
 Stretch estimate drew the data's and the clock's jitter apart
-  Symptom: 0.336 UI at 1e-12 at tt against the stretch row's 0.4.
+  Symptom: 0.336 UI at 1e-12 at tt against the stretch row's 0.4 (model bench at commit 5f9e9b7, model).
   Cause: the data's and the forwarded clock's 10 ps rms were drawn independently, so the ring's tracking of the
   part they share could not appear.
   Fix: one transmit jitter sequence drives the data's transmit edges and the clock's rising edges by launch
   slot, and the estimate takes the rms displacement of each crossing against the edge that judges it. White
-  jitter still gives 0.351 UI at tt; jitter through a 2 MHz low pass gives 0.427 UI.
+  jitter still gives 0.348 UI at tt and jitter through a 2 MHz low pass 0.425 UI (run 17, model).
 
 Model bench's ring table named its corner with a comma
   Symptom: the ring table of a model bench run gave its corner as "tt_025C_1v80," against "tt_025C_1v80" in the
@@ -923,7 +927,7 @@ Model bench's ring table named its corner with a comma
 
 Margin scan disagreed with the lane bench at ss
   Symptom: the model's early margin at the trained code read 0.4988 UI in the margin scan and 0.4976 UI in the
-  lane bench at ss, and the two agreed at tt.
+  lane bench at ss, and the two agreed at tt (lane runs of commit 8c7d1b4, model on the schematic's block runs).
   Cause: the lane bench's model took each aggressor bit one victim bit later, as the lane's transmit pad showed
   them at ss, and the scan did not.
   Fix: the model's crossings carry the aggressors' lead, and both take it from the lane run.
