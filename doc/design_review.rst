@@ -65,8 +65,8 @@ First review
      - The ``model`` bench measures the clock pad to each slicer's clock pin and decision at codes 16, 24, 32, 40
        and 48 through the real clock path at every corner. The ``lane`` bench prints the model's and the
        transistor lane's sampling instants at the trained code for every slicer, and their difference, beside
-       margin_error_pct (row model_agreement) at every corner. At commit 8c7d1b4 the worst difference was 10.3 ps
-       at tt and 11.4 ps at ss.
+       margin_error_pct (row model_agreement) at every corner. In run 17 the worst difference between the model
+       and the schematic lane was 10.3, 11.4 and 3.7 ps at tt, ss and ff.
    * - 7
      - A 4-deep asynchronous FIFO loses one word in three to five at one word per 10 ns.
      - serious
