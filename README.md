@@ -85,7 +85,8 @@ crossing against the sampling edge that judges it, taken as Gaussian, with one s
 transmit jitter driving the data's transitions and the forwarded clock's rising edges alike over 1024 ring
 periods. The model adds no other noise, and the slicer's own noise, the supply and the ring's noise are not in
 it. With jitter white from edge to edge the ring can't follow it and the displacement is 10.9 to 12.3 ps rms, so
-the stretch row is missed. Jitter held well inside the ring's 20 to 36 MHz of tracking bandwidth moves the
+the stretch row is missed. Jitter held well inside the ring's tracking bandwidth (20 to 36 MHz by Adler's
+relation, the design review's figure) moves the
 sampling edge with the data, and leaves 3.6 to 4.1 ps. The stretch row is printed and gates nothing. The ring's
 own small-signal tracking bandwidth is taken from Adler's equation and has not been measured on the schematic.
 
