@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import importlib.util
 import math
 import re
 import resource
@@ -15,14 +14,7 @@ sys.path.insert(0, str(ROOT))
 from model import measured  # noqa: E402
 from model.ring import TableError, band_scale  # noqa: E402
 from santilo.measure import MeasurementError  # noqa: E402
-
-
-def bench_module(name):
-    specification = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
+from santilo.benches import bench_module  # noqa: E402
 
 lane_bench = bench_module("lane")
 

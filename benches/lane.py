@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import importlib.util
 import math
 import os
 import re
@@ -17,6 +16,7 @@ from santilo.measure import UI, MeasurementError  # noqa: E402
 from santilo.decks import (IBIAS, OPTIONS, PERIOD, START, WORD, bias_sources, bus_end, clock_lane,  # noqa: E402
                            clock_sources, code_pins, cpu_seconds, deck, inner_net, pad_esd, pwl,
                            ring_input_capacitance, serial_pwl, static_pins, write_control)
+from santilo.benches import bench_module  # noqa: E402
 
 DATA_DELAY = 0.5e-9  # d0..d7 change this long after clk200 rises
 RESET = 5e-9
@@ -52,13 +52,6 @@ PINS = [f"v(xlane.xreceive.{name})" for name in PHASES]
 OUTPUTS = [(f"v(xlane.xreceive.xslicer{index}.outn)", f"v(xlane.xreceive.xslicer{index}.outp)")
            for index in range(len(PHASES))]
 TRAINING_FIGURES = "training.figures"
-
-
-def bench_module(name):
-    specification = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
 
 
 model_bench = bench_module("model")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import importlib.util
 import json
 import os
 import resource
@@ -17,14 +16,8 @@ from model import measured  # noqa: E402
 from model.ring import RingTable  # noqa: E402
 from santilo import characterise, decks, measure, ngspice, ring, tables  # noqa: E402
 from santilo.characterise import CLOCK_DELAY_GUESS_S, PIN_TO_DECISION_S  # noqa: E402
+from santilo.benches import bench_module  # noqa: E402
 from santilo.measure import UI, MeasurementError  # noqa: E402
-
-
-def bench_module(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 ring_bench = bench_module("ring")
