@@ -11,11 +11,12 @@ C {devices/opin.sym} -440 -600 0 0 {name=p3 lab=inject_p}
 C {devices/opin.sym} -440 -560 0 0 {name=p4 lab=inject_n}
 C {devices/iopin.sym} -360 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -360 -480 0 0 {name=p6 lab=vss}
-T {Both phases come from mirror comparators that take the moving input on the diode side, the pad for
-inject_p and its complement for inject_n. Each phase then rises and falls through the same kind of edge, so
-their delay differences cancel at the differential crossing on the bus. A comparator with the pad on its
-output side rises late by 1.1 to 1.5 % of the period at every corner. Here it only makes the complement,
-and a wide mirror takes most of that offset out.} -400 -900 0 0 0.3 0.3 {}
+T {inject_p comes from a mirror comparator with the pad on its diode side, and inject_n from the
+complement, a comparator with the pad on its output side, each through its own chain. A second
+comparator on the complement put its whole delay, 50 to 110 ps, between the two bus lines, which then
+sat high together after one pad edge and low together after the other. Stage 0 of every ring took its
+rising and falling crossings 18 ps apart at typical from that alone. The complement falls about 25 ps
+sooner than compare_p rises, and a narrow MP1N takes that back.} -400 -900 0 0 0.3 0.3 {}
 
 T {LOCAL BIAS} 0 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=RB W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
@@ -30,7 +31,7 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=lMB_g lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=lMB_s lab=vss}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=lMB_b lab=vss}
 T {2 (2 x 1): reference
-diode for the three tails} 30 -360 0 0 0.2 0.2 {}
+diode for both tails} 30 -360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 -200 0 0 {name=Cwbias m=1 value=5f}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=lCwbias_p lab=bias}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=lCwbias_m lab=vss}
@@ -116,43 +117,6 @@ C {devices/lab_pin.sym} 700 -30 0 0 {name=lCwcomplement_p lab=complement}
 C {devices/lab_pin.sym} 700 30 0 0 {name=lCwcomplement_m lab=vss}
 T {estimated wire load} 720 10 0 0 0.2 0.2 {}
 
-T {COMPARATOR IN ANTIPHASE} 300 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 360 0 0 {name=MLC1 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 330 0 1 {name=lMLC1_s lab=vdd}
-C {devices/lab_pin.sym} 280 360 0 0 {name=lMLC1_g lab=mirror_n}
-C {devices/lab_pin.sym} 320 390 0 1 {name=lMLC1_d lab=mirror_n}
-C {devices/lab_pin.sym} 320 360 0 1 {name=lMLC1_b lab=vdd}
-T {2 (2 x 1): as MLA1} 330 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 360 0 0 {name=MLC2 W=2 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 330 0 1 {name=lMLC2_s lab=vdd}
-C {devices/lab_pin.sym} 530 360 0 0 {name=lMLC2_g lab=mirror_n}
-C {devices/lab_pin.sym} 570 390 0 1 {name=lMLC2_d lab=compare_n}
-C {devices/lab_pin.sym} 570 360 0 1 {name=lMLC2_b lab=vdd}
-T {2 (2 x 1): as MLA1} 580 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MIC1 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 470 0 1 {name=lMIC1_d lab=mirror_n}
-C {devices/lab_pin.sym} 280 500 0 0 {name=lMIC1_g lab=complement}
-C {devices/lab_pin.sym} 320 530 0 1 {name=lMIC1_s lab=tail_c}
-C {devices/lab_pin.sym} 320 500 0 1 {name=lMIC1_b lab=vss}
-T {8 (2 x 4): as MIA1, the complement on
-the diode side as the pad is in MIA1} 330 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 500 0 0 {name=MIC2 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 570 470 0 1 {name=lMIC2_d lab=compare_n}
-C {devices/lab_pin.sym} 530 500 0 0 {name=lMIC2_g lab=vref}
-C {devices/lab_pin.sym} 570 530 0 1 {name=lMIC2_s lab=tail_c}
-C {devices/lab_pin.sym} 570 500 0 1 {name=lMIC2_b lab=vss}
-T {8 (2 x 4): as MIA1} 580 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 430 620 0 0 {name=MTC W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 450 590 0 1 {name=lMTC_d lab=tail_c}
-C {devices/lab_pin.sym} 410 620 0 0 {name=lMTC_g lab=bias}
-C {devices/lab_pin.sym} 450 650 0 1 {name=lMTC_s lab=vss}
-C {devices/lab_pin.sym} 450 620 0 1 {name=lMTC_b lab=vss}
-T {8 (2 x 4): as MTA} 460 660 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 500 0 0 {name=Cwcompare_n m=1 value=1f}
-C {devices/lab_pin.sym} 700 470 0 0 {name=lCwcompare_n_p lab=compare_n}
-C {devices/lab_pin.sym} 700 530 0 0 {name=lCwcompare_n_m lab=vss}
-T {estimated wire load} 720 510 0 0 0.2 0.2 {}
-
 T {CHAIN IN PHASE} 1000 -760 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -640 0 0 {name=MP1P W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=lMP1P_s lab=vdd}
@@ -218,15 +182,18 @@ C {devices/lab_pin.sym} 1500 -310 0 0 {name=lCwstage3_p_m lab=vss}
 T {estimated wire load} 1520 -330 0 0 0.2 0.2 {}
 
 T {CHAIN IN ANTIPHASE} 1000 -260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -140 0 0 {name=MP1N W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -140 0 0 {name=MP1N W=0.75 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=lMP1N_s lab=vdd}
-C {devices/lab_pin.sym} 980 -140 0 0 {name=lMP1N_g lab=compare_n}
+C {devices/lab_pin.sym} 980 -140 0 0 {name=lMP1N_g lab=complement}
 C {devices/lab_pin.sym} 1020 -110 0 1 {name=lMP1N_d lab=stage1_n}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=lMP1N_b lab=vdd}
-T {1: as MP1P} 1030 -220 0 0 0.2 0.2 {}
+T {0.75: slows the rise of stage1_n, so that
+inject_n falls with inject_p's rise. 1 left it
+10 ps early at typical, 0.7 put the bus duty
+at -0.57 % at ff (scratch runs)} 1030 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=lMN1N_d lab=stage1_n}
-C {devices/lab_pin.sym} 980 0 0 0 {name=lMN1N_g lab=compare_n}
+C {devices/lab_pin.sym} 980 0 0 0 {name=lMN1N_g lab=complement}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=lMN1N_s lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=lMN1N_b lab=vss}
 T {0.5: as MN1P} 1030 40 0 0 0.2 0.2 {}
