@@ -13,7 +13,7 @@ C {devices/iopin.sym} -360 -520 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -360 -480 0 0 {name=p6 lab=vss}
 T {inject_p comes from a mirror comparator with the pad on its diode side, and inject_n from the
 complement, a comparator with the pad on its output side, each through its own chain. A second
-comparator on the complement put its whole delay, 50 to 110 ps, between the two bus lines, which then
+comparator on the complement put its whole delay between the two bus lines, up to 110 ps, so they
 sat high together after one pad edge and low together after the other. Stage 0 of every ring took its
 rising and falling crossings 18 ps apart at typical from that alone. The complement falls about 25 ps
 sooner than compare_p rises, and a narrow MP1N takes that back.} -400 -900 0 0 0.3 0.3 {}
@@ -189,8 +189,8 @@ C {devices/lab_pin.sym} 1020 -110 0 1 {name=lMP1N_d lab=stage1_n}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=lMP1N_b lab=vdd}
 T {0.75: slows the rise of stage1_n, so that
 inject_n falls with inject_p's rise. 1 left it
-10 ps early at typical, 0.7 put the bus duty
-at -0.57 % at ff (scratch runs)} 1030 -250 0 0 0.2 0.2 {}
+27 ps early at typical, and 0.7 put the bus
+duty at -0.57 % at ff (fixed-band runs)} 1030 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MN1N W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=lMN1N_d lab=stage1_n}
 C {devices/lab_pin.sym} 980 0 0 0 {name=lMN1N_g lab=complement}
