@@ -63,6 +63,23 @@ Clock receiver duty at the bus end
   of the pad, from the old antiphase comparator with its mirror widened from 2 to 8 µm, drives the inject_n
   comparator, and the cross-coupled pair is gone. The ``phases`` bench reads 0.09, 0.13 and 0.22 %.
 
+Quarter-phase spacing from the clock receiver's skew
+  Symptom: the phases bench gave 12.81 ps at tt (clean-clone CI run of 6efb4f9, schematic), with ck90 to
+  ck180 6 to 13 ps short and ck270 to ck0 up to 9 ps long at every code, while stages 2 and 3 held near 1252 ps.
+  Cause: inject_n ran through one more comparator than inject_p. At the bus end it fell 56 ps after inject_p
+  rose and rose 86 ps after inject_p fell at tt (99 and 109 ps at ss), so the two lines sat high together after
+  one pad edge and low together after the other, and stage 0 took its rising crossing 332 ps and its falling
+  crossing 314 ps after its input. In fixed-band diagnostic runs at code 32, a complementary clock with no skew
+  gave 324 ps for both and 1.66 ps of error, 70 ps of skew gave the same split, and −70 ps its mirror image.
+  Stages 1 to 3 moved by under 1 ps.
+  Tried: one pair with two mirrored outputs (1.6 ps, but 1.4 % duty at ss), and a second comparator in the
+  inject_p path (5.6 ps, 0.5 % duty).
+  Fix: inject_n is driven from the complement directly, and MP1N is 0.75 µm so that inject_n falls with
+  inject_p's rise. The phases bench on commit 89de5d7 gives 8.21, 12.65 and 7.66 ps at tt, ss and ff, with a
+  bus duty error of 0.434, 0.299 and 0.467 % against 0.145, 0.145 and 0.295 % before. Without the second
+  comparator each line's own duty error is balanced only by sizing. The mismatch samples did not improve
+  (15.2 to 57.7 ps, 10 of 16 within 25 ps, on the same draw).
+
 Serializer and mux4
 -------------------
 
