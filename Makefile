@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint training-plot bathtub-plot test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables ring-inject-ratio phase-table phases-mismatch crossed logic logic-lint training-plot bathtub-plot test plots clean
 
 all: netlists
 
@@ -42,21 +42,30 @@ lane: venv netlists
 	cp $(LANE_RUN)/eye.png build/lane/eye_$(TT).png
 	@echo "eye: build/lane/eye_$(TT).png"
 
+# --corner moves the rows kept at ss, -40 C to the corner named as well, so each ring run below pins its corner's
+# own temperature to stay a single run
+TEMP_tt_025C_1v80 := 25
+TEMP_ss_105C_1v71 := 105
+TEMP_ff_n40C_1v89 := -40
+
 # signoff sim exits 1 while a ring row is missed, so the bench's own last line decides here too
-RING_RUN := build/signoff/santilo.sim.ring/spec/ring/$(TT)
+RING_RUN := build/signoff/santilo.sim.ring/spec/ring
 
 ring: venv netlists
-	-signoff sim signoff/santilo.toml ring --corner $(TT)
-	@grep -q "^bench_cpu_s = " $(RING_RUN)/command.log || { echo "the ring bench gave no result; see $(RING_RUN)/command.log"; exit 1; }
+	-signoff sim signoff/santilo.toml ring --corner $(TT) --at temp=$(TEMP_$(TT))
+	@log=$$(ls $(RING_RUN)/$(TT)_*/command.log); \
+	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }
 
-# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each. The two
-# runs go one after the other, since an --at sweep runs its points at once.
+# The ring bench at tt with ibias 20 % low and high: band trim, reach and injection ratio at each, on the
+# schematic, since the ratio is read from device currents. The two runs go one after the other, since an --at
+# sweep runs its points at once.
 RING_BIAS_RUN := build/signoff/santilo.sim.ring-bias
 
 ring-bias: venv netlists
 	@for scale in 0.8 1.2; do \
-	  signoff sim signoff/santilo.toml ring --corner $(TT) --at ibias_scale=$$scale --out $(RING_BIAS_RUN)-$$scale; \
-	  log=$(RING_BIAS_RUN)-$$scale/spec/ring/$(TT)_ibias_scale_$$scale/command.log; \
+	  signoff sim signoff/santilo.toml ring --corner $(TT) --schematic --at temp=$(TEMP_$(TT)) \
+	    --at ibias_scale=$$scale --at injection_ratio=1 --out $(RING_BIAS_RUN)-$$scale; \
+	  log=$$(ls $(RING_BIAS_RUN)-$$scale/spec/ring/$(TT)_*/command.log); \
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(ibias_scale|band_code|omega_l_pct|reach_(low|high)_over_omega_l|injection_ratio_code[0-9]+) = " $$log; \
 	done
@@ -66,14 +75,15 @@ ring-bias: venv netlists
 RING_DWELL_RUN := build/signoff/santilo.sim.ring-dwell
 
 ring-dwell: venv netlists
-	-signoff sim signoff/santilo.toml ring --corner $(TT) --at dwell_ns=100 --out $(RING_DWELL_RUN)
-	@log=$$(ls $(RING_DWELL_RUN)/spec/ring/$(TT)_dwell_ns_100*/command.log); \
+	-signoff sim signoff/santilo.toml ring --corner $(TT) --at temp=$(TEMP_$(TT)) --at dwell_ns=100 --out $(RING_DWELL_RUN)
+	@log=$$(ls $(RING_DWELL_RUN)/spec/ring/$(TT)_*/command.log); \
 	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result; see $$log"; exit 1; }; \
 	  grep -E "^(phase_code[0-9]+_ui|settling_code[0-9]+_ps|deskew_(early_ui|late_ui|step_ps)) = " $$log
 
-# Ring tables for the logic's test cases, one a corner in tests/cases: the ring bench's 64-code table beside a
-# free-running detune code sweep at the bench's band code. The bench's exit status is left to the table script,
-# which needs the bench's last figure. Outside CI; make -j3 ring-tables runs the three corners at once.
+# Ring tables for the logic's test cases, one a corner in tests/cases: the ring bench's whole 64-code table, each
+# side swept to its first unlocked code, beside a free-running detune code sweep at the bench's band code. The
+# bench's exit status is left to the table script, which needs the bench's last figure. Outside CI; make -j3
+# ring-tables runs the three corners at once.
 RING_TABLE_CORNERS := tt_025C_1v80 ss_105C_1v71 ff_n40C_1v89
 RING_TABLES_RUN := build/signoff/santilo.sim.ring-tables
 
@@ -82,8 +92,24 @@ ring-tables: $(addprefix ring-table-,$(RING_TABLE_CORNERS))
 ring-table-%: venv netlists
 	@mkdir -p build/signoff
 	@commit=$$(git rev-parse HEAD); \
-	  signoff sim signoff/santilo.toml ring --corner $* --out $(RING_TABLES_RUN)-$* > $(RING_TABLES_RUN)-$*.log 2>&1; \
+	  signoff sim signoff/santilo.toml ring --corner $* --at temp=$(TEMP_$*) --at whole_table=1 \
+	    --out $(RING_TABLES_RUN)-$* > $(RING_TABLES_RUN)-$*.log 2>&1; \
 	  $(VENV)/bin/python benches/ring_tables.py $(RING_TABLES_RUN)-$* $* $$commit tests/cases/ring_table_$*.csv
+
+# Injection ratio (injection tail over stage 0's total current) at codes 0, 32 and 63, each read at the nearest
+# locked code, from stage 0's tail currents over whole periods of the ring bench's sweeps to the lock edges.
+# Device currents exist on the schematic ring only, so this runs outside CI, one corner after another.
+RING_INJECT_RUN := build/signoff/santilo.sim.ring-inject
+
+ring-inject-ratio: $(addprefix ring-inject-ratio-,$(RING_TABLE_CORNERS))
+
+ring-inject-ratio-%: venv netlists
+	@mkdir -p build/signoff
+	-signoff sim signoff/santilo.toml ring --corner $* --schematic --at temp=$(TEMP_$*) --at injection_ratio=1 \
+	  --out $(RING_INJECT_RUN)-$* > $(RING_INJECT_RUN)-$*.log 2>&1
+	@log=$$(ls $(RING_INJECT_RUN)-$*/spec/ring/$*_*/command.log); \
+	  grep -q "^bench_cpu_s = " $$log || { echo "the ring bench gave no result at $*; see $$log"; exit 1; }; \
+	  echo "$*:"; grep -E "^(band_code|injection_ratio_code[0-9]+|bench_cpu_s) = |^note: injection_ratio" $$log
 
 # The training's phase table, from the typical ring table
 phase-table:

@@ -13,6 +13,7 @@ from santilo import decks, ngspice, ring  # noqa: E402
 
 MID = ring.MID_CODE
 RATIO_CODES = (0, 32, 63)
+REACH_UI = 0.5  # the deskew rows' reach each side of the mid code
 KICK = {"ring0_p": 1.4, "ring0_n": 1.0}
 
 LATCHED_LOW_V = 0.4
@@ -75,6 +76,16 @@ def ibias_scale():
     if not 0.5 <= value <= 1.5:
         raise ValueError(f"ibias scale {value} is outside 0.5 to 1.5")
     return value
+
+
+def switch(name):
+    """A 0 or 1 parameter given by --at NAME=VALUE, off when not given."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        return False
+    if value.strip() not in ("0", "1", "0.0", "1.0"):
+        raise ValueError(f"{name} is {value}, not 0 or 1")
+    return float(value) == 1
 
 
 # START-UP
@@ -193,33 +204,36 @@ def dwell_s():
     return dwell
 
 
-def sweep_columns(name):
-    stage = f"@m.xring_{name}.xstage0"
-    return {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})",
-            "tail": f"{stage}.xmtail.msky130_fd_pr__nfet_01v8[id]",
-            "tail_inject": f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"}
+def sweep_columns(name, currents=False):
+    """The ring's ports; with currents, also stage 0's two tail currents, which only the schematic ring has."""
+    columns = {"inject": f"v(inject_p_{name})-v(inject_n_{name})", "ck0": f"v(ck0_{name})"}
+    if currents:
+        stage = f"@m.xring_{name}.xstage0"
+        columns |= {"tail": f"{stage}.xmtail.msky130_fd_pr__nfet_01v8[id]",
+                    "tail_inject": f"{stage}.xmtail_inject.msky130_fd_pr__nfet_01v8[id]"}
+    return columns
 
 
-def sweep_job(band, codes, scale, vdd, dwell, records, readings):
-    """A sweep from the mid code outward, each code held until settled; its records and the lag spread read
-    while running land in records[name] and readings[name]."""
+def sweep_job(band, codes, scale, vdd, dwell, reach, currents, sweeps):
+    """A sweep from the mid code outward, each code held until settled and, with reach (s), ended one code after
+    the first that settles that far from the mid code; its stepper lands in sweeps[name]."""
     def run(folder, name):
         block = ring.instance(name, band, codes[0], True, initial=KICK, bias_scale=scale, altered=True)
         text = ring.deck(f"ring at band {band}, detune stepped from {codes[0]} towards {codes[-1]}", block, None, {},
                          "", options=SOLVER)
-        stepper = ring.Stepper(codes, RUN_SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell)
+        stepper = ring.Stepper(codes, RUN_SETTLED_S, TABLE_WINDOW_S, LONGEST_PERIODS, START_PERIODS, dwell,
+                               reach=reach)
         crossings = (f"v(inject_p_{name})-v(inject_n_{name})", f"v(ck0_{name})", vdd / 2)
-        log = ring.run_stepped(text, folder, name, sweep_columns(name), f"{name}.txt", stepper, crossings,
+        log = ring.run_stepped(text, folder, name, sweep_columns(name, currents), f"{name}.txt", stepper, crossings,
                                ring.code_alters(name, vdd), FIRST_CHECK_S, SWEEP_STOP_S)
-        records[name] = stepper.records
-        readings[name] = stepper.readings
+        sweeps[name] = stepper
         return log
     return run
 
 
-def sweep_table(folder, name, records, vdd):
+def sweep_table(folder, name, records, vdd, currents=False):
     """Phase (s, or None), lag spread over the last window (s) and dwell (s) of each code held, and the table."""
-    data = table(folder, name, list(sweep_columns(name)))
+    data = table(folder, name, list(sweep_columns(name, currents)))
     reference, edges = rising(data, "inject"), rising(data, "ck0", vdd / 2)
     schedule = [(code, since, end) for code, since, end, _ in records]
     phases = ring.code_phases(reference, edges, schedule, TABLE_WINDOW_S)
@@ -243,6 +257,21 @@ def injection_ratio(data, reference, since, end):
     if tail <= 0 or inject <= 0:
         raise ngspice.SimulationError(f"stage 0's tail currents {tail:.3g} and {inject:.3g} A are not both positive")
     return inject / (tail + inject)
+
+
+def side_note(name, stepper, codes):
+    """Where a sweep stopped, and why."""
+    direction = "downward" if codes[-1] < codes[0] else "upward"
+    code, _, _, status = stepper.records[-1]
+    if stepper.beyond is not None:
+        reason = (f"one code past code {stepper.beyond}, the first to settle {REACH_UI:g} UI or more from code "
+                  f"{codes[0]} ({stepper.beyond_offset / ring.UI_S:+.3f} UI as the run read it)")
+    elif status in ("slipped", "unsettled"):
+        reason = ("where the ring slipped" if status == "slipped" else
+                  f"which had not settled within {LONGEST_PERIODS} clock periods")
+    else:
+        reason = "the end of the code range"
+    return f"note: the {direction} sweep ({name}) stopped at code {code}, {reason}"
 
 
 # LOCK EDGES
@@ -434,10 +463,17 @@ def main():
     predicted, slipping = predict_edges(folder, band, free_mhz * 1e6, vdd, scale, jobs)
 
     # LOCK EDGES, PHASE TABLE AND THE LANE'S POWER-UP
+    # CI sweeps each side one code past the first code settled at REACH_UI, so the deskew range and the step across
+    # its end are measured. The whole table, a fixed dwell and the injection ratio sweep on to the lock edges.
     dwell = dwell_s()
+    currents = switch("injection_ratio")
+    whole = dwell is not None or currents or switch("whole_table")
+    reach = None if whole else REACH_UI * ring.UI_S
+    figures["whole_table"] = int(whole)
     sides = {"ring_sweep_low": list(range(MID, -1, -1)), "ring_sweep_high": list(range(MID, 64))}
-    records, readings = {}, {}
-    others = [(name, sweep_job(band, codes, scale, vdd, dwell, records, readings)) for name, codes in sides.items()]
+    sweeps = {}
+    others = [(name, sweep_job(band, codes, scale, vdd, dwell, reach, currents, sweeps))
+              for name, codes in sides.items()]
     others += [("ring_powerup_lane", lane_powerup_job(band, capacitance, scale, vdd)),
                ("ring_ramp", ramp_job(band, scale, vdd))]
     edges, tries = lock_edges(folder, band, chirp_plans(predicted, slipping), vdd, scale, others)
@@ -490,10 +526,12 @@ def main():
     # PHASE TABLE
     # With settled dwells a side ends at its first code that is not locked. Should the table put a code above 1 ps
     # that the run took as settled, the codes the run went on to are not counted either.
+    records = {name: stepper.records for name, stepper in sweeps.items()}
     entries, relative, ratios, notes, disagreement = {}, {}, {}, [], 0.0
     for name, codes in sides.items():
-        result, data, reference = sweep_table(folder, name, records[name], vdd)
-        for (code, *_, status), reading in zip(records[name], readings[name]):
+        result, data, reference = sweep_table(folder, name, records[name], vdd, currents)
+        notes.append(side_note(name, sweeps[name], codes))
+        for (code, *_, status), reading in zip(records[name], sweeps[name].readings):
             # A slipping ring skips or doubles an edge, so the run's one lag a period and the table's every edge
             # can differ in whether they span 10 ns; only a code read as locked must agree.
             unlocked = status in ("slipped", "unsettled") or result[code]["phase"] is None
@@ -504,13 +542,15 @@ def main():
             if reading is not None:
                 disagreement = max(disagreement, abs(reading - result[code]["settling"]))
         phases, ended, outermost = {}, None, records[name][-1][0]
+        if outermost != codes[-1]:
+            notes.append(f"note: detune codes {outermost + (1 if outermost < MID else -1)} to {codes[-1]} were not "
+                         f"entered, because the sweep from code {MID} ended at code {outermost}")
         for code in codes:
             entry = result.get(code)
             phases[code] = None
             if entry is None:
-                notes.append(f"note: detune code {code} was not entered, because the sweep from code {MID} ended "
-                             f"at code {outermost}")
-            elif ended is not None:
+                continue
+            if ended is not None:
                 notes.append(f"note: detune code {code} is not counted, because code {ended} nearer code {MID} is "
                              "not locked")
             elif entry["phase"] is None:
@@ -522,14 +562,18 @@ def main():
                 phases[code] = entry["phase"]
         relative |= {code: value for code, value in ring.relative_ui(phases).items() if code != MID}
         entries[name] = result
-        for wanted in (code for code in RATIO_CODES if code in codes and code not in ratios):
+        for wanted in (code for code in RATIO_CODES if currents and code in codes and code not in ratios):
             nearest = min((code for code in codes if phases[code] is not None), key=lambda code: abs(code - wanted))
             if nearest != wanted:
                 notes.append(f"note: injection_ratio_code{wanted} is read at code {nearest}, the nearest locked code")
             _, since, end, _ = next(record for record in records[name] if record[0] == nearest)
             ratios[wanted] = injection_ratio(data, reference, since, end)
     relative[MID] = 0.0
-    early, late, step, (first, last) = ring.deskew(relative)
+    early, late, step, (first, last) = ring.deskew(relative, reach=REACH_UI)
+    entered = {record[0] for name in sides for record in records[name]}
+    if open_ends := ring.open_ends(entered, first, last):
+        raise ngspice.SimulationError(f"the sweeps ended at code {open_ends[0]}, an end of the deskew range "
+                                      f"{first} to {last}, so the step across it was not measured")
     smallest, ratio = ring.step_spread(relative, first, last)
     figures["deskew_early_ui"] = early
     figures["deskew_late_ui"] = late
@@ -539,9 +583,11 @@ def main():
     figures["phase_monotonic"] = int(ring.monotonic(relative))
     figures["deskew_range_first_code"] = first
     figures["deskew_range_last_code"] = last
-    for code in RATIO_CODES:
+    for code in ratios:
         figures[f"injection_ratio_code{code}"] = ratios[code]
     figures["settling_table_against_run_ps"] = disagreement * 1e12
+    figures["sweep_low_last_code"] = records["ring_sweep_low"][-1][0]
+    figures["sweep_high_last_code"] = records["ring_sweep_high"][-1][0]
     figures["sweep_low_ns"] = records["ring_sweep_low"][-1][2] * 1e9
     figures["sweep_high_ns"] = records["ring_sweep_high"][-1][2] * 1e9
 
@@ -557,6 +603,8 @@ def main():
     print(f"note: code {MID} of the upward sweep settled to {high_mid['settling'] * 1e12:.2f} ps in "
           f"{high_mid['dwell'] * 1e9:.1f} ns; the table gives the downward sweep's")
     for code in range(64):
+        if not whole and code not in entered:
+            continue
         value = relative.get(code)
         if value is not None:
             print(f"phase_code{code:02d}_ui = {value:.4f}")

@@ -270,6 +270,12 @@ def step_spread(table, low, high):
     return smallest, (max(steps) / smallest if smallest > 0 else math.inf)
 
 
+def open_ends(entered, low, high, codes=1 << DETUNE_BITS):
+    """Ends of the deskew range low to high whose step outward was not measured, because the sweep never entered the
+    code beyond them; an end at the first or last code has no such step."""
+    return [end for end, beyond in ((low, low - 1), (high, high + 1)) if 0 <= beyond < codes and beyond not in entered]
+
+
 def monotonic(table, mid=MID_CODE):
     """Whether the phase falls at every step over the locked codes joined to the mid code."""
     codes = joined(table, mid)
@@ -317,6 +323,18 @@ def settling(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
     return float(numpy.ptp(means[earlier:]))
 
 
+def held_lag(times, lags, since, end, span=10e-9, clock_period=1 / CLOCK_HZ):
+    """Mean lag over the last span of a code held from since to end, in [0, clock_period); None when the code has no
+    edges there. The lags are taken about the last one, so a lag near a whole period is not split by the wrap."""
+    times = numpy.asarray(times, dtype=float)
+    lags = numpy.asarray(lags, dtype=float)
+    chosen = lags[(times > max(since, end - span)) & (times <= end)]
+    if chosen.size == 0:
+        return None
+    moves = numpy.remainder(chosen - chosen[-1] + clock_period / 2, clock_period) - clock_period / 2
+    return float((chosen[-1] + moves.mean()) % clock_period)
+
+
 class Stepper:
     """Codes stepped one at a time in the order given, each held until its lag has settled.
 
@@ -325,11 +343,13 @@ class Stepper:
     the first that slips (its lag runs a quarter of a clock period) or has not settled within longest clock
     periods ends the sweep, and so does the last code once it has settled. With dwell given (seconds), each
     code after the first is held exactly that long instead, and the sweep runs through every code. bounds, when
-    given, maps a code to its own (settled, span) in place of the sweep's.
+    given, maps a code to its own (settled, span) in place of the sweep's. reach, when given (seconds), ends the
+    sweep one code after the first code that settles at least that far from the first code's settled lag; that
+    code is kept in beyond, with its offset (seconds) in beyond_offset.
     """
 
     def __init__(self, codes, settled=1e-12, span=10e-9, longest=48, first_longest=80, dwell=None,
-                 clock_period=1 / CLOCK_HZ, bounds=None):
+                 clock_period=1 / CLOCK_HZ, bounds=None, reach=None):
         if not codes:
             raise ValueError("a sweep needs codes")
         self.codes = list(codes)
@@ -338,6 +358,9 @@ class Stepper:
         self.settled, self.span, self.clock_period = settled, span, clock_period
         self.longest, self.first_longest = longest, first_longest
         self.dwell = dwell
+        self.reach = reach
+        self.origin = None  # settled lag of the first code
+        self.beyond, self.beyond_offset = None, None
         self.records = []  # (code, since, end, status)
         self.readings = []  # lag spread over the last span at the end of each record, or None
         self.done = False
@@ -355,7 +378,14 @@ class Stepper:
     def _finish(self, time, status):
         self.records.append((self.code, self.since, time, status))
         self.readings.append(settling(self.times, self.lags, self.since, time, self.span, self.clock_period))
-        ended = status in ("slipped", "unsettled") or self.index + 1 == len(self.codes)
+        past = self.beyond is not None
+        if status == "settled" and self.reach is not None and not past:
+            lag = held_lag(self.times, self.lags, self.since, time, self.span, self.clock_period)
+            if self.index == 0:
+                self.origin = lag
+            elif abs(offset := math.remainder(lag - self.origin, self.clock_period)) >= self.reach:
+                self.beyond, self.beyond_offset = self.code, offset
+        ended = past or status in ("slipped", "unsettled") or self.index + 1 == len(self.codes)
         if ended:
             self.done = True
             return None

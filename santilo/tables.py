@@ -27,7 +27,7 @@ FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (\S+)")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 CODE_FIGURE = re.compile(r"(phase|locked|settling|dwell)_code(\d\d)(?:_(ui|ps|ns))?")
 TABLE_FIGURE = re.compile(r"(phase_code\d\d_ui|locked_code\d\d|settling_code\d\d_ps|dwell_code\d\d_ns|band_code|"
-                          r"ibias_scale|bench_cpu_s)\b")
+                          r"ibias_scale|whole_table|bench_cpu_s)\b")
 UNITS = {"phase": "ui", "settling": "ps", "dwell": "ns"}
 
 
@@ -50,14 +50,18 @@ def read_figures(text):
                 raise TableError(f"{match.group(1)} appears twice in the ring bench output")
         if match and NUMBER.fullmatch(match.group(2)):
             figures[match.group(1)] = match.group(2)
-    for name in ("band_code", "ibias_scale", "bench_cpu_s"):
+    for name in ("band_code", "ibias_scale", "whole_table", "bench_cpu_s"):
         if name not in figures:
             raise TableError(f"the ring bench output has no {name}, so the run did not finish")
     return figures
 
 
 def bench_rows(figures):
-    """One row a detune code from the bench's figures: locked, phase, settling and dwell as printed, or None."""
+    """One row a detune code from the bench's figures: locked, phase, settling and dwell as printed, or None. The
+    run must have swept the whole table."""
+    if figures.get("whole_table") != "1":
+        raise TableError(f"whole_table is {figures.get('whole_table')}, so the ring bench swept only the codes about "
+                         "the deskew range; run it with --at whole_table=1")
     rows = {code: {"locked": None, "phase": None, "settling": None, "dwell": None} for code in range(CODES)}
     for name, value in figures.items():
         match = CODE_FIGURE.fullmatch(name)
@@ -94,13 +98,30 @@ def band(figures):
     return int(value)
 
 
+def point_folder(run, corner):
+    """The one folder of the ring bench's run at the corner, under any parameters set there. signoff names the
+    point on the first line of each folder's header.spice (* tt_025C_1v80 temp=25.0), so a corner whose name only
+    begins the same is not taken."""
+    found = []
+    for folder in sorted((Path(run) / "spec" / "ring").glob("*/")):
+        header = folder / "header.spice"
+        first = header.read_text().split("\n", 1)[0].split() if header.is_file() else []
+        if first[:1] == ["*"] and first[1:2] == [corner]:
+            found.append(folder)
+    if len(found) != 1:
+        raise TableError(f"{Path(run) / 'spec' / 'ring'} holds {len(found)} runs at {corner}, not one")
+    return found[0]
+
+
 def netlists(values_csv, corner):
-    """Netlist kinds (schematic, layout) that signoff gives the run's rows at the corner."""
+    """Netlist kinds (schematic, layout) that signoff gives the run's rows at the corner, under any parameters that
+    the run set there."""
     path = Path(values_csv)
     if not path.is_file():
         raise TableError(f"{path} is missing")
     with path.open(newline="") as handle:
-        kinds = {row["netlist"] for row in csv.DictReader(handle) if row.get("where") == corner and row.get("netlist")}
+        kinds = {row["netlist"] for row in csv.DictReader(handle)
+                 if (row.get("where") or "").split(" ")[0] == corner and row.get("netlist")}
     if not kinds:
         raise TableError(f"{path} names no netlist at {corner}")
     return sorted(kinds)

@@ -557,6 +557,94 @@ def test_stepper_with_a_fixed_dwell_enters_every_code():
         ring.Stepper([])
 
 
+def test_held_lag_is_the_mean_over_the_last_span_across_the_wrap():
+    times = numpy.arange(1, 41) * PERIOD
+    assert ring.held_lag(times, numpy.full(40, 1e-9), 0.0, times[-1]) == pytest.approx(1e-9)
+    # lags either side of a whole period average to the period's start, not to half of it
+    lags = numpy.where(numpy.arange(40) % 2, 2.49e-9, 0.01e-9)
+    assert ring.held_lag(times, lags, 0.0, times[-1]) == pytest.approx(0.0, abs=1e-15)
+    # the first half of the code, at 2 ns, lies before the last 10 ns
+    lags = numpy.where(times < 50e-9, 2e-9, 1e-9)
+    assert ring.held_lag(times, lags, 0.0, times[-1]) == pytest.approx(1e-9)
+    assert ring.held_lag(times, lags, times[-1], times[-1] + PERIOD) is None
+
+
+def table_lag(table, tau=5e-9, base=2.3e-9):
+    """Each code's lag decays towards base plus its phase in table (UI) from the lag of the code before it; the
+    base puts the lags across the wrap of a period."""
+    entered, order = {}, []
+
+    def lag(time, code):
+        if code not in entered:
+            entered[code] = time
+            order.append(code)
+        target = base + table[code] * ring.UI_S
+        start = base + table[order[-2]] * ring.UI_S if len(order) > 1 else base - 100e-12
+        return target + (start - target) * math.exp(-(time - entered[code]) / tau)
+    return lag
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_stepper_ends_one_code_past_the_reach(sense):
+    table = {code: (32 - code) * 0.064 for code in range(64)}  # 40 ps a code, later below the mid code
+    codes = list(range(32, -1, -1)) if sense > 0 else list(range(32, 64))
+    stepper = ring.Stepper(codes, reach=0.5 * ring.UI_S)
+    records = drive(stepper, table_lag(table))
+    crossing = 24 if sense > 0 else 40  # 320 ps from code 32, the first at 312.5 ps or more
+    assert stepper.beyond == crossing
+    assert stepper.beyond_offset == pytest.approx(sense * 320e-12, abs=1e-12)
+    assert [record[0] for record in records] == codes[:codes.index(crossing) + 2]
+    assert [record[3] for record in records] == ["settled"] * len(records)
+
+
+def test_stepper_short_of_the_reach_ends_at_its_last_code_or_slip():
+    table = {code: (32 - code) * 0.008 for code in range(64)}
+    stepper = ring.Stepper(list(range(32, 22, -1)), reach=0.5 * ring.UI_S)
+    records = drive(stepper, table_lag(table))
+    assert stepper.beyond is None and records[-1][0] == 23
+    without = drive(ring.Stepper(list(range(32, 22, -1))), table_lag(table))
+    assert [record[0] for record in without] == [record[0] for record in records]
+
+    def slipping(time, code):
+        return 0.0 if code > 30 else (time % 100e-9) / 100e-9 * PERIOD
+    stepper = ring.Stepper(list(range(32, 20, -1)), reach=0.5 * ring.UI_S)
+    assert [record[3] for record in drive(stepper, slipping)] == ["settled", "settled", "slipped"]
+    assert stepper.beyond is None
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.02, 0.035])
+def test_swept_codes_give_the_whole_table_deskew_range_and_the_step_past_it(shift):
+    # steps grow from 0.02 UI at the mid code to 0.05 UI at the ends; shift moves where 0.5 UI falls between codes
+    steps = {code: 0.02 + 0.03 * abs(code - 31.5) / 31.5 for code in range(63)}
+    table = {32: 0.0}
+    for code in range(31, -1, -1):
+        table[code] = table[code + 1] + steps[code] + (shift if code == 31 else 0.0)
+    for code in range(33, 64):
+        table[code] = table[code - 1] - steps[code - 1] - (shift if code == 33 else 0.0)
+    swept = {}
+    for codes in (list(range(32, -1, -1)), list(range(32, 64))):
+        stepper = ring.Stepper(codes, reach=0.5 * ring.UI_S)
+        swept |= {record[0]: table[record[0]] for record in drive(stepper, table_lag(table), stop=6e-6)}
+    assert len(swept) < 40
+    whole = ring.deskew(table)
+    part = ring.deskew(swept)
+    assert part[2:] == whole[2:]
+    assert part[0] == pytest.approx(max(-value for value in swept.values()))
+    assert min(part[:2]) >= 0.5
+    low, high = part[3]
+    assert ring.open_ends(set(swept), low, high) == []
+
+
+def test_open_ends_name_an_end_whose_outer_code_was_not_entered():
+    entered = set(range(14, 53))
+    assert ring.open_ends(entered, 15, 51) == []
+    assert ring.open_ends(entered, 14, 51) == [14]
+    assert ring.open_ends(entered, 15, 52) == [52]
+    assert ring.open_ends(entered, 14, 52) == [14, 52]
+    # the first and last codes have no code beyond them
+    assert ring.open_ends(set(range(0, 64)), 0, 63) == []
+
+
 LOG = """
 Accepted timepoints = 8577
 

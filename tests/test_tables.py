@@ -11,7 +11,8 @@ PERIOD = 2.5e-9
 def bench_output():
     """A ring bench's printed output with codes 0 and 1 not locked (the sweep went down to code 1), code 63 not
     entered and code 62 slipped; phases fall by 0.03 UI a code."""
-    lines = ["ibias_scale = 1", "band_code = 49", "free_running_mhz = 399.349", "deskew_early_ui = 0.786588",
+    lines = ["ibias_scale = 1", "band_code = 49", "free_running_mhz = 399.349", "whole_table = 1",
+             "deskew_early_ui = 0.786588",
              "note: detune code 1 is not locked (slipped, lag spread 280.48 ps over the last 10 ns of 105.0 ns)"]
     for code in range(64):
         if 2 <= code <= 61:
@@ -82,6 +83,9 @@ def test_figures_keep_the_band_code_and_the_bench_figures():
     ("phase_code32_ui = 0.0000\n", "phase_code32_ui = 0.0100\n"),
     ("locked_code05 = 1\n", "locked_code05 = 1\nlocked_code64 = 1\n"),
     ("band_code = 49\n", ""),
+    ("whole_table = 1\n", ""),
+    ("whole_table = 1\n", "whole_table = 0\n"),
+    ("whole_table = 1\n", "whole_table = 1 0\n"),
     ("bench_cpu_s = 591.5\n", ""),
     ("bench_cpu_s = 591.5\n", "ring bench stopped: code 32 of the upward sweep is not locked\n"),
 ])
@@ -101,12 +105,34 @@ def test_a_code_without_a_frequency_fails():
 def test_netlists_of_the_corner(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nlock_low,tt_025C_1v80,359.9,MHz,schematic\n"
-                    "lock_low,ss_105C_1v71,350.1,MHz,layout\n")
+                    "lock_low,ss_105C_1v71 temp=105.0 whole_table=1.0,350.1,MHz,layout\n"
+                    "lock_low,ss_105C_1v71_rchigh,351.1,MHz,schematic\n")
     assert tables.netlists(path, "tt_025C_1v80") == ["schematic"]
+    assert tables.netlists(path, "ss_105C_1v71") == ["layout"]
     with pytest.raises(tables.TableError):
         tables.netlists(path, "ff_n40C_1v89")
     with pytest.raises(tables.TableError):
         tables.netlists(tmp_path / "absent.csv", "tt_025C_1v80")
+
+
+def test_the_one_run_folder_of_the_corner(tmp_path):
+    bench = tmp_path / "spec" / "ring"
+    for name, point in (("tt_025C_1v80_temp_25.0_whole_table_1.0", "tt_025C_1v80 temp=25.0 whole_table=1.0"),
+                        ("tt_025C_1v80_rchigh_temp_25.0", "tt_025C_1v80_rchigh temp=25.0"),
+                        ("ss_105C_1v71", "ss_105C_1v71")):
+        (bench / name).mkdir(parents=True)
+        (bench / name / "header.spice").write_text(f"* {point}\n.lib models tt\n")
+    (bench / "ff_n40C_1v89").mkdir()
+    assert tables.point_folder(tmp_path, "tt_025C_1v80").name == "tt_025C_1v80_temp_25.0_whole_table_1.0"
+    assert tables.point_folder(tmp_path, "tt_025C_1v80_rchigh").name == "tt_025C_1v80_rchigh_temp_25.0"
+    assert tables.point_folder(tmp_path, "ss_105C_1v71").name == "ss_105C_1v71"
+    # a folder without its header is no run
+    with pytest.raises(tables.TableError):
+        tables.point_folder(tmp_path, "ff_n40C_1v89")
+    (bench / "ss_105C_1v71_temp_-40.0").mkdir()
+    (bench / "ss_105C_1v71_temp_-40.0" / "header.spice").write_text("* ss_105C_1v71 temp=-40.0\n")
+    with pytest.raises(tables.TableError):
+        tables.point_folder(tmp_path, "ss_105C_1v71")
 
 
 # FREE-RUNNING SWEEP
