@@ -543,8 +543,8 @@ def main():
                 disagreement = max(disagreement, abs(reading - result[code]["settling"]))
         phases, ended, outermost = {}, None, records[name][-1][0]
         if outermost != codes[-1]:
-            notes.append(f"note: detune codes {outermost + (1 if outermost < MID else -1)} to {codes[-1]} were not "
-                         f"entered, because the sweep from code {MID} ended at code {outermost}")
+            notes.append(f"note: detune codes {codes[codes.index(outermost) + 1]} to {codes[-1]} were not entered, "
+                         f"because the sweep from code {MID} ended at code {outermost}")
         for code in codes:
             entry = result.get(code)
             phases[code] = None
