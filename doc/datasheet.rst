@@ -144,10 +144,13 @@ same figures). Figures of the two-slope DAC below name their runs. The ring benc
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
 from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
 ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
-lag of ck0 behind the injected clock has spread by at most 1 ps over the code's last 10 ns. A code that has
-not settled within 48 clock periods, or whose lag runs a whole UI, is unlocked and ends its side. The
-injection ratio is read from stage 0's tail and injection-tail currents, averaged over whole clock periods of
-a settled code. The phases bench drives the ring through the clock driver, clock channel, clock receiver and
+lag of ck0 behind the injected clock has spread by at most 1 ps over the code's last 10 ns. A side ends one
+code past the first code that settles 0.5 UI or more from the mid code, so the deskew range and the step
+across each of its ends are measured, or at its first unlocked code: one that has not settled within 48 clock
+periods, or whose lag runs a whole UI. The bench reads the ring's ports and ring-level nets only, so it runs
+unchanged on an extracted ring. The whole 64-code table to the lock edges comes from ``make ring-tables``, and
+the injection ratio, read from stage 0's tail and injection-tail currents averaged over whole clock periods of
+a settled code, from ``make ring-inject-ratio`` on the schematic. The phases bench drives the ring through the clock driver, clock channel, clock receiver and
 loaded bus, with each phase loaded by a slicer, the retimer's input cell and 12 fF of wire, steps both sides
 in one transient after one start-up, and holds each code until its spacings have settled: each of the four
 has moved by less than 0.8 ps over the last 10 ns, and the lag by less than 10 ps. That lag bound only keeps

@@ -161,6 +161,7 @@ make test     # project tests, then signoff run on every configuration in signof
 |---|---|
 | `make ring` | the ring bench at tt |
 | `make ring-bias` | the ring bench at tt with ibias 20 % low and high, printing reach and injection ratio |
+| `make ring-inject-ratio` | the injection ratio at codes 0, 32 and 63 (nearest locked) at tt, ss and ff, from the schematic ring's tail currents |
 | `make ring-dwell` | the ring bench at tt with every code held a fixed 100 ns, for comparison with its settled dwell |
 | `make phases-mismatch` | the phases bench over 64 mismatch samples at tt, spread written to build/phases_mismatch.txt |
 | `make crossed` | the driver, ring and phases benches at the four crossed corners |
