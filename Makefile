@@ -12,7 +12,7 @@ TT := tt_025C_1v80
 # Benches started by signoff find numpy and matplotlib through PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch crossed logic logic-lint training-plot bathtub-plot test plots clean
+.PHONY: all venv netlists lane ring ring-bias ring-dwell ring-tables phase-table phases-mismatch phases-sensitivity phases-sensitivity-nominal crossed logic logic-lint training-plot bathtub-plot test plots clean
 
 all: netlists
 
@@ -100,6 +100,27 @@ phases-mismatch: venv netlists
 	-signoff sim signoff/santilo.toml phases --corner $(TT) --samples $(PHASES_SAMPLES) -j $(PHASES_JOBS) --out $(PHASES_RUN)
 	$(VENV)/bin/python -m santilo.phases $(PHASES_RUN)/spec/values.csv phase_spacing_mismatch $(PHASES_SAMPLES) \
 		build/phases_mismatch.txt
+
+# Threshold sensitivities of the quarter-phase spacings at tt: the phases bench at its corner for the band and
+# the end codes, then each device group moved by its sigma as a job of its own (make -j5 phases-sensitivity runs
+# five at once), then the table. Outside CI; about 4 CPU-min a group.
+SENSITIVITY_RUN := build/phases-sensitivity
+SENSITIVITY_GROUPS := $(shell $(VENV)/bin/python benches/phases_sensitivity.py groups 2>/dev/null)
+
+phases-sensitivity: $(addprefix $(SENSITIVITY_RUN)/,$(addsuffix .done,$(SENSITIVITY_GROUPS)))
+	$(VENV)/bin/python benches/phases_sensitivity.py collect $(SENSITIVITY_RUN) $(TT) build/phases_sensitivity.rst
+
+phases-sensitivity-nominal: $(SENSITIVITY_RUN)/nominal.done
+
+$(SENSITIVITY_RUN)/nominal.done: | venv netlists
+	@mkdir -p $(@D)
+	-signoff sim signoff/santilo.toml phases --corner $(TT) --samples 0 --out $(SENSITIVITY_RUN)/nominal > $(SENSITIVITY_RUN)/nominal.log 2>&1
+	@grep -q "^bench_cpu_s = " $(SENSITIVITY_RUN)/nominal/spec/phases/$(TT)/command.log || { echo "the phases bench gave no result; see $(SENSITIVITY_RUN)/nominal.log"; exit 1; }
+	touch $@
+
+$(SENSITIVITY_RUN)/%.done: $(SENSITIVITY_RUN)/nominal.done
+	PHASES_GROUP=$* signoff sim benches/sensitivity.toml phases_sensitivity --corner $(TT) --out $(SENSITIVITY_RUN)/$* > $(SENSITIVITY_RUN)/$*.log 2>&1 || { tail -3 $(SENSITIVITY_RUN)/$*.log; exit 1; }
+	touch $@
 
 # Each block's shortest bench at the corners that the specification's ranges allow and the lock does not name
 # (ss cold, ff hot at low supply, tt with passives high and low). Outside CI; each bench's own figures decide.

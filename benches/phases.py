@@ -56,7 +56,9 @@ DUTY_START = 20e-9
 NOMINAL_CODES = {"tt_025C_1v80": {"band": 49, "band_slope": 2.03e6, "early": 52, "late": 16,
                                   "slopes": (0.042, 0.047), "worst": (32,)}}
 
+FIXED_BAND = 64  # free-running frequency printed here too, to compare ring loads at one band
 PHASE_PINS = [f"{name}_slicer" for name in phases.PHASES]
+RING_SUPPLY = "vring_vdd"
 BUS = (bus_end("p"), bus_end("n"))
 
 
@@ -81,11 +83,11 @@ def free_running(folder, bands, measured, stop=None):
         free_running(folder, slow, measured, BAND_STOP)
 
 
-def band_code(folder):
+def band_code(folder, measured=None):
     """The logic's band search over free-running frequencies at the mid detune code, as ring.search_band makes
-    it, on decks cut to three cycles after the settling time."""
-    measured = {}
-    free_running(folder, (0, 64, 127), measured)
+    it, on decks cut to three cycles after the settling time. measured, if given, keeps every band run."""
+    measured = {} if measured is None else measured
+    free_running(folder, (0, FIXED_BAND, 127), measured)
     model = ring.interpolate(list(measured), list(measured.values()))
     guess = min(ring.search(lambda code: ring.count(model(code))), (1 << ring.BAND_BITS) - 2)
     free_running(folder, (guess, guess + 1), measured)
@@ -118,8 +120,9 @@ def lane_body(band, capacitance):
     in the band search decks, so that its devices take the same mismatch draws there."""
     body = ["* RING AT THE BUS END",
             f"xring {BUS[0]} {BUS[1]} inject_enable ibias band0 band1 band2 band3 band4 band5 band6 "
-            f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} lane_vdd 0 ring",
+            f"code0 code1 code2 code3 code4 code5 {' '.join(PHASE_PINS)} ring_vdd 0 ring",
             ".ic v(xring.ring0_p)=1.4 v(xring.ring0_n)=1.0",
+            f"{RING_SUPPLY} ring_vdd 0 {{vdd}}",
             "vlane_vdd lane_vdd 0 {vdd}",
             *static_pins({f"band{bit}": band >> bit & 1 for bit in range(7)} | {"inject_enable": 1}, "pin_")]
     for bit in range(6):
@@ -178,7 +181,7 @@ def run_codes(folder, body, plan, vdd, title):
     and a line a code: 'settled CODE SINCE TIME LAG' or 'unsettled CODE SINCE TIME'."""
     name = "phases"
     table = f"{name}.txt"
-    vectors = [f"v({node})" for node in BUS + tuple(PHASE_PINS)]
+    vectors = [f"v({node})" for node in BUS + tuple(PHASE_PINS)] + [f"i({RING_SUPPLY})"]
     settling = phases.Settling(PERIOD, round(SETTLE_SPAN / CHECK), MINIMUM_DWELL, LONGEST_DWELL,
                                phases.LOCK_TOLERANCE, SETTLED_LAG, SETTLED_SPACING, SLIP, WINDOW + 2 * PERIOD)
     with ngspice.Session(deck(title, body, ["set num_threads=1"]), folder, name) as session:
@@ -241,9 +244,10 @@ def settled_codes(log):
 
 
 def measure_codes(log, path, vdd):
-    """Lag and spacings of each settled code from the written table, the codes that did not settle and the bus
-    duty error."""
-    table = ngspice.read_table(path, ["time", *[f"v({node})" for node in BUS + tuple(PHASE_PINS)]])
+    """Lag and spacings of each settled code from the written table, the codes that did not settle, the bus
+    duty error and the ring's energy a bit over the mid code's settled window."""
+    table = ngspice.read_table(path, ["time", *[f"v({node})" for node in BUS + tuple(PHASE_PINS)],
+                                      f"i({RING_SUPPLY})"])
     times = table["time"]
     bus = table[f"v({BUS[0]})"] - table[f"v({BUS[1]})"]
 
@@ -269,7 +273,9 @@ def measure_codes(log, path, vdd):
         results[code] = {"lag": phases.lag(reference, edges[0], PERIOD), "spacings": phases.spacings(edges, PERIOD)}
     unsettled = [int(round(float(code))) for code in re.findall(r"(?m)^unsettled (\S+) ", log)]
     duty = phases.duty_error_pct(times, bus, DUTY_START, times[-1])
-    return results, unsettled, duty
+    mid_time = next(time for code, _, time in settled_codes(log) if code == MID_CODE)
+    energy = phases.energy_per_bit(times, table[f"i({RING_SUPPLY})"], vdd, mid_time - WINDOW, mid_time)
+    return results, unsettled, duty, energy
 
 
 def code_phases(results):
@@ -305,7 +311,9 @@ def main():
         nominal = nominal_codes(os.environ.get("SIGNOFF_CORNER", ""))
         band, frequency = band_near(folder, nominal["band"], nominal["band_slope"])
     else:
-        band, frequency = band_code(folder)
+        measured = {}
+        band, frequency = band_code(folder, measured)
+        print(f"free_running_band{FIXED_BAND}_mhz = {measured[FIXED_BAND] / 1e6:.2f}")
     capacitance = ring_input_capacitance(folder, band, MID_CODE, "phases")
     band_cpu = cpu_seconds()
     print(f"band_code = {band}")
@@ -322,7 +330,7 @@ def main():
         title = "phases bench, codes stepped up and then down from the mid code"
     log, path = run_codes(folder, lane_body(band, capacitance), plan, vdd, title)
     steps_cpu = cpu_seconds() - band_cpu
-    results, unsettled, duty = measure_codes(log, path, vdd)
+    results, unsettled, duty, energy = measure_codes(log, path, vdd)
     locked_phases = code_phases(results)
     spacing_table = {code: result["spacings"] for code, result in results.items() if result is not None}
     for code, result in results.items():
@@ -352,6 +360,7 @@ def main():
     print(f"note: the worst spacing is {worst.spacing} at code {worst.code}")
     print(f"spacing_error_ps = {worst.error * 1e12:.2f}")
     print(f"bus_duty_error_pct = {duty:.3f}")
+    print(f"ring_energy_pj_per_bit = {energy * 1e12:.3f}")
 
     # COST
     transients = ngspice.transients(folder)

@@ -558,6 +558,29 @@ def duty_error_pct(times, values, start, stop, level=0.0):
     return abs(duty(times, values, start, stop, level) - 0.5) * 100
 
 
+# SUPPLY
+
+def energy_per_bit(times, current, vdd, start, stop, ui=UI):
+    """Energy a bit (J) that a supply source delivers between start and stop: its charge times vdd over the bits
+    in the window. current is the source's branch current as ngspice gives it, negative while it delivers."""
+    times, current = numpy.asarray(times, dtype=float), numpy.asarray(current, dtype=float)
+    if times.ndim != 1 or times.shape != current.shape or times.size < 2:
+        raise MeasurementError("supply current and time need equally many points")
+    if not (numpy.all(numpy.isfinite(current)) and numpy.all(numpy.diff(times) > 0)):
+        raise MeasurementError("supply current is not finite on rising times")
+    if not (times[0] <= start < stop <= times[-1]):
+        raise MeasurementError(f"window {start} to {stop} lies outside the waveform")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply {vdd!r} is not a positive voltage")
+    inside = (times > start) & (times < stop)
+    points = numpy.concatenate(([start], times[inside], [stop]))
+    values = numpy.interp(points, times, current)
+    charge = -float(numpy.sum((values[1:] + values[:-1]) * numpy.diff(points)) / 2)
+    if charge <= 0:
+        raise MeasurementError(f"the supply took {charge:.3e} C back over the window, so it delivered nothing")
+    return charge * vdd / ((stop - start) / ui)
+
+
 # MISMATCH SPREAD
 
 class Spread(NamedTuple):

@@ -605,3 +605,30 @@ def test_band_step_picks_the_nearer_of_the_pair():
 def test_band_step_garbled_frequencies_fail(measured):
     with pytest.raises(MeasurementError):
         phases.band_step(measured, 49, 2e6, 1024, RESOLUTION)
+
+
+# SUPPLY
+
+def test_energy_per_bit_of_a_steady_current():
+    times = numpy.linspace(0, 20e-9, 2001)
+    current = numpy.full(times.size, -1e-3)
+    # 10 pC over 16 bits at 1.8 V
+    assert phases.energy_per_bit(times, current, 1.8, 5e-9, 15e-9) == pytest.approx(1.125e-12, rel=1e-6)
+
+
+def test_energy_per_bit_takes_only_its_window():
+    times = numpy.linspace(0, 20e-9, 2001)
+    current = numpy.where(times < 10e-9, -1e-3, -3e-3)
+    early = phases.energy_per_bit(times, current, 1.8, 2e-9, 8e-9)
+    late = phases.energy_per_bit(times, current, 1.8, 12e-9, 18e-9)
+    assert late == pytest.approx(3 * early, rel=1e-6)
+
+
+def test_energy_per_bit_fails_on_a_returned_charge_or_bad_window():
+    times = numpy.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasurementError):
+        phases.energy_per_bit(times, numpy.full(times.size, 1e-3), 1.8, 5e-9, 15e-9)
+    with pytest.raises(MeasurementError):
+        phases.energy_per_bit(times, numpy.full(times.size, -1e-3), 1.8, 15e-9, 25e-9)
+    with pytest.raises(MeasurementError):
+        phases.energy_per_bit(times[:-1], numpy.full(times.size, -1e-3), 1.8, 5e-9, 15e-9)
