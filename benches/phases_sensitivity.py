@@ -9,7 +9,7 @@ import numpy
 ROOT = Path(__file__).absolute().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from santilo import ngspice, phases, sensitivity  # noqa: E402
+from santilo import ngspice, phases, ring, sensitivity  # noqa: E402
 from santilo.benches import bench_module  # noqa: E402
 from santilo.decks import (PERIOD, bias_sources, clock_lane, clock_sources, code_pins, cpu_seconds, deck,  # noqa: E402
                            pwl, static_pins, write_control)
@@ -23,8 +23,11 @@ NOMINAL = ROOT / "build/phases-sensitivity/nominal/spec/phases"
 # differences to the baseline.
 START_PERIODS = 40  # start-up at the mid code
 CODE_PERIODS = 48  # each end code
-WINDOW_PERIODS = 4
-EARLIER_PERIODS = 4  # a second window this much earlier shows how far the spacings still move
+# The spacings scatter by about 0.5 ps from period to period with the time step, so each code is averaged over
+# its last 16 periods, which start at least 50 ns after the code step.
+WINDOW_PERIODS = 16
+FREE_STOP = 20e-9  # ring alone at the fixed band, mid code, injection off
+FREE_SETTLE = 5e-9
 LOAD_GATE_SHIFT = 5e-3  # both stage-0 loads together, standing in for their gate net
 
 # Receiver alone: the clock path with the sixteenth ring as a capacitor, as the other fifteen are
@@ -170,14 +173,31 @@ def lane_run(folder, band, capacitance, held, alters, vdd):
     bus = table[vectors[0]] - table[vectors[1]]
     results = {}
     for code, _, stop in held:
-        figures = {}
-        for name, end in (("spacings", stop), ("earlier", stop - EARLIER_PERIODS * PERIOD)):
-            start = end - WINDOW_PERIODS * PERIOD
-            edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, end) for pin in bench.PHASE_PINS]
-            figures[name] = phases.spacings(edges, PERIOD)
-        figures["duty"] = phases.duty(times, bus, stop - WINDOW_PERIODS * PERIOD, stop)
-        results[code] = figures
+        start = stop - WINDOW_PERIODS * PERIOD
+        edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, stop) for pin in bench.PHASE_PINS]
+        count = min(len(values) for values in edges)
+        periods = numpy.array([phases.paired_spacings([values[index:index + 1] for values in edges], PERIOD)
+                               for index in range(count)])
+        half = count // 2
+        results[code] = {"spacings": phases.spacings(edges, PERIOD),
+                         "drift": float(numpy.max(numpy.abs(periods[half:].mean(0) - periods[:half].mean(0)))),
+                         "noise": float(numpy.max(periods.std(0, ddof=1)) / numpy.sqrt(count)),
+                         "duty": phases.duty(times, bus, start, stop)}
     return results
+
+
+# RING ALONE
+
+def free_running(folder, band, alters):
+    """Free-running frequency (Hz) at band and the mid code, injection off, with the group's devices moved."""
+    name = "free"
+    text = ring.free_running_deck(name, band, bench.MID_CODE, FREE_STOP)
+    moved = [line.replace("@m.xring.", f"@m.xring_{name}.") for line in alters]
+    if moved and "@m.xring_" not in "".join(moved):
+        raise MeasurementError("the moved devices are outside the ring, which runs alone here")
+    text = text.replace("set num_threads=1", "\n".join(["set num_threads=1", *moved]), 1)
+    ngspice.run(text, folder, name)
+    return ring.frequency_from(folder, name, FREE_SETTLE)
 
 
 # OPERATING POINTS OF THE RING ALONE
@@ -298,14 +318,19 @@ def main():
                 for name, change in changes.items():
                     print(f"op_{label}_{name}_code{code:02d}_mv = {change * 1e3:.5f}")
 
-    # LANE
+    # RING ALONE AND LANE
     alters = [f"alter {path} = {value:.6e}" for _, path, value in moved]
+    inside = [line for line in alters if "@m.xring." in line]
+    if len(inside) == len(alters):
+        print(f"free_running_mhz = {free_running(folder, band, inside) / 1e6:.5f}")
+    elif inside:
+        raise MeasurementError("a group moves devices both inside and outside the ring")
     results = lane_run(folder, band, capacitance, held, alters, vdd)
     for code, figures in results.items():
         for index, name in enumerate(phases.SPACINGS):
             print(f"spacing_{name}_code{code:02d}_ps = {figures['spacings'][index] * 1e12:.4f}")
-        residue = max(abs(later - earlier) for later, earlier in zip(figures["spacings"], figures["earlier"]))
-        print(f"settling_code{code:02d}_ps = {residue * 1e12:.4f}")
+        print(f"drift_code{code:02d}_ps = {figures['drift'] * 1e12:.4f}")
+        print(f"noise_code{code:02d}_ps = {figures['noise'] * 1e12:.4f}")
         print(f"bus_duty_code{code:02d}_pct = {figures['duty'] * 100:.5f}")
     statistics = ngspice.statistics((folder / "lane.log").read_text())
     print(f"simulated_ns = {statistics['simulated_s'] * 1e9:.1f}")
@@ -340,10 +365,12 @@ def run_values(folder, group):
     return values
 
 
-def run_spacings(values, codes):
+def run_spacings(values, codes, frequency):
+    """Four spacings (s) and the free-running frequency (Hz) at each code; a run whose devices sit outside the
+    ring has no frequency of its own and takes the baseline's."""
     try:
         return {code: [values[f"spacing_{name}_code{code:02d}_ps"] * 1e-12 for name in phases.SPACINGS]
-                for code in codes}
+                + [values.get("free_running_mhz", frequency) * 1e6] for code in codes}
     except KeyError as error:
         raise MeasurementError(f"a run lacks {error}") from None
 
@@ -367,9 +394,10 @@ def contributions(folder, codes):
     """{group: {device: {code: four changes (s)}}} for every device counted, the checks apart, and the checks'
     largest difference (s) from what the groups predict."""
     values = {group: run_values(folder, group) for group in GROUPS}
-    baseline = run_spacings(values["baseline"], codes)
-    change = {group: differences(run_spacings(values[group], codes), baseline) for group in GROUPS}
-    found, sigmas = {}, {}
+    frequency = values["baseline"]["free_running_mhz"]
+    baseline = run_spacings(values["baseline"], codes, frequency)
+    change = {group: differences(run_spacings(values[group], codes, frequency), baseline) for group in GROUPS}
+    found, sigmas, scales = {}, {}, {}
 
     def op(group, net, device, code):
         return values[group][f"op_{net}_{device}_code{code:02d}_mv"] * 1e-3
@@ -388,18 +416,16 @@ def contributions(folder, codes):
         twins = spec.get("twins")
         mapping = TAPS if instance in TAPS else SLICERS
 
-        def add(label, changes):
-            if twins:
-                devices.update(spread_by(changes, mapping, label, instance))
-            else:
-                devices[f"{instance}.{label}"] = changes
+        def add(label, changes, scale=1.0):
+            added = spread_by(changes, mapping, label, instance) if twins else {f"{instance}.{label}": changes}
+            devices.update(added)
+            scales.update({device: scale for device in added})
 
         if kind == "device":
             add(spec["device"], change[group])
             sigmas[group] = [sigma_of(group, spec["device"])]
             if spec.get("partner"):
-                devices[f"{instance}.{spec['partner']}"] = {code: sensitivity.rotated(values_, 2)
-                                                            for code, values_ in change[group].items()}
+                add(spec["partner"], {code: sensitivity.rotated(values_, 2) for code, values_ in change[group].items()})
         elif kind == "together":
             add("+".join(spec["devices"]), change[group])
             sigmas[group] = [sigma_of(group, device) for device in spec["devices"]]
@@ -417,7 +443,7 @@ def contributions(folder, codes):
                     else:
                         moved = -LOAD_GATE_SHIFT
                     ratios[code] = op(group, net, device, code) / moved
-                add(device, scaled(change[group], ratios))
+                add(device, scaled(change[group], ratios), max(abs(value) for value in ratios.values()))
             sigmas[group] = [sigma_of(group, device) for device in
                              ([spec["device"]] if spec["device"] else []) + spec["scaled"]]
         elif kind == "bias":
@@ -426,6 +452,7 @@ def contributions(folder, codes):
             first, second = spec["device"], GROUPS["bias_dac"]["device"]
             for device in ring_bias:
                 devices[f"{instance}.{device}"] = {}
+                scales[f"{instance}.{device}"] = 1.0
             for code in codes:
                 matrix = numpy.array([[op(group, "bias", first, code), op(group, "dac_bias", first, code)],
                                       [op(group, "bias", second, code), op(group, "dac_bias", second, code)]])
@@ -442,7 +469,7 @@ def contributions(folder, codes):
             for device in duty:
                 if device != "nominal":
                     ratio = (duty[device] - duty["nominal"]) / moved
-                    devices[f"{instance}.{device}"] = scaled(change[group], {code: ratio for code in codes})
+                    add(device, scaled(change[group], {code: ratio for code in codes}), abs(ratio))
             sigmas[group] = [sigma_of(group, device) for device in duty if device != "nominal"]
 
     # CHECKS
@@ -455,14 +482,23 @@ def contributions(folder, codes):
                                                                       found["buffer_pair_p"]["xring.xbuffer90.xmin_p"])
     checks[f"receiver {RECEIVER_CHECK.upper()} against its duty scaling"] = (
         change["check_receiver"], found["receiver"][f"xclock_rx.xreceiver.{RECEIVER_CHECK}"])
-    return found, sigmas, baseline, checks, values
+    return found, sigmas, baseline, checks, values, scales
 
 
 def collect(folder, corner, output):
     codes = nominal(corner)["codes"]
-    found, sigmas, baseline, checks, values = contributions(folder, codes)
+    found, sigmas, baseline, checks, values, scales = contributions(folder, codes)
     every = {device: changes for group in found.values() for device, changes in group.items()}
     total = sensitivity.predicted_sigma(every)
+    # A band retrimmed without steps would take out each device's frequency change as the trimmed mirror's
+    # diode does, moving the bias and the DAC together.
+    band = found["bias_trim"]["xring.xbias.xmtrim_diode"]
+    trimmed = {device: {code: [value - changes[code][4] / band[code][4] * step
+                               for value, step in zip(changes[code][:4], band[code][:4])] for code in codes}
+               for device, changes in every.items()}
+    total_trimmed = sensitivity.predicted_sigma(trimmed)
+    noise = {code: values["baseline"][f"noise_code{code:02d}_ps"] * 1e-12 for code in codes}
+    noise_sigma = {code: numpy.sqrt(2 * sum(scale ** 2 for scale in scales.values())) * noise[code] for code in codes}
     worst_code, worst_index, worst_value = sensitivity.worst_sigma(total)
     order = [codes[1], codes[0], codes[2]]  # early end, mid, late end
     columns = [(code, index) for code in order for index in range(4)]
@@ -485,22 +521,34 @@ def collect(folder, corner, output):
                   f"     - {share * 100:.1f} %"]
     lines += ["   * - Predicted σ", f"     - {len(every)}", "     -",
               *[f"     - {cell(total[code][index])}" for code, index in columns], "     - 100 %"]
+    lines += ["   * - Predicted σ, band trimmed without steps", f"     - {len(every)}", "     -",
+              *[f"     - {cell(total_trimmed[code][index])}" for code, index in columns], "     -"]
     lines += ["   * - Baseline spacing", "     -", "     -",
               *[f"     - {baseline[code][index] * 1e12:.1f}" for code, index in columns], "     -"]
-    errors = sensitivity.monte_carlo(baseline, every)
+    nominal_spacings = {code: values_[:4] for code, values_ in baseline.items()}
     summary = [f"worst predicted sigma {worst_value * 1e12:.2f} ps ({phases.SPACINGS[worst_index]} at code "
-               f"{worst_code})",
-               f"linear model, 20000 draws of the largest spacing error over the three codes: mean "
-               f"{errors.mean() * 1e12:.1f} ps, sigma {errors.std() * 1e12:.1f} ps, median "
-               f"{numpy.median(errors) * 1e12:.1f} ps, 90th percentile {numpy.percentile(errors, 90) * 1e12:.1f} ps, "
-               f"{(errors <= 25e-12).mean() * 100:.0f} % within 25 ps"]
+               f"{worst_code}); with the band trimmed without steps "
+               f"{max(max(row[:4]) for row in total_trimmed.values()) * 1e12:.2f} ps",
+               f"free-running frequency at band {nominal(corner)['band']}: {frequency:.2f} MHz, predicted sigma "
+               f"{total[codes[0]][4] / 1e6:.3f} MHz",
+               f"timing noise of one run, at most {max(noise.values()) * 1e12:.3f} ps a spacing, adds up to "
+               f"{max(noise_sigma.values()) * 1e12:.2f} ps to a predicted sigma (root-sum-square over the devices' "
+               "scaled differences)"]
+    for label, model in (("fixed band", every), ("band trimmed without steps", trimmed)):
+        errors = sensitivity.monte_carlo(nominal_spacings, {device: {code: row[:4] for code, row in by_code.items()}
+                                                            for device, by_code in model.items()})
+        summary.append(f"{label}, 20000 draws of the linear model, largest spacing error over the three codes: "
+                       f"mean {errors.mean() * 1e12:.1f} ps, sigma {errors.std() * 1e12:.1f} ps, median "
+                       f"{numpy.median(errors) * 1e12:.1f} ps, 90th percentile "
+                       f"{numpy.percentile(errors, 90) * 1e12:.1f} ps, {(errors <= 25e-12).mean() * 100:.0f} % "
+                       "within 25 ps")
     for title, (measured, predicted) in checks.items():
-        largest = max(abs(a - b) for code in codes for a, b in zip(measured[code], predicted[code]))
-        size = max(abs(value) for code in codes for value in measured[code])
+        largest = max(abs(a - b) for code in codes for a, b in zip(measured[code][:4], predicted[code][:4]))
+        size = max(abs(value) for code in codes for value in measured[code][:4])
         summary.append(f"check, {title}: largest difference {largest * 1e12:.3f} ps on changes up to "
                        f"{size * 1e12:.3f} ps")
-    settling = max(values["baseline"][f"settling_code{code:02d}_ps"] for code in codes)
-    summary.append(f"baseline spacings moved at most {settling:.3f} ps between the last two windows of a code")
+    drift = max(run[f"drift_code{code:02d}_ps"] for run in values.values() for code in codes)
+    summary.append(f"spacings moved at most {drift:.3f} ps between the two halves of a code's window in any run")
     cpu = sum(run["bench_cpu_s"] for run in values.values())
     summary.append(f"{len(values)} runs, {cpu:.0f} CPU s")
     Path(output).write_text("\n".join(lines) + "\n\n" + "\n".join(f"- {line}" for line in summary) + "\n")

@@ -75,11 +75,11 @@ def cell_devices(text):
 
 def rotated(changes, steps):
     """Spacing changes of the device that sits steps phases later (90 degrees each): a buffer's twin on the next
-    tap, or with steps = 2 a ring device's mirror partner."""
+    tap, or with steps = 2 a ring device's mirror partner. A fifth entry (the frequency change) is kept."""
     changes = list(changes)
-    if len(changes) != 4:
+    if len(changes) not in (4, 5):
         raise MeasurementError(f"four spacing changes needed, got {len(changes)}")
-    return [changes[(index - steps) % 4] for index in range(4)]
+    return [changes[(index - steps) % 4] for index in range(4)] + changes[4:]
 
 
 # PREDICTION
@@ -97,8 +97,10 @@ def predicted_sigma(contributions):
             raise MeasurementError(f"{device} has codes {sorted(by_code)}, not {codes}")
         for code in codes:
             values = numpy.asarray(by_code[code], dtype=float)
-            if values.shape != (4,) or not numpy.all(numpy.isfinite(values)):
+            if values.shape not in ((4,), (5,)) or not numpy.all(numpy.isfinite(values)):
                 raise MeasurementError(f"{device} at code {code} has no four finite changes")
+            if code in total and total[code].shape != values.shape:
+                raise MeasurementError(f"{device} at code {code} has {values.size} changes, others another count")
             total[code] = total.get(code, 0.0) + values ** 2
     return {code: numpy.sqrt(value).tolist() for code, value in total.items()}
 

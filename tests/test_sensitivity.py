@@ -75,6 +75,7 @@ def test_rotation_moves_each_change_one_tap_on():
     assert sensitivity.rotated([1, 2, 3, 4], 1) == [4, 1, 2, 3]
     assert sensitivity.rotated([1, 2, 3, 4], 2) == [3, 4, 1, 2]
     assert sensitivity.rotated([1, 2, 3, 4], -1) == [2, 3, 4, 1]
+    assert sensitivity.rotated([1, 2, 3, 4, 9], 1) == [4, 1, 2, 3, 9]
     with pytest.raises(MeasurementError):
         sensitivity.rotated([1, 2, 3], 1)
 
