@@ -351,7 +351,7 @@ ROWS = [  # table row, its groups
     ("Buffer pair", ["buffer_pair_p", "buffer_pair_n"]), ("Buffer mirror load", ["buffer_mirror", "buffer_load"]),
     ("Buffer tail and bias", ["buffer_tail"]),
     *[(f"Buffer inverter {index}", [f"buffer_inverter{index}_p", f"buffer_inverter{index}_n"]) for index in (1, 2, 3)],
-    ("Slicer clock input", ["slicer"]), ("Clock receiver", ["receiver"]), ("Ring bias", ["bias_trim", "bias_dac"])]
+    ("Slicer clock input", ["slicer"]), ("Clock receiver", ["receiver"]), ("Ring bias", ["bias_trim"])]
 
 
 def run_values(folder, group):
@@ -526,6 +526,7 @@ def collect(folder, corner, output):
     lines += ["   * - Baseline spacing", "     -", "     -",
               *[f"     - {baseline[code][index] * 1e12:.1f}" for code, index in columns], "     -"]
     nominal_spacings = {code: values_[:4] for code, values_ in baseline.items()}
+    frequency = values["baseline"]["free_running_mhz"]
     summary = [f"worst predicted sigma {worst_value * 1e12:.2f} ps ({phases.SPACINGS[worst_index]} at code "
                f"{worst_code}); with the band trimmed without steps "
                f"{max(max(row[:4]) for row in total_trimmed.values()) * 1e12:.2f} ps",
