@@ -92,6 +92,10 @@ def _groups():
     groups["check_buffer90_pair_p"] = {"kind": "device", "instance": "xring.xbuffer90", "device": "xmin_p",
                                        "partner": None}
     groups["check_receiver"] = {"kind": "receiver", "instance": "xclock_rx.xreceiver", "device": RECEIVER_CHECK}
+    groups["check_stage2_diode"] = {"kind": "device", "instance": "xring.xstage2", "device": "xmdiode",
+                                    "partner": None}
+    groups["check_replica_diode"] = {"kind": "device", "instance": stage0, "device": "xmreplica_diode",
+                                     "partner": None}
     return groups
 
 
@@ -393,10 +397,12 @@ def spread_by(changes, mapping, label, instance):
 def contributions(folder, codes):
     """{group: {device: {code: four changes (s)}}} for every device counted, the checks apart, and the checks'
     largest difference (s) from what the groups predict."""
-    values = {group: run_values(folder, group) for group in GROUPS}
+    # A check that was not run is reported as such; every group that the table counts must be there.
+    values = {group: run_values(folder, group) for group in GROUPS
+              if not group.startswith("check_") or (Path(folder) / group).is_dir()}
     frequency = values["baseline"]["free_running_mhz"]
     baseline = run_spacings(values["baseline"], codes, frequency)
-    change = {group: differences(run_spacings(values[group], codes, frequency), baseline) for group in GROUPS}
+    change = {group: differences(run_spacings(values[group], codes, frequency), baseline) for group in values}
     found, sigmas, scales = {}, {}, {}
 
     def op(group, net, device, code):
@@ -474,14 +480,18 @@ def contributions(folder, codes):
 
     # CHECKS
     checks = {}
-    stage2 = found["stage2_pair"]["xring.xstage2.xm2"]
-    checks["stage 2 XM2 against the mirror of XM1"] = (change["check_stage2_partner"], stage2)
-    checks["stage 2 XMref against its scaling from XMtail"] = (change["check_stage2_ref"],
-                                                               found["stage2_tail"]["xring.xstage2.xmref"])
-    checks["buffer 90 pair input against buffer 0's, one tap on"] = (change["check_buffer90_pair_p"],
-                                                                      found["buffer_pair_p"]["xring.xbuffer90.xmin_p"])
-    checks[f"receiver {RECEIVER_CHECK.upper()} against its duty scaling"] = (
-        change["check_receiver"], found["receiver"][f"xclock_rx.xreceiver.{RECEIVER_CHECK}"])
+    for group, title, predicted in (
+            ("check_stage2_partner", "stage 2 XM2 against the mirror of XM1", ("stage2_pair", "xring.xstage2.xm2")),
+            ("check_stage2_ref", "stage 2 XMref against its scaling from XMtail", ("stage2_tail", "xring.xstage2.xmref")),
+            ("check_stage2_diode", "stage 2 XMdiode against its scaling from XMtail",
+             ("stage2_tail", "xring.xstage2.xmdiode")),
+            ("check_replica_diode", "stage 0 XMreplica_diode against its scaling from the loads",
+             ("stage0_replica", "xring.xstage0.xmreplica_diode")),
+            ("check_buffer90_pair_p", "buffer 90 pair input against buffer 0's, one tap on",
+             ("buffer_pair_p", "xring.xbuffer90.xmin_p")),
+            ("check_receiver", f"receiver {RECEIVER_CHECK.upper()} against its duty scaling",
+             ("receiver", f"xclock_rx.xreceiver.{RECEIVER_CHECK}"))):
+        checks[title] = (change.get(group), found[predicted[0]][predicted[1]])
     return found, sigmas, baseline, checks, values, scales
 
 
@@ -544,6 +554,9 @@ def collect(folder, corner, output):
                        f"{numpy.percentile(errors, 90) * 1e12:.1f} ps, {(errors <= 25e-12).mean() * 100:.0f} % "
                        "within 25 ps")
     for title, (measured, predicted) in checks.items():
+        if measured is None:
+            summary.append(f"check, {title}: not run")
+            continue
         largest = max(abs(a - b) for code in codes for a, b in zip(measured[code][:4], predicted[code][:4]))
         size = max(abs(value) for code in codes for value in measured[code][:4])
         summary.append(f"check, {title}: largest difference {largest * 1e12:.3f} ps on changes up to "
