@@ -14,12 +14,12 @@ C {devices/iopin.sym} -120 -480 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -120 -440 0 0 {name=p7 lab=vss}
 
 T {BIAS} 0 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mref L=2 W=0.5 nf=1 mult=33 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mref L=2 W=0.5 nf=1 mult=35 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {33 units of the bias unit (PMOS 0.5/2 shared by every ring cell), about 33 uA at tt after band trim. 35 units held the band range centred on 400 MHz with the 8/0.5 mirror below; the 32/2 mirror gives its tail 5 % more current, so two units fewer keep every tail where it was} 60 -420 0 0 0.2 0.2 {}
+T {35 units of the bias unit (PMOS 0.5/2 shared by every ring cell), about 35 uA at tt after band trim. One unit above 34 centres the band range on 400 MHz between ss at -40 C and ff at 105 C} 60 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mdiode L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=reference}
