@@ -23,6 +23,8 @@ NOMINAL = ROOT / "build/phases-sensitivity/nominal/spec/phases"
 # differences to the baseline.
 START_PERIODS = 40  # start-up at the mid code
 CODE_PERIODS = 48  # each end code
+TRANSIT_PERIODS = 16
+TRANSIT_STRIDE = 8
 # The spacings scatter by about 0.5 ps from period to period with the time step, so each code is averaged over
 # its last 16 periods, which start at least 50 ns after the code step.
 WINDOW_PERIODS = 16
@@ -140,11 +142,17 @@ def nominal(corner):
 # LANE TRANSIENT
 
 def schedule(codes):
-    """(code, start, stop) of each code held: the mid code from start-up, then the others in order."""
+    """(code, start, stop, measured) of each code held: the mid code from start-up, then the others in order. The
+    early end is entered through a code halfway there, held TRANSIT_PERIODS and not measured: at tt a jump from 32
+    straight to 47 (-0.51 UI) pulled the ring out of lock for good, where the phases bench steps 32, 40, 47."""
     times, start = [], 0.0
     for index, code in enumerate(codes):
+        if index == 1 and abs(code - codes[0]) > TRANSIT_STRIDE:
+            stop = start + TRANSIT_PERIODS * PERIOD
+            times.append(((code + codes[0]) // 2, start, stop, False))
+            start = stop
         stop = start + (START_PERIODS if index == 0 else CODE_PERIODS) * PERIOD
-        times.append((code, start, stop))
+        times.append((code, start, stop, True))
         start = stop
     return times
 
@@ -157,7 +165,7 @@ def stepped_body(band, capacitance, held):
         match = re.match(r"vcode(\d) (code\d_source) 0 dc ", line)
         if match:
             bit = int(match.group(1))
-            changes = [(start, code >> bit & 1) for code, start, _ in held[1:]]
+            changes = [(start, code >> bit & 1) for code, start, _, _ in held[1:]]
             line = f"vcode{bit} {match.group(2)} 0 {pwl(changes, held[0][0] >> bit & 1)}"
         stepped.append(line)
     if sum(line.startswith("vcode") for line in stepped) != 6:
@@ -176,9 +184,13 @@ def lane_run(folder, band, capacitance, held, alters, vdd):
     times = table["time"]
     bus = table[vectors[0]] - table[vectors[1]]
     results = {}
-    for code, _, stop in held:
+    for code, _, stop, measured in held:
+        if not measured:
+            continue
         start = stop - WINDOW_PERIODS * PERIOD
         edges = [phases.rising_edges(times, table[f"v({pin})"], vdd / 2, start, stop) for pin in bench.PHASE_PINS]
+        if not phases.locked(phases.rising_edges(times, bus, 0.0, start, stop), edges[0], PERIOD):
+            raise MeasurementError(f"code {code} is not locked at the end of its {CODE_PERIODS} periods")
         count = min(len(values) for values in edges)
         periods = numpy.array([phases.paired_spacings([values[index:index + 1] for values in edges], PERIOD)
                                for index in range(count)])
