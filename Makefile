@@ -119,7 +119,7 @@ $(SENSITIVITY_RUN)/nominal.done: | venv netlists
 	touch $@
 
 $(SENSITIVITY_RUN)/%.done: $(SENSITIVITY_RUN)/nominal.done
-	PHASES_GROUP=$* signoff sim benches/sensitivity.toml phases_sensitivity --corner $(TT) --out $(SENSITIVITY_RUN)/$* > $(SENSITIVITY_RUN)/$*.log 2>&1 || { tail -3 $(SENSITIVITY_RUN)/$*.log; exit 1; }
+	PHASES_GROUP=$* PHASES_NOMINAL=$(CURDIR)/$(SENSITIVITY_RUN)/nominal signoff sim benches/sensitivity.toml phases_sensitivity --corner $(TT) --out $(SENSITIVITY_RUN)/$* > $(SENSITIVITY_RUN)/$*.log 2>&1 || { tail -3 $(SENSITIVITY_RUN)/$*.log; exit 1; }
 	touch $@
 
 # Each block's shortest bench at the corners that the specification's ranges allow and the lock does not name

@@ -17,7 +17,7 @@ from santilo.measure import MeasurementError  # noqa: E402
 
 bench = bench_module("phases")
 
-NOMINAL = ROOT / "build/phases-sensitivity/nominal/spec/phases"
+NOMINAL = ROOT / "build/phases-sensitivity/nominal"  # the phases bench at the corner, unless PHASES_NOMINAL names one
 
 # Every run holds each code for the same count of periods, so that what is left of the settling cancels in the
 # differences to the baseline.
@@ -128,7 +128,7 @@ def mismatch_factor(header):
 # NOMINAL RUN
 
 def nominal(corner):
-    path = NOMINAL / corner / "command.log"
+    path = Path(os.environ.get("PHASES_NOMINAL", NOMINAL)) / "spec" / "phases" / corner / "command.log"
     if not path.is_file():
         raise MeasurementError(f"{path} is missing; run the nominal phases bench first")
     values = dict(re.findall(r"(?m)^(\w+) = (\S+)\s*$", path.read_text()))
@@ -378,15 +378,22 @@ def run_values(folder, group):
     values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", text)}
     if "bench_cpu_s" not in values:
         raise MeasurementError(f"group {group} did not finish; see {logs[0]}")
+    found = re.search(r"(?m)^note: group \S+, codes ((?:\d+ ?)+) held", text)
+    if not found:
+        raise MeasurementError(f"group {group} does not say which codes it held")
+    values["codes"] = [int(code) for code in found.group(1).split()]
     return values
 
 
 def run_spacings(values, codes, frequency):
-    """Four spacings (s) and the free-running frequency (Hz) at each code; a run whose devices sit outside the
-    ring has no frequency of its own and takes the baseline's."""
+    """Four spacings (s) and the free-running frequency (Hz) at each code of codes (mid, early end, late end),
+    read from the run's own codes in that order, since a group reused from a run on earlier cells held that
+    run's end codes. A run whose devices sit outside the ring has no frequency of its own and takes frequency."""
+    if len(values["codes"]) != len(codes):
+        raise MeasurementError(f"a run held codes {values['codes']}, not three")
     try:
-        return {code: [values[f"spacing_{name}_code{code:02d}_ps"] * 1e-12 for name in phases.SPACINGS]
-                + [values.get("free_running_mhz", frequency) * 1e6] for code in codes}
+        return {code: [values[f"spacing_{name}_code{own:02d}_ps"] * 1e-12 for name in phases.SPACINGS]
+                + [values.get("free_running_mhz", frequency) * 1e6] for code, own in zip(codes, values["codes"])}
     except KeyError as error:
         raise MeasurementError(f"a run lacks {error}") from None
 
@@ -414,7 +421,18 @@ def contributions(folder, codes):
               if not group.startswith("check_") or (Path(folder) / group).is_dir()}
     frequency = values["baseline"]["free_running_mhz"]
     baseline = run_spacings(values["baseline"], codes, frequency)
-    change = {group: differences(run_spacings(values[group], codes, frequency), baseline) for group in values}
+    # A group linked in from an earlier table is differenced against that table's own baseline.
+    baselines = {}
+    for group in values:
+        home = (Path(folder) / group).resolve().parent
+        if home not in baselines:
+            own = run_values(home, "baseline")
+            baselines[home] = run_spacings(own, codes, own["free_running_mhz"])
+        baselines[group] = baselines[home]
+    change = {}
+    for group in values:
+        home_frequency = baselines[group][codes[0]][4] / 1e6
+        change[group] = differences(run_spacings(values[group], codes, home_frequency), baselines[group])
     found, sigmas, scales = {}, {}, {}
 
     def op(group, net, device, code):
@@ -508,7 +526,7 @@ def contributions(folder, codes):
 
 
 def collect(folder, corner, output):
-    codes = nominal(corner)["codes"]
+    codes = run_values(folder, "baseline")["codes"]
     found, sigmas, baseline, checks, values, scales = contributions(folder, codes)
     every = {device: changes for group in found.values() for device, changes in group.items()}
     total = sensitivity.predicted_sigma(every)
@@ -519,7 +537,8 @@ def collect(folder, corner, output):
                                for value, step in zip(changes[code][:4], band[code][:4])] for code in codes}
                for device, changes in every.items()}
     total_trimmed = sensitivity.predicted_sigma(trimmed)
-    noise = {code: values["baseline"][f"noise_code{code:02d}_ps"] * 1e-12 for code in codes}
+    noise = {code: values["baseline"][f"noise_code{own:02d}_ps"] * 1e-12
+             for code, own in zip(codes, values["baseline"]["codes"])}
     noise_sigma = {code: numpy.sqrt(2 * sum(scale ** 2 for scale in scales.values())) * noise[code] for code in codes}
     worst_code, worst_index, worst_value = sensitivity.worst_sigma(total)
     order = [codes[1], codes[0], codes[2]]  # early end, mid, late end
@@ -552,7 +571,7 @@ def collect(folder, corner, output):
     summary = [f"worst predicted sigma {worst_value * 1e12:.2f} ps ({phases.SPACINGS[worst_index]} at code "
                f"{worst_code}); with the band trimmed without steps "
                f"{max(max(row[:4]) for row in total_trimmed.values()) * 1e12:.2f} ps",
-               f"free-running frequency at band {nominal(corner)['band']}: {frequency:.2f} MHz, predicted sigma "
+               f"free-running frequency at band {values['baseline']['band_code']:.0f}: {frequency:.2f} MHz, predicted sigma "
                f"{total[codes[0]][4] / 1e6:.3f} MHz",
                f"timing noise of one run, at most {max(noise.values()) * 1e12:.3f} ps a spacing, adds up to "
                f"{max(noise_sigma.values()) * 1e12:.2f} ps to a predicted sigma (root-sum-square over the devices' "
@@ -573,10 +592,13 @@ def collect(folder, corner, output):
         size = max(abs(value) for code in codes for value in measured[code][:4])
         summary.append(f"check, {title}: largest difference {largest * 1e12:.3f} ps on changes up to "
                        f"{size * 1e12:.3f} ps")
-    drift = max(run[f"drift_code{code:02d}_ps"] for run in values.values() for code in codes)
+    drift = max(run[f"drift_code{code:02d}_ps"] for run in values.values() for code in run["codes"])
     summary.append(f"spacings moved at most {drift:.3f} ps between the two halves of a code's window in any run")
-    cpu = sum(run["bench_cpu_s"] for run in values.values())
-    summary.append(f"{len(values)} runs, {cpu:.0f} CPU s")
+    reused = [group for group in values if (Path(folder) / group).is_symlink()]
+    cpu = sum(run["bench_cpu_s"] for group, run in values.items() if group not in reused)
+    summary.append(f"{len(values) - len(reused)} runs, {cpu:.0f} CPU s"
+                   + (f"; {len(reused)} groups reused from {Path(folder, reused[0]).resolve().parent}, their end codes "
+                      "taken as this table's" if reused else ""))
     Path(output).write_text("\n".join(lines) + "\n\n" + "\n".join(f"- {line}" for line in summary) + "\n")
     print("\n".join(summary))
 
