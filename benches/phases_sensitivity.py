@@ -436,7 +436,8 @@ def contributions(folder, codes):
     found, sigmas, scales = {}, {}, {}
 
     def op(group, net, device, code):
-        return values[group][f"op_{net}_{device}_code{code:02d}_mv"] * 1e-3
+        own = values[group]["codes"][codes.index(code)]
+        return values[group][f"op_{net}_{device}_code{own:02d}_mv"] * 1e-3
 
     def sigma_of(group, device):
         for key in (f"shift_{device}_mv", f"sigma_{device}_mv"):
