@@ -207,7 +207,8 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - 29.4, 9.9 ps, 2.95
      - 30.5, 11.4 ps, 2.69
      - 21.7, 10.0 ps, 2.17
-   * - Injection ratio at codes 0, 32, 63 (end codes read at the nearest locked code)
+   * - Injection ratio at codes 0, 32, 63 (end codes read at the nearest locked code; ``make
+       ring-inject-ratio`` on commit 8688e6b, before the tail mirrors and replica were resized)
      - 0.277, 0.276, 0.276
      - 0.275, 0.275, 0.275
      - 0.280, 0.279, 0.278
@@ -419,6 +420,90 @@ own bias diode, the same samples gave 11.5 to 52.9 ps (mean 29.5 ps, sigma 11.5 
 stage 0 was matched to a delay stage the same run gave 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), and with
 the old phase buffer 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps). The 64-sample spread
 (``make phases-mismatch``) has not been run on this ring.
+
+Quarter-phase spacing sensitivities
+-----------------------------------
+
+The spread of the quarter-phase spacings over mismatch is predicted from the threshold sensitivity of every
+device that the spacings pass through. Each device group was moved by its own threshold sigma, one group a
+run, and the four spacings were compared with a run that moved nothing. Every run uses the phases bench's lane
+deck at tt on the band that the bench trimmed, and holds the mid code and the codes nearest −0.5 and +0.5 UI for
+the same count of periods (40 at the mid code, 48 at each end), so that what is left of the settling cancels in
+the differences. Each spacing is averaged over the last 16 periods of its code.
+
+The sigma of each device is the kit's: the matching constant of its model over the square root of its gate
+area and multiplier, with the geometry terms of the threshold for nfet_01v8 alone. 120 drawn copies in ngspice
+gave 3.48 mV (12/0.15 µm nfet) and 5.02 mV (9/0.15 µm pfet) against 3.60 and 5.04 mV from the formula. A
+device's mirror partner in the ring is taken to give the same changes with ck0 and ck180 and with ck90 and
+ck270 swapped, and the four phase buffers and the four slicers are taken to be alike. Devices that act only
+through a bias net (a stage's tail mirror, the replica and swing devices of stage 0 through load_gate, the
+ring bias through bias and dac_bias) are scaled from one run by the change of that net at the operating point,
+and the clock receiver's devices by the duty that each gives at the bus end. Direct runs of a partner or a
+scaled device differ from the symmetry or the scaling by 20 to 40 % of the change (stage 2's second pair
+device 0.70 ps on 1.76 ps, its Mref 1.41 ps on 3.32 ps, buffer 90's pair 1.69 ps on 7.85 ps).
+
+The table gives, for each group, the root-sum-square over its devices of the change per sigma of the worst of
+the four spacings at each code, the change of ck90 to ck180 at code 32 (the spacing with the largest predicted
+sigma), and the group's share of that spacing's variance. The runs are ``make -j5 phases-sensitivity`` on
+commit 2b30ed3 at tt_025C_1v80 on the schematic, 42 runs and 16,727 CPU s, band 49, end codes 52 and 16 from
+the phases bench on 6efb4f9. The clock receiver then still had its second comparator.
+
+=========================  =======  ==============  =======  =======  =======  ==============  ======
+Group                      Devices  σ (mV)          Code 52  Code 32  Code 16  ck90→ck180, 32  Share
+=========================  =======  ==============  =======  =======  =======  ==============  ======
+Stage 1 pair               2        3.60            2.6      3.0      2.2      3.00            1.3 %
+Stage 1 loads              2        5.04            4.2      5.5      2.5      5.53            4.4 %
+Stage 1 cross pair         2        5.82            2.9      3.7      3.4      3.66            1.9 %
+Stage 1 tail and mirror    3        0.95 to 1.90    2.4      2.5      4.0      1.46            0.3 %
+Stage 2 pair               2        3.60            2.2      2.6      1.8      0.78            0.1 %
+Stage 2 loads              2        5.04            3.7      3.5      4.2      2.05            0.6 %
+Stage 2 cross pair         2        5.82            3.1      4.1      3.5      1.07            0.2 %
+Stage 2 tail and mirror    3        0.95 to 1.90    5.7      10.9     10.0     9.63            13.4 %
+Stage 3 pair               2        3.60            1.9      2.1      1.3      0.63            0.1 %
+Stage 3 loads              2        5.04            3.2      4.1      3.4      2.47            0.9 %
+Stage 3 cross pair         2        5.82            2.1      2.5      2.5      0.97            0.1 %
+Stage 3 tail and mirror    3        0.95 to 1.90    3.3      8.7      10.3     7.53            8.2 %
+Stage 0 pair               2        3.60            1.4      1.4      1.3      1.38            0.3 %
+Stage 0 injection pair     2        11.21           0.4      1.5      0.7      1.48            0.3 %
+Stage 0 loads              6        5.35 to 12.35   6.5      9.0      5.2      8.98            11.6 %
+Stage 0 tails              4        0.38 to 2.49    2.5      2.3      2.6      2.25            0.7 %
+Stage 0 replica and swing  13       1.36 to 19.05   7.4      9.8      7.5      9.76            13.8 %
+Stage 0 enable and park    1        15.12 to 55.45  0.3      0.3      0.3      0.32            0.0 %
+Buffer pair                8        13.39           12.5     14.7     12.4     14.71           31.3 %
+Buffer mirror load         8        7.56            3.2      4.0      2.9      4.00            2.3 %
+Buffer tail and bias       12       1.25 to 5.35    3.0      2.5      2.8      2.54            0.9 %
+Buffer inverter 1          8        10.69 to 55.45  1.8      2.1      1.3      2.07            0.6 %
+Buffer inverter 2          8        10.69 to 11.21  1.2      1.1      1.4      1.07            0.2 %
+Buffer inverter 3          8        7.56 to 11.21   0.8      0.7      0.7      0.74            0.1 %
+Slicer clock input         4        4.52 to 23.33   0.4      0.3      0.6      0.31            0.0 %
+Clock receiver             32       2.39 to 44.16   0.3      0.4      0.9      0.07            0.0 %
+Ring bias                  30       0.54 to 55.45   5.0      8.7      13.3     6.64            6.4 %
+Predicted σ, every device  173                      19.4     26.3     26.2     26.31           100 %
+=========================  =======  ==============  =======  =======  =======  ==============  ======
+
+The root-sum-square over every device predicts a sigma of 16.3 to 26.3 ps for a spacing, against the 6 ps that
+the spacing budget leaves for the random term. Drawn from these sensitivities, the worst error of a sample has a
+mean of 37.6 ps and 21 % of draws within 25 ps, against a mean of 25.9 ps and 11 of 16 within 25 ps for CI's
+samples on the same cells (run 17). The linear prediction is about 1.5 times the samples' spread. The symmetry
+and scaling errors above, a run-to-run noise of about 0.23 ps a spacing and the band held fixed (each sample
+trims its own) are the likely causes, and they have not been separated. The ranking of the groups is the firm
+result: the phase buffer's input pair, the tail mirrors of stages 2 and 3, stage 0's replica and its loads.
+
+The first sizing step took the groups that sit on bias nets rather than on ring nodes:
+
+* each delay stage's tail and diode from 8/0.5 to 32/2 µm (nf 8), at the same W/L, so the tail keeps 0.24 V
+  across it against 0.12 V needed;
+* stage 0's replica, swing and reference branches four times over, as four copies of each device, so that the
+  replica still copies half of stage 0 (one wide device moved load_gate by 43 mV). The branches draw about
+  150 µA more, about 0.17 pJ/bit.
+
+Rerun on commit 06f12e2 (the resized groups and the baseline, 5 runs, 1,975 CPU s, band 50, end codes 47 and
+14), stage 2's tail and mirror fall from 10.9 to 2.8 ps, stage 3's from 8.7 to 2.1 ps and stage 0's replica and
+swing from 9.8 to 3.5 ps, and the worst predicted sigma from 26.3 to 22.1 ps (ck270 to ck0 at code 32). The phase
+buffer's pair is then 44 % of the variance and stage 0's loads 17 %. Each of the groups left sits on a ring node,
+where a 0.1 µm wider buffer pair already costs 0.6 % of ring frequency. To reach 6 ps, the buffer pair would need
+about six times its area and the stage loads and cross pairs three to four times theirs, which about doubles
+the ring's node capacitance and so its current at 400 MHz: a re-biased ring and band, not a sizing step.
 
 Settling after a code step
 --------------------------

@@ -283,8 +283,10 @@ Review of the corners
      - Spacing over mismatch misses by a factor of two (16 samples at tt, 11.5 to 52.9 ps).
      - serious
      - Devices sized by their mismatch sensitivities before the ring is drawn.
-     - ``phases`` bench's 16 samples (row phase_spacing_mismatch) and ``make phases-mismatch``. The
-       sensitivity sizing is not done yet; listed in ``signoff/pending``.
+     - ``phases`` bench's 16 samples (row phase_spacing_mismatch) and ``make phases-mismatch`` (64 samples),
+       and ``make phases-sensitivity``, whose table is in the datasheet (Quarter-phase spacing sensitivities,
+       commits 2b30ed3 and 06f12e2). The first sizing step (tail mirrors, stage 0's replica) cut the predicted
+       sigma from 26.3 to 22.1 ps against 6; the row stays in ``signoff/pending``.
    * - C6
      - The detune DAC's switches starve at ss, −40 °C, 1.71 V.
      - serious
@@ -297,7 +299,8 @@ Review of the corners
        −40 °C).
      - moderate
      - Read from the tail currents over whole clock periods of the locked sweeps.
-     - ``ring`` bench prints injection_ratio_code0, 32 and 63 from the sweeps at every corner.
+     - ``make ring-inject-ratio`` prints injection_ratio_code0, 32 and 63 from the schematic ring's locked sweeps
+       at tt, ss and ff; the figures are in the datasheet.
    * - C8
      - Training walks into unlocked codes, where the ring slips and the FIFO gains or loses words.
      - serious
@@ -352,7 +355,9 @@ Review of the logic and the model
      - moderate
      - One ngspice process at a time in every bench.
      - Every bench runs its decks one after another and prints bench_cpu_s; the ``model`` and ``lane`` benches
-       also print each measurement step's CPU (cpu_*_s).
+       also print each measurement step's CPU (cpu_*_s). The lane, model, ring, phases, driver and logic
+       benches and the santilo modules they call were read for it: only santilo/ngspice.py starts ngspice, and
+       each batch run or interactive session there is waited on before the next starts.
    * - M3
      - The logic maps to 75,608 sky130hd cells, too many for the stock flow within CI.
      - serious
@@ -367,8 +372,10 @@ Review of the logic and the model
      - The CPU table was already spent on a slower machine.
      - serious
      - Cut at the causes, every bench held to its line.
-     - Every bench prints bench_cpu_s, and the README sums a clean-clone run with its wall time. The benches
-       over their lines are listed in ``signoff/pending``.
+     - Every bench prints bench_cpu_s, and the README sums a clean-clone run with its wall time. The ring
+       bench sweeps only the codes within ±0.5 UI and one past each end (the whole table is ``make
+       ring-tables``). The benches over their lines are listed in ``signoff/pending``; the steered DAC and the
+       flow come with their own work.
    * - M6
      - Serial centring and the time-out push training past 20 µs.
      - serious
@@ -383,7 +390,9 @@ Review of the logic and the model
      - The ring bench reads device currents inside the ring, which an extracted ring does not have.
      - serious
      - Ports and ring-level nets only in CI.
-     - Not built yet; listed in ``signoff/pending``.
+     - The ``ring`` bench reads the ring's ports and ring-level nets only and prints no device current; the
+       injection ratio is ``make ring-inject-ratio`` on the schematic (datasheet). Its run on an extracted ring
+       comes with the drawing; listed in ``signoff/pending``.
    * - M9
      - No 7-bit band of equal steps reaches 10 % past 400 MHz at ss cold and still trims at ff hot.
      - serious

@@ -218,8 +218,42 @@ Quarter-phase spacing under mismatch
   mended replica amplifier 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), 5 of 14 within 25 ps, in a ``make test`` run of fe918bc.
   Stage 0 matched to a delay stage and the stiffer bias net gave 11.5 to 52.9 ps (mean 29.5 ps, sigma
   11.5 ps), 5 of 16 within 25 ps, on a nominal 12.4 ps in run 3 of the README.
-  Fix: not yet. Larger delay-stage devices and a larger phase-buffer pair are the next settings to try, each
-  with the ring frequency it costs.
+  Fourth attempt, by sensitivities: every device group on the path moved by its own threshold sigma, one
+  group a run (datasheet, Quarter-phase spacing sensitivities). The worst spacing's predicted sigma was
+  26.3 ps, from the phase buffer's pair (31 %), the tail mirrors of stages 2 and 3 (22 %), stage 0's replica
+  (14 %) and its loads (12 %). The tail mirrors went to 32/2 µm and the replica four times over, and the
+  prediction fell to 22.1 ps, with the buffer pair then 44 %. SAMPLES_PLACEHOLDER
+  Fix: not yet. The groups left sit on ring nodes: about six times the buffer pair's area and three to four
+  times the stage loads' would reach 6 ps, which about doubles the ring's node capacitance and needs a
+  re-biased ring and band.
+
+Bias mirror trimmed at the operating point slowed the ring
+  Symptom: band 58 against 49 at tt, and 370.7 against 386.9 MHz free-running at band 49, after the delay
+  stage's tail mirror went from 8/0.5 to 32/2 µm.
+  Cause: at the balanced operating point the 32/2 tail carried 5 % more than the 8/0.5, so Mref was cut from
+  35 to 33 units, but in the running ring the two tails carry about the same, and the ring lost 4 %.
+  Fix: Mref back to 35 units. The tt band is then 50, and band 49 gives 385.6 MHz.
+
+Widened single replica devices moved load_gate
+  Symptom: load_gate 43 mV lower at the operating point with stage 0's replica devices four times as wide.
+  Cause: one 2.52 µm device has another threshold than a 0.63 µm one, so the replica no longer copied half of
+  stage 0.
+  Fix: four copies of each device (mult 4). load_gate is back to 0.4094 V.
+
+Sensitivity run lost lock at the early end code
+  Symptom: on the resized cells at tt, code 47 (−0.51 UI) entered straight from code 32 beat against the clock
+  for 120 ns, and with band 49 and code 52 the ring never locked.
+  Cause: a 15-code step in one jump next to the early lock edge, where the phases bench steps 32, 40, 47.
+  Fix: the early code is entered through a code halfway there, every measured code is checked for lock, and
+  the codes and band come from the table's own nominal run.
+
+Sensitivity prediction above the samples' spread
+  Symptom: drawn from the sensitivities, the worst error of a sample has a mean of 37.6 ps and 21 % of draws
+  within 25 ps, against 25.9 ps and 11 of 16 for CI's samples on the same cells.
+  Cause: not separated. The symmetry and scaling that stand in for direct runs are off by 20 to 40 % of the
+  change where checked, runs differ by about 0.23 ps a spacing, and the band is held fixed where each sample
+  trims its own.
+  Fix: not yet. Direct runs of the scaled devices are the next check; the ranking of the groups is used.
 
 Phases bench stopped on its own recheck
   Symptom: at ss and in 4 of 16 mismatch samples the bench stopped with "code 16 was taken as settled, but its
