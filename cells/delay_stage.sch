@@ -20,18 +20,18 @@ C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {35 units of the bias unit (PMOS 0.5/2 shared by every ring cell), about 35 uA at tt after band trim. One unit above 34 centres the band range on 400 MHz between ss at -40 C and ff at 105 C} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mdiode L=2 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=Mdiode L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l5 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l6 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {local mirror input, same W/L and finger as the tail. 32/2 for matching: at 8/0.5 its 1.9 mV threshold sigma moved the tail gate as much, and a quarter-phase spacing by about 9 ps through stage 2 or 3} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=2 W=32 nf=8 mult=4 model=nfet_01v8 spiceprefix=X}
+T {local mirror input, L=0.5 for tail output resistance, same W as one tail finger pair} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mtail L=0.5 W=8 nf=2 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {4 x the diode, about 120 uA after band trim: with the loads below it sets the 312 ps delay. 32/2 for matching, a quarter of the 0.95 mV sigma of 8/0.5, which moved a spacing 4.8 ps; W/L = 16 keeps it saturated with the tail node near 0.2 V} 60 -20 0 0 0.2 0.2 {}
+T {4 x the diode, about 120 uA after band trim: with the loads below it sets the 312 ps delay; W=8 keeps it saturated with the tail node near 0.2 V} 60 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 0 0 0 {name=Cwtail value=2f m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l14 sig_type=std_logic lab=vss}

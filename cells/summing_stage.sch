@@ -186,54 +186,54 @@ C {devices/lab_pin.sym} 1120 -270 0 0 {name=l107 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l108 sig_type=std_logic lab=vdd}
 T {matches Mpull1} 1160 -320 0 0 0.2 0.2 {}
 T {SWING REPLICA} 1800 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mreplica_diode L=0.15 W=0.63 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mreplica_diode L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -130 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l110 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 -70 0 0 {name=l111 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 -100 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {1.68 of Mdiode_load1, as four copies of 0.63 um, since a wider single device has another threshold. The whole replica is four times its first size for matching: a millivolt on load_gate moves a spacing about 0.4 ps, and one 0.63 um device alone gave 5 ps a sigma} 1860 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.5 W=1.01 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {0.42 of Mdiode_load1} 1860 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=Mreplica_load L=0.5 W=1.01 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 70 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l114 sig_type=std_logic lab=load_gate}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l115 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1820 100 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {1.68 of Mload1, four copies} 1860 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {0.42 of Mload1} 1860 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=Mreplica_tail L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l117 sig_type=std_logic lab=replica}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l118 sig_type=std_logic lab=detune}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {16 units, 1.68 of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Mswing_source L=2 W=0.5 nf=1 mult=68 model=pfet_01v8 spiceprefix=X}
+T {4 units, 0.42 of the current of a low output with injection off (ring tail and half the injection tail)} 1860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -100 0 0 {name=Mswing_source L=2 W=0.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -130 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 -100 0 0 {name=l122 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 2220 -70 0 0 {name=l123 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2220 -100 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {68 bias units, about half the delay stage tail (140 units): the reference branch is four times its first size for matching, as the replica is} 2260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=Mswing_diode L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {17 bias units, about an eighth of the delay stage tail (140 units)} 2260 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=Mswing_diode L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 70 0 0 {name=l125 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2180 100 0 0 {name=l126 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2220 130 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 100 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {local mirror input} 2260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=Mswing_sink L=0.5 W=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 300 0 0 {name=Mswing_sink L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 270 0 0 {name=l129 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2180 300 0 0 {name=l130 sig_type=std_logic lab=swing_bias}
 C {devices/lab_pin.sym} 2220 330 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 300 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {matches Mswing_diode} 2260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Mreference L=0.15 W=1.125 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Mreference L=0.15 W=1.125 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 470 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 500 0 0 {name=l134 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2220 530 0 0 {name=l135 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2220 500 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {half the delay stage diode load (9/0.15) at half its tail current} 2260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mreference_cross L=0.15 W=0.84 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+T {an eighth of the delay stage diode load (9/0.15) at an eighth of its tail current} 2260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=Mreference_cross L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 670 0 0 {name=l137 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2180 700 0 0 {name=l138 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 730 0 0 {name=l139 sig_type=std_logic lab=reference}
 C {devices/lab_pin.sym} 2220 700 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {half the delay stage cross device, its gate high as on the low side of a delay stage; holds the reference at the low level of a delay stage output} 2260 680 0 0 0.2 0.2 {}
+T {an eighth of the delay stage cross device, its gate high as on the low side of a delay stage; holds the reference at the low level of a delay stage output} 2260 680 0 0 0.2 0.2 {}
 T {AMPLIFIER} 2600 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=Mamp_tail L=2 W=0.5 nf=1 mult=15 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2620 -130 0 0 {name=l141 sig_type=std_logic lab=vdd}
