@@ -489,21 +489,21 @@ and scaling errors above, a run-to-run noise of about 0.23 ps a spacing and the 
 trims its own) are the likely causes, and they have not been separated. The ranking of the groups is the firm
 result: the phase buffer's input pair, the tail mirrors of stages 2 and 3, stage 0's replica and its loads.
 
-The first sizing step took the groups that sit on bias nets rather than on ring nodes:
+A first sizing step took the groups that sit on bias nets rather than on ring nodes: each delay stage's tail
+and diode from 8/0.5 to 32/2 µm at the same W/L, and stage 0's replica, swing and reference branches four times
+over, as four copies of each device. Rerun on commit 06f12e2 (the resized groups and the baseline, 5 runs,
+1,975 CPU s), stage 2's tail and mirror fell from 10.9 to 2.8 ps, stage 3's from 8.7 to 2.1 ps and stage 0's
+replica and swing from 9.8 to 3.5 ps, and the worst predicted sigma from 26.3 to 22.1 ps, with the buffer pair
+then 44 % of the variance and stage 0's loads 17 %. The step was taken back. On the same 16 seeds at tt it gave
+15.0 to 55.5 ps (mean 26.6, sigma 10.7 ps, 10 within 25 ps) against 14.0 to 54.8 ps (mean 25.9, 11 within
+25 ps) before, and it narrowed the ring's lock range: at tt ω_L fell from 9.05 to 7.79 % (lock edges 364.0 and
+425.5 MHz against 360.3 and 432.0), the largest deskew step rose from 29.4 to 35.3 ps, and at ss, −40 °C the mid
+code no longer locked after band trim (ring bench on 8e725a9 and on a copy with the old stage sizes).
 
-* each delay stage's tail and diode from 8/0.5 to 32/2 µm (nf 8), at the same W/L, so the tail keeps 0.24 V
-  across it against 0.12 V needed;
-* stage 0's replica, swing and reference branches four times over, as four copies of each device, so that the
-  replica still copies half of stage 0 (one wide device moved load_gate by 43 mV). The branches draw about
-  150 µA more, about 0.17 pJ/bit.
-
-Rerun on commit 06f12e2 (the resized groups and the baseline, 5 runs, 1,975 CPU s, band 50, end codes 47 and
-14), stage 2's tail and mirror fall from 10.9 to 2.8 ps, stage 3's from 8.7 to 2.1 ps and stage 0's replica and
-swing from 9.8 to 3.5 ps, and the worst predicted sigma from 26.3 to 22.1 ps (ck270 to ck0 at code 32). The phase
-buffer's pair is then 44 % of the variance and stage 0's loads 17 %. Each of the groups left sits on a ring node,
-where a 0.1 µm wider buffer pair already costs 0.6 % of ring frequency. To reach 6 ps, the buffer pair would need
-about six times its area and the stage loads and cross pairs three to four times theirs, which about doubles
-the ring's node capacitance and so its current at 400 MHz: a re-biased ring and band, not a sizing step.
+Each of the groups that dominate sits on a ring node, where a 0.1 µm wider buffer pair already costs 0.6 % of
+ring frequency. To reach 6 ps, the buffer pair would need about six times its area and the stage loads and
+cross pairs three to four times theirs, which about doubles the ring's node capacitance and so its current at
+400 MHz: a re-biased ring and band, not a sizing step.
 
 Settling after a code step
 --------------------------

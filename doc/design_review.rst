@@ -286,7 +286,8 @@ Review of the corners
      - ``phases`` bench's 16 samples (row phase_spacing_mismatch) and ``make phases-mismatch`` (64 samples),
        and ``make phases-sensitivity``, whose table is in the datasheet (Quarter-phase spacing sensitivities,
        commits 2b30ed3 and 06f12e2). The first sizing step (tail mirrors, stage 0's replica) cut the predicted
-       sigma from 26.3 to 22.1 ps against 6; the row stays in ``signoff/pending``.
+       sigma from 26.3 to 22.1 ps against 6, but left the samples as they were and narrowed the lock range, so
+       it was taken back; the row stays in ``signoff/pending``.
    * - C6
      - The detune DAC's switches starve at ss, −40 °C, 1.71 V.
      - serious

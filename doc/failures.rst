@@ -222,10 +222,22 @@ Quarter-phase spacing under mismatch
   group a run (datasheet, Quarter-phase spacing sensitivities). The worst spacing's predicted sigma was
   26.3 ps, from the phase buffer's pair (31 %), the tail mirrors of stages 2 and 3 (22 %), stage 0's replica
   (14 %) and its loads (12 %). The tail mirrors went to 32/2 µm and the replica four times over, and the
-  prediction fell to 22.1 ps, with the buffer pair then 44 %. SAMPLES_PLACEHOLDER
+  prediction fell to 22.1 ps, with the buffer pair then 44 %. On the same 16 seeds at tt this gave 15.0 to
+  55.5 ps (mean 26.6 ps, sigma 10.7 ps, 10 within 25 ps), and it narrowed the lock range (see "Sizing step
+  narrowed the lock range"), so it was taken back.
   Fix: not yet. The groups left sit on ring nodes: about six times the buffer pair's area and three to four
   times the stage loads' would reach 6 ps, which about doubles the ring's node capacitance and needs a
   re-biased ring and band.
+
+Sizing step narrowed the lock range
+  Symptom: with the delay stage's tail mirror at 32/2 µm and stage 0's replica four times over, the ring bench
+  at tt gave ω_L of 7.79 % against 9.05 % (lock edges 364.0 and 425.5 MHz), a largest deskew step of 35.3 ps
+  against 29.4 ps, and at ss, −40 °C, 1.71 V it stopped because code 32 did not lock after band trim (commit
+  8e725a9, schematic). The same bench on a copy with the old stage sizes and the new clock receiver gave
+  exactly the old figures, so the sizes did it.
+  Cause: not separated between the mirrors and the replica. A narrower lock range at ss cold leaves the
+  trimmed frequency, 4.4 % above the lock centre there, outside it.
+  Fix: the step taken back (commit 2cf229e).
 
 Bias mirror trimmed at the operating point slowed the ring
   Symptom: band 58 against 49 at tt, and 370.7 against 386.9 MHz free-running at band 49, after the delay
