@@ -212,14 +212,19 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - 0.277, 0.276, 0.276
      - 0.275, 0.275, 0.275
      - 0.280, 0.279, 0.278
-   * - Quarter-phase spacing error at the slicer clock pins
-     - 12.8 ps
-     - 17.7 ps
-     - 10.6 ps
-   * - Duty error at the bus end
-     - 0.145 %
-     - 0.145 %
+   * - Quarter-phase spacing error at the slicer clock pins (run 20, clock receiver without its second
+       comparator)
+     - 8.98 ps
+     - 12.97 ps
+     - 8.09 ps
+   * - Duty error at the bus end (run 20)
+     - 0.435 %
      - 0.295 %
+     - 0.466 %
+   * - Ring energy per bit at the mid code, and free-running frequency at band 64 (run 20)
+     - 2.18 pJ, 429.8 MHz
+     - 1.87 pJ, 446.4 MHz
+     - 2.50 pJ, 444.9 MHz
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
      - 1.74 V
      - 1.65 V
@@ -411,7 +416,10 @@ table with three to seven codes (tests/test_phases.py). The samples do not measu
 tt the error is 1 to 5 ps smaller than at the mid code. A corner run ends a side on the same test, so it no
 longer measures the code past ±0.5 UI when the one inside is the nearer by that margin.
 
-With the segmented DAC the 16 mismatch samples at tt in run 11 gave 14.0 to 54.8 ps (mean 25.9 ps, sigma
+With the clock receiver driving inject_n from the complement directly, the 16 mismatch samples at tt in run 20
+(clean-clone CI of 2cf229e) gave 15.2 to 57.4 ps (mean 27.1 ps, sigma 12.9 ps), 10 of them within 25 ps, on a
+nominal 8.98 ps: the nominal error fell by 3.8 ps and the spread did not move. With the segmented DAC the 16
+mismatch samples at tt in run 11 gave 14.0 to 54.8 ps (mean 25.9 ps, sigma
 12.3 ps), 11 of them within 25 ps, on a nominal 12.8 ps. On the two-slope DAC the 16 mismatch samples of the
 phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
 27.3 ps, sigma 8.9 ps), and 6 of them were within 25 ps. Every sample gave a value, with 3 to 8 judged codes.
@@ -419,7 +427,9 @@ In run 3, with seven or more codes of each sample's deskew range measured and th
 own bias diode, the same samples gave 11.5 to 52.9 ps (mean 29.5 ps, sigma 11.5 ps), 5 within 25 ps. On the cells before
 stage 0 was matched to a delay stage the same run gave 17.7 to 63.4 ps (mean 34.8 ps, sigma 14.2 ps), and with
 the old phase buffer 20.6 to 116.5 ps (mean 43.6 ps, sigma 23.6 ps). The 64-sample spread
-(``make phases-mismatch``) has not been run on this ring.
+(``make phases-mismatch``) has not been run on the present cells. On the cells of the sizing step that was taken
+back (commit 8e725a9) it was stopped after 27 samples, with 15.0 to 55.5 ps (mean 27.4 ps, sigma 10.6 ps), 17 of
+the 27 within 25 ps.
 
 Quarter-phase spacing sensitivities
 -----------------------------------
