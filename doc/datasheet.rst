@@ -455,7 +455,8 @@ device 0.70 ps on 1.76 ps, its Mref 1.41 ps on 3.32 ps, buffer 90's pair 1.69 ps
 The table gives, for each group, the root-sum-square over its devices of the change per sigma of the worst of
 the four spacings at each code, the change of ck90 to ck180 at code 32 (the spacing with the largest predicted
 sigma), and the group's share of that spacing's variance. The runs are ``make -j5 phases-sensitivity`` on
-commit 2b30ed3 at tt_025C_1v80 on the schematic, 42 runs and 16,727 CPU s, band 49, end codes 52 and 16 from
+commit 2b30ed3 at tt_025C_1v80 on the schematic (the table written by the collector of 424a56d), 42 runs
+and 16,727 CPU s, band 49, end codes 52 and 16 from
 the phases bench on 6efb4f9. The clock receiver then still had its second comparator.
 
 =========================  =======  ==============  =======  =======  =======  ==============  ======

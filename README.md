@@ -108,7 +108,7 @@ channel's own crossings, so the specification's training_time row is judged ther
 
 Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they simulated.
 Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8 processes busy. Run
-20 took 50.0 minutes from the start of `.ci/run` at 05:36:41 to its end at 06:26:39, on 8 cores with nothing else
+20 took 50.0 minutes from the start of `.ci/run` at 05:36:41 to its end at 06:26:39, on 8 cores with no other simulation
 running. The figures below are read from each bench's log in that run.
 
 | Bench | Run 20 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Line a run (architecture) | Run 20 in all | Run 17 in all |
