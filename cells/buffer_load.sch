@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {The input stage of the phase buffer, as a load on the ring stages that drive no phase buffer, so that every stage sees the same load. The ring's nodes see only the pair's gates, whose capacitance follows the pair's current and the swing of amplified and mirror, so bias, pair and mirror are the phase buffer's and amplified carries the first inverter's input capacitance. The inverters that only drive the clock are left out.} -40 -760 0 0 0.3 0.3 {}
+T {The input stage of the phase buffer, as a load on the ring stages that drive no phase buffer, so that every stage sees the same load. The ring's nodes see only the pair's gates, whose capacitance follows the pair's current and the swing of amplified and mirror, so bias, pair, mirror and first inverter are the phase buffer's. The two inverters that only drive the clock are left out.} -40 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -600 0 0 {name=p1 lab=in_p}
 C {devices/ipin.sym} -200 -560 0 0 {name=p2 lab=in_n}
 C {devices/iopin.sym} -120 -560 0 0 {name=p4 lab=vdd}
@@ -60,7 +60,20 @@ C {devices/capa.sym} 2700 -150 0 0 {name=Cwamplified value=1f m=1}
 C {devices/lab_pin.sym} 2700 -180 0 0 {name=l53 sig_type=std_logic lab=amplified}
 C {devices/lab_pin.sym} 2700 -120 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {estimated wire load} 2730 -160 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 150 0 0 {name=Cinverter value=5f m=1}
-C {devices/lab_pin.sym} 2700 120 0 0 {name=l59 sig_type=std_logic lab=amplified}
-C {devices/lab_pin.sym} 2700 180 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {the phase buffer's first inverter: gates of Mp1 (2/0.15) and Mn1 (0.42/0.15) with their overlaps} 2730 140 0 0 0.2 0.2 {}
+T {FIRST INVERTER} 1800 -520 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=Mp1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -430 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 -400 0 0 {name=l30 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 1820 -370 0 0 {name=l31 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 1820 -400 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {matches the phase buffer's Mp1} 1860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 -400 0 0 {name=Mn1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2270 -430 0 0 {name=l33 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2230 -400 0 0 {name=l34 sig_type=std_logic lab=amplified}
+C {devices/lab_pin.sym} 2270 -370 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2270 -400 0 0 {name=l36 sig_type=std_logic lab=vss}
+T {matches the phase buffer's Mn1} 2310 -420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 0 0 0 {name=Cwfirst value=1f m=1}
+C {devices/lab_pin.sym} 2700 -30 0 0 {name=l55 sig_type=std_logic lab=first}
+C {devices/lab_pin.sym} 2700 30 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {estimated wire load} 2730 -10 0 0 0.2 0.2 {}
