@@ -10,6 +10,9 @@ This datasheet covers the transistor lane with the reworked ring, and the slice'
 block testbenches run while designing, which are not part of CI. The other rows name the committed bench
 or test that gives them.
 
+Every leaf cell holds kit devices and estimated wire loads alone. The wire loads are capacitors named Cw, of
+at most 30 fF from a net to vss, and ``tests/test_netlists.py`` fails on any other element of a netlisted cell.
+
 Pins of one lane
 ----------------
 
@@ -104,11 +107,11 @@ Blocks
      - PMOS-unit array in eight segments of eight codes, 1, 2, 2, 4, 7, 8, 6 and 8 units a step, on the summing
        stage's base of 232 units: each bit's own units and extra units through selects on code3, code5, the
        XOR of code4 and code5, and code3 with code4, all on low-threshold switches sized for ss, −40 °C, 1.71 V
-     - 72 units at code 32 and 296 at code 63; locked-phase steps within ±0.5 UI 9.9 to 26.4 ps at tt
+     - 72 units at code 32 and 296 at code 63; locked-phase steps within ±0.5 UI 9.6 to 28.1 ps at tt (run 21)
      - ``ring`` bench
    * - buffer_load
-     - the phase buffer's bias, tail, pair and mirror, with the first inverter's input as 5 fF, on stages 0 and 2
-     - the same load on the ring's nodes as a phase buffer's, with 6 devices fewer
+     - the phase buffer's bias, tail, pair, mirror and first inverter, on stages 0 and 2
+     - the same load on the ring's nodes as a phase buffer's, with 4 devices fewer
      - ``ring`` and ``phases`` benches
    * - ring_bias
      - PMOS diode on ibias, 114 fixed units plus one unit a band LSB; the bias-net diode runs at twice the
@@ -139,8 +142,10 @@ Ring
 ----
 
 The ring's figures come from the ``ring`` and ``phases`` benches, run by ``make test`` on the schematic
-netlists (run 11, CI on a clean clone of commit 0a6c10a, with the segmented DAC; run 10 on a7bb3aa gave the
-same figures). Figures of the two-slope DAC below name their runs. The ring bench trims the band by the
+netlists. The rows that CI's benches print come from run 21 (CI on a clean clone of commit 1239720). The rows
+of the whole 64-code table (free-running at codes 0 and 63, codes locked, hold, deskew early and late) come
+from run 11 (commit 0a6c10a, with the segmented DAC), since the bench in CI now sweeps only the codes it judges.
+Figures of the two-slope DAC below name their runs. The ring bench trims the band by the
 logic's rule, finds each lock edge from a chirp of 50 MHz/µs that starts outside lock, and starts the ring
 from latched states, from its operating point, at the end of the lane's clock path and after a 2 ns supply
 ramp. It steps the detune codes outward from code 32 in one transient a side, holding each code until the
@@ -164,29 +169,29 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - ss_105C_1v71
      - ff_n40C_1v89
    * - Band code, free-running at code 32
-     - 49, 399.7 MHz
-     - 41, 400.9 MHz
-     - 41, 399.5 MHz
+     - 49, 399.4 MHz
+     - 41, 400.5 MHz
+     - 42, 401.0 MHz
    * - Lock edges
-     - 360.3 to 432.0 MHz
-     - 366.2 to 424.3 MHz
-     - 339.1 to 455.1 MHz
+     - 360.0 to 431.3 MHz
+     - 365.9 to 424.1 MHz
+     - 340.5 to 456.8 MHz
    * - ω_L, one side
-     - 9.05 %
-     - 7.35 %
-     - 14.61 %
+     - 9.01 %
+     - 7.37 %
+     - 14.60 %
    * - Injection off against the lock centre
-     - 0.89 %
-     - 1.42 %
-     - 0.61 %
+     - 0.95 %
+     - 1.40 %
+     - 0.60 %
    * - Free-running at codes 0 and 63
      - 370.2, 456.3 MHz
      - 373.7, 445.9 MHz
      - 365.0, 498.2 MHz
    * - Reach below and above code 32
-     - 0.72, 1.68 ω_L
-     - 0.74, 1.74 ω_L
-     - 0.55, 1.74 ω_L
+     - 0.72, 1.69 ω_L
+     - 0.74, 1.73 ω_L
+     - 0.56, 1.74 ω_L
    * - Codes locked, each held until settled
      - 3 to 55
      - 3 to 53
@@ -200,35 +205,34 @@ slips out, since the phases bench judges spacings; the ring bench's 1 ps bound o
      - 0.705, 1.151 UI
      - 0.826, 0.735 UI
    * - Deskew range (codes nearest ±0.5 UI)
-     - 16 to 51
-     - 16 to 49
-     - 12 to 54
+     - 17 to 52
+     - 16 to 50
+     - 12 to 53
    * - Largest and smallest step within ±0.5 UI, and their ratio
-     - 29.4, 9.9 ps, 2.95
-     - 30.5, 11.4 ps, 2.69
-     - 21.7, 10.0 ps, 2.17
+     - 28.1, 9.6 ps, 2.92
+     - 27.5, 10.8 ps, 2.54
+     - 21.2, 9.8 ps, 2.17
    * - Injection ratio at codes 0, 32, 63 (end codes read at the nearest locked code; ``make
        ring-inject-ratio`` on commit 8688e6b, before the tail mirrors and replica were resized)
      - 0.277, 0.276, 0.276
      - 0.275, 0.275, 0.275
      - 0.280, 0.279, 0.278
-   * - Quarter-phase spacing error at the slicer clock pins (run 20, clock receiver without its second
-       comparator)
-     - 8.98 ps
-     - 12.97 ps
-     - 8.09 ps
-   * - Duty error at the bus end (run 20)
-     - 0.435 %
-     - 0.295 %
-     - 0.466 %
-   * - Ring energy per bit at the mid code, and free-running frequency at band 64 (run 20)
-     - 2.18 pJ, 429.8 MHz
-     - 1.87 pJ, 446.4 MHz
-     - 2.50 pJ, 444.9 MHz
+   * - Quarter-phase spacing error at the slicer clock pins
+     - 7.68 ps
+     - 11.85 ps
+     - 9.44 ps
+   * - Duty error at the bus end
+     - 0.437 %
+     - 0.300 %
+     - 0.467 %
+   * - Ring energy per bit at the mid code, and free-running frequency at band 64
+     - 2.19 pJ, 429.4 MHz
+     - 1.88 pJ, 446.0 MHz
+     - 2.52 pJ, 444.4 MHz
    * - Worst start-up swing (latched states, operating point, clock path, supply ramp)
      - 1.74 V
      - 1.65 V
-     - 1.50 V
+     - 1.51 V
 
 The detune reaches past half a UI on both sides at every corner. The DAC steps in eight segments of eight
 codes, each with its own number of units a step (1, 2, 2, 4 below code 32 and 7, 8, 6, 8 above), chosen from
@@ -250,9 +254,8 @@ devices left bits 4 and 5 at 56 to 58 % of their weight. The sizes keep at least
 40 mismatch copies of each (DC runs of a branch on the real ring_bias and detune diode at five corners), and an
 off switch leaks under 0.03 % of a unit at ff, 105 °C. The extra units of a segment reach their bit's switch
 through selects on code3, code5, code3 with code4 in series, and the XOR of code4 and code5 from one AOI22
-and two inverters inside the cell. The DAC has 57 devices against 27 before; the dummy loads on stages 0 and
-2 are now the phase buffer's input stage (7 devices and a 5 fF stand-in for its first inverter, against 13),
-so the ring has 231 devices against 225.
+and two inverters inside the cell. The DAC has 57 devices against 27 before. The dummy loads on stages 0 and
+2 are the phase buffer's input stage and first inverter (9 devices against 13), so the ring has 239 devices.
 
 The ring tables that the logic's cocotb cases train on are written by ``make ring-tables`` into
 tests/cases/ring_table_<corner>.csv at tt, ss and ff: for each of the 64 codes the settled locked phase, the
@@ -416,9 +419,11 @@ table with three to seven codes (tests/test_phases.py). The samples do not measu
 tt the error is 1 to 5 ps smaller than at the mid code. A corner run ends a side on the same test, so it no
 longer measures the code past ±0.5 UI when the one inside is the nearer by that margin.
 
-With the clock receiver driving inject_n from the complement directly, the 16 mismatch samples at tt in run 20
-(clean-clone CI of 2cf229e) gave 15.2 to 57.4 ps (mean 27.1 ps, sigma 12.9 ps), 10 of them within 25 ps, on a
-nominal 8.98 ps: the nominal error fell by 3.8 ps and the spread did not move. With the segmented DAC the 16
+With the dummy buffer loads carrying the phase buffer's first inverter, the 16 mismatch samples at tt in run 21
+(clean-clone CI of 1239720) gave 14.6 to 57.5 ps (mean 26.9 ps, sigma 12.8 ps), 11 of them within 25 ps, on a
+nominal 7.68 ps. With the 5 fF capacitor in its place and the clock receiver driving inject_n from the
+complement directly, the same samples in run 20 (2cf229e) gave 15.2 to 57.4 ps (mean 27.1 ps, sigma 12.9 ps),
+10 of them within 25 ps, on a nominal 8.98 ps: the nominal error fell by 3.8 ps and the spread did not move. With the segmented DAC the 16
 mismatch samples at tt in run 11 gave 14.0 to 54.8 ps (mean 25.9 ps, sigma
 12.3 ps), 11 of them within 25 ps, on a nominal 12.8 ps. On the two-slope DAC the 16 mismatch samples of the
 phases bench at tt in runs 5 and 6 gave spacing errors from 10.9 to 44.3 ps (mean
@@ -628,7 +633,7 @@ tt_025C_1v80 (8 jobs on 8 cores, one deck a job at a time), where not said other
      - CPU
    * - ring (ring bench; band, start-up, probe, chirp, ramp and sweep decks)
      - summing_stage 37, delay_stage 3 × 9, detune_dac 27, ring_bias 30, phase_buffer 8 × 13: 225 (now detune_dac
-       57, phase_buffer 4 × 13 and buffer_load 4 × 7: 231)
+       57, phase_buffer 4 × 13 and buffer_load 4 × 9: 239)
      - 1263 to 1275
      - 3202.5 ns in 21 transients, 2432.5 ns of them in the two sweeps
      - 185,682
@@ -749,8 +754,9 @@ every one.
 
 The ring and phases benches ran at the four crossed corners with ``signoff sim benches/crossed.toml`` on the
 segmented DAC with low-threshold switches and the summing stage's base of 232 units (commit ba13b00, schematic
-netlists; the ring at ss, −40 °C as the ss_cold rows' run of ``make ring-tables``). The lane bench ran there
-only on the cells of commit e761980, before the DAC's redesign.
+netlists; the ring at ss, −40 °C as the ss_cold rows' run of ``make ring-tables``). The phases bench ran again
+at ss, −40 °C, 1.71 V on the present cells (commit 1239720), and that cell of the table is from that run. The
+lane bench ran there only on the cells of commit e761980, before the DAC's redesign.
 
 .. list-table::
    :header-rows: 1
@@ -760,7 +766,7 @@ only on the cells of commit e761980, before the DAC's redesign.
      - Phases: spacing error, bus duty
    * - ss, −40 °C, 1.71 V, resistors and capacitors high
      - band 110, 353.1 to **413.7 MHz**, **0.37** and 1.02 UI, **107.9 ps**, 72.6
-     - 22.3 ps, **1.89 %**
+     - **over 25 ps at the codes above the mid code**, **3.17 %** (present cells)
    * - ff, 105 °C, 1.71 V, resistors and capacitors low
      - band 5, 357.5 to 434.4 MHz, 0.81 and 0.85 UI, 22.6 ps, 2.42
      - 8.5 ps, 0.435 %
@@ -771,15 +777,20 @@ only on the cells of commit e761980, before the DAC's redesign.
      - band 49, 360.2 to 432.0 MHz, 0.70 and 1.24 UI, 29.4 ps, 3.04
      - 9.9 ps, 0.041 %
 
-Figures in bold miss their rows; the step ratio is over 2 everywhere, as at the three corners. At ss,
-−40 °C and 1.71 V the DAC's bits now keep their weights, and the phase is monotonic over the locked codes,
-but the free-running frequency with injection off still lies 4.4 % above the lock centre (400.4 against
-383.4 MHz), because the injection pair is parked at its threshold. Band trim therefore puts code 32 near the
-upper lock edge: the codes above it run out of lock range (deskew early 0.37 UI), lock_high reads 413.7 MHz,
-and the largest step sits next to the lower end of the locked run. The clock receiver's complement comparator
-still slows one edge there (duty error 1.89 %). These stand in ``signoff/pending`` as the ss_cold rows and the
-crossed corners' entry. With the two-slope DAC on svt switches the same corner gave 414.2 MHz, 0.27 UI and
-70.3 ps (commit 737742e).
+Figures in bold miss their rows; the step ratio is over 2 everywhere, as at the three corners. At ss, −40 °C
+and 1.71 V the DAC's bits now keep their weights, and the phase is monotonic over the locked codes, but the
+free-running frequency with injection off still lies 4.4 % above the lock centre (400.4 against 383.4 MHz),
+because the injection pair is parked at its threshold. Band trim therefore puts code 32 near the upper lock
+edge: the codes above it run out of lock range (deskew early 0.37 UI), lock_high reads 413.7 MHz, and the
+largest step sits next to the lower end of the locked run. The codes above the mid code crowd at that edge,
+and there the quarter phases spread too. On the present cells (phases bench on commit 1239720, schematic) the
+spacing error is 15.8 ps at code 32, 25.2 ps at code 40 and 31.9 to 37.6 ps from code 46 to code 63, all
+inside the deskew range, since the early side never reaches 0.5 UI. The clock receiver's complement comparator
+slows one edge there, for a bus duty error of 3.17 %. The bench itself stopped with six locked codes in the
+deskew range: after the early side ran to code 63, the jump to code 1 left the ring unlocked, and the walk up
+from it settled no code until 22 (see doc/failures.rst). The spacings above are read from that run's log.
+These stand in ``signoff/pending`` as the ss_cold rows and the crossed corners' entry. With the two-slope DAC
+on svt switches the same corner gave 414.2 MHz, 0.27 UI and 70.3 ps (commit 737742e).
 
 With the earlier phase buffer and replica amplifier, band trim at ff, 105 °C and 1.71 V stopped at band 0,
 2.8 % above 400 MHz. The fixed part of ring_bias is now 114 units, and band 0 there runs at 385.6 MHz.
@@ -857,6 +868,11 @@ decision counting rx_clk200 edges for BAND_COUNT_CYCLES (256) against BAND_TARGE
 search ends by counting codes c and c + 1 and keeping the nearer, so the residual is half a band step plus one
 count (0.2 %). Nine decisions take 25.1 µs. A lane whose kept count is 0 or more than a quarter of the target
 away is flagged in BAND_FAIL. Injection comes back on when the trim ends.
+
+Band trim centres the ring at the die temperature at which it runs. With ibias held at 20 µA the band does not
+follow a later change of temperature, so a band trimmed at 25 °C leaves the ring unlocked at the mid code at
+−40 °C and at 105 °C, and the lanes fail. Band trim and then training must be run again after the die
+temperature changes. The benches trim at every corner and never hold a band across a change of temperature.
 
 Deskew training
 ~~~~~~~~~~~~~~~
@@ -1131,8 +1147,8 @@ the detune, with a time constant fitted to the table's dwell and settling.
      - 3.96 %
      - 4.2, 17.8 ns
 
-The chirps of the ring bench give ω_L of 9.05, 7.35 and 14.61 %. At ff code 0 and code 58 both lock, which no
-constant lock range of 14.61 % with one offset allows, so the fit there takes the lock range that makes the
+The chirps of the ring bench give ω_L of 9.01, 7.37 and 14.60 % (run 21). At ff code 0 and code 58 of the
+table both lock, which no constant lock range of 14.6 % with one offset allows, so the fit there takes the lock range that makes the
 locked phase fall one clock period a turn of θ.
 
 The channel part gives the step responses at the victim's receiver pad from the stripline's RLGC (its own, and

@@ -418,3 +418,26 @@ Review of the logic and the model
        margin within 1 ps, common jitter at 200 MHz costs within 25 % of independent jitter. The ``model``
        bench prints margin_1e12_ui (white jitter, the stretch row) and margin_1e12_bandlimited_ui (a 2 MHz low
        pass) at every corner.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - buffer_load held an ideal 5 fF capacitor for the phase buffer's first inverter.
+     - minor
+     - The phase buffer's own first inverter.
+     - ``tests/test_netlists.py`` fails on any leaf-cell element but a kit device or an estimated wire load.
+   * - B2
+     - The documents said band trim holds over temperature, and gave a spacing at ss, −40 °C from old cells.
+     - minor
+     - Retrim and retrain after a temperature change; the spacing there exceeds 25 ps above the mid code.
+     - Documents only.

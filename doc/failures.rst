@@ -173,6 +173,18 @@ Wider phase buffer pair slowed the ring
   Cause: the pair's gate charge sits on a tail held near 0.15 V, where the old PMOS inputs were mostly off.
   Fix: a 1.6 um pair, 424.8 MHz. Each 0.1 um of pair width costs about 0.6 % of ring frequency.
 
+Ideal capacitor in the dummy buffer loads
+  Symptom: buffer_load, the dummy phase buffer on ring stages 0 and 2, held a plain 5 fF capacitor in place
+  of the phase buffer's first inverter, which can't be drawn or extracted. No test looked for such an element.
+  Cause: the dummy was cut down to the buffer's input stage, and the first inverter's gates were kept as a
+  lumped estimate.
+  Fix: the phase buffer's own first inverter (Mp1 2/0.15, Mn1 0.42/0.15), its output on a 1 fF wire load,
+  and tests/test_netlists.py, which fails on any element of a netlisted leaf cell that is neither a kit
+  device nor an estimated wire load. On commit 1239720 (schematic, one bench a run) the ring bench gave lock
+  edges 360.0 and 431.3 MHz and a largest step of 28.1 ps at tt, and at ss, -40 C, 1.71 V 413.2 MHz, 0.376 UI
+  and 98.0 ps, against 413.7 MHz, 0.37 UI and 107.9 ps before. The phases bench gave 7.68 ps at tt, and in run
+  21 the 16 mismatch samples at tt gave 14.6 to 57.5 ps against 15.2 to 57.4 ps in run 20.
+
 Quarter-phase spacing with the new phase buffer
   Symptom: with the new phase buffer and the mended replica amplifier the phases bench gives 27.9 ps at tt at
   code 32, against 14.5 ps in the buffer's own run. The spacings are 643, 597, 642 and 618 ps, so ck90 and
@@ -668,6 +680,14 @@ Second side entered from the far end settles slowly
   Cause: a step of 0.6 UI in locked phase, with its overshoot and creep.
   Fix: the second side takes only the codes the range still needs, then goes to the first side's crossing of
   0.5 UI mirrored and closes the pair around it.
+
+Second side lost at ss, −40 °C, 1.71 V
+  Symptom: at the crossed corner the phases bench stopped with six locked codes in the deskew range (commit
+  1239720). On commit b92fc54 the same run kept seven and gave 35.1 ps and 3.17 % bus duty error.
+  Cause: band trim leaves the mid code near the upper lock edge, so the early side runs to code 63 at
+  0.40 UI. The second side then jumps to the mirror of that end, code 1, below the lower lock edge, and
+  walking up from an unlocked ring no code settled until 22, which lies past half a UI.
+  Fix: not yet. The spacings of the settled codes are read from the run's log.
 
 Far jump taken as a slip at ff
   Symptom: at ff_n40C_1v89 the second side went from code 57 straight to code 6, which was taken as unlocked

@@ -5,7 +5,10 @@ Santilo is a die-to-die data slice for chiplets on an organic package, built on 
 Sampling is quarter-rate. Each lane has its own injection-locked ring oscillator of four differential
 stages, locked to the forwarded clock, and the ring's detuning by a 6-bit current DAC is the lane's
 deskew: by Adler's relation the locked phase follows sin φ = Δω/ω_L, so moving the free-running frequency
-moves the sampling phase. A 7-bit band trim centres the ring over process and temperature.
+moves the sampling phase. A 7-bit band trim centres the ring over process at the die temperature at which it
+runs. The band does not follow a later change of temperature, and that case fails: a band trimmed at 25 °C
+leaves the ring unlocked at the mid code at −40 °C and at 105 °C. Band trim and then training must therefore be
+run again after the die temperature changes.
 
 ```
  logic 16:8 ─► serializer ─► mux4 ─► sst_driver ─► pad_esd ═══ victim ════════ pad_esd ─┬─► slicer × 4 ─► retimer ─► logic 8:16
@@ -33,10 +36,9 @@ Every circuit figure below comes from ngspice runs of the schematic netlists (xs
 junction areas and estimated wire loads), and nothing is extracted from layout yet. The model's figures come from
 the bit-by-bit Python model built on block measurements of the schematic at the same corner, and the logic's from
 the RTL in Icarus around that model, as the table says. Every figure comes from one CI run (`.ci/run`, which calls
-`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 2cf229e on 8
-cores, called "run 20" below. It ended in SIGNOFF OPEN with all three planted faults caught. Since run 17 the
-clock receiver drives inject_n from the pad's complement directly, so the bus lines no longer skew, and the ring
-bench sweeps only the codes within ±0.5 UI and one past each end. The ring's lock edges, steps and start-ups and the driver's figures are those of run 17.
+`make test`: the project tests, then `signoff run signoff/santilo.toml`) on a clean clone of commit 1239720 on 8
+cores, called "run 21" below. It ended in SIGNOFF OPEN with all three planted faults caught. Run 21 is the first
+with the dummy buffer loads on stages 0 and 2 carrying the phase buffer's own first inverter.
 
 The lane now runs on the codes that the logic found on the model. At each corner the lane bench measures the
 blocks, builds the model, runs the RTL's band trim and training on 16 lanes of it, and runs the whole transistor
@@ -47,32 +49,32 @@ defined).
 
 | Figure | tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Limit | Bench |
 |---|---|---|---|---|---|
-| Band and detune code found by the logic on the model, used by the transistor lane | 49, 50 | 41, 23 | 41, 43 | | `lane` |
-| PRBS7 bit errors, whole transistor lane on those codes | 0 in 256 bits | 0 in 256 bits | 0 in 264 bits | 0 in at least 254 | `lane` |
-| Eye width at the slicer input, aggressors switching | 0.962 UI | 0.942 UI | 0.958 UI | 0.6 UI (slow corner, extracted) | `lane` |
-| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.73 pJ | 6.63 pJ | 8.68 pJ | 30 pJ (typical) | `lane` |
-| Timing margin at the trained code, transistor lane, smaller side | 0.406 UI | 0.427 UI | 0.453 UI | | `lane` |
-| Timing margin at the trained code, model, smaller side | 0.444 UI | 0.439 UI | 0.473 UI | | `lane` |
-| Model's error on the timing margin | 9.31 % | 2.99 % | 4.38 % | 20 % | `lane` |
-| Sampling instant, model against transistor lane, worst slicer | 15.5 ps | 6.3 ps | 7.4 ps | 20 ps (design review) | `lane` |
-| Training time of 16 lanes, RTL on the measured model (estimate) | 11.24 µs | 11.68 µs | 13.36 µs | 20 µs | `model` |
-| Worst lane from its eye centre after training, 16 lanes on the measured model | 0.052 UI | 0.044 UI | 0.032 UI | 0.1 UI (project row) | `model` |
-| Margin at 1e-12 with 10 ps rms of transmit jitter common to data and clock, white (estimate, model) | 0.318 UI | 0.316 UI | 0.335 UI | 0.4 UI (stretch) | `model` |
-| The same with the jitter through a 2 MHz first-order low pass (estimate, model) | 0.398 UI | 0.393 UI | 0.432 UI | | `model` |
-| Lock edges after band trim | 360.3, 432.0 MHz | 366.2, 424.3 MHz | 339.1, 455.1 MHz | 380, 420 MHz | `ring` |
-| Deskew reach early, late, up to one code past ±0.5 UI | 0.567, 0.560 UI | 0.578, 0.579 UI | 0.554, 0.542 UI | 0.5 UI each | `ring` |
-| Largest deskew step within ±0.5 UI | 29.4 ps | 30.5 ps | 21.7 ps | 39 ps | `ring` |
-| Smallest step within ±0.5 UI, and the ratio | 9.9 ps, 2.95 | 11.4 ps, 2.69 | 10.0 ps, 2.17 | ratio 2 (project row) | `ring` |
-| At ss, −40 °C, 1.71 V: lock high, deskew early, largest step | | 413.7 MHz, 0.37 UI, 107.9 ps | | 420 MHz, 0.5 UI, 39 ps (project rows) | `ring` |
-| Codes swept, each held until settled; deskew range | 15 to 53; 16 to 51 | 14 to 51; 16 to 49 | 11 to 55; 12 to 54 | | `ring` |
-| Quarter-phase spacing error at the slicer clock pins | 8.98 ps | 12.97 ps | 8.09 ps | 25 ps | `phases` |
-| Spacing error over 16 mismatch samples | 10 of 16 within 25 ps, 15.2 to 57.4 ps | | | 25 ps, every sample | `phases` |
-| Duty error of the injected clock at the bus end | 0.435 % | 0.295 % | 0.466 % | 0.75 % | `phases` |
-| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.50 V | must oscillate, and lock where injected | `ring` |
-| ω_L after trim (one side), chirped lock edges | 9.05 % | 7.35 % | 14.61 % | 7.5 to 10 % planned | `ring` |
-| Band code, free-running at the mid code | 49, 399.7 MHz | 41, 400.9 MHz | 41, 399.5 MHz | | `ring` |
-| Injection off against the chirped lock centre | 0.89 % | 1.42 % | 0.61 % | 0.5 % planned | `ring` |
-| Detune reach below, above the mid code | 0.72, 1.68 ω_L | 0.74, 1.74 ω_L | 0.55, 1.74 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
+| Band and detune code found by the logic on the model, used by the transistor lane | 49, 51 | 41, 24 | 42, 42 | | `lane` |
+| PRBS7 bit errors, whole transistor lane on those codes | 0 in 256 bits | 0 in 256 bits | 0 in 256 bits | 0 in at least 254 | `lane` |
+| Eye width at the slicer input, aggressors switching | 0.961 UI | 0.942 UI | 0.959 UI | 0.6 UI (slow corner, extracted) | `lane` |
+| Energy per bit, with a sixteenth of the forwarded-clock lane | 7.74 pJ | 6.64 pJ | 8.63 pJ | 30 pJ (typical) | `lane` |
+| Timing margin at the trained code, transistor lane, smaller side | 0.432 UI | 0.443 UI | 0.460 UI | | `lane` |
+| Timing margin at the trained code, model, smaller side | 0.468 UI | 0.457 UI | 0.478 UI | | `lane` |
+| Model's error on the timing margin | 8.23 % | 3.14 % | 3.70 % | 20 % | `lane` |
+| Sampling instant, model against transistor lane, worst slicer | 17.4 ps | 3.2 ps | 5.9 ps | 20 ps (design review) | `lane` |
+| Training time of 16 lanes, RTL on the measured model (estimate) | 12.12 µs | 12.48 µs | 14.16 µs | 20 µs | `model` |
+| Worst lane from its eye centre after training, 16 lanes on the measured model | 0.052 UI | 0.035 UI | 0.024 UI | 0.1 UI (project row) | `model` |
+| Margin at 1e-12 with 10 ps rms of transmit jitter common to data and clock, white (estimate, model) | 0.343 UI | 0.334 UI | 0.339 UI | 0.4 UI (stretch) | `model` |
+| The same with the jitter through a 2 MHz first-order low pass (estimate, model) | 0.421 UI | 0.411 UI | 0.437 UI | | `model` |
+| Lock edges after band trim | 360.0, 431.3 MHz | 365.9, 424.1 MHz | 340.5, 456.8 MHz | 380, 420 MHz | `ring` |
+| Deskew reach early, late, up to one code past ±0.5 UI | 0.558, 0.574 UI | 0.563, 0.548 UI | 0.536, 0.547 UI | 0.5 UI each | `ring` |
+| Largest deskew step within ±0.5 UI | 28.1 ps | 27.5 ps | 21.2 ps | 39 ps | `ring` |
+| Smallest step within ±0.5 UI, and the ratio | 9.6 ps, 2.92 | 10.8 ps, 2.54 | 9.8 ps, 2.17 | ratio 2 (project row) | `ring` |
+| At ss, −40 °C, 1.71 V: lock high, deskew early, largest step | | 413.2 MHz, 0.38 UI, 98.0 ps | | 420 MHz, 0.5 UI, 39 ps (project rows) | `ring` |
+| Codes swept, each held until settled; deskew range | 15 to 53; 17 to 52 | 15 to 51; 16 to 50 | 10 to 54; 12 to 53 | | `ring` |
+| Quarter-phase spacing error at the slicer clock pins | 7.68 ps | 11.85 ps | 9.44 ps | 25 ps | `phases` |
+| Spacing error over 16 mismatch samples | 11 of 16 within 25 ps, 14.6 to 57.5 ps | | | 25 ps, every sample | `phases` |
+| Duty error of the injected clock at the bus end | 0.437 % | 0.300 % | 0.467 % | 0.75 % | `phases` |
+| Ring starts (latched states, operating point, clock path, supply ramp) | yes, 1.74 V | yes, 1.65 V | yes, 1.51 V | must oscillate, and lock where injected | `ring` |
+| ω_L after trim (one side), chirped lock edges | 9.01 % | 7.37 % | 14.60 % | 7.5 to 10 % planned | `ring` |
+| Band code, free-running at the mid code | 49, 399.4 MHz | 41, 400.5 MHz | 42, 401.0 MHz | | `ring` |
+| Injection off against the chirped lock centre | 0.95 % | 1.40 % | 0.60 % | 0.5 % planned | `ring` |
+| Detune reach below, above the mid code | 0.72, 1.69 ω_L | 0.74, 1.73 ω_L | 0.56, 1.74 ω_L | 1.1 to 1.35 ω_L planned | `ring` |
 | Injection ratio at codes 0, 32, 63, from the running ring (end codes read at the nearest locked code; commit 8688e6b) | 0.277, 0.276, 0.276 | 0.275, 0.275, 0.275 | 0.280, 0.279, 0.278 | constant | `make ring-inject-ratio` |
 | Driver output impedance, pull-up and pull-down | 49.8, 49.7 Ω | 57.3, 57.2 Ω | 42.8, 42.8 Ω | 42.5 to 57.5 Ω | `driver` |
 | Channel loss at 800 MHz, victim between 50 Ω ports | 4.03 dB | | | 4.0 ± 0.2 dB | `tests/test_channel.py` (ngspice ac) |
@@ -85,15 +87,15 @@ jitter-free margin at lane 0's trained code less 7.03 (Q at 1e-12) times the rms
 crossing against the sampling edge that judges it, taken as Gaussian, with one seeded sequence of 10 ps rms
 transmit jitter driving the data's transitions and the forwarded clock's rising edges alike over 1024 ring
 periods. The model adds no other noise, and the slicer's own noise, the supply and the ring's noise are not in
-it. With jitter white from edge to edge the ring can't follow it and the displacement is 10.9 to 12.3 ps rms, so
+it. With jitter white from edge to edge the ring can't follow it and the displacement is 11.0 to 12.3 ps rms, so
 the stretch row is missed. Jitter held well inside the ring's tracking bandwidth (20 to 36 MHz by Adler's
 relation, the design review's figure) moves the
-sampling edge with the data, and leaves 3.6 to 4.1 ps. The stretch row is printed and gates nothing. The ring's
+sampling edge with the data, and leaves 3.6 to 4.2 ps. The stretch row is printed and gates nothing. The ring's
 own small-signal tracking bandwidth is taken from Adler's equation and has not been measured on the schematic.
 
-In run 20 the ck90 phase buffer hung on stage 2 was caught by the phase_spacing row at 302 to 310 ps, the
+In run 21 the ck90 phase buffer hung on stage 2 was caught by the phase_spacing row at 301 to 312 ps, the
 training taking only a move of +1 as a bit boundary by the logic_failures row, and bit 3's differ units of the
-detune DAC on bit 5's node by the training_centre row (0.188, 0.278 and 0.141 UI at tt, ss and ff).
+detune DAC on bit 5's node by the training_centre row (0.210, 0.204 and 0.171 UI at tt, ss and ff).
 
 The logic bench trains the RTL on the model with the ring tables that `make ring-tables` measured on the schematic
 ring at each corner (tests/cases/), each lane's crossings spread over the closure of the schematic lane and no
@@ -108,29 +110,29 @@ channel's own crossings, so the specification's training_time row is judged ther
 
 Each bench prints its CPU seconds (`bench_cpu_s`), and the ngspice benches also the nanoseconds they simulated.
 Every bench runs one deck or one simulator at a time, so signoff's 8 jobs on 8 cores keep 8 processes busy. Run
-20 took 50.0 minutes from the start of `.ci/run` at 05:36:41 to its end at 06:26:39, on 8 cores with no other simulation
-running. The figures below are read from each bench's log in that run.
+21 took 48.1 minutes from the start of `.ci/run` at 19:41:53 to its end at 20:29:57, on 8 cores, with one other
+ngspice run (the phases bench at ss, −40 °C, 1.71 V) beside it for most of that time. The figures below are read
+from each bench's log in that run.
 
-| Bench | Run 20 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Line a run (architecture) | Run 20 in all | Run 17 in all |
+| Bench | Run 21 at tt_025C_1v80 | ss_105C_1v71 | ff_n40C_1v89 | Line a run (architecture) | Run 21 in all | Run 20 in all |
 |---|---|---|---|---|---|---|
-| lane (measurements, training and the transient) | 1284 s | 1260 s | 1262 s | 960 s | 63.4 min | 50.0 min |
-| model | 384 s | 424 s | 297 s | 240 s | 18.4 min | 20.4 min |
-| model, the detune DAC fault's reruns | 334 s | 390 s | 362 s | 240 s | 18.1 min | 18.3 min |
-| ring | 790 s | 805 s, and 583 s at −40 °C | 833 s | 540 s | 50.2 min | 49.6 min |
-| phases, corners | 450 s | 446 s | 402 s | 240 s | 21.6 min | 24.6 min |
-| phases, 16 mismatch samples at tt | 198 to 531 s, mean 299 s | | | 150 s | 79.7 min | 71.0 min |
-| phases, the ck90 fault's reruns | 421 s | 361 s | 348 s | 240 s | 18.8 min | 20.1 min |
-| logic, and the logic fault's rerun | 132 s, 128 s | | | 240 s | 4.3 min | 5.1 min |
-| driver | 2.7 s | 2.7 s | 3.5 s | 60 s | 0.1 min | 0.1 min |
-| all benches, with the faults' reruns | | | | 215 min with build and tests | 274.8 min | 259.1 min |
+| lane (measurements, training and the transient) | 1103 s | 1103 s | 1068 s | 960 s | 54.6 min | 63.4 min |
+| model | 430 s | 462 s | 352 s | 240 s | 20.7 min | 18.4 min |
+| model, the detune DAC fault's reruns | 303 s | 355 s | 305 s | 240 s | 16.0 min | 18.1 min |
+| ring | 590 s | 619 s, and 563 s at −40 °C | 622 s | 540 s | 39.9 min | 50.2 min |
+| phases, corners | 511 s | 481 s | 491 s | 240 s | 24.7 min | 21.6 min |
+| phases, 16 mismatch samples at tt | 153 to 403 s, mean 296 s | | | 150 s | 78.9 min | 79.7 min |
+| phases, the ck90 fault's reruns | 365 s | 326 s | 291 s | 240 s | 16.4 min | 18.8 min |
+| logic, and the logic fault's rerun | 151 s, 114 s | | | 240 s | 4.4 min | 4.3 min |
+| driver | 2.7 s | 2.2 s | 2.8 s | 60 s | 0.1 min | 0.1 min |
+| all benches, with the faults' reruns | | | | 215 min with build and tests | 255.7 min | 274.8 min |
 
-The benches took 274.8 CPU minutes in run 20, against the architecture's 215 for the whole run, and every line
-but the driver's was missed; on two cores the run would take over 120 minutes. The ring bench
-now simulates a third fewer nanoseconds (2142.5 against 3202.5 at tt), yet took as long as in run 17. The same decks vary with the load: the ring bench at tt took 467 s
-on commit dd6f651 with fewer jobs on the machine, and the block measurements took 351 s in run 20's model bench
-at tt against 546 s inside its lane bench. These misses
-stand in `signoff/pending`, doc/failures.rst records the attempts, and doc/datasheet.rst gives each bench's cost
-by deck.
+The benches took 255.7 CPU minutes in run 21, against the architecture's 215 for the whole run, and every line
+but the driver's was missed; on two cores the run would take over 120 minutes. The same decks vary with the
+load: the ring bench at tt took 467 s on commit dd6f651 with fewer jobs on the machine against 590 s in run 21,
+and the block measurements took 403 s in run 21's model bench at tt against 355 s inside its lane bench. These
+misses stand in `signoff/pending`, doc/failures.rst records the attempts, and doc/datasheet.rst gives each
+bench's cost by deck.
 
 The rows that are not met yet, with the blocks, benches and faults that are not built yet, are listed in
 `signoff/pending`.
