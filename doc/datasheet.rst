@@ -1148,8 +1148,8 @@ the detune, with a time constant fitted to the table's dwell and settling.
      - 4.2, 17.8 ns
 
 The chirps of the ring bench give ω_L of 9.01, 7.37 and 14.60 % (run 21). At ff code 0 and code 58 of the
-table both lock, which no constant lock range of 14.6 % with one offset allows, so the fit there takes the lock range that makes the
-locked phase fall one clock period a turn of θ.
+table both lock, which no constant lock range of 14.6 % with one offset allows, so the fit there takes the
+lock range that makes the locked phase fall one clock period a turn of θ.
 
 The channel part gives the step responses at the victim's receiver pad from the stripline's RLGC (its own, and
 the crosstalk from both aggressors), with the lane bench's terminations and 200 fF pads. The transmitted

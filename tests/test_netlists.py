@@ -4,29 +4,19 @@ from pathlib import Path
 
 import pytest
 
+from santilo.measure import MeasurementError
+from santilo.sensitivity import number
+
 CELLS = sorted(path.stem for path in Path("cells").glob("*.sch"))
 KIT_CELLS = ("sky130_fd_pr__", "sky130_fd_sc_hd__")
 WIRE_LOAD_MAX = 30e-15
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # NETLIST READING
 def elements(netlist):
     """Element lines of an xschem netlist, continuations joined, split into fields."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+"):
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    return [line.split() for line in lines]
-
-
-def farads(value):
-    number = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([afpnum]?)", value.lower())
-    if number is None:
-        raise ValueError(f"unreadable capacitance {value}")
-    return float(number.group(1)) * SCALE.get(number.group(2), 1.0)
+    lines = re.sub(r"\n\+", " ", netlist).split("\n")
+    return [line.split() for line in lines if line.strip() and not line.startswith("*")]
 
 
 def stand_ins(netlist):
@@ -44,7 +34,7 @@ def stand_ins(netlist):
             if cell.startswith(KIT_CELLS):
                 continue
         elif name.lower().startswith("cw") and len(fields) >= 4:
-            if "vss" in fields[1:3] and farads(fields[3]) <= WIRE_LOAD_MAX:
+            if "vss" in fields[1:3] and number(fields[3]) <= WIRE_LOAD_MAX:
                 continue
         found.append(name)
     return found
@@ -71,8 +61,8 @@ def test_the_checker_finds_each_kind_of_stand_in():
 
 
 def test_an_unreadable_capacitance_is_no_wire_load():
-    with pytest.raises(ValueError):
-        stand_ins("Cwout out vss 2femto\n")
+    with pytest.raises(MeasurementError):
+        stand_ins("Cwout out vss two m=1\n")
 
 
 # LEAF CELLS
